@@ -1,0 +1,47 @@
+PYTHON ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+CORNER ?= tt
+KIT_CELLS := build/kit/asap7sc7p5t_28_L.sp build/kit/asap7sc7p5t_28_L_cdl.sp
+export TMPDIR := /tmp
+
+.PHONY: all venv kit loop pytest signoff pending test clean
+
+all: venv kit cosim synth
+
+venv: $(VENV)/.installed
+$(VENV)/.installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# the kit netlist names devices M and gives w, which the OSDI BSIM-CMG model rejects
+kit: $(KIT_CELLS)
+build/kit/%.sp: $(PDK_ROOT)/asap7/netlist/%.sp
+	mkdir -p $(@D)
+	sed -E 's/^M/NM/; s/ W=[^ ]+//' $< > $@
+
+# the loop deck takes the plain cdl view, since the extracted view's femtofarad networks stall newton
+build/kit/%_cdl.sp: $(PDK_ROOT)/asap7/netlist/%.cdl
+	mkdir -p $(@D)
+	sed -E 's/^M/NM/; s/ w=[^ ]+//I' $< > $@
+
+include mk/logic.mk
+
+loop: all
+	signoff sim signoff/wootick.toml loop --corner $(CORNER)
+
+pytest: venv
+	$(PY) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/wootick.toml
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: all pytest signoff pending
+
+clean:
+	rm -rf build spec

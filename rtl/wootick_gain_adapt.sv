@@ -1,0 +1,62 @@
+module wootick_gain_adapt (
+    input  logic       early,
+    input  logic       adaptive,
+    input  logic       seen,
+    input  logic       early_q,
+    input  logic [3:0] weight_preset,
+    input  logic [3:0] weight_q,
+    input  logic [2:0] run_q,
+    input  logic [1:0] doublings_q,
+    input  logic [8:0] at_one_q,
+    input  logic       boost_q,
+    output logic [3:0] weight_d,
+    output logic [2:0] run_d,
+    output logic [1:0] doublings_d,
+    output logic [8:0] at_one_d,
+    output logic       boost_d
+);
+
+  localparam logic [3:0] WeightMax = 4'd8;
+  localparam logic [2:0] RunLast = 3'd7;
+  localparam logic [1:0] DoublingsForBoost = 2'd3;
+  localparam logic [8:0] CyclesAtOne = 9'd256;
+
+  logic sign_change;
+  logic overflow;
+
+  assign sign_change = seen && (early != early_q);
+  assign overflow    = adaptive && !sign_change && (run_q == RunLast);
+
+  // weight, applied to the decision that changes it
+  always_comb begin
+    weight_d    = weight_q;
+    run_d       = run_q + 3'd1;
+    doublings_d = doublings_q;
+    if (!adaptive) begin
+      weight_d    = weight_preset;
+      run_d       = 3'd0;
+      doublings_d = 2'd0;
+    end else if (sign_change) begin
+      weight_d    = weight_q == 4'd0 ? 4'd0 : weight_q - 4'd1;
+      run_d       = 3'd1;
+      doublings_d = 2'd0;
+    end else if (overflow) begin
+      weight_d    = weight_q >= WeightMax ? WeightMax : weight_q + 4'd1;
+      run_d       = 3'd0;
+      doublings_d = doublings_q == DoublingsForBoost ? doublings_q : doublings_q + 2'd1;
+    end
+  end
+
+  // kr boost
+  always_comb begin
+    if (!adaptive || weight_d != 4'd0) at_one_d = 9'd0;
+    else if (at_one_q == CyclesAtOne) at_one_d = at_one_q;
+    else at_one_d = at_one_q + 9'd1;
+
+    if (!adaptive) boost_d = 1'b0;
+    else if (overflow && doublings_d == DoublingsForBoost) boost_d = 1'b1;
+    else if (at_one_d == CyclesAtOne) boost_d = 1'b0;
+    else boost_d = boost_q;
+  end
+
+endmodule

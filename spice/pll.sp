@@ -1,0 +1,74 @@
+.subckt pll vdd vss en ref early div divb clk_out t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 l0 l1 l2 l3 l4 h0 h1 g1 g2 g3 g4 g5 g6 g7 s0 s1
+
+* tuning chain
+xbias vdd vss en nbias bias
+xband vdd vss nbias g1 g2 g3 g4 g5 g6 g7 vbp band
+xdac vdd vss vbp t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 l0 l1 l2 l3 l4 h0 h1 vring dac
+xring vring vss p n ring
+
+* output and feedback
+xbuffer vdd vss p n clk_out buffer
+xdivider vdd vss clk_out s0 s1 div divb divider
+xbbpd vdd vss ref div divb early bbpd
+
+* wires between blocks
+Cwnbias nbias vss {wire_block_ff*1f}
+Cwvbp vbp vss {wire_block_ff*1f}
+Cwvring vring vss {wire_block_ff*1f}
+Cwp p vss {wire_block_ff*1f}
+Cwn n vss {wire_block_ff*1f}
+Cwclk_out clk_out vss {wire_block_ff*1f}
+Cwdiv div vss {wire_block_ff*1f}
+Cwdivb divb vss {wire_block_ff*1f}
+Cwearly early vss {wire_block_ff*1f}
+Cwref ref vss {wire_block_ff*1f}
+
+* control wires from the logic
+Cwt0 t0 vss {wire_block_ff*1f}
+Cwt1 t1 vss {wire_block_ff*1f}
+Cwt2 t2 vss {wire_block_ff*1f}
+Cwt3 t3 vss {wire_block_ff*1f}
+Cwt4 t4 vss {wire_block_ff*1f}
+Cwt5 t5 vss {wire_block_ff*1f}
+Cwt6 t6 vss {wire_block_ff*1f}
+Cwt7 t7 vss {wire_block_ff*1f}
+Cwt8 t8 vss {wire_block_ff*1f}
+Cwt9 t9 vss {wire_block_ff*1f}
+Cwt10 t10 vss {wire_block_ff*1f}
+Cwt11 t11 vss {wire_block_ff*1f}
+Cwt12 t12 vss {wire_block_ff*1f}
+Cwt13 t13 vss {wire_block_ff*1f}
+Cwt14 t14 vss {wire_block_ff*1f}
+Cwt15 t15 vss {wire_block_ff*1f}
+Cwt16 t16 vss {wire_block_ff*1f}
+Cwt17 t17 vss {wire_block_ff*1f}
+Cwt18 t18 vss {wire_block_ff*1f}
+Cwt19 t19 vss {wire_block_ff*1f}
+Cwt20 t20 vss {wire_block_ff*1f}
+Cwt21 t21 vss {wire_block_ff*1f}
+Cwt22 t22 vss {wire_block_ff*1f}
+Cwt23 t23 vss {wire_block_ff*1f}
+Cwt24 t24 vss {wire_block_ff*1f}
+Cwt25 t25 vss {wire_block_ff*1f}
+Cwt26 t26 vss {wire_block_ff*1f}
+Cwt27 t27 vss {wire_block_ff*1f}
+Cwt28 t28 vss {wire_block_ff*1f}
+Cwt29 t29 vss {wire_block_ff*1f}
+Cwt30 t30 vss {wire_block_ff*1f}
+Cwl0 l0 vss {wire_block_ff*1f}
+Cwl1 l1 vss {wire_block_ff*1f}
+Cwl2 l2 vss {wire_block_ff*1f}
+Cwl3 l3 vss {wire_block_ff*1f}
+Cwl4 l4 vss {wire_block_ff*1f}
+Cwh0 h0 vss {wire_block_ff*1f}
+Cwh1 h1 vss {wire_block_ff*1f}
+Cwg1 g1 vss {wire_block_ff*1f}
+Cwg2 g2 vss {wire_block_ff*1f}
+Cwg3 g3 vss {wire_block_ff*1f}
+Cwg4 g4 vss {wire_block_ff*1f}
+Cwg5 g5 vss {wire_block_ff*1f}
+Cwg6 g6 vss {wire_block_ff*1f}
+Cwg7 g7 vss {wire_block_ff*1f}
+Cws0 s0 vss {wire_block_ff*1f}
+Cws1 s1 vss {wire_block_ff*1f}
+.ends pll

@@ -1,0 +1,410 @@
+"""Closed-loop bench: presets the band and code for 3.2 GHz, then runs the whole loop on transistors.
+
+Run under signoff (command bench), which sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and the corner.
+"""
+
+import hashlib
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from wootick import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+F_REF = 400e6
+T_REF = 1 / F_REF
+RATIO = 8
+F_TARGET = RATIO * F_REF
+BAND_STEP = 1.18
+PHASE_START = 40e-12
+WEIGHT_EXPONENT = 5
+ADAPT_OFF_CYCLES = 12
+KI_EXPONENT = 1
+KR_EXPONENT = 6
+DIVIDE_SELECT = 1
+LOOP_CYCLES = 56
+LOCK_WINDOW = 16
+FIRST_DECISION = 3
+SETTLE_STOP = 24e-9
+POINT_STOP = 5e-9
+PRESET_STOP = 7e-9
+FIRST_BAND = 5
+# kit buffer delay from the reference source to the detector pin, to aim the start phase
+REF_BUFFER_DELAY = 12e-12
+# a 2 ps ceiling reads the ring frequency within 0.1 % of a 0.25 ps run, and closer than 1 ps does
+STEP = "2p"
+
+T_BITS = [f"t{index}" for index in range(30, -1, -1)]
+L_BITS = [f"l{index}" for index in range(4, -1, -1)]
+G_BITS = [f"g{index}" for index in range(7, 0, -1)]
+DEBUG = {"dac": 10, "acc": 10, "wexp": 4}
+CONTROLS = T_BITS + L_BITS + ["h0", "h1"] + G_BITS + ["s0", "s1"]
+PLL_PORTS = ([f"t{index}" for index in range(31)] + [f"l{index}" for index in range(5)] + ["h0", "h1"]
+             + [f"g{index}" for index in range(1, 8)] + ["s0", "s1"])
+OUTPUTS = CONTROLS + [f"{name}{index}" for name, width in DEBUG.items() for index in range(width - 1, -1, -1)]
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in names}
+
+
+def netlist_summary(path):
+    text = Path(path).read_text()
+    cells = re.findall(r"(?im)^\.subckt\s+(\S+)", text)
+    digest = hashlib.sha256(text.encode()).hexdigest()[:16]
+    return f"read netlist {path} (sha256 {digest}, {len(text.splitlines())} lines, cells {' '.join(cells)})", cells
+
+
+def run_ngspice(deck_path, log_path, tstop=None):
+    """Runs one deck. Fails on a non-zero exit, an abort, a timestep failure or a run that stops short."""
+    with open(log_path, "w") as log:
+        done = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log, stderr=subprocess.STDOUT,
+                              cwd=Path(deck_path).parent)
+    text = Path(log_path).read_text(errors="replace")
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exit {done.returncode} on {deck_path.name}; see {log_path}")
+    for bad in ("aborted", "Timestep too small", "simulation interrupted", "doAnalyses: iteration limit"):
+        if bad.lower() in text.lower():
+            raise BenchError(f"ngspice: '{bad}' in {log_path}")
+    return text
+
+
+
+def decode(band, code, select=DIVIDE_SELECT):
+    """Control levels for a preset, as the logic's decoders give them."""
+    units, low = code >> 5, code & 31
+    if 8 <= low <= 23:
+        binary, half1, half0 = low, 0, 1
+    elif low >= 24:
+        binary, half1, half0 = low - 16, 1, 1
+    elif units >= 1:
+        binary, half1, half0, units = low + 16, 1, 1, units - 1
+    else:
+        binary, half1, half0 = low + 16, 0, 0
+    levels = {f"t{index}": int(index < units) for index in range(31)}
+    levels |= {f"l{index}": (binary >> index) & 1 for index in range(5)}
+    levels |= {"h0": half0, "h1": half1, "s0": select & 1, "s1": (select >> 1) & 1}
+    levels |= {f"g{index}": int(band >= index) for index in range(1, 8)}
+    return levels
+
+
+def preset_bits(band, code):
+    fields = [(band, 3), (code, 10), (WEIGHT_EXPONENT, 4), (ADAPT_OFF_CYCLES, 8), (KI_EXPONENT, 4), (KR_EXPONENT, 4),
+              (DIVIDE_SELECT, 2)]
+    return [(value >> bit) & 1 for value, width in fields for bit in range(width - 1, -1, -1)]
+
+
+def deck(env, folder, name, band, code, stop, ref_start=None, release=None, start=None, snapshot=False):
+    """The whole loop: transistor blocks from the netlist, the logic through d_cosim, the reference through a kit buffer."""
+    kit = ROOT / "build/kit/asap7sc7p5t_28_L_cdl.sp"
+    library = ROOT / "build/cosim/wootick_cosim.so"
+    for needed in (kit, library):
+        if not needed.exists():
+            raise BenchError(f"{needed} is missing; run make")
+    vdd = float(env["SIGNOFF_VDD"])
+    presets = preset_bits(band, code)
+    lines = [f"* wootick loop, {name}",
+             f".include {env['SIGNOFF_HEADER']}",
+             f".include {env['SIGNOFF_NETLIST']}",
+             f".include {ROOT / 'spice/pll.sp'}",
+             f".include {kit}",
+             "",
+             "* supplies: the ip, the reference buffer and the clock-tree root apart",
+             f"vsupply vdd 0 {vdd}",
+             f"vrefsupply vdd_ref 0 {vdd}",
+             f"vtreesupply vdd_tree 0 {vdd}",
+             "ven en 0 {vdd}",
+             "",
+             "* reference through a kit buffer",
+             ]
+    if ref_start is None:
+        lines.append("vrefsource ref_source 0 0")
+    else:
+        # a sine has no breakpoints, which a pulse's edges gave ngspice to trip on (timestep too small)
+        phase = -360 * ((ref_start / T_REF) % 1)
+        lines.append(f"vrefsource ref_source 0 sin({vdd / 2} {vdd / 2} {F_REF:.6e} 0 0 {phase:.6f})")
+    lines += ["xrefbuffer ref_source vdd_ref 0 ref BUFx2_ASAP7_75t_L", "",
+              "* clock-tree root on the output",
+              "xtree clk_out vdd_tree 0 tree_in BUFx12f_ASAP7_75t_L",
+              "ctree tree_in 0 5f", "",
+              "xpll vdd 0 en ref early div divb clk_out " + " ".join(PLL_PORTS) + " pll", ""]
+
+    lines += ["* logic", f".model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p",
+              f".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=10p t_fall=10p",
+              f'.model logic d_cosim simulation="{library}" delay=10p',
+              ".model tie_high d_pullup", ".model tie_low d_pulldown",
+              ".model gate_and d_and rise_delay=1p fall_delay=1p", ".model gate_or d_or rise_delay=1p fall_delay=1p",
+              ".model gate_not d_inverter rise_delay=1p fall_delay=1p"]
+    if release is None:
+        lines.append("vreset reset 0 0")
+    else:
+        lines.append(f"vreset reset 0 pwl(0 0 {release:.6e} 0 {release + 20e-12:.6e} {vdd})")
+    lines.append("ainputs [ref reset early] [ref_d reset_d early_d] bridge_in")
+    lines.append("ahold hold_d tie_low")
+    preset_nets = []
+    for index, bit in enumerate(presets):
+        preset_nets.append(f"preset{index}_d")
+        lines.append(f"apreset{index} preset{index}_d {'tie_high' if bit else 'tie_low'}")
+    lines.append("acosim [ref_d reset_d early_d hold_d " + " ".join(preset_nets) + "]")
+    lines.append("+ [" + " ".join(f"{net}_d" for net in OUTPUTS) + "] logic")
+    # d_cosim gives no output at the operating point, so until 50 ps the bridges show the decoded preset
+    lines += [f"vrun run 0 pwl(0 0 50p 0 51p {vdd})", "arun [run] [run_d] bridge_in", "arun_n run_d run_n_d gate_not"]
+    for net, level in decode(band, code).items():
+        gate = f"[{net}_d run_n_d] {net}_x gate_or" if level else f"[{net}_d run_d] {net}_x gate_and"
+        lines.append(f"ainit_{net} {gate}")
+    held = [f"{net}_x" if net in CONTROLS else f"{net}_d" for net in OUTPUTS]
+    lines.append("aoutputs [" + " ".join(held) + "]")
+    lines.append("+ [" + " ".join(OUTPUTS) + "] bridge_out")
+    lines.append("")
+
+    saved = ["v(ref)", "v(div)", "v(clk_out)", "i(vsupply)"] + [f"v({net})" for net in OUTPUTS[len(CONTROLS):]]
+    if start is not None:
+        lines.append(f".include {start}")
+    # dynamic nodes of the divider and detector float at the operating point without a shunt
+    lines += [".options rshunt=1e9", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15", "save " + " ".join(saved),
+              f"tran {STEP} {stop:.6e} 0 {STEP}", f"wrdata {name}.dat " + " ".join(saved), *(["wrnodev snapshot.ic"] if snapshot else []), ".endc", ".end"]
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path, saved
+
+
+def simulate(env, folder, name, band, code, stop, **options):
+    path, saved = deck(env, folder, name, band, code, stop, **options)
+    run_ngspice(path, folder / f"{name}.log")
+    return measure.read_wrdata(folder / f"{name}.dat", saved, t_end=stop)
+
+
+def clock_frequency(wave, vdd, after):
+    edges = measure.crossings(wave["time"], wave["v(clk_out)"], vdd / 2, "rise")
+    edges = edges[edges > after]
+    if len(edges) < 4:
+        raise BenchError(f"only {len(edges)} output edges after {after * 1e9:.1f} ns")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def start_state(folder):
+    """The settled run's node voltages as .ic lines, less the nets that sources drive and the dac's own nodes.
+
+    The dac is solved again at the new code against the held vbp, so a unit that changes state does not kick vbp."""
+    driven = {"vdd", "vdd_ref", "vdd_tree", "en", "ref_source", "reset", "run", *CONTROLS, *OUTPUTS}
+    kept = []
+    for line in (folder / "snapshot.ic").read_text().splitlines():
+        found = re.match(r"\.ic v\(([^)]+)\) = (\S+)$", line)
+        if not found:
+            continue
+        node = found[1]
+        if node in driven or node.startswith("xpll.xdac.") or node == "xpll.vring":
+            continue
+        kept.append(line)
+    if len(kept) < 50:
+        raise BenchError(f"the settled state holds only {len(kept)} nodes")
+    path = folder / "start.ic"
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
+
+def settle(env, folder, band):
+    """A long run at mid code from the operating point; gives the settled frequency and the start state."""
+    vdd = float(env["SIGNOFF_VDD"])
+    wave = simulate(env, folder, f"settle_b{band}", band, 512, SETTLE_STOP, snapshot=True)
+    return clock_frequency(wave, vdd, SETTLE_STOP - 8e-9), start_state(folder)
+
+
+def choose_preset(env, folder):
+    """Band from a settled mid-code run and the 18 % band step, then the code between two points of that band."""
+    vdd = float(env["SIGNOFF_VDD"])
+    f_mid, start = settle(env, folder, FIRST_BAND)
+    band = min(7, max(0, FIRST_BAND + round(math.log(F_TARGET / f_mid) / math.log(BAND_STEP))))
+    print(f"settled band {FIRST_BAND} code 512: {f_mid / 1e9:.4f} GHz")
+    if band != FIRST_BAND:
+        f_mid, start = settle(env, folder, band)
+        print(f"settled band {band} code 512: {f_mid / 1e9:.4f} GHz")
+    points = {}
+    for code in (256, 768):
+        wave = simulate(env, folder, f"point_b{band}_c{code}", band, code, POINT_STOP, start=start)
+        points[code] = clock_frequency(wave, vdd, 1e-9)
+    slope = (points[768] - points[256]) / 512
+    code = 256 + (F_TARGET - points[256]) / slope
+    print(f"oscillator points band {band}: code 256 {points[256] / 1e9:.4f} GHz, code 768 {points[768] / 1e9:.4f} GHz")
+    if not 16 <= code <= 1007:
+        raise BenchError(f"3.2 GHz lies at code {code:.0f} of band {band}")
+    return band, int(round(code)), slope, start
+
+
+def detector_point(env, folder, name, delay):
+    """Whether the detector calls the divided edge early when it trails the reference by delay, at the pins."""
+    vdd = float(env["SIGNOFF_VDD"])
+    kit = ROOT / "build/kit/asap7sc7p5t_28_L_cdl.sp"
+    high = T_REF / 2 - 20e-12
+    start = 1e-9
+    lines = [f"* detector point, {name}", f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
+             f".include {kit}", f"vsupply vdd 0 {vdd}",
+             f"vrefsource ref_source 0 pulse(0 {vdd} {start - 10e-12:.6e} 20p 20p {high:.6e} {T_REF:.6e})",
+             "xrefbuffer ref_source vdd 0 ref BUFx2_ASAP7_75t_L",
+             # the odd 0.37 ps keeps the two sources' breakpoints apart, which ngspice cannot step between
+             f"vdivsource div_source 0 pulse({vdd} 0 {start + delay + 0.37e-12:.7e} 20p 20p {high:.6e} {T_REF:.6e})",
+             "xdivdrive div_source vdd 0 div INVx2_ASAP7_75t_L", "xdivbdrive div vdd 0 divb INVx2_ASAP7_75t_L",
+             "xbbpd vdd 0 ref div divb early bbpd",
+             "cwref ref 0 {wire_block_ff*1f}", "cwdiv div 0 {wire_block_ff*1f}", "cwdivb divb 0 {wire_block_ff*1f}",
+             "cwearly early 0 {wire_block_ff*1f+2f}",
+             ".options rshunt=1e9", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
+             f"tran 1p {start + 2.9 * T_REF:.6e} 0 1p", f"wrdata {name}.dat v(ref) v(div) v(early)", ".endc", ".end"]
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    run_ngspice(path, folder / f"{name}.log")
+    wave = measure.read_wrdata(folder / f"{name}.dat", ["v(ref)", "v(div)", "v(early)"], t_end=start + 2.9 * T_REF)
+    t = wave["time"]
+    ref = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")
+    div = measure.crossings(t, wave["v(div)"], vdd / 2, "rise")
+    if len(ref) < 3 or len(div) < 2:
+        raise BenchError(f"detector point {name} gave {len(ref)} reference and {len(div)} divided edges")
+    lag = div[1] - ref[1]
+    early = np.interp(ref[2] - 0.2e-9, t, wave["v(early)"])
+    if vdd * 0.2 < early < vdd * 0.8:
+        raise BenchError(f"detector point {name}: early at {early:.3f} V is not a logic level")
+    return lag, early > vdd / 2
+
+
+def detector_offset(env, folder, steps=11):
+    """The lag of the divided edge at which the detector's decision changes, by bisection at the pins."""
+    low, high = -40e-12, 80e-12
+    lag_low, early_low = detector_point(env, folder, "detector_low", low)
+    lag_high, early_high = detector_point(env, folder, "detector_high", high)
+    if not early_low or early_high:
+        raise BenchError(f"detector does not change its decision between lags {lag_low * 1e12:.1f} and {lag_high * 1e12:.1f} ps")
+    for step in range(steps):
+        middle = (low + high) / 2
+        lag, early = detector_point(env, folder, f"detector_{step}", middle)
+        if early:
+            low, lag_low = middle, lag
+        else:
+            high, lag_high = middle, lag
+    return (lag_low + lag_high) / 2
+
+
+def analyse(wave, vdd, start_edge):
+    t = wave["time"]
+    ref = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")
+    ref = ref[ref >= start_edge - T_REF / 4]
+    div = measure.crossings(t, wave["v(div)"], vdd / 2, "rise")
+    out = measure.crossings(t, wave["v(clk_out)"], vdd / 2, "rise")
+    errors = np.asarray(measure.phase_errors(ref, div)) * 1e12
+    counts = []
+    for first, last in zip(ref[:-1], ref[1:]):
+        in_cycle = div[(div >= first - T_REF / 2) & (div < last - T_REF / 2)]
+        counts.append(len(in_cycle))
+    fast = np.asarray(measure.edge_counts(out, div[div > ref[0] - T_REF / 2]))
+    return ref, div, out, errors, np.asarray(counts), fast
+
+
+def word(wave, prefix, width, at, vdd):
+    value = 0
+    for bit in range(width - 1, -1, -1):
+        value = 2 * value + int(np.interp(at, wave["time"], wave[f"v({prefix}{bit})"]) > vdd / 2)
+    return value
+
+
+def logic_power_mw():
+    done = subprocess.run([sys.executable, str(ROOT / "syn/logic_power.py"), "power", str(ROOT / "build/logic")],
+                          capture_output=True, text=True)
+    found = re.search(r"^logic_power_mw = (\S+)$", done.stdout, re.M)
+    if done.returncode != 0 or not found:
+        raise BenchError(f"logic power from OpenSTA failed: {done.stderr.strip()[-300:]}")
+    return float(found[1])
+
+
+def main():
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    vdd = float(env["SIGNOFF_VDD"])
+    summary, cells = netlist_summary(env["SIGNOFF_NETLIST"])
+    print(summary)
+    needed = {"bias", "band", "dac", "ring", "buffer", "divider", "bbpd"}
+    if not needed <= {cell.lower() for cell in cells}:
+        raise BenchError(f"the netlist lacks {sorted(needed - {cell.lower() for cell in cells})}")
+
+    offset = detector_offset(env, folder)
+    print(f"detector switching point: divided edge {offset * 1e12:.2f} ps after the reference at the pins")
+    band, code, hz_per_code, start = choose_preset(env, folder)
+    wave = simulate(env, folder, "preset", band, code, PRESET_STOP, start=start)
+    f_free = clock_frequency(wave, vdd, 1e-9)
+    div = measure.crossings(wave["time"], wave["v(div)"], vdd / 2, "rise")
+    div = div[div > 3e-9]
+    if not len(div):
+        raise BenchError("no divided edge after 3 ns in the preset run")
+    ref_start = div[0] - offset - PHASE_START - REF_BUFFER_DELAY
+    release = ref_start + T_REF / 2
+    stop = ref_start + (LOOP_CYCLES + 0.6) * T_REF
+    print(f"preset band {band} code {code}: free-running {f_free / 1e9:.5f} GHz, {hz_per_code / 1e6:.3f} MHz per code")
+
+    wave = simulate(env, folder, "loop", band, code, stop, ref_start=ref_start, release=release, start=start)
+    ref, div, out, errors, counts, fast = analyse(wave, vdd, ref_start)
+    errors = errors - offset * 1e12
+    cycles = len(errors)
+    if cycles < LOOP_CYCLES:
+        raise BenchError(f"the loop run gave {cycles} reference cycles, expected {LOOP_CYCLES}")
+
+    table = folder / "loop_cycles.csv"
+    with open(table, "w") as handle:
+        handle.write("cycle,time_ns,phase_error_ps,dac_code,acc_code,weight_exponent,divided_edges\n")
+        for index, (edge, error) in enumerate(zip(ref, errors)):
+            at = edge + 0.8 * T_REF
+            handle.write(f"{index},{edge * 1e9:.4f},{error:.3f},{word(wave, 'dac', 10, at, vdd)},"
+                         f"{word(wave, 'acc', 10, at, vdd)},{word(wave, 'wexp', 4, at, vdd)},"
+                         f"{counts[index] if index < len(counts) else ''}\n")
+
+    window = slice(cycles - LOCK_WINDOW, cycles)
+    first, last = ref[window.start], ref[cycles - 1]
+    in_window = (out >= first) & (out < last)
+    fast_window = fast[(div[1:len(fast) + 1] > first) & (div[1:len(fast) + 1] <= last)]
+    counts_ok = len(fast_window) >= LOCK_WINDOW - 2 and np.all(fast_window == RATIO) and np.all(counts[window.start:cycles - 1] == 1)
+    verdict, worst = measure.locked(errors[window], np.full(LOCK_WINDOW, RATIO), RATIO, window=LOCK_WINDOW)
+    locked = verdict and counts_ok
+
+    slew = measure.slope_ps_per_cycle(errors[FIRST_DECISION + 1:FIRST_DECISION + ADAPT_OFF_CYCLES])
+    spur = measure.spur_dbc(out[in_window], F_REF)
+    t = wave["time"]
+    span = (t >= first) & (t <= last)
+    duty = measure.duty_pct(t[span], wave["v(clk_out)"][span], vdd / 2)
+    analog_mw = measure.power_mw(t, wave["i(vsupply)"], vdd, first, last)
+    digital_mw = logic_power_mw()
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    print(f"phase error at the first edge: {errors[0]:.2f} ps; worst in the last {LOCK_WINDOW} cycles: {worst:.2f} ps")
+    print(f"divided edges per reference cycle exact: {bool(np.all(counts[window.start:cycles - 1] == 1))}; "
+          f"output edges per divided edge exact: {bool(np.all(fast_window == RATIO))}")
+    print(f"supply power of the locked window {analog_mw:.3f} mW, logic power from OpenSTA {digital_mw:.3f} mW")
+    print(f"free_running_ghz = {f_free / 1e9:.6f}")
+    print(f"preset_band = {band}")
+    print(f"preset_code = {code}")
+    print(f"detector_offset_ps = {offset * 1e12:.3f}")
+    print(f"phase_start_ps = {errors[0]:.3f}")
+    print(f"worst_phase_ps = {worst:.3f}")
+    print(f"slew_ps_per_cycle = {slew:.4f}")
+    print(f"duty_pct = {duty:.3f}")
+    print(f"spur_dbc = {spur:.2f}")
+    print(f"power_mw = {analog_mw + digital_mw:.4f}")
+    print(f"locked = {int(locked)}")
+    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError) as problem:
+        print(f"loop bench failed: {problem}", file=sys.stderr)
+        sys.exit(1)
