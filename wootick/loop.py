@@ -28,7 +28,7 @@ ADAPT_OFF_CYCLES = 12
 KI_EXPONENT = 1
 KR_EXPONENT = 6
 DIVIDE_SELECT = 1
-LOOP_CYCLES = 56
+LOOP_CYCLES = 80
 LOCK_WINDOW = 16
 FIRST_DECISION = 3
 SETTLE_STOP = 24e-9
@@ -279,7 +279,7 @@ def detector_point(env, folder, name, delay):
     return lag, early > vdd / 2
 
 
-def detector_offset(env, folder, steps=11):
+def detector_offset(env, folder, steps=9):
     """The lag of the divided edge at which the detector's decision changes, by bisection at the pins."""
     low, high = -40e-12, 80e-12
     lag_low, early_low = detector_point(env, folder, "detector_low", low)
