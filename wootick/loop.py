@@ -35,8 +35,6 @@ SETTLE_STOP = 24e-9
 POINT_STOP = 5e-9
 PRESET_STOP = 7e-9
 FIRST_BAND = 5
-# kit buffer delay from the reference source to the detector pin, to aim the start phase
-REF_BUFFER_DELAY = 12e-12
 # a 2 ps ceiling reads the ring frequency within 0.1 % of a 0.25 ps run, and closer than 1 ps does
 STEP = "2p"
 
@@ -82,6 +80,14 @@ def run_ngspice(deck_path, log_path, tstop=None):
             raise BenchError(f"ngspice: '{bad}' in {log_path}")
     return text
 
+
+
+def reference_source(vdd, rising):
+    """A sine through the kit buffer, rising through vdd/2 at the given time and every period from it.
+
+    A sine has no breakpoints, which a pulse's edges gave ngspice to trip on (timestep too small)."""
+    phase = -360 * ((rising / T_REF) % 1)
+    return f"vrefsource ref_source 0 sin({vdd / 2} {vdd / 2} {F_REF:.6e} 0 0 {phase:.6f})"
 
 
 def decode(band, code, select=DIVIDE_SELECT):
@@ -134,9 +140,7 @@ def deck(env, folder, name, band, code, stop, ref_start=None, release=None, star
     if ref_start is None:
         lines.append("vrefsource ref_source 0 0")
     else:
-        # a sine has no breakpoints, which a pulse's edges gave ngspice to trip on (timestep too small)
-        phase = -360 * ((ref_start / T_REF) % 1)
-        lines.append(f"vrefsource ref_source 0 sin({vdd / 2} {vdd / 2} {F_REF:.6e} 0 0 {phase:.6f})")
+        lines.append(reference_source(vdd, ref_start))
     lines += ["xrefbuffer ref_source vdd_ref 0 ref BUFx2_ASAP7_75t_L", "",
               "* clock-tree root on the output",
               "xtree clk_out vdd_tree 0 tree_in BUFx12f_ASAP7_75t_L",
@@ -253,7 +257,7 @@ def detector_point(env, folder, name, delay):
     start = 1e-9
     lines = [f"* detector point, {name}", f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
              f".include {kit}", f"vsupply vdd 0 {vdd}",
-             f"vrefsource ref_source 0 pulse(0 {vdd} {start - 10e-12:.6e} 20p 20p {high:.6e} {T_REF:.6e})",
+             reference_source(vdd, start),
              "xrefbuffer ref_source vdd 0 ref BUFx2_ASAP7_75t_L",
              # the odd 0.37 ps keeps the two sources' breakpoints apart, which ngspice cannot step between
              f"vdivsource div_source 0 pulse({vdd} 0 {start + delay + 0.37e-12:.7e} 20p 20p {high:.6e} {T_REF:.6e})",
@@ -273,27 +277,30 @@ def detector_point(env, folder, name, delay):
     if len(ref) < 3 or len(div) < 2:
         raise BenchError(f"detector point {name} gave {len(ref)} reference and {len(div)} divided edges")
     lag = div[1] - ref[1]
+    delay = ref[1] - (start + T_REF)
     early = np.interp(ref[2] - 0.2e-9, t, wave["v(early)"])
     if vdd * 0.2 < early < vdd * 0.8:
         raise BenchError(f"detector point {name}: early at {early:.3f} V is not a logic level")
-    return lag, early > vdd / 2
+    return lag, early > vdd / 2, delay
 
 
 def detector_offset(env, folder, steps=9):
-    """The lag of the divided edge at which the detector's decision changes, by bisection at the pins."""
+    """The lag of the divided edge at which the detector's decision changes, by bisection at the pins.
+
+    Also gives the delay from the reference source to the detector's pin, which aims the loop's start phase."""
     low, high = -40e-12, 80e-12
-    lag_low, early_low = detector_point(env, folder, "detector_low", low)
-    lag_high, early_high = detector_point(env, folder, "detector_high", high)
+    lag_low, early_low, delay = detector_point(env, folder, "detector_low", low)
+    lag_high, early_high, _ = detector_point(env, folder, "detector_high", high)
     if not early_low or early_high:
         raise BenchError(f"detector does not change its decision between lags {lag_low * 1e12:.1f} and {lag_high * 1e12:.1f} ps")
     for step in range(steps):
         middle = (low + high) / 2
-        lag, early = detector_point(env, folder, f"detector_{step}", middle)
+        lag, early, _ = detector_point(env, folder, f"detector_{step}", middle)
         if early:
             low, lag_low = middle, lag
         else:
             high, lag_high = middle, lag
-    return (lag_low + lag_high) / 2
+    return (lag_low + lag_high) / 2, delay
 
 
 def analyse(wave, vdd, start_edge):
@@ -337,8 +344,9 @@ def main():
     if not needed <= {cell.lower() for cell in cells}:
         raise BenchError(f"the netlist lacks {sorted(needed - {cell.lower() for cell in cells})}")
 
-    offset = detector_offset(env, folder)
-    print(f"detector switching point: divided edge {offset * 1e12:.2f} ps after the reference at the pins")
+    offset, ref_delay = detector_offset(env, folder)
+    print(f"detector switching point: divided edge {offset * 1e12:.2f} ps after the reference at the pins; "
+          f"reference source to pin {ref_delay * 1e12:.2f} ps")
     band, code, hz_per_code, start = choose_preset(env, folder)
     wave = simulate(env, folder, "preset", band, code, PRESET_STOP, start=start)
     f_free = clock_frequency(wave, vdd, 1e-9)
@@ -346,7 +354,7 @@ def main():
     div = div[div > 3e-9]
     if not len(div):
         raise BenchError("no divided edge after 3 ns in the preset run")
-    ref_start = div[0] - offset - PHASE_START - REF_BUFFER_DELAY
+    ref_start = div[0] - offset - PHASE_START - ref_delay
     release = ref_start + T_REF / 2
     stop = ref_start + (LOOP_CYCLES + 0.6) * T_REF
     print(f"preset band {band} code {code}: free-running {f_free / 1e9:.5f} GHz, {hz_per_code / 1e6:.3f} MHz per code")
