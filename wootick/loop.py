@@ -261,7 +261,9 @@ def detector_point(env, folder, name, delay):
              "xrefbuffer ref_source vdd 0 ref BUFx2_ASAP7_75t_L",
              # the odd 0.37 ps keeps the two sources' breakpoints apart, which ngspice cannot step between
              f"vdivsource div_source 0 pulse({vdd} 0 {start + delay + 0.37e-12:.7e} 20p 20p {high:.6e} {T_REF:.6e})",
-             "xdivdrive div_source vdd 0 div INVx2_ASAP7_75t_L", "xdivbdrive div vdd 0 divb INVx2_ASAP7_75t_L",
+             # divb gets its own source so that both cross together, as the divider's outputs do within 2 ps
+             f"vdivbsource divb_source 0 pulse(0 {vdd} {start + delay + 0.37e-12:.7e} 20p 20p {high:.6e} {T_REF:.6e})",
+             "xdivdrive div_source vdd 0 div INVx2_ASAP7_75t_L", "xdivbdrive divb_source vdd 0 divb INVx2_ASAP7_75t_L",
              "xbbpd vdd 0 ref div divb early bbpd",
              "cwref ref 0 {wire_block_ff*1f}", "cwdiv div 0 {wire_block_ff*1f}", "cwdivb divb 0 {wire_block_ff*1f}",
              "cwearly early 0 {wire_block_ff*1f+2f}",
