@@ -60,7 +60,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
    * - 10
      - The benches added up to about 169 CPU-minutes, with the loop bench on the critical path.
      - serious
-     - The loop bench simulates only the oscillator points it needs and 80 reference cycles.
+     - The loop bench simulates only the oscillator points it needs and 72 reference cycles.
      - CPU time of each bench in the README.
    * - 11
      - In lock the divided-edge counter changes on the edge that its synchroniser samples, so a count can read 63 or 65 and a good clock is moved to codes 256 and 768.

@@ -41,4 +41,16 @@ Near a source breakpoint ngspice takes steps of a few yoctoseconds, and ``wrdata
 Detector offset
 ---------------
 
-The detector switches when the divided edge trails the reference edge by about 16 to 29 ps at its pins, depending on the corner. About 11 ps of it is the reference buffer and the rest is the StrongARM latch's sampling delay. The loop settles at that point, so the loop bench measures the switching point at its corner by bisection on the detector alone and gives the phase error relative to it. A matched buffer on div and divb would remove most of the offset. It is not fitted yet.
+The detector switches when the divided edge trails the reference edge by about 16 to 31 ps at its pins, depending on the corner. About 11 ps of it is the reference buffer and the rest is the StrongARM latch's sampling delay. The loop settles at that point, so the loop bench measures the switching point at its corner by bisection on the detector alone and gives the phase error relative to it. A matched buffer on div and divb would remove most of the offset. It is not fitted yet.
+
+The first bisection drove divb from div through an inverter, so divb fell about 5 ps after div rose (9 ps at ss), while the divider's own divb falls 1 to 2 ps before div rises. The detector compares the two, so the bisection read the switching point 5 to 9 ps early, and the locked loops at tt and ss sat 6.5 and 9 ps away from it. The bisection now drives div and divb from sources of their own that cross together. At tt it then reads 22.5 ps, within 0.3 ps of where the loop settled.
+
+Reference edges tripped the time step
+-------------------------------------
+
+With a pulse source for the reference, ngspice stopped at ss with "Timestep too small" on the pulse's breakpoint, after 20 ns of the loop run. The reference is now a 400 MHz sine through the kit's BUFx2, which has no breakpoints and still gives the detector real edges. The start phase is aimed with the delay from the sine to the detector pin, which the detector bisection measures on the same source (27 ps at tt), since a guessed 12 ps had left the start phase 15 ps short.
+
+Loop had not settled after 56 cycles
+------------------------------------
+
+The fixed-weight slew (w = 32, KI·w = 1/4 LSB a cycle for 12 decisions) winds acc up by about 2 to 3 LSB in the direction of the slew. At the settled KI of 1/128 the weight then hunts between 8 and 16 for 30 to 40 cycles while acc returns, and the worst error over the last 16 of 56 cycles was 9.3 ps at tt and 7.2 ps at ff. The loop bench now runs 72 reference cycles. In the 80-cycle runs the error stayed within 5 ps from cycle 20 at tt, 41 at ss and 39 at ff.

@@ -28,7 +28,7 @@ ADAPT_OFF_CYCLES = 12
 KI_EXPONENT = 1
 KR_EXPONENT = 6
 DIVIDE_SELECT = 1
-LOOP_CYCLES = 80
+LOOP_CYCLES = 72
 LOCK_WINDOW = 16
 FIRST_DECISION = 3
 SETTLE_STOP = 24e-9
@@ -268,7 +268,7 @@ def detector_point(env, folder, name, delay):
              "cwref ref 0 {wire_block_ff*1f}", "cwdiv div 0 {wire_block_ff*1f}", "cwdivb divb 0 {wire_block_ff*1f}",
              "cwearly early 0 {wire_block_ff*1f+2f}",
              ".options rshunt=1e9", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
-             f"tran 1p {start + 2.9 * T_REF:.6e} 0 1p", f"wrdata {name}.dat v(ref) v(div) v(early)", ".endc", ".end"]
+             f"tran {STEP} {start + 2.9 * T_REF:.6e} 0 {STEP}", f"wrdata {name}.dat v(ref) v(div) v(early)", ".endc", ".end"]
     path = folder / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
     run_ngspice(path, folder / f"{name}.log")
@@ -337,6 +337,7 @@ def logic_power_mw():
 
 
 def main():
+    sys.stdout.reconfigure(line_buffering=True)
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
