@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - Three binary band legs are affine and cannot give geometric bands, and the assumed spread of ±20 % is too small for a constant-gm current.
      - serious
      - Seven thermometer legs decoded from band[2:0].
-     - Band step ratios in bench/band_tune.sp (1.204 to 1.226 over tt, ss and ff). Range and overlap rows wait for the osc bench.
+     - bench/band_tune.sp gave steps within 1 % of 1.215 at tt, ss and ff with the first band diode. It was not rerun after the diode became a k=60 stack. Range and overlap rows wait for the osc bench.
    * - 4
      - The DAC decoder gave code 7 more current than code 8 (a step of -15 LSB) because codes 0 to 7 turned h1 on.
      - serious
@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - Unit sources sized for 3 sigma fail the MSB step in about 30 % of 16-seed runs.
      - serious
      - Units sized for 4.5 sigma at the lowest band and 0 °C, as k=60 stacks in strong inversion.
-     - 16-seed run in bench/dac_tune.py (worst step error +0.97 LSB, no negative step). The msb_monotonic row waits for the osc bench.
+     - The 16-seed run of bench/dac_tune.py at tt and 0 °C gave a worst step error of +0.97 LSB and no negative step, with the first DAC, whose units were not yet steered. It was not rerun since. The msb_monotonic row waits for the osc bench.
    * - 6
      - The plan's 10 MHz was the proportional crossover. The jitter transfer was 19 MHz wide with 2.3 dB of peaking, and KI = 1/32 lay outside the register range.
      - serious
@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The tuning span of 3.39:1 is smaller than the 3.85:1 that a spread of 0.65 to 1.5 needs, and the corners pair temperature and resistor spread so that a crossing can fail unseen.
      - serious
      - Bands 18 % apart and a fine range of 23 % (3.94:1). Band and DAC are built to this plan. Cold with +15 % resistors and hot with -15 % resistors become range rows.
-     - Band step ratios in bench/band_tune.sp. Range rows at the crossings wait for the osc bench.
+     - Band step ratios in bench/band_tune.sp, as for case 3. Range rows at the crossings wait for the osc bench.
    * - 13
      - Band search can keep a band whose top lies just below the target, because the two counts round to a tie or the wrong way, and recovery then reruns only the frequency step.
      - serious

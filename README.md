@@ -17,11 +17,37 @@ The loop locks with binary-weighted bang-bang gain after "A Compact, Low-Power L
 
 Figures come from the closed-loop bench (bench `loop` of signoff/wootick.toml), which runs every analog block as transistors with the logic in d_cosim. They are schematic figures, with estimated wire loads and no extracted layout. Power adds the logic's power from OpenSTA on the synthesised netlist. Rows that are not met or not built are listed in signoff/pending, which CI prints.
 
-RESULTS_TABLE
+The run is `signoff run signoff/wootick.toml` from .ci/run on a clean clone of commit a902b3d, whose netlist of the seven blocks has sha256 37cf4b7bf472c116 (the bench prints it). Every figure below is from the schematic.
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| lock_typical | locked = 1 at tt | 1 | | | met |
+| lock_corners | locked = 1 at every corner | 1 | 1 | 1 | met |
+| spur | at most -32 dBc | -98.9 dBc | -75.4 dBc | -64.6 dBc | met |
+| power | at most 32 mW at tt | 2.48 mW | (2.55 mW) | (2.79 mW) | met |
+| agreement | at most 20 % | | | | pending: the model is not built |
+| range_low, range_high, band_overlap | 2.4 to 4.0 GHz, overlap at least 10 % | | | | pending: the osc bench is not built |
+| fine_step, msb_monotonic | at most 1.5 MHz, no negative MSB step | | | | pending: the osc bench is not built |
+| duty | 50 ± 3 % | | | | pending: the duty bench is not built |
+| lock_time, bandwidth, peaking, jitter | 2 µs, 5 to 20 MHz, 2.5 dB, 5.0 ps | | | | pending: the model is not built |
+| logic_failures, logic_cases, logic_reset | 0, at least 8, 0 | | | | pending: the logic bench is not built |
+| setup_slack, hold_slack, route_violations | 0, 0, 0 | | | | pending: the OpenROAD flow is not built |
+
+Power is the supply power of the locked window (2.17, 2.24 and 2.48 mW) plus 0.31 mW of logic power from OpenSTA on the synthesised netlist at 400 MHz. The row holds power at tt only, so the ss and ff values are given for reference.
 
 Other figures printed by the same runs:
 
-OTHER_TABLE
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Preset band and code | 5, 780 | 5, 615 | 5, 526 |
+| Free-running frequency at the preset | 3.20006 GHz | 3.20288 GHz | 3.20254 GHz |
+| Detector switching point, divided edge after reference at the pins | 22.72 ps | 30.04 ps | 18.23 ps |
+| Phase error at the first edge | 40.16 ps | 40.19 ps | 40.20 ps |
+| Slew at w = 32 with adaptation off | -4.60 ps a cycle | -3.98 ps a cycle | -3.67 ps a cycle |
+| Worst phase error over the last 16 of 72 cycles | 1.54 ps | 1.65 ps | 2.07 ps |
+| Output duty cycle over the locked window | 49.98 % | 50.14 % | 49.87 % |
+
+The phase error is taken at the detector's pins at vdd/2 and counted from the detector's switching point, which the bench finds by bisection on the detector alone. Every reference cycle of the locked window holds exactly one divided edge, and every divided period exactly eight output edges. The loop is noiseless, so no figure here is random jitter.
 
 The lock transient at tt, drawn by doc/plot_lock.py from the bench's cycle table:
 
@@ -38,7 +64,15 @@ Both need the sign-off command `signoff`, which is installed on the machine and 
 
 ## CPU time
 
-CPU_TABLE
+| Bench | Corner | CPU time |
+|---|---|---|
+| loop (signoff, the run above) | tt | 1680 s |
+| loop | ss | 1666 s |
+| loop | ff | 1729 s |
+| pytest (decoder and measurement tests) | none | under 1 s |
+| Synthesis and OpenSTA power (make synth, make logic-power) | tt | about 6 s |
+
+CI ran for 1793 s of wall time on eight cores, with the three corners of the loop bench side by side. The block benches in bench/ are run by hand and not in CI. Their CPU times, from the runs made while designing each block, are about 110 s a corner for ring_tune, 30 s for buffer_tune, 20 minutes at tt for divider_tune, 12 to 13 minutes a corner for bbpd_tune, 100 to 120 s for band_tune, 14 to 34 s for dac_tune.py nominal and 220 s for its 16-seed run, and 86 s for dac_tune.sp.
 
 ## Layout of the project
 
