@@ -53,4 +53,4 @@ With a pulse source for the reference, ngspice stopped at ss with "Timestep too 
 Loop had not settled after 56 cycles
 ------------------------------------
 
-The fixed-weight slew (w = 32, KI·w = 1/4 LSB a cycle for 12 decisions) winds acc up by about 2 to 3 LSB in the direction of the slew. At the settled KI of 1/128 the weight then hunts between 8 and 16 for 30 to 40 cycles while acc returns, and the worst error over the last 16 of 56 cycles was 9.3 ps at tt and 7.2 ps at ff. The loop bench now runs 72 reference cycles. In the 80-cycle runs the error stayed within 5 ps from cycle 20 at tt, 41 at ss and 39 at ff.
+The fixed-weight slew (w = 32, KI·w = 1/4 LSB a cycle for 12 decisions) winds acc up by about 2 to 3 LSB in the direction of the slew. At the settled KI of 1/128 the weight then hunts between 8 and 16 for 30 to 40 cycles while acc returns, and the worst error over the last 16 of 56 cycles was 9.3 ps at tt and 7.2 ps at ff (schematic loop runs made by signoff sim while designing, not kept). The loop bench now runs 72 reference cycles. In the 80-cycle clean-clone run of commit 466a934 the error stayed within 5 ps from cycle 20 at tt, 41 at ss and 39 at ff (schematic).
