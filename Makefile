@@ -31,6 +31,15 @@ include mk/logic.mk
 loop: all
 	signoff sim signoff/wootick.toml loop --corner $(CORNER)
 
+MODE ?= div8
+
+# the committed cold-start plot is the divide-by-8 run
+.PHONY: model
+model: venv
+	$(PY) -m wootick.logic_bench --model $(MODE) --out build/model/$(MODE)
+	$(PY) doc/plot_cold_start.py build/model/$(MODE)/cold_start_$(MODE).csv \
+		$(if $(filter div8,$(MODE)),doc/cold_start.png,build/model/cold_start_$(MODE).png)
+
 pytest: venv
 	$(PY) -m pytest -q tests
 

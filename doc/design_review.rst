@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had only the specification and the plan. They worked concrete cases through it and reported each fault with the case that shows it. A second reading of the plan added cases 11 to 14. Each fault is listed below with its fix and the test or run that covers it. "Not built yet" names the part that will bring the test, and each such part stands in signoff/pending.
+The plan was reviewed before any circuit was drawn, by reviewers who had only the specification and the plan. They worked concrete cases through it and reported each fault with the case that shows it. A second reading of the plan added cases 11 to 14. Each fault is listed below with its fix and the test or run that covers it. A row that a covering test still misses stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -16,17 +16,17 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - A band search that counts at mid code keeps the band below the target in 42 to 48 % of targets, and acc then rests on a rail.
      - serious
      - Count the neighbouring band and keep the nearer one. A fine code at a rail steps the band and searches again.
-     - Not built yet (band search, logic bench).
+     - Logic bench cases band_top_target and band_edge_sweep (targets 0.3 % either side of the top of bands 0 to 6 in the model), step_retry, which forces a result beyond a rail after the frequency step, end_band_targets and near_rail_target. A result beyond a rail moves the band one step toward the target and reruns the step, at most twice, and at band 0 or 7 a result on the outer rail loads the rail.
    * - 2
      - A bang-bang detector pulls in at most about 6 % of frequency error, so an uncounted start false-locks while slipping cycles.
      - serious
      - A counted frequency step at codes 256 and 768 sets acc within about 1.5 %. Lock needs an exact 64-cycle count, and a count error is loss of lock.
-     - Not built yet (sequencer, lock detector, logic bench).
+     - Logic bench cases cold_start_div6/8/10 at both ends of the spread, calibration_fail_high and calibration_fail_low, and divider_write. In every case lock may rise only after 64 cycles with exactly 64 divided edges.
    * - 3
      - Three binary band legs are affine and cannot give geometric bands, and the assumed spread of ±20 % is too small for a constant-gm current.
      - serious
      - Seven thermometer legs decoded from band[2:0].
-     - bench/band_tune.sp gave steps within 1 % of 1.215 at tt, ss and ff with the first band diode. It was not rerun after the diode became a k=60 stack. Range and overlap rows wait for the osc bench.
+     - The osc bench measures every band at codes 0 and 1023 at tt, ss and ff (rows range_low, range_high and band_overlap). The bands came out 12 to 15 % apart, not 18 %, with overlaps of 36 to 42 % of the fine range.
    * - 4
      - The DAC decoder gave code 7 more current than code 8 (a step of -15 LSB) because codes 0 to 7 turned h1 on.
      - serious
@@ -36,17 +36,17 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - Unit sources sized for 3 sigma fail the MSB step in about 30 % of 16-seed runs.
      - serious
      - Units sized for 4.5 sigma at the lowest band and 0 °C, as k=60 stacks in strong inversion.
-     - The 16-seed run of bench/dac_tune.py at tt and 0 °C gave a worst step error of +0.97 LSB and no negative step, with the first DAC, whose units were not yet steered. It was not rerun since. The msb_monotonic row waits for the osc bench.
+     - The osc bench's msb_monotonic row over 16 seeds at every corner, with a failure rate from 1000 draws of the measured unit spread. Each unit is a k=60 stack, so its mismatch is taken as that of 60 times its fins in series.
    * - 6
      - The plan's 10 MHz was the proportional crossover. The jitter transfer was 19 MHz wide with 2.3 dB of peaking, and KI = 1/32 lay outside the register range.
      - serious
      - Settle at KR = 1/4 and KI = 1/128, with KI down to 2^-8.
-     - Not built yet (model bench: bandwidth and peaking rows at half and twice the detector noise).
+     - model.bandwidth_mhz and model.peaking_db at the estimated detector noise and at half and twice it.
    * - 7
      - KR boost and loss of lock shared a trigger, so leaving hold with a 20 ps offset cleared lock and restarted acquisition.
      - serious
      - Loss of lock is a count error only. Hold exit resumes at w = 1 and keeps lock.
-     - Not built yet (lock detector, hold, logic bench).
+     - Logic bench cases hold_200us and kr_boost. Hold exit now starts at the acquisition weight, because the phase walks by nanoseconds over a long hold (case 18).
    * - 8
      - A 40-cycle transistor run could not show lock, because the lock flag needs 64 cycles after w reaches 1 and the cosim had no presets.
      - serious
@@ -66,19 +66,59 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - In lock the divided-edge counter changes on the edge that its synchroniser samples, so a count can read 63 or 65 and a good clock is moved to codes 256 and 768.
      - serious
      - Capture the Gray counter on the falling reference edge, half a period from the locked edge, and add a long locked case with jitter and swept clock skew.
-     - Not built yet (lock detector, logic bench).
+     - Logic bench case long_lock_skew (20 000 locked cycles, skew swept over ±1 ns with reference jitter). The planted fault gray_capture_rising moves the capture to the rising edge.
    * - 12
      - The tuning span of 3.39:1 is smaller than the 3.85:1 that a spread of 0.65 to 1.5 needs, and the corners pair temperature and resistor spread so that a crossing can fail unseen.
      - serious
      - Bands 18 % apart and a fine range of 23 % (3.94:1). Band and DAC are built to this plan. Cold with +15 % resistors and hot with -15 % resistors become range rows.
-     - Band step ratios in bench/band_tune.sp, as for case 3. Range rows at the crossings wait for the osc bench.
+     - Rows range_high_cold and range_low_hot of the osc_range bench. range_high_cold misses (see signoff/pending).
    * - 13
      - Band search can keep a band whose top lies just below the target, because the two counts round to a tie or the wrong way, and recovery then reruns only the frequency step.
      - serious
      - Choose between the last two bands by a 128-cycle count of the lower one at the centre of their overlap, and rerun the band search after every loss of lock.
-     - Not built yet (band search, logic bench).
+     - Logic bench cases band_top_target and loss_of_lock. The last choice counts the lower band at code 816, the centre of the overlap for bands 12 to 15 % apart.
    * - 14
      - A count that fails during hold reruns calibration in the middle of memory training.
      - serious
      - During hold a failed count only clears lock and sets a status bit. Recovery starts after release.
-     - Not built yet (hold, logic bench case long enough to slip an edge).
+     - Logic bench case hold_200us. A failed count during hold only sets a status bit, and lock is judged again after release.
+
+Review after the first loop
+---------------------------
+
+A noise estimate made after the first loop locked (ngspice .noise of bias, band and DAC into vring held at 0.337 V, band 5 code 780 at tt, with an oscillator gain of 0.885 GHz/mA from a current sweep and the ring's impulse sensitivity from charge kicks) found a fault that the plan's budget had missed. The plan was changed and the change was read again by a reviewer who had only the specification, the plan and the estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The constant-gm bias's current noise reached vring about 245 times larger, 1.39 nA/√Hz at 1 MHz, which is about -61 dBc/Hz at 1 MHz and 14 to 32 ps rms over 10 kHz to 200 MHz. The ring alone gave about -94 dBc/Hz.
+     - serious
+     - An RC low-pass on nbias after the bias, with a bypass switch that the logic drives through ``fast``.
+     - The model bench prints the chain's current noise into vring at 1 kHz, 1 MHz and 10 MHz and its share of the jitter (model.bias_jitter_ps, at most 0.4 ps).
+   * - 16
+     - A 300 kHz filter is not enough, because between the integral zero and the loop corner the loop suppresses oscillator noise only to first order. It still left 2.4 to 4.7 ps, and 5.5 to 6.1 ps with the resistor's own noise at σ = 2 ps.
+     - serious
+     - A corner of tens of kilohertz at the fast extreme of R and C, budgeted as 0.4 ps through the loop at σ = 2 ps.
+     - model.bias_jitter_ps at every corner.
+   * - 17
+     - With the capacitor on the beta multiplier's diode node at the first cut's current, settling through the bypass took 0.8 to 1.0 µs and lock 2.3 to 2.5 µs.
+     - serious
+     - The bias runs at ten times the current, which lowers its relative noise and its node impedance, and the capacitor settles through the bypass during the band search. A replica precharge was not adopted, because its offset would leave a slow residual.
+     - The model bench prints the bias settling time with fast high and the drift after fast falls (model.bias_drift_lsb_per_cycle), and the lock_time row includes the settling.
+   * - 18
+     - In hold the loop is open and the phase walks by about 3.7 ns rms in 200 µs, so a 64-cycle count fails within about 17 µs in half of all holds and a band search follows memory training.
+     - serious
+     - During hold, counts are judged over 1024 cycles with ±2 and a miss only sets a status bit. On release the loop reacquires phase from the frozen acc without a band search.
+     - Logic bench case with a 200 µs hold.
+   * - 19
+     - Loss of lock reran the band search with fast low, so leg-switching kicks on nbias decayed over 530 ns against 20 ns of settling a count. The filter corner also spread to 415 kHz at the fast extreme.
+     - minor
+     - fast rises on every entry to the band search, and the corner is set at the fast extreme of R and C.
+     - Logic bench case of loss of lock and recovery; model.bias_jitter_ps at ff.

@@ -54,3 +54,53 @@ Loop had not settled after 56 cycles
 ------------------------------------
 
 The fixed-weight slew (w = 32, KI·w = 1/4 LSB a cycle for 12 decisions) winds acc up by about 2 to 3 LSB in the direction of the slew. At the settled KI of 1/128 the weight then hunts between 8 and 16 for 30 to 40 cycles while acc returns, and the worst error over the last 16 of 56 cycles was 9.3 ps at tt and 7.2 ps at ff (schematic loop runs made by signoff sim while designing, not kept). The loop bench now runs 72 reference cycles. In the 80-cycle clean-clone run of commit 466a934 the error stayed within 5 ps from cycle 20 at tt, 41 at ss and 39 at ff (schematic).
+
+Bias noise reached the ring unfiltered
+--------------------------------------
+
+The constant-gm bias of the first loop put 1.39 nA/√Hz into vring at 1 MHz, which is about 14 to 32 ps of integrated jitter. The bias now runs at twenty times its first current with the same current density, so nbias keeps its voltage, and feeds the band mirror through a 3.3 MΩ and 40 pF low-pass (1.2 kHz, 1.7 kHz with R and C both at -15 %). A transmission gate of 16 fins bypasses the resistor while fast is high. The bias part of the current noise into vring fell to 12, 8 and 17 pA/√Hz at 1 MHz at tt, ss and ff (wootick/chain.py run at each corner from a scratch driver while designing).
+
+Ten times the bias current settled too slowly
+---------------------------------------------
+
+At ten times the first current the capacitor settled to 0.1 % in 856 ns at ss with fast high, over the 700 ns that the lock-time budget leaves, because core and bypass gave 2.4 kΩ into 46 pF and the start-up kick charged it with only 65 µA. The core now runs at twenty times the current, the bypass has 16 fins and the kick 8 fins, and settling takes 335, 525 and 209 ns at tt, ss and ff. A 16-fin kick was barely faster and leaked into pgate at 105 °C.
+
+A 60 kHz filter corner failed the noise budget
+----------------------------------------------
+
+With 66 kΩ and 40 pF the filter resistor's own thermal noise dominated above the corner, and the bias part reached 121 pA/√Hz at 1 MHz at ff, several times its share. The resistor is now 3.3 MΩ, so its noise is filtered from 1.2 kHz on, and the capacitor is the largest that settles through the bypass in time.
+
+A 1 GΩ shunt moved nbias
+------------------------
+
+The loop deck set ``rshunt=1e9`` so that the floating dynamic nodes of the divider and detector converge at the operating point. Through the 3.3 MΩ filter resistor that shunt draws about 1 nA and left nbias 3.1 mV low, and the DAC current 5.5 % low, at tt. Decks that hold the bias now use ``rshunt=1e12``, which leaves an error of 0.006 %.
+
+.noise needs an AC source
+-------------------------
+
+The .noise analysis of the tuning chain stopped with "Too many iterations without convergence" while its input source had no AC value. The supply source now carries ``ac 1``. ``write`` after ``noise`` also saved the integrated plot instead of the spectrum, so the deck selects ``setplot noise1`` first.
+
+KR boost never returned
+-----------------------
+
+The first loop returned KR from its boost after 256 consecutive decisions at w = 1. Bang-bang dither gives a run of eight equal decisions, and so w = 2, every 100 to 250 cycles in a settled loop, so in the model the boost stayed on and the lock flag never rose in five of six cold starts. The boost now returns after a count of decisions at w = 1 since it switched on, and in calibrated acquisitions after 64 of them.
+
+Lock flag waited for the boost
+------------------------------
+
+Acquisition began at the preset weight of 32, and the phase left by the frequency step (up to a reference period) drove w up through three doublings in a row, so the boost switched on about 25 decisions into every acquisition. Lock then waited 256 decisions at w = 1 for KR to return, and the flag rose at cycles 908 to 1185 although the phase had settled by cycle 617 to 785. Calibrated acquisitions now start at w = 256, the opening slew does not count toward the boost, and the boost returns after 64 decisions at w = 1. The attempts are recorded in signoff/pending under logic_failures.
+
+Band search misled by the settling bias
+---------------------------------------
+
+The filtered bias takes 335, 525 and 209 ns at tt, ss and ff to settle with fast high, and the sequencer starts counting after 80 ns, so the first band-search counts read the oscillator about 5 to 15 % slow and can pick a band one step too high. In the model at tt at 2.4 GHz the step then interpolated to code -36 and the logic failed calibration on every seed. A step result beyond a rail now moves the band one step toward the target, with fast high for the change, and reruns the step, at most twice.
+
+Gray counter stayed unknown in simulation
+-----------------------------------------
+
+With rst_n low from time zero, Icarus sees no falling edge, so the counter in the divider domain, which idles during reset, was never cleared and the band search latched X. Testbenches drive rst_n low with a falling edge after time zero.
+
+Detector sigma of a few femtoseconds
+------------------------------------
+
+The detector's input-referred noise came out at 6, 13 and 6 fs at tt, ss and ff, far below the 1 ps the plan assumed, because the plan's figure stood for the whole jitter at the detector. The model bench first sized its phase modulation from the detector's own sigma, which left the tone below the loop's dither. The modulation is now a quarter of the total jitter at the detector, which is set by the dither and the tuning chain's noise (1.7 to 2.5 ps).

@@ -1,12 +1,14 @@
 module wootick_cosim (
-    input  logic [38:0] vin,
-    output logic [70:0] vout
+    input  logic [40:0] vin,
+    output logic [72:0] vout
 );
 
   logic        ref_clk;
   logic        rst_n;
   logic        early;
+  logic        div;
   logic        hold;
+  logic        preset_skip;
   logic [2:0]  preset_band;
   logic [9:0]  preset_code;
   logic [3:0]  preset_weight;
@@ -22,20 +24,30 @@ module wootick_cosim (
   logic [7:1]  g;
   logic        s0;
   logic        s1;
+  logic        fast;
+  logic        lock;
   logic [9:0]  dac_code;
   logic [9:0]  acc_code;
   logic [3:0]  weight_exp;
 
+  logic [31:0] prdata;
+  logic        pready;
+  logic        pslverr;
+
   // the first d_cosim pin is the most significant bit of each vector
-  assign {ref_clk, rst_n, early, hold, preset_band, preset_code, preset_weight, preset_adapt_off,
-          preset_ki, preset_kr, div_sel} = vin;
+  assign {ref_clk, rst_n, early, div, hold, preset_skip, preset_band, preset_code, preset_weight,
+          preset_adapt_off, preset_ki, preset_kr, div_sel} = vin;
 
-  assign vout = {t, l, h0, h1, g, s0, s1, dac_code, acc_code, weight_exp};
+  assign vout = {t, l, h0, h1, g, s0, s1, fast, lock, dac_code, acc_code, weight_exp};
 
+  // no bus in the transistor loop, so the straps give every register
   wootick_logic logic_core (
       .ref_clk,
       .rst_n,
       .early,
+      .div,
+      .hold,
+      .preset_skip,
       .preset_band,
       .preset_code,
       .preset_weight,
@@ -43,6 +55,14 @@ module wootick_cosim (
       .preset_ki,
       .preset_kr,
       .div_sel,
+      .psel(1'b0),
+      .penable(1'b0),
+      .pwrite(1'b0),
+      .paddr(8'd0),
+      .pwdata(32'd0),
+      .prdata,
+      .pready,
+      .pslverr,
       .t,
       .l,
       .h0,
@@ -50,6 +70,8 @@ module wootick_cosim (
       .g,
       .s0,
       .s1,
+      .fast,
+      .lock,
       .dac_code,
       .acc_code,
       .weight_exp

@@ -9,23 +9,37 @@ module wootick_gain_adapt (
     input  logic [1:0] doublings_q,
     input  logic [8:0] at_one_q,
     input  logic       boost_q,
+    input  logic       slewing_q,
+    input  logic       short_return,
     output logic [3:0] weight_d,
     output logic [2:0] run_d,
     output logic [1:0] doublings_d,
     output logic [8:0] at_one_d,
-    output logic       boost_d
+    output logic       boost_d,
+    output logic       slewing_d
 );
 
   localparam logic [3:0] WeightMax = 4'd8;
   localparam logic [2:0] RunLast = 3'd7;
   localparam logic [1:0] DoublingsForBoost = 2'd3;
   localparam logic [8:0] CyclesAtOne = 9'd256;
+  localparam logic [8:0] CyclesAtOneShort = 9'd64;
+  localparam logic [3:0] SlewLast = 4'd6;
 
   logic sign_change;
   logic overflow;
+  logic exempt;
+  logic trigger;
+  logic [8:0] at_one_last;
 
   assign sign_change = seen && (early != early_q);
   assign overflow    = adaptive && !sign_change && (run_q == RunLast);
+
+  // the slew that opens a calibrated or hold acquisition at w_max is not counted towards the boost.
+  // it overshoots and doubles back to w_max after its first sign change, so it ends only when w
+  // first falls below 64
+  assign exempt    = slewing_q && weight_q >= WeightMax;
+  assign slewing_d = slewing_q && weight_d >= SlewLast;
 
   // weight, applied to the decision that changes it
   always_comb begin
@@ -43,19 +57,23 @@ module wootick_gain_adapt (
     end else if (overflow) begin
       weight_d    = weight_q >= WeightMax ? WeightMax : weight_q + 4'd1;
       run_d       = 3'd0;
-      doublings_d = doublings_q == DoublingsForBoost ? doublings_q : doublings_q + 2'd1;
+      doublings_d = exempt || doublings_q == DoublingsForBoost ? doublings_q : doublings_q + 2'd1;
     end
   end
 
-  // kr boost
+  // kr boost. decisions at w = 1 are counted from the last trigger, not in one run, because a
+  // settled loop still doubles w now and then and a run of 256 is rarely reached
+  assign trigger = overflow && !exempt && doublings_d == DoublingsForBoost;
+  assign at_one_last = short_return ? CyclesAtOneShort : CyclesAtOne;
+
   always_comb begin
-    if (!adaptive || weight_d != 4'd0) at_one_d = 9'd0;
-    else if (at_one_q == CyclesAtOne) at_one_d = at_one_q;
+    if (!adaptive || trigger) at_one_d = 9'd0;
+    else if (weight_d != 4'd0 || at_one_q == at_one_last) at_one_d = at_one_q;
     else at_one_d = at_one_q + 9'd1;
 
     if (!adaptive) boost_d = 1'b0;
-    else if (overflow && doublings_d == DoublingsForBoost) boost_d = 1'b1;
-    else if (at_one_d == CyclesAtOne) boost_d = 1'b0;
+    else if (trigger) boost_d = 1'b1;
+    else if (at_one_d == at_one_last) boost_d = 1'b0;
     else boost_d = boost_q;
   end
 

@@ -2,6 +2,9 @@ module wootick_logic (
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic        early,
+    input  logic        div,
+    input  logic        hold,
+    input  logic        preset_skip,
     input  logic [2:0]  preset_band,
     input  logic [9:0]  preset_code,
     input  logic [3:0]  preset_weight,
@@ -9,6 +12,14 @@ module wootick_logic (
     input  logic [3:0]  preset_ki,
     input  logic [3:0]  preset_kr,
     input  logic [1:0]  div_sel,
+    input  logic        psel,
+    input  logic        penable,
+    input  logic        pwrite,
+    input  logic [7:0]  paddr,
+    input  logic [31:0] pwdata,
+    output logic [31:0] prdata,
+    output logic        pready,
+    output logic        pslverr,
     output logic [30:0] t,
     output logic [4:0]  l,
     output logic        h0,
@@ -16,18 +27,51 @@ module wootick_logic (
     output logic [7:1]  g,
     output logic        s0,
     output logic        s1,
+    output logic        fast,
+    output logic        lock,
     output logic [9:0]  dac_code,
     output logic [9:0]  acc_code,
     output logic [3:0]  weight_exp
 );
 
   localparam logic [3:0] WeightMax = 4'd8;
+  localparam logic [3:0] WeightAcquire = 4'd8;
 
   logic        running;
-  logic        load;
   logic        adaptive;
   logic [3:0]  weight_preset;
 
+  // registers
+  logic        enable;
+  logic [1:0]  divide_select;
+  logic        hold_register;
+  logic [3:0]  ki;
+  logic [3:0]  kr;
+  logic        skip;
+  logic [2:0]  band_preset;
+  logic [9:0]  code_preset;
+  logic [3:0]  weight_register;
+  logic [7:0]  adapt_off;
+  logic        restart;
+  logic [31:0] status;
+
+  // sequencer
+  logic        hold_synced;
+  logic [11:0] edge_count;
+  logic [2:0]  state;
+  logic [2:0]  band;
+  logic        fast_q;
+  logic        lock_q;
+  logic        error;
+  logic        hold_miss;
+  logic [7:0]  loss_count;
+  logic        loop_run;
+  logic        acc_load;
+  logic [17:0] acc_value;
+  logic        acquire_start;
+  logic        acquire_adaptive;
+
+  // loop state
   logic [7:0]  cycle_q;
   logic        seen_q;
   logic        early_q;
@@ -36,6 +80,8 @@ module wootick_logic (
   logic [1:0]  doublings_q;
   logic [8:0]  at_one_q;
   logic        boost_q;
+  logic        slewing_q;
+  logic        short_return_q;
   logic [7:0]  residue_q;
   logic [17:0] acc_q;
 
@@ -44,6 +90,7 @@ module wootick_logic (
   logic [1:0]  doublings_d [2];
   logic [8:0]  at_one_d    [2];
   logic        boost_d     [2];
+  logic        slewing_d   [2];
   logic [17:0] acc_d       [2];
   logic [7:0]  residue_d   [2];
   logic [9:0]  modulated   [2];
@@ -51,6 +98,15 @@ module wootick_logic (
   logic [4:0]  binary      [2];
   logic        half0       [2];
   logic        half1       [2];
+
+  // open loop: search, step, hold and off
+  logic [17:0] static_acc;
+  logic [7:0]  static_residue;
+  logic [9:0]  static_code;
+  logic [30:0] static_units;
+  logic [4:0]  static_binary;
+  logic        static_half0;
+  logic        static_half1;
 
   logic [30:0] preset_units;
   logic [4:0]  preset_binary;
@@ -64,16 +120,94 @@ module wootick_logic (
   logic        h0_q;
   logic        h1_q;
 
+  logic [9:0]  shown_code;
+  logic [2:0]  shown_band;
+  logic [3:0]  shown_weight;
+
   wootick_reset_sync reset_sync (
       .ref_clk,
       .rst_n,
       .running
   );
 
-  // presets are reloaded on every edge until the reset release has passed the synchroniser
-  assign load = !running;
-  assign adaptive = cycle_q >= preset_adapt_off;
-  assign weight_preset = preset_weight > WeightMax ? WeightMax : preset_weight;
+  wootick_synchroniser hold_sync (
+      .ref_clk,
+      .rst_n,
+      .clear(!running),
+      .value(hold),
+      .synced(hold_synced)
+  );
+
+  wootick_edge_counter edge_counter (
+      .ref_clk,
+      .rst_n,
+      .running,
+      .div,
+      .count(edge_count)
+  );
+
+  wootick_registers registers (
+      .ref_clk,
+      .rst_n,
+      .strap_skip(preset_skip),
+      .strap_band(preset_band),
+      .strap_code(preset_code),
+      .strap_weight(preset_weight),
+      .strap_adapt_off(preset_adapt_off),
+      .strap_ki(preset_ki),
+      .strap_kr(preset_kr),
+      .strap_div_sel(div_sel),
+      .psel,
+      .penable,
+      .pwrite,
+      .paddr,
+      .pwdata,
+      .prdata,
+      .pready,
+      .pslverr,
+      .status,
+      .enable,
+      .div_sel(divide_select),
+      .hold(hold_register),
+      .ki,
+      .kr,
+      .skip,
+      .band(band_preset),
+      .code(code_preset),
+      .weight(weight_register),
+      .adapt_off,
+      .restart
+  );
+
+  wootick_sequencer sequencer (
+      .ref_clk,
+      .rst_n,
+      .running,
+      .enable,
+      .skip,
+      .restart,
+      .hold(hold_synced || hold_register),
+      .preset_band(band_preset),
+      .preset_code(code_preset),
+      .edge_count,
+      .weight_q,
+      .boost_q,
+      .state,
+      .band,
+      .fast(fast_q),
+      .lock(lock_q),
+      .error,
+      .hold_miss,
+      .loss_count,
+      .loop_run,
+      .acc_load,
+      .acc_value,
+      .acquire_start,
+      .acquire_adaptive
+  );
+
+  assign adaptive = cycle_q >= adapt_off;
+  assign weight_preset = weight_register > WeightMax ? WeightMax : weight_register;
 
   // early arrives half a cycle before the edge, so both outcomes are computed ahead and early only selects
   for (genvar decision = 0; decision < 2; decision++) begin : step
@@ -89,15 +223,18 @@ module wootick_logic (
         .doublings_q,
         .at_one_q,
         .boost_q,
+        .slewing_q,
+        .short_return(short_return_q),
         .acc_q,
         .residue_q,
-        .ki_exp(preset_ki),
-        .kr_exp(preset_kr),
+        .ki_exp(ki),
+        .kr_exp(kr),
         .weight_d(weight_d[decision]),
         .run_d(run_d[decision]),
         .doublings_d(doublings_d[decision]),
         .at_one_d(at_one_d[decision]),
         .boost_d(boost_d[decision]),
+        .slewing_d(slewing_d[decision]),
         .acc_d(acc_d[decision]),
         .residue_d(residue_d[decision]),
         .dac_code(modulated[decision]),
@@ -108,8 +245,25 @@ module wootick_logic (
     );
   end
 
+  assign static_acc = acc_load ? acc_value : acc_q;
+
+  wootick_sigma_delta static_sigma_delta (
+      .code(static_acc),
+      .residue_q,
+      .residue_d(static_residue),
+      .dac_code(static_code)
+  );
+
+  wootick_dac_decoder static_decoder (
+      .code(static_code),
+      .units(static_units),
+      .binary(static_binary),
+      .half0(static_half0),
+      .half1(static_half1)
+  );
+
   wootick_dac_decoder preset_decoder (
-      .code(preset_code),
+      .code(code_preset),
       .units(preset_units),
       .binary(preset_binary),
       .half0(preset_half0),
@@ -117,76 +271,100 @@ module wootick_logic (
   );
 
   wootick_band_decoder band_decoder (
-      .band(preset_band),
+      .band(shown_band),
       .legs
   );
 
-  // loop state
+  // loop state, loaded with the presets until the reset release has passed the synchroniser
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      cycle_q     <= 8'd0;
-      seen_q      <= 1'b0;
-      early_q     <= 1'b0;
-      weight_q    <= 4'd0;
-      run_q       <= 3'd0;
-      doublings_q <= 2'd0;
-      at_one_q    <= 9'd0;
-      boost_q     <= 1'b0;
-      residue_q   <= 8'd0;
-    end else if (load) begin
-      cycle_q     <= 8'd0;
-      seen_q      <= 1'b0;
-      early_q     <= 1'b0;
-      weight_q    <= weight_preset;
-      run_q       <= 3'd0;
-      doublings_q <= 2'd0;
-      at_one_q    <= 9'd0;
-      boost_q     <= 1'b0;
-      residue_q   <= 8'd0;
+      cycle_q        <= 8'd0;
+      seen_q         <= 1'b0;
+      early_q        <= 1'b0;
+      weight_q       <= 4'd0;
+      run_q          <= 3'd0;
+      doublings_q    <= 2'd0;
+      at_one_q       <= 9'd0;
+      boost_q        <= 1'b0;
+      slewing_q      <= 1'b0;
+      short_return_q <= 1'b0;
+      residue_q      <= 8'd0;
     end else begin
-      cycle_q     <= cycle_q == 8'hff ? cycle_q : cycle_q + 8'd1;
-      seen_q      <= 1'b1;
-      early_q     <= early;
-      weight_q    <= weight_d[early];
-      run_q       <= run_d[early];
-      doublings_q <= doublings_d[early];
-      at_one_q    <= at_one_d[early];
-      boost_q     <= boost_d[early];
-      residue_q   <= residue_d[early];
+      if (!running || acquire_start) begin
+        // acquisitions after calibration and hold start adaptive at the acquisition weight, and only the
+        // preset start keeps the preset weight, adapt_off and the long boost return
+        cycle_q        <= running && acquire_adaptive ? 8'hff : 8'd0;
+        seen_q         <= 1'b0;
+        early_q        <= 1'b0;
+        weight_q       <= running && acquire_adaptive ? WeightAcquire : weight_preset;
+        run_q          <= 3'd0;
+        doublings_q    <= 2'd0;
+        at_one_q       <= 9'd0;
+        boost_q        <= 1'b0;
+        slewing_q      <= running && acquire_adaptive;
+        short_return_q <= running && acquire_adaptive;
+      end else if (loop_run) begin
+        cycle_q        <= cycle_q == 8'hff ? cycle_q : cycle_q + 8'd1;
+        seen_q         <= 1'b1;
+        early_q        <= early;
+        weight_q       <= weight_d[early];
+        run_q          <= run_d[early];
+        doublings_q    <= doublings_d[early];
+        at_one_q       <= at_one_d[early];
+        boost_q        <= boost_d[early];
+        slewing_q      <= slewing_d[early];
+      end
+      if (!running) residue_q <= 8'd0;
+      else if (loop_run) residue_q <= residue_d[early];
+      else residue_q <= static_residue;
     end
   end
 
-  // datapath carries no reset, so the preset code is loaded on every edge while rst_n is low
+  // datapath carries no reset, so the preset code is loaded on every edge until the release is through
   always_ff @(posedge ref_clk) begin
-    if (load) begin
-      acc_q      <= {preset_code, 8'd0};
-      dac_code_q <= preset_code;
+    if (!running) begin
+      acc_q      <= {code_preset, 8'd0};
+      dac_code_q <= code_preset;
       t_q        <= preset_units;
       l_q        <= preset_binary;
       h0_q       <= preset_half0;
       h1_q       <= preset_half1;
-    end else begin
+    end else if (loop_run) begin
       acc_q      <= acc_d[early];
       dac_code_q <= modulated[early];
       t_q        <= units[early];
       l_q        <= binary[early];
       h0_q       <= half0[early];
       h1_q       <= half1[early];
+    end else begin
+      acc_q      <= static_acc;
+      dac_code_q <= static_code;
+      t_q        <= static_units;
+      l_q        <= static_binary;
+      h0_q       <= static_half0;
+      h1_q       <= static_half1;
     end
   end
 
-  // the dac shows the decoded preset straight from reset, before any reference edge, so that the
-  // oscillator starts at its preset frequency and vbp settles while the loop is held
-  assign dac_code = running ? dac_code_q : preset_code;
-  assign t        = running ? t_q : preset_units;
-  assign l        = running ? l_q : preset_binary;
-  assign h0       = running ? h0_q : preset_half0;
-  assign h1       = running ? h1_q : preset_half1;
-  assign g        = legs;
-  assign s0       = div_sel[0];
-  assign s1       = div_sel[1];
+  // the dac and band show the decoded presets straight from reset, before any reference edge, so
+  // that the oscillator starts at its preset frequency and vbp settles while the loop is held
+  assign shown_code   = running ? dac_code_q : code_preset;
+  assign shown_band   = running ? band : band_preset;
+  assign shown_weight = running ? weight_q : weight_preset;
 
-  assign acc_code   = acc_q[17:8];
-  assign weight_exp = weight_q;
+  assign dac_code   = shown_code;
+  assign t          = running ? t_q : preset_units;
+  assign l          = running ? l_q : preset_binary;
+  assign h0         = running ? h0_q : preset_half0;
+  assign h1         = running ? h1_q : preset_half1;
+  assign g          = legs;
+  assign s0         = divide_select[0];
+  assign s1         = divide_select[1];
+  assign fast       = running ? fast_q : enable && !skip;
+  assign lock       = lock_q;
+  assign acc_code   = running ? acc_q[17:8] : code_preset;
+  assign weight_exp = shown_weight;
+
+  assign status = {loss_count, 1'b0, hold_miss, error, lock_q, shown_weight, shown_code, shown_band, state};
 
 endmodule

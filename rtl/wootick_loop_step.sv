@@ -10,6 +10,8 @@ module wootick_loop_step #(
     input  logic [1:0]  doublings_q,
     input  logic [8:0]  at_one_q,
     input  logic        boost_q,
+    input  logic        slewing_q,
+    input  logic        short_return,
     input  logic [17:0] acc_q,
     input  logic [7:0]  residue_q,
     input  logic [3:0]  ki_exp,
@@ -19,6 +21,7 @@ module wootick_loop_step #(
     output logic [1:0]  doublings_d,
     output logic [8:0]  at_one_d,
     output logic        boost_d,
+    output logic        slewing_d,
     output logic [17:0] acc_d,
     output logic [7:0]  residue_d,
     output logic [9:0]  dac_code,
@@ -44,11 +47,14 @@ module wootick_loop_step #(
       .doublings_q,
       .at_one_q,
       .boost_q,
+      .slewing_q,
+      .short_return,
       .weight_d,
       .run_d,
       .doublings_d,
       .at_one_d,
-      .boost_d
+      .boost_d,
+      .slewing_d
   );
 
   wootick_loop_filter loop_filter (

@@ -1,7 +1,7 @@
-.subckt pll vdd vss en ref early div divb clk_out t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 l0 l1 l2 l3 l4 h0 h1 g1 g2 g3 g4 g5 g6 g7 s0 s1
+.subckt pll vdd vss en fast ref early div divb clk_out t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 l0 l1 l2 l3 l4 h0 h1 g1 g2 g3 g4 g5 g6 g7 s0 s1
 
 * tuning chain
-xbias vdd vss en nbias bias
+xbias vdd vss en fast nbias bias
 xband vdd vss nbias g1 g2 g3 g4 g5 g6 g7 vbp band
 xdac vdd vss vbp t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 l0 l1 l2 l3 l4 h0 h1 vring dac
 xring vring vss p n ring
@@ -22,6 +22,7 @@ Cwdiv div vss {wire_block_ff*1f}
 Cwdivb divb vss {wire_block_ff*1f}
 Cwearly early vss {wire_block_ff*1f}
 Cwref ref vss {wire_block_ff*1f}
+Cwfast fast vss {wire_block_ff*1f}
 
 * control wires from the logic
 Cwt0 t0 vss {wire_block_ff*1f}

@@ -4,8 +4,6 @@ Run under signoff (command bench), which sets SIGNOFF_HEADER, SIGNOFF_NETLIST, S
 """
 
 import hashlib
-import math
-import os
 import re
 import resource
 import subprocess
@@ -14,14 +12,15 @@ from pathlib import Path
 
 import numpy as np
 
-from wootick import measure
+from wootick import measure, tuning
+from wootick.detector import detector_offset, reference_source
+from wootick.ngspice import BenchError, environment, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 F_REF = 400e6
 T_REF = 1 / F_REF
 RATIO = 8
 F_TARGET = RATIO * F_REF
-BAND_STEP = 1.18
 PHASE_START = 40e-12
 WEIGHT_EXPONENT = 5
 ADAPT_OFF_CYCLES = 12
@@ -35,6 +34,7 @@ SETTLE_STOP = 24e-9
 POINT_STOP = 5e-9
 PRESET_STOP = 7e-9
 FIRST_BAND = 5
+BAND_TRIES = 8
 # a 2 ps ceiling reads the ring frequency within 0.1 % of a 0.25 ps run, and closer than 1 ps does
 STEP = "2p"
 
@@ -42,22 +42,10 @@ T_BITS = [f"t{index}" for index in range(30, -1, -1)]
 L_BITS = [f"l{index}" for index in range(4, -1, -1)]
 G_BITS = [f"g{index}" for index in range(7, 0, -1)]
 DEBUG = {"dac": 10, "acc": 10, "wexp": 4}
-CONTROLS = T_BITS + L_BITS + ["h0", "h1"] + G_BITS + ["s0", "s1"]
+CONTROLS = T_BITS + L_BITS + ["h0", "h1"] + G_BITS + ["s0", "s1", "fast"]
 PLL_PORTS = ([f"t{index}" for index in range(31)] + [f"l{index}" for index in range(5)] + ["h0", "h1"]
              + [f"g{index}" for index in range(1, 8)] + ["s0", "s1"])
-OUTPUTS = CONTROLS + [f"{name}{index}" for name, width in DEBUG.items() for index in range(width - 1, -1, -1)]
-
-
-class BenchError(Exception):
-    pass
-
-
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
-    return {name: os.environ[name] for name in names}
+OUTPUTS = CONTROLS + ["lock"] + [f"{name}{index}" for name, width in DEBUG.items() for index in range(width - 1, -1, -1)]
 
 
 def netlist_summary(path):
@@ -67,49 +55,13 @@ def netlist_summary(path):
     return f"read netlist {path} (sha256 {digest}, {len(text.splitlines())} lines, cells {' '.join(cells)})", cells
 
 
-def run_ngspice(deck_path, log_path, tstop=None):
-    """Runs one deck. Fails on a non-zero exit, an abort, a timestep failure or a run that stops short."""
-    with open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log, stderr=subprocess.STDOUT,
-                              cwd=Path(deck_path).parent)
-    text = Path(log_path).read_text(errors="replace")
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exit {done.returncode} on {deck_path.name}; see {log_path}")
-    for bad in ("aborted", "Timestep too small", "simulation interrupted", "doAnalyses: iteration limit"):
-        if bad.lower() in text.lower():
-            raise BenchError(f"ngspice: '{bad}' in {log_path}")
-    return text
-
-
-
-def reference_source(vdd, rising):
-    """A sine through the kit buffer, rising through vdd/2 at the given time and every period from it.
-
-    A sine has no breakpoints, which a pulse's edges gave ngspice to trip on (timestep too small)."""
-    phase = -360 * ((rising / T_REF) % 1)
-    return f"vrefsource ref_source 0 sin({vdd / 2} {vdd / 2} {F_REF:.6e} 0 0 {phase:.6f})"
-
-
 def decode(band, code, select=DIVIDE_SELECT):
-    """Control levels for a preset, as the logic's decoders give them."""
-    units, low = code >> 5, code & 31
-    if 8 <= low <= 23:
-        binary, half1, half0 = low, 0, 1
-    elif low >= 24:
-        binary, half1, half0 = low - 16, 1, 1
-    elif units >= 1:
-        binary, half1, half0, units = low + 16, 1, 1, units - 1
-    else:
-        binary, half1, half0 = low + 16, 0, 0
-    levels = {f"t{index}": int(index < units) for index in range(31)}
-    levels |= {f"l{index}": (binary >> index) & 1 for index in range(5)}
-    levels |= {"h0": half0, "h1": half1, "s0": select & 1, "s1": (select >> 1) & 1}
-    levels |= {f"g{index}": int(band >= index) for index in range(1, 8)}
-    return levels
+    """Control levels for a preset, with fast high for the operating point."""
+    return tuning.decode(band, code, select) | {"fast": 1}
 
 
 def preset_bits(band, code):
-    fields = [(band, 3), (code, 10), (WEIGHT_EXPONENT, 4), (ADAPT_OFF_CYCLES, 8), (KI_EXPONENT, 4), (KR_EXPONENT, 4),
+    fields = [(1, 1), (band, 3), (code, 10), (WEIGHT_EXPONENT, 4), (ADAPT_OFF_CYCLES, 8), (KI_EXPONENT, 4), (KR_EXPONENT, 4),
               (DIVIDE_SELECT, 2)]
     return [(value >> bit) & 1 for value, width in fields for bit in range(width - 1, -1, -1)]
 
@@ -145,7 +97,7 @@ def deck(env, folder, name, band, code, stop, ref_start=None, release=None, star
               "* clock-tree root on the output",
               "xtree clk_out vdd_tree 0 tree_in BUFx12f_ASAP7_75t_L",
               "ctree tree_in 0 5f", "",
-              "xpll vdd 0 en ref early div divb clk_out " + " ".join(PLL_PORTS) + " pll", ""]
+              "xpll vdd 0 en fast ref early div divb clk_out " + " ".join(PLL_PORTS) + " pll", ""]
 
     lines += ["* logic", f".model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p",
               f".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=10p t_fall=10p",
@@ -157,13 +109,13 @@ def deck(env, folder, name, band, code, stop, ref_start=None, release=None, star
         lines.append("vreset reset 0 0")
     else:
         lines.append(f"vreset reset 0 pwl(0 0 {release:.6e} 0 {release + 20e-12:.6e} {vdd})")
-    lines.append("ainputs [ref reset early] [ref_d reset_d early_d] bridge_in")
+    lines.append("ainputs [ref reset early div] [ref_d reset_d early_d div_d] bridge_in")
     lines.append("ahold hold_d tie_low")
     preset_nets = []
     for index, bit in enumerate(presets):
         preset_nets.append(f"preset{index}_d")
         lines.append(f"apreset{index} preset{index}_d {'tie_high' if bit else 'tie_low'}")
-    lines.append("acosim [ref_d reset_d early_d hold_d " + " ".join(preset_nets) + "]")
+    lines.append("acosim [ref_d reset_d early_d div_d hold_d " + " ".join(preset_nets) + "]")
     lines.append("+ [" + " ".join(f"{net}_d" for net in OUTPUTS) + "] logic")
     # d_cosim gives no output at the operating point, so until 50 ps the bridges show the decoded preset
     lines += [f"vrun run 0 pwl(0 0 50p 0 51p {vdd})", "arun [run] [run_d] bridge_in", "arun_n run_d run_n_d gate_not"]
@@ -178,7 +130,9 @@ def deck(env, folder, name, band, code, stop, ref_start=None, release=None, star
     saved = ["v(ref)", "v(div)", "v(clk_out)", "i(vsupply)"] + [f"v({net})" for net in OUTPUTS[len(CONTROLS):]]
     if start is not None:
         lines.append(f".include {start}")
-    # dynamic nodes of the divider and detector float at the operating point without a shunt
+    # dynamic nodes of the divider and detector float at the operating point without a shunt. fast is
+    # high at the operating point, so the shunt's nanoampere on the filtered nbias crosses the bypass and
+    # not the 3.3 megohm resistor, and the filter holds that voltage once the logic lowers fast at 50 ps
     lines += [".options rshunt=1e9", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15", "save " + " ".join(saved),
               f"tran {STEP} {stop:.6e} 0 {STEP}", f"wrdata {name}.dat " + " ".join(saved), *(["wrnodev snapshot.ic"] if snapshot else []), ".endc", ".end"]
     path = folder / f"{name}.sp"
@@ -228,81 +182,35 @@ def settle(env, folder, band):
     return clock_frequency(wave, vdd, SETTLE_STOP - 8e-9), start_state(folder)
 
 
-def choose_preset(env, folder):
-    """Band from a settled mid-code run and the 18 % band step, then the code between two points of that band."""
+def band_points(env, folder, band, start):
     vdd = float(env["SIGNOFF_VDD"])
-    f_mid, start = settle(env, folder, FIRST_BAND)
-    band = min(7, max(0, FIRST_BAND + round(math.log(F_TARGET / f_mid) / math.log(BAND_STEP))))
-    print(f"settled band {FIRST_BAND} code 512: {f_mid / 1e9:.4f} GHz")
-    if band != FIRST_BAND:
-        f_mid, start = settle(env, folder, band)
-        print(f"settled band {band} code 512: {f_mid / 1e9:.4f} GHz")
     points = {}
     for code in (256, 768):
         wave = simulate(env, folder, f"point_b{band}_c{code}", band, code, POINT_STOP, start=start)
         points[code] = clock_frequency(wave, vdd, 1e-9)
-    slope = (points[768] - points[256]) / 512
-    code = 256 + (F_TARGET - points[256]) / slope
     print(f"oscillator points band {band}: code 256 {points[256] / 1e9:.4f} GHz, code 768 {points[768] / 1e9:.4f} GHz")
-    if not 16 <= code <= 1007:
-        raise BenchError(f"3.2 GHz lies at code {code:.0f} of band {band}")
-    return band, int(round(code)), slope, start
+    slope = (points[768] - points[256]) / 512
+    return 256 + (F_TARGET - points[256]) / slope, slope
 
 
-def detector_point(env, folder, name, delay):
-    """Whether the detector calls the divided edge early when it trails the reference by delay, at the pins."""
-    vdd = float(env["SIGNOFF_VDD"])
-    kit = ROOT / "build/kit/asap7sc7p5t_28_L_cdl.sp"
-    high = T_REF / 2 - 20e-12
-    start = 1e-9
-    lines = [f"* detector point, {name}", f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
-             f".include {kit}", f"vsupply vdd 0 {vdd}",
-             reference_source(vdd, start),
-             "xrefbuffer ref_source vdd 0 ref BUFx2_ASAP7_75t_L",
-             # the odd 0.37 ps keeps the two sources' breakpoints apart, which ngspice cannot step between
-             f"vdivsource div_source 0 pulse({vdd} 0 {start + delay + 0.37e-12:.7e} 20p 20p {high:.6e} {T_REF:.6e})",
-             # divb gets its own source so that both cross together, as the divider's outputs do within 2 ps
-             f"vdivbsource divb_source 0 pulse(0 {vdd} {start + delay + 0.37e-12:.7e} 20p 20p {high:.6e} {T_REF:.6e})",
-             "xdivdrive div_source vdd 0 div INVx2_ASAP7_75t_L", "xdivbdrive divb_source vdd 0 divb INVx2_ASAP7_75t_L",
-             "xbbpd vdd 0 ref div divb early bbpd",
-             "cwref ref 0 {wire_block_ff*1f}", "cwdiv div 0 {wire_block_ff*1f}", "cwdivb divb 0 {wire_block_ff*1f}",
-             "cwearly early 0 {wire_block_ff*1f+2f}",
-             ".options rshunt=1e9", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
-             f"tran {STEP} {start + 2.9 * T_REF:.6e} 0 {STEP}", f"wrdata {name}.dat v(ref) v(div) v(early)", ".endc", ".end"]
-    path = folder / f"{name}.sp"
-    path.write_text("\n".join(lines) + "\n")
-    run_ngspice(path, folder / f"{name}.log")
-    wave = measure.read_wrdata(folder / f"{name}.dat", ["v(ref)", "v(div)", "v(early)"], t_end=start + 2.9 * T_REF)
-    t = wave["time"]
-    ref = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")
-    div = measure.crossings(t, wave["v(div)"], vdd / 2, "rise")
-    if len(ref) < 3 or len(div) < 2:
-        raise BenchError(f"detector point {name} gave {len(ref)} reference and {len(div)} divided edges")
-    lag = div[1] - ref[1]
-    delay = ref[1] - (start + T_REF)
-    early = np.interp(ref[2] - 0.2e-9, t, wave["v(early)"])
-    if vdd * 0.2 < early < vdd * 0.8:
-        raise BenchError(f"detector point {name}: early at {early:.3f} V is not a logic level")
-    return lag, early > vdd / 2, delay
+def choose_preset(env, folder):
+    """Walks the bands from band 5 until the target lies well inside one, from two points in each band tried.
 
-
-def detector_offset(env, folder, steps=9):
-    """The lag of the divided edge at which the detector's decision changes, by bisection at the pins.
-
-    Also gives the delay from the reference source to the detector's pin, which aims the loop's start phase."""
-    low, high = -40e-12, 80e-12
-    lag_low, early_low, delay = detector_point(env, folder, "detector_low", low)
-    lag_high, early_high, _ = detector_point(env, folder, "detector_high", high)
-    if not early_low or early_high:
-        raise BenchError(f"detector does not change its decision between lags {lag_low * 1e12:.1f} and {lag_high * 1e12:.1f} ps")
-    for step in range(steps):
-        middle = (low + high) / 2
-        lag, early, _ = detector_point(env, folder, f"detector_{step}", middle)
-        if early:
-            low, lag_low = middle, lag
-        else:
-            high, lag_high = middle, lag
-    return (lag_low + lag_high) / 2, delay
+    No band step is assumed, since the measured steps differ by band and corner."""
+    band = FIRST_BAND
+    tried = {}
+    for _ in range(BAND_TRIES):
+        f_mid, start = settle(env, folder, band)
+        print(f"settled band {band} code 512: {f_mid / 1e9:.4f} GHz")
+        code, slope = band_points(env, folder, band, start)
+        tried[band] = code
+        if 64 <= code <= 960:
+            return band, int(round(code)), slope, start
+        step = 1 if code > 960 else -1
+        if not 0 <= band + step <= 7 or band + step in tried:
+            break
+        band += step
+    raise BenchError(f"3.2 GHz lies inside no band tried: codes {', '.join(f'band {b} {c:.0f}' for b, c in tried.items())}")
 
 
 def analyse(wave, vdd, start_edge):
@@ -398,6 +306,7 @@ def main():
     print(f"phase error at the first edge: {errors[0]:.2f} ps; worst in the last {LOCK_WINDOW} cycles: {worst:.2f} ps")
     print(f"divided edges per reference cycle exact: {bool(np.all(counts[window.start:cycles - 1] == 1))}; "
           f"output edges per divided edge exact: {bool(np.all(fast_window == RATIO))}")
+    print(f"logic lock flag at the end of the run: {int(np.interp(last, wave['time'], wave['v(lock)']) > vdd / 2)}")
     print(f"supply power of the locked window {analog_mw:.3f} mW, logic power from OpenSTA {digital_mw:.3f} mW")
     print(f"free_running_ghz = {f_free / 1e9:.6f}")
     print(f"preset_band = {band}")

@@ -1,0 +1,468 @@
+module wootick_sequencer (
+    input  logic        ref_clk,
+    input  logic        rst_n,
+    input  logic        running,
+    input  logic        enable,
+    input  logic        skip,
+    input  logic        restart,
+    input  logic        hold,
+    input  logic [2:0]  preset_band,
+    input  logic [9:0]  preset_code,
+    input  logic [11:0] edge_count,
+    input  logic [3:0]  weight_q,
+    input  logic        boost_q,
+    output logic [2:0]  state,
+    output logic [2:0]  band,
+    output logic        fast,
+    output logic        lock,
+    output logic        error,
+    output logic        hold_miss,
+    output logic [7:0]  loss_count,
+    output logic        loop_run,
+    output logic        acc_load,
+    output logic [17:0] acc_value,
+    output logic        acquire_start,
+    output logic        acquire_adaptive
+);
+
+  localparam logic [2:0] Off = 3'd0;
+  localparam logic [2:0] Bias = 3'd1;
+  localparam logic [2:0] Search = 3'd2;
+  localparam logic [2:0] Step = 3'd3;
+  localparam logic [2:0] Acquire = 3'd4;
+  localparam logic [2:0] Track = 3'd5;
+  localparam logic [2:0] Hold = 3'd6;
+  localparam logic [2:0] Fail = 3'd7;
+
+  localparam logic [1:0] Check = 2'd0;
+  localparam logic [1:0] Low = 2'd1;
+  localparam logic [1:0] High = 2'd2;
+  localparam logic [1:0] Divide = 2'd3;
+
+  localparam logic [9:0] BiasCycles = 10'd32;
+  // a count reads the divider 2.5 cycles late, so opening the window 11 edges after a code change
+  // leaves the oscillator 8 cycles to settle
+  localparam logic [9:0] SettleEdges = 10'd11;
+  localparam logic [9:0] SearchCount = 10'd32;
+  localparam logic [9:0] FinalCount = 10'd128;
+  localparam logic [9:0] StepCount = 10'd64;
+  localparam logic [9:0] LockCount = 10'd64;
+  localparam logic [9:0] HoldLast = 10'd1023;
+  localparam logic [11:0] HoldLow = 12'd1022;
+  localparam logic [11:0] HoldHigh = 12'd1026;
+  localparam logic [9:0] DivideSteps = 10'd18;
+  localparam logic [7:0] LossMax = 8'hff;
+  localparam logic [1:0] RetryLimit = 2'd2;
+
+  // bands lie 12 to 15 % apart with a fine range of 23 %, so the lower band's codes 534 to 667
+  // up to 1023 overlap the next band and their centre lies at 778 to 845. lsb field 16 keeps the
+  // count code away from a unit switching point
+  localparam logic [17:0] CentreCode = 18'(816 * 256);
+  localparam logic [17:0] LowCode = 18'(256 * 256);
+  localparam logic [17:0] HighCode = 18'(768 * 256);
+  localparam logic [17:0] StepBase = 18'(256 * 256);
+  localparam logic [17:0] CodeMax = 18'(1023 * 256);
+
+  logic [2:0]  state_q, state_d;
+  logic [2:0]  band_q, band_d;
+  logic [9:0]  timer_q, timer_d;
+  logic [11:0] window_start_q, window_start_d;
+  logic [1:0]  bit_q, bit_d;
+  logic [2:0]  result_q, result_d;
+  logic [1:0]  phase_q, phase_d;
+  logic [11:0] count_low_q, count_low_d;
+  logic [11:0] divisor_q, divisor_d;
+  logic [12:0] remainder_q, remainder_d;
+  logic [17:0] quotient_q, quotient_d;
+  logic        negative_q, negative_d;
+  logic        fast_q, fast_d;
+  logic        lock_q, lock_d;
+  logic        error_q, error_d;
+  logic        hold_miss_q, hold_miss_d;
+  logic [7:0]  loss_count_q, loss_count_d;
+  logic [1:0]  retries_q, retries_d;
+  logic        down_q, down_d;
+
+  logic [11:0] count;
+  logic [9:0]  length;
+  logic        window_open;
+  logic        window_close;
+  logic        higher;
+  logic [12:0] difference;
+  logic [12:0] offset;
+  logic [11:0] magnitude;
+  logic        offset_negative;
+  logic        subtract;
+  logic [19:0] stepped;
+  logic        below_rail;
+  logic        above_rail;
+  logic        may_lower;
+  logic        may_raise;
+  logic        rising_slope;
+  logic        too_far;
+  logic        unusable;
+  logic [17:0] stepped_code;
+  logic [11:0] slope;
+  logic        begin_search;
+  logic        begin_preset;
+  logic        begin_acquire;
+  logic        begin_step;
+  logic        begin_retry;
+  logic        retry_down;
+  logic [2:0]  step_band;
+  logic        failed;
+
+  assign count = edge_count - window_start_q;
+  assign length = state_q == Search ? (bit_q == 2'd0 ? FinalCount : SearchCount) : StepCount;
+  assign window_open = timer_q == SettleEdges - 10'd1;
+  assign window_close = timer_q == SettleEdges - 10'd1 + length;
+
+  // frequency step operands
+  assign difference = {1'b0, count} - {1'b0, count_low_q};
+  assign offset = 13'(StepCount) - {1'b0, count_low_q};
+  assign offset_negative = offset[12];
+  assign magnitude = offset_negative ? 12'(-offset) : offset[11:0];
+  assign subtract = remainder_q >= {1'b0, divisor_q};
+  assign quotient_d = phase_q == Divide ? {quotient_q[16:0], subtract} : 18'd0;
+  assign stepped = negative_q ? 20'(StepBase) - 20'(quotient_d) : 20'(StepBase) + 20'(quotient_d);
+  assign below_rail = stepped[19] || stepped == 20'd0;
+  assign above_rail = !stepped[19] && stepped >= 20'(CodeMax);
+  assign stepped_code = stepped[17:0];
+  assign slope = difference[11:0];
+
+  // the quotient must stay below 2, or the step would leave acc on a rail
+  assign rising_slope = !difference[12] && difference != 13'd0;
+  assign too_far = {1'b0, magnitude} >= {slope, 1'b0};
+  assign unusable = !rising_slope || too_far;
+
+  // retries keep one direction, so two bands that each put the target near their shared end
+  // cannot hand it back and forth
+  assign may_lower = band_q != 3'd0 && (retries_q == 2'd0 || (down_q && retries_q != RetryLimit));
+  assign may_raise = band_q != 3'd7 && (retries_q == 2'd0 || (!down_q && retries_q != RetryLimit));
+
+  always_comb begin
+    state_d          = state_q;
+    band_d           = band_q;
+    timer_d          = timer_q + 10'd1;
+    window_start_d   = window_start_q;
+    bit_d            = bit_q;
+    result_d         = result_q;
+    phase_d          = phase_q;
+    count_low_d      = count_low_q;
+    divisor_d        = divisor_q;
+    remainder_d      = remainder_q;
+    negative_d       = negative_q;
+    lock_d           = lock_q;
+    error_d          = error_q;
+    hold_miss_d      = hold_miss_q;
+    loss_count_d     = loss_count_q;
+    retries_d        = retries_q;
+    down_d           = down_q;
+    higher           = 1'b0;
+    loop_run         = 1'b0;
+    acc_load         = 1'b0;
+    acc_value        = CentreCode;
+    acquire_start    = 1'b0;
+    acquire_adaptive = 1'b0;
+    begin_search     = 1'b0;
+    begin_preset     = 1'b0;
+    begin_acquire    = 1'b0;
+    begin_step       = 1'b0;
+    begin_retry      = 1'b0;
+    retry_down       = 1'b0;
+    step_band        = band_q;
+    failed           = 1'b0;
+
+    if (!enable) begin
+      state_d = Off;
+      lock_d  = 1'b0;
+    end else if (restart || state_q == Off) begin
+      error_d     = 1'b0;
+      hold_miss_d = 1'b0;
+      lock_d      = 1'b0;
+      if (skip) begin_preset = 1'b1;
+      else if (state_q == Off) begin
+        state_d = Bias;
+        timer_d = 10'd0;
+      end else begin_search = 1'b1;
+    end else begin
+      case (state_q)
+        Bias: if (timer_q == BiasCycles - 10'd1) begin_search = 1'b1;
+
+        // successive approximation, each count taken on the lower band of the boundary
+        Search: begin
+          if (retries_q != 2'd0) begin
+            // settling after a retry's band change, band and first code already set
+            if (timer_q == SettleEdges - 10'd1) begin
+              state_d = Step;
+              timer_d = 10'd0;
+            end
+          end else begin
+            if (window_open) window_start_d = edge_count;
+            if (window_close) begin
+              higher   = count < 12'(length);
+              result_d = result_q | (3'(higher) << bit_q);
+              timer_d  = 10'd0;
+              if (bit_q == 2'd0) begin
+                begin_step = 1'b1;
+                step_band  = result_d;
+              end else begin
+                bit_d  = bit_q - 2'd1;
+                band_d = result_d | ((3'd1 << (bit_q - 2'd1)) - 3'd1);
+              end
+            end
+          end
+        end
+
+        Step: begin
+          if (phase_q == Divide) begin
+            remainder_d = (remainder_q - (subtract ? {1'b0, divisor_q} : 13'd0)) << 1;
+            if (timer_q == DivideSteps - 10'd1) begin
+              phase_d  = Check;
+              acc_load = 1'b1;
+              // only a result on or beyond a rail moves the band. one count is about 70 codes, but a
+              // result that close to a rail mostly comes from a target inside the band, and a retry costs 0.45 us
+              if (below_rail && may_lower) begin
+                begin_retry = 1'b1;
+                retry_down  = 1'b1;
+              end else if (above_rail && may_raise) begin
+                begin_retry = 1'b1;
+              end else if (below_rail) begin
+                // band 0 passed the range check, so its target lies within a count of code 0
+                acc_value     = 18'd0;
+                failed        = band_q != 3'd0;
+                begin_acquire = band_q == 3'd0;
+              end else if (above_rail) begin
+                acc_value     = CodeMax;
+                failed        = band_q != 3'd7;
+                begin_acquire = band_q == 3'd7;
+              end else begin
+                acc_value     = stepped_code;
+                begin_acquire = 1'b1;
+              end
+            end
+          end else begin
+            if (window_open) window_start_d = edge_count;
+            if (window_close) begin
+              timer_d = 10'd0;
+              case (phase_q)
+                Check: begin
+                  if ((band_q == 3'd0 && count > 12'(StepCount)) || (band_q == 3'd7 && count < 12'(StepCount)))
+                    failed = 1'b1;
+                  else begin
+                    phase_d   = Low;
+                    acc_load  = 1'b1;
+                    acc_value = LowCode;
+                  end
+                end
+                Low: begin
+                  count_low_d = count;
+                  phase_d     = High;
+                  acc_load    = 1'b1;
+                  acc_value   = HighCode;
+                end
+                default: begin
+                  // a quotient of 2 or more puts the target over 1024 codes from code 256
+                  if (rising_slope && too_far && (offset_negative ? may_lower : may_raise)) begin
+                    begin_retry = 1'b1;
+                    retry_down  = offset_negative;
+                  end else if (unusable) failed = 1'b1;
+                  else begin
+                    phase_d     = Divide;
+                    divisor_d   = slope;
+                    remainder_d = {1'b0, magnitude};
+                    negative_d  = offset_negative;
+                  end
+                end
+              endcase
+            end
+          end
+        end
+
+        Acquire, Track: begin
+          if (hold) begin
+            state_d        = Hold;
+            window_start_d = edge_count;
+            timer_d        = 10'd0;
+            hold_miss_d    = 1'b0;
+          end else begin
+            loop_run = 1'b1;
+            // in acquire a window restarts while w is above 2, so it closes on 64 edges at w <= 2
+            if (state_q == Acquire && weight_q > 4'd1) begin
+              window_start_d = edge_count;
+              timer_d        = 10'd0;
+            end else if (timer_q == LockCount - 10'd1) begin
+              window_start_d = edge_count;
+              timer_d        = 10'd0;
+              if (state_q == Acquire) begin
+                if (count != 12'(LockCount)) begin
+                  // a settled weight with a wrong count is a false lock
+                  begin_search = 1'b1;
+                end else if (!boost_q) begin
+                  state_d = Track;
+                  lock_d  = 1'b1;
+                end
+              end else if (count != 12'(LockCount)) begin
+                loss_count_d = loss_count_q == LossMax ? loss_count_q : loss_count_q + 8'd1;
+                begin_search = 1'b1;
+              end
+            end
+          end
+        end
+
+        Hold: begin
+          if (!hold) begin
+            state_d          = Acquire;
+            lock_d           = 1'b0;
+            acquire_start    = 1'b1;
+            acquire_adaptive = 1'b1;
+            window_start_d   = edge_count;
+            timer_d          = 10'd0;
+          end else if (timer_q == HoldLast) begin
+            window_start_d = edge_count;
+            timer_d        = 10'd0;
+            if (count < HoldLow || count > HoldHigh) hold_miss_d = 1'b1;
+          end
+        end
+
+        default: ;
+      endcase
+    end
+
+    if (failed) begin
+      state_d = Fail;
+      error_d = 1'b1;
+      lock_d  = 1'b0;
+    end
+
+    // a retry moves one band and shows search, so fast is high while the band changes
+    if (begin_retry) begin
+      state_d   = Search;
+      step_band = retry_down ? band_q - 3'd1 : band_q + 3'd1;
+      retries_d = retries_q + 2'd1;
+      down_d    = retry_down;
+      timer_d   = 10'd0;
+    end
+
+    if (begin_step) state_d = Step;
+
+    if (begin_step || begin_retry) begin
+      band_d   = step_band;
+      acc_load = 1'b1;
+      if (step_band == 3'd0) begin
+        phase_d   = Check;
+        acc_value = 18'd0;
+      end else if (step_band == 3'd7) begin
+        phase_d   = Check;
+        acc_value = CodeMax;
+      end else begin
+        phase_d   = Low;
+        acc_value = LowCode;
+      end
+    end
+
+    if (begin_search) begin
+      state_d   = Search;
+      band_d    = 3'd3;
+      bit_d     = 2'd2;
+      result_d  = 3'd0;
+      phase_d   = Check;
+      retries_d = 2'd0;
+      down_d    = 1'b0;
+      timer_d   = 10'd0;
+      lock_d    = 1'b0;
+      loop_run  = 1'b0;
+      acc_load  = 1'b1;
+      acc_value = CentreCode;
+    end
+
+    if (begin_preset || begin_acquire) begin
+      state_d          = Acquire;
+      acquire_start    = 1'b1;
+      acquire_adaptive = begin_acquire;
+      acc_load         = 1'b1;
+      window_start_d   = edge_count;
+      timer_d          = 10'd0;
+    end
+
+    if (begin_preset) begin
+      band_d    = preset_band;
+      acc_value = {preset_code, 8'd0};
+    end
+
+    fast_d = state_d == Bias || state_d == Search;
+  end
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state_q        <= Off;
+      band_q         <= 3'd0;
+      timer_q        <= 10'd0;
+      window_start_q <= 12'd0;
+      bit_q          <= 2'd2;
+      result_q       <= 3'd0;
+      phase_q        <= Check;
+      count_low_q    <= 12'd0;
+      divisor_q      <= 12'd0;
+      remainder_q    <= 13'd0;
+      quotient_q     <= 18'd0;
+      negative_q     <= 1'b0;
+      retries_q      <= 2'd0;
+      down_q         <= 1'b0;
+      fast_q         <= 1'b0;
+      lock_q         <= 1'b0;
+      error_q        <= 1'b0;
+      hold_miss_q    <= 1'b0;
+      loss_count_q   <= 8'd0;
+    end else if (!running) begin
+      state_q        <= !enable ? Off : skip ? Acquire : Bias;
+      band_q         <= preset_band;
+      timer_q        <= 10'd0;
+      window_start_q <= 12'd0;
+      bit_q          <= 2'd2;
+      result_q       <= 3'd0;
+      phase_q        <= Check;
+      count_low_q    <= 12'd0;
+      divisor_q      <= 12'd0;
+      remainder_q    <= 13'd0;
+      quotient_q     <= 18'd0;
+      negative_q     <= 1'b0;
+      retries_q      <= 2'd0;
+      down_q         <= 1'b0;
+      fast_q         <= enable && !skip;
+      lock_q         <= 1'b0;
+      error_q        <= 1'b0;
+      hold_miss_q    <= 1'b0;
+      loss_count_q   <= 8'd0;
+    end else begin
+      state_q        <= state_d;
+      band_q         <= band_d;
+      timer_q        <= timer_d;
+      window_start_q <= window_start_d;
+      bit_q          <= bit_d;
+      result_q       <= result_d;
+      phase_q        <= phase_d;
+      count_low_q    <= count_low_d;
+      divisor_q      <= divisor_d;
+      remainder_q    <= remainder_d;
+      quotient_q     <= quotient_d;
+      negative_q     <= negative_d;
+      retries_q      <= retries_d;
+      down_q         <= down_d;
+      fast_q         <= fast_d;
+      lock_q         <= lock_d;
+      error_q        <= error_d;
+      hold_miss_q    <= hold_miss_d;
+      loss_count_q   <= loss_count_d;
+    end
+  end
+
+  assign state      = state_q;
+  assign band       = band_q;
+  assign fast       = fast_q;
+  assign lock       = lock_q;
+  assign error      = error_q;
+  assign hold_miss  = hold_miss_q;
+  assign loss_count = loss_count_q;
+
+endmodule

@@ -1,0 +1,828 @@
+import json
+import os
+import traceback
+from collections import deque
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+import cocotb
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import ReadWrite, RisingEdge
+
+from wootick import logic, model
+
+PERIOD_PS = 2500
+HALF_PS = 1250
+FIRST_RISE_PS = 1250
+SLOTS = 8
+SELECT = {6: 0, 8: 1, 10: 2}
+RATIO = {select: ratio for ratio, select in SELECT.items()}
+
+LOCK_BUDGET = 800
+REACQUIRE_BUDGET = 400
+SETTLED_S = 5e-12
+COUNT_WINDOW = 64
+HOLD_CYCLES = 80_000
+BOOST_RETURN = 256
+SPREAD_SLOW = 0.65
+SPREAD_FAST = 1.5
+
+OFF, BIAS, SEARCH, STEP, ACQUIRE, TRACK, HOLD, FAIL = range(8)
+STATE_NAMES = ("off", "bias", "search", "step", "acquire", "track", "hold", "fail")
+
+# the poller samples status on the edge after the one that updated it
+STATUS_LAG = 1
+# the reset release passes two flops before the first decision
+RESET_EDGES = 2
+
+STRAPS = {f"preset_{name}": logic.DEFAULTS[name] for name in ("skip", "band", "code", "weight", "adapt_off", "ki", "kr")}
+
+
+def thermometer(bits):
+    count = bin(bits).count("1")
+    return count if bits == (1 << count) - 1 else None
+
+
+def dac_sum(units, binary, h0, h1):
+    return 32 * units + binary + 16 * (h0 + h1)
+
+
+def oscillator_hz(params, band, code):
+    return float(params.frequency_table()[band, code])
+
+
+class Loop:
+    """One closed loop: the RTL in Icarus, the plant stepped once a reference cycle, the copy alongside."""
+
+    def __init__(self, dut, name):
+        self.dut = dut
+        self.name = name
+        self.checks = []
+        self.notes = []
+        self.edge = RisingEdge(dut.ref_clk)
+        self.readwrite = ReadWrite()
+        self.mismatches = 0
+        self.first_mismatch = None
+        self.unknown = 0
+        self.unschedulable = 0
+        self.overlaps = 0
+        self.lock_without_count = 0
+        self.first_lock_without_count = None
+        self.lock_kept = 0
+        self.decoder_faults = 0
+        self.bus_faults = 0
+        self.select_faults = 0
+        self.trace = None
+        self.total = 0
+        self.polls = 0
+        self.pollable = 0
+        self.starts = 0
+
+    def check(self, name, passed, detail=""):
+        self.checks.append({"check": name, "passed": bool(passed), "detail": detail})
+        return passed
+
+    async def start(self, params, ratio, seed, straps=None, delay_ps=0, trace=False, cold=True, start_phase_s=0.0):
+        dut = self.dut
+        self.starts += 1
+        self.straps = dict(STRAPS, **(straps or {}))
+        self.select = SELECT[ratio]
+        self.params = params
+        self.table = params.frequency_table()
+        self.delay_ps = delay_ps
+        for field, value in self.straps.items():
+            getattr(dut, field).value = value
+        dut.div_sel.value = self.select
+        dut.hold.value = 0
+        dut.rst_n.value = 0
+        dut.plan.value = 0
+        for _ in range(4):
+            await self.edge
+        await self.readwrite
+        dut.rst_n.value = 1
+
+        now = get_sim_time(unit="ps")
+        self.now = FIRST_RISE_PS + round((now - FIRST_RISE_PS) / PERIOD_PS) * PERIOD_PS
+        if self.now != now:
+            raise RuntimeError(f"reset released at {now} ps, off the reference grid")
+        self.origin = None
+        self.toggle = 0
+        self.early_pipe = deque([0, 0])
+        self.hold_pin = 0
+        self.hold_exempt = 0
+        self.edges = deque()
+        self.counted = 0
+        self.count_history = deque([0] * (COUNT_WINDOW + 1), maxlen=COUNT_WINDOW + 1)
+        self.last_edge_ps = None
+        self.last_fall_ps = -1
+        self.status_history = deque([0] * STATUS_LAG, maxlen=STATUS_LAG)
+        self.pending_write = None
+        self.disturbance = 0
+        self.lock_before = 0
+        self.wrong_since = None
+        self.plant = model.Plant(params, ratio, seed, band=self.straps["preset_band"], code=self.straps["preset_code"],
+                                 cold=cold, start_phase_s=start_phase_s)
+        self.regs = logic.registers(div_sel=self.select, **self.straps)
+        self.copy = None
+        self.cycle = 0
+        self.band = self.straps["preset_band"]
+        self.code = self.straps["preset_code"]
+        self.ratio = ratio
+        self.history = {key: [] for key in ("state", "lock", "fast", "band", "code", "acc", "weight", "error", "phase")}
+        if trace or os.environ.get("WOOTICK_TRACE_ALL"):
+            self.trace = []
+
+    def write(self, address, data):
+        """Hands one APB write to the wrapper's master; the copy applies it on the edge that the RTL does."""
+        toggle = 1 - (int(self.dut.request.value) & 1)
+        self.dut.request.value = toggle | (address << 1) | (data << 9)
+        self.pending_write = (address, data)
+
+    def set_hold(self, level):
+        self.dut.hold.value = level
+        self.hold_pin = level
+
+    async def run(self, cycles, until=None):
+        for _ in range(cycles):
+            await self.step()
+            if until is not None and until(self):
+                return True
+        return False
+
+    async def step(self):
+        dut = self.dut
+        hold_sampled = self.hold_pin
+        await self.edge
+        await self.readwrite
+        self.now += PERIOD_PS
+        self.cycle += 1
+        self.total += 1
+
+        # edges that the capture flop saw at the falling edge before this rising edge
+        falling = self.now - HALF_PS
+        while self.edges and self.edges[0] < falling:
+            self.edges.popleft()
+            self.counted += 1
+        self.count_history.append(self.counted)
+        early = self.early_pipe.popleft()
+
+        # rtl outputs after this edge
+        value = dut.observe.value
+        try:
+            word = value.to_unsigned()
+        except ValueError:
+            word = None
+            self.unknown += 1
+        if word is not None:
+            rtl_code = word & 0x3FF
+            rtl_acc = (word >> 10) & 0x3FF
+            rtl_weight = (word >> 20) & 0xF
+            rtl_fast = (word >> 24) & 1
+            rtl_lock = (word >> 25) & 1
+            fresh = (word >> 26) & 1
+            written = (word >> 27) & 1
+            if (word >> 28) & 1:
+                self.bus_faults += 1
+            select = (word >> 29) & 3
+            legs = (word >> 31) & 0x7F
+            units = thermometer((word >> 45) & 0x7FFFFFFF)
+            binary = (word >> 40) & 0x1F
+            h1 = (word >> 38) & 1
+            h0 = (word >> 39) & 1
+            status = (word >> 76) & 0xFFFFFFFF
+            rtl_state = word >> 108
+            rtl_band = thermometer(legs)
+            if rtl_band is None or units is None or dac_sum(units, binary, h0, h1) != rtl_code + 16:
+                self.decoder_faults += 1
+                rtl_band = self.band if rtl_band is None else rtl_band
+        else:
+            rtl_code, rtl_acc, rtl_weight, rtl_fast, rtl_lock = self.code, -1, -1, -1, -1
+            rtl_band, fresh, written, status, select, rtl_state = self.band, 0, 0, None, self.select, -1
+
+        # copy of the same edge
+        if self.cycle <= RESET_EDGES:
+            self.copy = logic.reset(self.regs)
+        else:
+            logic.rising(self.copy, self.regs, early, self.counted % (1 << logic.COUNT_BITS), hold_sampled)
+        if written and self.pending_write is not None:
+            self.polls += 1
+            logic.write(self.copy, self.regs, *self.pending_write)
+            self.pending_write = None
+        if word is not None and select != int(self.regs[logic.REG_DIV_SEL]):
+            self.select_faults += 1
+        state = self.copy
+        expected = (int(state[logic.DAC_CODE]), int(state[logic.ACC]) >> 8, int(state[logic.WEIGHT_EXP]),
+                    int(state[logic.FAST]), int(state[logic.LOCK]), int(state[logic.BAND]), int(state[logic.STATE]))
+        seen = (rtl_code, rtl_acc, rtl_weight, rtl_fast, rtl_lock, rtl_band, rtl_state)
+        # until the release has passed the synchroniser the sequencer still shows its reset state
+        if expected != seen and not (self.cycle <= RESET_EDGES and expected[:6] == seen[:6]):
+            self.mismatch(f"outputs (code acc weight fast lock band state) rtl {seen} copy {expected}")
+        self.pollable += self.cycle > RESET_EDGES
+        if fresh and status is not None and self.cycle > RESET_EDGES:
+            self.polls += 1
+            if status != self.status_history[0]:
+                self.mismatch(f"status rtl {status:#010x} copy {self.status_history[0]:#010x}")
+        self.status_history.append(int(logic.status(state)))
+
+        # lock rises only on an exact count, and falls within a window of a wrong one
+        if self.hold_exempt:
+            self.hold_exempt -= 1
+        exact = self.count_history[-1] - self.count_history[0] == COUNT_WINDOW
+        judged = not self.hold_pin and not self.hold_exempt and int(state[logic.STATE]) != HOLD
+        if rtl_lock == 1 and self.lock_before == 0 and not exact:
+            self.lock_without_count += 1
+            if self.first_lock_without_count is None:
+                self.first_lock_without_count = self.cycle
+        if rtl_lock == 1 and judged and not exact:
+            self.wrong_since = self.cycle if self.wrong_since is None else self.wrong_since
+            if self.cycle - self.wrong_since == COUNT_WINDOW + 4:
+                self.lock_kept += 1
+        else:
+            self.wrong_since = None
+        self.lock_before = rtl_lock
+
+        # plant over the next cycle
+        self.band, self.code = rtl_band, rtl_code
+        if select != self.select and word is not None:
+            self.select = select
+            self.ratio = RATIO.get(select, self.ratio)
+            self.plant.ratio = self.ratio
+        if self.origin is None:
+            self.origin = self.now
+        plant_code = min(1023, max(0, rtl_code + self.disturbance))
+        times, decision, phase = self.plant.advance(rtl_band, plant_code, fast=max(rtl_fast, 0))
+        self.early_pipe.append(int(decision))
+        offsets = []
+        for time in times:
+            at = int(round(self.origin + time * 1e12)) + self.delay_ps
+            # an edge on the capture edge is a race in an event simulator, so it is moved by 1 ps
+            if (at - FIRST_RISE_PS) % PERIOD_PS == HALF_PS:
+                at += 1
+            # reference jitter can put an edge a fraction of a picosecond before the present edge
+            if at <= self.now:
+                if at < self.now - 1:
+                    self.unschedulable += 1
+                    continue
+                at = self.now + 1
+            if at <= self.last_fall_ps:
+                self.overlaps += 1
+            offsets.append(at - self.now)
+            self.edges.append(at)
+        if len(offsets) > SLOTS:
+            raise RuntimeError(f"{len(offsets)} divided edges in one reference cycle")
+        width = int(0.4 * self.ratio / self.table[rtl_band, plant_code] * 1e12)
+        previous = self.last_edge_ps
+        for offset in offsets:
+            at = self.now + offset
+            if previous is not None:
+                width = min(width, int(0.4 * (at - previous)))
+            previous = at
+        width = max(1, width)
+        if offsets:
+            self.last_edge_ps = self.now + offsets[-1]
+            self.last_fall_ps = self.last_edge_ps + width
+        self.toggle ^= 1
+        plan = self.toggle | int(decision) << 1 | len(offsets) << 2 | width << 6
+        for slot, offset in enumerate(offsets):
+            plan |= offset << (22 + 16 * slot)
+        dut.plan.value = plan
+
+        history = self.history
+        history["state"].append(int(state[logic.STATE]))
+        history["lock"].append(rtl_lock)
+        history["fast"].append(rtl_fast)
+        history["band"].append(rtl_band)
+        history["code"].append(rtl_code)
+        history["acc"].append(rtl_acc)
+        history["weight"].append(rtl_weight)
+        history["error"].append(int(state[logic.ERROR]))
+        history["phase"].append(float(phase))
+        if self.trace is not None:
+            self.trace.append((self.cycle, (self.now - self.origin) * 1e-3, int(state[logic.STATE]), rtl_band, rtl_code,
+                               int(state[logic.ACC]) / 256, rtl_weight, int(state[logic.BOOST]), rtl_fast, rtl_lock,
+                               phase * 1e12, self.plant.state[model.FREQUENCY] / 1e9))
+
+    def mismatch(self, detail):
+        self.mismatches += 1
+        if self.first_mismatch is None:
+            self.first_mismatch = f"cycle {self.cycle}: {detail}"
+
+    def finish_checks(self):
+        self.check("copy matches rtl every cycle", self.mismatches == 0,
+                   f"{self.mismatches} cycles differ, first at {self.first_mismatch}" if self.mismatches else "")
+        self.check("a bus transfer every third cycle", 3 * self.polls >= self.pollable - 3 * self.starts,
+                   f"{self.polls} transfers in {self.pollable} cycles")
+        self.check("every register write completed", self.pending_write is None)
+        self.check("outputs known", self.unknown == 0, f"{self.unknown} cycles with unknown outputs")
+        self.check("decoders consistent", self.decoder_faults == 0,
+                   f"{self.decoder_faults} cycles where legs or dac controls disagree with the code")
+        self.check("divider select follows the register", self.select_faults == 0, f"{self.select_faults} cycles")
+        self.check("no slave fault response", self.bus_faults == 0)
+        self.check("divided edges delivered", self.unschedulable == 0 and self.overlaps == 0,
+                   f"{self.unschedulable} edges in the past, {self.overlaps} overlapping pulses")
+        self.check("lock rises only on an exact count", self.lock_without_count == 0,
+                   f"{self.lock_without_count} rises, first at cycle {self.first_lock_without_count}")
+        self.check("lock falls within a window of a wrong count", self.lock_kept == 0,
+                   f"{self.lock_kept} times lock stayed up {COUNT_WINDOW + 4} cycles past a wrong count")
+
+    def array(self, key, start=0, stop=None):
+        return np.asarray(self.history[key][start:stop])
+
+    def first(self, key, value, start=0):
+        values = self.history[key]
+        for index in range(start, len(values)):
+            if values[index] == value:
+                return index
+        return None
+
+    def settled_from(self, start=0):
+        """First cycle from which the phase error stays within the settled band to the end of the run."""
+        phase = np.abs(self.array("phase", start))
+        outside = np.nonzero(phase > SETTLED_S)[0]
+        if not len(outside):
+            return start
+        if outside[-1] == len(phase) - 1:
+            return None
+        return start + int(outside[-1]) + 1
+
+
+def results_path():
+    return Path(os.environ["WOOTICK_RESULTS"])
+
+
+def record(loop, crashed=None):
+    if crashed:
+        loop.check("case ran to completion", False, crashed)
+    entry = {"case": loop.name, "cycles": loop.total, "checks": loop.checks, "notes": loop.notes}
+    with open(results_path(), "a") as handle:
+        handle.write(json.dumps(entry) + "\n")
+    if loop.trace is not None:
+        folder = Path(os.environ["WOOTICK_TRACE"])
+        folder.mkdir(parents=True, exist_ok=True)
+        with open(folder / f"{loop.name}.csv", "w") as handle:
+            handle.write("cycle,time_ns,state,band,dac_code,acc,weight_exponent,boost,fast,lock,phase_error_ps,oscillator_ghz\n")
+            for row in loop.trace:
+                handle.write("%d,%.3f,%d,%d,%d,%.4f,%d,%d,%d,%d,%.4f,%.6f\n" % row)
+
+
+def case(function):
+    """Runs a case body, records its checks, and turns a crash into a failed check of that case."""
+
+    async def wrapper(dut):
+        loop = Loop(dut, function.__name__)
+        try:
+            await function(dut, loop)
+            loop.finish_checks()
+        except Exception:
+            record(loop, traceback.format_exc(limit=4))
+            return
+        record(loop)
+
+    wrapper.__name__ = function.__name__
+    wrapper.__qualname__ = function.__name__
+    return cocotb.test()(wrapper)
+
+
+def state_phases(loop, start=0):
+    """Cycles spent in each calibration state and the cycle at which lock first rose."""
+    states = loop.array("state", start)
+    spent = {name: int(np.count_nonzero(states == index)) for index, name in enumerate(STATE_NAMES)}
+    lock = loop.first("lock", 1, start)
+    return spent, None if lock is None else lock - start + 1
+
+
+def order_of_states(states):
+    order = []
+    for value in states:
+        if not order or order[-1] != value:
+            order.append(int(value))
+    return order
+
+
+# cases
+
+def spread_params(spread):
+    return model.synthetic_params(spread)
+
+
+async def cold_start(loop, ratio, spread, seed, trace=False):
+    params = spread_params(spread)
+    await loop.start(params, ratio, seed, trace=trace)
+    await loop.run(LOCK_BUDGET + 400)
+    target = ratio * 400e6
+    order = order_of_states(loop.array("state"))
+    loop.check("sequence bias, search, step, acquire, track", order[:5] == [BIAS, SEARCH, STEP, ACQUIRE, TRACK]
+               and FAIL not in order, f"states {[STATE_NAMES[value] for value in order[:12]]}")
+    states, fast = loop.array("state"), loop.array("fast")
+    calibrating = np.isin(states, (BIAS, SEARCH))
+    loop.check("fast high in bias and search only", np.all(fast[calibrating] == 1) and np.all(fast[~calibrating] == 0),
+               f"{int(np.count_nonzero(fast != calibrating))} cycles differ")
+    lock = loop.first("lock", 1)
+    loop.check("lock within the budget", lock is not None and lock < LOCK_BUDGET,
+               f"lock at cycle {None if lock is None else lock + 1}, budget {LOCK_BUDGET}")
+    if lock is not None:
+        loop.check("lock held to the end", np.all(loop.array("lock", lock) == 1),
+                   f"{int(np.count_nonzero(loop.array('lock', lock) == 0))} cycles low after lock")
+    settled = loop.settled_from()
+    loop.check("phase settled within 5 ps in the budget", settled is not None and settled < LOCK_BUDGET,
+               f"settled from cycle {settled}")
+    band, code = loop.history["band"][-1], loop.history["code"][-1]
+    low, high = oscillator_hz(params, band, 0), oscillator_hz(params, band, 1023)
+    loop.check("chosen band reaches the target", low <= target <= high and 16 <= code <= 1007,
+               f"band {band} spans {low / 1e9:.4f} to {high / 1e9:.4f} GHz, code {code}")
+    spent, lock_cycle = state_phases(loop)
+    loop.notes.append({"phases": spent, "lock_cycle": lock_cycle, "settled_cycle": settled, "band": band, "code": code})
+
+
+@case
+async def cold_start_div6_slow(dut, loop):
+    await cold_start(loop, 6, SPREAD_SLOW, 11)
+
+
+@case
+async def cold_start_div6_fast(dut, loop):
+    await cold_start(loop, 6, SPREAD_FAST, 12)
+
+
+@case
+async def cold_start_div8_slow(dut, loop):
+    await cold_start(loop, 8, SPREAD_SLOW, 13)
+
+
+@case
+async def cold_start_div8_fast(dut, loop):
+    await cold_start(loop, 8, SPREAD_FAST, 14)
+
+
+@case
+async def cold_start_div10_slow(dut, loop):
+    await cold_start(loop, 10, SPREAD_SLOW, 15)
+
+
+@case
+async def cold_start_div10_fast(dut, loop):
+    await cold_start(loop, 10, SPREAD_FAST, 16)
+
+
+@case
+async def cold_start_trace(dut, loop):
+    ratio = int(os.environ.get("WOOTICK_RATIO", "8"))
+    await cold_start(loop, ratio, 1.0, 20 + ratio, trace=True)
+    loop.name = f"cold_start_div{ratio}"
+
+
+def band_top_params(ratio):
+    """Typical tables scaled so that the target sits 0.3 % below the top of a band, inside its overlap with the next."""
+    target = ratio * 400e6
+    typical = spread_params(1.0)
+    for band in range(7):
+        top = oscillator_hz(typical, band, 1023)
+        spread = target / top * 1.003
+        if SPREAD_SLOW <= spread <= SPREAD_FAST:
+            return band, spread_params(spread)
+    raise RuntimeError("no band top reaches the target within the spread")
+
+
+@case
+async def band_top_target(dut, loop):
+    ratio = 8
+    band, params = band_top_params(ratio)
+    target = ratio * 400e6
+    await loop.start(params, ratio, 31)
+    await loop.run(LOCK_BUDGET + 400)
+    lock = loop.first("lock", 1)
+    final_band, code = loop.history["band"][-1], loop.history["code"][-1]
+    low, high = oscillator_hz(params, final_band, 0), oscillator_hz(params, final_band, 1023)
+    loop.notes.append({"top_band": band, "top_ghz": oscillator_hz(params, band, 1023) / 1e9, "chosen_band": final_band,
+                       "code": code})
+    loop.check("chosen band reaches the target", low <= target <= high and 16 <= code <= 1007,
+               f"target at the top of band {band}; chose band {final_band} ({low / 1e9:.4f} to {high / 1e9:.4f} GHz), "
+               f"code {code}")
+    loop.check("lock within the budget", lock is not None and lock < LOCK_BUDGET,
+               f"lock at cycle {None if lock is None else lock + 1}, budget {LOCK_BUDGET}")
+    settled = loop.settled_from()
+    loop.check("phase settled within 5 ps in the budget", settled is not None and settled < LOCK_BUDGET,
+               f"settled from cycle {settled}")
+
+
+@case
+async def band_edge_sweep(dut, loop):
+    """Targets 0.3 % either side of the top of every band but the last, each calibrated from reset."""
+    typical = spread_params(1.0).frequency_table()
+    for band in range(7):
+        for side in (1.003, 0.997):
+            ratio = next((r for r in (8, 6, 10) if SPREAD_SLOW <= r * 400e6 * side / typical[band, 1023] <= SPREAD_FAST),
+                         None)
+            if ratio is None:
+                loop.check(f"band {band} top x{side}: a ratio within the spread", False)
+                continue
+            target = ratio * 400e6
+            params = spread_params(target * side / typical[band, 1023])
+            await loop.start(params, ratio, 100 + 2 * band + (side > 1))
+            await loop.run(700, until=lambda loop: loop.history["state"][-1] in (ACQUIRE, FAIL))
+            table = params.frequency_table()
+            chosen, code = loop.history["band"][-1], loop.history["code"][-1]
+            reach = table[chosen, 16] <= target <= table[chosen, 1007]
+            loop.check(f"band {band} top x{side}: chosen band reaches the target",
+                       loop.history["state"][-1] == ACQUIRE and reach,
+                       f"divide by {ratio}, chose band {chosen} at code {code}, "
+                       f"state {STATE_NAMES[loop.history['state'][-1]]}")
+
+
+@case
+async def step_retry(dut, loop):
+    """Cold starts with the bias filter settling over the measured 525 ns of ss, so that the first counts of
+    the band search read the ring slow, the search ends one band too high and the step moves down one band
+    and runs again."""
+    for ratio, spread, seed in ((8, 1.12, 111), (10, 1.4, 112)):
+        label = f"divide by {ratio} at {spread}"
+        params = replace(spread_params(spread), bias_settling_s=525e-9)
+        target = ratio * 400e6
+        await loop.start(params, ratio, seed)
+        await loop.run(LOCK_BUDGET + 400)
+        states = loop.array("state")
+        bands, fast = loop.array("band"), loop.array("fast")
+        order = order_of_states(states)
+        steps = [index for index in range(1, len(states)) if states[index] == STEP and states[index - 1] != STEP]
+        moved = [int(bands[later]) - int(bands[earlier]) for earlier, later in zip(steps, steps[1:])]
+        loop.check(f"{label}: step retried one band down", len(steps) == 2 and moved == [-1],
+                   f"states {[STATE_NAMES[value] for value in order[:10]]}, band moves {moved}")
+        if len(steps) >= 2:
+            retry = slice(steps[0] + 1, steps[1])
+            retrying = states[retry] == SEARCH
+            loop.check(f"{label}: fast high from the band change to the next step",
+                       np.any(retrying) and np.all(fast[retry][retrying] == 1) and fast[steps[1]] == 0,
+                       f"{int(np.count_nonzero(retrying))} cycles in search")
+        loop.check(f"{label}: no calibration failure", FAIL not in order and not np.any(loop.array("error") == 1))
+        lock = loop.first("lock", 1)
+        loop.check(f"{label}: lock within the budget", lock is not None and lock < LOCK_BUDGET,
+                   f"lock at cycle {None if lock is None else lock + 1}, budget {LOCK_BUDGET}")
+        settled = loop.settled_from()
+        loop.check(f"{label}: phase settled within 5 ps in the budget", settled is not None and settled < LOCK_BUDGET,
+                   f"settled from cycle {settled}")
+        final, code = int(bands[-1]), int(loop.history["code"][-1])
+        table = params.frequency_table()
+        loop.check(f"{label}: chosen band reaches the target",
+                   table[final, 0] <= target <= table[final, 1023] and 16 <= code <= 1007,
+                   f"band {final}, code {code}")
+        spent, lock_cycle = state_phases(loop)
+        loop.notes.append({"start": label, "phases": spent, "lock_cycle": lock_cycle, "settled_cycle": settled,
+                           "band": final, "code": code})
+
+
+def step_entries(states):
+    return [index for index in range(1, len(states)) if states[index] == STEP and states[index - 1] != STEP]
+
+
+async def calibrated_lock(loop, label, params, ratio, seed):
+    target = ratio * 400e6
+    await loop.start(params, ratio, seed)
+    await loop.run(LOCK_BUDGET + 400)
+    states = loop.array("state")
+    order = order_of_states(states)
+    loop.check(f"{label}: no calibration failure", FAIL not in order and not np.any(loop.array("error") == 1),
+               f"states {[STATE_NAMES[value] for value in order[:10]]}")
+    lock = loop.first("lock", 1)
+    loop.check(f"{label}: lock within the budget", lock is not None and lock < LOCK_BUDGET,
+               f"lock at cycle {None if lock is None else lock + 1}, budget {LOCK_BUDGET}")
+    final, code = int(loop.history["band"][-1]), int(loop.history["code"][-1])
+    table = params.frequency_table()
+    loop.check(f"{label}: chosen band reaches the target", table[final, 0] <= target <= table[final, 1023],
+               f"band {final}, code {code}")
+    spent, lock_cycle = state_phases(loop)
+    loop.notes.append({"start": label, "phases": spent, "lock_cycle": lock_cycle, "band": final, "code": code})
+    return states
+
+
+@case
+async def end_band_targets(dut, loop):
+    """Targets near the far ends of band 7 and band 0, where a step result on or beyond the rail must load
+    that rail and acquire."""
+    typical = spread_params(1.0).frequency_table()
+    starts = [(10, 4.0e9 * 1.005 / typical[7, 1023], 7, seed) for seed in (121, 122)]
+    starts += [(6, 2.4e9 * 0.987 / typical[0, 0], 0, seed) for seed in (123, 124)]
+    for ratio, spread, band, seed in starts:
+        label = f"divide by {ratio} at {spread:.4f}, seed {seed}"
+        states = await calibrated_lock(loop, label, spread_params(spread), ratio, seed)
+        loop.check(f"{label}: acquired in band {band}", int(loop.history["band"][-1]) == band,
+                   f"band {loop.history['band'][-1]}")
+        loop.check(f"{label}: no retry", len(step_entries(states)) == 1, f"{len(step_entries(states))} steps")
+
+
+@case
+async def near_rail_target(dut, loop):
+    """A target at code 60 of a band, reached by the search from below, whose step result lies within 70 codes
+    of the rail and stands without a retry. At code 30 the search settles in the band below."""
+    ratio = 8
+    code = 60
+    typical = spread_params(1.0).frequency_table()
+    band = next(b for b in range(1, 8) if SPREAD_SLOW <= ratio * 400e6 / typical[b, code] <= SPREAD_FAST)
+    spread = ratio * 400e6 / typical[band, code]
+    label = f"code {code} of band {band} at {spread:.4f}"
+    states = await calibrated_lock(loop, label, spread_params(spread), ratio, 131)
+    loop.check(f"{label}: no retry", len(step_entries(states)) == 1, f"{len(step_entries(states))} steps")
+    loop.check(f"{label}: acquired in band {band}", int(loop.history["band"][-1]) == band,
+               f"band {loop.history['band'][-1]}")
+
+
+async def impossible(loop, ratio, scale, seed):
+    params = spread_params(SPREAD_SLOW if scale < 1 else SPREAD_FAST)
+    params = replace(params, band_hz=np.asarray(params.band_hz) * scale)
+    await loop.start(params, ratio, seed)
+    await loop.run(LOCK_BUDGET + 400)
+    error = loop.first("error", 1)
+    loop.check("fail bit set in status", error is not None, f"set at cycle {error}")
+    loop.check("ends in fail", loop.history["state"][-1] == FAIL, f"final state {STATE_NAMES[loop.history['state'][-1]]}")
+    loop.check("lock never raised", not np.any(loop.array("lock") == 1),
+               f"{int(np.count_nonzero(loop.array('lock') == 1))} cycles with lock")
+    if error is not None:
+        loop.check("stays failed", np.all(loop.array("state", error) == FAIL))
+
+
+@case
+async def calibration_fail_high(dut, loop):
+    # the slow tables scaled to 0.6 top out below 4.0 GHz at band 7 code 1023
+    await impossible(loop, 10, 0.6, 41)
+
+
+@case
+async def calibration_fail_low(dut, loop):
+    # the fast tables scaled to 1.7 start above 2.4 GHz at band 0 code 0
+    await impossible(loop, 6, 1.7, 42)
+
+
+def preset_for(params, ratio):
+    """Band and code whose tuning-table frequency lies nearest the target, away from the band ends."""
+    table = params.frequency_table()
+    target = ratio * 400e6
+    band = next(b for b in range(8) if table[b, 64] <= target <= table[b, 960])
+    return band, int(np.argmin(np.abs(table[band] - target)))
+
+
+async def lock_first(loop, ratio, seed, spread=1.0, **options):
+    """Locks from the preset start that the transistor loop uses, so that a case begins in lock whatever
+    the cold start does; the cold-start cases cover calibration."""
+    params = spread_params(spread)
+    band, code = preset_for(params, ratio)
+    straps = {"preset_skip": 1, "preset_band": band, "preset_code": code}
+    await loop.start(params, ratio, seed, straps=straps, cold=False, **options)
+    locked = await loop.run(LOCK_BUDGET + 400, until=lambda loop: loop.history["lock"][-1] == 1)
+    if not locked:
+        raise RuntimeError(f"no lock within {LOCK_BUDGET + 400} cycles before the case proper")
+    await loop.run(200)
+    return params
+
+
+@case
+async def hold_200us(dut, loop):
+    await lock_first(loop, 8, 51)
+    entry = loop.cycle
+    turns = loop.plant.state[model.PHASE], loop.plant.state[model.CYCLE]
+    loop.set_hold(1)
+    await loop.run(HOLD_CYCLES)
+    release = loop.cycle
+    ahead = loop.plant.state[model.PHASE] - turns[0] - loop.ratio * (loop.plant.state[model.CYCLE] - turns[1])
+
+    # two synchroniser flops and the state change
+    frozen = slice(entry + 3, release)
+    states = loop.array("state")[frozen]
+    acc, code = loop.array("acc")[frozen], loop.array("code")[frozen]
+    loop.check("state hold throughout", np.all(states == HOLD),
+               f"states {[STATE_NAMES[value] for value in order_of_states(states)]}")
+    loop.check("acc, band and weight frozen", len(set(acc)) == 1 and len(set(loop.array("band")[frozen])) == 1
+               and len(set(loop.array("weight")[frozen])) == 1)
+    loop.check("dac code dithers on the frozen acc", np.all((code >= acc) & (code <= acc + 1)))
+    drift = ahead / (loop.ratio * 400e6)
+    loop.notes.append({"hold_drift_ns": float(drift * 1e9), "hold_miss": int(loop.copy[logic.HOLD_MISS])})
+    loop.check("phase walked over a divided period in hold", abs(drift) > PERIOD_PS * 1e-12,
+               f"{drift * 1e9:.2f} ns")
+
+    loop.set_hold(0)
+    loop.hold_exempt = COUNT_WINDOW + 8
+    await loop.run(REACQUIRE_BUDGET + 600)
+    states = loop.array("state", entry)
+    loop.check("no band search or frequency step from hold entry on", not np.any(np.isin(states, (SEARCH, STEP, BIAS))),
+               f"states {[STATE_NAMES[value] for value in order_of_states(states)]}")
+    relock = None
+    lock_after = loop.array("lock", release)
+    for index in range(len(lock_after)):
+        if np.all(lock_after[index:] == 1):
+            relock = index
+            break
+    loop.check("lock reported again within the budget after release", relock is not None and relock < REACQUIRE_BUDGET,
+               f"lock held from {relock} cycles after release, budget {REACQUIRE_BUDGET}")
+    settled = loop.settled_from(release)
+    loop.check("phase settled after release", settled is not None and settled - release < REACQUIRE_BUDGET,
+               f"settled {None if settled is None else settled - release} cycles after release")
+
+
+@case
+async def long_lock_skew(dut, loop):
+    cycles = 20_000
+    skew_low, skew_high = -1000, 1000
+    # the divided clock is delayed by a whole reference period so that a negative skew can still be scheduled ahead
+    await lock_first(loop, 8, 61, delay_ps=PERIOD_PS + skew_low)
+    start = loop.cycle
+    jitter = np.random.default_rng(62)
+    for index in range(cycles):
+        loop.delay_ps = PERIOD_PS + skew_low + (skew_high - skew_low) * index // cycles + int(jitter.integers(-3, 4))
+        await loop.step()
+    lock = loop.array("lock", start)
+    loop.check("lock held over the skew sweep", np.all(lock == 1), f"{int(np.count_nonzero(lock == 0))} cycles low")
+    loop.check("no loss of lock counted", int(loop.copy[logic.LOSS_COUNT]) == 0,
+               f"loss count {int(loop.copy[logic.LOSS_COUNT])}")
+    phase = loop.array("phase", start)
+    loop.notes.append({"skew_ps": [skew_low, skew_high], "worst_phase_ps": float(np.max(np.abs(phase)) * 1e12),
+                       "rms_phase_ps": float(np.sqrt(np.mean(phase ** 2)) * 1e12)})
+
+
+@case
+async def loss_of_lock(dut, loop):
+    await lock_first(loop, 8, 71)
+    start = loop.cycle
+    loop.disturbance = -150
+    await loop.run(LOCK_BUDGET + 800)
+    lock = loop.array("lock", start)
+    fell = loop.first("lock", 0, start)
+    loop.check("lock falls after the disturbance", fell is not None and fell - start < 4 * COUNT_WINDOW,
+               f"fell {None if fell is None else fell - start} cycles after")
+    if fell is None:
+        return
+    states = loop.array("state", fell)
+    search = loop.first("state", SEARCH, fell)
+    loop.check("band search rerun", search is not None, f"states {[STATE_NAMES[v] for v in order_of_states(states)[:8]]}")
+    if search is not None:
+        stop = loop.first("state", STEP, search)
+        fast = loop.array("fast", search, stop)
+        loop.check("fast high through the search", len(fast) > 0 and np.all(fast == 1))
+    back = loop.first("lock", 1, fell)
+    loop.check("lock returns within the budget", back is not None and back - fell < LOCK_BUDGET,
+               f"lock back {None if back is None else back - fell} cycles after it fell")
+    loop.check("loss of lock counted", int(loop.copy[logic.LOSS_COUNT]) >= 1)
+    settled = loop.settled_from(fell)
+    loop.check("phase settled again", settled is not None and settled - fell < LOCK_BUDGET,
+               f"settled {None if settled is None else settled - fell} cycles after the fall")
+
+
+@case
+async def divider_write(dut, loop):
+    await lock_first(loop, 8, 81)
+    start = loop.cycle
+    loop.write(logic.CONTROL, 1 | SELECT[10] << 1)
+    await loop.run(LOCK_BUDGET + 400)
+    fell = loop.first("lock", 0, start)
+    loop.check("lock falls on the write", fell is not None and fell - start <= 6,
+               f"fell {None if fell is None else fell - start} cycles after the write")
+    loop.check("ratio changed to 10", loop.ratio == 10, f"ratio {loop.ratio}")
+    back = loop.first("lock", 1, start)
+    loop.check("lock returns at the new ratio", back is not None and back - start < LOCK_BUDGET,
+               f"lock back {None if back is None else back - start} cycles after the write")
+    states = loop.array("state", start)
+    loop.check("calibration restarted", SEARCH in states)
+    settled = loop.settled_from(start)
+    loop.check("phase settled at the new ratio", settled is not None and settled - start < LOCK_BUDGET,
+               f"settled {None if settled is None else settled - start} cycles after the write")
+
+
+@case
+async def kr_boost(dut, loop):
+    params = spread_params(1.0)
+    ratio = 8
+    band, code = preset_for(params, ratio)
+    # a 1 ns phase step at w = 1 gives the long runs of equal signs that double the weight three times
+    straps = {"preset_skip": 1, "preset_band": band, "preset_code": code, "preset_weight": 0}
+    await loop.start(params, ratio, 91, straps=straps, cold=False, start_phase_s=1e-9)
+    await loop.run(LOCK_BUDGET + 400)
+
+    # boost from the rtl weights alone: on at each third doubling in a row, off at the 256th cycle at w = 1 after it
+    weight = loop.array("weight")
+    doublings, boost, boost_on, boost_off, at_one = 0, False, None, None, 0
+    boosted = np.zeros(len(weight), bool)
+    previous = weight[0]
+    for index, value in enumerate(weight):
+        if value > previous:
+            doublings += 1
+            if doublings >= 3:
+                boost, at_one = True, 0
+                boost_on = index if boost_on is None else boost_on
+        elif value < previous:
+            doublings = 0
+        if boost and value == 0:
+            at_one += 1
+            if at_one == BOOST_RETURN:
+                boost = False
+                boost_off = index if boost_off is None else boost_off
+        boosted[index] = boost
+        previous = value
+    loop.notes.append({"boost_on": boost_on, "boost_off": boost_off, "band": band, "code": code})
+    loop.check("boost after three doublings", boost_on is not None, f"weight exponents {order_of_states(weight)[:16]}")
+    loop.check("boost returns after 256 cycles at w = 1", boost_on is not None and boost_off is not None,
+               f"boost on at {boost_on}, off at {boost_off}")
+    lock = loop.array("lock")
+    loop.check("lock waits for the boost", not np.any(lock[boosted] == 1),
+               f"{int(np.count_nonzero(lock[boosted] == 1))} boosted cycles with lock")
+    first = loop.first("lock", 1)
+    loop.check("lock after the boost returns", first is not None and boost_off is not None and first > boost_off,
+               f"lock at {first}")

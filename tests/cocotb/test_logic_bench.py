@@ -1,0 +1,64 @@
+import pytest
+
+from wootick.logic_bench import BenchError, phase_durations
+
+HEADER = "cycle,time_ns,state,band,dac_code,acc,weight_exponent,boost,fast,lock,phase_error_ps,oscillator_ghz\n"
+
+
+def trace(tmp_path, states, locks, phases, times=None):
+    times = times or [2.5 * index for index in range(len(states))]
+    lines = [HEADER]
+    for index, (state, lock, phase, time) in enumerate(zip(states, locks, phases, times)):
+        lines.append(f"{index + 1},{time:.3f},{state},3,512,512.0,5,0,0,{lock},{phase},3.2\n")
+    path = tmp_path / "cold_start_div8.csv"
+    path.write_text("".join(lines))
+    return path
+
+
+def test_known_phases(tmp_path):
+    states = [1] * 4 + [2] * 3 + [3] * 2 + [4] * 5 + [5] * 6
+    locks = [0] * 14 + [1] * 6
+    phases = [900.0] * 10 + [7.0, -6.0, 4.0, -3.0] + [1.0] * 6
+    durations = phase_durations(trace(tmp_path, states, locks, phases))
+    assert durations["bias"] == 10.0
+    assert durations["search"] == 7.5
+    assert durations["step"] == 5.0
+    assert durations["acquire"] == 12.5
+    assert durations["lock"] == 35.0
+    assert durations["settled"] == 30.0
+
+
+def test_lock_and_settling_not_reached(tmp_path):
+    durations = phase_durations(trace(tmp_path, [4] * 6, [0] * 6, [1.0] * 5 + [-8.0]))
+    assert durations["lock"] is None
+    assert durations["settled"] is None
+
+
+def test_settled_from_the_start(tmp_path):
+    durations = phase_durations(trace(tmp_path, [5] * 4, [1] * 4, [-4.9, 4.9, 0.0, 1.0]))
+    assert durations["settled"] == 0.0
+
+
+def test_header_only_fails(tmp_path):
+    path = tmp_path / "empty.csv"
+    path.write_text(HEADER)
+    with pytest.raises(BenchError):
+        phase_durations(path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(BenchError):
+        phase_durations(tmp_path / "absent.csv")
+
+
+def test_garbled_number_fails(tmp_path):
+    path = trace(tmp_path, [1, 2, 3], [0, 0, 0], [1.0, 2.0, 3.0])
+    path.write_text(path.read_text().replace(",2,3,512", ",x,3,512", 1))
+    with pytest.raises(BenchError):
+        phase_durations(path)
+
+
+def test_skipped_cycle_fails(tmp_path):
+    with pytest.raises(BenchError):
+        phase_durations(trace(tmp_path, [1, 2, 3], [0, 0, 0], [1.0, 2.0, 3.0], times=[0.0, 2.5, 7.5]))
+

@@ -1,0 +1,176 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from wootick.chain import block_densities, noise_spectrum, printed, settling_time, shares, worst_slope
+from wootick.loop import BenchError
+
+CASES = Path(__file__).parent / "cases"
+SPECTRUM = CASES / "chain_noise_spectrum.txt"
+
+
+# noise rawfile
+
+def test_spectrum_reads_totals_and_devices():
+    frequency, total, devices = noise_spectrum(SPECTRUM, 3)
+    assert frequency == pytest.approx([1e3, 1e6, 1e9])
+    assert total == pytest.approx([5e-9, 4.582575694955840e-11, 1e-11])
+    assert sorted(devices) == ["xband.nlower0", "xbias.ndiode", "xbias.rfilter"]
+    assert devices["xbias.ndiode"] == pytest.approx([3e-9, 4e-11, 6e-12])
+    assert devices["xbias.rfilter"] == pytest.approx([4e-9, 2e-11, 0])
+
+
+def test_spectrum_devices_add_up_to_the_total():
+    _, total, devices = noise_spectrum(SPECTRUM)
+    assert np.sqrt(sum(density ** 2 for density in devices.values())) == pytest.approx(total)
+
+
+def test_spectrum_wrong_length_fails():
+    with pytest.raises(BenchError, match="expected 61"):
+        noise_spectrum(SPECTRUM, 61)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text[:len(text) // 2], "values"),
+    (lambda text: text.replace("4.000000000000000e-09", "4.0e-0x"), "not a number"),
+    (lambda text: text.replace("6.000000000000000e-12", "nan"), "not finite"),
+    (lambda text: text.replace("Noise Spectral Density Curves", "Integrated Noise"), "not a noise spectrum"),
+    (lambda text: text.replace("No. Points: 3", ""), "No. Points"),
+    (lambda text: text.replace("onoise_spectrum", "onoise_total"), "onoise_spectrum"),
+    (lambda text: text.replace(" 1\t1.000000000000000e+06", " 1\t1.000000000000000e+02"), "increasing"),
+    (lambda text: "", "Plotname"),
+])
+def test_spectrum_damaged_fails(tmp_path, damage, message):
+    path = tmp_path / "damaged.raw"
+    path.write_text(damage(SPECTRUM.read_text()))
+    with pytest.raises(BenchError, match=message):
+        noise_spectrum(path)
+
+
+def test_spectrum_missing_file_fails(tmp_path):
+    with pytest.raises(BenchError, match="cannot read"):
+        noise_spectrum(tmp_path / "absent.raw")
+
+
+# contributors
+
+def test_shares_rank_at_nearest_frequency():
+    frequency, total, devices = noise_spectrum(SPECTRUM)
+    low = shares(total, devices, frequency, 1.2e3, count=2)
+    assert list(low) == ["xbias.rfilter", "xbias.ndiode"]
+    assert low["xbias.rfilter"] == pytest.approx(0.64)
+    assert low["xbias.ndiode"] == pytest.approx(0.36)
+    middle = shares(total, devices, frequency, 0.8e6, count=2)
+    assert list(middle) == ["xbias.ndiode", "xbias.rfilter"]
+    assert middle["xbias.ndiode"] == pytest.approx(16 / 21)
+
+
+def test_shares_without_noise_fail():
+    frequency = np.array([1e3, 1e6])
+    with pytest.raises(BenchError, match="no output noise"):
+        shares(np.zeros(2), {"xbias.ndiode": np.zeros(2)}, frequency, 1e3)
+
+
+def test_block_densities_sum_power_by_prefix():
+    _, _, devices = noise_spectrum(SPECTRUM)
+    blocks = block_densities(devices, {"bias": "xbias.", "band": "xband."})
+    assert blocks["bias"] == pytest.approx([5e-9, math.sqrt(20) * 1e-11, 6e-12])
+    assert blocks["band"] == pytest.approx([0, 1e-11, 8e-12])
+    with pytest.raises(BenchError, match="xdac"):
+        block_densities(devices, {"dac": "xdac."})
+
+
+# settling
+
+def exponential(final, start_value, tau, start, stop, points=20001):
+    time = np.linspace(0, stop, points)
+    value = np.where(time < start, start_value, final + (start_value - final) * np.exp(-(time - start) / tau))
+    return time, value
+
+
+@pytest.mark.parametrize("start_value", [0.0, 0.5])
+def test_settling_of_an_exponential_from_either_side(start_value):
+    tau = 40e-9
+    time, value = exponential(0.32, start_value, tau, 10e-9, 1e-6)
+    expected = tau * math.log(abs(start_value - 0.32) / (1e-3 * 0.32))
+    assert settling_time(time, value, 0.32, 1e-3, 10e-9) == pytest.approx(expected, rel=2e-3)
+
+
+def test_settling_counts_a_late_kick():
+    time = np.linspace(0, 100e-9, 1001)
+    value = np.ones_like(time)
+    value[(time > 60e-9) & (time < 70e-9)] = 1.05
+    settled = settling_time(time, value, 1.0, 0.01, 10e-9)
+    assert 59e-9 < settled < 61e-9
+
+
+def test_settling_already_inside_is_zero():
+    time = np.linspace(0, 1e-6, 101)
+    assert settling_time(time, np.full(101, 2e-3), 2e-3, 0.01, 0.0) == 0.0
+
+
+def test_settling_not_reached_fails():
+    time, value = exponential(1.0, 0.0, 1e-6, 0.0, 1e-6)
+    with pytest.raises(BenchError, match="not settled"):
+        settling_time(time, value, 1.0, 1e-3, 0.0)
+
+
+@pytest.mark.parametrize("time, value, start", [
+    (np.linspace(0, 1, 10), np.ones(9), 0.1),
+    (np.linspace(0, 1, 10), np.r_[np.ones(9), np.nan], 0.1),
+    (np.r_[0, 0.2, 0.1, np.linspace(0.3, 1, 7)], np.ones(10), 0.1),
+    (np.linspace(0, 1, 10), np.ones(10), 2.0),
+    (np.array([0.0]), np.array([1.0]), 0.0),
+])
+def test_settling_bad_record_fails(time, value, start):
+    with pytest.raises(BenchError):
+        settling_time(time, value, 1.0, 0.01, start)
+
+
+# drift rate
+
+@pytest.mark.parametrize("slopes", [(2.0, 5.0), (5.0, 2.0), (-5.0, 2.0)])
+def test_worst_slope_finds_the_steeper_part(slopes):
+    time = np.linspace(0, 2e-6, 2001)
+    rate = np.where(time < 1e-6, slopes[0], slopes[1])
+    value = np.concatenate(([0.0], np.cumsum(rate[1:] * np.diff(time))))
+    assert worst_slope(time, value, 200e-9, 20e-9) == pytest.approx(5.0, rel=1e-3)
+
+
+def test_worst_slope_skips_the_edge():
+    time = np.linspace(0, 1e-6, 1001)
+    value = np.where(time < 10e-9, 0.0, 1.0) + 0.5 * time
+    assert worst_slope(time, value, 100e-9, 20e-9) == pytest.approx(0.5, rel=1e-6)
+
+
+def test_worst_slope_short_record_fails():
+    time = np.linspace(0, 100e-9, 11)
+    with pytest.raises(BenchError, match="shorter"):
+        worst_slope(time, time, 200e-9, 0.0)
+
+
+# printed operating points
+
+LOG = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+i(vhold) = 2.4486270809e-03
+v(nbias) = 3.2023966132e-01
+i(vbiassupply) = -3.802716146e-04
+i(vhold) = 8.7254694495e-04
+v(nbias) = 3.2017148931e-01
+i(vbiassupply) = -3.802700000e-04
+"""
+
+
+def test_printed_values_in_order():
+    values = printed(LOG, ["i(vhold)", "v(nbias)"], "case.sp")
+    assert values["i(vhold)"] == pytest.approx([2.4486270809e-03, 8.7254694495e-04])
+    assert values["v(nbias)"] == pytest.approx([0.32023966132, 0.32017148931])
+
+
+def test_printed_missing_or_garbled_fails():
+    with pytest.raises(BenchError, match="printed no"):
+        printed(LOG, ["v(vbp)"], "case.sp")
+    with pytest.raises(BenchError, match="garbled"):
+        printed(LOG.replace("3.2023966132e-01", "3.20239x"), ["v(nbias)"], "case.sp")

@@ -1,0 +1,250 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from wootick import logic
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = sorted((ROOT / "rtl").glob("wootick_*.sv"))
+BENCH = ROOT / "tests" / "tb" / "tb_logic_copy.sv"
+FIELDS = ["edge", "early", "count", "captured", "hold", "write", "write_data", "state", "band", "dac", "acc", "fast", "lock",
+          "weight", "error", "miss", "loss", "status", "prdata"]
+LINE = re.compile(r"edge (\d+) early (\d) count (\d+) captured (\d+) hold (\d) write (-?\d+) (\d+) state (\d) band (\d) "
+                  r"dac (\d+) acc (\d+) fast (\d) lock (\d) weight (\d+) error (\d) miss (\d) loss (\d+) "
+                  r"status (\d+) prdata (\d+)$")
+COMPARED = {"state": logic.STATE, "band": logic.BAND, "dac": logic.DAC_CODE, "acc": logic.ACC, "fast": logic.FAST,
+            "lock": logic.LOCK, "weight": logic.WEIGHT_EXP, "error": logic.ERROR, "miss": logic.HOLD_MISS,
+            "loss": logic.LOSS_COUNT}
+
+# cold start at 8 for band 4 code 600, then hold with a miss, a slip in lock and a change to 10
+COLD = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
+            plant=dict(cycles=6500, seed=11, flip=10, base=4.173, hold_from=2200, hold_to=3600, extra_at=2900,
+                       slip_at=4700),
+            writes=[(5600, logic.CONTROL, 0x5)])
+# the transistor loop's start, then gains, hold by register, presets, enable off and on
+SKIP = dict(straps=dict(skip=1, band=4, code=590, weight=5, adapt_off=12, ki=1, kr=6, select=1),
+            plant=dict(cycles=3600, seed=5, flip=10, base=4.173),
+            writes=[(700, logic.GAINS, 0x52), (1500, logic.CONTROL, 0xB), (1900, logic.CONTROL, 0x3),
+                    (2300, logic.PRESETS, (1 << 25) | (5 << 13) | (4 << 10) | 610), (2900, logic.CONTROL, 0x2),
+                    (3000, logic.CONTROL, 0x3)])
+# targets inside band 0 below code 256 with hold asked during search, and inside band 7 above code 768
+# with a presets write during the step
+BAND_0 = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
+              plant=dict(cycles=1200, seed=7, flip=10, base=7.74, hold_from=100, hold_to=700), writes=[])
+BAND_7 = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
+              plant=dict(cycles=1300, seed=8, flip=10, base=2.659), writes=[(300, logic.PRESETS, 0xC0A00)])
+# targets above band 7 code 1023 and below band 0 code 0
+HIGH = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
+            plant=dict(cycles=700, seed=3, flip=10, base=1.6), writes=[])
+LOW = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
+           plant=dict(cycles=700, seed=4, flip=10, base=9.5), writes=[])
+# a bias that starts fast or slow misleads the search, and the step then retries in the next band:
+# once up from a count far beyond code 1023, twice down from results beyond code 0, and down to the
+# limit with a third result near code 0 taken as it stands
+RETRY_UP = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
+                plant=dict(cycles=1000, seed=9, flip=10, base=4.173, sag=-0.2, sag_cycles=80), writes=[])
+RETRY_TWICE = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
+                   plant=dict(cycles=1000, seed=9, flip=10, base=4.173, sag=0.8, sag_cycles=200), writes=[])
+RETRY_LIMIT = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
+                   plant=dict(cycles=900, seed=9, flip=10, base=4.173, sag=1.0, sag_cycles=150), writes=[])
+# a slow bias that leaves the step result at band 6 code 23, inside the band
+NEAR_RAIL = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
+                 plant=dict(cycles=700, seed=9, flip=10, base=4.173, sag=0.8, sag_cycles=150), writes=[])
+# targets near code 5 of band 0 and code 1000 of band 7, whose step results fall beyond the rail
+RAIL_0 = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
+              plant=dict(cycles=1000, seed=2, flip=10, base=7.9912), writes=[])
+RAIL_7 = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
+              plant=dict(cycles=1000, seed=2, flip=10, base=2.6103), writes=[])
+
+def parse(text):
+    rows = []
+    finished = False
+    for line in text.splitlines():
+        line = line.strip()
+        if line == "done":
+            finished = True
+            continue
+        match = LINE.match(line)
+        if match:
+            rows.append(dict(zip(FIELDS, map(int, match.groups()))))
+        elif line.startswith("edge"):
+            raise AssertionError(f"unparsed bench line: {line}")
+    assert finished, "logic testbench did not finish"
+    assert rows and [row["edge"] for row in rows] == list(range(len(rows))), "logic testbench skipped an edge"
+    return rows
+
+
+@pytest.fixture(scope="module")
+def image(tmp_path_factory):
+    compiler = shutil.which("iverilog")
+    runner = shutil.which("vvp")
+    assert compiler and runner, "Icarus Verilog (iverilog, vvp) is required"
+    path = tmp_path_factory.mktemp("logic") / "tb_logic_copy.vvp"
+    subprocess.run([compiler, "-g2012", "-o", str(path), *map(str, RTL), str(BENCH)], check=True)
+    return path
+
+
+def simulate(image, case):
+    arguments = [f"+{name}={value}" for name, value in {**case["straps"], **case["plant"]}.items()]
+    arguments += [f"+write{index}={edge},{address:x},{data:x}" for index, (edge, address, data) in enumerate(case["writes"])]
+    result = subprocess.run(["vvp", "-n", str(image), *arguments], check=True, capture_output=True, text=True, timeout=120)
+    return parse(result.stdout)
+
+
+def replay(case, rows, slewing=None):
+    straps = dict(case["straps"])
+    straps["div_sel"] = straps.pop("select")
+    regs = logic.registers(**straps)
+    state = logic.reset(regs)
+    writes = {edge: (address, data) for edge, address, data in case["writes"]}
+    for row in rows:
+        assert row["count"] == row["captured"], f"edge {row['edge']}: gray capture read {row['captured']}, {row['count']} edges"
+        logic.rising(state, regs, row["early"], row["count"], row["hold"])
+        if row["edge"] in writes:
+            assert row["write"] == writes[row["edge"]][0], f"edge {row['edge']}: write not seen by the bench"
+            logic.write(state, regs, *writes[row["edge"]])
+        for name, index in COMPARED.items():
+            assert state[index] == row[name], f"edge {row['edge']}: {name} copy {state[index]} rtl {row[name]}"
+        assert logic.status(state) == row["status"], f"edge {row['edge']}: status"
+        if slewing is not None:
+            slewing.append((int(state[logic.SLEWING]), int(state[logic.WEIGHT_EXP])))
+        # the bench reads status whenever the bus carries no write
+        if row["edge"] > 0 and row["edge"] not in writes and row["edge"] + 1 not in writes:
+            assert row["prdata"] == row["status"], f"edge {row['edge']}: status read"
+    return rows
+
+
+def states(rows):
+    return [row["state"] for row in rows]
+
+
+def test_cold_start_hold_slip_and_divider_write(image):
+    rows = replay(COLD, simulate(image, COLD))
+    visited = states(rows)
+    for state in (logic.BIAS, logic.SEARCH, logic.STEP, logic.ACQUIRE, logic.TRACK, logic.HOLD):
+        assert state in visited, f"state {state} never reached"
+    assert rows[-1]["loss"] >= 1, "no loss of lock"
+    assert any(row["miss"] for row in rows), "no hold count miss"
+    write = COLD["writes"][0][0]
+    assert rows[write + 1]["state"] == logic.SEARCH and rows[write + 1]["fast"] == 1, "divider write did not restart"
+    assert any(row["lock"] for row in rows[:2200]), "no lock before hold"
+    held = [row for row in rows if row["state"] == logic.HOLD]
+    assert len({(row["acc"], row["band"]) for row in held}) == 1, "acc or band moved in hold"
+
+
+def test_preset_start_and_register_writes(image):
+    rows = replay(SKIP, simulate(image, SKIP))
+    first = rows[0]
+    assert first["state"] == logic.ACQUIRE and first["fast"] == 0 and first["band"] == 4
+    assert [row["weight"] for row in rows[:12]] == [5] * 12, "adaptation was not off for 12 decisions"
+    assert any(row["lock"] for row in rows[:1500]), "no lock from the preset start"
+    assert rows[1503]["state"] == logic.HOLD, "control.hold did not hold"
+    assert rows[2900 + 2]["state"] == logic.OFF and rows[3000 + 2]["state"] == logic.ACQUIRE
+
+
+def test_band_0_and_band_7_targets(image):
+    rows = replay(BAND_0, simulate(image, BAND_0))
+    stepped = [row for row in rows if row["state"] == logic.STEP]
+    assert stepped[0]["band"] == 0 and stepped[0]["dac"] == 0, "no range check at band 0 code 0"
+    entry = next(row for row in rows if row["state"] == logic.ACQUIRE)
+    assert entry["dac"] < 256, "step did not go below code 256"
+    assert rows[entry["edge"] + 3]["state"] == logic.HOLD, "hold asked during search was not taken"
+
+    rows = replay(BAND_7, simulate(image, BAND_7))
+    assert rows[301]["state"] == logic.SEARCH, "presets write did not restart the step"
+    entry = next(row for row in rows if row["state"] == logic.ACQUIRE)
+    assert entry["band"] == 7 and entry["dac"] > 768 and not any(row["error"] for row in rows)
+
+
+@pytest.mark.parametrize("case", [HIGH, LOW], ids=["above_band_7", "below_band_0"])
+def test_calibration_failure(image, case):
+    rows = replay(case, simulate(image, case))
+    assert rows[-1]["state"] == logic.FAIL and rows[-1]["error"] == 1
+    assert not any(row["lock"] for row in rows)
+
+
+def test_copy_catches_a_changed_gain(image):
+    rows = simulate(image, SKIP)[:400]
+    changed = dict(SKIP, straps=dict(SKIP["straps"], kr=5))
+    with pytest.raises(AssertionError):
+        replay(changed, rows)
+
+
+def test_parser_rejects_truncated_output():
+    with pytest.raises(AssertionError):
+        parse("edge 0 early 0 count 0 captured 0 hold 0 write -1 0 state 1 band 3 dac 512 acc 131072 fast 1 lock 0 "
+              "weight 5 error 0 miss 0 loss 0 status 0 prdata 0\n")
+    with pytest.raises(AssertionError):
+        parse("edge 0 early 0 count x\ndone\n")
+
+
+def test_reset_state_without_jit_arrays():
+    regs = logic.registers(preset_skip=1, preset_code=700, preset_band=2)
+    state = logic.reset(regs)
+    assert state.dtype == np.int64 and state[logic.STATE] == logic.ACQUIRE
+    assert state[logic.ACC] == 700 * 256 and state[logic.BAND] == 2 and state[logic.FAST] == 0
+    with pytest.raises(KeyError):
+        logic.registers(nofield=1)
+
+
+def retries(rows):
+    """Band moves from the frequency step back to search, and the rows where each begins."""
+    moves = []
+    for before, after in zip(rows, rows[1:]):
+        if before["state"] == logic.STEP and after["state"] == logic.SEARCH:
+            moves.append((after["edge"], after["band"] - before["band"]))
+    return moves
+
+
+def test_retry_up_after_a_count_beyond_the_band(image):
+    rows = replay(RETRY_UP, simulate(image, RETRY_UP))
+    moves = retries(rows)
+    assert [move for _, move in moves] == [1], f"retries {moves}"
+    edge = moves[0][0]
+    settle = rows[edge:edge + 11]
+    assert all(row["state"] == logic.SEARCH and row["fast"] == 1 for row in settle), "fast not high for the band change"
+    assert rows[edge + 11]["state"] == logic.STEP and rows[edge + 11]["fast"] == 0
+    assert any(row["lock"] for row in rows) and not any(row["error"] for row in rows)
+
+
+def test_retry_twice_down(image):
+    rows = replay(RETRY_TWICE, simulate(image, RETRY_TWICE))
+    assert [move for _, move in retries(rows)] == [-1, -1]
+    assert any(row["state"] == logic.ACQUIRE for row in rows) and not any(row["error"] for row in rows)
+
+
+def test_retry_limit(image):
+    rows = replay(RETRY_LIMIT, simulate(image, RETRY_LIMIT))
+    assert [move for _, move in retries(rows)] == [-1, -1]
+    entry = next(row for row in rows if row["state"] == logic.ACQUIRE)
+    assert entry["acc"] < 70 * 256, "third result was not near code 0"
+
+
+def test_result_near_a_rail_stands(image):
+    rows = replay(NEAR_RAIL, simulate(image, NEAR_RAIL))
+    assert retries(rows) == []
+    entry = next(row for row in rows if row["state"] == logic.ACQUIRE)
+    assert entry["band"] == 6 and 0 < entry["acc"] < 70 * 256, f"entry band {entry['band']} acc {entry['acc']}"
+
+
+@pytest.mark.parametrize("case, band, acc", [(RAIL_0, 0, 0), (RAIL_7, 7, logic.CODE_MAX)], ids=["band_0", "band_7"])
+def test_result_beyond_the_end_rail_acquires(image, case, band, acc):
+    rows = replay(case, simulate(image, case))
+    assert retries(rows) == []
+    entry = next(row for row in rows if row["state"] == logic.ACQUIRE)
+    assert entry["band"] == band and entry["acc"] == acc, f"entry band {entry['band']} acc {entry['acc']}"
+    assert any(row["lock"] for row in rows) and not any(row["error"] for row in rows)
+
+
+def test_slew_outlasts_the_first_sign_change(image):
+    slewing = []
+    replay(COLD, simulate(image, COLD), slewing)
+    after_change = [index for index in range(1, len(slewing))
+                    if slewing[index][0] and slewing[index - 1][0] and slewing[index][1] < slewing[index - 1][1]]
+    assert after_change, "slew ended at its first sign change"
+    ends = [index for index in range(1, len(slewing)) if slewing[index - 1][0] and not slewing[index][0]]
+    assert ends and all(slewing[index][1] == logic.SLEW_LAST - 1 for index in ends), f"slew ends {ends}"

@@ -1,0 +1,459 @@
+import hashlib
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from wootick import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = ROOT / "build/kit/asap7sc7p5t_28_L_cdl.sp"
+BANDS = 8
+CODES = 1024
+DIVIDE_SELECT = 1
+# a 4 ps ceiling read the period within 0.05 % of a 1 ps run, at 50 steps a cycle at 4.4 GHz
+STEP = "4p"
+START_BAND = 5
+START_CODE = 512
+START_STOP = 2e-9
+START_MARGIN = 0.15e-9
+SKIP_EDGES = 1
+MEASURED_PERIODS = 2
+BAND_RATIO = 1.16
+VRING_GUESS = 0.33
+BAND_ORDER = (4, 5, 6, 7, 3, 2, 1, 0)
+# the operating point under the first kick failed at ss, 0 C and +15 % resistors, so others follow it
+KICKS = (".ic v(xring.p1)=0 v(xring.n1)=0.25", ".ic v(xring.p1)=0.1", ".ic v(xring.p1)=0")
+
+THERMOMETER = [f"t{index}" for index in range(31)]
+BINARY = [f"l{index}" for index in range(5)]
+HALF = ["h0", "h1"]
+DAC_CONTROLS = THERMOMETER + BINARY + HALF
+BAND_CONTROLS = [f"g{index}" for index in range(1, 8)]
+WEIGHTS = {**{name: 32 for name in THERMOMETER}, **{name: 1 << index for index, name in enumerate(BINARY)},
+           "h0": 16, "h1": 16}
+
+# switched sources of the dac and the device that carries each one's current into vring
+STEER = {**{name: f"n.xdac.nswitch_{name}" for name in THERMOMETER},
+         **{name: f"n.xdac.nsteer_{name}" for name in BINARY + HALF}}
+BASE = "n.xdac.nbase"
+
+# tight tolerances because one lsb is near 1e-4 of the output current, then looser sets for the
+# rare operating point that none of ngspice's homotopies reach under the first (ss, code 1023)
+TOLERANCES = ("reltol=1e-6 vntol=1e-10 abstol=1e-15", "reltol=1e-5 vntol=1e-9 abstol=1e-13",
+              "reltol=1e-4 vntol=1e-8 abstol=1e-12")
+
+
+class TuningError(Exception):
+    pass
+
+
+def run_ngspice(deck_path, log_path):
+    """Runs one deck and fails on a non-zero exit or any sign of an abort in the log."""
+    with open(log_path, "w") as log:
+        done = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log, stderr=subprocess.STDOUT,
+                              cwd=Path(deck_path).parent)
+    text = Path(log_path).read_text(errors="replace")
+    if done.returncode != 0:
+        raise TuningError(f"ngspice exit {done.returncode} on {Path(deck_path).name}; see {log_path}")
+    for bad in ("aborted", "timestep too small", "simulation interrupted", "iteration limit", "no convergence",
+                "error"):
+        if bad in text.lower():
+            raise TuningError(f"ngspice: '{bad}' in {log_path}")
+    return text
+
+
+def decode(band, code, select=DIVIDE_SELECT):
+    """Band legs, dac switch controls and divider select as the logic's decoders drive them.
+
+    The dac decoder shows code + 16 lsb everywhere, and moves an msb unit only where the five low bits
+    pass 7 to 8."""
+    if not (0 <= band < BANDS and 0 <= code < CODES):
+        raise TuningError(f"band {band} code {code} out of range")
+    units, low = code >> 5, code & 31
+    if 8 <= low <= 23:
+        binary, half1, half0 = low, 0, 1
+    elif low >= 24:
+        binary, half1, half0 = low - 16, 1, 1
+    elif units >= 1:
+        binary, half1, half0, units = low + 16, 1, 1, units - 1
+    else:
+        binary, half1, half0 = low + 16, 0, 0
+    state = {name: int(index < units) for index, name in enumerate(THERMOMETER)}
+    state |= {name: (binary >> index) & 1 for index, name in enumerate(BINARY)}
+    state |= {"h0": half0, "h1": half1, "s0": select & 1, "s1": (select >> 1) & 1}
+    state |= {name: int(band > index) for index, name in enumerate(BAND_CONTROLS)}
+    return state
+
+
+def control_matrix(codes):
+    """On (1) or off (0) of every switched dac source, one row a code, columns in DAC_CONTROLS order."""
+    rows = []
+    for code in codes:
+        state = decode(0, int(code))
+        rows.append([state[name] for name in DAC_CONTROLS])
+    return np.array(rows, dtype=float)
+
+
+def switching_points():
+    """Code pairs (below, above) where an msb unit or a half-msb source changes state."""
+    pairs = [(7, 8)]
+    for unit in range(CODES // 32):
+        if unit:
+            pairs.append((32 * unit + 7, 32 * unit + 8))
+        pairs.append((32 * unit + 23, 32 * unit + 24))
+    return sorted(pairs)
+
+
+def header_lines(env, name, netlist=None):
+    if not KIT.exists():
+        raise TuningError(f"{KIT} is missing; run make")
+    return [f"* wootick oscillator bench, {name}",
+            f".include {env['SIGNOFF_HEADER']}",
+            f".include {netlist or env['SIGNOFF_NETLIST']}",
+            f".include {KIT}", ""]
+
+
+def source_lines(env, band, code):
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = [f"vsupply vdd 0 {vdd}", f"ven en 0 {vdd}", "vfast fast 0 0",
+             "* band and code controls, static as the logic holds them"]
+    for net, level in decode(band, code).items():
+        lines.append(f"vc_{net} {net} 0 {vdd if level else 0}")
+        lines.append(f"cw_{net} {net} 0 {{wire_block_ff*1f}}")
+    return lines
+
+
+CHAIN = ["xbias vdd 0 en fast nbias bias",
+         "xband vdd 0 nbias " + " ".join(BAND_CONTROLS) + " vbp band",
+         "xdac vdd 0 vbp " + " ".join(DAC_CONTROLS) + " vring dac",
+         "cwnbias nbias 0 {wire_block_ff*1f}", "cwvbp vbp 0 {wire_block_ff*1f}",
+         "cwvring vring 0 {wire_block_ff*1f}", "cwfast fast 0 {wire_block_ff*1f}"]
+
+
+OUTPUT_NODES = ("p", "n", "clk_out", "div", "divb", "tree_in")
+OUTPUT_BLOCKS = ("xring.", "xbuffer.", "xdivider.", "xtree.")
+
+
+def start_state(snapshot, out_path):
+    """Node voltages of ring, buffer, divider and tree root from a running snapshot, as .ic lines.
+
+    The tuning chain and vring are left free, so the operating point settles them at the new band and code."""
+    kept = []
+    for line in Path(snapshot).read_text().splitlines():
+        found = re.match(r"\.ic v\(([^)#]+)\) = (\S+)$", line)
+        if found and (found[1] in OUTPUT_NODES or found[1].startswith(OUTPUT_BLOCKS)):
+            kept.append(line)
+    if len(kept) < 20:
+        raise TuningError(f"{snapshot} holds only {len(kept)} nodes of the ring and its loads")
+    Path(out_path).write_text("\n".join(kept) + "\n")
+    return Path(out_path)
+
+
+def oscillator_deck(env, folder, name, band, code, stop, netlist=None, start=None, snapshot=None, bias=None,
+                    kick=KICKS[0]):
+    lines = header_lines(env, name, netlist) + source_lines(env, band, code)
+    vdd = float(env["SIGNOFF_VDD"])
+    lines += ["", "* tuning chain", *CHAIN, "",
+              "* ring on its own ground return, whose current is the dac output",
+              "vringground ring_vss 0 0",
+              "xring vring ring_vss p n ring",
+              "cwp p 0 {wire_block_ff*1f}", "cwn n 0 {wire_block_ff*1f}", "",
+              "* buffer loaded by the divider and the clock-tree root",
+              "xbuffer vdd 0 p n clk_out buffer",
+              "xdivider vdd 0 clk_out s0 s1 div divb divider",
+              f"vtreesupply vdd_tree 0 {vdd}",
+              "xtree clk_out vdd_tree 0 tree_in BUFx12f_ASAP7_75t_L",
+              "ctree tree_in 0 5f",
+              "cwclk_out clk_out 0 {wire_block_ff*1f}", "cwdiv div 0 {wire_block_ff*1f}",
+              "cwdivb divb 0 {wire_block_ff*1f}", ""]
+    if start is None:
+        # the ring's operating point is its metastable balance, so one stage is pushed off it
+        lines.append(kick)
+    else:
+        # a running state of the ring and its loads is held through the operating point, which
+        # starts the ring mid-swing and leaves only the tuning chain and vring to be solved
+        lines.append(f".include {start}")
+    if bias is not None:
+        lines.append(f".include {bias}")
+    # dynamic nodes of the divider float at the operating point without a shunt
+    lines += [".options rshunt=1e9 klu",
+              ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+              "save v(clk_out) v(vring) i(vringground)",
+              f"tran {STEP} {stop:.6e} 0 {STEP}",
+              f"wrdata {name}.dat v(clk_out) v(vring) i(vringground)"]
+    if snapshot:
+        lines.append(f"wrnodev {snapshot}")
+    lines += [".endc", ".end"]
+    path = Path(folder) / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def window_mean(t, values, start, stop):
+    """Time average of a sampled waveform over [start, stop], trapezoidal."""
+    t = np.asarray(t, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if t.size < 2 or t.size != values.size:
+        raise TuningError("waveform is too short or its columns differ in length")
+    if not t[0] <= start < stop <= t[-1]:
+        raise TuningError(f"window {start:.6g} to {stop:.6g} s lies outside {t[0]:.6g} to {t[-1]:.6g} s")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    samples = np.concatenate(([np.interp(start, t, values)], values[inside], [np.interp(stop, t, values)]))
+    return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(times)) / (stop - start))
+
+
+def read_point(path, vdd, stop, skip=SKIP_EDGES, periods=MEASURED_PERIODS):
+    """Frequency, mean ring current and mean vring over whole periods of clk_out.
+
+    The first edges are skipped while the ring settles, and an even count of periods is kept
+    because the divider's first stage loads alternate periods differently."""
+    names = ["v(clk_out)", "v(vring)", "i(vringground)"]
+    wave = measure.read_wrdata(path, names, t_end=stop)
+    edges = measure.crossings(wave["time"], wave["v(clk_out)"], vdd / 2, "rise")
+    if edges.size < skip + periods + 1:
+        raise ShortRun(edges)
+    edges = edges[skip:skip + periods + 1]
+    spans = np.diff(edges)
+    if spans.max() > 1.01 * spans.min():
+        raise TuningError(f"{path}: periods from {spans.min() * 1e12:.2f} to {spans.max() * 1e12:.2f} ps, "
+                          "the ring has not settled")
+    first, last = edges[0], edges[-1]
+    return {"freq_hz": float(periods / (last - first)),
+            "current_a": window_mean(wave["time"], wave["i(vringground)"], first, last),
+            "vring_v": window_mean(wave["time"], wave["v(vring)"], first, last)}
+
+
+class ShortRun(Exception):
+    def __init__(self, edges):
+        super().__init__(f"{len(edges)} output edges")
+        self.edges = edges
+
+
+def running_start(env, folder, netlist=None):
+    """Start state for the oscillator points of one netlist, made once a folder.
+
+    A run from the full operating point at band 5 code 512 leaves a running snapshot of the ring and its
+    loads. Every point then starts from it, so each point settles within a period and all points settle alike."""
+    folder = Path(folder)
+    key = hashlib.sha256(str(netlist or env["SIGNOFF_NETLIST"]).encode()).hexdigest()[:8]
+    start = folder / f"start_{key}.ic"
+    if not start.exists():
+        snapshot = folder / f"running_{key}.ic"
+        name = f"start_{key}"
+        bias = bias_state(env, folder, START_BAND, netlist)
+        for attempt, kick in enumerate(KICKS):
+            path = oscillator_deck(env, folder, name, START_BAND, START_CODE, START_STOP, netlist, None, snapshot,
+                                   bias, kick)
+            try:
+                run_ngspice(path, folder / f"{name}.log")
+                break
+            except TuningError:
+                if attempt == len(KICKS) - 1:
+                    raise
+        edges = measure.crossings(*_clock(folder / f"{name}.dat", START_STOP), float(env["SIGNOFF_VDD"]) / 2, "rise")
+        if edges.size < 4:
+            raise TuningError(f"{name}: the ring gave {edges.size} output edges in {START_STOP * 1e9:.1f} ns")
+        (folder / f"start_{key}.hz").write_text(f"{(edges.size - 2) / (edges[-1] - edges[1]):.6e}\n")
+        start_state(snapshot, start)
+    return start, float((folder / f"start_{key}.hz").read_text())
+
+
+def bias_state(env, folder, band, netlist=None):
+    """Bias node voltages at a band from the tuning chain's own operating point, as .ic lines.
+
+    The oscillator decks need rshunt for the divider's dynamic nodes, and 1 Gohm on nbias behind the
+    bias filter's megohms would move it by millivolts. The bias is therefore solved here without
+    rshunt and held through the oscillator's operating point, and the slow filter keeps it there."""
+    folder = Path(folder)
+    key = hashlib.sha256(str(netlist or env["SIGNOFF_NETLIST"]).encode()).hexdigest()[:8]
+    state = folder / f"bias_{key}_b{band}.ic"
+    if not state.exists():
+        name = f"bias_{key}_b{band}"
+        nodeset = folder / f"nodeset_b{band}_off.ns"
+        path = dc_deck(env, folder, name, band, VRING_GUESS, 0, netlist, nodeset if nodeset.exists() else None,
+                       folder / f"{name}.op", probes=False)
+        run_ngspice(path, folder / f"{name}.log")
+        kept = []
+        for line in (folder / f"{name}.op").read_text().splitlines():
+            found = re.match(r"\.ic v\(([^)#]+)\) = (\S+)$", line)
+            if found and (found[1] == "nbias" or found[1].startswith("xbias.")):
+                kept.append(line)
+        if not any(line.startswith(".ic v(nbias)") for line in kept):
+            raise TuningError(f"{name}: no nbias in the operating point")
+        if not nodeset.exists():
+            nodeset_from(folder / f"{name}.op", nodeset)
+        state.write_text("\n".join(kept) + "\n")
+    return state
+
+
+def _clock(path, stop):
+    wave = measure.read_wrdata(path, ["v(clk_out)"], t_end=stop)
+    return wave["time"], wave["v(clk_out)"]
+
+
+def oscillator_point(env, folder, name, band, code, netlist=None, expect_hz=None):
+    """Transistor transient of bias, band, dac, ring and buffer at one band and code.
+
+    The tuning chain starts from its operating point at this band and code, and the ring from a running
+    snapshot. expect_hz sizes the run; a run that proves too short is repeated once, longer."""
+    folder = Path(folder)
+    vdd = float(env["SIGNOFF_VDD"])
+    start, start_hz = running_start(env, folder, netlist)
+    bias = bias_state(env, folder, band, netlist)
+    if not expect_hz:
+        expect_hz = start_hz * BAND_RATIO ** (band - START_BAND) * (0.9 + 0.2 * code / (CODES - 1))
+    stop = START_MARGIN + (SKIP_EDGES + MEASURED_PERIODS + 1.3) / (0.95 * expect_hz)
+    for attempt in range(2):
+        path = oscillator_deck(env, folder, name, band, code, stop, netlist, start, None, bias)
+        run_ngspice(path, folder / f"{name}.log")
+        try:
+            return read_point(folder / f"{name}.dat", vdd, stop)
+        except ShortRun as short:
+            if attempt or len(short.edges) < 2:
+                raise TuningError(f"{name}: {len(short.edges)} output edges in {stop * 1e9:.2f} ns") from None
+            period = float(np.median(np.diff(short.edges)))
+            stop = short.edges[0] + (SKIP_EDGES + MEASURED_PERIODS + 0.5) * period
+
+
+def expected_frequency(points, band, code):
+    """A guess at the frequency of a point from those already measured, to size its run."""
+    for other in (band - 1, band + 1):
+        if (other, code) in points:
+            return points[(other, code)]["freq_hz"] * BAND_RATIO ** (band - other)
+    same = [value["freq_hz"] for (other, _), value in points.items() if other == band]
+    return min(same) if same else None
+
+
+def band_table(env, folder, codes=(0, 512, 1023), netlist=None, points=None):
+    """Ring frequency at each band and code from oscillator points, hz of shape (8, len(codes))."""
+    codes = tuple(int(code) for code in codes)
+    points = {} if points is None else points
+    hz = np.zeros((BANDS, len(codes)))
+    # middle bands first, so the first point, which starts from the full operating point, runs near
+    # 3 GHz and every later point has a measured neighbour to size its run
+    for band in BAND_ORDER:
+        for column, code in enumerate(codes):
+            if (band, code) not in points:
+                points[(band, code)] = oscillator_point(env, folder, f"point_b{band}_c{code}", band, code, netlist,
+                                                        expect_hz=expected_frequency(points, band, code))
+            hz[band, column] = points[(band, code)]["freq_hz"]
+    return codes, hz
+
+
+def dc_deck(env, folder, name, band, vring_v, on, netlist=None, nodeset=None, snapshot=None, probes=True,
+            tolerances=TOLERANCES[0]):
+    """Operating point of bias, band and dac with vring held, every switched source on or off."""
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = header_lines(env, name, netlist) + [f"vsupply vdd 0 {vdd}", f"ven en 0 {vdd}", "vfast fast 0 0",
+                                               f"vhold vring 0 {vring_v:.6f}"]
+    state = decode(band, 0)
+    for net in BAND_CONTROLS:
+        lines += [f"vc_{net} {net} 0 {vdd if state[net] else 0}", f"cw_{net} {net} 0 {{wire_block_ff*1f}}"]
+    for net in DAC_CONTROLS:
+        level = on[net] if isinstance(on, dict) else on
+        lines += [f"vc_{net} {net} 0 {vdd if level else 0}", f"cw_{net} {net} 0 {{wire_block_ff*1f}}"]
+    lines += CHAIN
+    if nodeset is not None:
+        lines.append(f".include {nodeset}")
+    lines += [f".options {tolerances}", ".control", "set numdgt=15", "op",
+              "print i(vhold) v(vbp)"]
+    if probes:
+        lines += [f"print @{BASE}[ideff]"] + [f"print @{STEER[net]}[ideff]" for net in DAC_CONTROLS]
+    if snapshot is not None:
+        lines.append(f"wrnodev {snapshot}")
+    lines += [".endc", ".end"]
+    path = Path(folder) / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def read_prints(text, names):
+    """Values of 'name = number' lines in an ngspice log, in the order asked; any missing one fails."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                found[match[1].lower()] = float(match[2])
+            except ValueError:
+                raise TuningError(f"'{line.strip()}' holds no number") from None
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise TuningError(f"no value printed for {', '.join(missing)}")
+    values = np.array([found[name.lower()] for name in names])
+    if not np.all(np.isfinite(values)):
+        raise TuningError(f"a value printed for {', '.join(names)} is not finite")
+    return values
+
+
+def nodeset_from(snapshot, out_path):
+    """Free nodes of an operating point as .nodeset lines; nets driven by sources are left out."""
+    driven = {"vdd", "en", "fast", "vring", *DAC_CONTROLS, *BAND_CONTROLS}
+    kept = []
+    for line in Path(snapshot).read_text().splitlines():
+        found = re.match(r"\.ic v\(([^)#]+)\) = (\S+)$", line)
+        if found and found[1] not in driven:
+            kept.append(f".nodeset v({found[1]}) = {found[2]}")
+    if not kept:
+        raise TuningError(f"{snapshot} holds no node voltages")
+    Path(out_path).write_text("\n".join(kept) + "\n")
+
+
+def operating_point(env, folder, name, band, vring_v, on, netlist=None, probes=True):
+    """Runs one dc deck and returns i(vhold), v(vbp) and, with probes, the current each source steers into vring.
+
+    An operating point with every source on or off leaves a nodeset for the same state, because ngspice
+    otherwise reaches it only by gmin stepping, some 260 iterations."""
+    folder = Path(folder)
+    tag = None if isinstance(on, dict) else f"b{band}_{'on' if on else 'off'}"
+    nodeset = folder / f"nodeset_{tag}.ns" if tag else None
+    fresh = nodeset is None or not nodeset.exists()
+    snapshot = folder / f"{name}.ic" if tag and fresh else None
+    for attempt, tolerances in enumerate(TOLERANCES):
+        path = dc_deck(env, folder, name, band, vring_v, on, netlist, None if fresh else nodeset, snapshot, probes,
+                       tolerances)
+        try:
+            text = run_ngspice(path, folder / f"{name}.log")
+            break
+        except TuningError:
+            if attempt == len(TOLERANCES) - 1:
+                raise
+    names = ["i(vhold)", "v(vbp)"]
+    if probes:
+        names += [f"@{BASE}[ideff]"] + [f"@{STEER[net]}[ideff]" for net in DAC_CONTROLS]
+    values = read_prints(text, names)
+    if snapshot is not None:
+        nodeset_from(snapshot, nodeset)
+    return values
+
+
+def source_currents(env, folder, name, band, vring_v, netlist=None):
+    """Output with every switched source off, and what each source adds to it when steered into vring.
+
+    The sources' gates sit on vbp and their outputs on the held vring, so each one's share depends on
+    its own state alone and the dac output is the sum of the shares of the sources that are on."""
+    off = operating_point(env, folder, f"{name}_off", band, vring_v, 0, netlist)
+    on = operating_point(env, folder, f"{name}_on", band, vring_v, 1, netlist)
+    if abs(on[1] - off[1]) > 1e-4:
+        raise TuningError(f"{name}: vbp moves {abs(on[1] - off[1]) * 1e3:.3f} mV between all sources off and on")
+    share = -(on[3:] - off[3:])
+    return off[0], share
+
+
+def dac_currents(env, folder, name, band, codes, vring_v, netlist=None):
+    """DAC output current into vring held at vring_v, at each code (amperes), by superposition."""
+    total_off, share = source_currents(env, folder, name, band, vring_v, netlist)
+    return total_off + control_matrix(codes) @ share
+
+
+def direct_currents(env, folder, name, band, codes, vring_v, netlist=None):
+    """The same currents from one operating point per code, to check the superposition."""
+    currents = []
+    for code in codes:
+        state = decode(band, int(code))
+        currents.append(operating_point(env, folder, f"{name}_c{code}", band, vring_v, state, netlist,
+                                        probes=False)[0])
+    return np.array(currents)

@@ -11,78 +11,85 @@ Wootick is a bang-bang digital PLL that multiplies a 400 MHz reference to 2.4, 3
                                                  divider ÷6/8/10 ◄───────────────┘
 ```
 
-The loop locks with binary-weighted bang-bang gain after "A Compact, Low-Power Low-Jitter Digital PLL" (sections "Proposed DPLL Architecture" and "DPLL Adaptive Algorithm"). The detector's weight w starts large, halves on every sign change and doubles after eight equal signs, and KR doubles after three consecutive doublings. The DAC has 31 thermometer MSB units, five binary LSB sources and two half-MSB sources that keep a unit from switching near LSB codes 00000 and 11111 (same document, section "DPLL Circuit Implementation"). The decoder shows every code as code + 16 LSB, so every step is one LSB and a unit switches only where the LSB field passes 7 to 8.
+The loop calibrates itself from reset. A start-up sequencer waits for the bias, picks the band by counting divided edges, sets the fine code by a counted frequency step, and then acquires phase and tracks, raising lock only after an exact 64-cycle count. The logic also holds loss-of-lock detection, a hold mode that freezes the codes during memory training, and an APB3 register block (rtl/README.md). The loop locks with binary-weighted bang-bang gain after "A Compact, Low-Power Low-Jitter Digital PLL" (sections "Proposed DPLL Architecture" and "DPLL Adaptive Algorithm"). The detector's weight w starts large, halves on every sign change and doubles after eight equal signs, and KR doubles after three consecutive doublings. The DAC has 31 thermometer MSB units, five binary LSB sources and two half-MSB sources that keep a unit from switching near LSB codes 00000 and 11111 (same document, section "DPLL Circuit Implementation"). The decoder shows every code as code + 16 LSB, so every step is one LSB and a unit switches only where the LSB field passes 7 to 8.
 
 ## Results
 
-Figures come from the closed-loop bench (bench `loop` of signoff/wootick.toml), which runs every analog block as transistors with the logic in d_cosim. They are schematic figures, with estimated wire loads and no extracted layout. Power adds the logic's power from OpenSTA on the synthesised netlist. Rows that are not met or not built are listed in signoff/pending, which CI prints.
+Every figure below comes from `signoff sim` runs of each bench at each corner on the tree of this commit while it was integrated (the loop bench at tt only; its ss and ff figures are the first loop's). Rows marked schematic come from transistor benches with estimated wire loads and no extracted layout. Rows marked model come from the edge-by-edge model, whose parameters the model bench measures on the schematic blocks at the same corner in the same run. Rows that are not met or not built are listed in signoff/pending, which CI prints.
 
-The run is `signoff run signoff/wootick.toml` from .ci/run on a clean clone of commit a902b3d, whose netlist of the seven blocks has sha256 37cf4b7bf472c116 (the bench prints it). Every figure below is from the schematic.
+| Row | Limit | tt | ss | ff | Source | Status |
+|---|---|---|---|---|---|---|
+| range_low | at most 2.4 GHz | 1.365 | 1.503 | 1.400 | schematic, osc | met |
+| range_high | at least 4.0 GHz | 4.292 | 4.204 | 4.555 | schematic, osc | met |
+| band_overlap | at least 10 % | 36.6 to 40.7 | 40.5 to 42.2 | 35.8 to 41.0 | schematic, osc | met |
+| fine_step | at most 1.5 MHz, 16 seeds | 0.947 | 0.807 | 0.977 | schematic, osc | met |
+| msb_monotonic | at least 0 MHz, 16 seeds | 0.187 | 0.238 | 0.176 | schematic, osc | met |
+| range_high_cold (own) | at least 4.0 GHz at 0 °C, R +15 % | 3.596 | 3.620 | 3.526 | schematic, osc_range | missed |
+| range_low_hot (own) | at most 2.4 GHz at 105 °C, R -15 % | 2.008 | 1.935 | 2.016 | schematic, osc_range | met |
+| lock_time | at most 2.0 µs, worst of 4 seeds | 2.20 | 1.50 | never in 10 µs | model | missed |
+| lock_time_div6 (own) | at most 2.0 µs | never | 1.73 to never | never | model | missed |
+| lock_time_div10 (own) | at most 2.0 µs | 1.76 | 1.42 | one seed never | model | missed |
+| bandwidth | 5 to 20 MHz, half to twice σ | 13.34 to 13.38 | 14.36 to 14.42 | 14.09 to 14.21 | model | met |
+| peaking | at most 2.5 dB | 1.12 | 1.13 | 1.02 | model | met |
+| bias_jitter (own) | at most 0.4 ps, estimated | 1.51 | 1.33 | 2.00 | model | missed |
+| bias_drift (own) | at most 1/128 LSB a cycle | 0.00014 | 0.00021 | 0.00012 | schematic, model bench | met |
+| jitter | at most 5.0 ps, estimated | | | | model | not built |
+| lock_typical, lock_corners | locked = 1 | 1 | (1) | (1) | schematic, loop | met |
+| spur | at most -32 dBc | -75.7 | (-75.4) | (-64.6) | schematic, loop | met |
+| power | at most 32 mW at tt | 2.81 | | | schematic, loop, with OpenSTA logic power | met |
+| agreement | at most 20 % | | | | loop and model | not built |
+| duty | 50 ± 3 % | | | | schematic, duty | not built |
+| logic_failures | 0 | 5 | | | model and RTL, logic | missed |
+| logic_cases | at least 8 | 18 | | | logic | met |
+| logic_reset | 0 unknown outputs | 0 | | | RTL, Icarus | met |
+| setup_slack, hold_slack, route_violations | 0, 0, 0 | | | | flow | not built |
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| lock_typical | locked = 1 at tt | 1 | | | met |
-| lock_corners | locked = 1 at every corner | 1 | 1 | 1 | met |
-| spur | at most -32 dBc | -98.9 dBc | -75.4 dBc | -64.6 dBc | met |
-| power | at most 32 mW at tt | 2.48 mW | (2.55 mW) | (2.79 mW) | met |
-| agreement | at most 20 % | | | | pending: the model is not built |
-| range_low, range_high, band_overlap | 2.4 to 4.0 GHz, overlap at least 10 % | | | | pending: the osc bench is not built |
-| fine_step, msb_monotonic | at most 1.5 MHz, no negative MSB step | | | | pending: the osc bench is not built |
-| duty | 50 ± 3 % | | | | pending: the duty bench is not built |
-| lock_time, bandwidth, peaking, jitter | 2 µs, 5 to 20 MHz, 2.5 dB, 5.0 ps | | | | pending: the model is not built |
-| logic_failures, logic_cases, logic_reset | 0, at least 8, 0 | | | | pending: the logic bench is not built |
-| setup_slack, hold_slack, route_violations | 0, 0, 0 | | | | pending: the OpenROAD flow is not built |
+Figures in parentheses are the first loop's, from the clean-clone CI run of commit a902b3d.
 
-Power is the supply power of the locked window (2.17, 2.24 and 2.48 mW) plus 0.31 mW of logic power from OpenSTA on the synthesised netlist at 400 MHz. The row holds power at tt only, so the ss and ff values are given for reference.
+Random-jitter figures are estimates from simulated device noise (.noise) and say so in the bench output. No noiseless run is given as random jitter.
 
-Other figures printed by the same runs:
+The tuning chain's noise is the open problem of this design. The bias now runs at twenty times its first current behind a 1.2 kHz filter, which brought the bias's own current noise into vring down to 8 to 17 pA/√Hz at 1 MHz, but the band block after it leaves a flat 82 to 93 pA/√Hz (its 200 Ω vbp resistor, its PMOS diode and its base leg). Through the loop this is 1.3 to 2.0 ps of integrated jitter against the 0.4 ps budget, and the phase error of 1.7 to 2.5 ps rms that it causes is what breaks the 5 ps window of the lock-time rows at tt and ff. With that noise halved the model locks in 1.24 µs at ff.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Preset band and code | 5, 780 | 5, 615 | 5, 526 |
-| Free-running frequency at the preset | 3.20006 GHz | 3.20288 GHz | 3.20254 GHz |
-| Detector switching point, divided edge after reference at the pins | 22.72 ps | 30.04 ps | 18.23 ps |
-| Phase error at the first edge | 40.16 ps | 40.19 ps | 40.20 ps |
-| Slew at w = 32 with adaptation off | -4.60 ps a cycle | -3.98 ps a cycle | -3.67 ps a cycle |
-| Worst phase error over the last 16 of 72 cycles | 1.54 ps | 1.65 ps | 2.07 ps |
-| Output duty cycle over the locked window | 49.98 % | 50.14 % | 49.87 % |
+The transistor loop starts from the preset band and code that its own oscillator points give (band 5, code 780 at tt), with fast low, and the logic's counter and lock detector act during the run. Its figures at tt were also reproduced by a `signoff sim` run of this tree: worst phase error 1.72 ps over the last 16 of 72 cycles, spur -75.7 dBc, power 2.81 mW. The logic's lock flag does not rise within the 72 cycles, because lock needs 64 decisions at w ≤ 2 after the slew.
 
-The phase error is taken at the detector's pins at vdd/2 and counted from the detector's switching point, which the bench finds by bisection on the detector alone. Every reference cycle of the locked window holds exactly one divided edge, and every divided period exactly eight output edges. The loop is noiseless, so no figure here is random jitter.
-
-The lock transient at tt, drawn by doc/plot_lock.py from the bench's cycle table:
+The lock transient of the first loop at tt (schematic, clean-clone CI run of commit a902b3d), drawn by doc/plot_lock.py from the bench's cycle table, and a cold start at ÷8 from the model with the RTL in Icarus (`make model MODE=div8`, the logic bench's own tables), drawn by doc/plot_cold_start.py:
 
 ![lock transient](doc/lock_tt.png)
+
+![cold start](doc/cold_start.png)
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make loop CORNER=tt` | Builds the cosim library, the kit views and the synthesised logic, then runs the closed-loop bench at one corner (tt, ss or ff) and prints lock, duty cycle, spur and power |
+| `make model MODE=div8` | Runs the edge-by-edge model with cocotb driving the logic in Icarus from reset (also div6 and div10), prints the duration of each phase and the lock flag, and draws doc/cold_start.png for div8 |
 | `make test` | What CI runs: build from source, pytest, `signoff run signoff/wootick.toml` whole, and a print of signoff/pending |
 
-Both need the sign-off command `signoff`, which is installed on the machine and is not part of this project. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending, the verdict is SIGNOFF OPEN. The tools used are ngspice 45 with the kit's BSIM-CMG OSDI model, Verilator, Icarus Verilog, Yosys with read_slang and OpenSTA, all on the machine. Python packages (numpy, scipy, matplotlib, pytest) are installed from PyPI into build/venv by the Makefile.
+They need the sign-off command `signoff`, which is installed on the machine and is not part of this project. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending, the verdict is SIGNOFF OPEN. The tools used are ngspice 45 with the kit's BSIM-CMG OSDI model, Verilator, Icarus Verilog, Yosys with read_slang and OpenSTA, all on the machine. Python packages (numpy, scipy, matplotlib, pytest, numba, cocotb) are installed from PyPI into build/venv by the Makefile.
 
-## CPU time
+## Benches
 
-| Bench | Corner | CPU time |
-|---|---|---|
-| loop (signoff, the run above) | tt | 1680 s |
-| loop | ss | 1666 s |
-| loop | ff | 1729 s |
-| pytest (decoder and measurement tests) | none | under 1 s |
-| Synthesis and OpenSTA power (make synth, make logic-power) | tt | about 6 s |
+| Bench | Cells | Rows | CPU a corner |
+|---|---|---|---|
+| osc | bias band dac ring buffer divider | range_low, range_high, band_overlap, fine_step, msb_monotonic, over 16 mismatch seeds | 250 to 290 s |
+| osc_range | the same | range_high_cold, range_low_hot | 36 to 59 s a run |
+| model | every block | lock_time (÷6, ÷8, ÷10), bandwidth, peaking, bias_jitter, bias_drift | 420 to 430 s |
+| loop | every block | lock_typical, lock_corners, spur, power | 2006 s at tt |
+| logic | none (no corners) | logic_failures, logic_cases, logic_reset | 41 s once |
 
-CI ran for 1793 s of wall time on eight cores, with the three corners of the loop bench side by side. The block benches in bench/ are run by hand and not in CI. Their CPU times, from the runs made while designing each block, are about 110 s a corner for ring_tune, 30 s for buffer_tune, 20 minutes at tt for divider_tune, 12 to 13 minutes a corner for bbpd_tune, 100 to 120 s for band_tune, 14 to 34 s for dac_tune.py nominal and 220 s for its 16-seed run, and 86 s for dac_tune.sp.
+Mismatch in the osc bench is delvtrand on every device at 20 mV/√nfin, where a device longer than the minimum 20 nm counts as a series stack of l/20 nm fins (a DAC unit of 128 fins at 1200 nm counts as 7680). That is how the plan sizes the unit stacks. The bench also prints the failure rate that the literal rule on nfin alone would give, which is 67 to 82 % of DACs with a negative MSB step.
+
+The osc bench measures oscillator points on the ring and buffer loaded by the divider and the clock-tree root, and takes the DAC's 1024 currents per band from two operating points and each source's steered current, checked against direct operating points within 0.1 LSB. The model bench measures the band table, the fine slopes near 2.4, 3.2 and 4.0 GHz, the DAC's MSB steps, the detector's offset, noise and metastability window, and the tuning chain's noise, settling and drift, then runs the model. The logic bench closes the model around the RTL in Icarus with tuning tables of its own, 18 % band steps spread from 0.65 to 1.5 of typical, and checks the Python copy of the logic against the RTL on every cycle.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | spice/ | One subcircuit a block, and pll.sp, which wires them with the wire loads |
-| rtl/ | Loop logic and the d_cosim wrapper (rtl/README.md has the vector tables) |
-| wootick/ | Measurement code and the closed-loop bench |
-| bench/ | Block testbenches and the behavioural loop deck, kept as design aids. They judge no row |
+| rtl/ | Loop logic and the d_cosim wrapper (rtl/README.md has the registers, states and vector tables) |
+| wootick/ | Measurement code, the edge-by-edge model with its Python copy of the logic, and the benches |
 | syn/ | Synthesis and logic power |
 | signoff/ | The configuration, the locked limits and the pending list |
-| tests/ | pytest tests; tests/cases/ holds inputs written here |
-| doc/ | Design review findings, design failures and the lock plot |
+| tests/ | pytest tests, the cocotb logic bench (tests/cocotb), planted faults (tests/faults) and inputs written here (tests/cases) |
+| doc/ | Design review findings, design failures, the lock plot and the cold-start plot |

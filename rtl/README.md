@@ -1,12 +1,15 @@
 # Loop logic
 
-The loop logic is synthesisable SystemVerilog clocked by the 400 MHz reference. It holds the bang-bang loop filter with its adaptive weight and proportional boost, a first-order sigma-delta modulator on the fraction of the code, the DAC decoder and the band decoder. The clock port is named `ref_clk` because `ref` is a SystemVerilog keyword. Every output is registered.
+The loop logic is synthesisable SystemVerilog clocked by the 400 MHz reference. It holds the bang-bang loop filter with its adaptive weight and proportional boost, a first-order sigma-delta modulator on the fraction of the code, the DAC and band decoders, a sequencer that calibrates the oscillator by counting divided edges, the lock detector, hold, and an APB3 register block. The clock port is named `ref_clk` because `ref` is a SystemVerilog keyword. The DAC controls, fast and lock come from flops, except that the DAC controls and fast show the presets while reset is held.
 
 The adaptive weight follows the algorithm of "A Compact, Low-Power Low-Jitter Digital PLL" (sections "Proposed DPLL Architecture" and "DPLL Adaptive Algorithm"), and the half-MSB decoding follows its section "DPLL Circuit Implementation".
 
 | File | Module | Function |
 |---|---|---|
-| wootick_logic.sv | wootick_logic | Loop state, output registers, reset and preset loading |
+| wootick_logic.sv | wootick_logic | Top level, loop state, output registers, reset and preset loading |
+| wootick_sequencer.sv | wootick_sequencer | States, band search, frequency step, lock detector, hold |
+| wootick_registers.sv | wootick_registers | APB3 slave, straps as reset values |
+| wootick_edge_counter.sv | wootick_edge_counter | Gray counter of divided edges and its capture into the reference domain |
 | wootick_loop_step.sv | wootick_loop_step | Next loop state for one value of the decision |
 | wootick_gain_adapt.sv | wootick_gain_adapt | Weight adaptation and KR boost |
 | wootick_loop_filter.sv | wootick_loop_filter | Integral and proportional paths with saturation |
@@ -14,30 +17,143 @@ The adaptive weight follows the algorithm of "A Compact, Low-Power Low-Jitter Di
 | wootick_dac_decoder.sv | wootick_dac_decoder | Code to thermometer units, binary sources and half-MSB sources |
 | wootick_band_decoder.sv | wootick_band_decoder | Band to thermometer legs |
 | wootick_reset_sync.sv | wootick_reset_sync | Two-flop release of rst_n |
+| wootick_synchroniser.sv | wootick_synchroniser | Two-flop synchroniser of the hold pin |
 | wootick_cosim.sv | wootick_cosim | Single-vector wrapper for d_cosim |
 | cosim/verilator_shim.cpp | | d_cosim shim for vectors wider than 32 bits |
 
+## Ports of wootick_logic
+
+| Port | Direction | Bits | Description |
+|---|---|---|---|
+| ref_clk | in | 1 | 400 MHz reference |
+| rst_n | in | 1 | Asynchronous reset, active low |
+| early | in | 1 | Detector decision, retimed on the falling edge, 1 when the oscillator must slow down |
+| div | in | 1 | Divided clock, its own clock domain |
+| hold | in | 1 | Hold request, asynchronous |
+| preset_skip .. div_sel | in | 36 | Straps, the reset values of the registers (see Registers) |
+| psel, penable, pwrite | in | 1 each | APB3 control |
+| paddr | in | 8 | APB3 byte address |
+| pwdata | in | 32 | APB3 write data |
+| prdata | out | 32 | APB3 read data, 0 unless a read is selected |
+| pready | out | 1 | Always 1 |
+| pslverr | out | 1 | Access to an unmapped address or a write to status |
+| t | out | 31 | DAC thermometer units |
+| l | out | 5 | DAC binary sources |
+| h0, h1 | out | 1 each | DAC half-MSB sources |
+| g | out | 7 (7:1) | Band legs |
+| s0, s1 | out | 1 each | Divider select (00 for ÷6, 01 for ÷8, 10 for ÷10) |
+| fast | out | 1 | Bypass of the bias filter resistor |
+| lock | out | 1 | Lock flag |
+| dac_code | out | 10 | Integer code after the sigma-delta, as decoded onto the DAC |
+| acc_code | out | 10 | Integer part of the accumulator |
+| weight_exp | out | 4 | Weight exponent of the last decision |
+
+## Sequencer
+
+After reset the sequencer waits for the bias, picks the band by counting divided edges, sets the fine code by counting again, acquires phase with the adaptive weight, and reports lock once the weight has settled and a count is exact. The target of every count is N divided edges over N reference cycles, because the divider brings the output down to the reference frequency.
+
+| State | Code | fast | Action | Leaves for |
+|---|---|---|---|---|
+| off | 0 | 0 | control.enable low, acc and band frozen | bias when enable rises (acquire at the presets with skip) |
+| bias | 1 | 1 | 32 cycles for the bias to settle | search |
+| search | 2 | 1 | Band search, or 11 edges of settling after a retry moves the band | step |
+| step | 3 | 0 | Range check at band 0 or 7, counts at codes 256 and 768, division | acquire, search on a retry, or fail |
+| acquire | 4 | 0 | Loop runs from the stepped acc at the acquisition weight, or from the presets after a preset start | track when lock is judged, search on a false lock, hold |
+| track | 5 | 0 | Loop runs, lock set | search on a count error, hold |
+| hold | 6 | 0 | acc, weight, KR and band frozen, sigma-delta running | acquire on release |
+| fail | 7 | 0 | Calibration failure, error bit set, acc on a rail or at the last code counted | a restart, or off |
+
+Every calibration count is taken over a window that opens 11 edges after the code or band changed. The count reads the divider 2.5 cycles late (see Timing), so the oscillator is given 8 cycles to settle before the first edge that is counted.
+
+### Band search
+
+The band is found by successive approximation over its three bits. Each decision counts the lower band of the boundary under test at code 816 and keeps the upper half when the count is below its target. The first two decisions (band 3, then band 1 or 5) count for 32 cycles, and the last one (band 0, 2, 4 or 6) counts for 128 cycles. Bands lie 12 to 15 % apart and the fine range is 23 % of the band frequency, so the lower band overlaps the next one from code 534 to 667 up to 1023. Code 816 lies at the centre of that overlap for every band step in the range, and a target within one count of it is reached from either band. Its LSB field is 16, away from a unit switching point. No fixed band step is assumed anywhere.
+
+### Frequency step
+
+When the band found is 0, code 0 is counted over 64 cycles first, and a count above 64 is a failure. When it is 7, code 1023 is counted, and a count below 64 is a failure. The step then counts c1 at code 256 and c2 at code 768 over 64 cycles each and sets, in fraction units,
+
+acc = 256·256 + (64 - c1)·2^17 / (c2 - c1),
+
+which interpolates the code whose count is 64. The quotient is formed by restoring division over 18 cycles, one quotient bit a cycle, and truncates toward code 256.
+
+A result between the rails starts acquisition, however close to a rail it lies. A count can be off by one edge in 64, which is about 70 codes of a band, so such a result does not show on which side of the rail the target lies. It is accepted all the same. In the model such results came from targets inside the band (the search decides at code 816, so targets from about code 816 to 900 of a band are found from the band above), and a retry on them cost 0.45 µs and pushed those starts over 2 µs. The step is retried in the neighbouring band only when one of the following holds and that band exists:
+
+- the result is on or beyond a rail (0 or 1023.0),
+- c2 > c1 and |64 - c1| ≥ 2·(c2 - c1), so the target lies more than 1024 codes from code 256.
+
+Such results come from a band search whose first counts read the ring slow while the bias filter is still settling, which ends one band too high. A retry moves the band one step toward the target and starts the step again as at the end of the band search, with the range check at band 0 or 7. The state shows search with fast high for 11 edges while the band changes and settles, so a band change never meets the slow filter, and the step then runs with fast low. At most two retries follow a band search, and all of them go in the direction of the first.
+
+At band 0 or 7 the range check has already placed the target within a count of the outer rail, so a result on or beyond that rail loads the rail and starts acquisition. The step fails when c2 ≤ c1, when |64 - c1| ≥ 2·(c2 - c1) and no retry is allowed, or when the result lies on or beyond a rail that no retry may cross and that is not the outer rail of band 0 or 7. A target outside the range still fails the range check. A failure sets the error bit and state fail, and lock is never reported until calibration is started again.
+
+A target that lies less than a count beyond a rail, in the neighbouring band, can give a result just inside the band, most often while the bias is still settling. The acquisition then holds acc on the rail and ends in a false lock, and the band search runs again. The step does not move the band when such an acquisition ends.
+
+Calibration takes 2 + 32 + 225 + 168 = 427 edges from the release of reset (reset synchroniser, bias, search, step), about 1.07 µs, and 75 edges more at band 0 or 7. Each retry adds 11 + 168 edges (0.45 µs), and 75 more when it moves to band 0 or 7.
+
+### Lock
+
+In acquire and track the divided edges are counted over 64-cycle windows, the first one opening on entry. In acquire a window opens again on every edge at which the weight is above 2 (weight_exp > 1), so a window closes only after 64 edges at w ≤ 2. Lock is then set and the state goes to track when the count is exactly 64 and the KR boost is off. A wrong count at that point is a false lock, and the band search is run again. In track the windows follow one another, and any window whose count is not exactly 64 is a loss of lock. Lock is cleared, the loss-of-lock count is raised (saturating at 255) and the band search is run again with fast high. Otherwise lock is cleared only by a start of calibration, by control.enable going low and on release from hold.
+
+### Hold
+
+Hold is requested by the hold pin (through two flops) or by control.hold, and is taken in acquire or track. A request during calibration takes effect when acquisition begins. The detector is ignored, acc, the weight, the KR boost and the band stay frozen, and the sigma-delta keeps running on the frozen acc, so the DAC shows acc without its proportional part. Lock keeps its value. Counts are judged over 1024-cycle windows, and a count outside 1022 to 1026 only sets the hold count miss bit. The miss bit is cleared on entry to hold and on every start of calibration. On release the state goes to acquire at the acquisition weight, keeping acc and band, and lock is judged again.
+
+### Restart and preset start
+
+A write to presets, a write to control that changes div_sel or sets restart, and a rising control.enable start calibration again. The error and miss bits and lock are cleared. The band search starts at once on a restart and after the bias wait when enable rises.
+
+With the skip bit set, reset, a restart and a rising enable go straight to acquire at the preset band and code with fast low. The first decision after reset is then taken on the third rising edge after rst_n goes high. Adaptation is off for the first preset_adapt_off decisions, so the weight stays at its preset. The transistor loop bench uses this start.
+
+## Registers
+
+The APB3 slave runs in the reference domain with no wait states. Straps give the reset values, so the logic runs from reset with no bus access. A field follows its strap until its register is first written, after which the written value holds until reset.
+
+| Address | Name | Bits | Field | Reset |
+|---|---|---|---|---|
+| 0x00 | control | 0 | enable | 1 |
+| | | 2:1 | div_sel | strap div_sel |
+| | | 3 | hold | 0 |
+| | | 4 | restart, reads 0 | 0 |
+| 0x04 | gains | 3:0 | ki exponent, KI = 2^(ki-8) | strap preset_ki |
+| | | 7:4 | kr exponent, KR = 2^(kr-8) | strap preset_kr |
+| 0x08 | presets | 9:0 | code | strap preset_code |
+| | | 12:10 | band | strap preset_band |
+| | | 16:13 | weight exponent, w = 2^e, above 8 taken as 8 | strap preset_weight |
+| | | 24:17 | adapt_off, decisions with adaptation off | strap preset_adapt_off |
+| | | 25 | skip | strap preset_skip |
+| 0x0C | status, read only | 2:0 | state | |
+| | | 5:3 | band | |
+| | | 15:6 | dac code | |
+| | | 19:16 | weight exponent | |
+| | | 20 | lock | |
+| | | 21 | error | |
+| | | 22 | hold count miss | |
+| | | 31:24 | loss-of-lock count, saturating | |
+
+The settled loop uses KI = 1/128 (ki = 1) and KR = 1/4 (kr = 6). Exponents above 12 are taken as 12.
+
 ## Timing
 
-On each rising edge of `ref_clk` the logic samples `early`, which the detector retimed on the falling edge before, and registers the new DAC controls on that same edge. A decision therefore reaches the DAC one reference cycle after the detector took it. Because `early` arrives only half a cycle before the edge, the next state for both values of the decision is computed from the registers by two copies of wootick_loop_step, and `early` drives only the final select in front of the flops.
+| Path | Latency or window |
+|---|---|
+| Detector decision at edge k to DAC | sampled at edge k+1, DAC registers updated on edge k+1 |
+| Code or band set by the sequencer | DAC registers and band legs updated on the same edge |
+| Divided edges to count | Gray counter in the div domain, captured on the falling reference edge, then two rising-edge flops |
+| Count read at edge e | divided edges up to the falling edge before edge e-2 |
+| Count window opened at edge a, closed at edge b | divided edges between 2.5 cycles before a and 2.5 cycles before b, exactly b - a cycles |
+| hold pin | sampled on two edges, acted on at the third |
+| APB write ending on edge e | register written on edge e, restart acted on at edge e+1 |
+| rst_n release | two edges of synchroniser, first decision on the third |
+
+Because `early` arrives only half a cycle before the edge, the next state for both values of the decision is computed from the registers by two copies of wootick_loop_step, and `early` drives only the final select in front of the flops. The sequencer and the open-loop path (a third sigma-delta and decoder) never depend on `early`.
+
+In lock the divided edges coincide with rising reference edges, so the Gray counter is captured on the falling edge, half a period away, and a locked count is exact whatever the jitter. Away from lock the capture flop can go metastable, and the Gray code limits the error to one count. The counter is 12 bits wide and counts from the release of rst_n. Its release is not synchronised, because the first step from zero changes one bit, so a release on a div edge can only drop that edge. The two synchronising flops are cleared until the reset release has passed the reset synchroniser.
 
 ## Reset and presets
 
-`rst_n` is asynchronous and active low, and its release passes two flops. While it is held, every rising edge of `ref_clk` reloads the presets. The accumulator takes the preset code with a zero fraction, the weight takes its preset, and the DAC outputs show the preset code, so the DAC settles at the preset while the loop is in reset. The first decision is taken on the third rising edge after `rst_n` goes high, and decisions are numbered from zero there.
+`rst_n` is asynchronous and active low, and its release passes two flops. While the release has not passed them, every rising edge of `ref_clk` reloads the loop and sequencer state from the registers. The accumulator takes the preset code with a zero fraction and the weight takes its preset. The sequencer takes off, bias or acquire (with the skip bit).
 
-The accumulator and the output flops carry no reset, so that the preset reaches the DAC during reset. Their outputs are unknown in an event simulator until the first edge of `ref_clk`, with or without reset. A Verilated model starts them at zero, as d_cosim does for its outputs. The other flops are cleared by `rst_n`.
-
-| Preset | Bits | Meaning |
-|---|---|---|
-| preset_band | 3 | Band, shown on g7..g1 |
-| preset_code | 10 | Initial accumulator, integer part |
-| preset_weight | 4 | Starting weight exponent, w = 2^e, values above 8 are taken as 8 |
-| preset_adapt_off | 8 | Number of decisions with adaptation off |
-| preset_ki | 4 | KI = 2^(e-8), values above 12 are taken as 12 |
-| preset_kr | 4 | KR = 2^(e-8), values above 12 are taken as 12 |
-| div_sel | 2 | Divider select, shown on s1 s0 (00 for ÷6, 01 for ÷8, 10 for ÷10) |
-
-The settled loop uses KI = 1/128 (preset_ki = 1) and KR = 1/4 (preset_kr = 6). The band legs and the divider select follow their presets for now.
+The accumulator and the DAC output flops carry no reset. Until the release has passed the synchroniser, the DAC and band outputs, dac_code, acc_code, weight_exp and fast show the decoded presets combinationally, so every output is known as soon as rst_n is asserted, before any edge of `ref_clk`, and the oscillator starts at its preset frequency while vbp settles. The other flops are cleared by `rst_n`.
 
 ## Loop filter
 
@@ -48,16 +164,28 @@ The accumulator and the code are unsigned with 8 fraction bits and lie between 0
 3. code = sat(acc + s·2^(kr + boost + e)) in fraction units, using the new acc.
 4. The fraction of code is added to an 8-bit residue. The carry adds one LSB to the integer part, which is limited to 1023, and the DAC sees that integer.
 
-Saturation clamps at 0 and 1023.0 and never wraps, because a wrap would be a 16 % frequency jump.
+Saturation clamps at 0 and 1023.0 and never wraps, because a wrap would be a 16 % frequency jump. Outside acquire and track the residue keeps running on the fraction of acc.
 
 | Condition for a decision | Weight exponent | Run count | Doublings | Boost |
 |---|---|---|---|---|
-| Adaptation off (decision number below preset_adapt_off) | preset | 0 | 0 | off |
+| Adaptation off (decision number below adapt_off) | preset | 0 | 0 | off |
 | Sign differs from the previous decision | e - 1, not below 0 | 1 | 0 | kept |
-| Same sign, run count was 7 (8 equal signs) | e + 1, not above 8 | 0 | +1, up to 3 | on when doublings reach 3 |
+| Same sign, run count was 7 (8 equal signs) | e + 1, not above 8 | 0 | +1, up to 3, kept in the opening slew at w = 256 | on when doublings reach 3 |
 | Same sign otherwise | kept | +1 | kept | kept |
 
-A run of 8 equal signs counts as a doubling even when the weight is already at 256. The boost returns to off on the 256th consecutive decision at w = 1, and that decision already steps with the preset KR. The first decision after reset has no predecessor and never counts as a sign change. The sign history is kept while adaptation is off, so the first adaptive decision can halve the weight, but the count of equal signs starts again at that decision.
+A run of 8 equal signs counts as a doubling even when the weight is already at 256, except in the slew that opens an acquisition at the acquisition weight. Until the weight of such an acquisition first falls below 64, a run at w = 256 leaves the doublings unchanged and never switches the boost on. The slew overshoots, and its weight returns to 256 after the first sign changes, so ending the exemption at the first sign change let the boost switch on in most cold starts. The boost returns to off on the Nth decision at w = 1 counted since it was last switched on, and that decision already steps with the register KR. N is 64 in an acquisition that starts at the acquisition weight and 256 after a preset start. The decisions need not be consecutive, because a settled loop still doubles w for a few decisions every hundred or so, and a long run at w = 1 is then rarely reached. Lock waits for the boost to return. The first decision of an acquisition has no predecessor and never counts as a sign change. The sign history is kept while adaptation is off, so the first adaptive decision can halve the weight, but the count of equal signs starts again at that decision.
+
+### Acquisition
+
+Acquisition after the frequency step, after a loss of lock (through the band search and the step) and on release from hold starts at the acquisition weight w = 256 with adaptation on from the first decision. The preset start keeps the preset weight, adapt_off and the boost return of 256 decisions, so the transistor loop bench sees the loop it was built for.
+
+The three rules below were chosen with the edge model and the logic copy (wootick.model.run on synthetic tables at 0.65, 1.0 and 1.5 of typical, ÷6, ÷8 and ÷10, 12 seeds each), then checked in the logic bench. The frequency step leaves a random phase error of up to half a reference period and a frequency error of up to about 1.5 %, and pulling that phase in from the old start at w = 32 took three doublings in a row and switched the boost on in nearly every cold start.
+
+| Rule | Reason |
+|---|---|
+| Start at w = 256 | The plan starts acquisition at w_max. Starts at 64, 128 and 256 gave cold-start and hold-release lock times within the seed scatter of each other, so the plan's w_max of 256 is kept. |
+| The opening slew at w = 256 does not count towards the boost until w first falls below 64 | With KR doubled, the frequency error that the slew leaves in acc decays about half as fast, because that decay has a time constant near KR/KI decisions, and lock must then wait for the boost to return. The boost still switches on when the weight later doubles three times in a row. |
+| The boost returns after 64 decisions at w = 1, not 256 | This departs from the plan (architecture.md, Loop logic). Lock waits for the return, and 256 decisions at w = 1 alone take 0.64 µs of the 2 µs lock budget. At w = 1 the loop is already settled, and 64 equals the lock window. In the model the settled phase error, the phase lock time and the boost after lock were unchanged, and lock was never lost. |
 
 ## DAC decoder
 
@@ -72,53 +200,40 @@ The 10-bit integer code C = {M, L} (M = C[9:5], L = C[4:0]) is decoded into unit
 
 With a unit worth 32 LSB the DAC sum is C + 16 LSB for every code, every step is one LSB, and a unit switches only where L passes 7 to 8. The band decoder sets g[k] = 1 for band ≥ k.
 
-## Ports of wootick_logic
-
-| Port | Direction | Bits | Description |
-|---|---|---|---|
-| ref_clk | in | 1 | 400 MHz reference |
-| rst_n | in | 1 | Asynchronous reset, active low |
-| early | in | 1 | Detector decision, 1 when the oscillator must slow down |
-| preset_band .. div_sel | in | 35 | Presets as listed above |
-| t | out | 31 | DAC thermometer units |
-| l | out | 5 | DAC binary sources |
-| h0, h1 | out | 1 each | DAC half-MSB sources |
-| g | out | 7 (7:1) | Band legs |
-| s0, s1 | out | 1 each | Divider select |
-| dac_code | out | 10 | Integer code after the sigma-delta, as decoded onto the DAC |
-| acc_code | out | 10 | Integer part of the accumulator |
-| weight_exp | out | 4 | Weight exponent of the last decision |
-
 ## Cosim vectors
 
-wootick_cosim has exactly one input vector `vin` and one output vector `vout`, because vlnggen reorders ports. The first pin of a d_cosim port list is the most significant bit of the vector, and within each field the most significant bit comes first.
+wootick_cosim has exactly one input vector `vin` and one output vector `vout`, because vlnggen reorders ports. The first pin of a d_cosim port list is the most significant bit of the vector, and within each field the most significant bit comes first. The APB inputs are tied off inside the wrapper, so the straps give every register.
 
 | vin pins | vin bits | Field |
 |---|---|---|
-| 0 | 38 | ref_clk |
-| 1 | 37 | rst_n |
-| 2 | 36 | early |
-| 3 | 35 | hold (not used yet) |
-| 4..6 | 34:32 | preset_band[2:0] |
-| 7..16 | 31:22 | preset_code[9:0] |
-| 17..20 | 21:18 | preset_weight[3:0] |
-| 21..28 | 17:10 | preset_adapt_off[7:0] |
-| 29..32 | 9:6 | preset_ki[3:0] |
-| 33..36 | 5:2 | preset_kr[3:0] |
-| 37..38 | 1:0 | div_sel[1:0] |
+| 0 | 40 | ref_clk |
+| 1 | 39 | rst_n |
+| 2 | 38 | early |
+| 3 | 37 | div |
+| 4 | 36 | hold |
+| 5 | 35 | preset_skip |
+| 6..8 | 34:32 | preset_band[2:0] |
+| 9..18 | 31:22 | preset_code[9:0] |
+| 19..22 | 21:18 | preset_weight[3:0] |
+| 23..30 | 17:10 | preset_adapt_off[7:0] |
+| 31..34 | 9:6 | preset_ki[3:0] |
+| 35..38 | 5:2 | preset_kr[3:0] |
+| 39..40 | 1:0 | div_sel[1:0] |
 
 | vout pins | vout bits | Field |
 |---|---|---|
-| 0..30 | 70:40 | t[30:0] |
-| 31..35 | 39:35 | l[4:0] |
-| 36 | 34 | h0 |
-| 37 | 33 | h1 |
-| 38..44 | 32:26 | g[7:1] |
-| 45 | 25 | s0 |
-| 46 | 24 | s1 |
-| 47..56 | 23:14 | dac_code[9:0] |
-| 57..66 | 13:4 | acc_code[9:0] |
-| 67..70 | 3:0 | weight_exp[3:0] |
+| 0..30 | 72:42 | t[30:0] |
+| 31..35 | 41:37 | l[4:0] |
+| 36 | 36 | h0 |
+| 37 | 35 | h1 |
+| 38..44 | 34:28 | g[7:1] |
+| 45 | 27 | s0 |
+| 46 | 26 | s1 |
+| 47 | 25 | fast |
+| 48 | 24 | lock |
+| 49..58 | 23:14 | dac_code[9:0] |
+| 59..68 | 13:4 | acc_code[9:0] |
+| 69..72 | 3:0 | weight_exp[3:0] |
 
 ## Building the cosim library
 
@@ -126,54 +241,69 @@ wootick_cosim has exactly one input vector `vin` and one output vector `vout`, b
 
 ## Deck usage
 
-The lines below were run in ngspice 45 with a 1 ps maximum step. The bridges and d_cosim carry explicit delays of 10 ps, so an output crosses half supply 25 ps after the reference edge with a 10 to 90 % rise of 8 ps. Presets are tied to vdd or 0 through the input bridge.
+The lines below were run in ngspice 45 with d_cosim at 10 ps of delay. With presets of band 3, code 500, weight exponent 5, adaptation off for 10 decisions, KI = 1/128, KR = 1/4, ÷8 and the skip bit set, the outputs showed code 500, band 3 and weight exponent 5 from 10 ps on with reset held, and the first decision moved the code to 508 on the third edge after the release. The bridges and d_cosim carry explicit delays of 10 ps. Presets are tied to vdd or 0 through d_pullup and d_pulldown, and the debug fields need no bridge when the deck reads them as event nodes (for example with eprvcd).
 
 ```
 .model adc adc_bridge in_low=0.35 in_high=0.35 rise_delay=10p fall_delay=10p
-.model dac dac_bridge out_low=0 out_high={vdd} t_rise=10p t_fall=10p
-.model wootick_a d_cosim simulation="build/cosim/wootick_cosim.so" delay=10p irreversible=1
-aclock [ref rst early 0] [ref_d rst_d early_d hold_d] adc
-aconst_a [0 vdd vdd 0 vdd vdd vdd vdd vdd 0 vdd 0 0 0 vdd 0 vdd 0 0 0 0 vdd 0 vdd 0 0 0 0 vdd 0 vdd
-+ vdd 0 0 vdd] [band2_d band1_d band0_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d
-+ code2_d code1_d code0_d weight3_d weight2_d weight1_d weight0_d off7_d off6_d off5_d off4_d off3_d
-+ off2_d off1_d off0_d ki3_d ki2_d ki1_d ki0_d kr3_d kr2_d kr1_d kr0_d div1_d div0_d] adc
-acosim_a [ref_d rst_d early_d hold_d band2_d band1_d band0_d code9_d code8_d code7_d code6_d code5_d
-+ code4_d code3_d code2_d code1_d code0_d weight3_d weight2_d weight1_d weight0_d off7_d off6_d
-+ off5_d off4_d off3_d off2_d off1_d off0_d ki3_d ki2_d ki1_d ki0_d kr3_d kr2_d kr1_d kr0_d div1_d
-+ div0_d]
-+ [t30_d t29_d t28_d t27_d t26_d t25_d t24_d t23_d t22_d t21_d t20_d t19_d t18_d t17_d t16_d t15_d
-+ t14_d t13_d t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d l4_d l3_d l2_d
-+ l1_d l0_d h0_d h1_d g7_d g6_d g5_d g4_d g3_d g2_d g1_d s0_d s1_d dac9_d dac8_d dac7_d dac6_d
-+ dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d acc9_d acc8_d acc7_d acc6_d acc5_d acc4_d acc3_d acc2_d
-+ acc1_d acc0_d wexp3_d wexp2_d wexp1_d wexp0_d] wootick_a
-abridge_a [t30_d t29_d t28_d t27_d t26_d t25_d t24_d t23_d t22_d t21_d t20_d t19_d t18_d t17_d t16_d
-+ t15_d t14_d t13_d t12_d t11_d t10_d t9_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d l4_d l3_d
-+ l2_d l1_d l0_d h0_d h1_d g7_d g6_d g5_d g4_d g3_d g2_d g1_d s0_d s1_d dac9_d dac8_d dac7_d dac6_d
-+ dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d acc9_d acc8_d acc7_d acc6_d acc5_d acc4_d acc3_d acc2_d
-+ acc1_d acc0_d wexp3_d wexp2_d wexp1_d wexp0_d]
+.model wootick_a d_cosim simulation="build/cosim/wootick_cosim.so" delay=10p
+.model tie_high d_pullup
+.model tie_low d_pulldown
+aclock [ref rst early div] [ref_d rst_d early_d div_d] adc
+ahold hold_d tie_low
+askip skip_d tie_high
+acosim_a [ref_d rst_d early_d div_d hold_d skip_d b2 b1 b0 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 w3 w2 w1 w0
++ o7 o6 o5 o4 o3 o2 o1 o0 i3 i2 i1 i0 r3 r2 r1 r0 d1 d0]
 + [t30 t29 t28 t27 t26 t25 t24 t23 t22 t21 t20 t19 t18 t17 t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6
-+ t5 t4 t3 t2 t1 t0 l4 l3 l2 l1 l0 h0 h1 g7 g6 g5 g4 g3 g2 g1 s0 s1 dac9 dac8 dac7 dac6 dac5 dac4
-+ dac3 dac2 dac1 dac0 acc9 acc8 acc7 acc6 acc5 acc4 acc3 acc2 acc1 acc0 wexp3 wexp2 wexp1 wexp0] dac
++ t5 t4 t3 t2 t1 t0 l4 l3 l2 l1 l0 h0 h1 g7 g6 g5 g4 g3 g2 g1 s0 s1 fast lock dac9 dac8 dac7 dac6
++ dac5 dac4 dac3 dac2 dac1 dac0 acc9 acc8 acc7 acc6 acc5 acc4 acc3 acc2 acc1 acc0 wexp3 wexp2
++ wexp1 wexp0] wootick_a
 ```
 
-The presets in this example are band 3, code 500, weight exponent 5 (w = 32), adaptation off for 10 decisions, KI = 1/128, KR = 1/4 and ÷8. Two d_cosim instances in one deck need their own model cards with different `irreversible` values, because ngspice crashes when two instances register the same value. The debug fields need no bridge when the deck reads them as event nodes (for example with eprvcd).
+Each preset net (b2 to d0 above) is driven by its own tie instance, for example `ab2 b2 tie_low`. Two d_cosim instances in one deck need their own model cards with different `irreversible` values, because ngspice crashes when two instances register the same value.
+
+## Python copy
+
+wootick/logic.py is a bit-exact copy of the logic at reference-cycle granularity, in plain int64 arrays so that numba compiles it, and it also runs with NUMBA_DISABLE_JIT=1. `registers(**fields)` gives the register fields after reset from the straps (names as in the register table, with or without the preset_ prefix). `reset(regs)` gives the state once the release has passed the synchroniser, so the next `rising()` is the first decision. `rising(state, regs, early, div_count, hold)` is one rising edge, where `early` is the decision sampled on it, `div_count` the divided edges counted from the release up to the falling edge before it (modulo 2^12) and `hold` the level of the hold pin. `write(state, regs, address, data)` follows the `rising()` of the edge on which the access phase ends. After `rising()` the state holds what the RTL's registers show after that edge, at the indices DAC_CODE, BAND, FAST, LOCK, WEIGHT_EXP, ACC (fraction units), STATE, ERROR, HOLD_MISS and LOSS_COUNT.
+
+tests/test_logic_copy.py runs the RTL in Icarus (tests/tb/tb_logic_copy.sv) around a small plant of its own, whose frequency follows the band and code, with decisions from its phase and 10 % of them flipped by a seeded generator. It replays the recorded decisions, divided-edge counts, hold levels and writes through the copy and compares the outputs, the accumulator and the status register on every edge. Its cases are a cold start at ÷8 through search, step, lock, a hold with a forced count miss and a slipped edge in lock, then a write to ÷10; the preset start with writes to gains, control.hold, presets and enable; targets above band 7 and below band 0; and three starts whose ring runs fast or slow at first and settles exponentially, as a bias that settles during the search would make it. The step then retries once up from a count beyond the band, twice down from results beyond code 0, and down to the limit, after which a third result near code 0 starts acquisition. Further starts leave a result at band 6 code 23, which stands without a retry, and results beyond code 0 of band 0 and code 1023 of band 7, which load the rail and lock. The cold start also checks that the opening slew outlasts its first sign change and ends as the weight falls below 64. The bench also checks that the Gray capture reads the number of divided edges that it drove.
+
+## Reset test
+
+`python -m wootick.reset_test` runs tests/tb/tb_reset.sv in Icarus and prints `unknown_outputs`, the number of output bits of wootick_logic that are X or Z at any of five moments: reset asserted before the first reference edge, after it, reset released before the next edge, after it, and four edges later. At each moment every register address is read, so a status field without reset shows on prdata. The command exits with a non-zero status when the simulation fails to build, run or finish. The clean logic gives 0. tests/test_reset_test.py applies tests/faults/reset_unknown.patch, which drops the loss-of-lock count from the asynchronous reset, to a copy of rtl/ and checks that the count becomes non-zero (8).
+
+## Verification
+
+| Check | Covered by |
+|---|---|
+| Copy against RTL, every edge | tests/test_logic_copy.py |
+| Unknown outputs around reset | reset test, tests/test_reset_test.py |
+| DAC decoder, all 1024 codes | tests/test_decoder.py |
+| Band choice near every band edge (design review items 1 and 13) | the logic bench |
+| Counted frequency step and lock on an exact count (item 2) | the logic bench |
+| Step retried in the next band from a result beyond a rail (item 1) | tests/test_logic_copy.py, the logic bench (step_retry) |
+| Result near a rail accepted, rail loaded at band 0 or 7 | tests/test_logic_copy.py, the logic bench (near_rail_target, end_band_targets) |
+| Hold exit and loss of lock on a count error only (item 7, case 14) | the logic bench |
+| Gray capture in lock with jitter and clock skew (case 11) | the logic bench |
 
 ## Synthesis and power
 
 `make synth` maps wootick_logic with Yosys (read_slang) to the LVT cells of the ORFS asap7 platform at the typical corner (NLDM, 0.7 V, 25 °C), with the platform's dont-use list. The two loop steps are kept as separate modules until they are mapped, because abc would otherwise fold the late select on `early` back into the adders. `make logic-power` runs OpenSTA on that netlist and prints `logic_power_mw`.
 
-| Power condition | Value |
+| Constraint | Value |
 |---|---|
-| Clock on ref_clk | 400 MHz, ideal, 20 ps transition |
+| ref_clk, div | 400 MHz each, ideal, 20 ps transition, asynchronous to each other |
 | early | input delay 1250 ps, 0.5 transitions a cycle (random decisions in lock) |
-| rst_n and presets | static |
+| APB inputs | input delay 1000 ps, static for power |
+| rst_n, hold | false paths (synchronised inside) |
+| Straps | input delay 0, static |
 | Load on each output | 1 fF, the input of a switch driver |
 
 | Result at the typical corner | Value |
 |---|---|
-| Cells | 1467 (114 flops) |
-| Cell area | 187.1 µm² |
-| Worst setup slack | +701 ps |
-| Power | 0.247 mW |
+| Cells | 3455 (306 flops) |
+| Cell area | 434.0 µm² |
+| Worst setup slack | +513.0 ps (ref_clk), +2052.0 ps (div) |
+| Setup slack from early | +895.1 ps |
+| Power | 0.419 mW |
 
-The power is a vectorless estimate from propagated activity, without wires or clock tree.
+The power is a vectorless estimate from propagated activity, without wires or clock tree. It moved between 0.33 and 0.56 mW across netlists that differed by a few dozen cells, so it is a rough figure against the 2.0 mW budget.
