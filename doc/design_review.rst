@@ -122,3 +122,38 @@ A noise estimate made after the first loop locked (ngspice .noise of bias, band 
      - minor
      - fast rises on every entry to the band search, and the corner is set at the fast extreme of R and C.
      - Logic bench case of loss of lock and recovery; model.bias_jitter_ps at ff.
+
+Review of the acquisition changes
+---------------------------------
+
+Building the sequencer changed the plan's acquisition: calibrated acquisitions start at w = 256, the opening slew does not count toward the KR boost, the boost returns after 64 decisions at w = 1 instead of 256, and a frequency step that lands beyond a rail moves the band and runs again. A reviewer who had only the specification, the plan and the logic's reference manual worked cases through these changes with the model and the Python copy of the logic, on the logic bench's own tuning tables. The start at w = 256, the 64-decision return and the 11-edge count window were found sound: 200 µs holds relocked within 430 ns with no band search, frequency jumps of up to 1 % in tracking lost no lock, and the settled loop's bandwidth and peaking did not move.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - A target inside band 7 or band 0 but within one count of its end (4.0 GHz at 0.65 of typical, code 994 of band 7) gave a step result beyond the rail, which the logic took as a calibration failure, in 12 of 12 seeds.
+     - serious
+     - At band 0 or 7, once the range check has passed, a result on or beyond the outer rail loads the rail and acquisition starts.
+     - Logic bench case end_band_targets. In the model the grid of spreads and ratios went from 13 calibration failures to none.
+   * - 21
+     - A retry of results within 70 codes of a rail sent targets between codes 816 and 900 up a band and straight back, and 5 of 258 starts took 2.04 to 2.18 µs to lock.
+     - serious
+     - Only a result beyond a rail, or a count far beyond the band, moves the band. A result inside the band is accepted however near the rail.
+     - Logic bench case near_rail_target. In the model sweep of 258 starts the worst lock went to 1.83 µs and no start took over 2 µs.
+   * - 22
+     - After the opening slew the weight went straight back to 256 and its runs counted as three doublings, so the boost came on in 11 of 12 seeds at 1.5 of typical at ÷6.
+     - serious
+     - The slew's exemption lasts until the weight first falls below 64.
+     - Logic bench case kr_boost, and the model's cold-start grid (the boost came on in 57 of 95 starts that calibrated before, and in 52 of 108 after).
+   * - 23
+     - With a detector sigma of 1 ps doubled, peaking on the logic bench's tables reached 2.62 to 2.79 dB, with or without the changes.
+     - minor
+     - None yet. At the corners the jitter at the detector is set by the dither and the tuning chain's noise, not by the detector, and the model bench gives 1.02 to 1.13 dB at half to twice the detector's estimated sigma. The settled KI and KR are to be chosen again once the band block is quieter.
+     - model.peaking_db at every corner.

@@ -104,3 +104,13 @@ Detector sigma of a few femtoseconds
 ------------------------------------
 
 The detector's input-referred noise came out at 6, 13 and 6 fs at tt, ss and ff, far below the 1 ps the plan assumed, because the plan's figure stood for the whole jitter at the detector. The model bench first sized its phase modulation from the detector's own sigma, which left the tone below the loop's dither. The modulation is now a quarter of the total jitter at the detector, which is set by the dither and the tuning chain's noise (1.7 to 2.5 ps).
+
+Band block noise after the bias filter
+--------------------------------------
+
+Once the bias was filtered, the tuning chain's current noise into vring was still a flat 82 to 93 pA/√Hz from 300 kHz to 10 MHz, now from the band block: at 1 MHz about a third from the 200 Ω vbp resistor, a fifth from the PMOS diode and a seventh from the base leg. Through the loop that is 1.3 to 2.0 ps against the 0.4 ps budget, and in the model the phase error it leaves breaks the 5 ps lock window at ff. A large RC on vbp with a fast bypass does not work, because the DAC's gates leak 13 to 63 nA at 25 °C (a 10 MΩ resistor left the DAC at a tenth of its current, and 10 kΩ already shifts it by 0.5 to 1.1 %), and even 100 pF on vbp took 85 to 330 ns to settle a band change against 20 ns. The diode and every leg are now twice their first size and drive vbp without a resistor, which halves the mirror ratio into the DAC. On a scratch copy of the chain this brought the noise at 1 MHz to 55, 50 and 56 pA/√Hz at tt, ss and ff, settled a band change within 8.2 ns, moved the band currents by less than 0.6 % and the drift after fast falls to at most 4e-4 LSB a cycle. Four times the size reached 41 to 43 pA/√Hz but settled a band change in 21.6 ns at ff and moved band 0 by 1.85 % at ss. The budget needs about 20 pA/√Hz, which also needs the bias filter's own noise at 300 kHz (26 to 54 pA/√Hz) and the DAC base source's (about 18 pA/√Hz) to fall.
+
+DAC step depends on its direction
+---------------------------------
+
+On the same scratch runs the step from code 39 to 40 settled to 1.02 to 2.95 LSB at 25 ns, and the step back to -1.19 to +0.31 LSB, at tt, ss and ff, while the operating points give 0.98 to 1.03 LSB. After the step from 40 to 39 the current stayed 1.3 LSB above its operating-point value for at least 600 ns at tt, with nbias steady. The osc bench reads steps from operating points, so its msb_monotonic row does not see this. It is not explained yet.

@@ -335,7 +335,7 @@ module wootick_sequencer (
       lock_d  = 1'b0;
     end
 
-    // a retry moves one band and shows search, so fast is high while the band changes
+    // a retry moves one band and shows search
     if (begin_retry) begin
       state_d   = Search;
       step_band = retry_down ? band_q - 3'd1 : band_q + 3'd1;
@@ -390,7 +390,9 @@ module wootick_sequencer (
       acc_value = {preset_code, 8'd0};
     end
 
-    fast_d = state_d == Bias || state_d == Search;
+    // fast stays high in the step until its first window opens, so a band change settles on the
+    // fast filter and the charge injected as fast falls is taken up by the counts that follow
+    fast_d = state_d == Bias || state_d == Search || (state_d == Step && fast_q && !(state_q == Step && window_open));
   end
 
   always_ff @(posedge ref_clk or negedge rst_n) begin

@@ -115,7 +115,22 @@ def replay(case, rows, slewing=None):
         # the bench reads status whenever the bus carries no write
         if row["edge"] > 0 and row["edge"] not in writes and row["edge"] + 1 not in writes:
             assert row["prdata"] == row["status"], f"edge {row['edge']}: status read"
+    fast = [row["fast"] for row in rows]
+    assert fast == expected_fast(rows), "fast differs from bias, search and the settling of each step"
     return rows
+
+
+def expected_fast(rows):
+    expected = []
+    entry = None
+    for row in rows:
+        if row["state"] != logic.STEP:
+            entry = None
+        elif entry is None:
+            entry = row["edge"]
+        settling = entry is not None and row["edge"] - entry < logic.SETTLE_EDGES
+        expected.append(1 if row["state"] in (logic.BIAS, logic.SEARCH) or settling else 0)
+    return expected
 
 
 def states(rows):
@@ -132,6 +147,9 @@ def test_cold_start_hold_slip_and_divider_write(image):
     write = COLD["writes"][0][0]
     assert rows[write + 1]["state"] == logic.SEARCH and rows[write + 1]["fast"] == 1, "divider write did not restart"
     assert any(row["lock"] for row in rows[:2200]), "no lock before hold"
+    entry = next(row["edge"] for row in rows if row["state"] == logic.STEP)
+    assert all(row["fast"] == 1 for row in rows[entry:entry + 11]), "fast fell on the last band change of the search"
+    assert rows[entry + 11]["state"] == logic.STEP and rows[entry + 11]["fast"] == 0
     held = [row for row in rows if row["state"] == logic.HOLD]
     assert len({(row["acc"], row["band"]) for row in held}) == 1, "acc or band moved in hold"
 
@@ -207,7 +225,9 @@ def test_retry_up_after_a_count_beyond_the_band(image):
     edge = moves[0][0]
     settle = rows[edge:edge + 11]
     assert all(row["state"] == logic.SEARCH and row["fast"] == 1 for row in settle), "fast not high for the band change"
-    assert rows[edge + 11]["state"] == logic.STEP and rows[edge + 11]["fast"] == 0
+    stepping = rows[edge + 11:edge + 22]
+    assert all(row["state"] == logic.STEP and row["fast"] == 1 for row in stepping), "fast fell before the first count"
+    assert rows[edge + 22]["state"] == logic.STEP and rows[edge + 22]["fast"] == 0
     assert any(row["lock"] for row in rows) and not any(row["error"] for row in rows)
 
 

@@ -498,7 +498,8 @@ def rising(state, regs, early, div_count, hold):
     state[REMAINDER] = remainder_next
     state[QUOTIENT] = quotient_next
     state[NEGATIVE] = negative_next
-    state[FAST] = 1 if (state_next == BIAS or state_next == SEARCH) else 0
+    settling = state_next == STEP and state[FAST] != 0 and not (current == STEP and window_open)
+    state[FAST] = 1 if (state_next == BIAS or state_next == SEARCH or settling) else 0
     state[LOCK] = lock_next
     state[ERROR] = error_next
     state[HOLD_MISS] = hold_miss_next

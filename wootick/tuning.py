@@ -273,9 +273,15 @@ def bias_state(env, folder, band, netlist=None):
     if not state.exists():
         name = f"bias_{key}_b{band}"
         nodeset = folder / f"nodeset_b{band}_off.ns"
-        path = dc_deck(env, folder, name, band, VRING_GUESS, 0, netlist, nodeset if nodeset.exists() else None,
-                       folder / f"{name}.op", probes=False)
-        run_ngspice(path, folder / f"{name}.log")
+        for attempt, tolerances in enumerate(TOLERANCES):
+            path = dc_deck(env, folder, name, band, VRING_GUESS, 0, netlist, nodeset if nodeset.exists() else None,
+                           folder / f"{name}.op", probes=False, tolerances=tolerances)
+            try:
+                run_ngspice(path, folder / f"{name}.log")
+                break
+            except TuningError:
+                if attempt == len(TOLERANCES) - 1:
+                    raise
         kept = []
         for line in (folder / f"{name}.op").read_text().splitlines():
             found = re.match(r"\.ic v\(([^)#]+)\) = (\S+)$", line)

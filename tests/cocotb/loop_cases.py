@@ -401,6 +401,19 @@ def order_of_states(states):
     return order
 
 
+def fast_expected(states):
+    expected = np.isin(states, (BIAS, SEARCH))
+    entry = None
+    for index, value in enumerate(states):
+        if value != STEP:
+            entry = None
+            continue
+        if entry is None:
+            entry = index
+        expected[index] = index - entry < logic.SETTLE_EDGES
+    return expected
+
+
 # cases
 
 def spread_params(spread):
@@ -416,8 +429,9 @@ async def cold_start(loop, ratio, spread, seed, trace=False):
     loop.check("sequence bias, search, step, acquire, track", order[:5] == [BIAS, SEARCH, STEP, ACQUIRE, TRACK]
                and FAIL not in order, f"states {[STATE_NAMES[value] for value in order[:12]]}")
     states, fast = loop.array("state"), loop.array("fast")
-    calibrating = np.isin(states, (BIAS, SEARCH))
-    loop.check("fast high in bias and search only", np.all(fast[calibrating] == 1) and np.all(fast[~calibrating] == 0),
+    calibrating = fast_expected(states)
+    loop.check("fast high in bias, search and the settling of the step",
+               np.all(fast[calibrating] == 1) and np.all(fast[~calibrating] == 0),
                f"{int(np.count_nonzero(fast != calibrating))} cycles differ")
     lock = loop.first("lock", 1)
     loop.check("lock within the budget", lock is not None and lock < LOCK_BUDGET,
@@ -552,8 +566,10 @@ async def step_retry(dut, loop):
         if len(steps) >= 2:
             retry = slice(steps[0] + 1, steps[1])
             retrying = states[retry] == SEARCH
-            loop.check(f"{label}: fast high from the band change to the next step",
-                       np.any(retrying) and np.all(fast[retry][retrying] == 1) and fast[steps[1]] == 0,
+            settle = slice(steps[1], steps[1] + logic.SETTLE_EDGES)
+            loop.check(f"{label}: fast high from the band change to the first count of the next step",
+                       np.any(retrying) and np.all(fast[retry][retrying] == 1) and np.all(fast[settle] == 1)
+                       and fast[steps[1] + logic.SETTLE_EDGES] == 0,
                        f"{int(np.count_nonzero(retrying))} cycles in search")
         loop.check(f"{label}: no calibration failure", FAIL not in order and not np.any(loop.array("error") == 1))
         lock = loop.first("lock", 1)

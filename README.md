@@ -48,7 +48,7 @@ Figures in parentheses are the first loop's, from the clean-clone CI run of comm
 
 Random-jitter figures are estimates from simulated device noise (.noise) and say so in the bench output. No noiseless run is given as random jitter.
 
-The tuning chain's noise is the open problem of this design. The bias now runs at twenty times its first current behind a 1.2 kHz filter, which brought the bias's own current noise into vring down to 8 to 17 pA/√Hz at 1 MHz, but the band block after it leaves a flat 82 to 93 pA/√Hz (its 200 Ω vbp resistor, its PMOS diode and its base leg). Through the loop this is 1.3 to 2.0 ps of integrated jitter against the 0.4 ps budget, and the phase error of 1.7 to 2.5 ps rms that it causes is what breaks the 5 ps window of the lock-time rows at tt and ff. With that noise halved the model locks in 1.24 µs at ff.
+The tuning chain's noise is the open problem of this design. The bias now runs at twenty times its first current behind a 1.2 kHz filter, and the band mirror's diode and legs are twice their first size and drive vbp without a resistor. That brought the chain's current noise into vring at 1 MHz from 1.39 nA/√Hz in the first loop to 51 to 56 pA/√Hz, which the model turns into 0.8 to 1.0 ps of integrated jitter against the 0.4 ps budget of the chain. What is left is shared by the band diode and base leg, the bias filter's resistor and the DAC's base source, and a filter on vbp is ruled out by the DAC's gate leakage (doc/failures.rst).
 
 The transistor loop starts from the preset band and code that its own oscillator points give (band 5, code 780 at tt), with fast low, and the logic's counter and lock detector act during the run. Its figures at tt were also reproduced by a `signoff sim` run of this tree: worst phase error 1.72 ps over the last 16 of 72 cycles, spur -75.7 dBc, power 2.81 mW. The logic's lock flag does not rise within the 72 cycles, because lock needs 64 decisions at w ≤ 2 after the slew.
 

@@ -57,13 +57,13 @@ After reset the sequencer waits for the bias, picks the band by counting divided
 | off | 0 | 0 | control.enable low, acc and band frozen | bias when enable rises (acquire at the presets with skip) |
 | bias | 1 | 1 | 32 cycles for the bias to settle | search |
 | search | 2 | 1 | Band search, or 11 edges of settling after a retry moves the band | step |
-| step | 3 | 0 | Range check at band 0 or 7, counts at codes 256 and 768, division | acquire, search on a retry, or fail |
+| step | 3 | 1 for 11 edges, then 0 | Range check at band 0 or 7, counts at codes 256 and 768, division | acquire, search on a retry, or fail |
 | acquire | 4 | 0 | Loop runs from the stepped acc at the acquisition weight, or from the presets after a preset start | track when lock is judged, search on a false lock, hold |
 | track | 5 | 0 | Loop runs, lock set | search on a count error, hold |
 | hold | 6 | 0 | acc, weight, KR and band frozen, sigma-delta running | acquire on release |
 | fail | 7 | 0 | Calibration failure, error bit set, acc on a rail or at the last code counted | a restart, or off |
 
-Every calibration count is taken over a window that opens 11 edges after the code or band changed. The count reads the divider 2.5 cycles late (see Timing), so the oscillator is given 8 cycles to settle before the first edge that is counted.
+Every calibration count is taken over a window that opens 11 edges after the code or band changed. The count reads the divider 2.5 cycles late (see Timing), so the oscillator is given 8 cycles to settle before the first edge that is counted. Fast stays high after every band change of the band search or a retry and falls on the edge that opens the next count window, so the legs switch and settle on the fast filter.
 
 ### Band search
 
@@ -82,7 +82,7 @@ A result between the rails starts acquisition, however close to a rail it lies. 
 - the result is on or beyond a rail (0 or 1023.0),
 - c2 > c1 and |64 - c1| ≥ 2·(c2 - c1), so the target lies more than 1024 codes from code 256.
 
-Such results come from a band search whose first counts read the ring slow while the bias filter is still settling, which ends one band too high. A retry moves the band one step toward the target and starts the step again as at the end of the band search, with the range check at band 0 or 7. The state shows search with fast high for 11 edges while the band changes and settles, so a band change never meets the slow filter, and the step then runs with fast low. At most two retries follow a band search, and all of them go in the direction of the first.
+Such results come from a band search whose first counts read the ring slow while the bias filter is still settling, which ends one band too high. A retry moves the band one step toward the target and starts the step again as at the end of the band search, with the range check at band 0 or 7. The state shows search for 11 edges while the band changes and settles, and the step then begins as after the band search. At most two retries follow a band search, and all of them go in the direction of the first.
 
 At band 0 or 7 the range check has already placed the target within a count of the outer rail, so a result on or beyond that rail loads the rail and starts acquisition. The step fails when c2 ≤ c1, when |64 - c1| ≥ 2·(c2 - c1) and no retry is allowed, or when the result lies on or beyond a rail that no retry may cross and that is not the outer rail of band 0 or 7. A target outside the range still fails the range check. A failure sets the error bit and state fail, and lock is never reported until calibration is started again.
 
@@ -185,7 +185,7 @@ The three rules below were chosen with the edge model and the logic copy (wootic
 |---|---|
 | Start at w = 256 | The plan starts acquisition at w_max. Starts at 64, 128 and 256 gave cold-start and hold-release lock times within the seed scatter of each other, so the plan's w_max of 256 is kept. |
 | The opening slew at w = 256 does not count towards the boost until w first falls below 64 | With KR doubled, the frequency error that the slew leaves in acc decays about half as fast, because that decay has a time constant near KR/KI decisions, and lock must then wait for the boost to return. The boost still switches on when the weight later doubles three times in a row. |
-| The boost returns after 64 decisions at w = 1, not 256 | This departs from the plan (architecture.md, Loop logic). Lock waits for the return, and 256 decisions at w = 1 alone take 0.64 µs of the 2 µs lock budget. At w = 1 the loop is already settled, and 64 equals the lock window. In the model the settled phase error, the phase lock time and the boost after lock were unchanged, and lock was never lost. |
+| The boost returns after 64 decisions at w = 1, not 256 | This departs from the plan (the architecture plan, section "Loop logic"). Lock waits for the return, and 256 decisions at w = 1 alone take 0.64 µs of the 2 µs lock budget. At w = 1 the loop is already settled, and 64 equals the lock window. In the model the settled phase error, the phase lock time and the boost after lock were unchanged, and lock was never lost. |
 
 ## DAC decoder
 

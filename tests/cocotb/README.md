@@ -12,10 +12,10 @@ The APB master in the testbench reads status every third cycle and takes a write
 
 | Case | Start | Checks |
 |---|---|---|
-| cold_start_div6_slow .. cold_start_div10_fast | reset, tables at 0.65 and 1.5 of typical, ÷6, ÷8 and ÷10 | state order bias, search, step, acquire, track; fast high in bias and search only; lock flag within 800 cycles (2 µs) and held; phase within 5 ps within 800 cycles; the chosen band reaches the target away from the code ends |
+| cold_start_div6_slow .. cold_start_div10_fast | reset, tables at 0.65 and 1.5 of typical, ÷6, ÷8 and ÷10 | state order bias, search, step, acquire, track; fast high in bias, search and the first 11 cycles of each step; lock flag within 800 cycles (2 µs) and held; phase within 5 ps within 800 cycles; the chosen band reaches the target away from the code ends |
 | band_top_target | reset, target 0.3 % below the top of band 1 at ÷8 | the chosen band reaches the target; lock within 800 cycles; phase settled |
 | band_edge_sweep | reset, targets 0.3 % either side of the top of bands 0 to 6 | after the frequency step the chosen band reaches the target at a code from 16 to 1007 |
-| step_retry | reset with the bias filter settling over 525 ns (ss), tables at 1.12 for ÷8 and 1.4 for ÷10 | the step moves down one band and runs again, fast high in the search between the two steps and low in the second step, no calibration failure, lock within 800 cycles, phase settled, the chosen band reaches the target away from the code ends |
+| step_retry | reset with the bias filter settling over 525 ns (ss), tables at 1.12 for ÷8 and 1.4 for ÷10 | the step moves down one band and runs again, fast high from the band change through the first 11 cycles of the second step and low from its first count, no calibration failure, lock within 800 cycles, phase settled, the chosen band reaches the target away from the code ends |
 | end_band_targets | reset, tables scaled so that band 7 code 1023 lies 0.5 % above 4.0 GHz (÷10, two seeds) and band 0 code 0 lies 1.3 % below 2.4 GHz (÷6, two seeds) | no calibration failure and no retry, acquisition and lock in band 7 or band 0 within 800 cycles, the chosen band reaches the target |
 | near_rail_target | reset, target at code 60 of band 2 at ÷8 | the step result within 70 codes of code 0 stands without a retry, lock within 800 cycles, the chosen band reaches the target |
 | calibration_fail_high | reset, slow tables scaled to 0.6 at ÷10 | fail bit set, state fail to the end, lock never raised |
