@@ -114,3 +114,8 @@ DAC step depends on its direction
 ---------------------------------
 
 On the same scratch runs the step from code 39 to 40 settled to 1.02 to 2.95 LSB at 25 ns, and the step back to -1.19 to +0.31 LSB, at tt, ss and ff, while the operating points give 0.98 to 1.03 LSB. After the step from 40 to 39 the current stayed 1.3 LSB above its operating-point value for at least 600 ns at tt, with nbias steady. The osc bench reads steps from operating points, so its msb_monotonic row does not see this. It is not explained yet.
+
+Last band change met the slow filter
+------------------------------------
+
+The sequencer set the chosen band and entered the frequency step on the same edge, and fast followed the state, so the last band change of every search, and the change of a retry, met the 3.3 MΩ filter. The leg-switching kick on nbias then decayed over hundreds of nanoseconds during the step's counts. fast now stays high after every band change until the next count window opens, 11 edges later, so the legs switch and settle on the bypass and the charge injected when fast falls is taken up by the step's counts.
