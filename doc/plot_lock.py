@@ -1,6 +1,6 @@
 """Draws the lock transient of a loop bench run from its loop_cycles.csv.
 
-usage: python doc/plot_lock.py RUN_FOLDER doc/lock_tt.png
+usage: python doc/plot_lock.py RUN_FOLDER doc/lock_transient.png
 """
 
 import csv

@@ -67,7 +67,7 @@ The transistor loop starts from the preset band and code that its own oscillator
 
 The lock transient of the first loop at tt (schematic, clean-clone CI run of commit a902b3d), drawn by doc/plot_lock.py from the bench's cycle table, and a cold start at ÷8 from the model with the RTL in Icarus (`make model MODE=div8`, the logic bench's own tables), drawn by doc/plot_cold_start.py:
 
-![lock transient](doc/lock_tt.png)
+![lock transient](doc/lock_transient.png)
 
 ![cold start](doc/cold_start.png)
 
