@@ -73,7 +73,7 @@ With 66 kΩ and 40 pF the filter resistor's own thermal noise dominated above th
 A 1 GΩ shunt moved nbias
 ------------------------
 
-The loop deck set ``rshunt=1e9`` so that the floating dynamic nodes of the divider and detector converge at the operating point. Through the 3.3 MΩ filter resistor that shunt draws about 1 nA and left nbias 3.1 mV low, and the DAC current 5.5 % low, at tt. Decks that hold the bias now use ``rshunt=1e12``, which leaves an error of 0.006 %.
+The loop deck set ``rshunt=1e9`` so that the floating dynamic nodes of the divider and detector converge at the operating point. Through the 3.3 MΩ filter resistor that shunt draws about 1 nA and left nbias 3.1 mV low, and the DAC current 5.5 % low, at tt. With ``rshunt=1e12`` the error is 0.006 %, but the loop deck's operating point then fails on the divider's dynamic nodes. The loop deck therefore keeps ``rshunt=1e9`` and shows fast high at its operating point, so the shunt's current crosses the bypass instead of the resistor, and the logic lowers fast 50 ps later, after which the filter holds nbias. The osc and model benches solve the bias without a shunt and hold it through the oscillator's operating point.
 
 .noise needs an AC source
 -------------------------
@@ -119,3 +119,8 @@ Last band change met the slow filter
 ------------------------------------
 
 The sequencer set the chosen band and entered the frequency step on the same edge, and fast followed the state, so the last band change of every search, and the change of a retry, met the 3.3 MΩ filter. The leg-switching kick on nbias then decayed over hundreds of nanoseconds during the step's counts. fast now stays high after every band change until the next count window opens, 11 edges later, so the legs switch and settle on the bypass and the charge injected when fast falls is taken up by the step's counts.
+
+Operating points of the tuning chain at the extremes
+----------------------------------------------------
+
+The operating point of bias, band and DAC with vring held failed under the tight tolerances that the DAC's LSB needs (reltol 1e-6) at ss with 0 °C and resistors 15 % high, and at ff band 0 once the band mirror was doubled. Every operating point of the tuning chain, the bias's included, now retries with two looser sets of tolerances before it fails, and the oscillator's start state tries two more start kicks on the ring.

@@ -1,11 +1,10 @@
 import hashlib
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from wootick import measure
+from wootick import measure, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = ROOT / "build/kit/asap7sc7p5t_28_L_cdl.sp"
@@ -50,15 +49,12 @@ class TuningError(Exception):
 
 
 def run_ngspice(deck_path, log_path):
-    """Runs one deck and fails on a non-zero exit or any sign of an abort in the log."""
-    with open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log, stderr=subprocess.STDOUT,
-                              cwd=Path(deck_path).parent)
-    text = Path(log_path).read_text(errors="replace")
-    if done.returncode != 0:
-        raise TuningError(f"ngspice exit {done.returncode} on {Path(deck_path).name}; see {log_path}")
-    for bad in ("aborted", "timestep too small", "simulation interrupted", "iteration limit", "no convergence",
-                "error"):
+    """The shared run, with TuningError, and also failing on a log that mentions no convergence or an error."""
+    try:
+        text = ngspice.run_ngspice(deck_path, log_path)
+    except ngspice.BenchError as problem:
+        raise TuningError(str(problem)) from None
+    for bad in ("no convergence", "error"):
         if bad in text.lower():
             raise TuningError(f"ngspice: '{bad}' in {log_path}")
     return text
