@@ -40,6 +40,27 @@ model: venv
 	$(PY) doc/plot_cold_start.py build/model/$(MODE)/cold_start_$(MODE).csv \
 		$(if $(filter div8,$(MODE)),doc/cold_start.png,build/model/cold_start_$(MODE).png)
 
+# the committed phase-noise plot is the slow corner's
+.PHONY: jitter crossings wire2x
+jitter: all
+	signoff sim signoff/wootick.toml model --corner $(CORNER) -j 1 --out build/jitter/$(CORNER)
+	$(PY) -m wootick.jitter build/jitter/$(CORNER)/spec/model/$(CORNER)/phase_noise.csv \
+		--plot $(if $(filter ss,$(CORNER)),doc/phase_noise.png,build/jitter/phase_noise_$(CORNER).png)
+
+JOBS ?= 6
+
+# the tuning curves of the last signoff run's osc bench
+.PHONY: tuning
+tuning: venv
+	$(PY) doc/plot_tuning.py $(foreach corner,tt ss ff,build/signoff/wootick/spec/osc/$(corner)) doc/tuning.png
+
+
+crossings: all
+	$(PY) -m wootick.sweep crossings --out build/crossings --jobs $(JOBS)
+
+wire2x: all
+	$(PY) -m wootick.sweep wire2x --out build/wire2x --jobs $(JOBS)
+
 pytest: venv
 	$(PY) -m pytest -q tests
 

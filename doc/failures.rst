@@ -124,3 +124,18 @@ Operating points of the tuning chain at the extremes
 ----------------------------------------------------
 
 The operating point of bias, band and DAC with vring held failed under the tight tolerances that the DAC's LSB needs (reltol 1e-6) at ss with 0 °C and resistors 15 % high, and at ff band 0 once the band mirror was doubled. Every operating point of the tuning chain, the bias's included, now retries with two looser sets of tolerances before it fails, and the oscillator's start state tries two more start kicks on the ring.
+
+Impulse sensitivity read at the output
+--------------------------------------
+
+The first charge-kick runs timed each kick's shift at clk_out, and the shifts scattered by up to 15 % of the largest. The buffer output's period alternates by 0.3 ps with the divider's state, and a kick moves that pattern by 20 to 50 fs. The shifts are now timed at the ring's own p and n crossings, which repeat within 0.01 ps. Kicks 2 cycles apart also reached the next edge only in part when they fell just before it, so they are now 3 cycles apart.
+
+Kicks on a chain-fed ring were too slow
+---------------------------------------
+
+With the bias, band mirror and DAC in the kick transient, one estimate cost about 300 s of CPU. The ring is now fed from vring held at its running voltage, and the charge that each kick pulls through the hold is counted at the oscillator's gain, as the DAC would have to supply it. Against a chain-fed ring at six phases at tt the two agreed within about 30 s/C on an rms of 255 s/C. A kick schedule taken from the chain-fed period drifted over 1.15 cycles on the held ring and biased the ISF's mean (-7 against -136 s/C at tt), so a short pilot run on the held ring now sets the schedule.
+
+Lock window broken by random jitter
+-----------------------------------
+
+Once the ring's and the buffer's noise joined the chain's in the model, the rms phase error at the detector rose to about 1.5 ps at ÷8 and 2 ps at ÷6, and the lock time, judged on every edge staying within 5 ps for 400 edges, went from 1.8 µs to 2.4 µs and beyond at ÷6 (10 µs, never, on one seed at tt), although the loop had settled by 1.3 µs. An edge-by-edge window of 5 ps tests 2.5 to 3.5 sigma excursions of random jitter, which the jitter row bounds apart at 5 ps rms. The lock time is now judged on the mean phase error of the last 16 edges (40 ns), and the model bench prints the edge-by-edge time and the rms of the last 400 edges beside it.

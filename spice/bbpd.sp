@@ -24,13 +24,38 @@ Ndelay_b_p clk_late clk_delay vdd vdd pmos_lvt nfin=2 l=20n asej=1.458e-15 adej=
 Cw_clk_delay clk_delay vss {wire_local_ff*1f}
 Cw_clk_late clk_late vss {wire_local_ff*1f}
 
+* data buffer
+* the clock buffer puts the latch's sampling about 13 ps after the ref pin, and the latch's own
+* integration adds 8 to 13 ps by corner. these two inverters delay div and divb by about as much, so
+* the switching point stays within a few ps of the reference edge at every corner.
+* one fin into 22, sets most of the delay
+Ndata_in_div_n div_stage div vss vss nmos_lvt nfin=1 l=20n asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+* one fin into 22, sets most of the delay
+Ndata_in_div_p div_stage div vdd vdd pmos_lvt nfin=1 l=20n asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+* sharp edge at the input pair
+Ndata_out_div_n div_gate div_stage vss vss nmos_lvt nfin=12 l=20n asej=8.748e-15 adej=8.748e-15 psej=7.02e-07 pdej=7.02e-07
+* narrower than the nmos, so div_gate and divb_gate cross near 0.3 V as the kit drivers did
+Ndata_out_div_p div_gate div_stage vdd vdd pmos_lvt nfin=10 l=20n asej=7.29e-15 adej=7.29e-15 psej=5.94e-07 pdej=5.94e-07
+* one fin into 22, sets most of the delay
+Ndata_in_divb_n divb_stage divb vss vss nmos_lvt nfin=1 l=20n asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+* one fin into 22, sets most of the delay
+Ndata_in_divb_p divb_stage divb vdd vdd pmos_lvt nfin=1 l=20n asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+* matches ndata_out_div_n
+Ndata_out_divb_n divb_gate divb_stage vss vss nmos_lvt nfin=12 l=20n asej=8.748e-15 adej=8.748e-15 psej=7.02e-07 pdej=7.02e-07
+* matches ndata_out_div_p
+Ndata_out_divb_p divb_gate divb_stage vdd vdd pmos_lvt nfin=10 l=20n asej=7.29e-15 adej=7.29e-15 psej=5.94e-07 pdej=5.94e-07
+Cw_div_stage div_stage vss {wire_local_ff*1f}
+Cw_divb_stage divb_stage vss {wire_local_ff*1f}
+Cw_div_gate div_gate vss {wire_local_ff*1f}
+Cw_divb_gate divb_gate vss {wire_local_ff*1f}
+
 * strongarm latch
 * turns on within the clock edge, short aperture
 Ntail tail clk vss vss nmos_lvt nfin=4 l=20n asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
 * 14 mV pair sigma, about 0.15 ps at the div slew
-Nin_div drain_div div tail vss nmos_lvt nfin=4 l=20n asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nin_div drain_div div_gate tail vss nmos_lvt nfin=4 l=20n asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
 * matches nin_div
-Nin_divb drain_divb divb tail vss nmos_lvt nfin=4 l=20n asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nin_divb drain_divb divb_gate tail vss nmos_lvt nfin=4 l=20n asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
 * div and divb keep moving after the edge, so the side that is ahead can lose its input device
 * and stall near mid-rail. the bypass grounds both drains after the sampling window and lets the
 * cross-coupled pair finish the decision on its own.

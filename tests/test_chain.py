@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from wootick.chain import block_densities, noise_spectrum, printed, settling_time, shares, worst_slope
+from wootick.chain import (SETTLE_RECORD, block_densities, growing_settling, noise_spectrum, printed, settling_time,
+                           shares, worst_slope)
 from wootick.loop import BenchError
 
 CASES = Path(__file__).parent / "cases"
@@ -127,6 +128,45 @@ def test_settling_not_reached_fails():
 def test_settling_bad_record_fails(time, value, start):
     with pytest.raises(BenchError):
         settling_time(time, value, 1.0, 0.01, start)
+
+
+class Records:
+    """An exponential from 0 to 1 starting at 2 ns, sampled over whatever record is asked for."""
+
+    def __init__(self, tau):
+        self.tau = tau
+        self.stops = []
+
+    def __call__(self, stop):
+        self.stops.append(stop)
+        return exponential(1.0, 0.0, self.tau, 2e-9, stop)
+
+
+def test_growing_settling_keeps_the_first_record_when_it_settles():
+    records = Records(40e-9)
+    settled = growing_settling(records, 1.0, 1e-3, 2e-9)
+    assert settled == pytest.approx(40e-9 * math.log(1e3), rel=2e-3)
+    assert records.stops == [SETTLE_RECORD]
+
+
+@pytest.mark.parametrize("tau, count", [(300e-9, 2), (1e-6, 3)])
+def test_growing_settling_lengthens_a_slow_record(tau, count):
+    records = Records(tau)
+    settled = growing_settling(records, 1.0, 1e-3, 2e-9)
+    assert settled == pytest.approx(tau * math.log(1e3), rel=2e-3)
+    assert records.stops == pytest.approx([SETTLE_RECORD * 4 ** index for index in range(count)])
+
+
+def test_growing_settling_gives_up_after_its_last_record():
+    records = Records(5e-6)
+    with pytest.raises(BenchError, match="longest record"):
+        growing_settling(records, 1.0, 1e-3, 2e-9)
+    assert len(records.stops) == 3
+
+
+def test_growing_settling_passes_a_bad_record_on():
+    with pytest.raises(BenchError, match="not finite"):
+        growing_settling(lambda stop: (np.linspace(0, stop, 11), np.full(11, np.nan)), 1.0, 1e-3, 0.0)
 
 
 # drift rate

@@ -6,12 +6,14 @@ import numpy as np
 import pytest
 
 from wootick.detector import (
+    edge_noise,
     integrate_density,
     level_crossing,
     logic_level,
     read_table,
     regeneration_fit,
     slope_at_crossing,
+    split_density,
     window_search,
 )
 from wootick.ngspice import BenchError, run_ngspice
@@ -127,6 +129,74 @@ def test_integral_of_single_pole_density():
 def test_integral_rejects_bad_density(frequency, density):
     with pytest.raises(BenchError):
         integrate_density(frequency, density)
+
+
+def write_density(path, latch, buffer, total=None, frequency=(1e6, 1e9, 1e13)):
+    """A .noise density table with latch and data buffer devices of flat densities (V/sqrt(Hz))."""
+    names = [f"xbbpd.nlatch{index}" for index in range(len(latch))]
+    names += [f"xbbpd.ndata_in{index}" for index in range(len(buffer))]
+    values = list(latch) + list(buffer)
+    if total is None:
+        total = math.sqrt(sum(value ** 2 for value in values)) * 1.01
+    header = ["frequency", "onoise_spectrum"]
+    for name in names:
+        header += [f"onoise_n.{name}", f"onoise_n.{name}_id"]
+    rows = []
+    for f in frequency:
+        row = [f, total]
+        for value in values:
+            row += [value, value * 0.9]
+        rows.append(" ".join(f"{field:.15e}" for field in row))
+    path.write_text(" ".join(header) + "\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def test_split_density_keeps_latch_and_buffer_apart(tmp_path):
+    path = write_density(tmp_path / "density.txt", [1e-9] * 9 + [3e-9], [2e-9, 2e-9, 2e-9, 2e-9])
+    frequency, latch, buffer = split_density(path, 1e6, 1e13)
+    assert frequency == close([1e6, 1e9, 1e13])
+    assert latch == close([math.sqrt(9e-18 + 9e-18)] * 3)
+    assert buffer == close([4e-9] * 3)
+    path = write_density(tmp_path / "swapped.txt", [1e-9] * 10, [2e-9, 2e-9, 2e-9, 6e-9])
+    _, latch, buffer = split_density(path, 1e6, 1e13)
+    assert latch == close([math.sqrt(10) * 1e-9] * 3)
+    assert buffer == close([math.sqrt(48) * 1e-9] * 3)
+
+
+def test_split_density_rejects_short_and_inconsistent_runs(tmp_path):
+    with pytest.raises(BenchError, match="3 data buffer"):
+        split_density(write_density(tmp_path / "few.txt", [1e-9] * 10, [1e-9] * 3), 1e6, 1e13)
+    with pytest.raises(BenchError, match="9 latch"):
+        split_density(write_density(tmp_path / "latch.txt", [1e-9] * 9, [1e-9] * 4), 1e6, 1e13)
+    with pytest.raises(BenchError, match="covers"):
+        split_density(write_density(tmp_path / "band.txt", [1e-9] * 10, [1e-9] * 4), 1e6, 1e14)
+    with pytest.raises(BenchError, match="more noise"):
+        split_density(write_density(tmp_path / "total.txt", [1e-9] * 10, [1e-9] * 4, total=1e-9), 1e6, 1e13)
+    garbled = write_density(tmp_path / "garbled.txt", [1e-9] * 10, [1e-9] * 4)
+    garbled.write_text(garbled.read_text().replace("e-09", "e-0x", 1))
+    for path in (garbled, tmp_path / "missing.txt", CASES / "empty.txt"):
+        with pytest.raises(BenchError):
+            split_density(path, 1e6, 1e13)
+
+
+def test_edge_noise_counts_the_density_above_the_edge_rate():
+    frequency = np.linspace(0.0, 1e12, 100001)
+    density = np.full_like(frequency, 1e-9)
+    slope, swing = 1e11, 1.0
+    cutoff = slope / (2 * math.pi * swing)
+    expected = 1e-9 * math.sqrt(1e12 - cutoff) / slope
+    assert edge_noise(frequency, density, slope, swing) == close(expected, 1e-4)
+    # a steeper edge counts less of the band and divides by more
+    assert edge_noise(frequency, density, 2 * slope, swing) == close(1e-9 * math.sqrt(1e12 - 2 * cutoff) / (2 * slope), 1e-4)
+    density[frequency < cutoff] = 1e-6
+    assert edge_noise(frequency, density, slope, swing) == close(expected, 1e-2)
+
+
+@pytest.mark.parametrize("slope, swing, top", [(-1e11, 1.0, 1e12), (1e11, 0.0, 1e12), (1e11, 1.0, 1e9)])
+def test_edge_noise_rejects_a_falling_edge_and_a_short_band(slope, swing, top):
+    frequency = np.linspace(0.0, top, 101)
+    with pytest.raises(BenchError):
+        edge_noise(frequency, np.full_like(frequency, 1e-9), slope, swing)
 
 
 # decisions

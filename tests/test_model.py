@@ -235,6 +235,31 @@ def test_lock_time_finds_the_start_of_the_settled_window():
     assert model.lock_time(errors, window=150) == pytest.approx(100 * model.T_REF)
 
 
+def test_lock_time_on_the_mean_ignores_random_jitter_but_not_a_step():
+    rng = np.random.default_rng(3)
+    errors = 2e-12 * rng.standard_normal(2000)
+    errors[:100] += 30e-12
+    assert np.max(np.abs(errors[100:])) > 5e-12
+    with pytest.raises(ModelError):
+        model.lock_time(errors, window=1500)
+    settled = model.lock_time(errors, window=1500, average=16)
+    assert 100 * model.T_REF <= settled <= 116 * model.T_REF
+
+    offset = errors.copy()
+    offset[1000:] += 6e-12
+    with pytest.raises(ModelError):
+        model.lock_time(offset, window=1500, average=16)
+
+
+def test_lock_time_mean_counts_edges_before_its_first_full_mean_as_outside():
+    errors = np.zeros(500)
+    assert model.lock_time(errors, window=400, average=16) == pytest.approx(15 * model.T_REF)
+    with pytest.raises(ModelError):
+        model.lock_time(errors, window=400, average=0)
+    with pytest.raises(ModelError):
+        model.lock_time(errors, window=400, average=2.5)
+
+
 def test_lock_time_fails_when_never_settled():
     errors = np.full(1000, 1e-12)
     errors[::300] = 6e-12
@@ -438,3 +463,59 @@ def test_peaking_takes_the_higher_of_two_peaks_in_either_order():
     second = np.array([1.0, 1.1, 1.0, 1.3, 1.0, 0.6, 0.3])
     for magnitude in (first, second):
         assert model.bandwidth_peaking(frequency, magnitude)[1] == pytest.approx(20 * math.log10(1.3))
+
+
+# edge-time and added frequency noise
+
+def noiseless_oscillator():
+    params = model.synthetic_params(1.0)
+    params.white_fm_hz2_per_hz = 0.0
+    params.bias_noise = None
+    return params
+
+
+def test_edge_time_noise_comes_back_as_its_own_density():
+    params = noiseless_oscillator()
+    sigma = 1e-12
+    grid = np.geomspace(1e3, 1e9, 31)
+    params.pm_noise = (model.NoiseTable(grid, np.full(grid.size, 2 * sigma ** 2 / model.F_REF), "buffer"),)
+    noise = model.frequency_noise(params, 1 << 16, 3, f_out=3.2e9)
+    phase = np.cumsum(noise) * model.T_REF / 3.2e9
+    assert np.std(np.diff(phase)) == pytest.approx(math.sqrt(2) * sigma, rel=0.03)
+    assert np.all(params.fm_density(grid) == 0)
+
+
+def test_added_frequency_noise_adds_to_the_white_level():
+    params = noiseless_oscillator()
+    grid = np.geomspace(1e3, 1e9, 31)
+    params.fm_noise = (model.NoiseTable(grid, np.full(grid.size, 4e3), "ring"),
+                       model.NoiseTable(grid, np.full(grid.size, 12e3), "other"))
+    assert params.fm_density(np.array([1e5, 1e7])) == pytest.approx([16e3, 16e3])
+    noise = model.frequency_noise(params, 1 << 16, 5)
+    assert np.std(noise) == pytest.approx(math.sqrt(16e3 * model.F_REF / 2), rel=0.02)
+
+
+def test_noise_table_interpolates_in_log_log_and_holds_its_ends():
+    table = model.NoiseTable([1e3, 1e5], [1e-10, 1e-14], "flicker")
+    assert table(np.array([1e4]))[0] == pytest.approx(1e-12)
+    assert table(np.array([10.0, 1e9])) == pytest.approx([1e-10, 1e-14])
+    with pytest.raises(model.ModelError):
+        model.NoiseTable([1e3, 1e3], [1.0, 1.0])
+    with pytest.raises(model.ModelError):
+        model.NoiseTable([1e3, 1e4], [1.0, -1.0])
+
+
+def test_phase_noise_of_a_known_time_density():
+    # 1 ps rms white over 200 MHz at 3.2 GHz
+    density = 2 * (1e-12) ** 2 / 400e6
+    expected = 10 * math.log10((2 * math.pi * 3.2e9) ** 2 * density / 2)
+    assert model.phase_noise_dbc(density, 3.2e9) == pytest.approx(expected)
+    assert model.phase_noise_dbc(density, 6.4e9) == pytest.approx(expected + 6.0206, abs=1e-3)
+
+
+def test_binned_density_keeps_the_mean_and_drops_empty_bins():
+    frequency = np.arange(1.0, 101.0)
+    density = np.where(frequency < 50, 1.0, 3.0)
+    centres, means = model.binned_density(frequency, density, [1, 50, 101, 200])
+    assert means == pytest.approx([1.0, 3.0])
+    assert centres == pytest.approx([math.sqrt(50), math.sqrt(50 * 101)])

@@ -16,6 +16,10 @@ NOISE_POINTS = 61
 CONTRIBUTORS = 8
 EDGE = 15e-12
 SETTLE_TOLERANCE = 1e-3
+# a slow bias gets a longer record, up to 1.2, 4.8 and 19.2 us
+SETTLE_RECORD = 1.2e-6
+SETTLE_GROWTH = 4
+SETTLE_RECORDS = 3
 BAND_TOLERANCE = 1e-2
 DRIFT_WINDOW = 2e-6
 DRIFT_SLOPE_WINDOW = 200e-9
@@ -88,6 +92,10 @@ def shares(total, devices, frequency, at, count=CONTRIBUTORS):
     return {name: float(devices[name][index] ** 2 / power) for name in ranked}
 
 
+class Unsettled(BenchError):
+    """A record that ends outside the settling band."""
+
+
 def settling_time(time, value, final, tolerance, start):
     """Time from start until value stays within tolerance times |final| of final to the end of the record."""
     time = np.asarray(time, dtype=float)
@@ -110,12 +118,26 @@ def settling_time(time, value, final, tolerance, start):
         return 0.0
     last = outside[-1]
     if last == time.size - 1:
-        raise BenchError(f"not settled within {tolerance:.3g} by the end of the record")
+        raise Unsettled(f"not settled within {tolerance:.3g} by the end of the record")
     # interpolate the final exit from the band
     low, high = value[last] - final, value[last + 1] - final
     edge = band if low > 0 else -band
     fraction = (edge - low) / (high - low)
     return float(time[last] + fraction * (time[last + 1] - time[last]) - start)
+
+
+def growing_settling(simulate, final, tolerance, start, stop=SETTLE_RECORD, records=SETTLE_RECORDS):
+    """Settling time as settling_time, over records that grow SETTLE_GROWTH times longer until one settles.
+
+    simulate(stop) returns the (time, value) record up to stop."""
+    for _ in range(records):
+        time, value = simulate(stop)
+        try:
+            return settling_time(time, value, final, tolerance, start)
+        except Unsettled:
+            stop *= SETTLE_GROWTH
+    raise BenchError(f"not settled within {tolerance:.3g} by {stop / SETTLE_GROWTH:.3g} s, "
+                     f"the end of the longest record")
 
 
 def worst_slope(time, value, window, start):
@@ -288,14 +310,20 @@ def bias_settling(env, folder, band=5, code=780, vring_v=0.337):
     """Time from en rising, with fast high, until the filtered nbias stays within 0.1 % of its final value.
 
     Returns (settling time, final nbias, bias supply current)."""
-    enable, stop = 2e-9, 1.2e-6
+    enable = 2e-9
     final = operating_points(env, folder, "bias_final", [(band, code)], vring_v, fast=True)[0]
     lines = _chain(env, vring_v, band, code)
     lines += ["vfast_drive drive_fast 0 0", "xdrive_fast drive_fast vdd 0 fast INVx1_ASAP7_75t_L",
               "Cwfast fast 0 {wire_block_ff*1f}", "Cwen en 0 {wire_block_ff*1f}"]
     lines += _step("en", False, True, enable)
-    wave = _transient(folder, "bias_settling", lines, ["v(nbias)"], stop, "1n", "1n")
-    settled = settling_time(wave["time"], wave["v(nbias)"], final["nbias"], SETTLE_TOLERANCE, enable)
+
+    # the step grows with the record, so every record costs about the same
+    def simulate(stop):
+        step = f"{stop / SETTLE_RECORD:.6g}n"
+        wave = _transient(folder, "bias_settling", lines, ["v(nbias)"], stop, step, step)
+        return wave["time"], wave["v(nbias)"]
+
+    settled = growing_settling(simulate, final["nbias"], SETTLE_TOLERANCE, enable)
     return settled, final["nbias"], final["bias_supply"]
 
 

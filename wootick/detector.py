@@ -26,6 +26,8 @@ SWEEP_POINTS = 1000
 SWEEP_LEVELS = 2
 
 LATCH = ["v(xbbpd.clk)", "v(xbbpd.out_div)", "v(xbbpd.out_divb)", "v(xbbpd.hold)"]
+GATES = ["v(xbbpd.div_gate)", "v(xbbpd.divb_gate)"]
+BUFFER = "onoise_n.xbbpd.ndata_"
 
 
 @dataclass
@@ -48,6 +50,9 @@ class Noise:
     noise_bandwidth: float
     clock_level: float
     common_mode: float
+    gate_level: float
+    latch_sigma: float
+    buffer_sigma: float
 
 
 def reference_source(vdd, rising):
@@ -260,7 +265,7 @@ def _decision(env, folder, name, delay):
     """One decision with the latch's resolution time and the levels that the retiming and the logic read."""
     vdd = float(env["SIGNOFF_VDD"])
     stop = START + 2 * T_REF + 0.1e-9
-    saved = ["v(ref)", "v(div)", "v(divb)", "v(early)"] + LATCH
+    saved = ["v(ref)", "v(div)", "v(divb)", "v(early)"] + LATCH + GATES
     wave = _point_run(env, folder, name, delay, stop, saved)
     t = wave["time"]
     ref = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")
@@ -355,14 +360,15 @@ def _bias_deck(env, folder, name, ref_level, common_mode, commands, nodeset=None
     """A deck that holds the detector at a DC bias through the kit cells.
 
     Each cell's input is tied to a rail, so its output follows its own supply, which sets the pin level.
-    The differential stimulus rides on the two driver supplies."""
+    The differential stimulus rides on the two driver supplies, which sit on one common-mode source."""
     vdd = float(env["SIGNOFF_VDD"])
     lines = [f"* detector noise, {name}", f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
              f".include {_kit()}", f"vsupply vdd 0 {vdd}",
              f"vrefsupply vdd_ref 0 dc {ref_level:.15g}",
              "xrefbuffer vdd_ref vdd_ref 0 ref BUFx2_ASAP7_75t_L",
-             f"vdivsupply vdd_div 0 dc {common_mode:.15g} ac 1",
-             f"vdivbsupply vdd_divb 0 dc {common_mode:.15g} ac 1 180",
+             f"vcommon vdd_common 0 dc {common_mode:.15g}",
+             "vdivsupply vdd_div vdd_common dc 0 ac 1",
+             "vdivbsupply vdd_divb vdd_common dc 0 ac 1 180",
              "xdivdrive 0 vdd_div 0 div INVx2_ASAP7_75t_L", "xdivbdrive 0 vdd_divb 0 divb INVx2_ASAP7_75t_L",
              "xbbpd vdd 0 ref div divb early bbpd",
              "cwref ref 0 {wire_block_ff*1f}", "cwdiv div 0 {wire_block_ff*1f}", "cwdivb divb 0 {wire_block_ff*1f}",
@@ -383,6 +389,36 @@ def _node_columns(path):
     return [name for name in header[1:] if "#" not in name and name.lower() not in ("v-sweep", "frequency")]
 
 
+def _sweep(env, folder, name, source, low, high, ref_level, common_mode, nodeset):
+    """A DC sweep of one source of the bias deck, read back with every node."""
+    step = (high - low) / SWEEP_POINTS
+    _bias_deck(env, folder, name, ref_level, common_mode,
+               [f"dc {source} {low:.15g} {high:.15g} {step:.15g}", f"wrdata {name}.dat all"], nodeset)
+    path = Path(folder) / f"{name}.dat"
+    nodes = _node_columns(path)
+    sweep = read_table(path, nodes, "v-sweep")
+    if sweep["v-sweep"][-1] < high - step / 2:
+        raise BenchError(f"{name} stops at {sweep['v-sweep'][-1]:.6g} V, short of {high:.6g} V")
+    return sweep, nodes
+
+
+def _input_level(env, folder, vdd, gate_level, ref_level, nodeset):
+    """Pin level, and the node voltages, at which the data buffer holds the input pair's gates at gate_level.
+
+    The reference stays at its noise bias. The buffer's gain near its switching point is in the hundreds,
+    so a second, finer sweep starts from the first one's bracket."""
+    low, high = 0.0, vdd
+    for level in range(SWEEP_LEVELS):
+        sweep, nodes = _sweep(env, folder, f"input_sweep{level}", "vcommon", low, high, ref_level, low, nodeset)
+        levels = sweep["v-sweep"]
+        _, index = level_crossing(levels, sweep["xbbpd.div_gate"], gate_level)
+        if level == SWEEP_LEVELS - 1:
+            return float(levels[index]), {node: sweep[node][index] for node in nodes}
+        first = max(index - 1, 0)
+        low, high = levels[first], levels[min(index + 2, levels.size - 1)]
+        nodeset = {node: sweep[node][first] for node in nodes}
+
+
 def _bias_point(env, folder, vdd, common_mode):
     """Reference buffer supply, and the node voltages, at the last bias before the bypass engages.
 
@@ -391,16 +427,8 @@ def _bias_point(env, folder, vdd, common_mode):
     converged point through .nodeset, because the operating point alone does not converge there."""
     low, high, nodeset = 0.0, vdd, None
     for level in range(SWEEP_LEVELS):
-        name = f"noise_sweep{level}"
-        step = (high - low) / SWEEP_POINTS
-        _bias_deck(env, folder, name, low, common_mode,
-                   [f"dc vrefsupply {low:.15g} {high:.15g} {step:.15g}", f"wrdata {name}.dat all"], nodeset)
-        path = Path(folder) / f"{name}.dat"
-        nodes = _node_columns(path)
-        sweep = read_table(path, nodes, "v-sweep")
+        sweep, nodes = _sweep(env, folder, f"noise_sweep{level}", "vrefsupply", low, high, low, common_mode, nodeset)
         levels = sweep["v-sweep"]
-        if levels[-1] < high - step / 2:
-            raise BenchError(f"{name} stops at {levels[-1]:.6g} V, short of {high:.6g} V")
         _, index = level_crossing(levels, sweep["xbbpd.clk_late"], VALID * vdd)
         if level == SWEEP_LEVELS - 1:
             return levels[index], {node: sweep[node][index] for node in nodes}
@@ -409,61 +437,112 @@ def _bias_point(env, folder, vdd, common_mode):
         nodeset = {node: sweep[node][first] for node in nodes}
 
 
+def split_density(path, low, high):
+    """Frequency and the output noise densities of the detector's latch and of its data buffer, from .noise.
+
+    The file must cover low to high Hz and name at least ten latch devices and four buffer devices."""
+    try:
+        header = Path(path).read_text().split("\n", 1)[0].split()
+    except (OSError, UnicodeDecodeError) as failure:
+        raise BenchError(f"cannot read {path}: {failure}") from None
+    # a device's total sits beside its parts, of which the drain current noise is one
+    devices = sorted({name for name in header if name.startswith("onoise_n.xbbpd.") and f"{name}_id" in header})
+    buffer = [name for name in devices if name.startswith(BUFFER)]
+    latch = [name for name in devices if not name.startswith(BUFFER)]
+    if len(latch) < 10 or len(buffer) < 4:
+        raise BenchError(f"{path} lists {len(latch)} latch and {len(buffer)} data buffer devices")
+    density = read_table(path, ["onoise_spectrum", *devices], "frequency")
+    frequency = density["frequency"]
+    if frequency[0] > low * 1.001 or frequency[-1] < high * 0.999:
+        raise BenchError(f"{path} covers {frequency[0]:.3g} to {frequency[-1]:.3g} Hz")
+    parts = [np.sqrt(sum(density[name] ** 2 for name in group)) for group in (latch, buffer)]
+    if np.any(parts[0] ** 2 + parts[1] ** 2 > density["onoise_spectrum"] ** 2 * (1 + 1e-6)):
+        raise BenchError(f"{path}: the detector's devices give more noise than the whole bench")
+    return frequency, parts[0], parts[1]
+
+
+def edge_noise(frequency, density, slope, swing):
+    """Timing noise (s rms) of an edge of the given slope (V/s) and swing (V), from a noise density at its node.
+
+    The edge passes its switching point in swing / slope, so only the density above 1 / (2 pi) of the
+    inverse of that time is counted."""
+    if not slope > 0 or not swing > 0:
+        raise BenchError(f"an edge needs a positive slope and swing, not {slope:.3g} V/s and {swing:.3g} V")
+    frequency = np.asarray(frequency, dtype=float)
+    above = frequency >= slope / (2 * math.pi * swing)
+    if above.sum() < 2:
+        raise BenchError(f"the noise density ends below {slope / (2 * math.pi * swing):.3g} Hz")
+    return math.sqrt(integrate_density(frequency[above], np.asarray(density, dtype=float)[above])) / slope
+
+
 def noise_sigma(env, folder, lag):
     """Input-referred timing noise of the detector (Noise.sigma, s rms), an estimate from simulated device noise.
 
     The latch is held at DC where it integrates, with the clock raised until just before the bypass
     engages, so the tail and the input pair conduct, the drains have begun to fall and the outputs are
-    still precharged. Both inputs sit at the level where div and divb cross at the switching point. The
-    .noise of the detector's own devices at the drains is integrated over the band, referred to the input
-    through the low-frequency differential gain, and divided by the slope of the input difference at its
-    crossing in a transient at the switching point. The kit cells of the bench are left out of the sum."""
+    still precharged. The pins sit at the level that holds the input pair's gates where they cross at the
+    switching point, so the data buffer sits at its own switching point too. The .noise of the latch's
+    devices at the drains is integrated over the band, referred to the gates through the low-frequency
+    gain from gates to drains, and divided by the slope of the gate difference at its crossing in a
+    transient at the switching point. The data buffer's devices are counted by their .noise at the gates
+    above 1/(2 pi t), where t is the duration of the gate edge, over the same slope. The buffer passes its
+    switching point within that time, so its DC gain of some hundreds never builds up in a real edge.
+    The two parts add in power. The kit cells of the bench are left out of both sums."""
     vdd = float(env["SIGNOFF_VDD"])
     edge = _decision(env, folder, "noise_edge", lag - _pin_shift(env, folder, "noise_probe", lag))
     wave = edge["wave"]
-    difference = wave["v(div)"] - wave["v(divb)"]
-    crossing, slope = slope_at_crossing(wave["time"], difference, 0.0, edge["edge"])
+    crossing, slope = slope_at_crossing(wave["time"], wave["v(div)"] - wave["v(divb)"], 0.0, edge["edge"])
     if slope <= 0:
         raise BenchError(f"div - divb falls ({slope:.3g} V/s) where it should rise")
-    common_mode = float(np.interp(crossing, wave["time"], wave["v(div)"]))
+    gate_crossing, gate_slope = slope_at_crossing(wave["time"], wave[GATES[0]] - wave[GATES[1]], 0.0, crossing)
+    if gate_slope <= 0 or not 0 <= gate_crossing - crossing < T_REF / 4:
+        raise BenchError(f"the gates cross {(gate_crossing - crossing) * 1e12:.1f} ps after the pins, "
+                         f"with slope {gate_slope:.3g} V/s")
+    gate_level = float(np.interp(gate_crossing, wave["time"], wave[GATES[0]]))
 
-    ref_level, nodeset = _bias_point(env, folder, vdd, common_mode)
+    # the clock and the data buffer are each brought to their switching points alone, because an
+    # operating point with both at high gain does not converge from a cold start
+    pin_level = float(np.interp(crossing, wave["time"], wave["v(div)"]))
+    ref_level, nodeset = _bias_point(env, folder, vdd, pin_level)
+    common_mode, nodeset = _input_level(env, folder, vdd, gate_level, ref_level, nodeset)
     if min(nodeset["xbbpd.out_div"], nodeset["xbbpd.out_divb"]) < (1 - VALID) * vdd:
         raise BenchError("the latch outputs have left the precharge level at the noise bias")
     low, high = NOISE_BAND
     _bias_deck(env, folder, "noise_small", ref_level, common_mode,
-               ["op", "wrdata noise_op.dat v(xbbpd.clk) v(xbbpd.clk_late) v(div) v(divb)",
+               ["op", f"wrdata noise_op.dat v(xbbpd.clk) v(xbbpd.clk_late) v(div) v(divb) {GATES[0]}",
                 f"ac dec 20 {low:g} {high:g}",
-                "let gain = real((v(xbbpd.drain_div) - v(xbbpd.drain_divb)) / (v(div) - v(divb)))",
+                "let gain = real((v(xbbpd.drain_div) - v(xbbpd.drain_divb)) / (v(xbbpd.div_gate) - v(xbbpd.divb_gate)))",
                 "wrdata noise_gain.dat gain",
                 f"noise v(xbbpd.drain_div,xbbpd.drain_divb) vdivsupply dec 20 {low:g} {high:g} 1",
                 "setplot noise1", "wrdata noise_density.dat all"], nodeset)
+    _bias_deck(env, folder, "noise_gates", ref_level, common_mode,
+               [f"noise v(xbbpd.div_gate,xbbpd.divb_gate) vdivsupply dec 20 {low:g} {high:g} 1",
+                "setplot noise1", "wrdata noise_gate_density.dat all"], nodeset)
 
-    bias = read_table(Path(folder) / "noise_op.dat", ["v(xbbpd.clk)", "v(xbbpd.clk_late)", "v(div)"])
+    bias = read_table(Path(folder) / "noise_op.dat", ["v(xbbpd.clk)", "v(xbbpd.clk_late)", "v(div)", GATES[0]])
     clock, late = float(bias["v(xbbpd.clk)"][0]), float(bias["v(xbbpd.clk_late)"][0])
-    if late > VALID * vdd or abs(bias["v(div)"][0] - common_mode) > 0.02 * vdd:
-        raise BenchError(f"the noise bias moved: clk_late {late:.3f} V, div {bias['v(div)'][0]:.3f} V")
+    gate = float(bias[GATES[0]][0])
+    if late > VALID * vdd or abs(bias["v(div)"][0] - common_mode) > 0.02 * vdd or abs(gate - gate_level) > 0.02 * vdd:
+        raise BenchError(f"the noise bias moved: clk_late {late:.3f} V, div {bias['v(div)'][0]:.3f} V, "
+                         f"gate {gate:.3f} V against {gate_level:.3f} V")
     response = read_table(Path(folder) / "noise_gain.dat", ["gain"], "frequency")
+    if response["frequency"][0] > low * 1.001 or response["frequency"][-1] < high * 0.999:
+        raise BenchError(f"the gain run covers {response['frequency'][0]:.3g} to {response['frequency'][-1]:.3g} Hz")
     gain = float(response["gain"][0])
     if not gain < 0:
         raise BenchError(f"the input stage gain is {gain:.3g}, so the latch is regenerating at its bias")
 
-    density_path = Path(folder) / "noise_density.dat"
-    header = density_path.read_text().split("\n", 1)[0].split()
-    # a device's total sits beside its parts, of which the drain current noise is one
-    devices = sorted({name for name in header if name.startswith("onoise_n.xbbpd.") and f"{name}_id" in header})
-    if len(devices) < 10:
-        raise BenchError(f"the noise run lists {len(devices)} detector devices")
-    density = read_table(density_path, ["onoise_spectrum", *devices], "frequency")
-    for table in (response, density):
-        if table["frequency"][0] > low * 1.001 or table["frequency"][-1] < high * 0.999:
-            raise BenchError(f"a small-signal run covers {table['frequency'][0]:.3g} to {table['frequency'][-1]:.3g} Hz")
-    own = np.sqrt(sum(density[name] ** 2 for name in devices))
-    if np.any(own > density["onoise_spectrum"] * (1 + 1e-6)):
-        raise BenchError("the detector's devices give more noise than the whole bench")
-    if own[-1] > 0.03 * own.max():
+    frequency, latch, _ = split_density(Path(folder) / "noise_density.dat", low, high)
+    if latch[-1] > 0.03 * latch.max():
         raise BenchError(f"the output noise has not rolled off by {high:g} Hz")
-    power = integrate_density(density["frequency"], own)
+    power = integrate_density(frequency, latch)
     input_rms = math.sqrt(power) / abs(gain)
-    return Noise(input_rms / slope, input_rms, math.sqrt(power), gain, slope, float(power / own[0] ** 2), clock,
-                 common_mode)
+    latch_sigma = input_rms / gate_slope
+
+    gate_frequency, _, buffer = split_density(Path(folder) / "noise_gate_density.dat", low, high)
+    if buffer[-1] > 0.03 * buffer.max():
+        raise BenchError(f"the data buffer noise has not rolled off by {high:g} Hz")
+    # the gate difference swings twice the supply
+    buffer_sigma = edge_noise(gate_frequency, buffer, gate_slope, 2 * vdd)
+    return Noise(math.hypot(latch_sigma, buffer_sigma), input_rms, math.sqrt(power), gain, gate_slope,
+                 float(power / latch[0] ** 2), clock, common_mode, gate_level, latch_sigma, buffer_sigma)

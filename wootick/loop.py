@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from wootick import measure, tuning
+from wootick import logic, measure, model, tuning
 from wootick.detector import detector_offset, reference_source
 from wootick.ngspice import BenchError, environment, run_ngspice
 
@@ -37,6 +37,10 @@ FIRST_BAND = 5
 BAND_TRIES = 8
 # a 2 ps ceiling reads the ring frequency within 0.1 % of a 0.25 ps run, and closer than 1 ps does
 STEP = "2p"
+SLEW = slice(FIRST_DECISION + 1, FIRST_DECISION + ADAPT_OFF_CYCLES)
+MIN_SLEW_CYCLES = 4
+PROPORTIONAL_CODES = 1 << (KR_EXPONENT + WEIGHT_EXPONENT - 8)
+BAND_RATIO = 1.16
 
 T_BITS = [f"t{index}" for index in range(30, -1, -1)]
 L_BITS = [f"l{index}" for index in range(4, -1, -1)]
@@ -235,6 +239,147 @@ def word(wave, prefix, width, at, vdd):
     return value
 
 
+def _record(values):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as problem:
+        raise BenchError(f"phase record is not numeric: {problem}") from None
+    if array.ndim != 1 or array.size < 2 or not np.all(np.isfinite(array)):
+        raise BenchError("a phase record must be a finite series of two values or more")
+    return array
+
+
+def first_crossing(errors_ps):
+    """Cycle at which a phase record first reaches zero, interpolated between the two edges around it."""
+    values = _record(errors_ps)
+    if values[0] == 0:
+        raise BenchError("the phase record starts at zero")
+    beyond = np.flatnonzero(np.sign(values[0]) * values <= 0)
+    if not beyond.size:
+        raise BenchError(f"the phase does not reach zero in {values.size} cycles")
+    index = int(beyond[0])
+    return index - 1 + values[index - 1] / (values[index - 1] - values[index])
+
+
+def turning_edge(codes, preset):
+    """First edge at which the dac code steps back against the slew by a whole proportional step.
+
+    The sigma-delta moves the code by one either way during the slew, so smaller steps back are passed over."""
+    try:
+        codes = np.asarray(codes, dtype=float)
+    except (TypeError, ValueError) as problem:
+        raise BenchError(f"code record is not numeric: {problem}") from None
+    if codes.ndim != 1 or codes.size < 2 or not np.all(np.isfinite(codes)):
+        raise BenchError("a code record must be a finite series of two values or more")
+    moved = np.flatnonzero(codes != preset)
+    if not moved.size:
+        raise BenchError(f"the code never leaves its preset {preset}")
+    direction = np.sign(codes[moved[0]] - preset)
+    back = np.flatnonzero(direction * np.diff(codes) <= -PROPORTIONAL_CODES)
+    if not back.size:
+        raise BenchError(f"the code does not turn back in {codes.size} cycles")
+    return int(back[0]) + 1
+
+
+def slew_cycles(turn):
+    """The fixed-weight cycles whose phase still follows the slew, when the code turns back at edge turn."""
+    cycles = slice(SLEW.start, min(SLEW.stop, turn + 1))
+    if cycles.stop - cycles.start < MIN_SLEW_CYCLES:
+        raise BenchError(f"the code turns back at edge {turn}, leaving {max(cycles.stop - cycles.start, 0)} "
+                         f"slew cycles from cycle {SLEW.start}")
+    return cycles
+
+
+def slew_figures(errors_ps, cycles, shift=0):
+    """Slope (ps a cycle) over cycles and cycle of the first zero crossing of a phase record whose first value
+    belongs to reference edge shift of the transistor run, both counted in that run's edges."""
+    values = _record(errors_ps)
+    if not 0 <= shift <= cycles.start or values.size < cycles.stop - shift:
+        raise BenchError(f"a record of {values.size} cycles from edge {shift} does not hold cycles "
+                         f"{cycles.start} to {cycles.stop - 1}")
+    slope = measure.slope_ps_per_cycle(values[cycles.start - shift:cycles.stop - shift])
+    return slope, first_crossing(values) + shift
+
+
+def step_error_pct(measured, modelled):
+    """Largest difference of the model's figures from the transistors' in percent of the transistor figure."""
+    measured = _record(measured)
+    modelled = _record(modelled)
+    if measured.size != modelled.size:
+        raise BenchError(f"{measured.size} transistor figures against {modelled.size} from the model")
+    if np.any(measured == 0):
+        raise BenchError("a transistor figure is zero, so no relative difference can be taken")
+    if np.any(np.sign(measured) != np.sign(modelled)):
+        raise BenchError(f"the model gives {modelled.tolist()} against {measured.tolist()} from transistors, "
+                         "of the other sign")
+    return float(np.max(100 * np.abs(modelled - measured) / np.abs(measured)))
+
+
+def model_params(band, code, f_free, hz_per_code, offset):
+    """Edge-model parameters from the run's own oscillator points and detector offset, with every noise zero.
+
+    The preset band is the line through the free-running frequency at the preset code with the slope of the
+    points at codes 256 and 768. A slope taken between the preset code and the nearer point would rest on two
+    readings a few codes apart."""
+    if not (f_free > 0 and hz_per_code > 0 and 0 <= code < model.CODES):
+        raise BenchError(f"no usable tuning line from {f_free:.6g} Hz at code {code}, {hz_per_code:.6g} Hz per code")
+    line = f_free + hz_per_code * (np.array([0.0, model.CODES - 1]) - code)
+
+    # the other bands are only placed 16 % apart to fill the table, since the slew never leaves the preset band
+    band_hz = np.array([line * BAND_RATIO ** (other - band) for other in range(model.BANDS)])
+    return model.Params(band_codes=[0, model.CODES - 1], band_hz=band_hz, detector_offset_s=offset,
+                        detector_sigma_s=0.0, metastable_s=0.0, ref_jitter_s=0.0, white_fm_hz2_per_hz=0.0,
+                        bias_noise=None, bias_settling_s=0.0)
+
+
+def model_slew(params, band, code, start, cycles):
+    """The model loop with the logic copy preset as the transistor loop, from start (s) at the edge before the
+    logic's first decision."""
+    regs = logic.registers(skip=1, band=band, code=code, weight=WEIGHT_EXPONENT, adapt_off=ADAPT_OFF_CYCLES,
+                           ki=KI_EXPONENT, kr=KR_EXPONENT, div_sel=DIVIDE_SELECT)
+    record = model.run(params, regs, cycles, seed=1, ratio=RATIO, cold=False, start_phase_s=start, logic=logic)
+    if np.any(record.band != band):
+        raise BenchError(f"the model left band {band}")
+
+    # a sign slip between the model and the bench would give a mirrored slew, so the first edge is checked
+    drift = T_REF * (1 - F_TARGET / params.frequency_table()[band, code])
+    if abs(record.error[0] - (start - drift)) > 1e-12:
+        raise BenchError(f"the model starts at {record.error[0] * 1e12:.2f} ps where {start * 1e12:.2f} ps was set")
+    return record
+
+
+def agreement(errors, words, band, code, f_free, hz_per_code, offset):
+    """Prints the model's slew from the transistor run's own start, tuning line and detector offset, and the
+    step figure that compares them."""
+    changed = np.flatnonzero(words["dac"] != code)
+    if not changed.size or changed[0] != FIRST_DECISION:
+        raise BenchError(f"the dac code first changes at reference edge {changed[0] if changed.size else 'none'}, "
+                         f"not at edge {FIRST_DECISION}, where the slew cycles assume it")
+    if np.any(words["wexp"][SLEW] != WEIGHT_EXPONENT):
+        raise BenchError(f"the weight exponent leaves {WEIGHT_EXPONENT} during the slew cycles")
+    params = model_params(band, code, f_free, hz_per_code, offset)
+    model_start = errors[0] * 1e-12 - (FIRST_DECISION - 1) * T_REF * (1 - F_TARGET / f_free)
+    record = model_slew(params, band, code, model_start, len(errors) - FIRST_DECISION)
+    turn = min(turning_edge(words["dac"], code), turning_edge(record.code, code) + FIRST_DECISION)
+    cycles = slew_cycles(turn)
+    measured = slew_figures(errors, cycles)
+    modelled = slew_figures(record.error * 1e12, cycles, shift=FIRST_DECISION)
+    print("model run without noise (detector sigma, metastability, reference jitter, bias and ring noise all zero), "
+          "so both runs are deterministic")
+    print(f"model: band {band} through {f_free / 1e9:.5f} GHz at code {code} at {hz_per_code / 1e6:.3f} MHz per code, "
+          f"detector offset {offset * 1e12:.2f} ps, first decision at reference edge {FIRST_DECISION}, "
+          f"{model_start * 1e12:.2f} ps at edge {FIRST_DECISION - 1}")
+    shown = slice(SLEW.start - 1, SLEW.stop)
+    print(f"dac codes from edge {shown.start} to {shown.stop - 1}: transistors {' '.join(map(str, words['dac'][shown]))}; "
+          f"model {' '.join(map(str, record.code[shown.start - FIRST_DECISION:shown.stop - FIRST_DECISION]))}")
+    print(f"slew compared over cycles {cycles.start} to {cycles.stop - 1}, crossings counted from the first edge")
+    print(f"step_slope_ps_per_cycle = {measured[0]:.4f}")
+    print(f"step_slope_model_ps_per_cycle = {modelled[0]:.4f}")
+    print(f"step_crossing_cycle = {measured[1]:.3f}")
+    print(f"step_crossing_model_cycle = {modelled[1]:.3f}")
+    print(f"step_error_pct = {step_error_pct(measured, modelled):.2f}")
+
+
 def logic_power_mw():
     done = subprocess.run([sys.executable, str(ROOT / "syn/logic_power.py"), "power", str(ROOT / "build/logic")],
                           capture_output=True, text=True)
@@ -277,14 +422,14 @@ def main():
     if cycles < LOOP_CYCLES:
         raise BenchError(f"the loop run gave {cycles} reference cycles, expected {LOOP_CYCLES}")
 
+    words = {name: np.array([word(wave, name, width, edge + 0.8 * T_REF, vdd) for edge in ref[:cycles]])
+             for name, width in DEBUG.items()}
     table = folder / "loop_cycles.csv"
     with open(table, "w") as handle:
         handle.write("cycle,time_ns,phase_error_ps,dac_code,acc_code,weight_exponent,divided_edges\n")
         for index, (edge, error) in enumerate(zip(ref, errors)):
-            at = edge + 0.8 * T_REF
-            handle.write(f"{index},{edge * 1e9:.4f},{error:.3f},{word(wave, 'dac', 10, at, vdd)},"
-                         f"{word(wave, 'acc', 10, at, vdd)},{word(wave, 'wexp', 4, at, vdd)},"
-                         f"{counts[index] if index < len(counts) else ''}\n")
+            handle.write(f"{index},{edge * 1e9:.4f},{error:.3f},{words['dac'][index]},{words['acc'][index]},"
+                         f"{words['wexp'][index]},{counts[index] if index < len(counts) else ''}\n")
 
     window = slice(cycles - LOCK_WINDOW, cycles)
     first, last = ref[window.start], ref[cycles - 1]
@@ -294,7 +439,7 @@ def main():
     verdict, worst = measure.locked(errors[window], np.full(LOCK_WINDOW, RATIO), RATIO, window=LOCK_WINDOW)
     locked = verdict and counts_ok
 
-    slew = measure.slope_ps_per_cycle(errors[FIRST_DECISION + 1:FIRST_DECISION + ADAPT_OFF_CYCLES])
+    slew = measure.slope_ps_per_cycle(errors[SLEW])
     spur = measure.spur_dbc(out[in_window], F_REF)
     t = wave["time"]
     span = (t >= first) & (t <= last)
@@ -303,7 +448,7 @@ def main():
     digital_mw = logic_power_mw()
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    print(f"phase error at the first edge: {errors[0]:.2f} ps; worst in the last {LOCK_WINDOW} cycles: {worst:.2f} ps")
+    print(f"phase at the first edge {errors[0]:.2f} ps, worst in the last {LOCK_WINDOW} cycles {worst:.2f} ps")
     print(f"divided edges per reference cycle exact: {bool(np.all(counts[window.start:cycles - 1] == 1))}; "
           f"output edges per divided edge exact: {bool(np.all(fast_window == RATIO))}")
     print(f"logic lock flag at the end of the run: {int(np.interp(last, wave['time'], wave['v(lock)']) > vdd / 2)}")
@@ -319,7 +464,11 @@ def main():
     print(f"spur_dbc = {spur:.2f}")
     print(f"power_mw = {analog_mw + digital_mw:.4f}")
     print(f"locked = {int(locked)}")
-    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+
+    agreement(errors, words, band, code, f_free, hz_per_code, offset)
+
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime + own.ru_utime + own.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

@@ -56,6 +56,26 @@ class BiasNoise:
         return (self.gain_hz_per_a * self.current(frequency)) ** 2
 
 
+class NoiseTable:
+    """A one-sided density on a rising frequency grid, interpolated in log-log and held flat beyond it."""
+
+    def __init__(self, frequency_hz, density, name="noise"):
+        self.frequency_hz = np.asarray(frequency_hz, dtype=float)
+        self.density = np.asarray(density, dtype=float)
+        self.name = name
+        if (self.frequency_hz.ndim != 1 or self.frequency_hz.size < 2
+                or self.frequency_hz.shape != self.density.shape):
+            raise ModelError(f"{name} needs matching frequency and density arrays of two points or more")
+        if np.any(np.diff(self.frequency_hz) <= 0) or self.frequency_hz[0] <= 0:
+            raise ModelError(f"{name} frequencies must be positive and increasing")
+        if not (np.all(np.isfinite(self.density)) and np.all(self.density > 0)):
+            raise ModelError(f"{name} densities must be positive and finite")
+
+    def __call__(self, frequency):
+        logf = np.log(np.clip(frequency, self.frequency_hz[0], self.frequency_hz[-1]))
+        return np.exp(np.interp(logf, np.log(self.frequency_hz), np.log(self.density)))
+
+
 @dataclass
 class Params:
     band_codes: np.ndarray
@@ -70,6 +90,9 @@ class Params:
     vbp_tau_s: float = 2.5e-9
     white_fm_hz2_per_hz: float = 0.0
     bias_noise: BiasNoise | None = None
+    # further oscillator noise: frequency noise in Hz^2/Hz, and edge-time noise in s^2/Hz of the output
+    fm_noise: tuple = ()
+    pm_noise: tuple = ()
     bias_settling_s: float = 0.0
     bias_filter_tau_s: float = 4e-6
     fast_kick: float = 0.0
@@ -123,6 +146,20 @@ class Params:
         density = np.full_like(np.asarray(frequency, dtype=float), self.white_fm_hz2_per_hz)
         if self.bias_noise is not None:
             density = density + self.bias_noise.fm_density(frequency)
+        for table in self.fm_noise:
+            density = density + table(frequency)
+        return density
+
+    def cycle_fm_density(self, frequency, f_out):
+        """Density of the per-cycle frequency deviation that the plant integrates (Hz^2/Hz).
+
+        Edge-time noise enters through the exact first difference of one reference cycle, so that the
+        summed phase holds its density at every sample however close to half the reference rate."""
+        frequency = np.asarray(frequency, dtype=float)
+        density = self.fm_density(frequency)
+        difference = (2 * np.sin(np.pi * frequency * T_REF) / T_REF) ** 2
+        for table in self.pm_noise:
+            density = density + f_out ** 2 * difference * table(frequency)
         return density
 
     def vector(self):
@@ -175,14 +212,14 @@ def drift_terms(change_lsb, rate_lsb_per_cycle, window=2e-6):
     return change_lsb - rate * window, rate, window
 
 
-def frequency_noise(params, cycles, seed):
-    """Per reference cycle frequency deviation of the oscillator (Hz) with the params' fm density."""
+def frequency_noise(params, cycles, seed, f_out=3.2e9):
+    """Per reference cycle frequency deviation of the oscillator (Hz) with the params' noise."""
     length = 1 << max(4, int(math.ceil(math.log2(max(cycles, 2)))))
     rng = np.random.default_rng(seed)
     spectrum = np.fft.rfft(rng.standard_normal(length))
     frequency = np.fft.rfftfreq(length, T_REF)
     scale = np.zeros_like(frequency)
-    scale[1:] = np.sqrt(params.fm_density(frequency[1:]) * F_REF / 2)
+    scale[1:] = np.sqrt(params.cycle_fm_density(frequency[1:], f_out) * F_REF / 2)
     return np.fft.irfft(spectrum * scale, n=length)[:cycles]
 
 
@@ -313,7 +350,8 @@ class Plant:
         if fast is not None:
             self.fast = int(fast)
         if self.used >= self.noise.size:
-            self.noise = frequency_noise(self.params, self.block, int(self.rng.integers(1 << 31)))
+            self.noise = frequency_noise(self.params, self.block, int(self.rng.integers(1 << 31)),
+                                         self.ratio * F_REF)
             self.used = 0
         offset = self.params.ref_jitter_s * self.rng.standard_normal()
         count, falling = advance_cycle(self.state, self.table, self.vector, float(self.ratio), int(band),
@@ -431,7 +469,7 @@ def run(params, regs, cycles, seed, ratio=8, cold=True, start_phase_s=0.0, logic
     if modulation is not None:
         amplitude, frequency = modulation
         offsets += amplitude * np.sin(2 * np.pi * frequency * edge_index * T_REF)
-    noise = frequency_noise(params, cycles + 1, int(rng.integers(1 << 31)))
+    noise = frequency_noise(params, cycles + 1, int(rng.integers(1 << 31)), ratio * F_REF)
     if fm is not None:
         amplitude, frequency = fm
         noise[:cycles] += amplitude * np.cos(2 * np.pi * frequency * (edge_index[:-1] + 0.5) * T_REF)
@@ -455,9 +493,18 @@ def _series(values, name, minimum):
     return array
 
 
-def lock_time(errors, limit=5e-12, window=400, period=T_REF):
-    """Time of the first reference edge from which the phase error stays within limit for window edges."""
+def lock_time(errors, limit=5e-12, window=400, period=T_REF, average=1):
+    """Time of the first reference edge from which the phase error stays within limit for window edges.
+
+    With average above one the error is the mean of the last average edges, which is the settled phase
+    without the random jitter that the jitter row bounds apart. Edges before the first full mean count
+    as outside."""
     errors = _series(errors, "phase errors", window)
+    if not (isinstance(average, int) and 1 <= average <= window):
+        raise ModelError(f"average of {average} edges is not a count from 1 to the window")
+    if average > 1:
+        sums = np.convolve(errors, np.ones(average), mode="valid") / average
+        errors = np.concatenate((np.full(average - 1, np.nan), sums))
     outside = np.concatenate(([-1], np.flatnonzero(~(np.abs(errors) <= limit)), [errors.size]))
     gaps = np.flatnonzero(np.diff(outside) > window)
     if not gaps.size:
@@ -497,16 +544,11 @@ def bandwidth_peaking(frequency, magnitude):
     return bandwidth, max(0.0, float(gain_db[peak]))
 
 
-def integrated_jitter(phase, rate=F_REF, low=10e3, high=200e6):
-    """rms of a phase record (s) between low and high, from a Hann-windowed periodogram."""
+def periodogram(phase, rate=F_REF):
+    """One-sided density (s^2/Hz) of a detrended phase record, Hann-windowed, with its frequencies."""
     phase = _series(phase, "phase record", 64)
     if not np.all(np.isfinite(phase)):
         raise ModelError("phase record holds a value that is not finite")
-    resolution = rate / phase.size
-    if low < 2 * resolution:
-        raise ModelError(f"record of {phase.size} samples resolves {resolution:.4g} Hz, too coarse for {low:.4g} Hz")
-    if high > rate / 2 * (1 + 1e-9):
-        raise ModelError(f"upper limit {high:.4g} Hz lies above half the rate {rate:.4g} Hz")
     index = np.arange(phase.size)
     detrended = phase - np.polyval(np.polyfit(index, phase, 1), index)
     window = np.hanning(phase.size)
@@ -515,9 +557,41 @@ def integrated_jitter(phase, rate=F_REF, low=10e3, high=200e6):
     density[0] /= 2
     if phase.size % 2 == 0:
         density[-1] /= 2
-    frequency = np.fft.rfftfreq(phase.size, 1 / rate)
+    return np.fft.rfftfreq(phase.size, 1 / rate), density
+
+
+def integrated_jitter(phase, rate=F_REF, low=10e3, high=200e6):
+    """rms of a phase record (s) between low and high, from a Hann-windowed periodogram."""
+    phase = _series(phase, "phase record", 64)
+    resolution = rate / phase.size
+    if low < 2 * resolution:
+        raise ModelError(f"record of {phase.size} samples resolves {resolution:.4g} Hz, too coarse for {low:.4g} Hz")
+    if high > rate / 2 * (1 + 1e-9):
+        raise ModelError(f"upper limit {high:.4g} Hz lies above half the rate {rate:.4g} Hz")
+    frequency, density = periodogram(phase, rate)
     inside = (frequency >= low) & (frequency <= high)
     return float(math.sqrt(np.sum(density[inside]) * resolution))
+
+
+def binned_density(frequency, density, edges):
+    """Mean of a density within each pair of edges, at the bins' geometric centres; empty bins are dropped."""
+    frequency = _series(frequency, "frequencies", 2)
+    density = _series(density, "densities", 2)
+    edges = _series(edges, "bin edges", 2)
+    centres, means = [], []
+    for low, high in zip(edges[:-1], edges[1:]):
+        inside = (frequency >= low) & (frequency < high)
+        if np.any(inside):
+            centres.append(math.sqrt(low * high))
+            means.append(float(np.mean(density[inside])))
+    return np.array(centres), np.array(means)
+
+
+def phase_noise_dbc(time_density, f_out):
+    """Single-sideband phase noise (dBc/Hz) of a carrier at f_out from its edge-time density (s^2/Hz)."""
+    time_density = np.asarray(time_density, dtype=float)
+    with np.errstate(divide="ignore"):
+        return 10 * np.log10((2 * np.pi * f_out) ** 2 * time_density / 2)
 
 
 def integrate_density(frequency, density, low=10e3, high=200e6):
@@ -573,13 +647,18 @@ def preset_for(params, target_hz):
     return best
 
 
-def cold_lock_time(params, ratio, seed, cycles=4000, window=400, limit=5e-12, logic=None):
+# the settled phase is judged on a 16-edge mean, 40 ns, which keeps the loop's own settling and drops most of
+# the random jitter that the detector sees
+SETTLED_MEAN = 16
+
+
+def cold_lock_time(params, ratio, seed, cycles=4000, window=400, limit=5e-12, logic=None, average=SETTLED_MEAN):
     """Lock time from reset through the sequencer, with the bias starting from zero."""
     if logic is None:
         from wootick import logic
     regs = logic.registers(div_sel=DIVIDE_SELECT[ratio])
     record = run(params, regs, cycles, seed, ratio=ratio, cold=True, logic=logic)
-    return lock_time(record.error, limit, window), record
+    return lock_time(record.error, limit, window, average=average), record
 
 
 # a bang-bang detector's linear gain is set by the total jitter that it sees, its own noise and the loop's

@@ -1,15 +1,17 @@
 import argparse
+import copy
 import hashlib
 import importlib
 import math
 import re
 import resource
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from wootick import model
+from wootick import jitter, model
 from wootick.ngspice import BenchError, environment
 
 TARGETS = {6: 2.4e9, 8: 3.2e9, 10: 4.0e9}
@@ -22,6 +24,11 @@ SIGMA_SCALES = (0.5, 1.0, 2.0)
 SWEEP_HZ = np.array([1, 2, 3, 4, 5, 6, 7, 8, 10, 12, 14, 17, 20, 25, 30, 40, 60]) * 1e6
 REJECTION_HZ = np.array([0.01, 0.03, 0.1, 0.3, 1, 3, 10, 30, 100, 190]) * 1e6
 TRANSFER_SEED = 11
+NOISE_GRID = np.geomspace(1e3, 1e9, 121)
+PROFILE_GRID = np.geomspace(10e3, 200e6, 88)
+JITTER_LENGTH = 1 << 20
+# the chain's sources from the jitter deck and the chain deck are one .noise and must agree
+CHAIN_AGREEMENT = 0.2
 KI = 1 / 128
 KR = 1 / 4
 REFERENCE_JITTER = 0.3e-12
@@ -174,6 +181,12 @@ def block_params(env, folder):
           f"for {ramp_s * 1e6:.2f} us")
     f_target = TARGETS[8]
 
+    # oscillator noise by source
+    phase_noise = block_module("phase_noise")
+    sources = measured("oscillator noise sources", phase_noise.oscillator_sources, env, folder, band, code, vring,
+                       gain, NOISE_GRID)
+    check_sources(sources, frequency, density, gain)
+
     params = model.Params(band_codes=TABLE_CODES, band_hz=table, msb_step_error_lsb=errors,
                           fine_slopes=tuple(slopes), detector_offset_s=offset, detector_sigma_s=sigma,
                           metastable_s=seconds, ref_jitter_s=REFERENCE_JITTER,
@@ -181,18 +194,148 @@ def block_params(env, folder):
                           bias_noise=model.BiasNoise(frequency, density, gain),
                           bias_settling_s=settling, fast_kick=kick_lsb * slope / f_target,
                           fast_rate_per_s=ramp_lsb * slope / f_target, fast_ramp_s=ramp_s)
-    return params
+    add_oscillator_noise(params, sources)
+    return params, sources
+
+
+def source_density(source, grid=NOISE_GRID):
+    total = np.asarray(source.flicker, dtype=float) + np.asarray(source.thermal, dtype=float)
+    if total.shape != grid.shape or not np.all(np.isfinite(total)) or np.any(total < 0):
+        raise BenchError(f"noise source {source!r:.60} does not hold a density on the grid")
+    return np.maximum(total, 1e-300)
+
+
+def is_chain(name, source):
+    return source.kind == "fm" and name != "ring"
+
+
+def check_sources(sources, frequency, density, gain):
+    if "ring" not in sources or not any(source.kind == "pm" for source in sources.values()):
+        raise BenchError(f"the oscillator noise sources lack the ring or an edge-time source: {list(sources)}")
+    for name, source in sources.items():
+        if source.kind not in ("fm", "pm"):
+            raise BenchError(f"noise source {name} has kind {source.kind!r}")
+        source_density(source)
+    chain = sum(source_density(source) for name, source in sources.items() if is_chain(name, source))
+    at = int(np.argmin(np.abs(np.log(NOISE_GRID / 1e6))))
+    expected = (gain * float(np.exp(np.interp(math.log(NOISE_GRID[at]), np.log(frequency), np.log(density))))) ** 2
+    if abs(chain[at] / expected - 1) > CHAIN_AGREEMENT:
+        raise BenchError(f"the chain sources give {chain[at]:.4g} Hz^2/Hz at 1 MHz against {expected:.4g} from the "
+                         f"chain's own .noise")
+    print(f"chain sources at 1 MHz within {abs(chain[at] / expected - 1):.1%} of the chain's own .noise")
+
+
+def add_oscillator_noise(params, sources):
+    """The ring's frequency noise and the buffer's edge noise join the chain's in the plant."""
+    params.fm_noise = tuple(model.NoiseTable(NOISE_GRID, source_density(source), name)
+                            for name, source in sources.items() if source.kind == "fm" and not is_chain(name, source))
+    params.pm_noise = tuple(model.NoiseTable(NOISE_GRID, source_density(source), name)
+                            for name, source in sources.items() if source.kind == "pm")
+
+
+def free_time_density(source, frequency, f_out, part=None):
+    """Edge-time density (s^2/Hz) of the free-running output from one source, or from its flicker or thermal part."""
+    values = source_density(source) if part is None else np.maximum(np.asarray(getattr(source, part)), 1e-300)
+    table = model.NoiseTable(NOISE_GRID, values, "source")(frequency)
+    if source.kind == "fm":
+        return table / (2 * np.pi * frequency * f_out) ** 2
+    return table
+
+
+def silent(params, sigma=False, reference=False):
+    quiet = copy.copy(params)
+    quiet.bias_noise, quiet.fm_noise, quiet.pm_noise, quiet.white_fm_hz2_per_hz = None, (), (), 0.0
+    quiet.ref_jitter_s = params.ref_jitter_s if reference else 0.0
+    quiet.detector_sigma_s = params.detector_sigma_s if sigma else 0.0
+    return quiet
+
+
+def jitter_figures(params, sources, sweep, rejection, folder, corner):
+    f_out = TARGETS[8]
+    low, high = PROFILE_GRID[0], PROFILE_GRID[-1]
+    step = math.sqrt(PROFILE_GRID[1] / PROFILE_GRID[0])
+    edges = np.concatenate(([PROFILE_GRID[0] / step], PROFILE_GRID * step))
+
+    def profile_of(record):
+        frequency, density = model.periodogram(record.output)
+        centres, means = model.binned_density(frequency, density, edges)
+        if centres.size != PROFILE_GRID.size:
+            raise BenchError(f"the record's periodogram fills {centres.size} of {PROFILE_GRID.size} bins")
+        return means
+
+    # whole loop, every source at once
+    record = model.settled_record(params, 8, TRANSFER_SEED, 1.0, length=JITTER_LENGTH)
+    total = model.integrated_jitter(record.output)
+    columns = {"total": profile_of(record)}
+
+    # the loop's own sources switched on in turn
+    steps = [("dither", silent(params)), ("detector", silent(params, sigma=True)),
+             ("reference", silent(params, sigma=True, reference=True))]
+    previous = np.zeros(PROFILE_GRID.size)
+    own = {}
+    for name, quiet in steps:
+        density = profile_of(model.settled_record(quiet, 8, TRANSFER_SEED, 1.0, length=JITTER_LENGTH))
+        columns[name] = np.maximum(density - previous, 1e-40)
+        own[name] = density
+        previous = density
+
+    # oscillator sources through the measured rejection
+    held = np.clip(np.log(PROFILE_GRID), math.log(sweep[0]), math.log(sweep[-1]))
+    suppression = np.exp(np.interp(held, np.log(sweep), np.log(rejection))) ** 2
+    parts = {}
+    for name, source in sources.items():
+        columns[name] = suppression * free_time_density(source, PROFILE_GRID, f_out)
+        parts[name] = [jitter.integrate(PROFILE_GRID, model.phase_noise_dbc(np.maximum(suppression * free_time_density(
+            source, PROFILE_GRID, f_out, part), 1e-50), f_out), f_out, low, high) for part in ("flicker", "thermal")]
+
+    path = Path(folder) / "phase_noise.csv"
+    # a source far below the others is written at a floor of about -300 dBc/Hz
+    jitter.write_profile(path, PROFILE_GRID, {name: model.phase_noise_dbc(np.maximum(values, 1e-50), f_out)
+                                              for name, values in columns.items()}, f_out, corner,
+                         lines=[f"closed loop at the settled gain, seed {TRANSFER_SEED}, {JITTER_LENGTH} cycles",
+                                "oscillator sources through the model's measured rejection, the loop's own "
+                                "sources from its records"])
+    try:
+        _, lines = jitter.report(jitter.read_profile(path))
+    except jitter.ProfileError as problem:
+        raise BenchError(str(problem)) from None
+
+    print(f"output phase noise by source, estimates from simulated sensitivities and device noise, "
+          f"written to {path}:")
+    for name, source in sources.items():
+        free = model.phase_noise_dbc(free_time_density(source, np.array([1e6]), f_out), f_out)[0]
+        flicker, thermal = parts[name]
+        print(f"  {name}: {free:.1f} dBc/Hz at 1 MHz free running; closed loop {flicker * 1e12:.3f} ps from "
+              f"flicker, {thermal * 1e12:.3f} ps thermal ({source.description})")
+    for line in lines[1:]:
+        print(line)
+    print(f"  the loop's own sources come from noiseless records with the detector's {params.detector_sigma_s * 1e12:.4f}"
+          f" ps and the reference's {params.ref_jitter_s * 1e12:.2f} ps added in turn; the dither record has no "
+          f"random source and is the loop's deterministic bang-bang and sigma-delta pattern")
+    print(f"integrated random jitter below: estimate from simulated sensitivities and device noise, through the "
+          f"model, {low / 1e3:g} kHz to {high / 1e6:g} MHz at {f_out / 1e9:.1f} GHz")
+    print(f"jitter_ps = {total * 1e12:.4f}")
 
 
 def lock_figures(params):
+    print(f"lock time: the first edge from which the mean phase error of the last {model.SETTLED_MEAN} edges stays "
+          f"within 5 ps for {LOCK_WINDOW} edges, with every noise source of the estimate in the run")
     for ratio, name in ((8, "lock_time_us"), (6, "lock_time_div6_us"), (10, "lock_time_div10_us")):
         for seed in LOCK_SEEDS:
             try:
-                locked, _ = model.cold_lock_time(params, ratio, seed, LOCK_CYCLES, LOCK_WINDOW)
+                locked, record = model.cold_lock_time(params, ratio, seed, LOCK_CYCLES, LOCK_WINDOW)
             except model.ModelError as problem:
                 # an unsettled seed is printed at the run's length, a bound that fails the row
                 print(f"{name} seed {seed}: {problem} within {LOCK_CYCLES * model.T_REF * 1e6:.1f} us")
-                locked = LOCK_CYCLES * model.T_REF
+                locked, record = LOCK_CYCLES * model.T_REF, None
+            if record is not None:
+                late = record.error[-LOCK_WINDOW:]
+                try:
+                    every = f"{model.lock_time(record.error, window=LOCK_WINDOW) * 1e6:.4f} us"
+                except model.ModelError:
+                    every = "not within the run"
+                print(f"  seed {seed}: every edge within 5 ps from {every}; last {LOCK_WINDOW} edges "
+                      f"{np.std(late) * 1e12:.2f} ps rms, {np.max(np.abs(late)) * 1e12:.2f} ps at most")
             print(f"{name} = {locked * 1e6:.4f}")
 
 
@@ -232,16 +375,34 @@ def transfer_figures(params):
         print("  bias-chain share below: estimate from .noise times the oscillator gain, through the measured "
               f"rejection ({linear * 1e12:.3f} ps through the linearised loop)")
         print(f"bias_jitter_ps = {bias * 1e12:.4f}")
-        output = model.settled_record(params, 8, TRANSFER_SEED, scale, length=1 << 20).output
-        print("  integrated jitter of the output below: estimate from the bias chain's and the detector's .noise, "
-              "the reference's 0.3 ps and the loop's dither, without the ring's own noise, so it is not jitter_ps")
-        print(f"jitter_without_ring_ps = {model.integrated_jitter(output) * 1e12:.4f}")
+        if scale == 1.0:
+            estimate = sweep, rejection
+    return estimate
+
+
+@dataclass
+class SyntheticSource:
+    kind: str
+    flicker: np.ndarray
+    thermal: np.ndarray
+    description: str
+
+
+def synthetic_sources():
+    """The synthetic tables' own ring noise, and a small buffer and chain term, for runs outside signoff."""
+    zero = np.zeros(NOISE_GRID.size)
+    ring = model.synthetic_params(1.0).white_fm_hz2_per_hz
+    return {"ring": SyntheticSource("fm", ring * 1e5 / NOISE_GRID, np.full(NOISE_GRID.size, ring),
+                                    "synthetic, -94 dBc/Hz at 1 MHz"),
+            "buffer": SyntheticSource("pm", 1e-35 * 1e6 / NOISE_GRID, np.full(NOISE_GRID.size, 1e-35), "synthetic"),
+            "chain": SyntheticSource("fm", zero + 1e-300, zero + 1e-300, "synthetic, in the bias noise")}
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--synthetic", type=float, metavar="SPREAD",
                         help="run the model alone on its own tables at this spread, outside signoff")
+    parser.add_argument("--out", default="build/model/synthetic", help="folder for the synthetic run's profile")
     arguments = parser.parse_args()
     sys.stdout.reconfigure(line_buffering=True)
 
@@ -249,18 +410,23 @@ def main():
         env = environment()
         netlist_summary(env["SIGNOFF_NETLIST"])
         folder = Path(env["SIGNOFF_DIR"])
-        print(f"corner {env['SIGNOFF_CORNER']}, vdd {env['SIGNOFF_VDD']} V; the model takes its parameters from the "
+        corner = env["SIGNOFF_CORNER"]
+        print(f"corner {corner}, vdd {env['SIGNOFF_VDD']} V; the model takes its parameters from the "
               f"block simulations that follow, all on the schematic")
-        params = block_params(env, folder)
+        params, sources = block_params(env, folder)
     else:
         print(f"synthetic tables at spread {arguments.synthetic:g}: these are no corner's figures")
-        params = model.synthetic_params(arguments.synthetic)
-    print(f"reference jitter {params.ref_jitter_s * 1e12:.2f} ps rms; ring noise is not in these runs, "
-          f"the oscillator noise is the bias chain's alone")
+        params, sources = model.synthetic_params(arguments.synthetic), synthetic_sources()
+        folder, corner = Path(arguments.out), "synthetic"
+        folder.mkdir(parents=True, exist_ok=True)
+        add_oscillator_noise(params, sources)
+    print(f"reference jitter {params.ref_jitter_s * 1e12:.2f} ps rms; the oscillator's noise is the chain's, the "
+          f"ring's and the buffer's, estimated from .noise and the ring's impulse sensitivity")
     params.white_fm_hz2_per_hz = 0.0
 
     lock_figures(params)
-    transfer_figures(params)
+    sweep, rejection = transfer_figures(params)
+    jitter_figures(params, sources, sweep, rejection, folder, corner)
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")

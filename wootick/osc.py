@@ -1,4 +1,5 @@
 import argparse
+import csv
 import hashlib
 import os
 import re
@@ -24,6 +25,8 @@ SUPERPOSITION_LIMIT_LSB = 0.1
 RANGE_SPAN = 3.2
 # gates in series of every switched dac source (l=1200n), for the estimate that counts nfin alone
 STACK_GATES = 60
+CURVE_FILE = "tuning_curve.csv"
+CURVE_STRIDE = 8
 
 
 def read_netlist(path):
@@ -118,6 +121,29 @@ def band_currents(total, share):
     return total + tuning.control_matrix(range(tuning.CODES)) @ share
 
 
+def curve_rows(points, currents, gains, stride=CURVE_STRIDE):
+    """Measured points, then every stride-th code of each band from its dc currents and gain.
+
+    The dc curve starts at the band's measured code 0 and adds the step of every code transition."""
+    rows = [(band, code, "point", value["current_a"], value["freq_hz"], "")
+            for (band, code), value in sorted(points.items())]
+    for band in sorted(currents):
+        steps = step_hz(currents[band], gains[band])
+        freq = points[(band, 0)]["freq_hz"] + np.concatenate(([0.0], np.cumsum(steps)))
+        slope = np.asarray(gains[band](currents[band]), dtype=float)
+        codes = sorted(set(range(0, len(freq), stride)) | {len(freq) - 1})
+        rows += [(band, code, "dac", currents[band][code], freq[code], slope[code]) for code in codes]
+    return rows
+
+
+def write_curve(path, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "code", "kind", "current_a", "freq_hz", "gain_hz_per_a"])
+        for band, code, kind, current, freq, gain in rows:
+            writer.writerow([band, code, kind, f"{current:.6e}", f"{freq:.6e}", gain if gain == "" else f"{gain:.5e}"])
+
+
 def run_range(env, folder):
     high = tuning.oscillator_point(env, folder, "range_b7_c1023", 7, 1023)
     low = tuning.oscillator_point(env, folder, "range_b0_c0", 0, 0, expect_hz=high["freq_hz"] / RANGE_SPAN)
@@ -171,6 +197,7 @@ def run_bench(env, folder):
     print(f"dc_running_current_pct = {100 * running:.3f}")
     if check > SUPERPOSITION_LIMIT_LSB:
         raise BenchError(f"superposition departs from direct operating points by {check:.3f} lsb")
+    write_curve(folder / CURVE_FILE, curve_rows(points, currents, gains))
 
     # nominal and seeded steps
     def fine_and_msb(by_band):

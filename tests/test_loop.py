@@ -1,0 +1,189 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from wootick import loop, model
+from wootick.ngspice import BenchError
+
+CASES = Path(__file__).parent / "cases"
+NOT_RECORDS = [["a", "b"], [40.0, math.nan, -1.0], [[40.0, 30.0], [20.0, -10.0]], None, [40.0]]
+
+
+def ramp(start, slope, first, cycles):
+    """Phase held at start until edge first, then a straight slew."""
+    index = np.arange(cycles)
+    return np.where(index < first, start, start + slope * (index - first + 1))
+
+
+# crossing
+
+def test_crossing_known_answers():
+    assert loop.first_crossing([40, 30, 20, 10, -10]) == pytest.approx(3.5)
+    assert loop.first_crossing([-6, -2, 2, 6]) == pytest.approx(1.5)
+    assert loop.first_crossing([4, 0, -4]) == pytest.approx(1.0)
+    assert loop.first_crossing([40, 10, -30, 20, -5]) == pytest.approx(1.25)
+
+
+@pytest.mark.parametrize("values", [[40, 30, 20, 10, 1], [-3, -2, -1, -0.5], [0, -2, -4]])
+def test_crossing_missing_fails(values):
+    with pytest.raises(BenchError):
+        loop.first_crossing(values)
+
+
+@pytest.mark.parametrize("values", NOT_RECORDS)
+def test_crossing_garbled_fails(values):
+    with pytest.raises(BenchError):
+        loop.first_crossing(values)
+
+
+# turning edge and slew cycles
+
+def test_turning_edge_passes_over_dither():
+    codes = [779, 779, 779, 787, 787, 788, 789, 788, 789, 790, 774, 773]
+    assert loop.turning_edge(codes, 779) == 10
+    assert loop.turning_edge([610, 610, 602, 601, 602, 600, 617], 610) == 6
+
+
+@pytest.mark.parametrize("codes", [[779, 787, 788, 789, 790], [779, 779, 779], [779, 787, 780, 779]])
+def test_turning_edge_missing_fails(codes):
+    with pytest.raises(BenchError):
+        loop.turning_edge(codes, 779)
+
+
+@pytest.mark.parametrize("codes", NOT_RECORDS)
+def test_turning_edge_garbled_fails(codes):
+    with pytest.raises(BenchError):
+        loop.turning_edge(codes, 779)
+
+
+def test_slew_cycles():
+    assert loop.slew_cycles(14) == slice(4, 15)
+    assert loop.slew_cycles(30) == slice(4, 15)
+    assert loop.slew_cycles(10) == slice(4, 11)
+    with pytest.raises(BenchError):
+        loop.slew_cycles(6)
+
+
+# slew figures
+
+def test_slew_figures_known_answer():
+    errors = ramp(40.0, -4.0, 4, 30)
+    slope, crossing = loop.slew_figures(errors, slice(4, 15))
+    assert slope == pytest.approx(-4.0)
+    assert crossing == pytest.approx(13.0)
+
+    # the same record from edge 3 counts in the same edges
+    slope, crossing = loop.slew_figures(errors[3:], slice(4, 15), shift=3)
+    assert slope == pytest.approx(-4.0)
+    assert crossing == pytest.approx(13.0)
+
+
+def test_slew_figures_short_record_fails():
+    with pytest.raises(BenchError):
+        loop.slew_figures(ramp(40.0, -4.0, 4, 12), slice(4, 15))
+    with pytest.raises(BenchError):
+        loop.slew_figures(ramp(40.0, -4.0, 4, 30), slice(4, 15), shift=5)
+
+
+# step figure
+
+def test_step_error_known_answer():
+    assert loop.step_error_pct([-4.0, 12.0], [-4.4, 12.6]) == pytest.approx(10.0)
+    assert loop.step_error_pct([-4.0, 12.0], [-4.2, 13.2]) == pytest.approx(10.0)
+    assert loop.step_error_pct([-4.0, 10.0], [-5.0, 10.0]) == pytest.approx(25.0)
+    assert loop.step_error_pct([-5.0, 10.0], [-4.0, 10.0]) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("measured, modelled", [([-4.0, 12.0], [4.0, 12.0]), ([-4.0, 12.0], [-4.0, -12.0]),
+                                                ([-4.0, 12.0], [-4.0]), ([0.0, 12.0], [-4.0, 12.0])])
+def test_step_error_unusable_fails(measured, modelled):
+    with pytest.raises(BenchError):
+        loop.step_error_pct(measured, modelled)
+
+
+@pytest.mark.parametrize("values", NOT_RECORDS)
+def test_step_error_garbled_fails(values):
+    with pytest.raises(BenchError):
+        loop.step_error_pct(values, [-4.0, 12.0])
+    with pytest.raises(BenchError):
+        loop.step_error_pct([-4.0, 12.0], values)
+
+
+# model side
+
+def test_model_params_line_and_silence():
+    params = loop.model_params(5, 779, 3.2e9, 0.6e6, 22e-12)
+    table = params.frequency_table()
+    assert table[5, 779] == pytest.approx(3.2e9)
+    assert table[5, 789] - table[5, 779] == pytest.approx(6e6)
+    assert table[6, 779] / table[5, 779] == pytest.approx(loop.BAND_RATIO)
+    assert params.detector_offset_s == 22e-12
+    assert params.detector_sigma_s == params.ref_jitter_s == params.metastable_s == 0
+    assert params.white_fm_hz2_per_hz == 0 and params.bias_noise is None and params.msb_step_error_lsb is None
+
+
+@pytest.mark.parametrize("arguments", [(5, 779, -3.2e9, 0.6e6), (5, 779, 3.2e9, -0.6e6), (5, 1024, 3.2e9, 0.6e6)])
+def test_model_params_bad_line_fails(arguments):
+    with pytest.raises(BenchError):
+        loop.model_params(*arguments, 22e-12)
+
+
+def test_model_slew_first_step():
+    params = loop.model_params(5, 779, loop.F_TARGET, 0.6e6, 22e-12)
+    record = loop.model_slew(params, 5, 779, 40e-12, 20)
+    assert record.error[0] == pytest.approx(40e-12, abs=1e-15)
+
+    # eight codes up from the first decision, which the divided edge just after that reference edge already
+    # runs at, so it comes 3.837 ps earlier a cycle later
+    assert record.code[0] == 787
+    faster = loop.F_TARGET + 8 * 0.6e6
+    residue = loop.F_TARGET * (40e-12 + 22e-12)
+    expected = (residue + loop.RATIO) / faster - loop.T_REF - 22e-12
+    assert record.error[1] == pytest.approx(expected, abs=0.01e-12)
+    assert record.error[1] - record.error[0] == pytest.approx(-3.837e-12, abs=0.005e-12)
+
+
+def test_model_slew_mirrored_sign_fails(monkeypatch):
+    real = model.run
+
+    def mirrored(*arguments, **options):
+        record = real(*arguments, **options)
+        record.error = -record.error
+        return record
+
+    monkeypatch.setattr(loop.model, "run", mirrored)
+    params = loop.model_params(5, 779, loop.F_TARGET, 0.6e6, 22e-12)
+    with pytest.raises(BenchError):
+        loop.model_slew(params, 5, 779, 40e-12, 20)
+
+
+# whole comparison on a recorded transistor run
+
+def recorded_run():
+    rows = np.genfromtxt(CASES / "loop_cycles_tt.csv", delimiter=",", names=True)
+    words = {"dac": rows["dac_code"].astype(int), "acc": rows["acc_code"].astype(int),
+             "wexp": rows["weight_exponent"].astype(int)}
+    return rows["phase_error_ps"], words
+
+
+def test_agreement_on_recorded_run(capsys):
+    errors, words = recorded_run()
+    loop.agreement(errors, words, 5, 779, 3.200025e9, (3.1936e9 - 2.8843e9) / 512, 22.717e-12)
+    text = capsys.readouterr().out
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", text, re.M))
+    assert float(figures["step_slope_ps_per_cycle"]) == pytest.approx(-4.4225, abs=1e-3)
+    assert float(figures["step_crossing_cycle"]) == pytest.approx(12.473, abs=1e-3)
+    assert -4.9 < float(figures["step_slope_model_ps_per_cycle"]) < -4.0
+    assert 11.5 < float(figures["step_crossing_model_cycle"]) < 13.5
+    assert 0 <= float(figures["step_error_pct"]) < 10
+    assert not [line for line in text.splitlines() if re.search(r"\berror\b", line, re.I)]
+
+
+def test_agreement_late_first_decision_fails():
+    errors, words = recorded_run()
+    words["dac"] = np.concatenate(([779], words["dac"][:-1]))
+    with pytest.raises(BenchError):
+        loop.agreement(errors, words, 5, 779, 3.200025e9, (3.1936e9 - 2.8843e9) / 512, 22.717e-12)
