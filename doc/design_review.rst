@@ -56,7 +56,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The integrated phase error of an adaptive acquisition is ill-conditioned, so it cannot compare the model with the transistors.
      - serious
      - The loop run starts at a fixed weight (w = 32, adaptation off for 12 decisions) from a 40 ps error and slews deterministically.
-     - The loop bench prints loop.slew_ps_per_cycle. The agreement row waits for the model.
+     - The loop bench runs the model from its own oscillator points, detector offset, preset and 40 ps start, and prints loop.step_error_pct from the slew slope and the cycle of first crossing (agreement row).
    * - 10
      - The benches added up to about 169 CPU-minutes, with the loop bench on the critical path.
      - serious
@@ -101,12 +101,12 @@ A noise estimate made after the first loop locked (ngspice .noise of bias, band 
      - The constant-gm bias's current noise reached vring about 245 times larger, 1.39 nA/√Hz at 1 MHz, which is about -61 dBc/Hz at 1 MHz and 14 to 32 ps rms over 10 kHz to 200 MHz. The ring alone gave about -94 dBc/Hz.
      - serious
      - An RC low-pass on nbias after the bias, with a bypass switch that the logic drives through ``fast``.
-     - The model bench prints the chain's current noise into vring at 1 kHz, 1 MHz and 10 MHz and its share of the jitter (model.bias_jitter_ps, at most 0.4 ps).
+     - The model bench prints the chain's current noise into vring at 1 kHz, 1 MHz and 10 MHz and its share of the jitter (model.bias_jitter_ps, at most 0.4 ps), and the jitter row takes the ring's, the buffer's and every chain block's noise by source (model.jitter_ps).
    * - 16
      - A 300 kHz filter is not enough, because between the integral zero and the loop corner the loop suppresses oscillator noise only to first order. It still left 2.4 to 4.7 ps, and 5.5 to 6.1 ps with the resistor's own noise at σ = 2 ps.
      - serious
      - A corner of tens of kilohertz at the fast extreme of R and C, budgeted as 0.4 ps through the loop at σ = 2 ps.
-     - model.bias_jitter_ps at every corner.
+     - model.bias_jitter_ps and model.jitter_ps at every corner.
    * - 17
      - With the capacitor on the beta multiplier's diode node at the first cut's current, settling through the bypass took 0.8 to 1.0 µs and lock 2.3 to 2.5 µs.
      - serious
@@ -157,3 +157,40 @@ Building the sequencer changed the plan's acquisition: calibrated acquisitions s
      - minor
      - None yet. At the corners the jitter at the detector is set by the dither and the tuning chain's noise, not by the detector, and the model bench gives 1.02 to 1.13 dB at half to twice the detector's estimated sigma. The settled KI and KR are to be chosen again once the band block is quieter.
      - model.peaking_db at every corner.
+
+Review of the lock window and the jitter estimate
+-------------------------------------------------
+
+Once the ring's and the buffer's noise joined the chain's in the model, the rms phase error at the detector rose to 1.5 to 2.4 ps, and a lock time judged on every edge staying within 5 ps for 400 edges went to 1.9 µs and beyond at ÷6 at ss, with the loop's transient settled by 1.3 µs. The lock time was then judged on the mean error of the last 16 edges. A reviewer who had only the specification, the plan and these two changes worked cases through them with the model on its own tables at 0.65 of typical, with the ring's noise raised four and eight times. The conversion of edge-time noise into the plant's per-cycle frequency noise was found exact (0.95 to 1.0 of the source density from 100 kHz to 100 MHz), and the every-edge window was confirmed to fail on random jitter alone at 2.4 ps rms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - A logic copy with the weight held at 2^5 limit-cycles at 8.6 ps peak with no noise, but its 16-edge mean stays under 2.4 ps, so the mean reported lock at 1.125 µs. ±8 ps tones at 20 MHz and above also pass the mean.
+     - serious
+     - Lock time is the later of the noiseless run's error on every edge within 5 ps to the end of the run and the noisy run's 16-edge mean within 5 ps for 400 edges.
+     - tests/test_model.py (tones at 25 and 50 MHz, a late 6 ps offset) and the lock_time rows.
+   * - 25
+     - The first clean window of 400 edges ignores every later edge, so a 6 ps offset or a 0.02 ps a cycle ramp from 2.5 µs left the lock time at 1.2 µs.
+     - minor
+     - The noiseless run must stay within 5 ps to the end of the run.
+     - tests/test_model.py, test_lock_time_to_the_end_sees_a_late_offset.
+   * - 26
+     - The 16-edge mean keeps 73 to 77 % of the random error at the detector, which lies mostly below 25 MHz, so at 2.4 to 2.8 ps rms it gave 1.12 to 1.74 µs by seed while the noiseless run settled at 1.13 µs.
+     - minor
+     - As 24. The noisy mean is kept only as a second condition, so noise can lengthen the lock time but a noiseless fault cannot hide.
+     - The model bench prints the noiseless, the noisy mean, the noisy every-edge and the lock-flag times for every seed.
+   * - 27
+     - The ÷6 and ÷10 runs reused the 3.2 GHz noise. A starved ring's frequency noise goes about as its frequency and a mirrored flicker as its square, so ÷6 was overstated by up to 16/9 and ÷10 understated by 1.25 to 1.56.
+     - minor
+     - The oscillator's frequency noise is scaled by the larger of f/3.2 GHz and its square at ÷6 and ÷10. Measuring the sources at each ratio costs about 100 s of CPU a ratio and was not adopted.
+     - lock_time_div6 and lock_time_div10 rows.
+
+The reviewer also found that the lock figure comes before the logic's own lock flag, which held from 1.54 to 2.10 µs in its noisiest ÷6 runs. The specification's row is the settled phase, so the flag is not part of it. The model bench prints the flag time beside the lock time, and the logic bench holds the flag's own budget. Not checked by the reviewer: the block data of any corner, and the ISF and .noise extraction in wootick/phase_noise.py beyond how its densities are used.

@@ -41,7 +41,7 @@ Near a source breakpoint ngspice takes steps of a few yoctoseconds, and ``wrdata
 Detector offset
 ---------------
 
-The detector switches when the divided edge trails the reference edge by about 16 to 31 ps at its pins, depending on the corner. About 11 ps of it is the reference buffer and the rest is the StrongARM latch's sampling delay. The loop settles at that point, so the loop bench measures the switching point at its corner by bisection on the detector alone and gives the phase error relative to it. A matched buffer on div and divb would remove most of the offset. It is not fitted yet.
+The detector switches when the divided edge trails the reference edge by about 16 to 31 ps at its pins, depending on the corner. About 11 ps of it is the reference buffer and the rest is the StrongARM latch's sampling delay. The loop settles at that point, so the loop bench measures the switching point at its corner by bisection on the detector alone and gives the phase error relative to it. div and divb now pass two inverters each inside the detector, sized so that their delay matches the clock buffer and the latch's sampling delay together, and the switching point is 2.9, 4.3 and 1.7 ps at tt, ss and ff (bisection runs on the detector alone while designing).
 
 The first bisection drove divb from div through an inverter, so divb fell about 5 ps after div rose (9 ps at ss), while the divider's own divb falls 1 to 2 ps before div rises. The detector compares the two, so the bisection read the switching point 5 to 9 ps early, and the locked loops at tt and ss sat 6.5 and 9 ps away from it. The bisection now drives div and divb from sources of their own that cross together. At tt it then reads 22.5 ps, within 0.3 ps of where the loop settled.
 
@@ -138,4 +138,14 @@ With the bias, band mirror and DAC in the kick transient, one estimate cost abou
 Lock window broken by random jitter
 -----------------------------------
 
-Once the ring's and the buffer's noise joined the chain's in the model, the rms phase error at the detector rose to about 1.5 ps at ÷8 and 2 ps at ÷6, and the lock time, judged on every edge staying within 5 ps for 400 edges, went from 1.8 µs to 2.4 µs and beyond at ÷6 (10 µs, never, on one seed at tt), although the loop had settled by 1.3 µs. An edge-by-edge window of 5 ps tests 2.5 to 3.5 sigma excursions of random jitter, which the jitter row bounds apart at 5 ps rms. The lock time is now judged on the mean phase error of the last 16 edges (40 ns), and the model bench prints the edge-by-edge time and the rms of the last 400 edges beside it.
+Once the ring's and the buffer's noise joined the chain's in the model, the rms phase error at the detector rose to about 1.5 ps at ÷8 and 2 ps at ÷6, and the lock time, judged on every edge staying within 5 ps for 400 edges, went from 1.8 µs to 2.4 µs and beyond at ÷6 (10 µs, never, on one seed at tt), although the loop had settled by 1.3 µs. An edge-by-edge window of 5 ps tests 2.5 to 3.5 sigma excursions of random jitter, which the jitter row bounds apart at 5 ps rms. A 16-edge mean (40 ns) was tried next and failed review, because it passes a limit cycle of ±8 ps above 20 MHz and still kept three quarters of the random error (doc/design_review.rst, findings 24 to 27). The lock time is now the later of two times from the same seed: the noiseless run's error on every edge within 5 ps to the end of the run, and the noisy run's 16-edge mean within 5 ps for 400 edges. The model bench prints both, the noisy every-edge time, the time from which the logic's lock flag holds, and the rms of the last 400 edges.
+
+Detector noise read with its inputs at a rail
+---------------------------------------------
+
+After the matched buffers went in, the noise estimate still held the detector pins at their crossing level. That drove each buffer to a rail, turned the input pair off, and the estimate came back as 49 ns with no failure. The estimate now holds the input pair's gates at their own crossing level and checks that level at the operating point. Counted at DC, the buffer's noise at its switching point was 115 mV rms at the gates, because it has a gain of about 700 with a 63 MHz pole, so only the part above 1/(2π·edge time) is now counted. A second stage of 12 and 12 fins put the gates' crossing at 0.39 V at ss, where the latch had little gain and the noise estimate rose to 0.39 ps, so its pmos has 10 fins and the gates cross near 0.3 V.
+
+Slew compared across the turn-back
+----------------------------------
+
+The agreement figure first compared the slew slope over the same fixed cycles (4 to 14) as loop.slew_ps_per_cycle, and at ss it came out at 32 %. The preset code ran 2.3 MHz above 3.2 GHz, because the straight line through codes 256 and 768 misses the bend of the tuning curve, so the slew crossed zero at cycle 9.3, and the transistor detector turned back one cycle before the model (+1.8 ps from the bisected switching point). Cycles 11 to 14 then held a turn-back that differs by one cycle between the two. The slope is now compared from cycle 4 up to the first edge where either record's code steps back by a whole proportional step, which is cycles 4 to 14 at tt and 4 to 10 at ss and ff (loop runs made by signoff sim while designing, before the matched detector inputs).

@@ -260,6 +260,48 @@ def test_lock_time_mean_counts_edges_before_its_first_full_mean_as_outside():
         model.lock_time(errors, window=400, average=2.5)
 
 
+def test_lock_time_to_the_end_sees_a_late_offset():
+    errors = np.zeros(2000)
+    errors[:100] = 20e-12
+    assert model.lock_time(errors, window=400, to_end=True) == pytest.approx(100 * model.T_REF)
+    errors[1000:] += 6e-12
+    assert model.lock_time(errors, window=400) == pytest.approx(100 * model.T_REF)
+    with pytest.raises(ModelError):
+        model.lock_time(errors, window=400, to_end=True)
+
+
+@pytest.mark.parametrize("frequency", [25e6, 50e6])
+def test_fast_limit_cycle_passes_the_mean_but_not_every_edge(frequency):
+    cycle = 8e-12 * np.sin(2 * np.pi * frequency * np.arange(2000) * model.T_REF)
+    assert model.lock_time(cycle, window=400, average=16) == pytest.approx(15 * model.T_REF)
+    with pytest.raises(ModelError):
+        model.lock_time(cycle, window=400, to_end=True)
+
+
+def test_flag_time_needs_the_flag_held_to_the_end():
+    assert model.flag_time([0, 0, 1, 1, 0, 1, 1]) == pytest.approx(5 * model.T_REF)
+    assert model.flag_time([1, 1, 1]) == 0.0
+    assert model.flag_time([0, 1, 0]) is None
+
+
+def test_noise_scale_follows_the_ratio():
+    params = model.synthetic_params(1.0)
+    assert model.at_ratio(params, 8).fm_scale == pytest.approx(1.0)
+    assert model.at_ratio(params, 6).fm_scale == pytest.approx(0.75)
+    assert model.at_ratio(params, 10).fm_scale == pytest.approx(1.5625)
+    assert params.fm_scale == 1.0
+    scaled = model.at_ratio(params, 10)
+    assert scaled.fm_density(np.array([1e6]))[0] == pytest.approx(1.5625 * params.fm_density(np.array([1e6]))[0])
+
+
+def test_noiseless_copy_keeps_the_tables():
+    params = model.synthetic_params(1.0)
+    quiet = model.noiseless(params, sigma=True)
+    assert quiet.bias_noise is None and quiet.ref_jitter_s == 0 and quiet.white_fm_hz2_per_hz == 0
+    assert quiet.detector_sigma_s == params.detector_sigma_s
+    assert params.bias_noise is not None and params.ref_jitter_s > 0
+
+
 def test_lock_time_fails_when_never_settled():
     errors = np.full(1000, 1e-12)
     errors[::300] = 6e-12

@@ -1,3 +1,4 @@
+import copy
 import math
 from dataclasses import dataclass, field
 
@@ -93,6 +94,7 @@ class Params:
     # further oscillator noise: frequency noise in Hz^2/Hz, and edge-time noise in s^2/Hz of the output
     fm_noise: tuple = ()
     pm_noise: tuple = ()
+    fm_scale: float = 1.0
     bias_settling_s: float = 0.0
     bias_filter_tau_s: float = 4e-6
     fast_kick: float = 0.0
@@ -122,6 +124,8 @@ class Params:
             value = getattr(self, name)
             if not (math.isfinite(value) and value >= 0):
                 raise ModelError(f"{name} = {value} must be finite and not negative")
+        if not (math.isfinite(self.fm_scale) and self.fm_scale > 0):
+            raise ModelError(f"fm_scale = {self.fm_scale} must be positive")
         for name in ("vbp_tau_s", "bias_filter_tau_s"):
             value = getattr(self, name)
             if not (math.isfinite(value) and value > 0):
@@ -148,7 +152,7 @@ class Params:
             density = density + self.bias_noise.fm_density(frequency)
         for table in self.fm_noise:
             density = density + table(frequency)
-        return density
+        return self.fm_scale * density
 
     def cycle_fm_density(self, frequency, f_out):
         """Density of the per-cycle frequency deviation that the plant integrates (Hz^2/Hz).
@@ -493,12 +497,12 @@ def _series(values, name, minimum):
     return array
 
 
-def lock_time(errors, limit=5e-12, window=400, period=T_REF, average=1):
-    """Time of the first reference edge from which the phase error stays within limit for window edges.
+def lock_time(errors, limit=5e-12, window=400, period=T_REF, average=1, to_end=False):
+    """Time of the first reference edge from which the phase error stays within limit for window edges,
+    or with to_end from which it stays within limit to the end of the record, at least window edges.
 
-    With average above one the error is the mean of the last average edges, which is the settled phase
-    without the random jitter that the jitter row bounds apart. Edges before the first full mean count
-    as outside."""
+    With average above one the error is the mean of the last average edges. Edges before the first full
+    mean count as outside."""
     errors = _series(errors, "phase errors", window)
     if not (isinstance(average, int) and 1 <= average <= window):
         raise ModelError(f"average of {average} edges is not a count from 1 to the window")
@@ -506,6 +510,11 @@ def lock_time(errors, limit=5e-12, window=400, period=T_REF, average=1):
         sums = np.convolve(errors, np.ones(average), mode="valid") / average
         errors = np.concatenate((np.full(average - 1, np.nan), sums))
     outside = np.concatenate(([-1], np.flatnonzero(~(np.abs(errors) <= limit)), [errors.size]))
+    if to_end:
+        last = outside[-2]
+        if errors.size - 1 - last < window:
+            raise ModelError(f"phase leaves {limit * 1e12:.1f} ps within {window} cycles of the end of the record")
+        return (last + 1) * period
     gaps = np.flatnonzero(np.diff(outside) > window)
     if not gaps.size:
         raise ModelError(f"phase never stays within {limit * 1e12:.1f} ps of lock for {window} cycles")
@@ -647,18 +656,62 @@ def preset_for(params, target_hz):
     return best
 
 
-# the settled phase is judged on a 16-edge mean, 40 ns, which keeps the loop's own settling and drops most of
-# the random jitter that the detector sees
 SETTLED_MEAN = 16
 
 
-def cold_lock_time(params, ratio, seed, cycles=4000, window=400, limit=5e-12, logic=None, average=SETTLED_MEAN):
-    """Lock time from reset through the sequencer, with the bias starting from zero."""
+def noiseless(params, sigma=False, reference=False):
+    """A copy of params with every random source off, or with the detector's or reference's kept."""
+    quiet = copy.copy(params)
+    quiet.bias_noise, quiet.fm_noise, quiet.pm_noise, quiet.white_fm_hz2_per_hz = None, (), (), 0.0
+    quiet.ref_jitter_s = params.ref_jitter_s if reference else 0.0
+    quiet.detector_sigma_s = params.detector_sigma_s if sigma else 0.0
+    return quiet
+
+
+def at_ratio(params, ratio):
+    """params with the oscillator's frequency noise, measured at 3.2 GHz, scaled to the ratio's output.
+
+    A starved ring's frequency noise goes about as its frequency and a mirrored current's flicker as its
+    square, so the larger of the two scales is taken."""
+    share = ratio * F_REF / 3.2e9
+    scaled = copy.copy(params)
+    scaled.fm_scale = params.fm_scale * max(share, share ** 2)
+    return scaled
+
+
+def flag_time(lock, period=T_REF):
+    """Time of the first edge from which the lock flag stays asserted to the end, or None."""
+    lock = np.asarray(lock)
+    low = np.flatnonzero(lock == 0)
+    if lock.size == 0 or (low.size and low[-1] == lock.size - 1):
+        return None
+    return (low[-1] + 1 if low.size else 0) * period
+
+
+@dataclass
+class Lock:
+    time: float
+    settled: float
+    mean: float
+    flag: float | None
+    record: Record
+
+
+def cold_lock_time(params, ratio, seed, cycles=4000, window=400, limit=5e-12, logic=None):
+    """Lock time from reset through the sequencer, with the bias starting from zero.
+
+    The later of two times: the noiseless run's phase error on every edge within limit to the end of the
+    run, which is the loop's own settling, limit cycles and slow faults included, and the noisy run's
+    16-edge mean within limit for window edges, which the random jitter does not move much. The jitter
+    row bounds the random part apart."""
     if logic is None:
         from wootick import logic
     regs = logic.registers(div_sel=DIVIDE_SELECT[ratio])
+    quiet = run(noiseless(params), regs, cycles, seed, ratio=ratio, cold=True, logic=logic)
+    settled = lock_time(quiet.error, limit, window, to_end=True)
     record = run(params, regs, cycles, seed, ratio=ratio, cold=True, logic=logic)
-    return lock_time(record.error, limit, window, average=average), record
+    mean = lock_time(record.error, limit, window, average=SETTLED_MEAN)
+    return Lock(max(settled, mean), settled, mean, flag_time(record.lock), record)
 
 
 # a bang-bang detector's linear gain is set by the total jitter that it sees, its own noise and the loop's

@@ -1,5 +1,4 @@
 import argparse
-import copy
 import hashlib
 import importlib
 import math
@@ -242,14 +241,6 @@ def free_time_density(source, frequency, f_out, part=None):
     return table
 
 
-def silent(params, sigma=False, reference=False):
-    quiet = copy.copy(params)
-    quiet.bias_noise, quiet.fm_noise, quiet.pm_noise, quiet.white_fm_hz2_per_hz = None, (), (), 0.0
-    quiet.ref_jitter_s = params.ref_jitter_s if reference else 0.0
-    quiet.detector_sigma_s = params.detector_sigma_s if sigma else 0.0
-    return quiet
-
-
 def jitter_figures(params, sources, sweep, rejection, folder, corner):
     f_out = TARGETS[8]
     low, high = PROFILE_GRID[0], PROFILE_GRID[-1]
@@ -269,8 +260,8 @@ def jitter_figures(params, sources, sweep, rejection, folder, corner):
     columns = {"total": profile_of(record)}
 
     # the loop's own sources switched on in turn
-    steps = [("dither", silent(params)), ("detector", silent(params, sigma=True)),
-             ("reference", silent(params, sigma=True, reference=True))]
+    steps = [("dither", model.noiseless(params)), ("detector", model.noiseless(params, sigma=True)),
+             ("reference", model.noiseless(params, sigma=True, reference=True))]
     previous = np.zeros(PROFILE_GRID.size)
     own = {}
     for name, quiet in steps:
@@ -318,25 +309,29 @@ def jitter_figures(params, sources, sweep, rejection, folder, corner):
 
 
 def lock_figures(params):
-    print(f"lock time: the first edge from which the mean phase error of the last {model.SETTLED_MEAN} edges stays "
-          f"within 5 ps for {LOCK_WINDOW} edges, with every noise source of the estimate in the run")
+    print(f"lock time: the later of the noiseless run's phase error within 5 ps on every edge to the end of the run "
+          f"and the noisy run's {model.SETTLED_MEAN}-edge mean within 5 ps for {LOCK_WINDOW} edges. The ÷6 and ÷10 "
+          f"runs scale the oscillator's frequency noise from 3.2 GHz by the larger of f/3.2 GHz and its square")
     for ratio, name in ((8, "lock_time_us"), (6, "lock_time_div6_us"), (10, "lock_time_div10_us")):
+        scaled = model.at_ratio(params, ratio)
         for seed in LOCK_SEEDS:
             try:
-                locked, record = model.cold_lock_time(params, ratio, seed, LOCK_CYCLES, LOCK_WINDOW)
+                lock = model.cold_lock_time(scaled, ratio, seed, LOCK_CYCLES, LOCK_WINDOW)
             except model.ModelError as problem:
                 # an unsettled seed is printed at the run's length, a bound that fails the row
                 print(f"{name} seed {seed}: {problem} within {LOCK_CYCLES * model.T_REF * 1e6:.1f} us")
-                locked, record = LOCK_CYCLES * model.T_REF, None
-            if record is not None:
-                late = record.error[-LOCK_WINDOW:]
-                try:
-                    every = f"{model.lock_time(record.error, window=LOCK_WINDOW) * 1e6:.4f} us"
-                except model.ModelError:
-                    every = "not within the run"
-                print(f"  seed {seed}: every edge within 5 ps from {every}; last {LOCK_WINDOW} edges "
-                      f"{np.std(late) * 1e12:.2f} ps rms, {np.max(np.abs(late)) * 1e12:.2f} ps at most")
-            print(f"{name} = {locked * 1e6:.4f}")
+                print(f"{name} = {LOCK_CYCLES * model.T_REF * 1e6:.4f}")
+                continue
+            late = lock.record.error[-LOCK_WINDOW:]
+            try:
+                every = f"{model.lock_time(lock.record.error, window=LOCK_WINDOW) * 1e6:.3f} us"
+            except model.ModelError:
+                every = "not within the run"
+            flag = "not held to the end" if lock.flag is None else f"{lock.flag * 1e6:.3f} us"
+            print(f"  seed {seed}: noiseless {lock.settled * 1e6:.3f} us, noisy mean {lock.mean * 1e6:.3f} us, "
+                  f"noisy every edge {every}, lock flag {flag}; last {LOCK_WINDOW} edges "
+                  f"{np.std(late) * 1e12:.2f} ps rms, {np.max(np.abs(late)) * 1e12:.2f} ps at most")
+            print(f"{name} = {lock.time * 1e6:.4f}")
 
 
 def transfer_figures(params):

@@ -77,6 +77,10 @@ The lock transient of the first loop at tt (schematic, clean-clone CI run of com
 |---|---|
 | `make loop CORNER=tt` | Builds the cosim library, the kit views and the synthesised logic, then runs the closed-loop bench at one corner (tt, ss or ff) and prints lock, duty cycle, spur and power |
 | `make model MODE=div8` | Runs the edge-by-edge model with cocotb driving the logic in Icarus from reset (also div6 and div10), prints the duration of each phase and the lock flag, and draws doc/cold_start.png for div8 |
+| `make jitter CORNER=ss` | Runs the model bench at one corner and prints the estimated integrated random jitter, its band and each source's share from the bench's phase-noise profile. At ss it redraws doc/phase_noise.png |
+| `make wire2x` | Reruns the osc, duty and model benches at every corner and the loop bench at ss, at the estimated wire loads and at twice them, and writes doc/wire2x.rst (about 3 CPU-hours, `JOBS=6` runs at a time) |
+| `make crossings` | Runs the osc, duty and model benches at the crossings of the specification's ranges and writes doc/crossings.rst (about 1.5 CPU-hours) |
+| `make tuning` | Draws doc/tuning.png from the osc bench's folders of the last `make signoff` |
 | `make test` | What CI runs: build from source, pytest, `signoff run signoff/wootick.toml` whole, and a print of signoff/pending |
 
 They need the sign-off command `signoff`, which is installed on the machine and is not part of this project. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending, the verdict is SIGNOFF OPEN. The tools used are ngspice 45 with the kit's BSIM-CMG OSDI model, Verilator, Icarus Verilog, Yosys with read_slang and OpenSTA, all on the machine. Python packages (numpy, scipy, matplotlib, pytest, numba, cocotb) are installed from PyPI into build/venv by the Makefile.
