@@ -42,8 +42,9 @@ model: venv
 
 # the committed phase-noise plot is the slow corner's
 .PHONY: jitter crossings wire2x
+# signoff sim exits 1 when a row is missed and 2 when a run fails; the profile is read either way
 jitter: all
-	signoff sim signoff/wootick.toml model --corner $(CORNER) -j 1 --out build/jitter/$(CORNER)
+	signoff sim signoff/wootick.toml model --corner $(CORNER) -j 1 --out build/jitter/$(CORNER); test $$? -le 1
 	$(PY) -m wootick.jitter build/jitter/$(CORNER)/spec/model/$(CORNER)/phase_noise.csv \
 		--plot $(if $(filter ss,$(CORNER)),doc/phase_noise.png,build/jitter/phase_noise_$(CORNER).png)
 

@@ -205,7 +205,8 @@ def test_noise_parts_split_flicker_from_thermal():
 @pytest.mark.parametrize("damage, message", [
     (lambda text: text[:len(text) // 2], "values"),
     (lambda text: text.replace("4.000000000000000e-12", "4.0e-1x", 1), "not a number"),
-    (lambda text: text.replace("3.000000000000000e-09", "nan", 1), "negative or not finite"),
+    (lambda text: text.replace("3.000000000000000e-09", "nan", 1), "not finite"),
+    (lambda text: text.replace("3.000000000000000e-09", "-3.000000000000000e-09", 1), "negative"),
     (lambda text: text.replace("Noise Spectral Density Curves", "Integrated Noise"), "not a noise spectrum"),
     (lambda text: text.replace("No. Points: 3", ""), "No. Points"),
     (lambda text: text.replace("onoise_n.xring.npull_up_p\t", "onoise_n.xring.npull_up_q\t"), "no noise of"),

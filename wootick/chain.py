@@ -30,10 +30,9 @@ LSB_SPAN = 32
 PRECISE = ".options reltol=1e-5"
 
 
-def noise_spectrum(path, points=None):
-    """Reads an ascii ngspice rawfile of a noise analysis: frequencies, total output noise, device contributions.
-
-    Every device total (onoise_<letter>.<instance>) is kept, its sub-sources (_id, _1overf and the like) are not."""
+def noise_table(path, points=None):
+    """Names and values of an ascii ngspice rawfile of a noise analysis, checked: (names, table), the
+    first column the frequency, positive and increasing."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -55,8 +54,8 @@ def noise_spectrum(path, points=None):
     except ValueError:
         raise BenchError(f"{path} has a garbled header") from None
     names = [line.split()[1] if len(line.split()) >= 3 else "" for line in lines[start:start + count]]
-    if len(names) != count or names[0] != "frequency" or "onoise_spectrum" not in names:
-        raise BenchError(f"{path} lists no frequency or onoise_spectrum")
+    if len(names) != count or not names or names[0] != "frequency":
+        raise BenchError(f"{path} lists no frequency")
 
     fields = [line.split()[-1] for line in lines[values_at:] if line.strip()]
     if len(fields) != count * length:
@@ -69,10 +68,20 @@ def noise_spectrum(path, points=None):
         raise BenchError(f"{path} holds a value that is not finite")
     if points is not None and length != points:
         raise BenchError(f"{path} holds {length} frequencies, expected {points}")
-
     frequency = table[:, 0]
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise BenchError(f"{path} frequencies are not positive and increasing")
+    return names, table
+
+
+def noise_spectrum(path, points=None):
+    """Reads an ascii ngspice rawfile of a noise analysis: frequencies, total output noise, device contributions.
+
+    Every device total (onoise_<letter>.<instance>) is kept, its sub-sources (_id, _1overf and the like) are not."""
+    names, table = noise_table(path, points)
+    if "onoise_spectrum" not in names:
+        raise BenchError(f"{path} lists no onoise_spectrum")
+    frequency = table[:, 0]
     total = table[:, names.index("onoise_spectrum")]
     devices = {}
     for column, name in enumerate(names):
@@ -296,7 +305,11 @@ def _transient(folder, name, lines, saved, stop, step, most):
     lines = lines + [".include " + str(KIT), PRECISE, ".control", "set wr_singlescale", "set wr_vecnames",
                      "set numdgt=15", "save " + " ".join(saved), f"tran {step} {stop:.6e} 0 {most}",
                      f"wrdata {name}.dat " + " ".join(saved), ".endc"]
-    path = _write(folder, name, lines)
+    return run_wave(_write(folder, name, lines), folder, name, saved, stop)
+
+
+def run_wave(path, folder, name, saved, stop):
+    """Runs a deck that writes name.dat with wrdata, and reads the saved vectors to stop."""
     data = Path(folder) / f"{name}.dat"
     data.unlink(missing_ok=True)
     run_ngspice(path, Path(folder) / f"{name}.log")

@@ -1,7 +1,6 @@
 import argparse
 import hashlib
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ import numpy as np
 
 from wootick import measure, tuning
 from wootick.mismatch import MismatchError, seeded_netlist
-from wootick.ngspice import BenchError, environment
+from wootick.ngspice import BenchError, cpu_seconds, environment
 
 TARGET_HZ = 3.2e9
 CELLS = {"bias", "band", "dac", "ring", "buffer", "divider"}
@@ -192,9 +191,7 @@ def main():
     for value in values:
         print(f"duty_pct = {value:.3f}")
     print(f"duty spread {min(values):.3f} to {max(values):.3f} %")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"cpu_s = {used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -138,8 +138,13 @@ def plot(profile, path):
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(7, 4.2), dpi=100)
-    for name, values in profile.columns.items():
-        style = {"color": "black", "linewidth": 2.2} if name == TOTAL else {"linewidth": 1.1}
+    colours = plt.get_cmap("tab20").colors
+    for index, (name, values) in enumerate(profile.columns.items()):
+        if name == TOTAL:
+            style = {"color": "black", "linewidth": 2.2}
+        else:
+            style = {"color": colours[(2 * index) % 20 + (index // 10) % 2], "linewidth": 1.1,
+                     "linestyle": ("-", "--")[index % 2]}
         axes.semilogx(profile.frequency, values, label=name, **style)
     axes.set_xlim(LOW, HIGH)
     top = max(float(np.max(values)) for values in profile.columns.values())

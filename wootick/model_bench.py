@@ -3,7 +3,6 @@ import hashlib
 import importlib
 import math
 import re
-import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from wootick import jitter, model
-from wootick.ngspice import BenchError, environment
+from wootick.ngspice import BenchError, cpu_seconds, environment
 
 TARGETS = {6: 2.4e9, 8: 3.2e9, 10: 4.0e9}
 TABLE_CODES = (0, 512, 1023)
@@ -422,9 +421,7 @@ def main():
     lock_figures(params)
     sweep, rejection = transfer_figures(params)
     jitter_figures(params, sources, sweep, rejection, folder, corner)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -42,3 +43,10 @@ def environment(extra=()):
     if missing:
         raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
     return {name: os.environ[name] for name in names}
+
+
+def cpu_seconds():
+    """CPU time of this process and of every simulator run it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

@@ -3,7 +3,6 @@ import csv
 import hashlib
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ import numpy as np
 
 from wootick import measure, tuning
 from wootick.mismatch import MismatchError, seeded_netlist
-from wootick.ngspice import BenchError, environment
+from wootick.ngspice import BenchError, cpu_seconds, environment
 
 TARGET_HZ = 3.2e9
 SEEDS = range(1, 17)
@@ -256,9 +255,7 @@ def main():
         run_range(env, folder)
     else:
         run_bench(env, folder)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"cpu_s = {used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

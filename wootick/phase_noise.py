@@ -245,17 +245,7 @@ def kick_deck(env, base, folder, name, vring_v, period, times, scale, charge, sa
         "* the tuning chain would quadruple the run, so vring is held and the kicks' supply charge is read",
         f"vhold vring 0 dc {vring_v:.6f}",
         "cwvring vring 0 {wire_block_ff*1f}",
-        "vringground ring_vss 0 0",
-        "xring vring ring_vss p n ring",
-        "cwp p 0 {wire_block_ff*1f}", "cwn n 0 {wire_block_ff*1f}", "",
-        "* buffer loaded by the divider and the clock-tree root",
-        "xbuffer vdd 0 p n clk_out buffer",
-        "xdivider vdd 0 clk_out s0 s1 div divb divider",
-        f"vtreesupply vdd_tree 0 {vdd}",
-        "xtree clk_out vdd_tree 0 tree_in BUFx12f_ASAP7_75t_L",
-        "ctree tree_in 0 5f",
-        "cwclk_out clk_out 0 {wire_block_ff*1f}", "cwdiv div 0 {wire_block_ff*1f}",
-        "cwdivb divb 0 {wire_block_ff*1f}", "",
+        *tuning.ring_and_loads(vdd),
         "* charge kicks, zero in the reference run so both runs share their breakpoints",
         "ikick 0 p " + _pwl(times, scale, charge),
         f".include {start}",
@@ -267,16 +257,6 @@ def kick_deck(env, base, folder, name, vring_v, period, times, scale, charge, sa
     path = folder / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
     return path, stop
-
-
-def _run_wave(path, folder, name, saved, stop):
-    data = Path(folder) / f"{name}.dat"
-    data.unlink(missing_ok=True)
-    run_ngspice(path, Path(folder) / f"{name}.log")
-    try:
-        return measure.read_wrdata(data, saved, t_end=stop)
-    except measure.MeasureError as failure:
-        raise BenchError(str(failure)) from None
 
 
 def _crossings(time, values, level, kind):
@@ -348,7 +328,7 @@ def held_period(env, base, folder, vring_v, guess):
     stop = (SETTLE_CYCLES + PILOT_CYCLES) * guess
     times = np.array([stop - TAIL_CYCLES * guess])
     path, stop = kick_deck(env, base, folder, "isf_pilot", vring_v, guess, times, np.ones(1), 0.0, KICKED_SAVED)
-    edges = ring_edges(_run_wave(path, folder, "isf_pilot", KICKED_SAVED, stop))
+    edges = ring_edges(chain.run_wave(path, folder, "isf_pilot", KICKED_SAVED, stop))
     edges = edges[edges > SETTLE_CYCLES * guess]
     if edges.size < 3:
         raise BenchError(f"the held ring gave {edges.size} edges in {PILOT_CYCLES} expected cycles")
@@ -368,7 +348,7 @@ def ring_isf(env, base, folder, vring_v, gain_hz_per_a, period, charge=KICK_CHAR
     for label, size, saved in (("reference", 0.0, REFERENCE_SAVED), ("kicked", charge, KICKED_SAVED)):
         name = f"isf_{label}"
         path, stop = kick_deck(env, base, folder, name, vring_v, period, times, scale, size, saved)
-        runs[label] = _run_wave(path, folder, name, saved, stop)
+        runs[label] = chain.run_wave(path, folder, name, saved, stop)
     edges = {label: ring_edges(wave) for label, wave in runs.items()}
     phases, shifts, changes = kick_shifts(edges["reference"], edges["kicked"], times)
     measured = float(np.median(np.diff(edges["reference"][edges["reference"] > times[0] - period])))
@@ -415,43 +395,12 @@ def read_noise(path, devices, points=None):
 
     Devices are ngspice's lower-case instance names (n.xring.npull_up_p1). The flicker part is a device's
     _1overf column, and every other part of it is white, so it is counted as thermal."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as failure:
-        raise BenchError(f"cannot read {path}: {failure}") from None
-
-    def header(name):
-        found = [line.split(":", 1)[1].strip() for line in lines if line.startswith(name + ":")]
-        if not found:
-            raise BenchError(f"{path} has no '{name}' line")
-        return found[0]
-
-    if not header("Plotname").startswith("Noise Spectral Density"):
-        raise BenchError(f"{path} is not a noise spectrum")
-    try:
-        count, length = int(header("No. Variables")), int(header("No. Points"))
-        start = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except ValueError:
-        raise BenchError(f"{path} has a garbled header") from None
-    names = [line.split()[1].lower() if len(line.split()) >= 3 else "" for line in lines[start:start + count]]
-    if len(names) != count or not names or names[0] != "frequency":
-        raise BenchError(f"{path} lists no frequency")
-    fields = [line.split()[-1] for line in lines[values_at:] if line.strip()]
-    if len(fields) != count * length:
-        raise BenchError(f"{path} holds {len(fields)} values, expected {count * length}")
-    try:
-        table = np.array(fields, dtype=float).reshape(length, count)
-    except ValueError:
-        raise BenchError(f"{path} holds a value that is not a number") from None
-    if not np.all(np.isfinite(table)) or np.any(table < 0):
-        raise BenchError(f"{path} holds a value that is negative or not finite")
-    if points is not None and length != points:
-        raise BenchError(f"{path} holds {length} frequencies, expected {points}")
+    names, table = chain.noise_table(path, points)
+    names = [name.lower() for name in names]
+    length = table.shape[0]
+    if np.any(table < 0):
+        raise BenchError(f"{path} holds a value that is negative")
     frequency = table[:, 0]
-    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
-        raise BenchError(f"{path} frequencies are not positive and increasing")
 
     parts = {}
     for device in devices:

@@ -147,23 +147,27 @@ def start_state(snapshot, out_path):
     return Path(out_path)
 
 
+def ring_and_loads(vdd):
+    """The ring on its own ground return, and the buffer loaded by the divider and the clock-tree root."""
+    return ["vringground ring_vss 0 0",
+            "xring vring ring_vss p n ring",
+            "cwp p 0 {wire_block_ff*1f}", "cwn n 0 {wire_block_ff*1f}", "",
+            "* buffer loaded by the divider and the clock-tree root",
+            "xbuffer vdd 0 p n clk_out buffer",
+            "xdivider vdd 0 clk_out s0 s1 div divb divider",
+            f"vtreesupply vdd_tree 0 {vdd}",
+            "xtree clk_out vdd_tree 0 tree_in BUFx12f_ASAP7_75t_L",
+            "ctree tree_in 0 5f",
+            "cwclk_out clk_out 0 {wire_block_ff*1f}", "cwdiv div 0 {wire_block_ff*1f}",
+            "cwdivb divb 0 {wire_block_ff*1f}", ""]
+
+
 def oscillator_deck(env, folder, name, band, code, stop, netlist=None, start=None, snapshot=None, bias=None,
                     kick=KICKS[0]):
     lines = header_lines(env, name, netlist) + source_lines(env, band, code)
     vdd = float(env["SIGNOFF_VDD"])
     lines += ["", "* tuning chain", *CHAIN, "",
-              "* ring on its own ground return, whose current is the dac output",
-              "vringground ring_vss 0 0",
-              "xring vring ring_vss p n ring",
-              "cwp p 0 {wire_block_ff*1f}", "cwn n 0 {wire_block_ff*1f}", "",
-              "* buffer loaded by the divider and the clock-tree root",
-              "xbuffer vdd 0 p n clk_out buffer",
-              "xdivider vdd 0 clk_out s0 s1 div divb divider",
-              f"vtreesupply vdd_tree 0 {vdd}",
-              "xtree clk_out vdd_tree 0 tree_in BUFx12f_ASAP7_75t_L",
-              "ctree tree_in 0 5f",
-              "cwclk_out clk_out 0 {wire_block_ff*1f}", "cwdiv div 0 {wire_block_ff*1f}",
-              "cwdivb divb 0 {wire_block_ff*1f}", ""]
+              "* ring on its own ground return, whose current is the dac output", *ring_and_loads(vdd)]
     if start is None:
         # the ring's operating point is its metastable balance, so one stage is pushed off it
         lines.append(kick)
