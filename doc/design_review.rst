@@ -155,7 +155,7 @@ Building the sequencer changed the plan's acquisition: calibrated acquisitions s
    * - 23
      - With a detector sigma of 1 ps doubled, peaking on the logic bench's tables reached 2.62 to 2.79 dB, with or without the changes.
      - minor
-     - None yet. At the corners the jitter at the detector is set by the dither and the tuning chain's noise, not by the detector, and the model bench gives 1.02 to 1.13 dB at half to twice the detector's estimated sigma. The settled KI and KR are to be chosen again once the band block is quieter.
+     - None yet. At the corners the jitter at the detector is set by the ring's and the tuning chain's noise, not by the detector, and with every noise source in the model the model bench gives 1.18 to 1.31 dB at half to twice the detector's estimated sigma (clean-clone CI run of commit a780ea4). The settled KI and KR are to be chosen again once the band block is quieter.
      - model.peaking_db at every corner.
 
 Review of the lock window and the jitter estimate

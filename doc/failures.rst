@@ -103,7 +103,7 @@ With rst_n low from time zero, Icarus sees no falling edge, so the counter in th
 Detector sigma of a few femtoseconds
 ------------------------------------
 
-The detector's input-referred noise came out at 6, 13 and 6 fs at tt, ss and ff, far below the 1 ps the plan assumed, because the plan's figure stood for the whole jitter at the detector. The model bench first sized its phase modulation from the detector's own sigma, which left the tone below the loop's dither. The modulation is now a quarter of the total jitter at the detector, which is set by the dither and the tuning chain's noise (1.7 to 2.5 ps).
+Before the matched input buffers, the detector's input-referred noise came out at 6, 13 and 6 fs at tt, ss and ff (36, 91 and 36 fs with them), far below the 1 ps the plan assumed, because the plan's figure stood for the whole jitter at the detector. The model bench first sized its phase modulation from the detector's own sigma, which left the tone below the loop's dither. The modulation is now a quarter of the total jitter at the detector, which is set by the dither and the tuning chain's noise (1.7 to 2.5 ps).
 
 Band block noise after the bias filter
 --------------------------------------
@@ -149,3 +149,8 @@ Slew compared across the turn-back
 ----------------------------------
 
 The agreement figure first compared the slew slope over the same fixed cycles (4 to 14) as loop.slew_ps_per_cycle, and at ss it came out at 32 %. The preset code ran 2.3 MHz above 3.2 GHz, because the straight line through codes 256 and 768 misses the bend of the tuning curve, so the slew crossed zero at cycle 9.3, and the transistor detector turned back one cycle before the model (+1.8 ps from the bisected switching point). Cycles 11 to 14 then held a turn-back that differs by one cycle between the two. The slope is now compared from cycle 4 up to the first edge where either record's code steps back by a whole proportional step, which is cycles 4 to 14 at tt and 4 to 10 at ss and ff (loop runs made by signoff sim while designing, before the matched detector inputs).
+
+Planted faults that the benches could not finish
+------------------------------------------------
+
+In the first clean-clone CI run with the two circuit faults, neither was counted as caught. With the bias bypass at one fin the model bench printed lock times of 8.4 to 10 µs at every corner, but at ss and ff it went on to measure the transfer of a loop that had not settled and stopped, so signoff took no value from those runs. The settled records now start once a cold start has stayed in acquisition or tracking, and a loop that cannot be measured leaves bandwidth, peaking, bias_jitter and jitter without a figure while the lock rows keep theirs. With the output driver's pmos at two fins the duty bench's oscillator start at ss hit "timestep too small" at the initial point for all three start kicks. That slip stays listed in signoff/pending.

@@ -160,10 +160,10 @@ def test_model_slew_mirrored_sign_fails(monkeypatch):
         loop.model_slew(params, 5, 779, 40e-12, 20)
 
 
-# whole comparison on a recorded transistor run
+# whole comparison on the cycle table of a loop bench run at tt (band 5, code 779) made while designing
 
 def recorded_run():
-    rows = np.genfromtxt(CASES / "loop_cycles_tt.csv", delimiter=",", names=True)
+    rows = np.genfromtxt(CASES / "loop_cycles_recorded.csv", delimiter=",", names=True)
     words = {"dac": rows["dac_code"].astype(int), "acc": rows["acc_code"].astype(int),
              "wexp": rows["weight_exponent"].astype(int)}
     return rows["phase_error_ps"], words

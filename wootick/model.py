@@ -720,10 +720,29 @@ def cold_lock_time(params, ratio, seed, cycles=4000, window=400, limit=5e-12, lo
 MODULATION_SHARE = 0.25
 
 
-def settled_record(params, ratio, seed, sigma_scale=1.0, settle=4000, length=1 << 18, logic=None):
-    """The part of a cold start's record after settle, which must stay in acquisition or tracking."""
+def settled_from(params, ratio, seed, sigma_scale=1.0, settle=4000, logic=None, longest=16):
+    """First cycle, not before settle, from which a cold start stays in acquisition or tracking, with half
+    of settle more for the acquisition to end. A loop that calibrates late (a slow bias) is measured once
+    it has settled rather than failing the measurement."""
     if logic is None:
         from wootick import logic
+    regs = logic.registers(div_sel=DIVIDE_SELECT[ratio])
+    cycles = settle * longest
+    record = run(params, regs, cycles, seed, ratio=ratio, cold=True, logic=logic, sigma_scale=sigma_scale)
+    outside = np.flatnonzero((record.state < logic.ACQUIRE) | (record.state > logic.TRACK))
+    if not outside.size:
+        return settle
+    start = int(outside[-1]) + 1 + settle // 2
+    if start > cycles - settle:
+        raise ModelError(f"the loop does not stay in acquisition or tracking within {cycles} cycles")
+    return max(settle, start)
+
+
+def settled_record(params, ratio, seed, sigma_scale=1.0, settle=4000, length=1 << 18, logic=None):
+    """The part of a cold start's record after it has settled, which must stay in acquisition or tracking."""
+    if logic is None:
+        from wootick import logic
+    settle = settled_from(params, ratio, seed, sigma_scale, settle, logic)
     regs = logic.registers(div_sel=DIVIDE_SELECT[ratio])
     record = run(params, regs, settle + length, seed, ratio=ratio, cold=True, logic=logic, sigma_scale=sigma_scale)
     if np.any(record.state[settle:] < logic.ACQUIRE) or np.any(record.state[settle:] > logic.TRACK):
@@ -746,6 +765,7 @@ def settled_transfer(params, ratio, seed, frequencies, sigma_scale=1.0, settle=4
         from wootick import logic
     regs = logic.registers(div_sel=DIVIDE_SELECT[ratio])
     amplitude = MODULATION_SHARE * detector_jitter(params, ratio, seed, sigma_scale, settle, logic=logic)
+    settle = settled_from(params, ratio, seed, sigma_scale, settle, logic)
     used, transfer, weights, boost = [], [], [], []
     index = np.arange(settle, settle + length)
     for frequency in frequencies:
@@ -781,6 +801,7 @@ def rejection(params, ratio, seed, frequencies, guess, sigma_scale=1.0, settle=4
     regs = logic.registers(div_sel=DIVIDE_SELECT[ratio])
     f_out = ratio * F_REF
     target = MODULATION_SHARE * detector_jitter(params, ratio, seed, sigma_scale, settle, logic=logic)
+    settle = settled_from(params, ratio, seed, sigma_scale, settle, logic)
     used, measured = [], []
     index = np.arange(settle + length)
     for frequency in frequencies:

@@ -419,8 +419,15 @@ def main():
     params.white_fm_hz2_per_hz = 0.0
 
     lock_figures(params)
-    sweep, rejection = transfer_figures(params)
-    jitter_figures(params, sources, sweep, rejection, folder, corner)
+
+    # a loop that never settles leaves the settled-loop rows without a figure, so they fail while the lock
+    # rows above keep theirs
+    try:
+        sweep, rejection = transfer_figures(params)
+        jitter_figures(params, sources, sweep, rejection, folder, corner)
+    except model.ModelError as problem:
+        print(f"the settled loop could not be measured ({problem}), so bandwidth, peaking, bias_jitter and "
+              f"jitter are not printed and their rows fail")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 

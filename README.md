@@ -15,7 +15,7 @@ The loop calibrates itself from reset. A start-up sequencer waits for the bias, 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/wootick.toml` in .ci/run on a clean clone of commit 7940832, with an empty HOME and the shared documents beside it. That run ended SIGNOFF OPEN, with pytest at 208 passed, in 1726 s of wall time on eight cores. Rows marked schematic come from transistor benches with estimated wire loads and no extracted layout. Rows marked model come from the edge-by-edge model, whose parameters the model bench measures on the schematic blocks at the same corner in the same run. Rows that are not met or not built are listed in signoff/pending, which CI prints.
+Every figure below comes from `signoff run signoff/wootick.toml` in .ci/run on a clean clone of commit a780ea4, with an empty HOME and the shared documents beside it. That run ended SIGNOFF OPEN, with pytest at 376 passed, in CI_WALL s of wall time on eight cores. Rows marked schematic come from transistor benches with estimated wire loads and no extracted layout. Rows marked model come from the edge-by-edge model, whose parameters the model bench measures on the schematic blocks at the same corner in the same run. Rows that are not met or not built are listed in signoff/pending, which CI prints.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -24,52 +24,83 @@ Every figure below comes from `signoff run signoff/wootick.toml` in .ci/run on a
 | band_overlap | at least 10 % | 36.4 to 40.5 | 40.1 to 41.7 | 35.7 to 40.5 | schematic, osc | met |
 | fine_step | at most 1.5 MHz, worst of nominal and 16 seeds | 0.948 | 0.808 | 0.981 | schematic, osc | met |
 | msb_monotonic | at least 0 MHz, worst of nominal and 16 seeds | 0.187 | 0.237 | 0.175 | schematic, osc | met |
+| duty | 50 ± 3 %, nominal and 16 seeds | 48.98 to 50.65 | 48.93 to 50.85 | 48.93 to 50.46 | schematic, duty | met |
 | range_high_cold (own) | at least 4.0 GHz at 0 °C, R +15 % | 3.599 | 3.621 | 3.530 | schematic, osc_range | missed |
 | range_low_hot (own) | at most 2.4 GHz at 105 °C, R -15 % | 2.000 | 1.926 | 2.010 | schematic, osc_range | met |
-| lock_time | at most 2.0 µs, worst of 4 seeds, ÷8 | 1.358 | 1.405 | 1.258 | model | met |
-| lock_time_div6 (own) | at most 2.0 µs, ÷6 | 1.638 | 1.783 | 1.268 | model | met |
-| lock_time_div10 (own) | at most 2.0 µs, ÷10 | 1.605 | 1.480 | 1.620 | model | met |
-| bandwidth | 5 to 20 MHz, at half, one and twice σ | 15.30 to 15.42 | 16.23 to 16.26 | 15.63 to 15.73 | model | met |
-| peaking | at most 2.5 dB | 1.28 | 1.41 | 1.35 | model | met |
-| bias_jitter (own) | at most 0.4 ps, estimated | 1.00 | 0.81 | 0.89 | model | missed |
+| lock_time | at most 2.0 µs, worst of 4 seeds, ÷8 | 1.270 | 1.380 | 1.200 | model | met |
+| lock_time_div6 (own) | at most 2.0 µs, ÷6 | 1.450 | 1.873 | 1.333 | model | met |
+| lock_time_div10 (own) | at most 2.0 µs, ÷10 | 1.583 | 1.603 | 1.570 | model | met |
+| bandwidth | 5 to 20 MHz, at half, one and twice σ | 13.98 to 14.10 | 13.66 to 14.09 | 14.00 to 14.10 | model | met |
+| peaking | at most 2.5 dB | 1.24 | 1.31 | 1.27 | model | met |
+| jitter | at most 5.0 ps, estimated, 10 kHz to 200 MHz | 1.56 | 1.45 | 1.48 | model, estimated | met |
+| bias_jitter (own) | at most 0.4 ps, estimated | 1.03 | 0.86 | 0.93 | model, estimated | missed |
 | bias_drift (own) | at most 1/128 LSB a cycle | 0.00027 | 0.00040 | 0.00020 | schematic, model bench | met |
-| jitter | at most 5.0 ps, estimated | | | | model | not built |
 | lock_typical, lock_corners | locked = 1 | 1 | 1 | 1 | schematic, loop | met |
-| spur | at most -32 dBc | -81.2 | -63.6 | -76.3 | schematic, loop | met |
+| spur | at most -32 dBc | -79.3 | -72.1 | -69.0 | schematic, loop | met |
+| agreement | at most 20 % | 1.75 | 2.58 | 0.77 | loop against the model | met |
 | power | at most 32 mW at tt | 3.14 | (3.24) | (3.52) | schematic, loop, with OpenSTA logic power | met |
-| agreement | at most 20 % | | | | loop and model | not built |
-| duty | 50 ± 3 % | | | | schematic, duty | not built |
 | logic_failures | 0 | 5 | | | model and RTL, logic | missed |
 | logic_cases | at least 8 | 18 | | | logic | met |
 | logic_reset | 0 unknown outputs | 0 | | | RTL, Icarus | met |
 | setup_slack, hold_slack, route_violations | 0, 0, 0 | | | | flow | not built |
 
-The power row holds tt only, so the ss and ff values are given for reference. The stretch rows were printed and missed: lock time 1.19 to 1.41 µs against 1 µs, and jitter is not built.
+The power row holds tt only, so the ss and ff values are given for reference. The stretch rows were printed: lock time 1.18 to 1.38 µs missed the 1 µs stretch, and the estimated jitter of 1.45 to 1.56 ps met the 4.0 ps stretch. The planted faults FAULT_LINE
 
 Other figures from the same run:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Transistor loop preset, band and code | 5, 779 | 5, 610 | 5, 527 |
-| Worst phase error over the last 16 of 72 cycles | 1.71 ps | 3.37 ps | 1.67 ps |
-| Output duty cycle over the locked window | 49.98 % | 50.14 % | 49.87 % |
-| Detector switching point, divided edge after reference at the pins | 22.72 ps | 30.03 ps | 18.22 ps |
-| Detector input-referred noise, estimated from .noise | 6.2 fs | 13.2 fs | 5.5 fs |
+| Worst phase error over the last 16 of 72 cycles (schematic, loop) | 1.95 ps | 4.41 ps | 3.04 ps |
+| Output duty cycle over the locked window (schematic, loop) | 49.98 % | 50.14 % | 49.87 % |
+| Detector's static phase offset, divided edge after reference at the pins (schematic, model bench) | 2.87 ps | 4.28 ps | 1.71 ps |
+| Detector input-referred noise, estimated from .noise (schematic, model bench) | 39 fs | 91 fs | 36 fs |
 | Chain current noise into vring at 1 MHz, estimated from .noise | 54.8 pA/√Hz | 51.0 pA/√Hz | 56.2 pA/√Hz |
 | Bias settling with fast high, to 0.1 % | 335 ns | 526 ns | 209 ns |
-| Integrated jitter without the ring's own noise, estimated | 1.23 ps | 0.99 ps | 1.10 ps |
+| Lock flag held from, worst of 4 seeds at ÷8 (model) | FLAG_TT | FLAG_SS | FLAG_FF |
 
-Random-jitter figures are estimates from simulated device noise (.noise) and say so in the bench output. No noiseless run is given as random jitter.
+The detector's static phase offset is where the loop settles: the divided edge trails the reference by that much at the detector's pins. It was 22.7, 30.0 and 18.2 ps at tt, ss and ff before div and divb got a buffer matched to the detector's clock path and the latch's sampling delay, and it is now 1.7 to 4.3 ps, a spread of 2.6 ps. The buffer raised the detector's estimated noise to 36 to 91 fs, which stays far below the reference's 0.3 ps.
 
-The tuning chain's noise is the open problem of this design. The bias now runs at twenty times its first current behind a 1.2 kHz filter, and the band mirror's diode and legs are twice their first size and drive vbp without a resistor. That brought the chain's current noise into vring at 1 MHz from 1.39 nA/√Hz in the first loop to 51 to 56 pA/√Hz, which the model turns into 0.8 to 1.0 ps of integrated jitter against the 0.4 ps budget of the chain. What is left is shared by the band diode and base leg, the bias filter's resistor and the DAC's base source, and a filter on vbp is ruled out by the DAC's gate leakage (doc/failures.rst).
+The estimated integrated random jitter at ss, 1.45 ps, is shared as follows (`make jitter CORNER=ss`, model estimate from the same sources): the ring's own devices 0.80 ps, the band mirror 0.80 ps, the DAC base source 0.28 ps, the buffer 0.23 ps, the reference 0.16 ps, the DAC units 0.14 ps, the detector 0.12 ps and the loop's dither 0.11 ps, with the nbias filter, the LSB sources, the bias core and the bypass below 0.04 ps each. The band mirror is the largest part of the tuning chain (80 to 85 % of its noise at 1 MHz), which is why bias_jitter, the chain's own budget of 0.4 ps, is missed while the jitter row has a margin of 3.4 ps.
 
-The transistor loop starts from the preset band and code that its own oscillator points give, with fast low after the operating point, and the logic's counter and lock detector act during the run. The logic's lock flag does not rise within its 72 cycles, because lock needs 64 decisions at w ≤ 2 after the slew.
+![phase noise by source](doc/phase_noise.png)
 
-The lock transient of the first loop at tt (schematic, clean-clone CI run of commit a902b3d), drawn by doc/plot_lock.py from the bench's cycle table, and a cold start at ÷8 from the model with the RTL in Icarus (`make model MODE=div8`, the logic bench's own tables), drawn by doc/plot_cold_start.py:
+No noiseless run is given as random jitter, and every random-jitter figure says in the bench output that it is an estimate from simulated sensitivities and device noise.
+
+### How the jitter is estimated
+
+The jitter row is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The model bench builds it at every corner in four steps:
+
+1. The ring's impulse sensitivity comes from 20 charge kicks of 2 fC on node p, three cycles apart, in one transient at 200 steps a cycle, timed at the ring's own p and n crossings against a run without kicks. The other five nodes take the same function shifted by k/6 of a period, which the node waveforms confirm within 0.06 % of the swing. A kick at twice the charge checks that the response is linear.
+2. .noise of the ring's devices at 24 bias points of the cycle, with every ring node held at its voltage at that instant, gives each device's noise current with its flicker part (the BSIM-CMG 1/f term) and its white part apart. Each device counts with the sensitivity of its drain less that of its source, as a cyclostationary source. The buffer's devices count as edge-time noise while their stage crosses mid-rail. The tuning chain's blocks (bias core, nbias filter resistor, filter bypass, band mirror, DAC base, units and LSB sources) come from .noise into vring held at its running voltage, times the oscillator gain.
+3. These sources join the edge model's plant as frequency noise and edge-time noise, and the model runs the closed loop with its bit-exact copy of the logic, the detector's estimated noise, the reference's 0.3 ps rms and the loop's own bang-bang dither and ΣΔ pattern, from a cold start with a fixed seed. model.jitter_ps is the output's integrated jitter from 10 kHz to 200 MHz over 2^20 reference cycles.
+4. Each oscillator source's share goes through the rejection that the model measures with frequency modulation at the settled gain, so the loop's suppression is its own and not a first-order high-pass. The reference, detector and dither shares come from runs with every random source off, then the detector's and the reference's noise added in turn. The dither record has no random source.
+
+The shares come from separate runs and from the measured rejection, so they need not add up exactly to the total. The buffer's coupling resistors (Rfp, Rfn) are not in the estimate, and a kT/C estimate puts them near 0.1 ps (signoff/pending). The ÷6 and ÷10 lock runs reuse the noise measured at 3.2 GHz, scaled by the larger of f/3.2 GHz and its square.
+
+### Lock time
+
+The lock time of a seed is the later of two times from the same cold start: the noiseless run's phase error on every edge within 5 ps to the end of the 10 µs run, which is the loop's own settling with any limit cycle or late offset, and the noisy run's mean error over the last 16 edges within 5 ps for 400 edges. An edge-by-edge window on the noisy run would test 2.5 to 3.5 σ excursions of random jitter, which the jitter row bounds apart (doc/design_review.rst, findings 24 to 27). The model bench prints both, the noisy edge-by-edge time and the time from which the logic's lock flag holds, for every seed.
+
+### Open problems
+
+The tuning chain's noise is the open problem of this design. The bias runs at twenty times its first current behind a 1.2 kHz filter, and the band mirror's diode and legs are twice their first size and drive vbp without a resistor. That brought the chain's current noise into vring at 1 MHz from 1.39 nA/√Hz in the first loop to 51 to 56 pA/√Hz, which the model turns into 0.86 to 1.03 ps of integrated jitter against the 0.4 ps budget of the chain. The band mirror now holds 80 to 85 % of it, and a filter on vbp is ruled out by the DAC's gate leakage (doc/failures.rst).
+
+The oscillator reaches only 3.53 to 3.62 GHz cold with resistors 15 % high (range_high_cold), and in the crossings run also at ss and 0 °C with nominal resistors and at ff with R and C 15 % high, where the model bench stops because 4.0 GHz lies in no band (doc/crossings.rst). Every other row of the osc, duty and model benches held at the four crossings. With every wire load doubled, every row that is met at 1× is still met (doc/wire2x.rst), and the thinnest margins are lock_time_div6 at ss (1.80 µs) and the loop's settling at ss, whose phase error stayed within 5 ps only from cycle 54 of 72.
+
+The loop bench took LOOP_CPU_TEXT
+
+### Transistor loop and cold start
+
+The transistor loop starts from the preset band and code that its own oscillator points give, with fast low after the operating point, and the logic's counter and lock detector act during the run. The logic's lock flag does not rise within its 72 cycles, because lock needs 64 decisions at w ≤ 2 after the slew. After the run the bench runs the model from the same preset and start with no noise, and the agreement row compares the two slews.
+
+The lock transient of the first loop at tt (schematic, clean-clone CI run of commit a902b3d), drawn by doc/plot_lock.py from the bench's cycle table, a cold start at ÷8 from the model with the RTL in Icarus (`make model MODE=div8`, the logic bench's own tables), drawn by doc/plot_cold_start.py, and the tuning curves of every band from the osc bench of the CI run above (`make tuning`, drawn by doc/plot_tuning.py):
 
 ![lock transient](doc/lock_transient.png)
 
 ![cold start](doc/cold_start.png)
+
+![tuning curves](doc/tuning.png)
 
 ## Use
 
@@ -89,17 +120,20 @@ They need the sign-off command `signoff`, which is installed on the machine and 
 
 | Bench | Cells | Rows | CPU in the CI run |
 |---|---|---|---|
-| osc | bias band dac ring buffer divider | range_low, range_high, band_overlap, fine_step, msb_monotonic, over 16 mismatch seeds | 166, 170 and 416 s at tt, ss and ff |
-| osc_range | the same | range_high_cold, range_low_hot | 28 to 44 s a run, six runs |
-| model | every block | lock_time (÷6, ÷8, ÷10), bandwidth, peaking, bias_jitter, bias_drift | 451, 447 and 578 s |
-| loop | every block | lock_typical, lock_corners, spur, power | 1332, 1316 and 1390 s |
-| logic | none (no corners) | logic_failures, logic_cases, logic_reset | 39 s once, and 53 s for its planted fault |
+| osc | bias band dac ring buffer divider | range_low, range_high, band_overlap, fine_step, msb_monotonic, over 16 mismatch seeds | OSC_CPU |
+| osc_range | the same | range_high_cold, range_low_hot | RANGE_CPU |
+| duty | the same | duty, nominal and 16 mismatch seeds | DUTY_CPU |
+| model | every block | lock_time (÷6, ÷8, ÷10), bandwidth, peaking, jitter, bias_jitter, bias_drift | MODEL_CPU |
+| loop | every block | lock_typical, lock_corners, spur, agreement, power | LOOP_CPU |
+| logic | none (no corners) | logic_failures, logic_cases, logic_reset | LOGIC_CPU |
 
-The osc bench at ff took 416 s against its budget of 360 s in the CI run, where every core was busy, and 510 s in a loaded run while designing. Its tt and ss runs took under 200 s.
+FAULT_CPU
 
-Mismatch in the osc bench is delvtrand on every device at 20 mV/√nfin, where a device longer than the minimum 20 nm counts as a series stack of l/20 nm fins (a DAC unit of 128 fins at 1200 nm counts as 7680). That is how the plan sizes the unit stacks. The bench also prints the failure rate that the literal rule on nfin alone would give, which is 67 to 82 % of DACs with a negative MSB step.
+Mismatch in the osc and duty benches is delvtrand on every device at 20 mV/√nfin, where a device longer than the minimum 20 nm counts as a series stack of l/20 nm fins (a DAC unit of 128 fins at 1200 nm counts as 7680). That is how the plan sizes the unit stacks. The osc bench also prints the failure rate that the literal rule on nfin alone would give, which is 67 to 82 % of DACs with a negative MSB step.
 
-The osc bench measures oscillator points on the ring and buffer loaded by the divider and the clock-tree root, and takes the DAC's 1024 currents per band from two operating points and each source's steered current, checked against direct operating points within 0.1 LSB. The model bench measures the band table, the fine slopes near 2.4, 3.2 and 4.0 GHz, the DAC's MSB steps, the detector's offset, noise and metastability window, and the tuning chain's noise, settling and drift, then runs the model. The logic bench closes the model around the RTL in Icarus with tuning tables of its own, 18 % band steps spread from 0.65 to 1.5 of typical, and checks the Python copy of the logic against the RTL on every cycle.
+The osc bench measures oscillator points on the ring and buffer loaded by the divider and the clock-tree root, and takes the DAC's 1024 currents per band from two operating points and each source's steered current, checked against direct operating points within 0.1 LSB. The duty bench finds the band and code for 3.2 GHz on the same circuit and reads the duty cycle of clk_out over four whole periods for the nominal netlist and each seed at the nominal's code. The model bench measures the band table, the fine slopes near 2.4, 3.2 and 4.0 GHz, the DAC's MSB steps, the detector's offset, noise and metastability window, the tuning chain's noise, settling and drift, and the oscillator's noise sources, then runs the model. The loop bench runs the transistor loop and then the model from the run's own oscillator points, detector offset, preset and 40 ps start, with no noise, and compares the fixed-weight slew (slope up to the first turn-back and cycle of first crossing). The logic bench closes the model around the RTL in Icarus with tuning tables of its own, 18 % band steps spread from 0.65 to 1.5 of typical, and checks the Python copy of the logic against the RTL on every cycle.
+
+Two planted circuit faults come with the benches they are aimed at. tests/faults/bias_bypass_one_fin.patch draws the nbias filter bypass at one fin, so the bias settles in 1.4 to 3.8 µs and lock_time reads 8.4 to 10 µs. tests/faults/buffer_driver_two_fins.patch gives the output driver's pmos two fins, so the duty cycle falls to 45.7 % at tt and 46.3 % at ff, but at ss the duty bench's oscillator start does not converge with the slip, so signoff cannot count it as caught (signoff/pending). In the CI run of commit a780ea4 the model bench also stopped on the bias fault at ss and ff, when it went on to measure a loop that had not settled, and signoff counted neither fault. The model bench now leaves the settled-loop rows without a figure in that case and keeps the lock rows.
 
 ## Layout of the project
 
@@ -111,4 +145,4 @@ The osc bench measures oscillator points on the ring and buffer loaded by the di
 | syn/ | Synthesis and logic power |
 | signoff/ | The configuration, the locked limits and the pending list |
 | tests/ | pytest tests, the cocotb logic bench (tests/cocotb), planted faults (tests/faults) and inputs written here (tests/cases) |
-| doc/ | Design review findings, design failures, the lock plot and the cold-start plot |
+| doc/ | Design review findings, design failures, the recorded crossings and doubled-wire runs, and the plots with their generators |
