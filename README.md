@@ -15,7 +15,7 @@ The loop calibrates itself from reset. A start-up sequencer waits for the bias, 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/wootick.toml` in .ci/run on a clean clone of commit a780ea4, with an empty HOME and the shared documents beside it. That run ended SIGNOFF OPEN, with pytest at 376 passed, in CI_WALL s of wall time on eight cores. Rows marked schematic come from transistor benches with estimated wire loads and no extracted layout. Rows marked model come from the edge-by-edge model, whose parameters the model bench measures on the schematic blocks at the same corner in the same run. Rows that are not met or not built are listed in signoff/pending, which CI prints.
+Every figure below comes from `signoff run signoff/wootick.toml` in .ci/run on a clean clone of commit a780ea4, with an empty HOME and the shared documents beside it. pytest passed 376 tests there, and the spec rows ended OPEN with 21 of 27 items met, in about 3930 s of wall time on eight cores (2470 s for the spec rows and 1350 s for the faults). The run's verdict was SIGNOFF FAIL, because neither circuit fault was counted as caught (see Benches). That has since been mended or listed in signoff/pending. Rows marked schematic come from transistor benches with estimated wire loads and no extracted layout. Rows marked model come from the edge-by-edge model, whose parameters the model bench measures on the schematic blocks at the same corner in the same run. Rows that are not met or not built are listed in signoff/pending, which CI prints.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -44,7 +44,7 @@ Every figure below comes from `signoff run signoff/wootick.toml` in .ci/run on a
 | logic_reset | 0 unknown outputs | 0 | | | RTL, Icarus | met |
 | setup_slack, hold_slack, route_violations | 0, 0, 0 | | | | flow | not built |
 
-The power row holds tt only, so the ss and ff values are given for reference. The stretch rows were printed: lock time 1.18 to 1.38 µs missed the 1 µs stretch, and the estimated jitter of 1.45 to 1.56 ps met the 4.0 ps stretch. The planted faults FAULT_LINE
+The power row holds tt only, so the ss and ff values are given for reference. The stretch rows were printed: lock time 1.18 to 1.38 µs missed the 1 µs stretch, and the estimated jitter of 1.45 to 1.56 ps met the 4.0 ps stretch. The planted logic fault stays pending while logic_failures fails, and the two circuit faults are described under Benches.
 
 Other figures from the same run:
 
@@ -57,11 +57,11 @@ Other figures from the same run:
 | Detector input-referred noise, estimated from .noise (schematic, model bench) | 39 fs | 91 fs | 36 fs |
 | Chain current noise into vring at 1 MHz, estimated from .noise | 54.8 pA/√Hz | 51.0 pA/√Hz | 56.2 pA/√Hz |
 | Bias settling with fast high, to 0.1 % | 335 ns | 526 ns | 209 ns |
-| Lock flag held from, worst of 4 seeds at ÷8 (model) | FLAG_TT | FLAG_SS | FLAG_FF |
+| Lock flag held from, worst of 4 seeds at ÷8 (model) | 2.19 µs | 2.10 µs | 1.94 µs |
 
 The detector's static phase offset is where the loop settles: the divided edge trails the reference by that much at the detector's pins. It was 22.7, 30.0 and 18.2 ps at tt, ss and ff before div and divb got a buffer matched to the detector's clock path and the latch's sampling delay, and it is now 1.7 to 4.3 ps, a spread of 2.6 ps. The buffer raised the detector's estimated noise to 36 to 91 fs, which stays far below the reference's 0.3 ps.
 
-The estimated integrated random jitter at ss, 1.45 ps, is shared as follows (`make jitter CORNER=ss`, model estimate from the same sources): the ring's own devices 0.80 ps, the band mirror 0.80 ps, the DAC base source 0.28 ps, the buffer 0.23 ps, the reference 0.16 ps, the DAC units 0.14 ps, the detector 0.12 ps and the loop's dither 0.11 ps, with the nbias filter, the LSB sources, the bias core and the bypass below 0.04 ps each. The band mirror is the largest part of the tuning chain (80 to 85 % of its noise at 1 MHz), which is why bias_jitter, the chain's own budget of 0.4 ps, is missed while the jitter row has a margin of 3.4 ps.
+The estimated integrated random jitter at ss, 1.45 ps, is shared as follows (model estimate; `make jitter CORNER=ss` in a clean clone of commit a780ea4 gave the same figures as the CI run and drew the plot below): the ring's own devices 0.80 ps, the band mirror 0.80 ps, the DAC base source 0.28 ps, the buffer 0.23 ps, the reference 0.16 ps, the DAC units 0.14 ps, the detector 0.12 ps and the loop's dither 0.11 ps, with the nbias filter, the LSB sources, the bias core and the bypass below 0.04 ps each. The band mirror is the largest part of the tuning chain (80 to 85 % of its noise at 1 MHz), which is why bias_jitter, the chain's own budget of 0.4 ps, is missed while the jitter row has a margin of 3.4 ps.
 
 ![phase noise by source](doc/phase_noise.png)
 
@@ -86,9 +86,9 @@ The lock time of a seed is the later of two times from the same cold start: the 
 
 The tuning chain's noise is the open problem of this design. The bias runs at twenty times its first current behind a 1.2 kHz filter, and the band mirror's diode and legs are twice their first size and drive vbp without a resistor. That brought the chain's current noise into vring at 1 MHz from 1.39 nA/√Hz in the first loop to 51 to 56 pA/√Hz, which the model turns into 0.86 to 1.03 ps of integrated jitter against the 0.4 ps budget of the chain. The band mirror now holds 80 to 85 % of it, and a filter on vbp is ruled out by the DAC's gate leakage (doc/failures.rst).
 
-The oscillator reaches only 3.53 to 3.62 GHz cold with resistors 15 % high (range_high_cold), and in the crossings run also at ss and 0 °C with nominal resistors and at ff with R and C 15 % high, where the model bench stops because 4.0 GHz lies in no band (doc/crossings.rst). Every other row of the osc, duty and model benches held at the four crossings. With every wire load doubled, every row that is met at 1× is still met (doc/wire2x.rst), and the thinnest margins are lock_time_div6 at ss (1.80 µs) and the loop's settling at ss, whose phase error stayed within 5 ps only from cycle 54 of 72.
+The oscillator reaches only 3.53 to 3.62 GHz cold with resistors 15 % high (range_high_cold), and in the crossings run also at ss and 0 °C with nominal resistors and at ff with R and C 15 % high, where the model bench stops because 4.0 GHz lies in no band (doc/crossings.rst). Every other row of the osc, duty and model benches held at the four crossings. With every wire load doubled, every row that is met at 1× is still met (doc/wire2x.rst), and the thinnest margins are lock_time_div6 at ss (1.80 µs) and the loop's settling at ss, whose phase error stayed within 5 ps only from cycle 54 of 72. Both sweeps were run while designing, as `make crossings` and `make wire2x`, and each file names the commit it was written from. The osc and duty runs in them began on commit 8368a9d and the model runs used the lock rule of commit 6a5b6f2, and the benches' code did not change in what they measure up to commit a780ea4.
 
-The loop bench took LOOP_CPU_TEXT
+The loop bench took 2018, 1871 and 2059 s of CPU at tt, ss and ff in that run, over the 30 minutes a corner above which the specification asks for the two-run form. Part of it is load: the same bench took 1316 to 1434 s in the CI run of commit 7940832, and the doubled-wire sweep shared the machine during the first half of this run. It stands in signoff/pending, as does the CI wall time.
 
 ### Transistor loop and cold start
 
@@ -120,14 +120,14 @@ They need the sign-off command `signoff`, which is installed on the machine and 
 
 | Bench | Cells | Rows | CPU in the CI run |
 |---|---|---|---|
-| osc | bias band dac ring buffer divider | range_low, range_high, band_overlap, fine_step, msb_monotonic, over 16 mismatch seeds | OSC_CPU |
-| osc_range | the same | range_high_cold, range_low_hot | RANGE_CPU |
-| duty | the same | duty, nominal and 16 mismatch seeds | DUTY_CPU |
-| model | every block | lock_time (÷6, ÷8, ÷10), bandwidth, peaking, jitter, bias_jitter, bias_drift | MODEL_CPU |
-| loop | every block | lock_typical, lock_corners, spur, agreement, power | LOOP_CPU |
-| logic | none (no corners) | logic_failures, logic_cases, logic_reset | LOGIC_CPU |
+| osc | bias band dac ring buffer divider | range_low, range_high, band_overlap, fine_step, msb_monotonic, over 16 mismatch seeds | 205, 229 and 578 s at tt, ss and ff |
+| osc_range | the same | range_high_cold, range_low_hot | 36 to 58 s a run, six runs |
+| duty | the same | duty, nominal and 16 mismatch seeds | 197, 197 and 206 s |
+| model | every block | lock_time (÷6, ÷8, ÷10), bandwidth, peaking, jitter, bias_jitter, bias_drift | 728, 742 and 945 s |
+| loop | every block | lock_typical, lock_corners, spur, agreement, power | 2018, 1871 and 2059 s |
+| logic | none (no corners) | logic_failures, logic_cases, logic_reset | 66 s once |
 
-FAULT_CPU
+The faults rerun their benches after the spec rows: the model bench with the bias fault took 936 s at tt, and the duty bench with the driver fault 198 s at tt and 223 s at ff, in the same run. The osc bench at ff is over its budget of 360 s on a fully loaded machine and took under 240 s at tt and ss.
 
 Mismatch in the osc and duty benches is delvtrand on every device at 20 mV/√nfin, where a device longer than the minimum 20 nm counts as a series stack of l/20 nm fins (a DAC unit of 128 fins at 1200 nm counts as 7680). That is how the plan sizes the unit stacks. The osc bench also prints the failure rate that the literal rule on nfin alone would give, which is 67 to 82 % of DACs with a negative MSB step.
 
