@@ -15,7 +15,7 @@ The loop calibrates itself from reset. A start-up sequencer waits for the bias, 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/wootick.toml` in .ci/run on a clean clone of commit a780ea4, with an empty HOME and the shared documents beside it. pytest passed 376 tests there, and the spec rows ended OPEN with 21 of 27 items met, in about 3930 s of wall time on eight cores (2470 s for the spec rows and 1350 s for the faults). The run's verdict was SIGNOFF FAIL, because neither circuit fault was counted as caught (see Benches). That has since been mended or listed in signoff/pending. Rows marked schematic come from transistor benches with estimated wire loads and no extracted layout. Rows marked model come from the edge-by-edge model, whose parameters the model bench measures on the schematic blocks at the same corner in the same run. Rows that are not met or not built are listed in signoff/pending, which CI prints.
+Every figure below comes from `signoff run signoff/wootick.toml` in .ci/run on a clean clone of commit a780ea4, with an empty HOME and the shared documents beside it. pytest passed 376 tests there, and the spec rows ended OPEN with 21 of 27 items met, in about 3930 s of wall time on eight cores (2470 s for the spec rows and 1350 s for the faults). The run's verdict was SIGNOFF FAIL, because neither circuit fault was counted as caught (see Benches). After the mend, .ci/run on a clean clone of commit deb9489 exited 0 in 4222 s with SIGNOFF OPEN: the same 21 of 27 spec items with the same row figures, and the bias fault caught (1 of 3 fault items, the other two pending). Rows marked schematic come from transistor benches with estimated wire loads and no extracted layout. Rows marked model come from the edge-by-edge model, whose parameters the model bench measures on the schematic blocks at the same corner in the same run. Rows that are not met or not built are listed in signoff/pending, which CI prints.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
