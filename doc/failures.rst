@@ -128,22 +128,22 @@ The operating point of bias, band and DAC with vring held failed under the tight
 Impulse sensitivity read at the output
 --------------------------------------
 
-The first charge-kick runs timed each kick's shift at clk_out, and the shifts scattered by up to 15 % of the largest. The buffer output's period alternates by 0.3 ps with the divider's state, and a kick moves that pattern by 20 to 50 fs. The shifts are now timed at the ring's own p and n crossings, which repeat within 0.01 ps. Kicks 2 cycles apart also reached the next edge only in part when they fell just before it, so they are now 3 cycles apart.
+The first charge-kick runs (scratch runs of wootick/phase_noise.py at tt while designing) timed each kick's shift at clk_out, and the shifts scattered by up to 15 % of the largest. The buffer output's period alternates by 0.3 ps with the divider's state, and a kick moves that pattern by 20 to 50 fs. The shifts are now timed at the ring's own p and n crossings, which repeat within 0.01 ps. Kicks 2 cycles apart also reached the next edge only in part when they fell just before it, so they are now 3 cycles apart.
 
 Kicks on a chain-fed ring were too slow
 ---------------------------------------
 
-With the bias, band mirror and DAC in the kick transient, one estimate cost about 300 s of CPU. The ring is now fed from vring held at its running voltage, and the charge that each kick pulls through the hold is counted at the oscillator's gain, as the DAC would have to supply it. Against a chain-fed ring at six phases at tt the two agreed within about 30 s/C on an rms of 255 s/C. A kick schedule taken from the chain-fed period drifted over 1.15 cycles on the held ring and biased the ISF's mean (-7 against -136 s/C at tt), so a short pilot run on the held ring now sets the schedule.
+With the bias, band mirror and DAC in the kick transient, one estimate cost about 300 s of CPU (scratch runs at tt while designing). The ring is now fed from vring held at its running voltage, and the charge that each kick pulls through the hold is counted at the oscillator's gain, as the DAC would have to supply it. Against a chain-fed ring at six phases at tt the two agreed within about 30 s/C on an rms of 255 s/C. A kick schedule taken from the chain-fed period drifted over 1.15 cycles on the held ring and biased the ISF's mean (-7 against -136 s/C at tt), so a short pilot run on the held ring now sets the schedule.
 
 Lock window broken by random jitter
 -----------------------------------
 
-Once the ring's and the buffer's noise joined the chain's in the model, the rms phase error at the detector rose to about 1.5 ps at ÷8 and 2 ps at ÷6, and the lock time, judged on every edge staying within 5 ps for 400 edges, went from 1.8 µs to 2.4 µs and beyond at ÷6 (10 µs, never, on one seed at tt), although the loop had settled by 1.3 µs. An edge-by-edge window of 5 ps tests 2.5 to 3.5 sigma excursions of random jitter, which the jitter row bounds apart at 5 ps rms. A 16-edge mean (40 ns) was tried next and failed review, because it passes a limit cycle of ±8 ps above 20 MHz and still kept three quarters of the random error (doc/design_review.rst, findings 24 to 27). The lock time is now the later of two times from the same seed: the noiseless run's error on every edge within 5 ps to the end of the run, and the noisy run's 16-edge mean within 5 ps for 400 edges. The model bench prints both, the noisy every-edge time, the time from which the logic's lock flag holds, and the rms of the last 400 edges.
+Once the ring's and the buffer's noise joined the chain's in the model (model bench runs at tt and ss made by signoff sim while designing), the rms phase error at the detector rose to about 1.5 ps at ÷8 and 2 ps at ÷6, and the lock time, judged on every edge staying within 5 ps for 400 edges, went from 1.8 µs to 2.4 µs and beyond at ÷6 (10 µs, never, on one seed at tt), although the loop had settled by 1.3 µs. An edge-by-edge window of 5 ps tests 2.5 to 3.5 sigma excursions of random jitter, which the jitter row bounds apart at 5 ps rms. A 16-edge mean (40 ns) was tried next and failed review, because it passes a limit cycle of ±8 ps above 20 MHz and still kept three quarters of the random error (doc/design_review.rst, findings 24 to 27). The lock time is now the later of two times from the same seed: the noiseless run's error on every edge within 5 ps to the end of the run, and the noisy run's 16-edge mean within 5 ps for 400 edges. The model bench prints both, the noisy every-edge time, the time from which the logic's lock flag holds, and the rms of the last 400 edges.
 
 Detector noise read with its inputs at a rail
 ---------------------------------------------
 
-After the matched buffers went in, the noise estimate still held the detector pins at their crossing level. That drove each buffer to a rail, turned the input pair off, and the estimate came back as 49 ns with no failure. The estimate now holds the input pair's gates at their own crossing level and checks that level at the operating point. Counted at DC, the buffer's noise at its switching point was 115 mV rms at the gates, because it has a gain of about 700 with a 63 MHz pole, so only the part above 1/(2π·edge time) is now counted. A second stage of 12 and 12 fins put the gates' crossing at 0.39 V at ss, where the latch had little gain and the noise estimate rose to 0.39 ps, so its pmos has 10 fins and the gates cross near 0.3 V.
+After the matched buffers went in (detector runs at tt, ss and ff on a scratch copy while designing), the noise estimate still held the detector pins at their crossing level. That drove each buffer to a rail, turned the input pair off, and the estimate came back as 49 ns with no failure. The estimate now holds the input pair's gates at their own crossing level and checks that level at the operating point. Counted at DC, the buffer's noise at its switching point was 115 mV rms at the gates, because it has a gain of about 700 with a 63 MHz pole, so only the part above 1/(2π·edge time) is now counted. A second stage of 12 and 12 fins put the gates' crossing at 0.39 V at ss, where the latch had little gain and the noise estimate rose to 0.39 ps, so its pmos has 10 fins and the gates cross near 0.3 V.
 
 Slew compared across the turn-back
 ----------------------------------
@@ -153,4 +153,4 @@ The agreement figure first compared the slew slope over the same fixed cycles (4
 Planted faults that the benches could not finish
 ------------------------------------------------
 
-In the first clean-clone CI run with the two circuit faults, neither was counted as caught. With the bias bypass at one fin the model bench printed lock times of 8.4 to 10 µs at every corner, but at ss and ff it went on to measure the transfer of a loop that had not settled and stopped, so signoff took no value from those runs. The settled records now start once a cold start has stayed in acquisition or tracking, and a loop that cannot be measured leaves bandwidth, peaking, bias_jitter and jitter without a figure while the lock rows keep theirs. With the output driver's pmos at two fins the duty bench's oscillator start at ss hit "timestep too small" at the initial point for all three start kicks. That slip stays listed in signoff/pending.
+In the first clean-clone CI run with the two circuit faults (commit a780ea4), neither was counted as caught. In the run of commit deb9489 the bias fault was caught at every corner. With the bias bypass at one fin the model bench printed lock times of 8.4 to 10 µs at every corner, but at ss and ff it went on to measure the transfer of a loop that had not settled and stopped, so signoff took no value from those runs. The settled records now start once a cold start has stayed in acquisition or tracking, and a loop that cannot be measured leaves bandwidth, peaking, bias_jitter and jitter without a figure while the lock rows keep theirs. With the output driver's pmos at two fins the duty bench's oscillator start at ss hit "timestep too small" at the initial point for all three start kicks. That slip stays listed in signoff/pending.
