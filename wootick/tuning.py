@@ -22,8 +22,11 @@ MEASURED_PERIODS = 2
 BAND_RATIO = 1.16
 VRING_GUESS = 0.33
 BAND_ORDER = (4, 5, 6, 7, 3, 2, 1, 0)
-# the operating point under the first kick failed at ss, 0 C and +15 % resistors, so others follow it
-KICKS = (".ic v(xring.p1)=0 v(xring.n1)=0.25", ".ic v(xring.p1)=0.1", ".ic v(xring.p1)=0")
+# the operating point under the first kick failed at ss, 0 C and +15 % resistors, so others follow it.
+# the last also sets the buffer's two cross-coupled pairs, whose balance left the matrix singular at ss
+# with its output driver's pmos at two fins
+KICKS = (".ic v(xring.p1)=0 v(xring.n1)=0.25", ".ic v(xring.p1)=0.1", ".ic v(xring.p1)=0",
+         ".ic v(xring.p1)=0 v(xbuffer.x2)={vdd} v(xbuffer.y2)=0 v(xbuffer.x3)=0 v(xbuffer.y3)={vdd}")
 
 THERMOMETER = [f"t{index}" for index in range(31)]
 BINARY = [f"l{index}" for index in range(5)]
@@ -170,7 +173,7 @@ def oscillator_deck(env, folder, name, band, code, stop, netlist=None, start=Non
               "* ring on its own ground return, whose current is the dac output", *ring_and_loads(vdd)]
     if start is None:
         # the ring's operating point is its metastable balance, so one stage is pushed off it
-        lines.append(kick)
+        lines.append(kick.format(vdd=vdd))
     else:
         # a running state of the ring and its loads is held through the operating point, which
         # starts the ring mid-swing and leaves only the tuning chain and vring to be solved
