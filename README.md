@@ -86,7 +86,7 @@ The lock time of a seed is the later of two times from the same cold start: the 
 
 The tuning chain's noise is the open problem of this design. The bias runs at twenty times its first current behind a 1.2 kHz filter, and the band mirror's diode and legs are twice their first size and drive vbp without a resistor. That brought the chain's current noise into vring at 1 MHz from 1.39 nA/√Hz in the first loop to 51 to 56 pA/√Hz, which the model turns into 0.86 to 1.03 ps of integrated jitter against the 0.4 ps budget of the chain. The band mirror now holds 80 to 85 % of it, and a filter on vbp is ruled out by the DAC's gate leakage (doc/failures.rst).
 
-The oscillator reaches only 3.53 to 3.62 GHz cold with resistors 15 % high (range_high_cold), and in the crossings run also at ss and 0 °C with nominal resistors and at ff with R and C 15 % high, where the model bench stops because 4.0 GHz lies in no band (doc/crossings.rst). Every other row of the osc, duty and model benches held at the four crossings. With every wire load doubled, every row that is met at 1× is still met (doc/wire2x.rst), and the thinnest margins are lock_time_div6 at ss (1.80 µs) and the loop's settling at ss, whose phase error stayed within 5 ps only from cycle 54 of 72. Both sweeps were run while designing, as `make crossings` and `make wire2x`, and each file names the commit it was written from. The osc and duty runs in them began on commit 8368a9d and the model runs used the lock rule of commit 6a5b6f2, and the benches' code did not change in what they measure up to commit a780ea4.
+The oscillator reaches only 3.53 to 3.62 GHz cold with resistors 15 % high (range_high_cold), and in the crossings run also at ss and 0 °C with nominal resistors and at ff with R and C 15 % high, where the model bench stops because 4.0 GHz lies in no band (doc/crossings.rst). Every other row of the osc, duty and model benches held at the four crossings. With every wire load doubled, every row that is met at 1× is still met (doc/wire2x.rst), and the thinnest margins are lock_time_div6 at ss (1.80 µs) and the loop's settling at ss, whose phase error stayed within 5 ps only from cycle 54 of 72. Both sweeps were first run while designing, as `make crossings` and `make wire2x`, and each file names the commit it was written from. The crossings' osc and duty runs began on commit 8368a9d and their model runs used the lock rule of commit 6a5b6f2; the benches' code did not change in what they measure up to commit a780ea4. `make wire2x` was then run on a clean clone of commit b71f5ae with an empty HOME (30 minutes of wall time, 113 CPU-minutes at `JOBS=6`), gave the same figures in every cell, and wrote the committed doc/wire2x.rst.
 
 The loop bench took 2018, 1871 and 2059 s of CPU at tt, ss and ff in that run, over the 30 minutes a corner above which the specification asks for the two-run form. Part of it is load: the same bench took 1316 to 1434 s in the CI run of commit 7940832, and the doubled-wire sweep shared the machine during the first half of this run. It stands in signoff/pending, as does the CI wall time.
 
@@ -109,7 +109,7 @@ The lock transient of the first loop at tt (schematic, clean-clone CI run of com
 | `make loop CORNER=tt` | Builds the cosim library, the kit views and the synthesised logic, then runs the closed-loop bench at one corner (tt, ss or ff) and prints lock, duty cycle, spur and power |
 | `make model MODE=div8` | Runs the edge-by-edge model with cocotb driving the logic in Icarus from reset (also div6 and div10), prints the duration of each phase and the lock flag, and draws doc/cold_start.png for div8 |
 | `make jitter CORNER=ss` | Runs the model bench at one corner and prints the estimated integrated random jitter, its band and each source's share from the bench's phase-noise profile. At ss it redraws doc/phase_noise.png |
-| `make wire2x` | Reruns the osc, duty and model benches at every corner and the loop bench at ss, at the estimated wire loads and at twice them, and writes doc/wire2x.rst (about 3 CPU-hours, `JOBS=6` runs at a time) |
+| `make wire2x` | Reruns the osc, duty and model benches at every corner and the loop bench at ss, at the estimated wire loads and at twice them, and writes doc/wire2x.rst (about 2 CPU-hours and 30 minutes at `JOBS=6` runs at a time on an otherwise idle machine) |
 | `make crossings` | Runs the osc, duty and model benches at the crossings of the specification's ranges and writes doc/crossings.rst (about 1.5 CPU-hours) |
 | `make tuning` | Draws doc/tuning.png from the osc bench's folders of the last `make signoff` |
 | `make test` | What CI runs: build from source, pytest, `signoff run signoff/wootick.toml` whole, and a print of signoff/pending |
@@ -133,7 +133,7 @@ Mismatch in the osc and duty benches is delvtrand on every device at 20 mV/√nf
 
 The osc bench measures oscillator points on the ring and buffer loaded by the divider and the clock-tree root, and takes the DAC's 1024 currents per band from two operating points and each source's steered current, checked against direct operating points within 0.1 LSB. The duty bench finds the band and code for 3.2 GHz on the same circuit and reads the duty cycle of clk_out over four whole periods for the nominal netlist and each seed at the nominal's code. The model bench measures the band table, the fine slopes near 2.4, 3.2 and 4.0 GHz, the DAC's MSB steps, the detector's offset, noise and metastability window, the tuning chain's noise, settling and drift, and the oscillator's noise sources, then runs the model. The loop bench runs the transistor loop and then the model from the run's own oscillator points, detector offset, preset and 40 ps start, with no noise, and compares the fixed-weight slew (slope up to the first turn-back and cycle of first crossing). The logic bench closes the model around the RTL in Icarus with tuning tables of its own, 18 % band steps spread from 0.65 to 1.5 of typical, and checks the Python copy of the logic against the RTL on every cycle.
 
-Two planted circuit faults come with the benches they are aimed at. tests/faults/bias_bypass_one_fin.patch draws the nbias filter bypass at one fin, so the bias settles in 1.4 to 3.8 µs and lock_time reads 8.4 to 10 µs. tests/faults/buffer_driver_two_fins.patch gives the output driver's pmos two fins, so the duty cycle falls to 45.7 % at tt and 46.3 % at ff, but at ss the duty bench's oscillator start does not converge with the slip, so signoff cannot count it as caught (signoff/pending). In the CI run of commit a780ea4 the model bench also stopped on the bias fault at ss and ff, when it went on to measure a loop that had not settled, and signoff counted neither fault. The model bench now leaves the settled-loop rows without a figure in that case and keeps the lock rows.
+Two planted circuit faults come with the benches they are aimed at. tests/faults/bias_bypass_one_fin.patch draws the nbias filter bypass at one fin, so the bias settles in 1.4 to 3.8 µs and lock_time reads 8.4 to 10 µs. tests/faults/buffer_driver_two_fins.patch gives the output driver's pmos two fins, so the duty cycle over the nominal and 16 seeds falls to 44.8 to 46.4 % at tt, 43.1 to 45.1 % at ss and 45.7 to 47.1 % at ff (signoff sim of the duty bench on a patched copy at each corner, while designing). At ss the oscillator start first failed with that slip, so in the CI runs of commits a780ea4 and deb9489 signoff could not count it; a fourth start kick that also sets the buffer's cross-coupled pairs mends that (doc/failures.rst). In the CI run of commit a780ea4 the model bench also stopped on the bias fault at ss and ff, when it went on to measure a loop that had not settled. The model bench now leaves the settled-loop rows without a figure in that case and keeps the lock rows.
 
 ## Layout of the project
 
