@@ -6,8 +6,9 @@ import pytest
 
 from wootick import phase_noise
 from wootick.ngspice import BenchError
-from wootick.phase_noise import (Isf, Source, chain_group, cyclostationary, device_sensitivity, kick_charges,
-                                 kick_schedule, kick_shifts, node_delays, periodic_interp, read_noise, supply_charge)
+from wootick.phase_noise import (Isf, Source, chain_group, cyclostationary, device_sensitivity, gate_noise,
+                                 kick_charges, kick_schedule, kick_shifts, node_delays, periodic_interp, read_noise,
+                                 supply_charge)
 
 CASES = Path(__file__).parent / "cases"
 SPECTRUM = CASES / "phase_noise_spectrum.txt"
@@ -305,3 +306,24 @@ def test_bias_points_sample_one_cycle():
     phases, states = phase_noise.bias_points(wave, T, T, ["p"], count=4)
     assert phases / T == pytest.approx([0, 0.25, 0.5, 0.75])
     assert [state[0] for state in states] == pytest.approx([1, 1.25, 1.5, 1.75])
+
+
+# coupling resistor noise at a free gate
+
+def test_gate_noise_of_a_coupling_resistor(tmp_path):
+    env = {"SIGNOFF_HEADER": str(CASES / "coupling_header.sp"), "SIGNOFF_NETLIST": str(CASES / "coupling_rc.sp")}
+    circuit = ["xgate gate out coupled", "ccouple in gate 4f"]
+    frequency, density = gate_noise(env, tmp_path, "gate", circuit, ["in", "out"], [0.0, 0.35], "gate",
+                                    "r.xgate.rfp")
+    assert frequency[0] == pytest.approx(1e3) and frequency[-1] == pytest.approx(1e9)
+    # 4kTR at ngspice's 27 C, low-pass at 200 kohm against the 9 fF on the gate
+    white = 4 * 1.380649e-23 * 300.15 * 200e3
+    corner = 1 / (2 * np.pi * 200e3 * 9e-15)
+    assert density == pytest.approx(white / (1 + (frequency / corner) ** 2), rel=1e-3)
+
+
+def test_gate_noise_of_an_absent_resistor_fails(tmp_path):
+    env = {"SIGNOFF_HEADER": str(CASES / "coupling_header.sp"), "SIGNOFF_NETLIST": str(CASES / "coupling_rc.sp")}
+    with pytest.raises(BenchError, match="no noise of r.xgate.rfn"):
+        gate_noise(env, tmp_path, "gate", ["xgate gate out coupled", "ccouple in gate 4f"], ["in", "out"],
+                   [0.0, 0.35], "gate", "r.xgate.rfn")

@@ -39,6 +39,8 @@ RING_PORTS = {"vring": "vring", "vss": "0", "p": "p", "n": "n"}
 BUFFER_STAGES = ("x1", "y1", "x2", "y2", "x3", "y3", "out")
 BUFFER_NODES = ("a", "b", "x1", "y1", "x2", "y2", "x3", "y3", "outb")
 BUFFER_PORTS = {"vdd": "vdd", "vss": "0", "inp": "p", "inn": "n", "out": "clk_out"}
+# the input amplifiers' gates and the self-bias resistors that tie them to their outputs
+COUPLING = {"x1": ("a", "rfp"), "y1": ("b", "rfn")}
 
 CHAIN_SOURCES = (
     ("bias_core", "bias core", "constant-gm devices and Rdegen behind the nbias filter"),
@@ -550,7 +552,12 @@ def buffer_sources(env, folder, wave, edge, period):
     voltage at the crossing before a rising output edge, .noise gives its devices' current noise S into it
     and the hold gives I. Over the transition time t = vdd/slew that is S t/(I^2 f0) of white edge noise
     and S (t/I)^2 of flicker. The y path reaches the output only through the cross-coupled keepers and
-    is counted as if it drove the output, which bounds it from above."""
+    is counted as if it drove the output, which bounds it from above.
+
+    The coupling resistors' thermal noise moves the input amplifiers' gates, and so their crossings, by its
+    voltage at the gate over the gate's slew as the amplifier's output crosses mid-rail. .noise reads that
+    voltage with both gates free and the rest held as at that crossing. It is low-pass at the resistor and
+    gate capacitance, well below the ring frequency, so its density counts as it is at each offset."""
     vdd = float(env["SIGNOFF_VDD"])
     devices = subckt_devices(env["SIGNOFF_NETLIST"], "buffer")
     nets = ["p", "n", *[f"xbuffer.{node}" for node in BUFFER_NODES], "clk_out"]
@@ -566,7 +573,7 @@ def buffer_sources(env, folder, wave, edge, period):
         if crossings.size == 0:
             raise BenchError(f"buffer node {stage} does not cross mid-rail in the half cycle before the edge")
         instant = float(crossings.max())
-        slew = abs(float(np.interp(instant + 1e-13, time, trace) - np.interp(instant - 1e-13, time, trace))) / 2e-13
+        slew = _slew(time, trace, instant)
         state = [float(np.interp(instant, time, wave[f"v({node})"])) for node in nets]
         attached = [(name, f"n.xbuffer.{name}") for name, drain, _ in devices
                     if _map_node(drain, BUFFER_PORTS, "xbuffer") == net]
@@ -581,19 +588,59 @@ def buffer_sources(env, folder, wave, edge, period):
             flicker, thermal = noise[device[1]]
             white = white + thermal * duration / (current ** 2 * f0)
             slow = slow + flicker * (duration / current) ** 2
+        if stage in COUPLING:
+            gate, resistor = COUPLING[stage]
+            slew = _slew(time, wave[f"v(xbuffer.{gate})"], instant)
+            if not slew > 0:
+                raise BenchError(f"buffer gate {gate} does not slew at the crossing of {stage}")
+            gates = {f"xbuffer.{name}" for name, _ in COUPLING.values()}
+            held = [index for index, name in enumerate(nets) if name not in gates]
+            gate_frequency, density = gate_noise(env, folder, f"buffer_{gate}", circuit,
+                                                 [nets[index] for index in held], [state[index] for index in held],
+                                                 f"xbuffer.{gate}", f"r.xbuffer.{resistor}")
+            if not np.allclose(gate_frequency, frequency, rtol=1e-6):
+                raise BenchError(f"buffer gate {gate}: its noise sweep differs from the stages'")
+            white = white + density / slew ** 2
     return frequency, slow, white
 
 
-def _stage_noise(env, folder, name, circuit, nets, state, sense, devices):
+def _slew(time, trace, instant):
+    """|dv/dt| of a sampled waveform over 0.2 ps around an instant."""
+    return abs(float(np.interp(instant + 1e-13, time, trace) - np.interp(instant - 1e-13, time, trace))) / 2e-13
+
+
+def gate_noise(env, folder, name, circuit, nets, state, gate, resistor):
+    """Noise voltage (V^2/Hz) of one resistor at a free gate node, with the given nets held."""
     folder = Path(folder)
+    lines, raw = _held_lines(env, folder, name, circuit, nets, state)
+    lines += [".control", "set filetype=ascii", "set numdgt=12", f"noise v({gate}) vhold0 {NOISE_SWEEP} 1",
+              "setplot noise1", f"write {raw.name} all", ".endc", ".end"]
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    run_ngspice(path, folder / f"{name}.log")
+    frequency, parts = read_noise(raw, [resistor], NOISE_POINTS)
+    raw.unlink()
+    flicker, thermal = parts[resistor]
+    return frequency, flicker + thermal
+
+
+def _held_lines(env, folder, name, circuit, nets, state):
+    """A noise deck's circuit with each net held at its voltage, the first carrying the ac source, and its
+    rawfile, cleared."""
     lines = [f"* wootick phase noise, {name}", f".include {env['SIGNOFF_HEADER']}",
              f".include {env['SIGNOFF_NETLIST']}", "", *circuit, ""]
     for index, (net, value) in enumerate(zip(nets, state)):
         source = " ac 1" if index == 0 else ""
         lines.append(f"vhold{index} {net} 0 dc {value:.6f}{source}")
-    held = nets.index(sense)
-    raw = folder / f"{name}.raw"
+    raw = Path(folder) / f"{name}.raw"
     raw.unlink(missing_ok=True)
+    return lines, raw
+
+
+def _stage_noise(env, folder, name, circuit, nets, state, sense, devices):
+    folder = Path(folder)
+    lines, raw = _held_lines(env, folder, name, circuit, nets, state)
+    held = nets.index(sense)
     lines += [f"hsense sense 0 vhold{held} 1", ".control", "set filetype=ascii", "set numdgt=12", "op",
               f"print i(vhold{held})", f"noise v(sense) vhold0 {NOISE_SWEEP} 1", "setplot noise1",
               f"write {raw.name} all", ".endc", ".end"]
@@ -724,7 +771,8 @@ def oscillator_sources(env, folder, band, code, vring_v, gain_hz_per_a, frequenc
     measured, slow, white = buffer_sources(env, folder, reference, output_edge, isf.period_s)
     edge_rms = math.sqrt(float(np.median(white)) * ring_hz / 2)
     sources["buffer"] = Source("pm", _on_grid(frequency, measured, slow), _on_grid(frequency, measured, white),
-                               f"buffer devices: .noise at each stage's crossing over its charging current, "
+                               f"buffer devices: .noise at each stage's crossing over its charging current, and "
+                               f"the coupling resistors at the amplifier gates over the gates' slew, "
                                f"{edge_rms * 1e15:.0f} fs rms an edge white, an estimate")
     measured, groups = chain_sources(env, folder, band, code, vring_v)
     gain = gain_hz_per_a ** 2

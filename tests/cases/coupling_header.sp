@@ -1,0 +1,1 @@
+* no models: the coupling case holds no device

@@ -72,11 +72,11 @@ No noiseless run is given as random jitter, and every random-jitter figure says 
 The jitter row is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The model bench builds it at every corner in four steps:
 
 1. The ring's impulse sensitivity comes from 20 charge kicks of 2 fC on node p, three cycles apart, in one transient at 200 steps a cycle, timed at the ring's own p and n crossings against a run without kicks. The other five nodes take the same function shifted by k/6 of a period, which the node waveforms confirm within 0.06 % of the swing. A kick at twice the charge checks that the response is linear.
-2. .noise of the ring's devices at 24 bias points of the cycle, with every ring node held at its voltage at that instant, gives each device's noise current with its flicker part (the BSIM-CMG 1/f term) and its white part apart. Each device counts with the sensitivity of its drain less that of its source, as a cyclostationary source. The buffer's devices count as edge-time noise while their stage crosses mid-rail. The tuning chain's blocks (bias core, nbias filter resistor, filter bypass, band mirror, DAC base, units and LSB sources) come from .noise into vring held at its running voltage, times the oscillator gain.
+2. .noise of the ring's devices at 24 bias points of the cycle, with every ring node held at its voltage at that instant, gives each device's noise current with its flicker part (the BSIM-CMG 1/f term) and its white part apart. Each device counts with the sensitivity of its drain less that of its source, as a cyclostationary source. The buffer's devices count as edge-time noise while their stage crosses mid-rail, and its two coupling resistors (Rfp, Rfn) by their thermal noise voltage at the input amplifiers' gates, read by .noise with the gates free, over the gates' slew. The tuning chain's blocks (bias core, nbias filter resistor, filter bypass, band mirror, DAC base, units and LSB sources) come from .noise into vring held at its running voltage, times the oscillator gain.
 3. These sources join the edge model's plant as frequency noise and edge-time noise, and the model runs the closed loop with its bit-exact copy of the logic, the detector's estimated noise, the reference's 0.3 ps rms and the loop's own bang-bang dither and ΣΔ pattern, from a cold start with a fixed seed. model.jitter_ps is the output's integrated jitter from 10 kHz to 200 MHz over 2^20 reference cycles.
 4. Each oscillator source's share goes through the rejection that the model measures with frequency modulation at the settled gain, so the loop's suppression is its own and not a first-order high-pass. The reference, detector and dither shares come from runs with every random source off, then the detector's and the reference's noise added in turn. The dither record has no random source.
 
-The shares come from separate runs and from the measured rejection, so they need not add up exactly to the total. The buffer's coupling resistors (Rfp, Rfn) are not in the estimate, and a kT/C estimate puts them near 0.1 ps (signoff/pending). The ÷6 and ÷10 lock runs reuse the noise measured at 3.2 GHz, scaled by the larger of f/3.2 GHz and its square.
+The shares come from separate runs and from the measured rejection, so they need not add up exactly to the total. The coupling resistors were left out at first on a kT/C estimate of about 0.1 ps, which took the ring's full swing at the gate. The gates see an attenuated, slower swing, and counted at their own slew the resistors take the buffer's share at ss from 0.23 to 0.30 ps (model bench runs at tt, ss and ff made by signoff sim while designing). The ÷6 and ÷10 lock runs reuse the noise measured at 3.2 GHz, scaled by the larger of f/3.2 GHz and its square.
 
 ### Lock time
 
