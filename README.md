@@ -61,7 +61,7 @@ Other figures from the same run:
 
 The detector's static phase offset is where the loop settles: the divided edge trails the reference by that much at the detector's pins. It was 22.7, 30.0 and 18.2 ps at tt, ss and ff before div and divb got a buffer matched to the detector's clock path and the latch's sampling delay, and it is now 1.7 to 4.3 ps, a spread of 2.6 ps. The buffer raised the detector's estimated noise to 36 to 91 fs, which stays far below the reference's 0.3 ps.
 
-The estimated integrated random jitter at ss, 1.45 ps, is shared as follows (model estimate; `make jitter CORNER=ss` in a clean clone of commit a780ea4 gave the same figures as the CI run and drew the plot below): the ring's own devices 0.80 ps, the band mirror 0.80 ps, the DAC base source 0.28 ps, the buffer 0.23 ps, the reference 0.16 ps, the DAC units 0.14 ps, the detector 0.12 ps and the loop's dither 0.11 ps, with the nbias filter, the LSB sources, the bias core and the bypass below 0.04 ps each. The band mirror is the largest part of the tuning chain (80 to 85 % of its noise at 1 MHz), which is why bias_jitter, the chain's own budget of 0.4 ps, is missed while the jitter row has a margin of 3.4 ps.
+The estimated integrated random jitter at ss, 1.47 ps, is shared as follows (model estimate; `make jitter CORNER=ss` in a clean clone of commit 53544fb printed 1.473 ps from the bench's profile and drew the plot below): the ring's own devices 0.81 ps, the band mirror 0.81 ps, the buffer with its coupling resistors 0.30 ps, the DAC base source 0.29 ps, the reference 0.16 ps, the DAC units 0.14 ps, the detector 0.12 ps and the loop's dither 0.11 ps, with the nbias filter, the LSB sources, the bias core and the bypass below 0.04 ps each. The band mirror is the largest part of the tuning chain (80 to 85 % of its noise at 1 MHz), which is why bias_jitter, the chain's own budget of 0.4 ps, is missed while the jitter row has a margin of 3.5 ps.
 
 ![phase noise by source](doc/phase_noise.png)
 
