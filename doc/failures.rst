@@ -153,7 +153,7 @@ The agreement figure first compared the slew slope over the same fixed cycles (4
 Planted faults that the benches could not finish
 ------------------------------------------------
 
-In the first clean-clone CI run with the two circuit faults (commit a780ea4), neither was counted as caught. In the run of commit deb9489 the bias fault was caught at every corner. With the bias bypass at one fin the model bench printed lock times of 8.4 to 10 µs at every corner, but at ss and ff it went on to measure the transfer of a loop that had not settled and stopped, so signoff took no value from those runs. The settled records now start once a cold start has stayed in acquisition or tracking, and a loop that cannot be measured leaves bandwidth, peaking, bias_jitter and jitter without a figure while the lock rows keep theirs. With the output driver's pmos at two fins the duty bench's oscillator start at ss hit "timestep too small" at the initial point for all three start kicks: the operating point's matrix went singular at the buffer's second stage, whose two cross-coupled pairs were left to find their own balance. A fourth start kick now also sets both pairs to opposite rails. It is tried only after the other three fail, so the design's own runs start as before; with it the fault's duty bench at ss gives 43.1 to 45.1 % over its 17 runs (signoff sim of the duty bench at ss on a patched copy while designing).
+In the first clean-clone CI run with the two circuit faults (commit a780ea4), neither was counted as caught. In the run of commit deb9489 the bias fault was caught at every corner. With the bias bypass at one fin the model bench printed lock times of 8.4 to 10 µs at every corner, but at ss and ff it went on to measure the transfer of a loop that had not settled and stopped, so signoff took no value from those runs. The settled records now start once a cold start has stayed in acquisition or tracking, and a loop that cannot be measured leaves bandwidth, peaking, bias_jitter and jitter without a figure while the lock rows keep theirs. With the output driver's pmos at two fins the duty bench's oscillator start at ss hit "timestep too small" at the initial point for all three start kicks: the operating point's matrix went singular at the buffer's second stage, whose two cross-coupled pairs were left to find their own balance. A fourth start kick now also sets both pairs to opposite rails. It is tried only after the other three fail, so the design's own runs start as before; with it the fault's duty bench at ss gives 43.1 to 45.1 % over its 17 runs (signoff sim of the duty bench at ss on a patched copy while designing), and the clean-clone CI run of commit c86255f counted both circuit faults as caught.
 
 Coupling resistors left out of the jitter estimate
 --------------------------------------------------

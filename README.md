@@ -15,7 +15,7 @@ The loop calibrates itself from reset. A start-up sequencer waits for the bias, 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/wootick.toml` in .ci/run on a clean clone of commit a780ea4, with an empty HOME and the shared documents beside it. pytest passed 376 tests there, and the spec rows ended OPEN with 21 of 27 items met, in about 3930 s of wall time on eight cores (2470 s for the spec rows and 1350 s for the faults). The run's verdict was SIGNOFF FAIL, because neither circuit fault was counted as caught (see Benches). After the mend, .ci/run on a clean clone of commit deb9489 exited 0 in 4222 s with SIGNOFF OPEN: the same 21 of 27 spec items with the same row figures, and the bias fault caught (1 of 3 fault items, the other two pending). Rows marked schematic come from transistor benches with estimated wire loads and no extracted layout. Rows marked model come from the edge-by-edge model, whose parameters the model bench measures on the schematic blocks at the same corner in the same run. Rows that are not met or not built are listed in signoff/pending, which CI prints.
+Every figure below comes from `signoff run signoff/wootick.toml` in .ci/run on a clean clone of commit c86255f, with an empty HOME and the shared documents beside it. .ci/run exited 0 with SIGNOFF OPEN in 1916 s of wall time on eight cores: pytest passed 378 tests, the spec rows ended OPEN with 21 of 27 items met in 1212 s, and the faults took 636 s, with both circuit faults caught and the logic fault pending. Rows marked schematic come from transistor benches with estimated wire loads and no extracted layout. Rows marked model come from the edge-by-edge model, whose parameters the model bench measures on the schematic blocks at the same corner in the same run. Rows that are not met or not built are listed in signoff/pending, which CI prints.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -27,13 +27,13 @@ Every figure below comes from `signoff run signoff/wootick.toml` in .ci/run on a
 | duty | 50 ± 3 %, nominal and 16 seeds | 48.98 to 50.65 | 48.93 to 50.85 | 48.93 to 50.46 | schematic, duty | met |
 | range_high_cold (own) | at least 4.0 GHz at 0 °C, R +15 % | 3.599 | 3.621 | 3.530 | schematic, osc_range | missed |
 | range_low_hot (own) | at most 2.4 GHz at 105 °C, R -15 % | 2.000 | 1.926 | 2.010 | schematic, osc_range | met |
-| lock_time | at most 2.0 µs, worst of 4 seeds, ÷8 | 1.270 | 1.380 | 1.200 | model | met |
+| lock_time | at most 2.0 µs, worst of 4 seeds, ÷8 | 1.270 | 1.388 | 1.200 | model | met |
 | lock_time_div6 (own) | at most 2.0 µs, ÷6 | 1.450 | 1.873 | 1.333 | model | met |
-| lock_time_div10 (own) | at most 2.0 µs, ÷10 | 1.583 | 1.603 | 1.570 | model | met |
-| bandwidth | 5 to 20 MHz, at half, one and twice σ | 13.98 to 14.10 | 13.66 to 14.09 | 14.00 to 14.10 | model | met |
-| peaking | at most 2.5 dB | 1.24 | 1.31 | 1.27 | model | met |
-| jitter | at most 5.0 ps, estimated, 10 kHz to 200 MHz | 1.56 | 1.45 | 1.48 | model, estimated | met |
-| bias_jitter (own) | at most 0.4 ps, estimated | 1.03 | 0.86 | 0.93 | model, estimated | missed |
+| lock_time_div10 (own) | at most 2.0 µs, ÷10 | 1.583 | 1.598 | 1.570 | model | met |
+| bandwidth | 5 to 20 MHz, at half, one and twice σ | 13.79 to 13.94 | 13.40 to 13.83 | 13.80 to 13.95 | model | met |
+| peaking | at most 2.5 dB | 1.30 | 1.33 | 1.32 | model | met |
+| jitter | at most 5.0 ps, estimated, 10 kHz to 200 MHz | 1.58 | 1.47 | 1.49 | model, estimated | met |
+| bias_jitter (own) | at most 0.4 ps, estimated | 1.04 | 0.88 | 0.94 | model, estimated | missed |
 | bias_drift (own) | at most 1/128 LSB a cycle | 0.00027 | 0.00040 | 0.00020 | schematic, model bench | met |
 | lock_typical, lock_corners | locked = 1 | 1 | 1 | 1 | schematic, loop | met |
 | spur | at most -32 dBc | -79.3 | -72.1 | -69.0 | schematic, loop | met |
@@ -44,7 +44,7 @@ Every figure below comes from `signoff run signoff/wootick.toml` in .ci/run on a
 | logic_reset | 0 unknown outputs | 0 | | | RTL, Icarus | met |
 | setup_slack, hold_slack, route_violations | 0, 0, 0 | | | | flow | not built |
 
-The power row holds tt only, so the ss and ff values are given for reference. The stretch rows were printed: lock time 1.18 to 1.38 µs missed the 1 µs stretch, and the estimated jitter of 1.45 to 1.56 ps met the 4.0 ps stretch. The planted logic fault stays pending while logic_failures fails, and the two circuit faults are described under Benches.
+The power row holds tt only, so the ss and ff values are given for reference. The stretch rows were printed: lock time 1.18 to 1.39 µs missed the 1 µs stretch, and the estimated jitter of 1.47 to 1.58 ps met the 4.0 ps stretch. The planted logic fault stays pending while logic_failures fails, and the two circuit faults are described under Benches.
 
 Other figures from the same run:
 
@@ -57,7 +57,7 @@ Other figures from the same run:
 | Detector input-referred noise, estimated from .noise (schematic, model bench) | 39 fs | 91 fs | 36 fs |
 | Chain current noise into vring at 1 MHz, estimated from .noise | 54.8 pA/√Hz | 51.0 pA/√Hz | 56.2 pA/√Hz |
 | Bias settling with fast high, to 0.1 % | 335 ns | 526 ns | 209 ns |
-| Lock flag held from, worst of 4 seeds at ÷8 (model) | 2.19 µs | 2.10 µs | 1.94 µs |
+| Lock flag held from, worst of 4 seeds at ÷8 (model) | 2.19 µs | 1.94 µs | 1.94 µs |
 
 The detector's static phase offset is where the loop settles: the divided edge trails the reference by that much at the detector's pins. It was 22.7, 30.0 and 18.2 ps at tt, ss and ff before div and divb got a buffer matched to the detector's clock path and the latch's sampling delay, and it is now 1.7 to 4.3 ps, a spread of 2.6 ps. The buffer raised the detector's estimated noise to 36 to 91 fs, which stays far below the reference's 0.3 ps.
 
@@ -84,11 +84,13 @@ The lock time of a seed is the later of two times from the same cold start: the 
 
 ### Open problems
 
-The tuning chain's noise is the open problem of this design. The bias runs at twenty times its first current behind a 1.2 kHz filter, and the band mirror's diode and legs are twice their first size and drive vbp without a resistor. That brought the chain's current noise into vring at 1 MHz from 1.39 nA/√Hz in the first loop to 51 to 56 pA/√Hz, which the model turns into 0.86 to 1.03 ps of integrated jitter against the 0.4 ps budget of the chain. The band mirror now holds 80 to 85 % of it, and a filter on vbp is ruled out by the DAC's gate leakage (doc/failures.rst).
+The tuning chain's noise is the open problem of this design. The bias runs at twenty times its first current behind a 1.2 kHz filter, and the band mirror's diode and legs are twice their first size and drive vbp without a resistor. That brought the chain's current noise into vring at 1 MHz from 1.39 nA/√Hz in the first loop to 51 to 56 pA/√Hz, which the model turns into 0.87 to 1.04 ps of integrated jitter against the 0.4 ps budget of the chain. The band mirror now holds 80 to 85 % of it, and a filter on vbp is ruled out by the DAC's gate leakage (doc/failures.rst).
 
 The oscillator reaches only 3.53 to 3.62 GHz cold with resistors 15 % high (range_high_cold), and in the crossings run also at ss and 0 °C with nominal resistors and at ff with R and C 15 % high, where the model bench stops because 4.0 GHz lies in no band (doc/crossings.rst). Every other row of the osc, duty and model benches held at the four crossings. With every wire load doubled, every row that is met at 1× is still met (doc/wire2x.rst), and the thinnest margins are lock_time_div6 at ss (1.80 µs) and the loop's settling at ss, whose phase error stayed within 5 ps only from cycle 54 of 72. Both sweeps were first run while designing, as `make crossings` and `make wire2x`, and each file names the commit it was written from. The crossings' osc and duty runs began on commit 8368a9d and their model runs used the lock rule of commit 6a5b6f2; the benches' code did not change in what they measure up to commit a780ea4. `make wire2x` was then run on a clean clone of commit b71f5ae with an empty HOME (30 minutes of wall time, 113 CPU-minutes at `JOBS=6`), gave the same figures in every cell, and wrote the committed doc/wire2x.rst.
 
-The loop bench took 2018, 1871 and 2059 s of CPU at tt, ss and ff in that run, over the 30 minutes a corner above which the specification asks for the two-run form. Part of it is load: the same bench took 1316 to 1434 s in the CI run of commit 7940832, and the doubled-wire sweep shared the machine during the first half of this run. It stands in signoff/pending, as does the CI wall time.
+The loop bench took 1038, 1020 and 1071 s of CPU at tt, ss and ff in the CI run above, within the 30 minutes a corner above which the specification asks for the two-run form, and set the spec rows' 1212 s of wall time. In the clean-clone CI runs of commits a780ea4 and deb9489 the same bench took 1871 to 2345 s and CI took 3930 and 4222 s, with the other benches slower by a like factor. The cause was not traced: the bench's code did not change in what it simulates, and a run of it at tt by signoff sim while designing, beside six other runs, took 1007 s.
+
+The jitter figures in doc/wire2x.rst were made before the buffer's coupling resistors joined the estimate, which raised the model bench's jitter by 0.01 to 0.02 ps at 1× (1.45 to 1.47 ps at ss); the sweep has not been rerun since.
 
 ### Transistor loop and cold start
 
@@ -120,20 +122,20 @@ They need the sign-off command `signoff`, which is installed on the machine and 
 
 | Bench | Cells | Rows | CPU in the CI run |
 |---|---|---|---|
-| osc | bias band dac ring buffer divider | range_low, range_high, band_overlap, fine_step, msb_monotonic, over 16 mismatch seeds | 205, 229 and 578 s at tt, ss and ff |
-| osc_range | the same | range_high_cold, range_low_hot | 36 to 58 s a run, six runs |
-| duty | the same | duty, nominal and 16 mismatch seeds | 197, 197 and 206 s |
-| model | every block | lock_time (÷6, ÷8, ÷10), bandwidth, peaking, jitter, bias_jitter, bias_drift | 728, 742 and 945 s |
-| loop | every block | lock_typical, lock_corners, spur, agreement, power | 2018, 1871 and 2059 s |
-| logic | none (no corners) | logic_failures, logic_cases, logic_reset | 66 s once |
+| osc | bias band dac ring buffer divider | range_low, range_high, band_overlap, fine_step, msb_monotonic, over 16 mismatch seeds | 130, 140 and 364 s at tt, ss and ff |
+| osc_range | the same | range_high_cold, range_low_hot | 23 to 35 s a run, six runs |
+| duty | the same | duty, nominal and 16 mismatch seeds | 124, 120 and 126 s |
+| model | every block | lock_time (÷6, ÷8, ÷10), bandwidth, peaking, jitter, bias_jitter, bias_drift | 456, 452 and 536 s |
+| loop | every block | lock_typical, lock_corners, spur, agreement, power | 1038, 1020 and 1071 s |
+| logic | none (no corners) | logic_failures, logic_cases, logic_reset | 34 s once |
 
-The faults rerun their benches after the spec rows: the model bench with the bias fault took 936 s at tt, and the duty bench with the driver fault 198 s at tt and 223 s at ff, in the same run. The osc bench at ff is over its budget of 360 s on a fully loaded machine and took under 240 s at tt and ss.
+The faults rerun their benches after the spec rows: the model bench with the bias fault took 475, 317 and 315 s at tt, ss and ff, and the duty bench with the driver fault 109, 146 and 103 s, in the same run. The osc bench at ff took 364 s, over its budget of 360 s, because two of its operating points there (the bias at band 0 and one direct check of the DAC) each spend about two minutes in gmin stepping (signoff/pending).
 
 Mismatch in the osc and duty benches is delvtrand on every device at 20 mV/√nfin, where a device longer than the minimum 20 nm counts as a series stack of l/20 nm fins (a DAC unit of 128 fins at 1200 nm counts as 7680). That is how the plan sizes the unit stacks. The osc bench also prints the failure rate that the literal rule on nfin alone would give, which is 67 to 82 % of DACs with a negative MSB step.
 
 The osc bench measures oscillator points on the ring and buffer loaded by the divider and the clock-tree root, and takes the DAC's 1024 currents per band from two operating points and each source's steered current, checked against direct operating points within 0.1 LSB. The duty bench finds the band and code for 3.2 GHz on the same circuit and reads the duty cycle of clk_out over four whole periods for the nominal netlist and each seed at the nominal's code. The model bench measures the band table, the fine slopes near 2.4, 3.2 and 4.0 GHz, the DAC's MSB steps, the detector's offset, noise and metastability window, the tuning chain's noise, settling and drift, and the oscillator's noise sources, then runs the model. The loop bench runs the transistor loop and then the model from the run's own oscillator points, detector offset, preset and 40 ps start, with no noise, and compares the fixed-weight slew (slope up to the first turn-back and cycle of first crossing). The logic bench closes the model around the RTL in Icarus with tuning tables of its own, 18 % band steps spread from 0.65 to 1.5 of typical, and checks the Python copy of the logic against the RTL on every cycle.
 
-Two planted circuit faults come with the benches they are aimed at. tests/faults/bias_bypass_one_fin.patch draws the nbias filter bypass at one fin, so the bias settles in 1.4 to 3.8 µs and lock_time reads 8.4 to 10 µs. tests/faults/buffer_driver_two_fins.patch gives the output driver's pmos two fins, so the duty cycle over the nominal and 16 seeds falls to 44.8 to 46.4 % at tt, 43.1 to 45.1 % at ss and 45.7 to 47.1 % at ff (signoff sim of the duty bench on a patched copy at each corner, while designing). At ss the oscillator start first failed with that slip, so in the CI runs of commits a780ea4 and deb9489 signoff could not count it; a fourth start kick that also sets the buffer's cross-coupled pairs mends that (doc/failures.rst). In the CI run of commit a780ea4 the model bench also stopped on the bias fault at ss and ff, when it went on to measure a loop that had not settled. The model bench now leaves the settled-loop rows without a figure in that case and keeps the lock rows.
+Two planted circuit faults come with the benches they are aimed at, and the CI run above caught both. tests/faults/bias_bypass_one_fin.patch draws the nbias filter bypass at one fin, so the bias settles in 1.4 to 3.8 µs and lock_time reads 7.4 to 7.9 µs at tt and 10 µs, the length of the run, at ss and ff. tests/faults/buffer_driver_two_fins.patch gives the output driver's pmos two fins, so the duty cycle over the nominal and 16 seeds falls to 44.8 to 46.4 % at tt, 43.1 to 45.1 % at ss and 45.7 to 47.1 % at ff. At ss the oscillator start first failed with that slip, so in the CI runs of commits a780ea4 and deb9489 signoff could not count it; a fourth start kick that also sets the buffer's cross-coupled pairs mends that (doc/failures.rst). In the CI run of commit a780ea4 the model bench also stopped on the bias fault at ss and ff, when it went on to measure a loop that had not settled. The model bench now leaves the settled-loop rows without a figure in that case and keeps the lock rows.
 
 ## Layout of the project
 
