@@ -88,7 +88,7 @@ The tuning chain's noise is the open problem of this design. The bias runs at tw
 
 The oscillator reaches only 3.53 to 3.62 GHz cold with resistors 15 % high (range_high_cold), and in the crossings run also at ss and 0 °C with nominal resistors and at ff with R and C 15 % high, where the model bench stops because 4.0 GHz lies in no band (doc/crossings.rst). Every other row of the osc, duty and model benches held at the four crossings. With every wire load doubled, every row that is met at 1× is still met (doc/wire2x.rst), and the thinnest margins are lock_time_div6 at ss (1.80 µs) and the loop's settling at ss, whose phase error stayed within 5 ps only from cycle 54 of 72. Both sweeps were first run while designing, as `make crossings` and `make wire2x`, and each file names the commit it was written from. The crossings' osc and duty runs began on commit 8368a9d and their model runs used the lock rule of commit 6a5b6f2; the benches' code did not change in what they measure up to commit a780ea4. `make wire2x` was then run on a clean clone of commit b71f5ae with an empty HOME (30 minutes of wall time, 113 CPU-minutes at `JOBS=6`), gave the same figures in every cell, and wrote the committed doc/wire2x.rst.
 
-The loop bench took 1038, 1020 and 1071 s of CPU at tt, ss and ff in the CI run above, within the 30 minutes a corner above which the specification asks for the two-run form, and set the spec rows' 1212 s of wall time. In the clean-clone CI runs of commits a780ea4 and deb9489 the same bench took 1871 to 2345 s and CI took 3930 and 4222 s, with the other benches slower by a like factor. The cause was not traced: the bench's code did not change in what it simulates, and a run of it at tt by signoff sim while designing, beside six other runs, took 1007 s.
+The loop bench took 1038, 1020 and 1071 s of CPU at tt, ss and ff in the CI run above, within the 30 minutes a corner above which the specification asks for the two-run form, and set the spec rows' 1212 s of wall time. In the clean-clone CI runs of commits a780ea4 and deb9489 the same bench took 1871 to 2345 s and CI took 3930 and 4222 s, with the other benches slower by a like factor. The cause was not traced: the bench's code did not change in what it simulates, and a run of it at tt by signoff sim while designing, beside other runs, took 1007 s.
 
 The jitter figures in doc/wire2x.rst were made before the buffer's coupling resistors joined the estimate, which raised the model bench's jitter by 0.01 to 0.02 ps at 1× (1.45 to 1.47 ps at ss); the sweep has not been rerun since.
 
