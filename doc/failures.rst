@@ -158,4 +158,4 @@ In the first clean-clone CI run with the two circuit faults (commit a780ea4), ne
 Coupling resistors left out of the jitter estimate
 --------------------------------------------------
 
-The first jitter estimate read .noise of the buffer's transistors only, and put the two 200 kΩ coupling resistors at about 0.1 ps from kT/C on the 4 fF input node with the ring's full swing. The gates behind the coupling capacitors swing less and more slowly than the ring, so the same noise voltage moves their crossings further. The estimate now reads each resistor's noise voltage at its free gate with .noise and divides it by the gate's slew as the amplifier's output crosses mid-rail. The buffer's share at ss rose from 0.23 to 0.30 ps and the estimated jitter from 1.45 to 1.47 ps (model bench runs at tt, ss and ff made by signoff sim while designing).
+The first jitter estimate read .noise of the buffer's transistors only, and put the two 200 kΩ coupling resistors at about 0.1 ps from kT/C on the 4 fF input node with the ring's full swing. The gates behind the coupling capacitors swing less and more slowly than the ring, so the same noise voltage moves their crossings further. The estimate now reads each resistor's noise voltage at its free gate with .noise and divides it by the gate's slew as the amplifier's output crosses mid-rail. The buffer's share at ss rose from 0.23 ps (make jitter on a clean clone of commit a780ea4) to 0.30 ps (make jitter on a clean clone of commit 53544fb), and the estimated jitter at ss from 1.45 ps to 1.47 ps (clean-clone CI runs of commits a780ea4 and c86255f).

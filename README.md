@@ -76,7 +76,7 @@ The jitter row is an estimate from simulated sensitivities and device noise, bec
 3. These sources join the edge model's plant as frequency noise and edge-time noise, and the model runs the closed loop with its bit-exact copy of the logic, the detector's estimated noise, the reference's 0.3 ps rms and the loop's own bang-bang dither and ΣΔ pattern, from a cold start with a fixed seed. model.jitter_ps is the output's integrated jitter from 10 kHz to 200 MHz over 2^20 reference cycles.
 4. Each oscillator source's share goes through the rejection that the model measures with frequency modulation at the settled gain, so the loop's suppression is its own and not a first-order high-pass. The reference, detector and dither shares come from runs with every random source off, then the detector's and the reference's noise added in turn. The dither record has no random source.
 
-The shares come from separate runs and from the measured rejection, so they need not add up exactly to the total. The coupling resistors were left out at first on a kT/C estimate of about 0.1 ps, which took the ring's full swing at the gate. The gates see an attenuated, slower swing, and counted at their own slew the resistors take the buffer's share at ss from 0.23 to 0.30 ps (model bench runs at tt, ss and ff made by signoff sim while designing). The ÷6 and ÷10 lock runs reuse the noise measured at 3.2 GHz, scaled by the larger of f/3.2 GHz and its square.
+The shares come from separate runs and from the measured rejection, so they need not add up exactly to the total. The coupling resistors were left out at first on a kT/C estimate of about 0.1 ps, which took the ring's full swing at the gate. The gates see an attenuated, slower swing, and counted at their own slew the resistors take the buffer's share at ss from 0.23 to 0.30 ps (make jitter on clean clones of commits a780ea4 and 53544fb). The ÷6 and ÷10 lock runs reuse the noise measured at 3.2 GHz, scaled by the larger of f/3.2 GHz and its square.
 
 ### Lock time
 
@@ -90,7 +90,7 @@ The oscillator reaches only 3.53 to 3.62 GHz cold with resistors 15 % high (rang
 
 The loop bench took 1038, 1020 and 1071 s of CPU at tt, ss and ff in the CI run above, within the 30 minutes a corner above which the specification asks for the two-run form, and set the spec rows' 1212 s of wall time. In the clean-clone CI runs of commits a780ea4 and deb9489 the same bench took 1871 to 2345 s and CI took 3930 and 4222 s, with the other benches slower by a like factor. The cause was not traced: the bench's code did not change in what it simulates, and a run of it at tt by signoff sim while designing, beside other runs, took 1007 s.
 
-The jitter figures in doc/wire2x.rst were made before the buffer's coupling resistors joined the estimate, which raised the model bench's jitter by 0.01 to 0.02 ps at 1× (1.45 to 1.47 ps at ss); the sweep has not been rerun since.
+The jitter figures in doc/wire2x.rst were made before the buffer's coupling resistors joined the estimate, which raised the model bench's jitter by 0.01 to 0.02 ps at 1× (1.45 to 1.47 ps at ss, clean-clone CI runs of commits a780ea4 and c86255f); the sweep has not been rerun since.
 
 ### Transistor loop and cold start
 
