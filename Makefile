@@ -7,7 +7,7 @@ export TMPDIR := /tmp
 
 .PHONY: all venv kit loop pytest signoff pending test clean
 
-all: venv kit cosim synth
+all: venv kit cosim flow
 
 venv: $(VENV)/.installed
 $(VENV)/.installed: requirements.txt
@@ -55,6 +55,18 @@ JOBS ?= 6
 tuning: venv
 	$(PY) doc/plot_tuning.py $(foreach corner,tt ss ff,build/signoff/wootick/spec/osc/$(corner)) doc/tuning.png
 
+
+# the routed logic drawn from the flow's GDS, with the klayout module of PYTHON_EXE
+.PHONY: layout record datasheet
+layout: flow
+	$(PYTHON_EXE) doc/plot_layout.py build/flow doc/logic_layout.png
+
+# record copies the values and table of the last whole make signoff into doc/record
+record: venv
+	$(PY) -m wootick.datasheet record
+
+datasheet: venv
+	$(PY) -m wootick.datasheet build
 
 crossings: all
 	$(PY) -m wootick.sweep crossings --out build/crossings --jobs $(JOBS)

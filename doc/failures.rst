@@ -159,3 +159,8 @@ Coupling resistors left out of the jitter estimate
 --------------------------------------------------
 
 The first jitter estimate read .noise of the buffer's transistors only, and put the two 200 kΩ coupling resistors at about 0.1 ps from kT/C on the 4 fF input node with the ring's full swing. The gates behind the coupling capacitors swing less and more slowly than the ring, so the same noise voltage moves their crossings further. The estimate now reads each resistor's noise voltage at its free gate with .noise and divides it by the gate's slew as the amplifier's output crosses mid-rail. The buffer's share at ss rose from 0.23 ps (make jitter on a clean clone of commit a780ea4) to 0.30 ps (make jitter on a clean clone of commit 53544fb), and the estimated jitter at ss from 1.45 ps to 1.47 ps (clean-clone CI runs of commits a780ea4 and c86255f).
+
+Logic missed setup by 1.6 ns at the slow corner
+-----------------------------------------------
+
+The first run of the kit's stock flow on the loop logic left a setup slack of -1.57 ns at the slow corner (SS Liberty, 0.63 V, 100 °C), with the route clean and hold met. The flow's synthesis maps every adder to a chain of full-adder cells and flattens the design before mapping, so the two loop steps, which are computed for both values of early so that early only selects at the end, were merged and early went in at the head of an 18-bit ripple carry. The path from early then ran 2.9 ns after its 1.25 ns input delay. The flow now leaves the adders to abc, which maps them for the 2.5 ns period, and keeps the two loop steps whole, as the first synthesis script did. The slack became +0.31 ns at the slow corner and +0.74 ns at the fast one. With the adders left to abc but the loop steps flattened, it was +0.07 ns. All three are scratch runs of the flow while designing, timed one corner at a time with the bench's own script.

@@ -1,15 +1,17 @@
-.subckt pll vdd vss en fast ref early div divb clk_out t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 l0 l1 l2 l3 l4 h0 h1 g1 g2 g3 g4 g5 g6 g7 s0 s1
+.subckt pll vdd_bias vdd_band vdd_dac vdd_buffer vdd_divider vdd_bbpd vss en fast ref early div divb clk_out t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 l0 l1 l2 l3 l4 h0 h1 g1 g2 g3 g4 g5 g6 g7 s0 s1
+
+* one supply pin a block, joined in the phy, so that each block's current can be read
 
 * tuning chain
-xbias vdd vss en fast nbias bias
-xband vdd vss nbias g1 g2 g3 g4 g5 g6 g7 vbp band
-xdac vdd vss vbp t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 l0 l1 l2 l3 l4 h0 h1 vring dac
+xbias vdd_bias vss en fast nbias bias
+xband vdd_band vss nbias g1 g2 g3 g4 g5 g6 g7 vbp band
+xdac vdd_dac vss vbp t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 l0 l1 l2 l3 l4 h0 h1 vring dac
 xring vring vss p n ring
 
 * output and feedback
-xbuffer vdd vss p n clk_out buffer
-xdivider vdd vss clk_out s0 s1 div divb divider
-xbbpd vdd vss ref div divb early bbpd
+xbuffer vdd_buffer vss p n clk_out buffer
+xdivider vdd_divider vss clk_out s0 s1 div divb divider
+xbbpd vdd_bbpd vss ref div divb early bbpd
 
 * wires between blocks
 Cwnbias nbias vss {wire_block_ff*1f}

@@ -117,6 +117,59 @@ def test_garbled_print_fails():
         tuning.read_prints("i(vhold) = nan\n", ["i(vhold)"])
 
 
+# operating point starts
+
+def write_nodes(path, nodes, value):
+    path.write_text("".join(f".nodeset v({node}) = {value}\n" for node in nodes))
+
+
+def test_state_start_takes_each_source_from_its_own_state(tmp_path):
+    nodes = ["vbp", "xdac.cell_t3", "xdac.t3b", "xdac.cell_l4", "xdac.l4b", "xdac.l4d"]
+    write_nodes(tmp_path / "nodeset_b2_off.ns", nodes, "0.1")
+    write_nodes(tmp_path / "nodeset_b2_on.ns", nodes, "0.2")
+    state = tuning.decode(2, 0)
+    assert state["l4"] == 1 and state["t3"] == 0
+    start = tuning.read_nodes(tuning.state_start(tmp_path, 2, state, tmp_path / "mix.ns"))
+    assert start == {"vbp": "0.1", "xdac.cell_t3": "0.1", "xdac.t3b": "0.1",
+                     "xdac.cell_l4": "0.2", "xdac.l4b": "0.2", "xdac.l4d": "0.2"}
+
+
+def test_state_start_needs_both_states(tmp_path):
+    write_nodes(tmp_path / "nodeset_b2_off.ns", ["vbp"], "0.4")
+    assert tuning.state_start(tmp_path, 2, tuning.decode(2, 0), tmp_path / "mix.ns") is None
+
+
+def test_neighbour_start_frees_the_legs_that_switch(tmp_path):
+    nodes = [f"xband.{kind}{leg}" for kind in ("leg", "stack", "off", "on") for leg in range(1, 8)] + ["nbias"]
+    write_nodes(tmp_path / "nodeset_b1_off.ns", nodes, "0.1")
+    write_nodes(tmp_path / "nodeset_b5_off.ns", nodes, "0.5")
+    start = tuning.read_nodes(tuning.neighbour_start(tmp_path, 2, tmp_path / "b2.ns"))
+    assert set(start.values()) == {"0.1"}
+    assert set(nodes) - set(start) == {"xband.leg2", "xband.stack2", "xband.off2", "xband.on2"}
+    (tmp_path / "empty").mkdir()
+    assert tuning.neighbour_start(tmp_path / "empty", 2, tmp_path / "none.ns") is None
+
+
+def test_a_point_that_fails_from_scratch_retries_from_its_fallback(tmp_path, monkeypatch):
+    (tmp_path / "kit.sp").write_text("")
+    monkeypatch.setattr(tuning, "KIT", tmp_path / "kit.sp")
+    decks = []
+
+    def run(deck, log):
+        decks.append(Path(deck).read_text())
+        if len(decks) == 1:
+            raise tuning.TuningError("no convergence")
+        return "converged"
+
+    monkeypatch.setattr(tuning, "run_ngspice", run)
+    env = {"SIGNOFF_HEADER": "header.sp", "SIGNOFF_NETLIST": "cells.sp", "SIGNOFF_VDD": "0.7"}
+    fallback = tmp_path / "start.ns"
+    text = tuning.solve_dc(env, tmp_path, "point", 2, 0.33, 0, None, None, fallback, None, probes=False)
+    assert text == "converged" and len(decks) == 2
+    assert f".include {fallback}" not in decks[0] and f".include {fallback}" in decks[1]
+    assert all(f".options {tuning.TOLERANCES[0]}" in deck for deck in decks)
+
+
 # bench arithmetic
 
 def ideal_currents(lsb=1e-6, base=1e-3):

@@ -6,18 +6,18 @@ Run under signoff (command bench), which sets SIGNOFF_HEADER, SIGNOFF_NETLIST, S
 import hashlib
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from wootick import logic, measure, model, tuning
+from wootick import flow, logic, measure, model, tuning
 from wootick.detector import detector_offset, reference_source
 from wootick.ngspice import BenchError, environment, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 F_REF = 400e6
+BLOCKS = ("bias", "band", "dac", "buffer", "divider", "bbpd")
 T_REF = 1 / F_REF
 RATIO = 8
 F_TARGET = RATIO * F_REF
@@ -85,8 +85,8 @@ def deck(env, folder, name, band, code, stop, ref_start=None, release=None, star
              f".include {ROOT / 'spice/pll.sp'}",
              f".include {kit}",
              "",
-             "* supplies: the ip, the reference buffer and the clock-tree root apart",
-             f"vsupply vdd 0 {vdd}",
+             "* supplies: each block of the ip, the reference buffer and the clock-tree root apart",
+             *[f"vsupply_{block} vdd_{block} 0 {vdd}" for block in BLOCKS],
              f"vrefsupply vdd_ref 0 {vdd}",
              f"vtreesupply vdd_tree 0 {vdd}",
              "ven en 0 {vdd}",
@@ -101,7 +101,7 @@ def deck(env, folder, name, band, code, stop, ref_start=None, release=None, star
               "* clock-tree root on the output",
               "xtree clk_out vdd_tree 0 tree_in BUFx12f_ASAP7_75t_L",
               "ctree tree_in 0 5f", "",
-              "xpll vdd 0 en fast ref early div divb clk_out " + " ".join(PLL_PORTS) + " pll", ""]
+              "xpll " + " ".join(f"vdd_{block}" for block in BLOCKS) + " 0 en fast ref early div divb clk_out " + " ".join(PLL_PORTS) + " pll", ""]
 
     lines += ["* logic", f".model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p",
               f".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=10p t_fall=10p",
@@ -131,7 +131,7 @@ def deck(env, folder, name, band, code, stop, ref_start=None, release=None, star
     lines.append("+ [" + " ".join(OUTPUTS) + "] bridge_out")
     lines.append("")
 
-    saved = ["v(ref)", "v(div)", "v(clk_out)", "i(vsupply)"] + [f"v({net})" for net in OUTPUTS[len(CONTROLS):]]
+    saved = ["v(ref)", "v(div)", "v(clk_out)", *[f"i(vsupply_{block})" for block in BLOCKS]] + [f"v({net})" for net in OUTPUTS[len(CONTROLS):]]
     if start is not None:
         lines.append(f".include {start}")
     # dynamic nodes of the divider and detector float at the operating point without a shunt. fast is
@@ -162,7 +162,7 @@ def start_state(folder):
     """The settled run's node voltages as .ic lines, less the nets that sources drive and the dac's own nodes.
 
     The dac is solved again at the new code against the held vbp, so a unit that changes state does not kick vbp."""
-    driven = {"vdd", "vdd_ref", "vdd_tree", "en", "ref_source", "reset", "run", *CONTROLS, *OUTPUTS}
+    driven = {*[f"vdd_{block}" for block in BLOCKS], "vdd_ref", "vdd_tree", "en", "ref_source", "reset", "run", *CONTROLS, *OUTPUTS}
     kept = []
     for line in (folder / "snapshot.ic").read_text().splitlines():
         found = re.match(r"\.ic v\(([^)]+)\) = (\S+)$", line)
@@ -380,15 +380,6 @@ def agreement(errors, words, band, code, f_free, hz_per_code, offset):
     print(f"step_error_pct = {step_error_pct(measured, modelled):.2f}")
 
 
-def logic_power_mw():
-    done = subprocess.run([sys.executable, str(ROOT / "syn/logic_power.py"), "power", str(ROOT / "build/logic")],
-                          capture_output=True, text=True)
-    found = re.search(r"^logic_power_mw = (\S+)$", done.stdout, re.M)
-    if done.returncode != 0 or not found:
-        raise BenchError(f"logic power from OpenSTA failed: {done.stderr.strip()[-300:]}")
-    return float(found[1])
-
-
 def main():
     sys.stdout.reconfigure(line_buffering=True)
     env = environment()
@@ -444,15 +435,20 @@ def main():
     t = wave["time"]
     span = (t >= first) & (t <= last)
     duty = measure.duty_pct(t[span], wave["v(clk_out)"][span], vdd / 2)
-    analog_mw = measure.power_mw(t, wave["i(vsupply)"], vdd, first, last)
-    digital_mw = logic_power_mw()
+    block_mw = {block: measure.power_mw(t, wave[f"i(vsupply_{block})"], vdd, first, last) for block in BLOCKS}
+    analog_mw = sum(block_mw.values())
+    try:
+        digital_mw = flow.logic_power_mw(log=folder / "logic_power.log")
+    except flow.FlowError as error:
+        raise BenchError(f"logic power: {error}") from None
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     print(f"phase at the first edge {errors[0]:.2f} ps, worst in the last {LOCK_WINDOW} cycles {worst:.2f} ps")
     print(f"divided edges per reference cycle exact: {bool(np.all(counts[window.start:cycles - 1] == 1))}; "
           f"output edges per divided edge exact: {bool(np.all(fast_window == RATIO))}")
     print(f"logic lock flag at the end of the run: {int(np.interp(last, wave['time'], wave['v(lock)']) > vdd / 2)}")
-    print(f"supply power of the locked window {analog_mw:.3f} mW, logic power from OpenSTA {digital_mw:.3f} mW")
+    print(f"supply power of the locked window {analog_mw:.3f} mW, logic power {digital_mw:.3f} mW from OpenSTA on the routed "
+          f"logic with its parasitics at the typical corner, 400 MHz, early toggling on {flow.EARLY_ACTIVITY:.0%} of cycles")
     print(f"free_running_ghz = {f_free / 1e9:.6f}")
     print(f"preset_band = {band}")
     print(f"preset_code = {code}")
@@ -462,6 +458,9 @@ def main():
     print(f"slew_ps_per_cycle = {slew:.4f}")
     print(f"duty_pct = {duty:.3f}")
     print(f"spur_dbc = {spur:.2f}")
+    for block, power in block_mw.items():
+        print(f"power_{block}_mw = {power:.4f}")
+    print(f"power_logic_mw = {digital_mw:.4f}")
     print(f"power_mw = {analog_mw + digital_mw:.4f}")
     print(f"locked = {int(locked)}")
 

@@ -40,6 +40,8 @@ WEIGHTS = {**{name: 32 for name in THERMOMETER}, **{name: 1 << index for index, 
 STEER = {**{name: f"n.xdac.nswitch_{name}" for name in THERMOMETER},
          **{name: f"n.xdac.nsteer_{name}" for name in BINARY + HALF}}
 BASE = "n.xdac.nbase"
+SOURCE_NODE = re.compile(r"xdac\.(?:cell_)?([tlh]\d+)[bd]?$")
+LEG_NODE = re.compile(r"xband\.(?:leg|stack|off|on)(\d)$")
 
 # tight tolerances because one lsb is near 1e-4 of the output current, then looser sets for the
 # rare operating point that none of ngspice's homotopies reach under the first (ss, code 1023)
@@ -269,22 +271,20 @@ def bias_state(env, folder, band, netlist=None):
 
     The oscillator decks need rshunt for the divider's dynamic nodes, and 1 Gohm on nbias behind the
     bias filter's megohms would move it by millivolts. The bias is therefore solved here without
-    rshunt and held through the oscillator's operating point, and the slow filter keeps it there."""
+    rshunt and held through the oscillator's operating point, and the slow filter keeps it there.
+    A band whose operating point ngspice cannot find from scratch starts from the nearest band solved."""
     folder = Path(folder)
     key = hashlib.sha256(str(netlist or env["SIGNOFF_NETLIST"]).encode()).hexdigest()[:8]
     state = folder / f"bias_{key}_b{band}.ic"
     if not state.exists():
         name = f"bias_{key}_b{band}"
         nodeset = folder / f"nodeset_b{band}_off.ns"
-        for attempt, tolerances in enumerate(TOLERANCES):
-            path = dc_deck(env, folder, name, band, VRING_GUESS, 0, netlist, nodeset if nodeset.exists() else None,
-                           folder / f"{name}.op", probes=False, tolerances=tolerances)
-            try:
-                run_ngspice(path, folder / f"{name}.log")
-                break
-            except TuningError:
-                if attempt == len(TOLERANCES) - 1:
-                    raise
+        if nodeset.exists():
+            start, fallback = nodeset, None
+        else:
+            start, fallback = None, neighbour_start(folder, band, folder / f"{name}.ns")
+        solve_dc(env, folder, name, band, VRING_GUESS, 0, netlist, start, fallback, folder / f"{name}.op",
+                 probes=False)
         kept = []
         for line in (folder / f"{name}.op").read_text().splitlines():
             found = re.match(r"\.ic v\(([^)#]+)\) = (\S+)$", line)
@@ -367,7 +367,9 @@ def dc_deck(env, folder, name, band, vring_v, on, netlist=None, nodeset=None, sn
     lines += CHAIN
     if nodeset is not None:
         lines.append(f".include {nodeset}")
-    lines += [f".options {tolerances}", ".control", "set numdgt=15", "op",
+    # the transient op is off, because on these decks it failed (timestep too small) after some 45 s even
+    # where a plain operating point exists
+    lines += [f".options {tolerances}", ".control", "set numdgt=15", "optran 1 1 1 0 10u 0", "op",
               "print i(vhold) v(vbp)"]
     if probes:
         lines += [f"print @{BASE}[ideff]"] + [f"print @{STEER[net]}[ideff]" for net in DAC_CONTROLS]
@@ -411,25 +413,77 @@ def nodeset_from(snapshot, out_path):
     Path(out_path).write_text("\n".join(kept) + "\n")
 
 
+def read_nodes(path):
+    """Node voltages of a snapshot (.ic lines) or a nodeset file, by node name."""
+    return dict(re.findall(r"(?m)^\.(?:ic|nodeset) v\(([^)#]+)\) = (\S+)$", Path(path).read_text()))
+
+
+def write_nodeset(nodes, out_path):
+    Path(out_path).write_text("".join(f".nodeset v({node}) = {value}\n" for node, value in nodes.items()))
+    return Path(out_path)
+
+
+def neighbour_start(folder, band, out_path):
+    """Nodeset for the bias at a band from the nearest band already solved in the folder, or None.
+
+    The nodes of every leg that the two bands switch differently are left free."""
+    folder = Path(folder)
+    solved = [other for other in range(BANDS) if other != band and (folder / f"nodeset_b{other}_off.ns").exists()]
+    if not solved:
+        return None
+    other = min(solved, key=lambda other: abs(other - band))
+    ours, theirs = decode(band, 0), decode(other, 0)
+    switched = {net[1:] for net in BAND_CONTROLS if ours[net] != theirs[net]}
+    nodes = read_nodes(folder / f"nodeset_b{other}_off.ns")
+    return write_nodeset({node: value for node, value in nodes.items()
+                          if not ((leg := LEG_NODE.match(node)) and leg[1] in switched)}, out_path)
+
+
+def state_start(folder, band, on, out_path):
+    """Nodeset for a mix of sources on and off from the band's two operating points, or None.
+
+    Each source's own nodes come from the point with every source in its state, and the shared nodes
+    from the point with all off."""
+    extremes = [Path(folder) / f"nodeset_b{band}_{tag}.ns" for tag in ("off", "on")]
+    if not all(path.exists() for path in extremes):
+        return None
+    nodes, all_on = (read_nodes(path) for path in extremes)
+    for node in nodes:
+        source = SOURCE_NODE.match(node)
+        if source and on[source[1]]:
+            nodes[node] = all_on[node]
+    return write_nodeset(nodes, out_path)
+
+
+def solve_dc(env, folder, name, band, vring_v, on, netlist, start, fallback, snapshot, probes):
+    """Log of the first run of a dc deck that converges, trying each tolerance set from start and then from fallback.
+
+    A start of None leaves ngspice to find the point from scratch."""
+    tries = [(tolerances, nodeset) for tolerances in TOLERANCES
+             for nodeset in ([start] if fallback is None else [start, fallback])]
+    for attempt, (tolerances, nodeset) in enumerate(tries):
+        path = dc_deck(env, folder, name, band, vring_v, on, netlist, nodeset, snapshot, probes, tolerances)
+        try:
+            return run_ngspice(path, Path(folder) / f"{name}.log")
+        except TuningError:
+            if attempt == len(tries) - 1:
+                raise
+
+
 def operating_point(env, folder, name, band, vring_v, on, netlist=None, probes=True):
     """Runs one dc deck and returns i(vhold), v(vbp) and, with probes, the current each source steers into vring.
 
     An operating point with every source on or off leaves a nodeset for the same state, because ngspice
-    otherwise reaches it only by gmin stepping, some 260 iterations."""
+    otherwise reaches it only by gmin stepping, some 260 iterations. Any other state that ngspice cannot
+    find from scratch starts from a mix of those two nodesets."""
     folder = Path(folder)
     tag = None if isinstance(on, dict) else f"b{band}_{'on' if on else 'off'}"
     nodeset = folder / f"nodeset_{tag}.ns" if tag else None
     fresh = nodeset is None or not nodeset.exists()
     snapshot = folder / f"{name}.ic" if tag and fresh else None
-    for attempt, tolerances in enumerate(TOLERANCES):
-        path = dc_deck(env, folder, name, band, vring_v, on, netlist, None if fresh else nodeset, snapshot, probes,
-                       tolerances)
-        try:
-            text = run_ngspice(path, folder / f"{name}.log")
-            break
-        except TuningError:
-            if attempt == len(TOLERANCES) - 1:
-                raise
+    fallback = state_start(folder, band, on, folder / f"{name}.ns") if tag is None else None
+    text = solve_dc(env, folder, name, band, vring_v, on, netlist, None if fresh else nodeset, fallback, snapshot,
+                    probes)
     names = ["i(vhold)", "v(vbp)"]
     if probes:
         names += [f"@{BASE}[ideff]"] + [f"@{STEER[net]}[ideff]" for net in DAC_CONTROLS]

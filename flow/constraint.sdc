@@ -1,0 +1,28 @@
+# times in ps, loads in fF
+current_design wootick_logic
+
+create_clock -name ref_clk -period 2500 [get_ports ref_clk]
+
+# the top of the highest band at ff is 4.56 GHz, so at divide-by-6 the divided clock stays under 1 GHz
+create_clock -name div -period 1000 [get_ports div]
+
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+set data_inputs [delete_from_list [all_inputs] [get_ports {ref_clk div}]]
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_L -pin Y $data_inputs
+set_load 1.0 [all_outputs]
+
+# the detector retimes early on the falling edge of ref
+set_input_delay 1250 -clock ref_clk [get_ports early]
+set_input_delay 1000 -clock ref_clk [get_ports {psel penable pwrite paddr* pwdata*}]
+set_input_delay 0 -clock ref_clk [get_ports {preset_* div_sel* hold rst_n}]
+set_output_delay 0 -clock ref_clk [all_outputs]
+
+# gray count into the falling-edge capture: each bit within one divided period, no hold relation
+set_max_delay 1000 -ignore_clock_latency -from [get_clocks div] -to [get_clocks ref_clk]
+set_false_path -hold -from [get_clocks div] -to [get_clocks ref_clk]
+
+# hold and the release of rst_n reach the logic through two-stage synchronisers
+set_max_delay 2500 -ignore_clock_latency -from [get_ports {hold rst_n}]
+set_false_path -hold -from [get_ports {hold rst_n}]

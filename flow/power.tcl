@@ -1,0 +1,20 @@
+set results $::env(FLOW_RESULTS)
+set platform $::env(FLOW_HOME)/platforms/asap7
+
+read_lef $platform/lef/asap7_tech_1x_201209.lef
+read_lef $platform/lef/asap7sc7p5t_28_L_1x_220121a.lef
+foreach lib [regexp -all -inline {\S+} $::env(FLOW_LIBS)] { read_liberty $lib }
+read_db $results/6_final.odb
+
+# in lock both clocks run at the 400 MHz reference
+create_clock -name ref_clk -period 2500 [get_ports ref_clk]
+create_clock -name div -period 2500 [get_ports div]
+set_propagated_clock [all_clocks]
+set_load 1.0 [all_outputs]
+read_spef $results/6_final.spef
+
+# transitions per reference cycle: early is a random decision in lock, and the other inputs are static
+set_power_activity -input_ports [delete_from_list [all_inputs] [get_ports {ref_clk div early}]] -activity 0.0
+set_power_activity -input_ports [get_ports early] -activity $::env(FLOW_EARLY_ACTIVITY) -duty 0.5
+
+report_power -digits 6

@@ -1,0 +1,88 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from wootick import datasheet
+
+CASES = Path(__file__).parent / "cases" / "record"
+
+
+def built(tmp_path, record=CASES):
+    target = tmp_path / "datasheet.md"
+    datasheet.build(record, target)
+    return target.read_text()
+
+
+def row(text, name):
+    found = [line for line in text.splitlines() if line.startswith(f"| {name} |")]
+    assert len(found) == 1, name
+    return [cell.strip() for cell in found[0].strip("|").split("|")]
+
+
+def test_rows_carry_worst_value_margin_and_status(tmp_path):
+    text = built(tmp_path)
+    cells = row(text, "range_high")
+    assert cells[3:6] == ["4.29", "3.95", "4.56"]
+    assert cells[6] == "-0.05"
+    assert cells[8] == "missed"
+
+    cells = row(text, "duty")
+    assert cells[3:6] == ["51.5", "52.5", ""]
+    assert cells[6] == "0.5"
+    assert cells[8] == "met"
+
+
+def test_a_row_without_a_recorded_run_prints_no_figure(tmp_path):
+    cells = row(built(tmp_path), "jitter")
+    assert cells[3:7] == ["", "", "", ""]
+    assert cells[8] == "no recorded figure"
+
+
+def test_power_by_block_and_flow_corners(tmp_path):
+    text = built(tmp_path)
+    assert "| Total | 3.400 mW |" in text
+    assert "| slow (SS Liberty) | 0.324 ns | 0.041 ns |" in text
+    assert "| ÷6 | 00 | 2.4 GHz | 4.8 Gb/s | 1.80 µs |" in text
+    assert "| ÷10 | 10 | 4.0 GHz | 8.0 Gb/s | no recorded figure |" in text
+
+
+def test_a_record_that_does_not_say_it_is_generated_fails(tmp_path):
+    record = tmp_path / "record"
+    shutil.copytree(CASES, record)
+    values = record / "values.csv"
+    values.write_text("\n".join(values.read_text().splitlines()[1:]) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match="generated"):
+        built(tmp_path, record)
+
+
+def test_a_missing_record_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no record"):
+        built(tmp_path, tmp_path / "none")
+
+
+def test_an_unknown_corner_fails(tmp_path):
+    record = tmp_path / "record"
+    shutil.copytree(CASES, record)
+    with open(record / "values.csv", "a") as handle:
+        handle.write("spur,fs,-70,dBc,schematic\n")
+    with pytest.raises(datasheet.DatasheetError, match="corner"):
+        built(tmp_path, record)
+
+
+def test_the_bench_figures_need_every_block(tmp_path):
+    run = tmp_path / "run"
+    (run / "spec/loop/tt").mkdir(parents=True)
+    (run / "spec/flow/tt").mkdir(parents=True)
+    (run / "spec/loop/tt/command.log").write_text("".join(f"power_{block}_mw = 0.1\n" for block in datasheet.BLOCK_POWER[:-1]))
+    (run / "spec/flow/tt/command.log").write_text(
+        "slow corner (SS Liberty): setup slack 0.3 ns, hold slack 0.04 ns, 0 slew, capacitance or fanout violations\n"
+        "fast corner (FF Liberty): setup slack 0.7 ns, hold slack 0.01 ns, 0 slew, capacitance or fanout violations\n")
+    with pytest.raises(datasheet.DatasheetError, match="logic"):
+        datasheet.bench_figures(run)
+
+    with open(run / "spec/loop/tt/command.log", "a") as handle:
+        handle.write("power_logic_mw = 0.4\n")
+    figures = datasheet.bench_figures(run)
+    assert ("hold_slack_fast", "FF", "0.01", "ns") in figures
+    assert len(figures) == len(datasheet.BLOCK_POWER) + 4

@@ -108,12 +108,16 @@ The lock transient of the first loop at tt (schematic, clean-clone CI run of com
 
 | Command | What it does |
 |---|---|
-| `make loop CORNER=tt` | Builds the cosim library, the kit views and the synthesised logic, then runs the closed-loop bench at one corner (tt, ss or ff) and prints lock, duty cycle, spur and power |
+| `make loop CORNER=tt` | Builds the cosim library, the kit views and the routed logic, then runs the closed-loop bench at one corner (tt, ss or ff) and prints lock, duty cycle, spur and power |
 | `make model MODE=div8` | Runs the edge-by-edge model with cocotb driving the logic in Icarus from reset (also div6 and div10), prints the duration of each phase and the lock flag, and draws doc/cold_start.png for div8 |
 | `make jitter CORNER=ss` | Runs the model bench at one corner and prints the estimated integrated random jitter, its band and each source's share from the bench's phase-noise profile. At ss it redraws doc/phase_noise.png |
 | `make wire2x` | Reruns the osc, duty and model benches at every corner and the loop bench at ss, at the estimated wire loads and at twice them, and writes doc/wire2x.rst (about 2 CPU-hours and 30 minutes at `JOBS=6` runs at a time on an otherwise idle machine) |
 | `make crossings` | Runs the osc, duty and model benches at the crossings of the specification's ranges and writes doc/crossings.rst (about 1.5 CPU-hours) |
 | `make tuning` | Draws doc/tuning.png from the osc bench's folders of the last `make signoff` |
+| `make flow` | Runs the kit's stock OpenROAD flow (ORFS at $FLOW_HOME) on the loop logic into build/flow, on every core (about 7 minutes on eight) |
+| `make layout` | Draws doc/logic_layout.png from build/flow's GDS with the klayout module of $PYTHON_EXE |
+| `make record` | Copies the values and table of the last whole `make signoff` into doc/record, with the commit and verdict |
+| `make datasheet` | Builds doc/datasheet.md from doc/record, the register and port tables of rtl/README.md and the plots |
 | `make test` | What CI runs: build from source, pytest, `signoff run signoff/wootick.toml` whole, and a print of signoff/pending |
 
 They need the sign-off command `signoff`, which is installed on the machine and is not part of this project. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending, the verdict is SIGNOFF OPEN. The tools used are ngspice 45 with the kit's BSIM-CMG OSDI model, Verilator, Icarus Verilog, Yosys with read_slang and OpenSTA, all on the machine. Python packages (numpy, scipy, matplotlib, pytest, numba, cocotb) are installed from PyPI into build/venv by the Makefile.
@@ -128,6 +132,7 @@ They need the sign-off command `signoff`, which is installed on the machine and 
 | model | every block | lock_time (÷6, ÷8, ÷10), bandwidth, peaking, jitter, bias_jitter, bias_drift | 456, 452 and 536 s |
 | loop | every block | lock_typical, lock_corners, spur, agreement, power | 1038, 1020 and 1071 s |
 | logic | none (no corners) | logic_failures, logic_cases, logic_reset | 34 s once |
+| flow | none (no corners) | setup_slack, hold_slack, route_violations | |
 
 The faults rerun their benches after the spec rows: the model bench with the bias fault took 475, 317 and 315 s at tt, ss and ff, and the duty bench with the driver fault 109, 146 and 103 s, in the same run. The osc bench at ff took 364 s, over its budget of 360 s, because two of its operating points there (the bias at band 0 and one direct check of the DAC) each spend about two minutes in gmin stepping (signoff/pending).
 
@@ -144,7 +149,7 @@ Two planted circuit faults come with the benches they are aimed at, and the CI r
 | spice/ | One subcircuit a block, and pll.sp, which wires them with the wire loads |
 | rtl/ | Loop logic and the d_cosim wrapper (rtl/README.md has the registers, states and vector tables) |
 | wootick/ | Measurement code, the edge-by-edge model with its Python copy of the logic, and the benches |
-| syn/ | Synthesis and logic power |
+| flow/ | The OpenROAD flow's configuration, constraints (ps), pin plan and timing and power scripts, run by flow/run.sh |
 | signoff/ | The configuration, the locked limits and the pending list |
 | tests/ | pytest tests, the cocotb logic bench (tests/cocotb), planted faults (tests/faults) and inputs written here (tests/cases) |
-| doc/ | Design review findings, design failures, the recorded crossings and doubled-wire runs, and the plots with their generators |
+| doc/ | The datasheet and its record (doc/record), design review findings, design failures, the recorded crossings and doubled-wire runs, and the plots with their generators |
