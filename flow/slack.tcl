@@ -1,11 +1,5 @@
 # one corner a session, because the flow's own metrics mix corners
-set results $::env(FLOW_RESULTS)
-set platform $::env(FLOW_HOME)/platforms/asap7
-
-read_lef $platform/lef/asap7_tech_1x_201209.lef
-read_lef $platform/lef/asap7sc7p5t_28_L_1x_220121a.lef
-foreach lib [regexp -all -inline {\S+} $::env(FLOW_LIBS)] { read_liberty $lib }
-read_db $results/6_final.odb
+source [file join [file dirname [info script]] load.tcl]
 read_sdc $::env(FLOW_SDC)
 set_propagated_clock [all_clocks]
 read_spef $results/6_final.spef

@@ -61,6 +61,19 @@ Other figures from the same run:
 
 The detector's static phase offset is where the loop settles: the divided edge trails the reference by that much at the detector's pins. It was 22.7, 30.0 and 18.2 ps at tt, ss and ff before div and divb got a buffer matched to the detector's clock path and the latch's sampling delay, and it is now 1.7 to 4.3 ps, a spread of 2.6 ps. The buffer raised the detector's estimated noise to 36 to 91 fs, which stays far below the reference's 0.3 ps.
 
+## Commands
+
+Two commands cover the IP:
+
+| Command | What it does |
+|---|---|
+| `make test` | What CI runs: builds the kit views, the cosim library and the routed logic from source, runs pytest and `signoff run signoff/wootick.toml` whole, and prints signoff/pending |
+| `make datasheet` | Builds doc/datasheet.md from the committed record of a whole sign-off run (doc/record), the port and register tables of rtl/README.md and the plots |
+
+`make test` needs the sign-off command `signoff`, a required tool that is installed on the machine and is not part of this project. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending, the verdict is SIGNOFF OPEN. The tools used are ngspice 45 with the kit's BSIM-CMG OSDI model, Verilator, Icarus Verilog, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts at $FLOW_HOME, and KLayout, all on the machine. Python packages (numpy, scipy, matplotlib, pytest, numba, cocotb) are installed from PyPI into build/venv by the Makefile.
+
+## Design notes
+
 The estimated integrated random jitter at ss, 1.47 ps, is shared as follows (model estimate; `make jitter CORNER=ss` in a clean clone of commit 53544fb printed 1.473 ps from the bench's profile and drew the plot below): the ring's own devices 0.81 ps, the band mirror 0.81 ps, the buffer with its coupling resistors 0.30 ps, the DAC base source 0.29 ps, the reference 0.16 ps, the DAC units 0.14 ps, the detector 0.12 ps and the loop's dither 0.11 ps, with the nbias filter, the LSB sources, the bias core and the bypass below 0.04 ps each. The band mirror is the largest part of the tuning chain (80 to 85 % of its noise at 1 MHz), which is why bias_jitter, the chain's own budget of 0.4 ps, is missed while the jitter row has a margin of 3.5 ps.
 
 ![phase noise by source](doc/phase_noise.png)
@@ -104,7 +117,17 @@ The lock transient of the first loop at tt (schematic, clean-clone CI run of com
 
 ![tuning curves](doc/tuning.png)
 
-## Use
+### Loop logic through OpenROAD
+
+`make flow` takes the loop logic through the kit's stock OpenROAD flow (the OpenROAD flow scripts at $FLOW_HOME) for asap7 with the LVT cells, into build/flow. Synthesis reads the RTL with read_slang and maps at the slow corner. The two loop steps stay whole and abc maps the adders, because the flow's own full-adder chains and flattening put early at the head of an 18-bit ripple carry (doc/failures.rst). The core is at 45 % utilisation, about 40 µm square, and the pins follow flow/pins.tcl on M4 and M5: the detector and divider on the left, the DAC and band switches on the right, the register bus below, and the straps and status above. Timing repair sees the slow and fast corners together, with a 10 ps hold margin.
+
+The constraints (flow/constraint.sdc, in ps and fF) clock the logic by the 400 MHz reference, and the divided clock at 1 GHz, above the 4.56 GHz / 6 that the top band reaches at ff during band search. early arrives 1.25 ns after the reference edge, because the detector retimes it on the falling edge. The Gray count enters the reference domain under a 1 ns maximum delay, and hold and the release of rst_n under 2.5 ns, each without a hold check, because each is captured by a synchroniser.
+
+The flow bench times the routed netlist with its extracted parasitics in OpenSTA, one corner a session, at the kit's slow (SS, 0.63 V, 100 °C) and fast (FF, 0.77 V, 25 °C) Liberty with a 5 % derate early and late on cells and nets, once check_setup has found every path constrained. These corners are wider than the specification's supply range of 0.665 to 0.735 V. The bench prints the worst setup and hold slack at each corner and the detailed router's violation count, and it fails on a missing report or an unparsed line. It times build/flow when that was made from the current logic and flow inputs (their digest is kept in build/flow/inputs.sha256), and otherwise, as under a planted fault, it runs the flow itself on four cores. The flow's `make lvs` fails as installed, so LVS of the logic is not claimed, and no GDS is committed. doc/logic_layout.png shows the routed logic from M2 to M7 (`make layout`, drawn by doc/plot_layout.py).
+
+![logic layout](doc/logic_layout.png)
+
+## Other targets
 
 | Command | What it does |
 |---|---|
@@ -117,10 +140,6 @@ The lock transient of the first loop at tt (schematic, clean-clone CI run of com
 | `make flow` | Runs the kit's stock OpenROAD flow (ORFS at $FLOW_HOME) on the loop logic into build/flow, on every core (about 7 minutes on eight) |
 | `make layout` | Draws doc/logic_layout.png from build/flow's GDS with the klayout module of $PYTHON_EXE |
 | `make record` | Copies the values and table of the last whole `make signoff` into doc/record, with the commit and verdict |
-| `make datasheet` | Builds doc/datasheet.md from doc/record, the register and port tables of rtl/README.md and the plots |
-| `make test` | What CI runs: build from source, pytest, `signoff run signoff/wootick.toml` whole, and a print of signoff/pending |
-
-They need the sign-off command `signoff`, which is installed on the machine and is not part of this project. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending, the verdict is SIGNOFF OPEN. The tools used are ngspice 45 with the kit's BSIM-CMG OSDI model, Verilator, Icarus Verilog, Yosys with read_slang and OpenSTA, all on the machine. Python packages (numpy, scipy, matplotlib, pytest, numba, cocotb) are installed from PyPI into build/venv by the Makefile.
 
 ## Benches
 
