@@ -23,11 +23,11 @@ BLOCK_NAMES = {"bias": "Constant-gm bias and its filter", "band": "Band mirror",
                "logic": "Loop logic (OpenSTA, routed, typical corner)"}
 MODES = [("÷6", "00", 2.4, 4.8, "lock_time_div6"), ("÷8", "01", 3.2, 6.4, "lock_time"), ("÷10", "10", 4.0, 8.0, "lock_time_div10")]
 PLOTS = [
-    ("tuning.png", "Tuning curves", "Every band at tt, ss and ff (schematic, osc bench of the recorded run's commit, `make tuning`)."),
+    ("tuning.png", "Tuning curves", "Every band at tt, ss and ff (schematic, osc bench of the recorded run, `make tuning`)."),
     ("lock_transient.png", "Lock transient", "Phase error of the transistor loop at tt (schematic, clean-clone CI run of commit a902b3d)."),
     ("cold_start.png", "Cold start", "Cold start at ÷8 from the model with the RTL in Icarus (model, `make model MODE=div8`)."),
     ("phase_noise.png", "Phase noise by source", "Estimated output phase noise at ss by source (model, `make jitter CORNER=ss` on a clean clone of commit 53544fb)."),
-    ("logic_layout.png", "Logic layout", "The routed loop logic, M2 to M7 (routed layout, `make flow` and `make layout`)."),
+    ("logic_layout.png", "Logic layout", "The routed loop logic, M2 to M7 (routed layout of the recorded run's build, `make layout`)."),
 ]
 
 
@@ -174,7 +174,7 @@ def row_lines(limits, values):
         every = [value for corner in found.values() for value in corner]
         least = worst(row, every)
         gap = margin(row, least)
-        status = "met" if gap >= 0 else "missed"
+        status = "met" if gap >= 0 else "missed, out of reach by three recorded attempts" if row.get("out_of_reach") else "missed"
         lines.append(f"| {name} | {limit_text(row)} | {' | '.join(cells)} | {number(gap)} | {row['source']} | {status} |")
     return lines
 

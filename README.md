@@ -15,7 +15,7 @@ The loop calibrates itself from reset. A start-up sequencer waits for the bias, 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/wootick.toml` in .ci/run on a clean clone of commit c86255f, with an empty HOME and the shared documents beside it. .ci/run exited 0 with SIGNOFF OPEN in 1916 s of wall time on eight cores: pytest passed 378 tests, the spec rows ended OPEN with 21 of 27 items met in 1212 s, and the faults took 636 s, with both circuit faults caught and the logic fault pending. Rows marked schematic come from transistor benches with estimated wire loads and no extracted layout. Rows marked model come from the edge-by-edge model, whose parameters the model bench measures on the schematic blocks at the same corner in the same run. Rows that are not met or not built are listed in signoff/pending, which CI prints.
+Every figure below comes from `signoff run signoff/wootick.toml` in .ci/run on a clean clone of commit 665ef06, with an empty HOME and the shared documents beside it. .ci/run exited 0 with SIGNOFF OPEN in 2127 s of wall time on eight cores: the build, with the logic's flow, took about seven minutes, pytest passed 407 tests, the spec rows ended OPEN with 24 of 27 items met in 1064 s, and the faults took 612 s, with both circuit faults and the layout fault caught and the logic fault pending. Rows marked schematic come from transistor benches with estimated wire loads and no extracted layout. Rows marked model come from the edge-by-edge model, whose parameters the model bench measures on the schematic blocks at the same corner in the same run. The flow's rows come from the routed logic with its extracted parasitics. Rows that are not met are listed in signoff/pending, which CI prints, and doc/datasheet.md holds the same run's figures by row with their margins.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -33,26 +33,32 @@ Every figure below comes from `signoff run signoff/wootick.toml` in .ci/run on a
 | bandwidth | 5 to 20 MHz, at half, one and twice σ | 13.79 to 13.94 | 13.40 to 13.83 | 13.80 to 13.95 | model | met |
 | peaking | at most 2.5 dB | 1.30 | 1.33 | 1.32 | model | met |
 | jitter | at most 5.0 ps, estimated, 10 kHz to 200 MHz | 1.58 | 1.47 | 1.49 | model, estimated | met |
-| bias_jitter (own) | at most 0.4 ps, estimated | 1.04 | 0.88 | 0.94 | model, estimated | missed |
+| bias_jitter (own) | at most 0.4 ps, estimated | 1.04 | 0.88 | 0.94 | model, estimated | missed, out of reach |
 | bias_drift (own) | at most 1/128 LSB a cycle | 0.00027 | 0.00040 | 0.00020 | schematic, model bench | met |
 | lock_typical, lock_corners | locked = 1 | 1 | 1 | 1 | schematic, loop | met |
-| spur | at most -32 dBc | -79.3 | -72.1 | -69.0 | schematic, loop | met |
-| agreement | at most 20 % | 1.75 | 2.58 | 0.77 | loop against the model | met |
-| power | at most 32 mW at tt | 3.14 | (3.24) | (3.52) | schematic, loop, with OpenSTA logic power | met |
+| spur | at most -32 dBc | -81.6 | -65.7 | -66.4 | schematic, loop | met |
+| agreement | at most 20 % | 5.2 | 4.6 | 1.3 | loop against the model | met |
+| power | at most 32 mW at tt | 3.10 | (3.20) | (3.48) | schematic, loop, with the routed logic's power from OpenSTA | met |
 | logic_failures | 0 | 5 | | | model and RTL, logic | missed |
 | logic_cases | at least 8 | 18 | | | logic | met |
 | logic_reset | 0 unknown outputs | 0 | | | RTL, Icarus | met |
-| setup_slack, hold_slack, route_violations | 0, 0, 0 | | | | flow | not built |
+| setup_slack | at least 0 ns, slow and fast Liberty, 5 % derate | 0.324 | | | routed layout, flow | met |
+| hold_slack | at least 0 ns, slow and fast Liberty, 5 % derate | 0.015 | | | routed layout, flow | met |
+| route_violations | 0 | 0 | | | routed layout, flow | met |
 
-The power row holds tt only, so the ss and ff values are given for reference. The stretch rows were printed: lock time 1.18 to 1.39 µs missed the 1 µs stretch, and the estimated jitter of 1.47 to 1.58 ps met the 4.0 ps stretch. The planted logic fault stays pending while logic_failures fails, and the two circuit faults are described under Benches.
+The power row holds tt only, so the ss and ff values are given for reference. The flow runs once and times its own Liberty corners, so its rows stand at tt. The stretch rows were printed: lock time 1.18 to 1.39 µs missed the 1 µs stretch, and the estimated jitter of 1.47 to 1.58 ps met the 4.0 ps stretch. bias_jitter is recorded as out of reach by three attempts (doc/attempts). The planted logic fault stays pending while logic_failures fails, and the faults are described under Benches.
 
 Other figures from the same run:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Transistor loop preset, band and code | 5, 779 | 5, 610 | 5, 527 |
-| Worst phase error over the last 16 of 72 cycles (schematic, loop) | 1.95 ps | 4.41 ps | 3.04 ps |
+| Transistor loop preset, band and code | 5, 778 | 5, 610 | 5, 527 |
+| Worst phase error over the last 16 of 72 cycles (schematic, loop) | 1.46 ps | 2.92 ps | 3.08 ps |
 | Output duty cycle over the locked window (schematic, loop) | 49.98 % | 50.14 % | 49.87 % |
+| Supply power of bias, band mirror, DAC with ring, buffer, divider and detector (schematic, loop) | 0.266, 0.564, 1.841, 0.024, 0.008, 0.003 mW | 0.278, 0.596, 1.903, 0.020, 0.007, 0.003 mW | 0.302, 0.637, 2.099, 0.031, 0.009, 0.004 mW |
+| Logic power at 400 MHz (routed, OpenSTA, typical Liberty) | 0.398 mW | | |
+| Worst setup and hold slack at the slow Liberty corner (routed, flow) | 0.324 ns, 0.041 ns | | |
+| Worst setup and hold slack at the fast Liberty corner (routed, flow) | 0.737 ns, 0.015 ns | | |
 | Detector's static phase offset, divided edge after reference at the pins (schematic, model bench) | 2.87 ps | 4.28 ps | 1.71 ps |
 | Detector input-referred noise, estimated from .noise (schematic, model bench) | 39 fs | 91 fs | 36 fs |
 | Chain current noise into vring at 1 MHz, estimated from .noise | 54.8 pA/√Hz | 51.0 pA/√Hz | 56.2 pA/√Hz |
@@ -99,9 +105,9 @@ The lock time of a seed is the later of two times from the same cold start: the 
 
 The tuning chain's noise is the open problem of this design. The bias runs at twenty times its first current behind a 1.2 kHz filter, and the band mirror's diode and legs are twice their first size and drive vbp without a resistor. That brought the chain's current noise into vring at 1 MHz from 1.39 nA/√Hz in the first loop to 51 to 56 pA/√Hz, which the model turns into 0.87 to 1.04 ps of integrated jitter against the 0.4 ps budget of the chain. The band mirror now holds 80 to 85 % of it, and a filter on vbp is ruled out by the DAC's gate leakage (doc/failures.rst).
 
-The oscillator reaches only 3.53 to 3.62 GHz cold with resistors 15 % high (range_high_cold), and in the crossings run also at ss and 0 °C with nominal resistors and at ff with R and C 15 % high, where the model bench stops because 4.0 GHz lies in no band (doc/crossings.rst). Every other row of the osc, duty and model benches held at the four crossings. With every wire load doubled, every row that is met at 1× is still met (doc/wire2x.rst), and the thinnest margins are lock_time_div6 at ss (1.80 µs) and the loop's settling at ss, whose phase error stayed within 5 ps only from cycle 54 of 72. Both sweeps were first run while designing, as `make crossings` and `make wire2x`, and each file names the commit it was written from. The crossings' osc and duty runs began on commit 8368a9d and their model runs used the lock rule of commit 6a5b6f2; the benches' code did not change in what they measure up to commit a780ea4. `make wire2x` was then run on a clean clone of commit b71f5ae with an empty HOME (30 minutes of wall time, 113 CPU-minutes at `JOBS=6`), gave the same figures in every cell, and wrote the committed doc/wire2x.rst.
+The oscillator reaches only 3.53 to 3.62 GHz cold with resistors 15 % high (range_high_cold), and in the crossings run also at ss and 0 °C with nominal resistors and at ff with R and C 15 % high, where the model bench stops because 4.0 GHz lies in no band (doc/crossings.rst). A band diode of 1920 fins in place of 2400 reached 4.08 GHz cold and 2.34 GHz hot at ff on a scratch copy, but it was not adopted, because the vring headroom at ss and the divider at 6.2 GHz at ff and 105 °C were not checked, so range_high_cold is not claimed out of reach. Every other row of the osc, duty and model benches held at the four crossings. With every wire load doubled, every row that is met at 1× is still met (doc/wire2x.rst), and the thinnest margins are lock_time_div6 at ss (1.80 µs) and the loop's settling at ss, whose phase error stayed within 5 ps only from cycle 54 of 72. Both sweeps were first run while designing, as `make crossings` and `make wire2x`, and each file names the commit it was written from. The crossings' osc and duty runs began on commit 8368a9d and their model runs used the lock rule of commit 6a5b6f2; the benches' code did not change in what they measure up to commit a780ea4. `make wire2x` was then run on a clean clone of commit b71f5ae with an empty HOME (30 minutes of wall time, 113 CPU-minutes at `JOBS=6`), gave the same figures in every cell, and wrote the committed doc/wire2x.rst.
 
-The loop bench took 1038, 1020 and 1071 s of CPU at tt, ss and ff in the CI run above, within the 30 minutes a corner above which the specification asks for the two-run form, and set the spec rows' 1212 s of wall time. In the clean-clone CI runs of commits a780ea4 and deb9489 the same bench took 1871 to 2345 s and CI took 3930 and 4222 s, with the other benches slower by a like factor. The cause was not traced: the bench's code did not change in what it simulates, and a run of it at tt by signoff sim while designing, beside other runs, took 1007 s.
+The loop bench took 924, 896 and 941 s of CPU at tt, ss and ff in the CI run above, within the 30 minutes a corner above which the specification asks for the two-run form. In the clean-clone CI runs of commits a780ea4 and deb9489 the same bench took 1871 to 2345 s and CI took 3930 and 4222 s, with the other benches slower by a like factor. The cause was not traced: the bench's code did not change in what it simulates, and later runs are back near 1000 s.
 
 The jitter figures in doc/wire2x.rst were made before the buffer's coupling resistors joined the estimate, which raised the model bench's jitter by 0.01 to 0.02 ps at 1× (1.45 to 1.47 ps at ss, clean-clone CI runs of commits a780ea4 and c86255f); the sweep has not been rerun since.
 
@@ -145,21 +151,21 @@ The flow bench times the routed netlist with its extracted parasitics in OpenSTA
 
 | Bench | Cells | Rows | CPU in the CI run |
 |---|---|---|---|
-| osc | bias band dac ring buffer divider | range_low, range_high, band_overlap, fine_step, msb_monotonic, over 16 mismatch seeds | 130, 140 and 364 s at tt, ss and ff |
-| osc_range | the same | range_high_cold, range_low_hot | 23 to 35 s a run, six runs |
-| duty | the same | duty, nominal and 16 mismatch seeds | 124, 120 and 126 s |
-| model | every block | lock_time (÷6, ÷8, ÷10), bandwidth, peaking, jitter, bias_jitter, bias_drift | 456, 452 and 536 s |
-| loop | every block | lock_typical, lock_corners, spur, agreement, power | 1038, 1020 and 1071 s |
-| logic | none (no corners) | logic_failures, logic_cases, logic_reset | 34 s once |
-| flow | none (no corners) | setup_slack, hold_slack, route_violations | |
+| osc | bias band dac ring buffer divider | range_low, range_high, band_overlap, fine_step, msb_monotonic, over 16 mismatch seeds | 122, 131 and 139 s at tt, ss and ff |
+| osc_range | the same | range_high_cold, range_low_hot | 17 to 24 s a run, six runs |
+| duty | the same | duty, nominal and 16 mismatch seeds | 115, 112 and 118 s |
+| model | every block | lock_time (÷6, ÷8, ÷10), bandwidth, peaking, jitter, bias_jitter, bias_drift | 399, 397 and 385 s |
+| loop | every block | lock_typical, lock_corners, spur, agreement, power | 924, 896 and 941 s |
+| logic | none (no corners) | logic_failures, logic_cases, logic_reset | 27 s once |
+| flow | none (no corners) | setup_slack, hold_slack, route_violations | a few seconds of timing on build/flow, whose flow took about seven minutes of the build on eight cores |
 
-The faults rerun their benches after the spec rows: the model bench with the bias fault took 475, 317 and 315 s at tt, ss and ff, and the duty bench with the driver fault 109, 146 and 103 s, in the same run. The osc bench at ff took 364 s, over its budget of 360 s, because two of its operating points there (the bias at band 0 and one direct check of the DAC) each spend about two minutes in gmin stepping (signoff/pending).
+The faults rerun their benches after the spec rows: the model bench with the bias fault took 335, 264 and 344 s at tt, ss and ff, the duty bench with the driver fault 82, 114 and 91 s, and the flow bench under the layout fault ran the flow on four cores in about 590 s of wall time, in the same run. The osc bench's bias at band 0 and one direct check of the DAC at ff once spent about two minutes each in ngspice's transient fallback of the operating point, which failed, before a looser tolerance converged. The operating points now start from the nearest band or from the band's all-off and all-on points where ngspice cannot find them from scratch, with the transient fallback off, and every printed figure is unchanged.
 
 Mismatch in the osc and duty benches is delvtrand on every device at 20 mV/√nfin, where a device longer than the minimum 20 nm counts as a series stack of l/20 nm fins (a DAC unit of 128 fins at 1200 nm counts as 7680). That is how the plan sizes the unit stacks. The osc bench also prints the failure rate that the literal rule on nfin alone would give, which is 67 to 82 % of DACs with a negative MSB step.
 
-The osc bench measures oscillator points on the ring and buffer loaded by the divider and the clock-tree root, and takes the DAC's 1024 currents per band from two operating points and each source's steered current, checked against direct operating points within 0.1 LSB. The duty bench finds the band and code for 3.2 GHz on the same circuit and reads the duty cycle of clk_out over four whole periods for the nominal netlist and each seed at the nominal's code. The model bench measures the band table, the fine slopes near 2.4, 3.2 and 4.0 GHz, the DAC's MSB steps, the detector's offset, noise and metastability window, the tuning chain's noise, settling and drift, and the oscillator's noise sources, then runs the model. The loop bench runs the transistor loop and then the model from the run's own oscillator points, detector offset, preset and 40 ps start, with no noise, and compares the fixed-weight slew (slope up to the first turn-back and cycle of first crossing). The logic bench closes the model around the RTL in Icarus with tuning tables of its own, 18 % band steps spread from 0.65 to 1.5 of typical, and checks the Python copy of the logic against the RTL on every cycle.
+The osc bench measures oscillator points on the ring and buffer loaded by the divider and the clock-tree root, and takes the DAC's 1024 currents per band from two operating points and each source's steered current, checked against direct operating points within 0.1 LSB. The duty bench finds the band and code for 3.2 GHz on the same circuit and reads the duty cycle of clk_out over four whole periods for the nominal netlist and each seed at the nominal's code. The model bench measures the band table, the fine slopes near 2.4, 3.2 and 4.0 GHz, the DAC's MSB steps, the detector's offset, noise and metastability window, the tuning chain's noise, settling and drift, and the oscillator's noise sources, then runs the model. The loop bench runs the transistor loop, reads each block's power at its own supply pin over the locked window and adds the logic's power from OpenSTA on the routed netlist with its SPEF (typical Liberty, both clocks at 400 MHz, early toggling on half the reference cycles, the other inputs static and every internal activity propagated by OpenSTA), and then runs the model from the run's own oscillator points, detector offset, preset and 40 ps start, with no noise, and compares the fixed-weight slew (slope up to the first turn-back and cycle of first crossing). The logic bench closes the model around the RTL in Icarus with tuning tables of its own, 18 % band steps spread from 0.65 to 1.5 of typical, and checks the Python copy of the logic against the RTL on every cycle.
 
-Two planted circuit faults come with the benches they are aimed at, and the CI run above caught both. tests/faults/bias_bypass_one_fin.patch draws the nbias filter bypass at one fin, so the bias settles in 1.4 to 3.8 µs and lock_time reads 7.4 to 7.9 µs at tt and 10 µs, the length of the run, at ss and ff. tests/faults/buffer_driver_two_fins.patch gives the output driver's pmos two fins, so the duty cycle over the nominal and 16 seeds falls to 44.8 to 46.4 % at tt, 43.1 to 45.1 % at ss and 45.7 to 47.1 % at ff. At ss the oscillator start first failed with that slip, so in the CI runs of commits a780ea4 and deb9489 signoff could not count it; a fourth start kick that also sets the buffer's cross-coupled pairs mends that (doc/failures.rst). In the CI run of commit a780ea4 the model bench also stopped on the bias fault at ss and ff, when it went on to measure a loop that had not settled. The model bench now leaves the settled-loop rows without a figure in that case and keeps the lock rows.
+Two planted circuit faults and one layout fault come with the benches they are aimed at, and the CI run above caught all three. tests/faults/bias_bypass_one_fin.patch draws the nbias filter bypass at one fin, so the bias settles in 1.4 to 3.8 µs and lock_time reads 7.4 to 7.9 µs at tt and 10 µs, the length of the run, at ss and ff. tests/faults/buffer_driver_two_fins.patch gives the output driver's pmos two fins, so the duty cycle over the nominal and 16 seeds falls to 44.8 to 46.4 % at tt, 43.1 to 45.1 % at ss and 45.7 to 47.1 % at ff. At ss the oscillator start first failed with that slip, so in the CI runs of commits a780ea4 and deb9489 signoff could not count it; a fourth start kick that also sets the buffer's cross-coupled pairs mends that (doc/failures.rst). In the CI run of commit a780ea4 the model bench also stopped on the bias fault at ss and ff, when it went on to measure a loop that had not settled. The model bench now leaves the settled-loop rows without a figure in that case and keeps the lock rows. tests/faults/pins_on_m2.patch places the logic's pins on M2 and M3 in place of M4 and M5, and the detailed router leaves two metal spacing violations between neighbouring pins on M2 at the left edge (div and hold, ref_clk and rst_n), so route_violations reads 2. Two other slips were tried as the layout fault while designing and were not caught, because the flow closed timing in spite of them: the fast corner left out of the flow's corners (hold slack 0.9 ps at the fast Liberty) and the loop steps left off the keep list (setup slack 0.07 ns at the slow Liberty). A slip in the constraints themselves is read by the flow bench too, so it can only be caught where it makes the logic fail timing (early constrained from the falling edge gave -0.14 ns), which takes the flow some 20 minutes of repair. These three were scratch runs of the flow bench on patched copies.
 
 ## Layout of the project
 
@@ -171,4 +177,4 @@ Two planted circuit faults come with the benches they are aimed at, and the CI r
 | flow/ | The OpenROAD flow's configuration, constraints (ps), pin plan and timing and power scripts, run by flow/run.sh |
 | signoff/ | The configuration, the locked limits and the pending list |
 | tests/ | pytest tests, the cocotb logic bench (tests/cocotb), planted faults (tests/faults) and inputs written here (tests/cases) |
-| doc/ | The datasheet and its record (doc/record), design review findings, design failures, the recorded crossings and doubled-wire runs, and the plots with their generators |
+| doc/ | The datasheet and its record (doc/record), the records of attempts at rows out of reach (doc/attempts), design review findings, design failures, the recorded crossings and doubled-wire runs, and the plots with their generators |
