@@ -8,6 +8,8 @@ import tomllib
 from collections import defaultdict
 from pathlib import Path
 
+from wootick.loop import BLOCKS
+
 ROOT = Path(__file__).resolve().parent.parent
 RECORD = ROOT / "doc" / "record"
 CORNERS = ("tt", "ss", "ff")
@@ -17,7 +19,7 @@ SOURCES = {"osc": "schematic", "osc_range": "schematic", "duty": "schematic", "l
            "model": "model", "logic": "RTL", "flow": "routed layout"}
 ROW_SOURCES = {"bias_drift": "schematic", "agreement": "schematic against model",
                "power": "schematic, logic from routed layout"}
-BLOCK_POWER = ("bias", "band", "dac", "buffer", "divider", "bbpd", "logic")
+BLOCK_POWER = (*BLOCKS, "logic")
 BLOCK_NAMES = {"bias": "Constant-gm bias and its filter", "band": "Band mirror", "dac": "DAC and the ring it feeds",
                "buffer": "Output buffer", "divider": "TSPC divider", "bbpd": "Bang-bang detector",
                "logic": "Loop logic (OpenSTA, routed, typical corner)"}
@@ -203,14 +205,7 @@ def build(folder, target):
         "",
         "## Block diagram",
         "",
-        "```",
-        " ref ──┬───────────────────────────────► bbpd ──early──► logic (reference domain)",
-        "       │                                  ▲             │ g1..g7        t0..t30 l0..l4 h0 h1",
-        "       │                            div/divb            ▼               ▼",
-        " bias ─nbias─► band ─vbp─► dac (base + 10-bit segmented) ─vring─► ring ─p/n─► buffer ─► clk_out",
-        "                                                                                 │",
-        "                                                 divider ÷6/8/10 ◄───────────────┘",
-        "```",
+        *diagram(),
         "",
         "## Modes",
         "",
@@ -268,6 +263,14 @@ def build(folder, target):
             key, _, reason = line.partition(" ")
             text.append(f"- {key.split(':')[-1]}: {reason.strip()}")
     target.write_text("\n".join(text) + "\n")
+
+
+def diagram():
+    """The block diagram of the README, its first fenced block."""
+    found = re.search(r"^```\n(.*?)^```$", (ROOT / "README.md").read_text(), re.M | re.S)
+    if not found:
+        raise DatasheetError("README.md has no block diagram")
+    return ["```", *found[1].splitlines(), "```"]
 
 
 def section_table(path, heading):
