@@ -1,5 +1,5 @@
 module wootick_cosim (
-    input  logic [40:0] vin,
+    input  logic [41:0] vin,
     output logic [72:0] vout
 );
 
@@ -7,6 +7,7 @@ module wootick_cosim (
   logic        rst_n;
   logic        early;
   logic        div;
+  logic        half;
   logic        hold;
   logic        preset_skip;
   logic [2:0]  preset_band;
@@ -35,7 +36,7 @@ module wootick_cosim (
   logic        pslverr;
 
   // the first d_cosim pin is the most significant bit of each vector
-  assign {ref_clk, rst_n, early, div, hold, preset_skip, preset_band, preset_code, preset_weight,
+  assign {ref_clk, rst_n, early, div, half, hold, preset_skip, preset_band, preset_code, preset_weight,
           preset_adapt_off, preset_ki, preset_kr, div_sel} = vin;
 
   assign vout = {t, l, h0, h1, g, s0, s1, fast, lock, dac_code, acc_code, weight_exp};
@@ -46,6 +47,7 @@ module wootick_cosim (
       .rst_n,
       .early,
       .div,
+      .half,
       .hold,
       .preset_skip,
       .preset_band,

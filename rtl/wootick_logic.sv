@@ -3,6 +3,7 @@ module wootick_logic (
     input  logic        rst_n,
     input  logic        early,
     input  logic        div,
+    input  logic        half,
     input  logic        hold,
     input  logic        preset_skip,
     input  logic [2:0]  preset_band,
