@@ -6,10 +6,20 @@ create_clock -name ref_clk -period 2500 [get_ports ref_clk]
 # the top of the highest band at ff is 4.56 GHz, so at divide-by-6 the divided clock stays under 1 GHz
 create_clock -name div -period 1000 [get_ports div]
 
+# half the divider's top frequency, 1.1 times the top of the highest band: 4.21 GHz at ss against the
+# slow Liberty and 4.56 GHz at ff against the fast (osc bench, clean-clone CI run of 665ef06). the flow
+# sees both libraries and takes the faster corner's period
+if {[llength [get_libs -quiet *_SS_*]] && ![llength [get_libs -quiet *_FF_*]]} {
+  set half_period 431
+} else {
+  set half_period 399
+}
+create_clock -name half -period $half_period [get_ports half]
+
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-set data_inputs [delete_from_list [all_inputs] [get_ports {ref_clk div}]]
+set data_inputs [delete_from_list [all_inputs] [get_ports {ref_clk div half}]]
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_L -pin Y $data_inputs
 set_load 1.0 [all_outputs]
 
@@ -22,6 +32,8 @@ set_output_delay 0 -clock ref_clk [all_outputs]
 # gray count into the falling-edge capture: each bit within one divided period, no hold relation
 set_max_delay 1000 -ignore_clock_latency -from [get_clocks div] -to [get_clocks ref_clk]
 set_false_path -hold -from [get_clocks div] -to [get_clocks ref_clk]
+set_max_delay $half_period -ignore_clock_latency -from [get_clocks half] -to [get_clocks ref_clk]
+set_false_path -hold -from [get_clocks half] -to [get_clocks ref_clk]
 
 # hold and the release of rst_n reach the logic through two-stage synchronisers
 set_max_delay 2500 -ignore_clock_latency -from [get_ports {hold rst_n}]

@@ -23,6 +23,7 @@ $(COSIM_LIB): $(COSIM_RTL) rtl/cosim/verilator_shim.cpp
 	@test -f $@ || { tail -40 $(COSIM_DIR)/vlnggen.log; echo "cosim build failed"; exit 1; }
 
 # the routed logic that the loop bench takes its power from and the flow bench times
-flow: build/flow/inputs.sha256
-build/flow/inputs.sha256: mk/rtl.mk $(LOGIC_RTL) $(wildcard flow/*)
-	flow/run.sh build/flow
+FLOW_OUT ?= build/flow
+flow: $(FLOW_OUT)/inputs.sha256
+$(FLOW_OUT)/inputs.sha256: mk/rtl.mk $(LOGIC_RTL) $(wildcard flow/*)
+	flow/run.sh $(FLOW_OUT)

@@ -1,5 +1,6 @@
 import json
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -7,6 +8,7 @@ import pytest
 from wootick import flow
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def sta_log(tmp_path, monkeypatch, text):
@@ -120,3 +122,16 @@ def test_digest_follows_every_flow_input(tmp_path, monkeypatch):
         assert not flow.current(stamp)
         edited.write_text(original)
     assert flow.digest() == before
+
+
+def test_project_variables_stay_out_of_the_flow(tmp_path):
+    # a stand-in for the flow's make records how it sees CORNER
+    flow_home = tmp_path / "orfs"
+    flow_home.mkdir()
+    (flow_home / "Makefile").write_text("all:\n\t@echo '$(origin CORNER) $(CORNER)' > $(WORK_HOME)/seen\n")
+    out = tmp_path / "flow"
+    done = subprocess.run(["make", "-C", str(ROOT), "flow", "CORNER=ss", "MODE=div6", f"FLOW_HOME={flow_home}",
+                           f"FLOW_OUT={out}"], capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert (out / "seen").read_text().split() == ["undefined"]
+    assert (out / "inputs.sha256").read_text().strip()
