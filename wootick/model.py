@@ -838,3 +838,106 @@ def bias_density(params, frequency, f_out):
         raise ModelError("no bias-chain noise in the parameters")
     frequency = np.asarray(frequency, dtype=float)
     return params.bias_noise.fm_density(frequency) / (2 * np.pi * frequency * f_out) ** 2
+
+
+def noise_scaled(params, factor):
+    """A copy of params with every frequency-noise and edge-time-noise source of the oscillator at factor times
+    its density: the white frequency noise, the bias chain, the ring's and the buffer's."""
+    factor = float(factor)
+    if not (math.isfinite(factor) and factor >= 0):
+        raise ModelError(f"noise factor {factor} must be finite and not negative")
+    scaled = copy.copy(params)
+    scaled.white_fm_hz2_per_hz = params.white_fm_hz2_per_hz * factor
+    if factor == 0:
+        scaled.bias_noise, scaled.fm_noise, scaled.pm_noise = None, (), ()
+        return scaled
+    if params.bias_noise is not None:
+        bias = params.bias_noise
+        scaled.bias_noise = BiasNoise(bias.frequency_hz.copy(), bias.current_a_per_rthz * math.sqrt(factor),
+                                      bias.gain_hz_per_a)
+    scaled.fm_noise = tuple(NoiseTable(table.frequency_hz.copy(), table.density * factor, table.name)
+                            for table in params.fm_noise)
+    scaled.pm_noise = tuple(NoiseTable(table.frequency_hz.copy(), table.density * factor, table.name)
+                            for table in params.pm_noise)
+    return scaled
+
+
+@dataclass
+class NoiseScale:
+    target_s: float
+    factor: float
+    rms_s: float
+    reached: bool
+    tries: list
+
+
+def scale_for_rms(params, ratio, seed, target_s, tolerance=0.03, tries=8, known=(), measure=None):
+    """Density factor of the oscillator's noise (noise_scaled) that gives target_s rms at the detector of the
+    settled loop, within tolerance of it, in at most tries measurements.
+
+    known holds (factor, rms) pairs already measured. A target below the rms with the oscillator's noise off
+    can't be reached, and the result then holds factor 0 and that floor, with reached False. A search that
+    runs out of tries returns its closest try, also with reached False."""
+    if not (math.isfinite(target_s) and target_s > 0 and 0 < tolerance < 1 and tries >= 1):
+        raise ModelError(f"a search for {target_s} s within {tolerance} in {tries} tries is not usable")
+    if measure is None:
+        def measure(factor):
+            return detector_jitter(noise_scaled(params, factor), ratio, seed)
+
+    points = dict(known)
+    done = []
+
+    def attempt(factor):
+        rms = float(measure(factor))
+        if not (math.isfinite(rms) and rms > 0):
+            raise ModelError(f"rms at the detector came back as {rms} at noise factor {factor:.4g}")
+        points[factor] = rms
+        done.append((factor, rms))
+        return rms
+
+    def result(factor, reached):
+        return NoiseScale(target_s, factor, points[factor], reached, done)
+
+    def close(factor):
+        return abs(points[factor] / target_s - 1) <= tolerance
+
+    if 1.0 not in points:
+        attempt(1.0)
+    if close(1.0):
+        return result(1.0, True)
+
+    # bracket the target, with the floor below and growing factors above
+    if target_s < points[1.0]:
+        if 0.0 not in points:
+            attempt(0.0)
+        if close(0.0):
+            return result(0.0, True)
+        if points[0.0] > target_s:
+            return result(0.0, False)
+        low, high = 0.0, 1.0
+    else:
+        low, high = 1.0, None
+        while high is None:
+            if len(done) >= tries:
+                return result(min(points, key=lambda factor: abs(points[factor] / target_s - 1)), False)
+            factor = max(points) * min(max((target_s / points[max(points)]) ** 2, 1.5), 16.0)
+            attempt(factor)
+            if close(factor):
+                return result(factor, True)
+            if points[factor] > target_s:
+                high = factor
+            else:
+                low = factor
+
+    # rms squared taken as linear in the factor between the bracket's ends, kept off the ends
+    while len(done) < tries:
+        share = (target_s ** 2 - points[low] ** 2) / (points[high] ** 2 - points[low] ** 2)
+        factor = low + min(max(share, 0.1), 0.9) * (high - low)
+        attempt(factor)
+        if close(factor):
+            return result(factor, True)
+        if points[factor] > target_s:
+            high = factor
+        else:
+            low = factor
+    return result(min(points, key=lambda factor: abs(points[factor] / target_s - 1)), False)

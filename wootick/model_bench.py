@@ -18,7 +18,10 @@ SLOPE_SPAN = 32
 LOCK_SEEDS = (1, 2, 3, 4)
 LOCK_CYCLES = 4000
 LOCK_WINDOW = 400
-SIGMA_SCALES = (0.5, 1.0, 2.0)
+MODES = {8: "÷8 at 3.2 GHz", 6: "÷6 at 2.4 GHz", 10: "÷10 at 4.0 GHz"}
+RMS_TARGETS = (("half the rms", 0.5), ("twice the rms", 2.0))
+SCALE_TOLERANCE = 0.03
+SCALE_TRIES = 8
 SWEEP_HZ = np.array([1, 2, 3, 4, 5, 6, 7, 8, 10, 12, 14, 17, 20, 25, 30, 40, 60]) * 1e6
 REJECTION_HZ = np.array([0.01, 0.03, 0.1, 0.3, 1, 3, 10, 30, 100, 190]) * 1e6
 TRANSFER_SEED = 11
@@ -307,10 +310,28 @@ def jitter_figures(params, sources, sweep, rejection, folder, corner):
     print(f"jitter_ps = {total * 1e12:.4f}")
 
 
+def flag_figure(flag, cycles=LOCK_CYCLES):
+    """The lock flag's time (s) and whether it held, with the run's length standing for a flag not held to the end."""
+    if flag is None:
+        return cycles * model.T_REF, False
+    return flag, True
+
+
+def print_flag(ratio, seed, flag, reason="the flag is not held to the end of the run"):
+    value, held = flag_figure(flag)
+    if held:
+        print(f"  lock flag at {MODES[ratio]}, seed {seed}: held from {value * 1e6:.3f} us to the end of the run")
+    else:
+        print(f"  lock flag at {MODES[ratio]}, seed {seed}: {reason}, so the run's length of {value * 1e6:.1f} us "
+              f"stands as a bound that fails the row")
+    print(f"lock_flag_us = {value * 1e6:.4f}")
+
+
 def lock_figures(params):
     print(f"lock time: the later of the noiseless run's phase error within 5 ps on every edge to the end of the run "
           f"and the noisy run's {model.SETTLED_MEAN}-edge mean within 5 ps for {LOCK_WINDOW} edges. The ÷6 and ÷10 "
-          f"runs scale the oscillator's frequency noise from 3.2 GHz by the larger of f/3.2 GHz and its square")
+          f"runs scale the oscillator's frequency noise from 3.2 GHz by the larger of f/3.2 GHz and its square. "
+          f"The lock flag's time is that of the noisy run, from reset")
     for ratio, name in ((8, "lock_time_us"), (6, "lock_time_div6_us"), (10, "lock_time_div10_us")):
         scaled = model.at_ratio(params, ratio)
         for seed in LOCK_SEEDS:
@@ -320,6 +341,7 @@ def lock_figures(params):
                 # an unsettled seed is printed at the run's length, a bound that fails the row
                 print(f"{name} seed {seed}: {problem} within {LOCK_CYCLES * model.T_REF * 1e6:.1f} us")
                 print(f"{name} = {LOCK_CYCLES * model.T_REF * 1e6:.4f}")
+                print_flag(ratio, seed, None, "the run did not settle")
                 continue
             late = lock.record.error[-LOCK_WINDOW:]
             try:
@@ -331,46 +353,80 @@ def lock_figures(params):
                   f"noisy every edge {every}, lock flag {flag}; last {LOCK_WINDOW} edges "
                   f"{np.std(late) * 1e12:.2f} ps rms, {np.max(np.abs(late)) * 1e12:.2f} ps at most")
             print(f"{name} = {lock.time * 1e6:.4f}")
+            print_flag(ratio, seed, lock.flag)
+
+
+def noise_scales(params):
+    """Density factors of the oscillator's noise that halve and double the rms at the detector, with the
+    estimate's own, as (label, factor, rms) in rising factor."""
+    nominal = model.detector_jitter(params, 8, TRANSFER_SEED)
+    print(f"noise scales: every frequency-noise and edge-time-noise source of the oscillator (the ring's, the "
+          f"chain's and the buffer's) is scaled together in density until the rms at the detector of the settled "
+          f"loop halves and doubles, within {SCALE_TOLERANCE:.0%}, in at most {SCALE_TRIES} tries each. The "
+          f"reference, the detector's own noise and the dither stay as estimated")
+    print(f"  at the estimate the rms at the detector is {nominal * 1e12:.3f} ps")
+    scales = [("the estimate", 1.0, nominal)]
+    for label, share in RMS_TARGETS:
+        found = model.scale_for_rms(params, 8, TRANSFER_SEED, share * nominal, SCALE_TOLERANCE, SCALE_TRIES,
+                                    known=((1.0, nominal),))
+        for count, (factor, rms) in enumerate(found.tries, 1):
+            print(f"  {label}, {found.target_s * 1e12:.3f} ps, try {count}: noise at {factor:.4g} of its density, "
+                  f"rms at the detector {rms * 1e12:.3f} ps")
+        if found.reached:
+            print(f"  {label}: noise at {found.factor:.4g} of its density gives {found.rms_s * 1e12:.3f} ps")
+        elif found.factor == 0:
+            print(f"  {label} is out of reach: with the oscillator's and the chain's noise off, the reference, the "
+                  f"detector's own noise and the dither alone leave {found.rms_s * 1e12:.3f} ps at the detector, "
+                  f"above the target of {found.target_s * 1e12:.3f} ps. Bandwidth and peaking for {label} are "
+                  f"judged at that lowest rms instead")
+        else:
+            print(f"  {label}: no try came within {SCALE_TOLERANCE:.0%} of {found.target_s * 1e12:.3f} ps in "
+                  f"{SCALE_TRIES}, so bandwidth and peaking are judged at the closest, noise at {found.factor:.4g} "
+                  f"of its density and {found.rms_s * 1e12:.3f} ps")
+        scales.append((label, found.factor, found.rms_s))
+    return sorted(scales, key=lambda scale: scale[1])
 
 
 def transfer_figures(params):
     f_out = TARGETS[8]
-    for scale in SIGMA_SCALES:
-        sigma = params.detector_sigma_s * scale
-        total = model.detector_jitter(params, 8, TRANSFER_SEED, scale)
-        frequency, transfer, weights, boost = model.settled_transfer(params, 8, TRANSFER_SEED, SWEEP_HZ,
-                                                                     sigma_scale=scale)
+    estimate = None
+    for label, factor, rms in noise_scales(params):
+        nominal = label == "the estimate"
+        scaled = params if nominal else model.noise_scaled(params, factor)
+        frequency, transfer, weights, boost = model.settled_transfer(scaled, 8, TRANSFER_SEED, SWEEP_HZ)
         bandwidth, peaking = model.bandwidth_peaking(frequency, np.abs(transfer))
         kr = KR * (2 if boost > 0.5 else 1)
         gain = model.fit_gain(frequency, transfer, KI, kr)
         fitted = model.linear_transfer(frequency, gain, KI, kr)
         misfit = np.max(np.abs(20 * np.log10(np.abs(fitted) / np.abs(transfer))))
-
-        def guess(frequency, gain=gain, kr=kr):
-            return abs(1 - model.linear_transfer(frequency, gain, KI, kr))
-
-        sweep, rejection = model.rejection(params, 8, TRANSFER_SEED, REJECTION_HZ, guess, sigma_scale=scale)
-        grid = np.geomspace(10e3, 200e6, 4000)
-        bias = model.rejected_jitter(grid, model.bias_density(params, grid, f_out), sweep, rejection)
-        linear = model.bias_share(params, gain, KI, kr, f_out)
         shares = np.bincount(weights, minlength=9) / weights.size
-        print(f"settled loop at detector sigma {sigma * 1e12:.4f} ps ({scale:g} of the estimate):")
-        print(f"  rms at the detector {total * 1e12:.3f} ps, its own noise with the loop's dither and bias-chain noise")
+        print(f"settled loop with the oscillator's and the chain's noise at {factor:.4g} of its density ({label}):")
         print("  weight exponent shares " + ", ".join(f"{exponent}: {share:.4f}"
                                                    for exponent, share in enumerate(shares) if share > 0))
         print(f"  kr boost on for {boost:.1%} of the record")
         print("  jitter transfer (dB) " + ", ".join(f"{f / 1e6:.1f} MHz {20 * math.log10(abs(h)):+.2f}"
                                                   for f, h in zip(frequency, transfer)))
-        print("  ring noise rejection (dB) " + ", ".join(f"{f / 1e6:.2f} MHz {20 * math.log10(r):+.2f}"
-                                                       for f, r in zip(sweep, rejection)))
         print(f"  linearised loop gain {gain:.4f} at kr {kr:g}, within {misfit:.2f} dB of the transfer sweep")
+        print(f"  bandwidth and peaking below at noise scale {factor:.4g} ({label}), {rms * 1e12:.3f} ps rms at the "
+              f"detector")
         print(f"bandwidth_mhz = {bandwidth / 1e6:.3f}")
         print(f"peaking_db = {peaking:.3f}")
-        print("  bias-chain share below: estimate from .noise times the oscillator gain, through the measured "
-              f"rejection ({linear * 1e12:.3f} ps through the linearised loop)")
+        if not nominal:
+            continue
+
+        def guess(frequency, gain=gain, kr=kr):
+            return abs(1 - model.linear_transfer(frequency, gain, KI, kr))
+
+        sweep, rejection = model.rejection(params, 8, TRANSFER_SEED, REJECTION_HZ, guess)
+        grid = np.geomspace(10e3, 200e6, 4000)
+        bias = model.rejected_jitter(grid, model.bias_density(params, grid, f_out), sweep, rejection)
+        linear = model.bias_share(params, gain, KI, kr, f_out)
+        print("  ring noise rejection (dB) " + ", ".join(f"{f / 1e6:.2f} MHz {20 * math.log10(r):+.2f}"
+                                                       for f, r in zip(sweep, rejection)))
+        print("  bias-chain share below, at the estimated noise alone: estimate from .noise times the oscillator "
+              f"gain, through the measured rejection ({linear * 1e12:.3f} ps through the linearised loop)")
         print(f"bias_jitter_ps = {bias * 1e12:.4f}")
-        if scale == 1.0:
-            estimate = sweep, rejection
+        estimate = sweep, rejection
     return estimate
 
 
