@@ -65,6 +65,13 @@ Ten times the bias current settled too slowly
 
 At ten times the first current the capacitor settled to 0.1 % in 856 ns at ss with fast high, over the 700 ns that the lock-time budget leaves, because core and bypass gave 2.4 kΩ into 46 pF and the start-up kick charged it with only 65 µA. The core now runs at twenty times the current, the bypass has 16 fins and the kick 8 fins, and settling takes 335, 525 and 209 ns at tt, ss and ff. A 16-fin kick was barely faster and leaked into pgate at 105 °C.
 
+The bias missed the 80-cycle wait
+---------------------------------
+
+With the filter capacitor on the beta multiplier's diode node, nbias settled to 0.1 % with fast high in 335, 526 and 209 ns at tt, ss and ff, and 524 ns at ss with 0 °C, against the 200 ns that the bias wait of 80 cycles allows. The core's positive feedback raises that node to about 720 Ω at ss, in series with the bypass's 700 Ω, and the start-up kick ends as soon as the core runs, so the capacitor charged at about 130 µA. A 32-fin bypass alone gave 277, 429, 173 and 421 ns, the core at twice its current 242, 381, 151 and 391 ns, and both with a 16-fin kick 168, 263, 104 and 262 ns. A copy of the core's diode pair switched onto the diode node while fast is high gave 119, 195, 74 and 193 ns, but it was dropped, because its mismatch against the core would leave an offset of millivolts on the capacitor when fast falls, as the replica precharge of the design review would.
+
+The capacitor now hangs on an output leg, a mirror of the core into a plain diode of 190 to 225 Ω at six times the core's current, and the core runs at a quarter of its former current, so the supply current at tt rose only from 380 to 385 µA. A second sense holds the kick until the output nears its operating voltage, and the bypass has 48 nmos and 80 pmos fins, whose charges nearly cancel when it opens. Settling is now 93, 139 and 61 ns at tt, ss and ff and 140 ns at ss with 0 °C, with the chain noise into vring at 1 MHz unchanged. All figures are from the schematic. The first and last come from chain.bias_settling, run from a scratch bench under signoff sim at each corner while designing, and the attempts from the same settling deck run directly in ngspice on scratch copies of the bias, which reproduced the first figures within 0.3 ns.
+
 A 60 kHz filter corner failed the noise budget
 ----------------------------------------------
 
