@@ -194,3 +194,53 @@ Once the ring's and the buffer's noise joined the chain's in the model, the rms 
      - lock_time_div6 and lock_time_div10 rows.
 
 The reviewer also found that the lock figure comes before the logic's own lock flag, which held from 1.54 to 2.10 µs in its noisiest ÷6 runs. The specification's row is the settled phase, so the flag is not part of it. The model bench prints the flag time beside the lock time, and the logic bench holds the flag's own budget. Not checked by the reviewer: the block data of any corner, and the ISF and .noise extraction in wootick/phase_noise.py beyond how its densities are used.
+
+Review of calibration before the release
+----------------------------------------
+
+The built design missed one binding row, the logic bench's 800-cycle lock-flag budget, in 3 of 18 cases, because calibration counted divided edges for 427 reference cycles and a KR boost fired after settling held the flag off. Logic cases kept apart from the project's bench and run on the RTL with the model found two more faults, and a reading of the model bench's output found a seventh. Calibration was then changed to count on the divider's half-rate clock, the bands were to be widened and centred, and the acquisition gained a watchdog and a sign-history loss of lock. One reviewer, who had the specification, the plan and the measured facts, worked cases through the change. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - A target 0.5 % above band 7's top at ÷10 passed the range check, because its 64-cycle count of divided edges read 64. The step loaded acc = 1023.0 and acquisition ran for ever near w = 128, neither locking nor failing. Band 0's bottom at ÷6 did the same.
+     - serious
+     - The range check counts half-rate edges. An acquisition whose acc rests on a rail, or that has not locked within 1024 cycles, reruns the step once in the neighbouring band where one exists, and otherwise ends in fail with the error bit.
+     - COVER28
+   * - 29
+     - With the gain registers written far above their settled values (ki 13, kr 15, both clamped to 12), the loop held lock with exact 64-cycle counts for 995 cycles while its phase swung by up to 1.1 ns.
+     - serious
+     - Track also drops lock on a sign-history criterion chosen with the model, which never fires in the long locked cases.
+     - COVER29
+   * - 30
+     - With calibration shortened, fast fell before the bias had settled (335 ns at tt and 526 ns at ss to 0.1 %). At ss about 2.3 % was left frozen on the filter capacitor and walked the code toward a rail some 60 µs after lock. A restart through enable left about 7 %.
+     - serious
+     - The bias with its bypass settles to 0.1 % within 200 ns of enable at every corner and at the slow, cold crossing, the bias wait is 80 cycles, and a restart through enable waits it again.
+     - COVER30
+   * - 31
+     - Band decisions of 8 cycles could not resolve an 18 % grid whose bands overlap by ±2.07 %. A target 0.8 % above band 1's top was left in band 1 with a probability of 0.3, and the watchdog's retry put the flag at 2.09 µs.
+     - serious
+     - Every band decision counts at least 64 expected half-rate edges (22, 16 and 13 cycles at ÷6, ÷8 and ÷10), the last one 32 cycles, at the centre of each overlap.
+     - COVER31
+   * - 32
+     - The lock budget did not close. With acquisition of 246 to 356 cycles and the 64-cycle window the flag would come at 1.64 to 1.83 µs, and a boost returning after 256 decisions at w = 1 pushed it to 2.15 µs.
+     - serious
+     - Calibration counts half-rate edges (about 219 cycles in place of 427), and a boost fired in acquisition returns after 64 decisions at w = 1, alongside the lock window.
+     - COVER32
+   * - 33
+     - The range needs a ratio of 1.77 between band 7's top at the slowest crossing and band 0's bottom at the fastest, with 3 % margins, against 1.76 built. Once the bands are widened, the divider and the half-rate counter must follow the higher top band.
+     - serious
+     - Band steps of 14.5 to 16.5 %, a divider that divides up to 1.1 times band 7's top at the fast, hot crossing, and the half-rate counter timed at half that frequency at each Liberty corner.
+     - COVER33
+   * - 34
+     - Bandwidth and peaking were shown at half and twice the detector's own noise, but the rms at the detector stayed at 1.50 to 1.61 ps in all three runs, because the oscillator, the chain and the dither set it. Half the real noise could carry the bandwidth toward 20 MHz.
+     - serious
+     - The oscillator's and the chain's noise are scaled together until the rms at the detector halves and doubles, and bandwidth and peaking are judged at each scale.
+     - COVER34

@@ -171,3 +171,8 @@ Logic missed setup by 1.6 ns at the slow corner
 -----------------------------------------------
 
 The first run of the kit's stock flow on the loop logic left a setup slack of -1.57 ns at the slow corner (SS Liberty, 0.63 V, 100 °C), with the route clean and hold met. The flow's synthesis maps every adder to a chain of full-adder cells and flattens the design before mapping, so the two loop steps, which are computed for both values of early so that early only selects at the end, were merged and early went in at the head of an 18-bit ripple carry. The path from early then ran 2.9 ns after its 1.25 ns input delay. The flow now leaves the adders to abc, which maps them for the 2.5 ns period, and keeps the two loop steps whole, as the first synthesis script did. The slack became +0.31 ns at the slow corner and +0.74 ns at the fast one. With the adders left to abc but the loop steps flattened, it was +0.07 ns. All three are scratch runs of the flow while designing, timed one corner at a time with the bench's own script.
+
+The flow took the caller's corner
+---------------------------------
+
+`make jitter CORNER=ss` and `make loop CORNER=ss` stopped in synthesis on a fresh clone, at `read_liberty` with no file. Both targets build the routed logic first, and make hands its command-line variables to every make below it through MAKEFLAGS, so CORNER=ss overrode the flow's own CORNER = WC. `make test` sets no corner, so CI never saw it. flow/run.sh now starts the flow's make without MAKEFLAGS and without the project's own variables, and tests/test_flow.py runs the flow target under `make CORNER=ss MODE=div6` against a stand-in flow that records how it sees CORNER.
