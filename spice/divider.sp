@@ -72,13 +72,23 @@ Cw_low low vss {wire_local_ff*1f}
 Cw_hold hold vss {wire_local_ff*1f}
 .ends
 
-.subckt divider vdd vss clk s0 s1 div divb
+.subckt divider vdd vss clk s0 s1 div divb half
 * divide by two
-Xtoggle vdd vss clk half half divider_toggle
+Xtoggle vdd vss clk toggle toggle divider_toggle
 * clocks three counter flops, 24 fins
-Nhalfn clk2 half vss vss nmos_lvt nfin=4 l=20n asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nhalfn clk2 toggle vss vss nmos_lvt nfin=4 l=20n asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
 * clocks three counter flops, 24 fins
-Nhalfp clk2 half vdd vdd pmos_lvt nfin=4 l=20n asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nhalfp clk2 toggle vdd vdd pmos_lvt nfin=4 l=20n asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+
+* half-rate output for the calibration counter
+* one fin, the least load that can sit on the toggle's output
+Ntapn tap toggle vss vss nmos_lvt nfin=1 l=20n asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+* one fin, the least load that can sit on the toggle's output
+Ntapp tap toggle vdd vdd pmos_lvt nfin=1 l=20n asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+* drives 1 ff of wire and the logic's input pin
+Nhalfoutn half tap vss vss nmos_lvt nfin=3 l=20n asej=2.187e-15 adej=2.187e-15 psej=2.16e-07 pdej=2.16e-07
+* drives 1 ff of wire and the logic's input pin
+Nhalfoutp half tap vdd vdd pmos_lvt nfin=3 l=20n asej=2.187e-15 adej=2.187e-15 psej=2.16e-07 pdej=2.16e-07
 
 * divide by three, four or five
 Xfirst vdd vss clk2 load q1 divider_stage
@@ -144,7 +154,8 @@ Nalignbn div divb vss vss nmos_lvt nfin=1 l=20n asej=7.29e-16 adej=7.29e-16 psej
 * weak, aligns the crossings of div and divb
 Nalignbp div divb vdd vdd pmos_lvt nfin=1 l=20n asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 
-Cw_half half vss {wire_local_ff*1f}
+Cw_toggle toggle vss {wire_local_ff*1f}
+Cw_tap tap vss {wire_local_ff*1f}
 Cw_clk2 clk2 vss {wire_local_ff*1f}
 Cw_load load vss {wire_local_ff*1f}
 Cw_q1 q1 vss {wire_local_ff*1f}

@@ -1,4 +1,4 @@
-.subckt pll vdd_bias vdd_band vdd_dac vdd_buffer vdd_divider vdd_bbpd vss en fast ref early div divb clk_out t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 l0 l1 l2 l3 l4 h0 h1 g1 g2 g3 g4 g5 g6 g7 s0 s1
+.subckt pll vdd_bias vdd_band vdd_dac vdd_buffer vdd_divider vdd_bbpd vss en fast ref early div divb half clk_out t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 l0 l1 l2 l3 l4 h0 h1 g1 g2 g3 g4 g5 g6 g7 s0 s1
 
 * one supply pin a block, joined in the phy, so that each block's current can be read
 
@@ -10,7 +10,7 @@ xring vring vss p n ring
 
 * output and feedback
 xbuffer vdd_buffer vss p n clk_out buffer
-xdivider vdd_divider vss clk_out s0 s1 div divb divider
+xdivider vdd_divider vss clk_out s0 s1 div divb half divider
 xbbpd vdd_bbpd vss ref div divb early bbpd
 
 * wires between blocks
@@ -22,6 +22,7 @@ Cwn n vss {wire_block_ff*1f}
 Cwclk_out clk_out vss {wire_block_ff*1f}
 Cwdiv div vss {wire_block_ff*1f}
 Cwdivb divb vss {wire_block_ff*1f}
+Cwhalf half vss {wire_block_ff*1f}
 Cwearly early vss {wire_block_ff*1f}
 Cwref ref vss {wire_block_ff*1f}
 Cwfast fast vss {wire_block_ff*1f}

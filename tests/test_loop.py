@@ -9,6 +9,7 @@ from wootick import loop, model
 from wootick.ngspice import BenchError
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
 NOT_RECORDS = [["a", "b"], [40.0, math.nan, -1.0], [[40.0, 30.0], [20.0, -10.0]], None, [40.0]]
 
 
@@ -187,3 +188,53 @@ def test_agreement_late_first_decision_fails():
     words["dac"] = np.concatenate(([779], words["dac"][:-1]))
     with pytest.raises(BenchError):
         loop.agreement(errors, words, 5, 779, 3.200025e9, (3.1936e9 - 2.8843e9) / 512, 22.717e-12)
+
+
+# deck wiring against the pll's pins and the cosim wrapper's vectors
+
+def subckt_ports(path, cell):
+    return re.search(rf"(?im)^\.subckt\s+{cell}\s+(.*)$", Path(path).read_text())[1].split()
+
+
+def cosim_vectors():
+    text = (ROOT / "rtl/wootick_cosim.sv").read_text()
+    widths = {name: int(high) + 1 for high, name in re.findall(r"(?m)^\s*(?:input|output)\s+logic\s*\[(\d+):0\]\s*(\w+)", text)}
+    inputs = [name.strip() for name in re.search(r"assign\s*\{([^}]*)\}\s*=\s*vin\s*;", text)[1].split(",")]
+    return widths, inputs
+
+
+def written_deck(tmp_path, monkeypatch):
+    for part in ("build/kit/asap7sc7p5t_28_L_cdl.sp", "build/cosim/wootick_cosim.so"):
+        (tmp_path / part).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / part).write_text("")
+    monkeypatch.setattr(loop, "ROOT", tmp_path)
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "0.7"}
+    path, _ = loop.deck(env, tmp_path, "loop", 5, 512, 1e-9)
+    return [line.split() for line in path.read_text().splitlines() if line.strip()]
+
+
+def test_deck_wires_every_pll_pin(tmp_path, monkeypatch):
+    lines = written_deck(tmp_path, monkeypatch)
+    instance = [fields for fields in lines if fields[0] == "xpll"]
+    assert len(instance) == 1 and instance[0][-1] == "pll"
+    ports = subckt_ports(ROOT / "spice/pll.sp", "pll")
+    nets = dict(zip(ports, instance[0][1:-1]))
+    assert len(instance[0]) - 2 == len(ports)
+    assert [nets[pin] for pin in ("div", "divb", "half", "clk_out")] == ["div", "divb", "half", "clk_out"]
+    assert ["xhalfpin", "half"] in [fields[:2] for fields in lines]
+
+
+def test_deck_feeds_the_cosim_input_vector_in_order(tmp_path, monkeypatch):
+    lines = written_deck(tmp_path, monkeypatch)
+    widths, inputs = cosim_vectors()
+    text = " ".join(" ".join(fields) for fields in lines)
+    vectors = re.search(r"acosim \[([^]]*)\] \+ \[([^]]*)\] logic", text)
+    fed, driven = vectors[1].split(), vectors[2].split()
+    assert len(fed) == widths["vin"] and len(driven) == widths["vout"]
+
+    # deck nets are named after the pins except the reference and reset
+    renamed = {"ref_clk": "ref", "rst_n": "reset"}
+    head = [renamed.get(name, name) for name in inputs[:inputs.index("hold") + 1]]
+    assert [net.removesuffix("_d") for net in fed[:len(head)]] == head == loop.INPUTS
+    bridge = re.search(r"ainputs \[([^]]*)\] \[([^]]*)\] bridge_in", text)
+    assert dict(zip(bridge[1].split(), bridge[2].split()))["half"] == "half_d"

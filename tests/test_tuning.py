@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -6,6 +7,7 @@ import pytest
 from wootick import measure, osc, tuning
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
 WEIGHTS = np.array([tuning.WEIGHTS[name] for name in tuning.DAC_CONTROLS])
 
 
@@ -42,6 +44,22 @@ def test_band_legs_and_divider_select():
     assert (state["s0"], state["s1"]) == (0, 1)
     assert sum(tuning.decode(0, 5)[f"g{index}"] for index in range(1, 8)) == 0
     assert sum(tuning.decode(7, 5)[f"g{index}"] for index in range(1, 8)) == 7
+
+
+def test_divider_instances_follow_its_ports():
+    ports = re.search(r"(?im)^\.subckt\s+divider\s+(.*)$", (ROOT / "spice/divider.sp").read_text())[1].split()
+    assert ports[-3:] == ["div", "divb", "half"]
+    decks = {"pll": (ROOT / "spice/pll.sp").read_text().splitlines(), "oscillator": tuning.ring_and_loads(0.7)}
+    for name, lines in decks.items():
+        instances = [line.split() for line in lines if line.lower().startswith("xdivider ")]
+        assert len(instances) == 1, name
+        nets = instances[0][1:-1]
+        assert instances[0][-1] == "divider" and len(nets) == len(ports), name
+
+        # the half-rate output carries its wire between blocks
+        half = nets[ports.index("half")]
+        loads = [line.split() for line in lines if line.lower().startswith("cw")]
+        assert [half, "{wire_block_ff*1f}"] in [[fields[1], fields[3]] for fields in loads], name
 
 
 def test_same_controls_as_the_loop_bench():

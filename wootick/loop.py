@@ -49,6 +49,7 @@ DEBUG = {"dac": 10, "acc": 10, "wexp": 4}
 CONTROLS = T_BITS + L_BITS + ["h0", "h1"] + G_BITS + ["s0", "s1", "fast"]
 PLL_PORTS = ([f"t{index}" for index in range(31)] + [f"l{index}" for index in range(5)] + ["h0", "h1"]
              + [f"g{index}" for index in range(1, 8)] + ["s0", "s1"])
+INPUTS = ["ref", "reset", "early", "div", "half", "hold"]
 OUTPUTS = CONTROLS + ["lock"] + [f"{name}{index}" for name, width in DEBUG.items() for index in range(width - 1, -1, -1)]
 
 
@@ -89,6 +90,7 @@ def deck(env, folder, name, band, code, stop, ref_start=None, release=None, star
              *[f"vsupply_{block} vdd_{block} 0 {vdd}" for block in BLOCKS],
              f"vrefsupply vdd_ref 0 {vdd}",
              f"vtreesupply vdd_tree 0 {vdd}",
+             f"vpinsupply vdd_pin 0 {vdd}",
              "ven en 0 {vdd}",
              "",
              "* reference through a kit buffer",
@@ -101,7 +103,9 @@ def deck(env, folder, name, band, code, stop, ref_start=None, release=None, star
               "* clock-tree root on the output",
               "xtree clk_out vdd_tree 0 tree_in BUFx12f_ASAP7_75t_L",
               "ctree tree_in 0 5f", "",
-              "xpll " + " ".join(f"vdd_{block}" for block in BLOCKS) + " 0 en fast ref early div divb clk_out " + " ".join(PLL_PORTS) + " pll", ""]
+              "* the routed logic roots its div clock on a BUFx8, so half gets the same pin",
+              "xhalfpin half vdd_pin 0 half_pin BUFx8_ASAP7_75t_L", "",
+              "xpll " + " ".join(f"vdd_{block}" for block in BLOCKS) + " 0 en fast ref early div divb half clk_out " + " ".join(PLL_PORTS) + " pll", ""]
 
     lines += ["* logic", f".model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p",
               f".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=10p t_fall=10p",
@@ -113,13 +117,13 @@ def deck(env, folder, name, band, code, stop, ref_start=None, release=None, star
         lines.append("vreset reset 0 0")
     else:
         lines.append(f"vreset reset 0 pwl(0 0 {release:.6e} 0 {release + 20e-12:.6e} {vdd})")
-    lines.append("ainputs [ref reset early div] [ref_d reset_d early_d div_d] bridge_in")
+    lines.append("ainputs [ref reset early div half] [ref_d reset_d early_d div_d half_d] bridge_in")
     lines.append("ahold hold_d tie_low")
     preset_nets = []
     for index, bit in enumerate(presets):
         preset_nets.append(f"preset{index}_d")
         lines.append(f"apreset{index} preset{index}_d {'tie_high' if bit else 'tie_low'}")
-    lines.append("acosim [ref_d reset_d early_d div_d hold_d " + " ".join(preset_nets) + "]")
+    lines.append("acosim [" + " ".join(f"{net}_d" for net in INPUTS) + " " + " ".join(preset_nets) + "]")
     lines.append("+ [" + " ".join(f"{net}_d" for net in OUTPUTS) + "] logic")
     # d_cosim gives no output at the operating point, so until 50 ps the bridges show the decoded preset
     lines += [f"vrun run 0 pwl(0 0 50p 0 51p {vdd})", "arun [run] [run_d] bridge_in", "arun_n run_d run_n_d gate_not"]
@@ -131,7 +135,7 @@ def deck(env, folder, name, band, code, stop, ref_start=None, release=None, star
     lines.append("+ [" + " ".join(OUTPUTS) + "] bridge_out")
     lines.append("")
 
-    saved = ["v(ref)", "v(div)", "v(clk_out)", *[f"i(vsupply_{block})" for block in BLOCKS]] + [f"v({net})" for net in OUTPUTS[len(CONTROLS):]]
+    saved = ["v(ref)", "v(div)", "v(half)", "v(clk_out)", *[f"i(vsupply_{block})" for block in BLOCKS]] + [f"v({net})" for net in OUTPUTS[len(CONTROLS):]]
     if start is not None:
         lines.append(f".include {start}")
     # dynamic nodes of the divider and detector float at the operating point without a shunt. fast is
@@ -162,7 +166,7 @@ def start_state(folder):
     """The settled run's node voltages as .ic lines, less the nets that sources drive and the dac's own nodes.
 
     The dac is solved again at the new code against the held vbp, so a unit that changes state does not kick vbp."""
-    driven = {*[f"vdd_{block}" for block in BLOCKS], "vdd_ref", "vdd_tree", "en", "ref_source", "reset", "run", *CONTROLS, *OUTPUTS}
+    driven = {*[f"vdd_{block}" for block in BLOCKS], "vdd_ref", "vdd_tree", "vdd_pin", "en", "ref_source", "reset", "run", *CONTROLS, *OUTPUTS}
     kept = []
     for line in (folder / "snapshot.ic").read_text().splitlines():
         found = re.match(r"\.ic v\(([^)]+)\) = (\S+)$", line)
@@ -426,6 +430,8 @@ def main():
     first, last = ref[window.start], ref[cycles - 1]
     in_window = (out >= first) & (out < last)
     fast_window = fast[(div[1:len(fast) + 1] > first) & (div[1:len(fast) + 1] <= last)]
+    half = measure.crossings(wave["time"], wave["v(half)"], vdd / 2, "rise")
+    half_window = measure.edge_counts(half, div[(div > first) & (div <= last)])
     counts_ok = len(fast_window) >= LOCK_WINDOW - 2 and np.all(fast_window == RATIO) and np.all(counts[window.start:cycles - 1] == 1)
     verdict, worst = measure.locked(errors[window], np.full(LOCK_WINDOW, RATIO), RATIO, window=LOCK_WINDOW)
     locked = verdict and counts_ok
@@ -445,7 +451,8 @@ def main():
 
     print(f"phase at the first edge {errors[0]:.2f} ps, worst in the last {LOCK_WINDOW} cycles {worst:.2f} ps")
     print(f"divided edges per reference cycle exact: {bool(np.all(counts[window.start:cycles - 1] == 1))}; "
-          f"output edges per divided edge exact: {bool(np.all(fast_window == RATIO))}")
+          f"output edges per divided edge exact: {bool(np.all(fast_window == RATIO))}; "
+          f"half-rate edges per divided edge exact: {bool(np.all(half_window == RATIO // 2))}")
     print(f"logic lock flag at the end of the run: {int(np.interp(last, wave['time'], wave['v(lock)']) > vdd / 2)}")
     print(f"supply power of the locked window {analog_mw:.3f} mW, logic power {digital_mw:.3f} mW from OpenSTA on the routed "
           f"logic with its parasitics at the typical corner, 400 MHz, early toggling on {flow.EARLY_ACTIVITY:.0%} of cycles")

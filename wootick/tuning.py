@@ -133,8 +133,8 @@ CHAIN = ["xbias vdd 0 en fast nbias bias",
          "cwvring vring 0 {wire_block_ff*1f}", "cwfast fast 0 {wire_block_ff*1f}"]
 
 
-OUTPUT_NODES = ("p", "n", "clk_out", "div", "divb", "tree_in")
-OUTPUT_BLOCKS = ("xring.", "xbuffer.", "xdivider.", "xtree.")
+OUTPUT_NODES = ("p", "n", "clk_out", "div", "divb", "half", "half_pin", "tree_in")
+OUTPUT_BLOCKS = ("xring.", "xbuffer.", "xdivider.", "xhalfpin.", "xtree.")
 
 
 def start_state(snapshot, out_path):
@@ -159,12 +159,14 @@ def ring_and_loads(vdd):
             "cwp p 0 {wire_block_ff*1f}", "cwn n 0 {wire_block_ff*1f}", "",
             "* buffer loaded by the divider and the clock-tree root",
             "xbuffer vdd 0 p n clk_out buffer",
-            "xdivider vdd 0 clk_out s0 s1 div divb divider",
+            "xdivider vdd 0 clk_out s0 s1 div divb half divider",
             f"vtreesupply vdd_tree 0 {vdd}",
             "xtree clk_out vdd_tree 0 tree_in BUFx12f_ASAP7_75t_L",
             "ctree tree_in 0 5f",
+            "* half-rate clock into the logic's clock root",
+            "xhalfpin half vdd 0 half_pin BUFx8_ASAP7_75t_L",
             "cwclk_out clk_out 0 {wire_block_ff*1f}", "cwdiv div 0 {wire_block_ff*1f}",
-            "cwdivb divb 0 {wire_block_ff*1f}", ""]
+            "cwdivb divb 0 {wire_block_ff*1f}", "cwhalf half 0 {wire_block_ff*1f}", ""]
 
 
 def oscillator_deck(env, folder, name, band, code, stop, netlist=None, start=None, snapshot=None, bias=None,
