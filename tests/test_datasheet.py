@@ -86,3 +86,10 @@ def test_the_bench_figures_need_every_block(tmp_path):
     figures = datasheet.bench_figures(run)
     assert ("hold_slack_fast", "FF", "0.01", "ns") in figures
     assert len(figures) == len(datasheet.BLOCK_POWER) + 4
+
+
+def test_pin_table_fails_on_an_undescribed_pin(monkeypatch):
+    pins = {group: text for group, text in datasheet.PLL_PINS.items() if group != "half"}
+    monkeypatch.setattr(datasheet, "PLL_PINS", pins)
+    with pytest.raises(datasheet.DatasheetError, match="half"):
+        datasheet.pin_table()

@@ -301,6 +301,7 @@ PLL_PINS = {
     "clk_out": "2.4 to 4.0 GHz output",
     "early": "Detector decision, to the logic",
     "div, divb": "Divided clock and its complement, to the logic and the detector",
+    "half": "Half-rate clock of the divider's first stage, to the logic's calibration counter",
     "t0..t30, l0..l4, h0, h1": "DAC units, binary sources and half-MSB sources, from the logic",
     "g1..g7": "Band legs, from the logic",
     "s0, s1": "Divider select, from the logic",
@@ -309,12 +310,18 @@ PLL_PINS = {
 
 def pin_table():
     header = (ROOT / "spice/pll.sp").read_text().split(".subckt pll", 1)[1].splitlines()[0].split()
+    listed = set()
     for group in PLL_PINS:
         for pin in re.split(r",\s*", group):
-            if ".." in pin:
-                continue
-            if pin not in header:
-                raise DatasheetError(f"pll has no pin {pin}")
+            run = re.fullmatch(r"([a-z]+)(\d+)\.\.\1?(\d+)", pin)
+            names = [f"{run[1]}{index}" for index in range(int(run[2]), int(run[3]) + 1)] if run else [pin]
+            for name in names:
+                if name not in header:
+                    raise DatasheetError(f"pll has no pin {name}")
+            listed.update(names)
+    missing = [pin for pin in header if pin not in listed]
+    if missing:
+        raise DatasheetError(f"pll pins without a description: {' '.join(missing)}")
     lines = ["| Analog pin | Description |", "|---|---|"]
     lines += [f"| {pins} | {text} |" for pins, text in PLL_PINS.items()]
     lines += [""]
