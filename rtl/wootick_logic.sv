@@ -59,6 +59,7 @@ module wootick_logic (
   // sequencer
   logic        hold_synced;
   logic [11:0] edge_count;
+  logic [8:0]  half_count;
   logic [2:0]  state;
   logic [2:0]  band;
   logic        fast_q;
@@ -139,12 +140,27 @@ module wootick_logic (
       .synced(hold_synced)
   );
 
-  wootick_edge_counter edge_counter (
+  wootick_edge_counter #(
+      .Width(12)
+  ) edge_counter (
       .ref_clk,
       .rst_n,
       .running,
-      .div,
+      .clock(div),
       .count(edge_count)
+  );
+
+  // the half-rate count serves calibration only. at 3.5 GHz at most 9 edges arrive between two reads
+  // of the 4-bit counter, and the 9-bit total holds the 280 edges of a 32-cycle window
+  wootick_edge_counter #(
+      .Width(4),
+      .TotalWidth(9)
+  ) half_counter (
+      .ref_clk,
+      .rst_n,
+      .running,
+      .clock(half),
+      .count(half_count)
   );
 
   wootick_registers registers (
@@ -188,11 +204,15 @@ module wootick_logic (
       .skip,
       .restart,
       .hold(hold_synced || hold_register),
+      .div_sel(divide_select),
       .preset_band(band_preset),
       .preset_code(code_preset),
       .edge_count,
+      .half_count,
+      .acc_q,
       .weight_q,
       .boost_q,
+      .early_q,
       .state,
       .band,
       .fast(fast_q),

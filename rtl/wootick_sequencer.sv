@@ -6,11 +6,15 @@ module wootick_sequencer (
     input  logic        skip,
     input  logic        restart,
     input  logic        hold,
+    input  logic [1:0]  div_sel,
     input  logic [2:0]  preset_band,
     input  logic [9:0]  preset_code,
     input  logic [11:0] edge_count,
+    input  logic [8:0]  half_count,
+    input  logic [17:0] acc_q,
     input  logic [3:0]  weight_q,
     input  logic        boost_q,
+    input  logic        early_q,
     output logic [2:0]  state,
     output logic [2:0]  band,
     output logic        fast,
@@ -39,13 +43,11 @@ module wootick_sequencer (
   localparam logic [1:0] High = 2'd2;
   localparam logic [1:0] Divide = 2'd3;
 
-  localparam logic [9:0] BiasCycles = 10'd32;
-  // a count reads the divider 2.5 cycles late, so opening the window 11 edges after a code change
+  localparam logic [9:0] BiasCycles = 10'd80;
+  // a count reads its counter 2.5 cycles late, so opening the window 11 edges after a code change
   // leaves the oscillator 8 cycles to settle
   localparam logic [9:0] SettleEdges = 10'd11;
-  localparam logic [9:0] SearchCount = 10'd32;
-  localparam logic [9:0] FinalCount = 10'd128;
-  localparam logic [9:0] StepCount = 10'd64;
+  localparam logic [9:0] FinalCycles = 10'd32;
   localparam logic [9:0] LockCount = 10'd64;
   localparam logic [9:0] HoldLast = 10'd1023;
   localparam logic [11:0] HoldLow = 12'd1022;
@@ -53,11 +55,19 @@ module wootick_sequencer (
   localparam logic [9:0] DivideSteps = 10'd18;
   localparam logic [7:0] LossMax = 8'hff;
   localparam logic [1:0] RetryLimit = 2'd2;
+  localparam logic [9:0] WatchLast = 10'd1023;
+  // a reachable target holds acc on a rail while its phase slews at the margin the rail leaves, in the
+  // model for up to 242 decisions with the target 8 lsb inside
+  localparam logic [7:0] RailLast = 8'd255;
+  // a settled loop ends a run of one or two equal decisions every few decisions, and at twice the
+  // estimated noise went up to 245 decisions without one in the model. a loop swinging by a
+  // divided period with exact counts never does
+  localparam logic [8:0] QuietLast = 9'd383;
 
-  // bands lie 12 to 15 % apart with a fine range of 23 %, so the lower band's codes 534 to 667
-  // up to 1023 overlap the next band and their centre lies at 778 to 845. lsb field 16 keeps the
-  // count code away from a unit switching point
-  localparam logic [17:0] CentreCode = 18'(816 * 256);
+  // bands lie 12 to 16.5 % apart with a fine range of 23 %, so the lower band overlaps the next from
+  // code 534 to 734 up to 1023, with centres from 773 to 877. the counts err towards the lower band,
+  // and lsb field 16 keeps the count code away from a unit switching point
+  localparam logic [17:0] CentreCode = 18'(848 * 256);
   localparam logic [17:0] LowCode = 18'(256 * 256);
   localparam logic [17:0] HighCode = 18'(768 * 256);
   localparam logic [17:0] StepBase = 18'(256 * 256);
@@ -70,9 +80,9 @@ module wootick_sequencer (
   logic [1:0]  bit_q, bit_d;
   logic [2:0]  result_q, result_d;
   logic [1:0]  phase_q, phase_d;
-  logic [11:0] count_low_q, count_low_d;
-  logic [11:0] divisor_q, divisor_d;
-  logic [12:0] remainder_q, remainder_d;
+  logic [8:0]  count_low_q, count_low_d;
+  logic [8:0]  divisor_q, divisor_d;
+  logic [9:0]  remainder_q, remainder_d;
   logic [17:0] quotient_q, quotient_d;
   logic        negative_q, negative_d;
   logic        fast_q, fast_d;
@@ -82,15 +92,27 @@ module wootick_sequencer (
   logic [7:0]  loss_count_q, loss_count_d;
   logic [1:0]  retries_q, retries_d;
   logic        down_q, down_d;
+  logic [9:0]  watch_q, watch_d;
+  logic [7:0]  rail_q, rail_d;
+  logic        qualified_q, qualified_d;
+  logic        watched_q, watched_d;
+  logic        previous_q, previous_d;
+  logic [1:0]  length_q, length_d;
+  logic [8:0]  quiet_q, quiet_d;
 
   logic [11:0] count;
+  logic [8:0]  half_window;
   logic [9:0]  length;
+  logic [8:0]  expected;
+  logic [8:0]  search_expected;
+  logic [8:0]  final_expected;
+  logic [9:0]  search_cycles;
   logic        window_open;
   logic        window_close;
   logic        higher;
-  logic [12:0] difference;
-  logic [12:0] offset;
-  logic [11:0] magnitude;
+  logic [9:0]  difference;
+  logic [9:0]  offset;
+  logic [8:0]  magnitude;
   logic        offset_negative;
   logic        subtract;
   logic [19:0] stepped;
@@ -102,36 +124,70 @@ module wootick_sequencer (
   logic        too_far;
   logic        unusable;
   logic [17:0] stepped_code;
-  logic [11:0] slope;
+  logic [8:0]  slope;
+  logic        at_rail;
+  logic        at_low_rail;
+  logic        low_half;
+  logic        false_lock;
+  logic        resting;
+  logic        timeout;
+  logic        short_end;
+  logic [1:0]  run_length;
+  logic        swing;
   logic        begin_search;
+  logic        search_again;
   logic        begin_preset;
   logic        begin_acquire;
   logic        begin_step;
   logic        begin_retry;
   logic        retry_down;
+  logic        watchdog;
   logic [2:0]  step_band;
   logic        failed;
 
+  // half-rate edges a cycle are ratio / 2, and each search count expects at least 64 of them
+  always_comb begin
+    case (div_sel)
+      2'd0: begin
+        search_cycles   = 10'd22;
+        search_expected = 9'd66;
+        final_expected  = 9'd96;
+      end
+      2'd1: begin
+        search_cycles   = 10'd16;
+        search_expected = 9'd64;
+        final_expected  = 9'd128;
+      end
+      default: begin
+        search_cycles   = 10'd13;
+        search_expected = 9'd65;
+        final_expected  = 9'd160;
+      end
+    endcase
+  end
+
   assign count = edge_count - window_start_q;
-  assign length = state_q == Search ? (bit_q == 2'd0 ? FinalCount : SearchCount) : StepCount;
+  assign half_window = half_count - window_start_q[8:0];
+  assign length = state_q == Search && bit_q != 2'd0 ? search_cycles : FinalCycles;
+  assign expected = state_q == Search && bit_q != 2'd0 ? search_expected : final_expected;
   assign window_open = timer_q == SettleEdges - 10'd1;
   assign window_close = timer_q == SettleEdges - 10'd1 + length;
 
   // frequency step operands
-  assign difference = {1'b0, count} - {1'b0, count_low_q};
-  assign offset = 13'(StepCount) - {1'b0, count_low_q};
-  assign offset_negative = offset[12];
-  assign magnitude = offset_negative ? 12'(-offset) : offset[11:0];
+  assign difference = {1'b0, half_window} - {1'b0, count_low_q};
+  assign offset = {1'b0, final_expected} - {1'b0, count_low_q};
+  assign offset_negative = offset[9];
+  assign magnitude = offset_negative ? 9'(-offset) : offset[8:0];
   assign subtract = remainder_q >= {1'b0, divisor_q};
   assign quotient_d = phase_q == Divide ? {quotient_q[16:0], subtract} : 18'd0;
   assign stepped = negative_q ? 20'(StepBase) - 20'(quotient_d) : 20'(StepBase) + 20'(quotient_d);
   assign below_rail = stepped[19] || stepped == 20'd0;
   assign above_rail = !stepped[19] && stepped >= 20'(CodeMax);
   assign stepped_code = stepped[17:0];
-  assign slope = difference[11:0];
+  assign slope = difference[8:0];
 
   // the quotient must stay below 2, or the step would leave acc on a rail
-  assign rising_slope = !difference[12] && difference != 13'd0;
+  assign rising_slope = !difference[9] && difference != 10'd0;
   assign too_far = {1'b0, magnitude} >= {slope, 1'b0};
   assign unusable = !rising_slope || too_far;
 
@@ -139,6 +195,14 @@ module wootick_sequencer (
   // cannot hand it back and forth
   assign may_lower = band_q != 3'd0 && (retries_q == 2'd0 || (down_q && retries_q != RetryLimit));
   assign may_raise = band_q != 3'd7 && (retries_q == 2'd0 || (!down_q && retries_q != RetryLimit));
+
+  // sign history: a run of one or two equal decisions has just ended
+  assign short_end = early_q != previous_q && length_q <= 2'd2;
+  assign run_length = early_q != previous_q ? 2'd1 : length_q == 2'd3 ? length_q : length_q + 2'd1;
+
+  assign at_low_rail = acc_q == 18'd0;
+  assign at_rail = at_low_rail || acc_q == CodeMax;
+  assign low_half = acc_q < 18'(512 * 256);
 
   always_comb begin
     state_d          = state_q;
@@ -158,18 +222,31 @@ module wootick_sequencer (
     loss_count_d     = loss_count_q;
     retries_d        = retries_q;
     down_d           = down_q;
+    watch_d          = watch_q;
+    rail_d           = rail_q;
+    qualified_d      = qualified_q;
+    watched_d        = watched_q;
+    previous_d       = previous_q;
+    length_d         = length_q;
+    quiet_d          = 9'd0;
     higher           = 1'b0;
     loop_run         = 1'b0;
     acc_load         = 1'b0;
     acc_value        = CentreCode;
     acquire_start    = 1'b0;
     acquire_adaptive = 1'b0;
+    false_lock       = 1'b0;
+    resting          = 1'b0;
+    timeout          = 1'b0;
+    swing            = 1'b0;
     begin_search     = 1'b0;
+    search_again     = 1'b0;
     begin_preset     = 1'b0;
     begin_acquire    = 1'b0;
     begin_step       = 1'b0;
     begin_retry      = 1'b0;
     retry_down       = 1'b0;
+    watchdog         = 1'b0;
     step_band        = band_q;
     failed           = 1'b0;
 
@@ -198,9 +275,9 @@ module wootick_sequencer (
               timer_d = 10'd0;
             end
           end else begin
-            if (window_open) window_start_d = edge_count;
+            if (window_open) window_start_d = {3'd0, half_count};
             if (window_close) begin
-              higher   = count < 12'(length);
+              higher   = half_window < expected;
               result_d = result_q | (3'(higher) << bit_q);
               timer_d  = 10'd0;
               if (bit_q == 2'd0) begin
@@ -216,12 +293,12 @@ module wootick_sequencer (
 
         Step: begin
           if (phase_q == Divide) begin
-            remainder_d = (remainder_q - (subtract ? {1'b0, divisor_q} : 13'd0)) << 1;
+            remainder_d = (remainder_q - (subtract ? {1'b0, divisor_q} : 10'd0)) << 1;
             if (timer_q == DivideSteps - 10'd1) begin
               phase_d  = Check;
               acc_load = 1'b1;
-              // only a result on or beyond a rail moves the band. one count is about 70 codes, but a
-              // result that close to a rail mostly comes from a target inside the band, and a retry costs 0.45 us
+              // only a result on or beyond a rail moves the band. a result close to a rail mostly comes from
+              // a target inside the band, and the watchdog takes the rare one that lies beyond it
               if (below_rail && may_lower) begin
                 begin_retry = 1'b1;
                 retry_down  = 1'b1;
@@ -242,12 +319,13 @@ module wootick_sequencer (
               end
             end
           end else begin
-            if (window_open) window_start_d = edge_count;
+            if (window_open) window_start_d = {3'd0, half_count};
             if (window_close) begin
               timer_d = 10'd0;
               case (phase_q)
                 Check: begin
-                  if ((band_q == 3'd0 && count > 12'(StepCount)) || (band_q == 3'd7 && count < 12'(StepCount)))
+                  if ((band_q == 3'd0 && half_window > final_expected)
+                      || (band_q == 3'd7 && half_window < final_expected))
                     failed = 1'b1;
                   else begin
                     phase_d   = Low;
@@ -256,7 +334,7 @@ module wootick_sequencer (
                   end
                 end
                 Low: begin
-                  count_low_d = count;
+                  count_low_d = half_window;
                   phase_d     = High;
                   acc_load    = 1'b1;
                   acc_value   = HighCode;
@@ -279,33 +357,62 @@ module wootick_sequencer (
           end
         end
 
-        Acquire, Track: begin
+        Acquire: begin
           if (hold) begin
             state_d        = Hold;
             window_start_d = edge_count;
             timer_d        = 10'd0;
             hold_miss_d    = 1'b0;
           end else begin
-            loop_run = 1'b1;
-            // in acquire a window restarts while w is above 2, so it closes on 64 edges at w <= 2
-            if (state_q == Acquire && weight_q > 4'd1) begin
+            loop_run   = 1'b1;
+            previous_d = early_q;
+            length_d   = run_length;
+            watch_d    = watch_q + 10'd1;
+            rail_d     = at_rail ? rail_q + 8'd1 : 8'd0;
+
+            // a window restarts while w is above 2, so it closes on 64 edges at w <= 2
+            if (weight_q > 4'd1) begin
               window_start_d = edge_count;
               timer_d        = 10'd0;
+              qualified_d    = 1'b0;
             end else if (timer_q == LockCount - 10'd1) begin
               window_start_d = edge_count;
               timer_d        = 10'd0;
-              if (state_q == Acquire) begin
-                if (count != 12'(LockCount)) begin
-                  // a settled weight with a wrong count is a false lock
-                  begin_search = 1'b1;
-                end else if (!boost_q) begin
-                  state_d = Track;
-                  lock_d  = 1'b1;
-                end
-              end else if (count != 12'(LockCount)) begin
-                loss_count_d = loss_count_q == LossMax ? loss_count_q : loss_count_q + 8'd1;
-                begin_search = 1'b1;
-              end
+              false_lock     = count != 12'(LockCount);
+              qualified_d    = !false_lock;
+            end
+
+            resting = at_rail && rail_q == RailLast;
+            timeout = watch_q == WatchLast;
+
+            // the boost returns alongside the window, so lock follows whichever ends later
+            if (false_lock || resting || timeout) watchdog = 1'b1;
+            else if (qualified_d && !boost_q) begin
+              state_d = Track;
+              lock_d  = 1'b1;
+            end
+          end
+        end
+
+        Track: begin
+          if (hold) begin
+            state_d        = Hold;
+            window_start_d = edge_count;
+            timer_d        = 10'd0;
+            hold_miss_d    = 1'b0;
+          end else begin
+            loop_run   = 1'b1;
+            previous_d = early_q;
+            length_d   = run_length;
+            quiet_d    = short_end ? 9'd0 : quiet_q + 9'd1;
+            swing      = quiet_q == QuietLast && !short_end;
+            if (timer_q == LockCount - 10'd1) begin
+              window_start_d = edge_count;
+              timer_d        = 10'd0;
+            end
+            if ((timer_q == LockCount - 10'd1 && count != 12'(LockCount)) || swing) begin
+              loss_count_d = loss_count_q == LossMax ? loss_count_q : loss_count_q + 8'd1;
+              begin_search = 1'b1;
             end
           end
         end
@@ -318,6 +425,9 @@ module wootick_sequencer (
             acquire_adaptive = 1'b1;
             window_start_d   = edge_count;
             timer_d          = 10'd0;
+            watch_d          = 10'd0;
+            rail_d           = 8'd0;
+            qualified_d      = 1'b0;
           end else if (timer_q == HoldLast) begin
             window_start_d = edge_count;
             timer_d        = 10'd0;
@@ -327,6 +437,20 @@ module wootick_sequencer (
 
         default: ;
       endcase
+    end
+
+    // an acquisition that neither locks nor settles gets one more calibration: a false lock searches
+    // again, and acc resting on a rail or no lock within 1024 cycles steps again in the next band
+    if (watchdog) begin
+      if (watched_q) failed = 1'b1;
+      else if (false_lock) begin
+        search_again = 1'b1;
+        begin_search = 1'b1;
+      end else begin
+        retry_down = resting ? at_low_rail : low_half;
+        if (retry_down ? band_q == 3'd0 : band_q == 3'd7) failed = 1'b1;
+        else begin_retry = 1'b1;
+      end
     end
 
     if (failed) begin
@@ -339,9 +463,11 @@ module wootick_sequencer (
     if (begin_retry) begin
       state_d   = Search;
       step_band = retry_down ? band_q - 3'd1 : band_q + 3'd1;
-      retries_d = retries_q + 2'd1;
+      retries_d = watchdog ? 2'd1 : retries_q + 2'd1;
       down_d    = retry_down;
+      watched_d = watched_q || watchdog;
       timer_d   = 10'd0;
+      loop_run  = 1'b0;
     end
 
     if (begin_step) state_d = Step;
@@ -369,6 +495,7 @@ module wootick_sequencer (
       phase_d   = Check;
       retries_d = 2'd0;
       down_d    = 1'b0;
+      watched_d = search_again;
       timer_d   = 10'd0;
       lock_d    = 1'b0;
       loop_run  = 1'b0;
@@ -383,11 +510,15 @@ module wootick_sequencer (
       acc_load         = 1'b1;
       window_start_d   = edge_count;
       timer_d          = 10'd0;
+      watch_d          = 10'd0;
+      rail_d           = 8'd0;
+      qualified_d      = 1'b0;
     end
 
     if (begin_preset) begin
       band_d    = preset_band;
       acc_value = {preset_code, 8'd0};
+      watched_d = 1'b0;
     end
 
     // fast stays high in the step until its first window opens, so a band change settles on the
@@ -404,13 +535,20 @@ module wootick_sequencer (
       bit_q          <= 2'd2;
       result_q       <= 3'd0;
       phase_q        <= Check;
-      count_low_q    <= 12'd0;
-      divisor_q      <= 12'd0;
-      remainder_q    <= 13'd0;
+      count_low_q    <= 9'd0;
+      divisor_q      <= 9'd0;
+      remainder_q    <= 10'd0;
       quotient_q     <= 18'd0;
       negative_q     <= 1'b0;
       retries_q      <= 2'd0;
       down_q         <= 1'b0;
+      watch_q        <= 10'd0;
+      rail_q         <= 8'd0;
+      qualified_q    <= 1'b0;
+      watched_q      <= 1'b0;
+      previous_q     <= 1'b0;
+      length_q       <= 2'd0;
+      quiet_q        <= 9'd0;
       fast_q         <= 1'b0;
       lock_q         <= 1'b0;
       error_q        <= 1'b0;
@@ -424,13 +562,20 @@ module wootick_sequencer (
       bit_q          <= 2'd2;
       result_q       <= 3'd0;
       phase_q        <= Check;
-      count_low_q    <= 12'd0;
-      divisor_q      <= 12'd0;
-      remainder_q    <= 13'd0;
+      count_low_q    <= 9'd0;
+      divisor_q      <= 9'd0;
+      remainder_q    <= 10'd0;
       quotient_q     <= 18'd0;
       negative_q     <= 1'b0;
       retries_q      <= 2'd0;
       down_q         <= 1'b0;
+      watch_q        <= 10'd0;
+      rail_q         <= 8'd0;
+      qualified_q    <= 1'b0;
+      watched_q      <= 1'b0;
+      previous_q     <= 1'b0;
+      length_q       <= 2'd0;
+      quiet_q        <= 9'd0;
       fast_q         <= enable && !skip;
       lock_q         <= 1'b0;
       error_q        <= 1'b0;
@@ -451,6 +596,13 @@ module wootick_sequencer (
       negative_q     <= negative_d;
       retries_q      <= retries_d;
       down_q         <= down_d;
+      watch_q        <= watch_d;
+      rail_q         <= rail_d;
+      qualified_q    <= qualified_d;
+      watched_q      <= watched_d;
+      previous_q     <= previous_d;
+      length_q       <= length_d;
+      quiet_q        <= quiet_d;
       fast_q         <= fast_d;
       lock_q         <= lock_d;
       error_q        <= error_d;

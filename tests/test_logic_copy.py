@@ -11,9 +11,10 @@ from wootick import logic
 ROOT = Path(__file__).resolve().parents[1]
 RTL = sorted((ROOT / "rtl").glob("wootick_*.sv"))
 BENCH = ROOT / "tests" / "tb" / "tb_logic_copy.sv"
-FIELDS = ["edge", "early", "count", "captured", "hold", "write", "write_data", "state", "band", "dac", "acc", "fast", "lock",
-          "weight", "error", "miss", "loss", "status", "prdata"]
-LINE = re.compile(r"edge (\d+) early (\d) count (\d+) captured (\d+) hold (\d) write (-?\d+) (\d+) state (\d) band (\d) "
+FIELDS = ["edge", "early", "count", "captured", "half", "half_captured", "hold", "write", "write_data", "state", "band",
+          "dac", "acc", "fast", "lock", "weight", "error", "miss", "loss", "status", "prdata"]
+LINE = re.compile(r"edge (\d+) early (\d) count (\d+) captured (\d+) half (\d+) half_captured (\d+) hold (\d) "
+                  r"write (-?\d+) (\d+) state (\d) band (\d) "
                   r"dac (\d+) acc (\d+) fast (\d) lock (\d) weight (\d+) error (\d) miss (\d) loss (\d+) "
                   r"status (\d+) prdata (\d+)$")
 COMPARED = {"state": logic.STATE, "band": logic.BAND, "dac": logic.DAC_CODE, "acc": logic.ACC, "fast": logic.FAST,
@@ -46,19 +47,37 @@ LOW = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr
 # once up from a count far beyond code 1023, twice down from results beyond code 0, and down to the
 # limit with a third result near code 0 taken as it stands
 RETRY_UP = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
-                plant=dict(cycles=1000, seed=9, flip=10, base=4.173, sag=-0.2, sag_cycles=80), writes=[])
+                plant=dict(cycles=1000, seed=9, flip=10, base=4.173, sag=-0.3, sag_cycles=100), writes=[])
 RETRY_TWICE = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
-                   plant=dict(cycles=1000, seed=9, flip=10, base=4.173, sag=0.8, sag_cycles=200), writes=[])
+                   plant=dict(cycles=1000, seed=9, flip=10, base=4.173, sag=0.8, sag_cycles=150), writes=[])
 RETRY_LIMIT = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
-                   plant=dict(cycles=900, seed=9, flip=10, base=4.173, sag=1.0, sag_cycles=150), writes=[])
+                   plant=dict(cycles=900, seed=9, flip=10, base=4.173, sag=1.0, sag_cycles=120), writes=[])
 # a slow bias that leaves the step result at band 6 code 23, inside the band
 NEAR_RAIL = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
-                 plant=dict(cycles=700, seed=9, flip=10, base=4.173, sag=0.8, sag_cycles=150), writes=[])
-# targets near code 5 of band 0 and code 1000 of band 7, whose step results fall beyond the rail
+                 plant=dict(cycles=700, seed=9, flip=10, base=4.173, sag=0.8, sag_cycles=100), writes=[])
+# targets near code 3 of band 0 and code 1016 of band 7, whose step results fall beyond the rail
 RAIL_0 = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
-              plant=dict(cycles=1000, seed=2, flip=10, base=7.9912), writes=[])
+              plant=dict(cycles=1000, seed=2, flip=10, base=7.993), writes=[])
 RAIL_7 = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
-              plant=dict(cycles=1000, seed=2, flip=10, base=2.6103), writes=[])
+              plant=dict(cycles=1000, seed=2, flip=10, base=2.6023), writes=[])
+# watchdog: decisions forced down hold acc on code 0 of band 5 until it steps again in band 4 and locks;
+# runs of 16 keep w high until the 1024-cycle timeout moves the band and a second timeout fails; a target
+# 0.3 % above band 7's top passes the range check and ends in fail
+WATCH_RAIL = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
+                  plant=dict(cycles=1300, seed=7, flip=10, base=3.903, runs_from=290, runs_to=750, runs=100000,
+                             runs_first=1), writes=[])
+WATCH_TIMEOUT = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
+                     plant=dict(cycles=2700, seed=7, flip=10, base=3.903, runs_from=290, runs=16, runs_first=1),
+                     writes=[])
+WATCH_TOP = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
+                 plant=dict(cycles=1400, seed=3, flip=10, base=2.591), writes=[])
+# extra divided edges in the first settled window, then control.enable off and on after lock
+FALSE_LOCK = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
+                  plant=dict(cycles=1500, seed=11, flip=10, base=4.173, extra_at=420),
+                  writes=[(900, logic.CONTROL, 0x2), (1000, logic.CONTROL, 0x3)])
+# decisions that keep their sign for three edges at least hold phase and counts but end no short run
+SWING = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
+             plant=dict(cycles=1400, seed=11, flip=10, base=4.173, stretch_from=760), writes=[])
 
 def parse(text):
     rows = []
@@ -95,7 +114,7 @@ def simulate(image, case):
     return parse(result.stdout)
 
 
-def replay(case, rows, slewing=None):
+def replay(case, rows, slewing=None, probe=None):
     straps = dict(case["straps"])
     straps["div_sel"] = straps.pop("select")
     regs = logic.registers(**straps)
@@ -103,7 +122,9 @@ def replay(case, rows, slewing=None):
     writes = {edge: (address, data) for edge, address, data in case["writes"]}
     for row in rows:
         assert row["count"] == row["captured"], f"edge {row['edge']}: gray capture read {row['captured']}, {row['count']} edges"
-        logic.rising(state, regs, row["early"], row["count"], row["hold"])
+        assert row["half"] == row["half_captured"], \
+            f"edge {row['edge']}: half-rate capture read {row['half_captured']}, {row['half']} edges"
+        logic.rising(state, regs, row["early"], row["count"], row["half"], row["hold"])
         if row["edge"] in writes:
             assert row["write"] == writes[row["edge"]][0], f"edge {row['edge']}: write not seen by the bench"
             logic.write(state, regs, *writes[row["edge"]])
@@ -112,6 +133,8 @@ def replay(case, rows, slewing=None):
         assert logic.status(state) == row["status"], f"edge {row['edge']}: status"
         if slewing is not None:
             slewing.append((int(state[logic.SLEWING]), int(state[logic.WEIGHT_EXP])))
+        if probe is not None:
+            probe.append(state.copy())
         # the bench reads status whenever the bus carries no write
         if row["edge"] > 0 and row["edge"] not in writes and row["edge"] + 1 not in writes:
             assert row["prdata"] == row["status"], f"edge {row['edge']}: status read"
@@ -194,8 +217,8 @@ def test_copy_catches_a_changed_gain(image):
 
 def test_parser_rejects_truncated_output():
     with pytest.raises(AssertionError):
-        parse("edge 0 early 0 count 0 captured 0 hold 0 write -1 0 state 1 band 3 dac 512 acc 131072 fast 1 lock 0 "
-              "weight 5 error 0 miss 0 loss 0 status 0 prdata 0\n")
+        parse("edge 0 early 0 count 0 captured 0 half 0 half_captured 0 hold 0 write -1 0 state 1 band 3 dac 512 "
+              "acc 131072 fast 1 lock 0 weight 5 error 0 miss 0 loss 0 status 0 prdata 0\n")
     with pytest.raises(AssertionError):
         parse("edge 0 early 0 count x\ndone\n")
 
@@ -268,3 +291,56 @@ def test_slew_outlasts_the_first_sign_change(image):
     assert after_change, "slew ended at its first sign change"
     ends = [index for index in range(1, len(slewing)) if slewing[index - 1][0] and not slewing[index][0]]
     assert ends and all(slewing[index][1] == logic.SLEW_LAST - 1 for index in ends), f"slew ends {ends}"
+
+
+def test_watchdog_moves_a_band_from_a_rail(image):
+    rows = replay(WATCH_RAIL, simulate(image, WATCH_RAIL))
+    moves = [(before["band"], after["band"]) for before, after in zip(rows, rows[1:])
+             if before["state"] == logic.ACQUIRE and after["state"] == logic.SEARCH]
+    assert moves == [(5, 4)], f"watchdog moves {moves}"
+    resting = next(row for row in rows if row["state"] == logic.ACQUIRE)["edge"]
+    moved = next(row["edge"] for row in rows[resting:] if row["state"] == logic.SEARCH)
+    assert rows[moved - 1]["acc"] == 0 and moved - resting > logic.RAIL_LAST
+    assert any(row["lock"] for row in rows[moved:]) and not any(row["error"] for row in rows)
+
+
+def test_watchdog_timeout_moves_once_then_fails(image):
+    rows = replay(WATCH_TIMEOUT, simulate(image, WATCH_TIMEOUT))
+    entries = [row["edge"] for before, row in zip(rows, rows[1:])
+               if row["state"] == logic.ACQUIRE and before["state"] != logic.ACQUIRE]
+    assert len(entries) == 2, f"acquisitions at {entries}"
+    assert rows[entries[0] + logic.WATCH_LAST + 1]["state"] == logic.SEARCH
+    assert rows[entries[1] + logic.WATCH_LAST + 1]["state"] == logic.FAIL
+    assert rows[-1]["state"] == logic.FAIL and rows[-1]["error"] == 1 and not any(row["lock"] for row in rows)
+
+
+def test_target_beyond_band_7_passes_the_range_check_and_fails(image):
+    rows = replay(WATCH_TOP, simulate(image, WATCH_TOP))
+    assert any(row["state"] == logic.ACQUIRE and row["band"] == 7 for row in rows), "range check failed the target"
+    assert rows[-1]["state"] == logic.FAIL and rows[-1]["error"] == 1 and not any(row["lock"] for row in rows)
+
+
+def test_false_lock_searches_again_and_enable_waits_the_bias(image):
+    rows = replay(FALSE_LOCK, simulate(image, FALSE_LOCK))
+    first = next(row["edge"] for row in rows if row["state"] == logic.ACQUIRE)
+    again = next(row["edge"] for row in rows[first:] if row["state"] != logic.ACQUIRE)
+    assert rows[again]["state"] == logic.SEARCH and not any(row["lock"] for row in rows[:again])
+    assert any(row["lock"] for row in rows[again:900]) and rows[-1]["loss"] == 0
+
+    # enable written low at 900 and high at 1000
+    assert rows[902]["state"] == logic.OFF and rows[902]["fast"] == 0
+    bias = [row["edge"] for row in rows[1000:] if row["state"] == logic.BIAS]
+    assert len(bias) == logic.BIAS_CYCLES and bias == list(range(bias[0], bias[0] + logic.BIAS_CYCLES))
+    assert all(rows[edge]["fast"] == 1 for edge in bias) and rows[bias[-1] + 1]["state"] == logic.SEARCH
+    assert any(row["lock"] for row in rows[bias[-1]:])
+
+
+def test_sign_history_drops_lock(image):
+    copies = []
+    rows = replay(SWING, simulate(image, SWING), probe=copies)
+    locked = next(row["edge"] for row in rows if row["lock"])
+    fell = next(row["edge"] for row in rows[locked:] if not row["lock"])
+    assert rows[fell]["state"] == logic.SEARCH and rows[fell]["loss"] == 1
+    before = copies[fell - 1]
+    assert before[logic.QUIET] == logic.QUIET_LAST and before[logic.TIMER] != logic.LOCK_COUNT - 1, \
+        "lock fell on a count, not on the sign history"

@@ -17,7 +17,7 @@ KI, KR, CODE, PRESET_BAND, PRESET_WEIGHT, ADAPT_OFF = range(6)
 
 
 @numba.njit
-def stub_rising(state, regs, early, div_count, hold):
+def stub_rising(state, regs, early, div_count, half_count, hold):
     s = -1 if early else 1
     adaptive = state[DECISIONS] >= regs[ADAPT_OFF]
     change = state[SEEN] == 1 and early != state[LAST]
@@ -69,19 +69,23 @@ def target_preset(params, target=3.2e9):
 
 
 # parameters and tables
-def test_synthetic_tables_cover_the_range_at_both_spreads():
-    for spread in (0.65, 1.5):
+def test_synthetic_tables_cover_the_range_with_margin_at_both_spreads():
+    for spread in (0.694, 1.405):
         table = model.synthetic_params(spread).frequency_table()
-        assert table[0, 0] <= 2.4e9 and table[7, 1023] >= 4.0e9
+        assert table[0, 0] * 1.03 <= 2.4e9 and table[7, 1023] >= 4.0e9 * 1.03
         top, bottom = table[:-1, -1], table[1:, 0]
         assert np.all(top > bottom)
+    # the span is centred on the plan's spreads, so it misses them by as much at each end
+    slow = 4.0e9 * 1.03 / model.synthetic_params(0.65).frequency_table()[7, 1023]
+    fast = model.synthetic_params(1.5).frequency_table()[0, 0] / (2.4e9 / 1.03)
+    assert slow == pytest.approx(fast, rel=2e-3) and slow > 1
 
 
 def test_typical_band_zero_and_fine_range():
     table = model.synthetic_params(1.0).frequency_table()
-    assert table[0, 0] == pytest.approx(1.58e9, rel=0.01)
+    assert table[0, 0] == pytest.approx(1.658e9, rel=0.01)
     assert table[3, 1023] / table[3, 0] == pytest.approx(1.23, abs=0.01)
-    assert table[4, 1] / table[3, 1] == pytest.approx(1.18, rel=1e-3)
+    assert table[4, 1] / table[3, 1] == pytest.approx(1.165, rel=1e-3)
 
 
 def test_msb_step_error_moves_only_codes_above_its_point():
@@ -150,6 +154,41 @@ def test_plant_counts_divided_edges():
     expected = 400 * table[7, 1023] * model.T_REF / 6
     assert sum(counts) == pytest.approx(expected, abs=1.5)
     assert set(counts) == {2, 3}
+
+
+@pytest.mark.parametrize("ratio", [6, 8, 10])
+def test_half_rate_edges_fall_on_every_second_ring_cycle(ratio):
+    params = quiet_params()
+    table = params.frequency_table()
+    band, code = 4, 300
+    plant = model.Plant(params, ratio, 3, band=band, code=code)
+    divided, halves = [], []
+    for _ in range(200):
+        edges = plant.advance(band, code)[0]
+        divided.extend(edges)
+        halves.extend(plant.half_times)
+    divided, halves = np.array(divided), np.array(halves)
+    assert np.diff(halves) == pytest.approx(np.full(halves.size - 1, 2 / table[band, code]), rel=1e-9)
+    assert len(halves) == pytest.approx(200 * model.T_REF * table[band, code] / 2, abs=1.5)
+    # every divided edge is a half-rate edge, and ratio / 2 half-rate edges lie between two of them
+    nearest = np.abs(halves[:, None] - divided[None, :]).min(axis=0)
+    assert np.all(nearest < 1e-15)
+    between = np.searchsorted(halves, divided[1:] - 1e-15) - np.searchsorted(halves, divided[:-1] - 1e-15)
+    assert np.all(between == ratio // 2)
+
+
+def test_half_rate_count_reads_the_falling_edge():
+    params = quiet_params()
+    table = params.frequency_table()
+    plant = model.Plant(params, 8, 3, band=7, code=1023)
+    seen = 0
+    for _ in range(50):
+        start = plant.time
+        plant.advance(7, 1023)
+        seen += np.sum(plant.half_times < start + model.T_REF / 2)
+        assert plant.half_count == seen
+        seen += np.sum(plant.half_times >= start + model.T_REF / 2)
+    assert table[7, 1023] * model.T_REF / 2 > 6
 
 
 def test_band_change_settles_with_the_vbp_time_constant():

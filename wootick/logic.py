@@ -3,6 +3,8 @@ import numpy as np
 from numba import njit
 
 COUNT_BITS = 12
+HALF_COUNT_BITS = 4
+HALF_TOTAL_BITS = 9
 
 # register fields
 REG_ENABLE = 0
@@ -79,7 +81,18 @@ SLEWING = 33
 SHORT_RETURN = 34
 RETRIES = 35
 DOWN = 36
-STATE_SIZE = 37
+HALF_FIRST = 37
+HALF_SYNCED = 38
+WATCH = 39
+RAIL = 40
+QUALIFIED = 41
+WATCHED = 42
+SIGN_BEFORE = 43
+RUN_LENGTH = 44
+QUIET = 45
+HALF_PREVIOUS = 46
+HALF_TOTAL = 47
+STATE_SIZE = 48
 
 # frequency step phases
 CHECK = 0
@@ -96,21 +109,27 @@ CYCLES_AT_ONE = 256
 CYCLES_AT_ONE_SHORT = 64
 SLEW_LAST = 6
 CODE_MAX = 1023 * 256
-BIAS_CYCLES = 32
+BIAS_CYCLES = 80
 SETTLE_EDGES = 11
-SEARCH_COUNT = 32
-FINAL_COUNT = 128
-STEP_COUNT = 64
+FINAL_CYCLES = 32
+SEARCH_CYCLES = (22, 16, 13, 13)
+SEARCH_EXPECTED = (66, 64, 65, 65)
+FINAL_EXPECTED = (96, 128, 160, 160)
 LOCK_COUNT = 64
 HOLD_COUNT = 1024
 HOLD_TOLERANCE = 2
 DIVIDE_STEPS = 18
-CENTRE_CODE = 816 * 256
+WATCH_LAST = 1023
+RAIL_LAST = 255
+QUIET_LAST = 383
+CENTRE_CODE = 848 * 256
 LOW_CODE = 256 * 256
 HIGH_CODE = 768 * 256
 STEP_BASE = 256 * 256
 RETRY_LIMIT = 2
 COUNT_MASK = (1 << COUNT_BITS) - 1
+HALF_MASK = (1 << HALF_COUNT_BITS) - 1
+HALF_TOTAL_MASK = (1 << HALF_TOTAL_BITS) - 1
 
 
 def registers(**fields):
@@ -147,10 +166,36 @@ def _load_loop(state, regs, acquiring):
 
 
 @njit
-def _sigma_delta(code, residue):
-    total = residue + (code & 255)
+def synchroniser(state, first, synced, value):
+    """wootick_synchroniser: two flops; returns what the second one shows before this edge."""
+    shown = state[synced]
+    state[synced] = state[first]
+    state[first] = value
+    return shown
+
+
+@njit
+def edge_counter(state, first, synced, captured, mask):
+    """wootick_edge_counter: the count captured on the falling edge, through two flops."""
+    return synchroniser(state, first, synced, captured & mask)
+
+
+@njit
+def edge_total(state, previous, total, read, mask, total_mask):
+    """wootick_edge_counter's total: the short count's steps between two reads, added up."""
+    step = (read - state[previous]) & mask
+    count = (state[total] + step) & total_mask
+    state[previous] = read
+    state[total] = count
+    return count
+
+
+@njit
+def sigma_delta(code, residue_q):
+    """wootick_sigma_delta: returns the next residue and the dac code."""
+    total = residue_q + (code & 255)
     rounded = (code >> 8) + (total >> 8)
-    return min(rounded, 1023), total & 255
+    return total & 255, min(rounded, 1023)
 
 
 @njit
@@ -158,6 +203,453 @@ def _saturated_step(base, step, down):
     if down:
         return 0 if step > base else base - step
     return min(base + step, CODE_MAX)
+
+
+@njit
+def loop_filter(early, acc_q, weight_exp, boost, ki_exp, kr_exp):
+    """wootick_loop_filter: returns the next acc and the code before the sigma-delta."""
+    ki_limited = min(ki_exp, GAIN_EXP_MAX)
+    kr_limited = min(kr_exp, GAIN_EXP_MAX)
+    acc_d = _saturated_step(acc_q, 1 << (ki_limited + weight_exp), early)
+    code = _saturated_step(acc_d, 1 << (kr_limited + weight_exp + boost), early)
+    return acc_d, code
+
+
+@njit
+def gain_adapt(early, adaptive, seen, early_q, weight_preset, weight_q, run_q, doublings_q, at_one_q, boost_q,
+               slewing_q, short_return):
+    """wootick_gain_adapt: returns weight, run, doublings, at_one, boost and slewing after the decision."""
+    sign_change = seen != 0 and early != early_q
+    overflow = adaptive and not sign_change and run_q == RUN_LAST
+
+    # the opening slew at w_max is exempt from the boost until w first falls below 64
+    exempt = slewing_q != 0 and weight_q >= WEIGHT_MAX
+
+    weight_d = weight_q
+    run_d = (run_q + 1) & 7
+    doublings_d = doublings_q
+    if not adaptive:
+        weight_d = weight_preset
+        run_d = 0
+        doublings_d = 0
+    elif sign_change:
+        weight_d = max(weight_q - 1, 0)
+        run_d = 1
+        doublings_d = 0
+    elif overflow:
+        weight_d = WEIGHT_MAX if weight_q >= WEIGHT_MAX else weight_q + 1
+        run_d = 0
+        if not (exempt or doublings_q == DOUBLINGS_FOR_BOOST):
+            doublings_d = doublings_q + 1
+    slewing_d = 1 if (slewing_q != 0 and weight_d >= SLEW_LAST) else 0
+
+    # kr boost
+    trigger = overflow and not exempt and doublings_d == DOUBLINGS_FOR_BOOST
+    at_one_last = CYCLES_AT_ONE_SHORT if short_return else CYCLES_AT_ONE
+    if not adaptive or trigger:
+        at_one_d = 0
+    elif weight_d != 0 or at_one_q == at_one_last:
+        at_one_d = at_one_q
+    else:
+        at_one_d = at_one_q + 1
+
+    if not adaptive:
+        boost_d = 0
+    elif trigger:
+        boost_d = 1
+    elif at_one_d == at_one_last:
+        boost_d = 0
+    else:
+        boost_d = boost_q
+    return weight_d, run_d, doublings_d, at_one_d, boost_d, slewing_d
+
+
+@njit
+def loop_step(state, regs, early, adaptive):
+    """wootick_loop_step: the loop state after one decision, written into state."""
+    weight, run, doublings, at_one, boost, slewing = gain_adapt(
+        early, adaptive, state[SEEN], state[EARLY_PREVIOUS], _weight_preset(regs), state[WEIGHT_EXP], state[RUN],
+        state[DOUBLINGS], state[AT_ONE], state[BOOST], state[SLEWING], state[SHORT_RETURN])
+    acc, code = loop_filter(early, state[ACC], weight, boost, regs[REG_KI], regs[REG_KR])
+    residue, dac = sigma_delta(code, state[RESIDUE])
+
+    state[CYCLE] = min(state[CYCLE] + 1, 255)
+    state[SEEN] = 1
+    state[EARLY_PREVIOUS] = early
+    state[WEIGHT_EXP] = weight
+    state[RUN] = run
+    state[DOUBLINGS] = doublings
+    state[AT_ONE] = at_one
+    state[BOOST] = boost
+    state[SLEWING] = slewing
+    state[ACC] = acc
+    state[DAC_CODE] = dac
+    state[RESIDUE] = residue
+
+
+@njit
+def sequencer(state, regs, edge_count, half_count, hold):
+    """wootick_sequencer: updates its registers in state and returns loop_run, acc_load, acc_value,
+    acquire_start and acquire_adaptive."""
+    enable = regs[REG_ENABLE]
+    skip = regs[REG_SKIP]
+    select = regs[REG_DIV_SEL]
+    state_q = state[STATE]
+    band_q = state[BAND]
+    timer_q = state[TIMER]
+    bit_q = state[BIT]
+    phase_q = state[PHASE]
+    acc_q = state[ACC]
+
+    count = (edge_count - state[WINDOW_START]) & COUNT_MASK
+    half_window = (half_count - state[WINDOW_START]) & HALF_TOTAL_MASK
+    final_expected = FINAL_EXPECTED[select]
+    searching = state_q == SEARCH and bit_q != 0
+    length = SEARCH_CYCLES[select] if searching else FINAL_CYCLES
+    expected = SEARCH_EXPECTED[select] if searching else final_expected
+    window_open = timer_q == SETTLE_EDGES - 1
+    window_close = timer_q == SETTLE_EDGES - 1 + length
+
+    # frequency step operands
+    difference = half_window - state[COUNT_LOW]
+    offset = final_expected - state[COUNT_LOW]
+    offset_negative = offset < 0
+    magnitude = -offset if offset_negative else offset
+    subtract = state[REMAINDER] >= state[DIVISOR]
+    quotient_d = ((state[QUOTIENT] << 1) | (1 if subtract else 0)) & ((1 << 18) - 1) if phase_q == DIVIDE else 0
+    stepped = STEP_BASE - quotient_d if state[NEGATIVE] else STEP_BASE + quotient_d
+    below_rail = stepped <= 0
+    above_rail = stepped >= CODE_MAX
+    slope = difference
+
+    # the quotient must stay below 2, or the step would leave acc on a rail
+    rising_slope = difference > 0
+    too_far = magnitude >= 2 * slope
+    unusable = not rising_slope or too_far
+
+    retries_q = state[RETRIES]
+    may_lower = band_q != 0 and (retries_q == 0 or (state[DOWN] != 0 and retries_q != RETRY_LIMIT))
+    may_raise = band_q != 7 and (retries_q == 0 or (state[DOWN] == 0 and retries_q != RETRY_LIMIT))
+
+    # sign history: a run of one or two equal decisions has just ended
+    early_q = state[EARLY_PREVIOUS]
+    changed = early_q != state[SIGN_BEFORE]
+    short_end = changed and state[RUN_LENGTH] <= 2
+    length_d = 1 if changed else min(state[RUN_LENGTH] + 1, 3)
+
+    at_low_rail = acc_q == 0
+    at_rail = at_low_rail or acc_q == CODE_MAX
+    low_half = acc_q < 512 * 256
+
+    state_d = state_q
+    band_d = band_q
+    timer_d = (timer_q + 1) & 1023
+    window_start_d = state[WINDOW_START]
+    bit_d = bit_q
+    result_d = state[RESULT]
+    phase_d = phase_q
+    count_low_d = state[COUNT_LOW]
+    divisor_d = state[DIVISOR]
+    remainder_d = state[REMAINDER]
+    negative_d = state[NEGATIVE]
+    lock_d = state[LOCK]
+    error_d = state[ERROR]
+    hold_miss_d = state[HOLD_MISS]
+    loss_count_d = state[LOSS_COUNT]
+    retries_d = retries_q
+    down_d = state[DOWN]
+    watch_d = state[WATCH]
+    rail_d = state[RAIL]
+    qualified_d = state[QUALIFIED]
+    watched_d = state[WATCHED]
+    previous_d = state[SIGN_BEFORE]
+    run_length_d = state[RUN_LENGTH]
+    quiet_d = 0
+    loop_run = False
+    acc_load = False
+    acc_value = CENTRE_CODE
+    acquire_start = False
+    acquire_adaptive = False
+    false_lock = False
+    resting = False
+    timeout = False
+    begin_search = False
+    search_again = False
+    begin_preset = False
+    begin_acquire = False
+    begin_step = False
+    begin_retry = False
+    retry_down = False
+    watchdog = False
+    step_band = band_q
+    failed = False
+
+    if not enable:
+        state_d = OFF
+        lock_d = 0
+    elif state[RESTART] or state_q == OFF:
+        error_d = 0
+        hold_miss_d = 0
+        lock_d = 0
+        if skip:
+            begin_preset = True
+        elif state_q == OFF:
+            state_d = BIAS
+            timer_d = 0
+        else:
+            begin_search = True
+    elif state_q == BIAS:
+        if timer_q == BIAS_CYCLES - 1:
+            begin_search = True
+
+    # successive approximation, each count taken on the lower band of the boundary
+    elif state_q == SEARCH:
+        if retries_q != 0:
+            if timer_q == SETTLE_EDGES - 1:
+                state_d = STEP
+                timer_d = 0
+        else:
+            if window_open:
+                window_start_d = half_count
+            if window_close:
+                higher = 1 if half_window < expected else 0
+                result_d = state[RESULT] | (higher << bit_q)
+                timer_d = 0
+                if bit_q == 0:
+                    begin_step = True
+                    step_band = result_d
+                else:
+                    bit_d = bit_q - 1
+                    band_d = result_d | ((1 << bit_d) - 1)
+
+    elif state_q == STEP:
+        if phase_q == DIVIDE:
+            remainder_d = ((state[REMAINDER] - (state[DIVISOR] if subtract else 0)) << 1) & 1023
+            if timer_q == DIVIDE_STEPS - 1:
+                phase_d = CHECK
+                acc_load = True
+                if below_rail and may_lower:
+                    begin_retry = True
+                    retry_down = True
+                elif above_rail and may_raise:
+                    begin_retry = True
+                elif below_rail:
+                    acc_value = 0
+                    failed = band_q != 0
+                    begin_acquire = band_q == 0
+                elif above_rail:
+                    acc_value = CODE_MAX
+                    failed = band_q != 7
+                    begin_acquire = band_q == 7
+                else:
+                    acc_value = stepped
+                    begin_acquire = True
+        else:
+            if window_open:
+                window_start_d = half_count
+            if window_close:
+                timer_d = 0
+                if phase_q == CHECK:
+                    if (band_q == 0 and half_window > final_expected) or (band_q == 7 and half_window < final_expected):
+                        failed = True
+                    else:
+                        phase_d = LOW
+                        acc_load = True
+                        acc_value = LOW_CODE
+                elif phase_q == LOW:
+                    count_low_d = half_window
+                    phase_d = HIGH
+                    acc_load = True
+                    acc_value = HIGH_CODE
+                else:
+                    if rising_slope and too_far and (may_lower if offset_negative else may_raise):
+                        begin_retry = True
+                        retry_down = offset_negative
+                    elif unusable:
+                        failed = True
+                    else:
+                        phase_d = DIVIDE
+                        divisor_d = slope
+                        remainder_d = magnitude
+                        negative_d = 1 if offset_negative else 0
+
+    elif state_q == ACQUIRE:
+        if hold:
+            state_d = HOLD
+            window_start_d = edge_count
+            timer_d = 0
+            hold_miss_d = 0
+        else:
+            loop_run = True
+            previous_d = early_q
+            run_length_d = length_d
+            watch_d = (state[WATCH] + 1) & 1023
+            rail_d = (state[RAIL] + 1) & 255 if at_rail else 0
+
+            # a window restarts while w is above 2, so it closes on 64 edges at w <= 2
+            if state[WEIGHT_EXP] > 1:
+                window_start_d = edge_count
+                timer_d = 0
+                qualified_d = 0
+            elif timer_q == LOCK_COUNT - 1:
+                window_start_d = edge_count
+                timer_d = 0
+                false_lock = count != LOCK_COUNT
+                qualified_d = 0 if false_lock else 1
+
+            resting = at_rail and state[RAIL] == RAIL_LAST
+            timeout = state[WATCH] == WATCH_LAST
+
+            # the boost returns alongside the window, so lock follows whichever ends later
+            if false_lock or resting or timeout:
+                watchdog = True
+            elif qualified_d and state[BOOST] == 0:
+                state_d = TRACK
+                lock_d = 1
+
+    elif state_q == TRACK:
+        if hold:
+            state_d = HOLD
+            window_start_d = edge_count
+            timer_d = 0
+            hold_miss_d = 0
+        else:
+            loop_run = True
+            previous_d = early_q
+            run_length_d = length_d
+            quiet_d = 0 if short_end else (state[QUIET] + 1) & 511
+            swing = state[QUIET] == QUIET_LAST and not short_end
+            if timer_q == LOCK_COUNT - 1:
+                window_start_d = edge_count
+                timer_d = 0
+            if (timer_q == LOCK_COUNT - 1 and count != LOCK_COUNT) or swing:
+                loss_count_d = min(state[LOSS_COUNT] + 1, 255)
+                begin_search = True
+
+    elif state_q == HOLD:
+        if not hold:
+            state_d = ACQUIRE
+            lock_d = 0
+            acquire_start = True
+            acquire_adaptive = True
+            window_start_d = edge_count
+            timer_d = 0
+            watch_d = 0
+            rail_d = 0
+            qualified_d = 0
+        elif timer_q == HOLD_COUNT - 1:
+            window_start_d = edge_count
+            timer_d = 0
+            if abs(count - HOLD_COUNT) > HOLD_TOLERANCE:
+                hold_miss_d = 1
+
+    # one more calibration for an acquisition that neither locks nor settles
+    if watchdog:
+        if state[WATCHED]:
+            failed = True
+        elif false_lock:
+            search_again = True
+            begin_search = True
+        else:
+            retry_down = at_low_rail if resting else low_half
+            if band_q == (0 if retry_down else 7):
+                failed = True
+            else:
+                begin_retry = True
+
+    if failed:
+        state_d = FAIL
+        error_d = 1
+        lock_d = 0
+
+    # a retry moves one band and shows search
+    if begin_retry:
+        state_d = SEARCH
+        step_band = band_q - 1 if retry_down else band_q + 1
+        retries_d = 1 if watchdog else retries_q + 1
+        down_d = 1 if retry_down else 0
+        watched_d = 1 if (state[WATCHED] or watchdog) else 0
+        timer_d = 0
+        loop_run = False
+
+    if begin_step:
+        state_d = STEP
+
+    if begin_step or begin_retry:
+        band_d = step_band
+        acc_load = True
+        if step_band == 0:
+            phase_d = CHECK
+            acc_value = 0
+        elif step_band == 7:
+            phase_d = CHECK
+            acc_value = CODE_MAX
+        else:
+            phase_d = LOW
+            acc_value = LOW_CODE
+
+    if begin_search:
+        state_d = SEARCH
+        band_d = 3
+        bit_d = 2
+        result_d = 0
+        phase_d = CHECK
+        retries_d = 0
+        down_d = 0
+        watched_d = 1 if search_again else 0
+        timer_d = 0
+        lock_d = 0
+        loop_run = False
+        acc_load = True
+        acc_value = CENTRE_CODE
+
+    if begin_preset or begin_acquire:
+        state_d = ACQUIRE
+        acquire_start = True
+        acquire_adaptive = begin_acquire
+        acc_load = True
+        window_start_d = edge_count
+        timer_d = 0
+        watch_d = 0
+        rail_d = 0
+        qualified_d = 0
+
+    if begin_preset:
+        band_d = regs[REG_BAND]
+        acc_value = regs[REG_CODE] << 8
+        watched_d = 0
+
+    # fast stays high in the step until its first window opens
+    settling = state_d == STEP and state[FAST] != 0 and not (state_q == STEP and window_open)
+    fast_d = 1 if (state_d == BIAS or state_d == SEARCH or settling) else 0
+
+    state[STATE] = state_d
+    state[BAND] = band_d
+    state[TIMER] = timer_d
+    state[WINDOW_START] = window_start_d
+    state[BIT] = bit_d
+    state[RESULT] = result_d
+    state[PHASE] = phase_d
+    state[COUNT_LOW] = count_low_d
+    state[DIVISOR] = divisor_d
+    state[REMAINDER] = remainder_d
+    state[QUOTIENT] = quotient_d
+    state[NEGATIVE] = negative_d
+    state[RETRIES] = retries_d
+    state[DOWN] = down_d
+    state[WATCH] = watch_d
+    state[RAIL] = rail_d
+    state[QUALIFIED] = qualified_d
+    state[WATCHED] = watched_d
+    state[SIGN_BEFORE] = previous_d
+    state[RUN_LENGTH] = run_length_d
+    state[QUIET] = quiet_d
+    state[FAST] = fast_d
+    state[LOCK] = lock_d
+    state[ERROR] = error_d
+    state[HOLD_MISS] = hold_miss_d
+    state[LOSS_COUNT] = loss_count_d
+    return loop_run, acc_load, acc_value, acquire_start, acquire_adaptive
 
 
 @njit
@@ -182,342 +674,34 @@ def reset(regs):
 
 
 @njit
-def rising(state, regs, early, div_count, hold):
-    """One rising reference edge: early is the decision sampled on it, div_count the divided edges
-    seen up to the falling edge before it (modulo 2^COUNT_BITS), hold the level of the hold pin."""
+def rising(state, regs, early, div_count, half_count, hold):
+    """wootick_logic at one rising reference edge: early is the decision sampled on it, div_count and
+    half_count the divided and half-rate edges seen up to the falling edge before it (modulo 2^COUNT_BITS
+    and 2^HALF_COUNT_BITS), hold the level of the hold pin."""
     early = 1 if early else 0
-    enable = regs[REG_ENABLE]
-    skip = regs[REG_SKIP]
-    restart = state[RESTART]
     held = state[HOLD_SYNCED] != 0 or regs[REG_HOLD] != 0
-    edge_count = state[COUNT_SYNCED]
-    current = state[STATE]
-    timer = state[TIMER]
-    count = (edge_count - state[WINDOW_START]) & COUNT_MASK
-    if current == SEARCH:
-        length = FINAL_COUNT if state[BIT] == 0 else SEARCH_COUNT
-    else:
-        length = STEP_COUNT
-    window_open = timer == SETTLE_EDGES - 1
-    window_close = timer == SETTLE_EDGES - 1 + length
+    edge_count = edge_counter(state, COUNT_FIRST, COUNT_SYNCED, div_count, COUNT_MASK)
+    half_read = edge_counter(state, HALF_FIRST, HALF_SYNCED, half_count, HALF_MASK)
+    half = edge_total(state, HALF_PREVIOUS, HALF_TOTAL, half_read, HALF_MASK, HALF_TOTAL_MASK)
+    synchroniser(state, HOLD_FIRST, HOLD_SYNCED, 1 if hold else 0)
 
-    # frequency step operands
-    difference = count - state[COUNT_LOW]
-    offset = STEP_COUNT - state[COUNT_LOW]
-    magnitude = -offset if offset < 0 else offset
-    subtract = state[REMAINDER] >= state[DIVISOR]
-    if state[PHASE] == DIVIDE:
-        quotient_next = ((state[QUOTIENT] << 1) | (1 if subtract else 0)) & ((1 << 18) - 1)
-    else:
-        quotient_next = 0
-    stepped = STEP_BASE - quotient_next if state[NEGATIVE] else STEP_BASE + quotient_next
-    retries = state[RETRIES]
-    may_lower = state[BAND] != 0 and (retries == 0 or (state[DOWN] != 0 and retries != RETRY_LIMIT))
-    may_raise = state[BAND] != 7 and (retries == 0 or (state[DOWN] == 0 and retries != RETRY_LIMIT))
-
-    state_next = current
-    band_next = state[BAND]
-    timer_next = (timer + 1) & 1023
-    window_next = state[WINDOW_START]
-    bit_next = state[BIT]
-    result_next = state[RESULT]
-    phase_next = state[PHASE]
-    count_low_next = state[COUNT_LOW]
-    divisor_next = state[DIVISOR]
-    remainder_next = state[REMAINDER]
-    negative_next = state[NEGATIVE]
-    lock_next = state[LOCK]
-    error_next = state[ERROR]
-    hold_miss_next = state[HOLD_MISS]
-    loss_next = state[LOSS_COUNT]
-    retries_next = retries
-    down_next = state[DOWN]
-    loop_run = False
-    acc_load = False
-    acc_value = CENTRE_CODE
-    acquire_start = False
-    acquire_adaptive = False
-    begin_search = False
-    begin_preset = False
-    begin_acquire = False
-    begin_step = False
-    begin_retry = False
-    retry_down = False
-    step_band = state[BAND]
-    failed = False
-
-    if not enable:
-        state_next = OFF
-        lock_next = 0
-    elif restart or current == OFF:
-        error_next = 0
-        hold_miss_next = 0
-        lock_next = 0
-        if skip:
-            begin_preset = True
-        elif current == OFF:
-            state_next = BIAS
-            timer_next = 0
-        else:
-            begin_search = True
-    elif current == BIAS:
-        if timer == BIAS_CYCLES - 1:
-            begin_search = True
-    elif current == SEARCH:
-        if retries != 0:
-            if timer == SETTLE_EDGES - 1:
-                state_next = STEP
-                timer_next = 0
-        else:
-            if window_open:
-                window_next = edge_count
-            if window_close:
-                higher = 1 if count < length else 0
-                result_next = state[RESULT] | (higher << state[BIT])
-                timer_next = 0
-                if state[BIT] == 0:
-                    begin_step = True
-                    step_band = result_next
-                else:
-                    bit_next = state[BIT] - 1
-                    band_next = result_next | ((1 << bit_next) - 1)
-    elif current == STEP:
-        if state[PHASE] == DIVIDE:
-            remainder_next = ((state[REMAINDER] - (state[DIVISOR] if subtract else 0)) << 1) & 8191
-            if timer == DIVIDE_STEPS - 1:
-                phase_next = CHECK
-                acc_load = True
-                if stepped <= 0 and may_lower:
-                    begin_retry = True
-                    retry_down = True
-                elif stepped >= CODE_MAX and may_raise:
-                    begin_retry = True
-                elif stepped <= 0:
-                    acc_value = 0
-                    failed = state[BAND] != 0
-                    begin_acquire = state[BAND] == 0
-                elif stepped >= CODE_MAX:
-                    acc_value = CODE_MAX
-                    failed = state[BAND] != 7
-                    begin_acquire = state[BAND] == 7
-                else:
-                    acc_value = stepped
-                    begin_acquire = True
-        else:
-            if window_open:
-                window_next = edge_count
-            if window_close:
-                timer_next = 0
-                if state[PHASE] == CHECK:
-                    band = state[BAND]
-                    if (band == 0 and count > STEP_COUNT) or (band == 7 and count < STEP_COUNT):
-                        failed = True
-                    else:
-                        phase_next = LOW
-                        acc_load = True
-                        acc_value = LOW_CODE
-                elif state[PHASE] == LOW:
-                    count_low_next = count
-                    phase_next = HIGH
-                    acc_load = True
-                    acc_value = HIGH_CODE
-                else:
-                    if difference > 0 and magnitude >= 2 * difference and (may_lower if offset < 0 else may_raise):
-                        begin_retry = True
-                        retry_down = offset < 0
-                    elif difference <= 0 or magnitude >= 2 * difference:
-                        failed = True
-                    else:
-                        phase_next = DIVIDE
-                        divisor_next = difference
-                        remainder_next = magnitude
-                        negative_next = 1 if offset < 0 else 0
-    elif current == ACQUIRE or current == TRACK:
-        if held:
-            state_next = HOLD
-            window_next = edge_count
-            timer_next = 0
-            hold_miss_next = 0
-        else:
-            loop_run = True
-            if current == ACQUIRE and state[WEIGHT_EXP] > 1:
-                window_next = edge_count
-                timer_next = 0
-            elif timer == LOCK_COUNT - 1:
-                window_next = edge_count
-                timer_next = 0
-                if current == ACQUIRE:
-                    if count != LOCK_COUNT:
-                        begin_search = True
-                    elif state[BOOST] == 0:
-                        state_next = TRACK
-                        lock_next = 1
-                elif count != LOCK_COUNT:
-                    loss_next = min(state[LOSS_COUNT] + 1, 255)
-                    begin_search = True
-    elif current == HOLD:
-        if not held:
-            state_next = ACQUIRE
-            lock_next = 0
-            acquire_start = True
-            acquire_adaptive = True
-            window_next = edge_count
-            timer_next = 0
-        elif timer == HOLD_COUNT - 1:
-            window_next = edge_count
-            timer_next = 0
-            if abs(count - HOLD_COUNT) > HOLD_TOLERANCE:
-                hold_miss_next = 1
-
-    if failed:
-        state_next = FAIL
-        error_next = 1
-        lock_next = 0
-    if begin_retry:
-        state_next = SEARCH
-        step_band = state[BAND] - 1 if retry_down else state[BAND] + 1
-        retries_next = retries + 1
-        down_next = 1 if retry_down else 0
-        timer_next = 0
-    if begin_step:
-        state_next = STEP
-    if begin_step or begin_retry:
-        band_next = step_band
-        acc_load = True
-        if step_band == 0:
-            phase_next = CHECK
-            acc_value = 0
-        elif step_band == 7:
-            phase_next = CHECK
-            acc_value = CODE_MAX
-        else:
-            phase_next = LOW
-            acc_value = LOW_CODE
-    if begin_search:
-        state_next = SEARCH
-        band_next = 3
-        bit_next = 2
-        result_next = 0
-        phase_next = CHECK
-        retries_next = 0
-        down_next = 0
-        timer_next = 0
-        lock_next = 0
-        loop_run = False
-        acc_load = True
-        acc_value = CENTRE_CODE
-    if begin_preset or begin_acquire:
-        state_next = ACQUIRE
-        acquire_start = True
-        acquire_adaptive = begin_acquire
-        acc_load = True
-        window_next = edge_count
-        timer_next = 0
-    if begin_preset:
-        band_next = regs[REG_BAND]
-        acc_value = regs[REG_CODE] << 8
-
-    # loop datapath
+    loop_run, acc_load, acc_value, acquire_start, acquire_adaptive = sequencer(state, regs, edge_count, half, held)
     if loop_run:
-        weight_q = state[WEIGHT_EXP]
-        run_q = state[RUN]
-        doublings_q = state[DOUBLINGS]
-        adaptive = state[CYCLE] >= regs[REG_ADAPT_OFF]
-        sign_change = state[SEEN] != 0 and early != state[EARLY_PREVIOUS]
-        overflow = adaptive and not sign_change and run_q == RUN_LAST
-        exempt = state[SLEWING] != 0 and weight_q >= WEIGHT_MAX
-        weight = weight_q
-        run = (run_q + 1) & 7
-        doublings = doublings_q
-        if not adaptive:
-            weight = _weight_preset(regs)
-            run = 0
-            doublings = 0
-        elif sign_change:
-            weight = max(weight_q - 1, 0)
-            run = 1
-            doublings = 0
-        elif overflow:
-            weight = WEIGHT_MAX if weight_q >= WEIGHT_MAX else weight_q + 1
-            run = 0
-            if not exempt:
-                doublings = min(doublings_q + 1, DOUBLINGS_FOR_BOOST)
-        trigger = overflow and not exempt and doublings == DOUBLINGS_FOR_BOOST
-        at_one_last = CYCLES_AT_ONE_SHORT if state[SHORT_RETURN] else CYCLES_AT_ONE
-        if not adaptive or trigger:
-            at_one = 0
-        elif weight != 0:
-            at_one = state[AT_ONE]
-        else:
-            at_one = min(state[AT_ONE] + 1, at_one_last)
-        if not adaptive:
-            boost = 0
-        elif trigger:
-            boost = 1
-        elif at_one == at_one_last:
-            boost = 0
-        else:
-            boost = state[BOOST]
-
-        ki = min(regs[REG_KI], GAIN_EXP_MAX)
-        kr = min(regs[REG_KR], GAIN_EXP_MAX)
-        acc = _saturated_step(state[ACC], 1 << (ki + weight), early)
-        code = _saturated_step(acc, 1 << (kr + weight + boost), early)
-        dac, residue = _sigma_delta(code, state[RESIDUE])
-
-        state[CYCLE] = min(state[CYCLE] + 1, 255)
-        state[SEEN] = 1
-        state[EARLY_PREVIOUS] = early
-        state[WEIGHT_EXP] = weight
-        state[RUN] = run
-        state[DOUBLINGS] = doublings
-        state[AT_ONE] = at_one
-        state[BOOST] = boost
-        state[SLEWING] = 1 if (state[SLEWING] != 0 and weight >= SLEW_LAST) else 0
-        state[ACC] = acc
-        state[DAC_CODE] = dac
-        state[RESIDUE] = residue
+        loop_step(state, regs, early, state[CYCLE] >= regs[REG_ADAPT_OFF])
     else:
         if acquire_start:
             _load_loop(state, regs, acquire_adaptive)
         acc = acc_value if acc_load else state[ACC]
-        dac, residue = _sigma_delta(acc, state[RESIDUE])
+        residue, dac = sigma_delta(acc, state[RESIDUE])
         state[ACC] = acc
         state[DAC_CODE] = dac
         state[RESIDUE] = residue
-
-    state[STATE] = state_next
-    state[BAND] = band_next
-    state[TIMER] = timer_next
-    state[WINDOW_START] = window_next
-    state[BIT] = bit_next
-    state[RESULT] = result_next
-    state[PHASE] = phase_next
-    state[COUNT_LOW] = count_low_next
-    state[DIVISOR] = divisor_next
-    state[REMAINDER] = remainder_next
-    state[QUOTIENT] = quotient_next
-    state[NEGATIVE] = negative_next
-    settling = state_next == STEP and state[FAST] != 0 and not (current == STEP and window_open)
-    state[FAST] = 1 if (state_next == BIAS or state_next == SEARCH or settling) else 0
-    state[LOCK] = lock_next
-    state[ERROR] = error_next
-    state[HOLD_MISS] = hold_miss_next
-    state[LOSS_COUNT] = loss_next
-    state[RETRIES] = retries_next
-    state[DOWN] = down_next
-
-    # synchronisers
-    state[HOLD_SYNCED] = state[HOLD_FIRST]
-    state[HOLD_FIRST] = 1 if hold else 0
-    state[COUNT_SYNCED] = state[COUNT_FIRST]
-    state[COUNT_FIRST] = div_count & COUNT_MASK
     state[RESTART] = 0
 
 
 @njit
 def write(state, regs, address, data):
-    """One APB write whose access phase ends on the edge of the last rising()."""
+    """wootick_registers: one APB write whose access phase ends on the edge of the last rising()."""
     restart = 0
     if address == CONTROL:
         div_sel = (data >> 1) & 3

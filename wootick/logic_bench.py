@@ -15,10 +15,11 @@ ROOT = Path(__file__).resolve().parent.parent
 TESTBENCH = ROOT / "tests/cocotb"
 TOP = "tb_wootick"
 CASES = ["cold_start_div6_slow", "cold_start_div6_fast", "cold_start_div8_slow", "cold_start_div8_fast",
-         "cold_start_div10_slow", "cold_start_div10_fast", "band_top_target", "band_edge_sweep", "step_retry",
-         "end_band_targets", "near_rail_target",
+         "cold_start_div10_slow", "cold_start_div10_fast", "band_top_target", "band_edge_sweep",
+         "band_edge_sweep_div6", "band_edge_sweep_div10", "step_retry", "end_band_targets", "near_rail_target",
+         "top_beyond_reach_div10", "top_within_reach_div10", "bottom_beyond_reach_div6", "bottom_within_reach_div6",
          "calibration_fail_high", "calibration_fail_low", "hold_200us", "long_lock_skew", "loss_of_lock",
-         "divider_write", "kr_boost"]
+         "divider_write", "gains_high_in_lock", "enable_restart", "kr_boost"]
 MODES = {"div6": 6, "div8": 8, "div10": 10}
 STATE_NAMES = ("off", "bias", "search", "step", "acquire", "track", "hold", "fail")
 T_REF_NS = 2.5
@@ -92,6 +93,19 @@ def reset_test():
     return int(found[0])
 
 
+def flag_line(flags):
+    """Cycle of the first lock rise after each start or event of a case, counted from it."""
+    def value(flag):
+        cycle = flag.get("cycle")
+        return "none" if cycle is None else "held" if cycle == "held" else f"cycle {cycle}"
+
+    if not flags:
+        return "lock flag: no start"
+    if len(flags) == 1 and flags[0].get("at") == "reset":
+        return f"lock flag: {value(flags[0])}"
+    return "lock flag: " + "; ".join(f"{flag.get('at')} {value(flag)}" for flag in flags)
+
+
 def bench(folder, selected, trace=False):
     records, ran = simulate(folder, selected, {"WOOTICK_TRACE_ALL": "1", "WOOTICK_TRACE": str(folder)} if trace else None)
     failures = 0
@@ -107,6 +121,7 @@ def bench(folder, selected, trace=False):
         failures += len(failed)
         verdict = "pass" if not failed else "miss"
         print(f"case {name}: {verdict}, {len(entry['checks'])} checks over {entry['cycles']} reference cycles")
+        print(f"    {flag_line(entry.get('flags', []))}")
         for check in failed:
             # a crashed case keeps its traceback in cases.jsonl, and its last line is enough here
             detail = check["detail"].strip().splitlines()[-1] if check["detail"] else ""

@@ -11,6 +11,7 @@ CODES = 1024
 BANDS = 8
 DIVIDE_SELECT = {6: 0, 8: 1, 10: 2}
 MAX_EDGES = 8
+MAX_HALF_EDGES = 16
 
 # switching points of the segmented dac: a unit or h0 where L passes 7 to 8, h1 where L passes 23 to 24
 SWITCH_CODES = np.sort(np.concatenate((32 * np.arange(32) + 8, 32 * np.arange(32) + 24)))
@@ -179,14 +180,21 @@ CYCLE, TIME, PHASE, BAND_ERROR, BIAS_ERROR, FAST_SINCE, FAST_ACTIVE, LAST_BAND, 
 PLANT_STATE = 10
 
 
+SYNTHETIC_BASE_HZ = 1.658e9
+SYNTHETIC_STEP = 1.165
+
+
 def synthetic_params(spread=1.0):
-    """Tables of the model's own, shaped as the tuning plan, scaled by spread (0.65 to 1.5 of typical)."""
+    """Tables of the model's own, shaped as the tuning plan with its widest band step, scaled by spread.
+
+    The span of 3.58:1 is centred on spreads 0.65 to 1.5, so band 7's top clears 4.0 GHz by 3 % down to a
+    spread of 0.694 and band 0's bottom clears 2.4 GHz by 3 % up to 1.405."""
     if not 0.5 <= spread <= 2.0:
         raise ModelError(f"spread {spread} lies outside 0.5 to 2.0")
     codes = np.array([0, 256, 512, 768, 1023], dtype=float)
     x = codes / (CODES - 1)
     shape = 1 + 0.23 * x - 0.02 * x * (1 - x)
-    band_hz = np.array([1.58e9 * spread * 1.18 ** band * shape for band in range(BANDS)])
+    band_hz = np.array([SYNTHETIC_BASE_HZ * spread * SYNTHETIC_STEP ** band * shape for band in range(BANDS)])
     errors = np.random.default_rng(7).normal(0, 0.15, SWITCH_CODES.size)
 
     # ring near -94 dBc/Hz at 1 MHz (white fm 2 f^2 L), chain 0.44 nA/rtHz with a 200 kHz flicker corner
@@ -255,9 +263,9 @@ def phase_error(phase, frequency, ratio, vector):
 
 
 @numba.njit
-def advance_cycle(state, table, vector, ratio, band, code, fast, next_offset, frequency_noise, edges):
-    """Integrates the ring from one reference edge to the next. Returns the edge count and the divided count
-    at the falling reference edge between them."""
+def advance_cycle(state, table, vector, ratio, band, code, fast, next_offset, frequency_noise, edges, half_edges):
+    """Integrates the ring from one reference edge to the next. Returns the divided edge count, the divided
+    count at the falling reference edge between them, and the same two for the half-rate edges."""
     # band change settles on vbp
     last = int(state[LAST_BAND])
     if band != last:
@@ -297,13 +305,23 @@ def advance_cycle(state, table, vector, ratio, band, code, fast, next_offset, fr
         count += 1
     falling = math.floor((phase + frequency * interval / 2) / ratio)
 
+    # the divider's first stage halves the ring, so its edges lie at every second ring cycle
+    half_first = math.floor(phase / 2) + 1
+    half_last = math.floor(advanced / 2)
+    half_count = 0
+    for m in range(int(half_first), int(half_last) + 1):
+        if half_count < half_edges.size:
+            half_edges[half_count] = start + (m * 2 - phase) / frequency
+        half_count += 1
+    half_falling = math.floor((phase + frequency * interval / 2) / 2)
+
     state[BAND_ERROR] *= math.exp(-interval / vector[VBP_TAU])
     state[BIAS_ERROR] = state[BIAS_ERROR] * math.exp(-interval / bias_tau) if bias_tau > 0 else 0.0
     state[PHASE] = advanced
     state[TIME] = stop
     state[CYCLE] += 1
     state[FREQUENCY] = frequency
-    return count, int(falling)
+    return count, int(falling), half_count, int(half_falling)
 
 
 def start_state(params, table, band, code, start_phase_s=0.0, cold=False):
@@ -335,8 +353,11 @@ class Plant:
         self.used = 0
         self.state = start_state(params, self.table, band, code, start_phase_s, cold)
         self.edges = np.zeros(MAX_EDGES)
+        self.half_edges = np.zeros(MAX_HALF_EDGES)
+        self.half_times = np.zeros(0)
         self.fast = 1 if cold else 0
         self.count = 0
+        self.half_count = 0
         self.early = decide(self.state[PHASE], self.state[FREQUENCY], ratio, self.vector,
                             self.rng.standard_normal(), self.rng.random())
 
@@ -348,7 +369,8 @@ class Plant:
         """Runs to the next reference edge with band and dac_code applied from the present edge.
 
         Returns the divided rising-edge times in between (s), the detector decision at the next edge
-        (1 = early) and the phase error there (s, from the detector's switching point)."""
+        (1 = early) and the phase error there (s, from the detector's switching point). The half-rate
+        rising-edge times of the same cycle are left in half_times."""
         if not (0 <= band < BANDS and 0 <= dac_code < CODES):
             raise ModelError(f"band {band} or code {dac_code} out of range")
         if fast is not None:
@@ -358,12 +380,17 @@ class Plant:
                                          self.ratio * F_REF)
             self.used = 0
         offset = self.params.ref_jitter_s * self.rng.standard_normal()
-        count, falling = advance_cycle(self.state, self.table, self.vector, float(self.ratio), int(band),
-                                       int(dac_code), self.fast, offset, self.noise[self.used], self.edges)
+        count, falling, half_count, half_falling = advance_cycle(
+            self.state, self.table, self.vector, float(self.ratio), int(band), int(dac_code), self.fast, offset,
+            self.noise[self.used], self.edges, self.half_edges)
         self.used += 1
         if count > MAX_EDGES:
             raise ModelError(f"{count} divided edges in one reference cycle")
+        if half_count > MAX_HALF_EDGES:
+            raise ModelError(f"{half_count} half-rate edges in one reference cycle")
         self.count = falling + 1
+        self.half_count = half_falling + 1
+        self.half_times = self.half_edges[:half_count].copy()
         frequency = self.state[FREQUENCY]
         self.early = decide(self.state[PHASE], frequency, self.ratio, self.vector,
                             self.rng.standard_normal(), self.rng.random())
@@ -382,27 +409,30 @@ def _kernel(logic):
     lock_index, weight_index, state_index = logic.LOCK, logic.WEIGHT_EXP, logic.STATE
     boost_index = getattr(logic, "BOOST", logic.WEIGHT_EXP)
     mask = (1 << getattr(logic, "COUNT_BITS", 62)) - 1
+    half_mask = (1 << getattr(logic, "HALF_COUNT_BITS", 62)) - 1
 
     @numba.njit
     def kernel(table, vector, ratio, plant, logic_state, regs, offsets, noise, hold_from, hold_to, seed,
                error, output, code, band, state, lock, weight, early, boost):
         np.random.seed(seed)
         edges = np.zeros(MAX_EDGES)
+        half_edges = np.zeros(MAX_HALF_EDGES)
         cycles = error.size
 
         # the plant starts one edge early, so that the logic's first edge samples a real decision
         previous = decide(plant[PHASE], plant[FREQUENCY], ratio, vector, np.random.standard_normal(),
                           np.random.random())
-        edge_count, falling = advance_cycle(plant, table, vector, ratio, int(plant[LAST_BAND]),
-                                            logic_state[dac_index], logic_state[fast_index], offsets[0],
-                                            noise[cycles], edges)
+        edge_count, falling, half_edge_count, half_falling = advance_cycle(
+            plant, table, vector, ratio, int(plant[LAST_BAND]), logic_state[dac_index], logic_state[fast_index],
+            offsets[0], noise[cycles], edges, half_edges)
         count = falling + 1
+        half_count = half_falling + 1
         decision = decide(plant[PHASE], plant[FREQUENCY], ratio, vector, np.random.standard_normal(),
                           np.random.random())
         for k in range(cycles):
             # edge k: the logic samples the decision of edge k-1
             hold = 1 if hold_from <= k < hold_to else 0
-            rising(logic_state, regs, previous, count & mask, hold)
+            rising(logic_state, regs, previous, count & mask, half_count & half_mask, hold)
             code[k] = logic_state[dac_index]
             band[k] = logic_state[band_index]
             state[k] = logic_state[state_index]
@@ -413,11 +443,13 @@ def _kernel(logic):
             error[k] = phase_error(plant[PHASE], plant[FREQUENCY], ratio, vector)
             output[k] = error[k] + offsets[k]
 
-            edge_count, falling = advance_cycle(plant, table, vector, ratio, band[k], code[k],
-                                                logic_state[fast_index], offsets[k + 1], noise[k], edges)
-            if edge_count > MAX_EDGES:
+            edge_count, falling, half_edge_count, half_falling = advance_cycle(
+                plant, table, vector, ratio, band[k], code[k], logic_state[fast_index], offsets[k + 1], noise[k],
+                edges, half_edges)
+            if edge_count > MAX_EDGES or half_edge_count > MAX_HALF_EDGES:
                 return k
             count = falling + 1
+            half_count = half_falling + 1
             previous = decision
             decision = decide(plant[PHASE], plant[FREQUENCY], ratio, vector, np.random.standard_normal(),
                               np.random.random())
@@ -483,7 +515,8 @@ def run(params, regs, cycles, seed, ratio=8, cold=True, start_phase_s=0.0, logic
                           int(rng.integers(1 << 31)), record.error, record.output, record.code, record.band,
                           record.state, record.lock, record.weight, record.early, record.boost)
     if done != cycles:
-        raise ModelError(f"more than {MAX_EDGES} divided edges in reference cycle {done}")
+        raise ModelError(f"more than {MAX_EDGES} divided or {MAX_HALF_EDGES} half-rate edges in reference cycle "
+                         f"{done}")
     return record
 
 

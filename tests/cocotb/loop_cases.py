@@ -17,6 +17,8 @@ PERIOD_PS = 2500
 HALF_PS = 1250
 FIRST_RISE_PS = 1250
 SLOTS = 8
+HALF_SLOTS = 16
+HALF_BASE = 22 + 16 * SLOTS
 SELECT = {6: 0, 8: 1, 10: 2}
 RATIO = {select: ratio for ratio, select in SELECT.items()}
 
@@ -26,8 +28,11 @@ SETTLED_S = 5e-12
 COUNT_WINDOW = 64
 HOLD_CYCLES = 80_000
 BOOST_RETURN = 256
-SPREAD_SLOW = 0.65
-SPREAD_FAST = 1.5
+BIAS_WAIT = 80
+WATCHDOG = 1024
+TARGET_LOW = 2.4e9
+TARGET_HIGH = 4.0e9
+RANGE_MARGIN = 1.03
 
 OFF, BIAS, SEARCH, STEP, ACQUIRE, TRACK, HOLD, FAIL = range(8)
 STATE_NAMES = ("off", "bias", "search", "step", "acquire", "track", "hold", "fail")
@@ -53,6 +58,70 @@ def oscillator_hz(params, band, code):
     return float(params.frequency_table()[band, code])
 
 
+def spread_limits():
+    """Slowest spread at which band 7's top and fastest at which band 0's bottom clear their targets by the margin.
+
+    The tables scale with the spread, so both follow from the typical table."""
+    typical = model.synthetic_params(1.0).frequency_table()
+    return TARGET_HIGH * RANGE_MARGIN / typical[7, 1023], TARGET_LOW / RANGE_MARGIN / typical[0, 0]
+
+
+SPREAD_SLOW, SPREAD_FAST = spread_limits()
+
+
+class Pulses:
+    """One clock that the testbench drives as pulses, and the edges that its capture flop has seen."""
+
+    def __init__(self, name, slots):
+        self.name = name
+        self.slots = slots
+        self.pending = deque()
+        self.counted = 0
+        self.last_edge_ps = None
+        self.last_fall_ps = -1
+        self.unschedulable = 0
+        self.overlaps = 0
+
+    def capture(self, falling):
+        while self.pending and self.pending[0] < falling:
+            self.pending.popleft()
+            self.counted += 1
+        return self.counted
+
+    def schedule(self, times, now, origin, delay_ps, period_s):
+        """Offsets from now (ps) and the pulse width for one cycle's edges (s from the plant's origin)."""
+        offsets = []
+        for time in times:
+            at = int(round(origin + time * 1e12)) + delay_ps
+            # an edge on the capture edge is a race in an event simulator, so it is moved by 1 ps
+            if (at - FIRST_RISE_PS) % PERIOD_PS == HALF_PS:
+                at += 1
+            # reference jitter can put an edge a fraction of a picosecond before the present edge
+            if at <= now:
+                if at < now - 1:
+                    self.unschedulable += 1
+                    continue
+                at = now + 1
+            if at <= self.last_fall_ps:
+                self.overlaps += 1
+            offsets.append(at - now)
+            self.pending.append(at)
+        if len(offsets) > self.slots:
+            raise RuntimeError(f"{len(offsets)} {self.name} edges in one reference cycle")
+        width = int(0.4 * period_s * 1e12)
+        previous = self.last_edge_ps
+        for offset in offsets:
+            at = now + offset
+            if previous is not None:
+                width = min(width, int(0.4 * (at - previous)))
+            previous = at
+        width = max(1, width)
+        if offsets:
+            self.last_edge_ps = now + offsets[-1]
+            self.last_fall_ps = self.last_edge_ps + width
+        return offsets, width
+
+
 class Loop:
     """One closed loop: the RTL in Icarus, the plant stepped once a reference cycle, the copy alongside."""
 
@@ -66,8 +135,8 @@ class Loop:
         self.mismatches = 0
         self.first_mismatch = None
         self.unknown = 0
-        self.unschedulable = 0
-        self.overlaps = 0
+        self.undelivered = {"divided": [0, 0], "half-rate": [0, 0]}
+        self.flags = []
         self.lock_without_count = 0
         self.first_lock_without_count = None
         self.lock_kept = 0
@@ -84,9 +153,12 @@ class Loop:
         self.checks.append({"check": name, "passed": bool(passed), "detail": detail})
         return passed
 
-    async def start(self, params, ratio, seed, straps=None, delay_ps=0, trace=False, cold=True, start_phase_s=0.0):
+    async def start(self, params, ratio, seed, straps=None, delay_ps=0, trace=False, cold=True, start_phase_s=0.0,
+                    label="reset"):
         dut = self.dut
         self.starts += 1
+        self.deliveries()
+        self.close_flag()
         self.straps = dict(STRAPS, **(straps or {}))
         self.select = SELECT[ratio]
         self.params = params
@@ -112,11 +184,9 @@ class Loop:
         self.early_pipe = deque([0, 0])
         self.hold_pin = 0
         self.hold_exempt = 0
-        self.edges = deque()
-        self.counted = 0
+        self.divided = Pulses("divided", SLOTS)
+        self.halves = Pulses("half-rate", HALF_SLOTS)
         self.count_history = deque([0] * (COUNT_WINDOW + 1), maxlen=COUNT_WINDOW + 1)
-        self.last_edge_ps = None
-        self.last_fall_ps = -1
         self.status_history = deque([0] * STATUS_LAG, maxlen=STATUS_LAG)
         self.pending_write = None
         self.disturbance = 0
@@ -133,12 +203,39 @@ class Loop:
         self.history = {key: [] for key in ("state", "lock", "fast", "band", "code", "acc", "weight", "error", "phase")}
         if trace or os.environ.get("WOOTICK_TRACE_ALL"):
             self.trace = []
+        self.mark(label)
+
+    def mark(self, label):
+        """Opens a lock-flag count at this cycle, which reports the first rise of lock after it."""
+        self.flags.append({"at": label, "from": self.cycle, "cycle": None})
+
+    def close_flag(self):
+        """A mark at which lock was already up and never fell reports held."""
+        if self.flags and self.flags[-1]["cycle"] is None:
+            lock = self.history["lock"][self.flags[-1]["from"]:]
+            if lock and all(value == 1 for value in lock):
+                self.flags[-1]["cycle"] = "held"
+
+    def deliveries(self):
+        for pulses in getattr(self, "divided", None), getattr(self, "halves", None):
+            if pulses is not None:
+                self.undelivered[pulses.name][0] += pulses.unschedulable
+                self.undelivered[pulses.name][1] += pulses.overlaps
+                pulses.unschedulable = pulses.overlaps = 0
 
     def write(self, address, data):
         """Hands one APB write to the wrapper's master; the copy applies it on the edge that the RTL does."""
         toggle = 1 - (int(self.dut.request.value) & 1)
         self.dut.request.value = toggle | (address << 1) | (data << 9)
         self.pending_write = (address, data)
+
+    async def write_through(self, address, data, limit=8):
+        self.write(address, data)
+        for _ in range(limit):
+            await self.step()
+            if self.pending_write is None:
+                return self.cycle
+        raise RuntimeError(f"a write to {address:#04x} did not complete in {limit} cycles")
 
     def set_hold(self, level):
         self.dut.hold.value = level
@@ -160,12 +257,11 @@ class Loop:
         self.cycle += 1
         self.total += 1
 
-        # edges that the capture flop saw at the falling edge before this rising edge
+        # edges that the capture flops saw at the falling edge before this rising edge
         falling = self.now - HALF_PS
-        while self.edges and self.edges[0] < falling:
-            self.edges.popleft()
-            self.counted += 1
-        self.count_history.append(self.counted)
+        counted = self.divided.capture(falling)
+        half_counted = self.halves.capture(falling)
+        self.count_history.append(counted)
         early = self.early_pipe.popleft()
 
         # rtl outputs after this edge
@@ -205,7 +301,8 @@ class Loop:
         if self.cycle <= RESET_EDGES:
             self.copy = logic.reset(self.regs)
         else:
-            logic.rising(self.copy, self.regs, early, self.counted % (1 << logic.COUNT_BITS), hold_sampled)
+            logic.rising(self.copy, self.regs, early, counted % (1 << logic.COUNT_BITS),
+                         half_counted % (1 << logic.HALF_COUNT_BITS), hold_sampled)
         if written and self.pending_write is not None:
             self.polls += 1
             logic.write(self.copy, self.regs, *self.pending_write)
@@ -231,6 +328,8 @@ class Loop:
             self.hold_exempt -= 1
         exact = self.count_history[-1] - self.count_history[0] == COUNT_WINDOW
         judged = not self.hold_pin and not self.hold_exempt and int(state[logic.STATE]) != HOLD
+        if rtl_lock == 1 and self.lock_before == 0 and self.flags[-1]["cycle"] is None:
+            self.flags[-1]["cycle"] = self.cycle - self.flags[-1]["from"]
         if rtl_lock == 1 and self.lock_before == 0 and not exact:
             self.lock_without_count += 1
             if self.first_lock_without_count is None:
@@ -252,41 +351,22 @@ class Loop:
         if self.origin is None:
             self.origin = self.now
         plant_code = min(1023, max(0, rtl_code + self.disturbance))
+        # the bias restarts from zero while control.enable is low, as on a cold start
+        if int(self.regs[logic.REG_ENABLE]) == 0 and self.params.bias_settling_s > 0:
+            self.plant.state[model.BIAS_ERROR] = -1.0
         times, decision, phase = self.plant.advance(rtl_band, plant_code, fast=max(rtl_fast, 0))
         self.early_pipe.append(int(decision))
-        offsets = []
-        for time in times:
-            at = int(round(self.origin + time * 1e12)) + self.delay_ps
-            # an edge on the capture edge is a race in an event simulator, so it is moved by 1 ps
-            if (at - FIRST_RISE_PS) % PERIOD_PS == HALF_PS:
-                at += 1
-            # reference jitter can put an edge a fraction of a picosecond before the present edge
-            if at <= self.now:
-                if at < self.now - 1:
-                    self.unschedulable += 1
-                    continue
-                at = self.now + 1
-            if at <= self.last_fall_ps:
-                self.overlaps += 1
-            offsets.append(at - self.now)
-            self.edges.append(at)
-        if len(offsets) > SLOTS:
-            raise RuntimeError(f"{len(offsets)} divided edges in one reference cycle")
-        width = int(0.4 * self.ratio / self.table[rtl_band, plant_code] * 1e12)
-        previous = self.last_edge_ps
-        for offset in offsets:
-            at = self.now + offset
-            if previous is not None:
-                width = min(width, int(0.4 * (at - previous)))
-            previous = at
-        width = max(1, width)
-        if offsets:
-            self.last_edge_ps = self.now + offsets[-1]
-            self.last_fall_ps = self.last_edge_ps + width
+        frequency = self.table[rtl_band, plant_code]
+        divided, width = self.divided.schedule(times, self.now, self.origin, self.delay_ps, self.ratio / frequency)
+        halves, half_width = self.halves.schedule(self.plant.half_times, self.now, self.origin, self.delay_ps,
+                                                  2 / frequency)
         self.toggle ^= 1
-        plan = self.toggle | int(decision) << 1 | len(offsets) << 2 | width << 6
-        for slot, offset in enumerate(offsets):
+        plan = self.toggle | int(decision) << 1 | len(divided) << 2 | width << 6
+        for slot, offset in enumerate(divided):
             plan |= offset << (22 + 16 * slot)
+        plan |= len(halves) << HALF_BASE | half_width << (HALF_BASE + 5)
+        for slot, offset in enumerate(halves):
+            plan |= offset << (HALF_BASE + 21 + 16 * slot)
         dut.plan.value = plan
 
         history = self.history
@@ -320,8 +400,10 @@ class Loop:
                    f"{self.decoder_faults} cycles where legs or dac controls disagree with the code")
         self.check("divider select follows the register", self.select_faults == 0, f"{self.select_faults} cycles")
         self.check("no slave fault response", self.bus_faults == 0)
-        self.check("divided edges delivered", self.unschedulable == 0 and self.overlaps == 0,
-                   f"{self.unschedulable} edges in the past, {self.overlaps} overlapping pulses")
+        self.deliveries()
+        for name, (past, overlapping) in self.undelivered.items():
+            self.check(f"{name} edges delivered", past == 0 and overlapping == 0,
+                       f"{past} edges in the past, {overlapping} overlapping pulses")
         self.check("lock rises only on an exact count", self.lock_without_count == 0,
                    f"{self.lock_without_count} rises, first at cycle {self.first_lock_without_count}")
         self.check("lock falls within a window of a wrong count", self.lock_kept == 0,
@@ -355,7 +437,9 @@ def results_path():
 def record(loop, crashed=None):
     if crashed:
         loop.check("case ran to completion", False, crashed)
-    entry = {"case": loop.name, "cycles": loop.total, "checks": loop.checks, "notes": loop.notes}
+    loop.close_flag()
+    flags = [{"at": flag["at"], "cycle": flag["cycle"]} for flag in loop.flags]
+    entry = {"case": loop.name, "cycles": loop.total, "checks": loop.checks, "notes": loop.notes, "flags": flags}
     with open(results_path(), "a") as handle:
         handle.write(json.dumps(entry) + "\n")
     if loop.trace is not None:
@@ -420,22 +504,36 @@ def spread_params(spread):
     return model.synthetic_params(spread)
 
 
+def lock_check(loop, label, lock, start=0, budget=LOCK_BUDGET):
+    lock = None if lock is None else lock - start
+    loop.check(f"{label}lock within the budget", lock is not None and lock < budget,
+               f"lock at cycle {None if lock is None else lock + 1}, budget {budget}")
+
+
+def sequence_checks(loop, start=0, prefix=""):
+    """Order of states, the bias wait and the bias filter bypass from a start of calibration with the bias."""
+    states, fast = loop.array("state", start), loop.array("fast", start)
+    order = order_of_states(states)
+    while order and order[0] == OFF:
+        order.pop(0)
+    loop.check(f"{prefix}sequence bias, search, step, acquire, track", order[:5] == [BIAS, SEARCH, STEP, ACQUIRE, TRACK]
+               and FAIL not in order, f"states {[STATE_NAMES[value] for value in order[:12]]}")
+    bias = int(np.count_nonzero(states == BIAS))
+    loop.check(f"{prefix}bias wait of {BIAS_WAIT} cycles", bias >= BIAS_WAIT, f"{bias} cycles in bias")
+    calibrating = fast_expected(states)
+    loop.check(f"{prefix}fast high in bias, search and the settling of the step",
+               np.all(fast[calibrating] == 1) and np.all(fast[~calibrating] == 0),
+               f"{int(np.count_nonzero(fast != calibrating))} cycles differ")
+
+
 async def cold_start(loop, ratio, spread, seed, trace=False):
     params = spread_params(spread)
     await loop.start(params, ratio, seed, trace=trace)
     await loop.run(LOCK_BUDGET + 400)
     target = ratio * 400e6
-    order = order_of_states(loop.array("state"))
-    loop.check("sequence bias, search, step, acquire, track", order[:5] == [BIAS, SEARCH, STEP, ACQUIRE, TRACK]
-               and FAIL not in order, f"states {[STATE_NAMES[value] for value in order[:12]]}")
-    states, fast = loop.array("state"), loop.array("fast")
-    calibrating = fast_expected(states)
-    loop.check("fast high in bias, search and the settling of the step",
-               np.all(fast[calibrating] == 1) and np.all(fast[~calibrating] == 0),
-               f"{int(np.count_nonzero(fast != calibrating))} cycles differ")
+    sequence_checks(loop)
     lock = loop.first("lock", 1)
-    loop.check("lock within the budget", lock is not None and lock < LOCK_BUDGET,
-               f"lock at cycle {None if lock is None else lock + 1}, budget {LOCK_BUDGET}")
+    lock_check(loop, "", lock)
     if lock is not None:
         loop.check("lock held to the end", np.all(loop.array("lock", lock) == 1),
                    f"{int(np.count_nonzero(loop.array('lock', lock) == 0))} cycles low after lock")
@@ -448,6 +546,7 @@ async def cold_start(loop, ratio, spread, seed, trace=False):
                f"band {band} spans {low / 1e9:.4f} to {high / 1e9:.4f} GHz, code {code}")
     spent, lock_cycle = state_phases(loop)
     loop.notes.append({"phases": spent, "lock_cycle": lock_cycle, "settled_cycle": settled, "band": band, "code": code})
+    return params
 
 
 @case
@@ -514,67 +613,98 @@ async def band_top_target(dut, loop):
     loop.check("chosen band reaches the target", low <= target <= high and 16 <= code <= 1007,
                f"target at the top of band {band}; chose band {final_band} ({low / 1e9:.4f} to {high / 1e9:.4f} GHz), "
                f"code {code}")
-    loop.check("lock within the budget", lock is not None and lock < LOCK_BUDGET,
-               f"lock at cycle {None if lock is None else lock + 1}, budget {LOCK_BUDGET}")
+    lock_check(loop, "", lock)
     settled = loop.settled_from()
     loop.check("phase settled within 5 ps in the budget", settled is not None and settled < LOCK_BUDGET,
                f"settled from cycle {settled}")
 
 
+EDGE_SIDES = (1.003, 0.997)
+
+
+async def edge_sweep(loop, ratio, seed):
+    """Targets 0.3 % either side of the top of every band but the last whose spread lies within the tables'
+    range at this ratio, each calibrated from reset and run to lock."""
+    typical = spread_params(1.0).frequency_table()
+    target = ratio * 400e6
+    starts = []
+    for band in range(7):
+        for side in EDGE_SIDES:
+            spread = target * side / typical[band, 1023]
+            if SPREAD_SLOW <= spread <= SPREAD_FAST:
+                starts.append((band, side, spread))
+    loop.check(f"divide by {ratio}: band tops within the spread", len(starts) > 0)
+    for index, (band, side, spread) in enumerate(starts):
+        label = f"band {band} top x{side}"
+        params = spread_params(spread)
+        await loop.start(params, ratio, seed + index, label=label)
+        await loop.run(LOCK_BUDGET, until=lambda loop: loop.history["lock"][-1] == 1 or loop.history["state"][-1] == FAIL)
+        table = params.frequency_table()
+        acquire = loop.first("state", ACQUIRE)
+        if acquire is None:
+            loop.check(f"{label}: chosen band reaches the target", False,
+                       f"divide by {ratio}, no acquisition, state {STATE_NAMES[loop.history['state'][-1]]}")
+        else:
+            chosen, code = loop.history["band"][acquire], loop.history["code"][acquire]
+            loop.check(f"{label}: chosen band reaches the target", table[chosen, 16] <= target <= table[chosen, 1007],
+                       f"divide by {ratio}, chose band {chosen} at code {code}")
+        lock_check(loop, f"{label}: ", loop.first("lock", 1))
+
+
 @case
 async def band_edge_sweep(dut, loop):
-    """Targets 0.3 % either side of the top of every band but the last, each calibrated from reset."""
     typical = spread_params(1.0).frequency_table()
     for band in range(7):
-        for side in (1.003, 0.997):
-            ratio = next((r for r in (8, 6, 10) if SPREAD_SLOW <= r * 400e6 * side / typical[band, 1023] <= SPREAD_FAST),
-                         None)
-            if ratio is None:
-                loop.check(f"band {band} top x{side}: a ratio within the spread", False)
-                continue
-            target = ratio * 400e6
-            params = spread_params(target * side / typical[band, 1023])
-            await loop.start(params, ratio, 100 + 2 * band + (side > 1))
-            await loop.run(700, until=lambda loop: loop.history["state"][-1] in (ACQUIRE, FAIL))
-            table = params.frequency_table()
-            chosen, code = loop.history["band"][-1], loop.history["code"][-1]
-            reach = table[chosen, 16] <= target <= table[chosen, 1007]
-            loop.check(f"band {band} top x{side}: chosen band reaches the target",
-                       loop.history["state"][-1] == ACQUIRE and reach,
-                       f"divide by {ratio}, chose band {chosen} at code {code}, "
-                       f"state {STATE_NAMES[loop.history['state'][-1]]}")
+        for side in EDGE_SIDES:
+            ratios = [r for r in SELECT if SPREAD_SLOW <= r * 400e6 * side / typical[band, 1023] <= SPREAD_FAST]
+            loop.check(f"band {band} top x{side}: a ratio within the spread", len(ratios) > 0)
+    await edge_sweep(loop, 8, 100)
+
+
+@case
+async def band_edge_sweep_div6(dut, loop):
+    await edge_sweep(loop, 6, 140)
+
+
+@case
+async def band_edge_sweep_div10(dut, loop):
+    await edge_sweep(loop, 10, 160)
+
+
+def step_entries(states):
+    return [index for index in range(1, len(states)) if states[index] == STEP and states[index - 1] != STEP]
 
 
 @case
 async def step_retry(dut, loop):
-    """Cold starts with the bias filter settling over the measured 525 ns of ss, so that the first counts of
-    the band search read the ring slow, the search ends one band too high and the step moves down one band
-    and runs again."""
-    for ratio, spread, seed in ((8, 1.12, 111), (10, 1.4, 112)):
-        label = f"divide by {ratio} at {spread}"
+    """Cold starts with the bias filter settling over the measured 525 ns of ss and the target 0.5 % below band
+    4's bottom. The first count of the band search, on band 3 where it overlaps band 4, reads the ring a few
+    percent slow, so the search ends one band too high and the step moves down one band and runs again."""
+    typical = spread_params(1.0).frequency_table()
+    for ratio, seed in ((8, 111), (10, 112)):
+        spread = ratio * 400e6 / (0.995 * typical[4, 0])
+        label = f"divide by {ratio} at {spread:.4f}"
         params = replace(spread_params(spread), bias_settling_s=525e-9)
         target = ratio * 400e6
-        await loop.start(params, ratio, seed)
+        await loop.start(params, ratio, seed, label=label)
         await loop.run(LOCK_BUDGET + 400)
         states = loop.array("state")
         bands, fast = loop.array("band"), loop.array("fast")
         order = order_of_states(states)
-        steps = [index for index in range(1, len(states)) if states[index] == STEP and states[index - 1] != STEP]
+        steps = step_entries(states)
         moved = [int(bands[later]) - int(bands[earlier]) for earlier, later in zip(steps, steps[1:])]
         loop.check(f"{label}: step retried one band down", len(steps) == 2 and moved == [-1],
                    f"states {[STATE_NAMES[value] for value in order[:10]]}, band moves {moved}")
         if len(steps) >= 2:
-            retry = slice(steps[0] + 1, steps[1])
-            retrying = states[retry] == SEARCH
-            settle = slice(steps[1], steps[1] + logic.SETTLE_EDGES)
+            change = next((index for index in range(steps[0] + 1, steps[1] + 1) if bands[index] != bands[index - 1]),
+                          None)
+            count = steps[1] + logic.SETTLE_EDGES
             loop.check(f"{label}: fast high from the band change to the first count of the next step",
-                       np.any(retrying) and np.all(fast[retry][retrying] == 1) and np.all(fast[settle] == 1)
-                       and fast[steps[1] + logic.SETTLE_EDGES] == 0,
-                       f"{int(np.count_nonzero(retrying))} cycles in search")
+                       change is not None and count < len(fast) and np.all(fast[change:count] == 1) and fast[count] == 0,
+                       f"band change at cycle {None if change is None else change + 1}, second step at {steps[1] + 1}")
         loop.check(f"{label}: no calibration failure", FAIL not in order and not np.any(loop.array("error") == 1))
         lock = loop.first("lock", 1)
-        loop.check(f"{label}: lock within the budget", lock is not None and lock < LOCK_BUDGET,
-                   f"lock at cycle {None if lock is None else lock + 1}, budget {LOCK_BUDGET}")
+        lock_check(loop, f"{label}: ", lock)
         settled = loop.settled_from()
         loop.check(f"{label}: phase settled within 5 ps in the budget", settled is not None and settled < LOCK_BUDGET,
                    f"settled from cycle {settled}")
@@ -588,21 +718,15 @@ async def step_retry(dut, loop):
                            "band": final, "code": code})
 
 
-def step_entries(states):
-    return [index for index in range(1, len(states)) if states[index] == STEP and states[index - 1] != STEP]
-
-
 async def calibrated_lock(loop, label, params, ratio, seed):
     target = ratio * 400e6
-    await loop.start(params, ratio, seed)
+    await loop.start(params, ratio, seed, label=label)
     await loop.run(LOCK_BUDGET + 400)
     states = loop.array("state")
     order = order_of_states(states)
     loop.check(f"{label}: no calibration failure", FAIL not in order and not np.any(loop.array("error") == 1),
                f"states {[STATE_NAMES[value] for value in order[:10]]}")
-    lock = loop.first("lock", 1)
-    loop.check(f"{label}: lock within the budget", lock is not None and lock < LOCK_BUDGET,
-               f"lock at cycle {None if lock is None else lock + 1}, budget {LOCK_BUDGET}")
+    lock_check(loop, f"{label}: ", loop.first("lock", 1))
     final, code = int(loop.history["band"][-1]), int(loop.history["code"][-1])
     table = params.frequency_table()
     loop.check(f"{label}: chosen band reaches the target", table[final, 0] <= target <= table[final, 1023],
@@ -617,8 +741,8 @@ async def end_band_targets(dut, loop):
     """Targets near the far ends of band 7 and band 0, where a step result on or beyond the rail must load
     that rail and acquire."""
     typical = spread_params(1.0).frequency_table()
-    starts = [(10, 4.0e9 * 1.005 / typical[7, 1023], 7, seed) for seed in (121, 122)]
-    starts += [(6, 2.4e9 * 0.987 / typical[0, 0], 0, seed) for seed in (123, 124)]
+    starts = [(10, TARGET_HIGH * 1.005 / typical[7, 1023], 7, seed) for seed in (121, 122)]
+    starts += [(6, TARGET_LOW * 0.987 / typical[0, 0], 0, seed) for seed in (123, 124)]
     for ratio, spread, band, seed in starts:
         label = f"divide by {ratio} at {spread:.4f}, seed {seed}"
         states = await calibrated_lock(loop, label, spread_params(spread), ratio, seed)
@@ -629,8 +753,8 @@ async def end_band_targets(dut, loop):
 
 @case
 async def near_rail_target(dut, loop):
-    """A target at code 60 of a band, reached by the search from below, whose step result lies within 70 codes
-    of the rail and stands without a retry. At code 30 the search settles in the band below."""
+    """A target at code 60 of a band, which lies in the band's overlap with the band below. Whichever of the
+    two the search takes, the step result stands without a retry."""
     ratio = 8
     code = 60
     typical = spread_params(1.0).frequency_table()
@@ -639,8 +763,82 @@ async def near_rail_target(dut, loop):
     label = f"code {code} of band {band} at {spread:.4f}"
     states = await calibrated_lock(loop, label, spread_params(spread), ratio, 131)
     loop.check(f"{label}: no retry", len(step_entries(states)) == 1, f"{len(step_entries(states))} steps")
+    loop.check(f"{label}: acquired in band {band - 1} or {band}", int(loop.history["band"][-1]) in (band - 1, band),
+               f"band {loop.history['band'][-1]}")
+    steps = step_entries(states)
+    acquire = loop.first("state", ACQUIRE)
+    loop.notes.append({"step_band": None if not steps else int(loop.history["band"][steps[0]]),
+                       "step_code": None if acquire is None else int(loop.history["code"][acquire])})
+
+
+def range_end_params(ratio, reach):
+    """Typical tables scaled so that band 7's top at ÷10, or band 0's bottom at ÷6, lies at reach times the
+    target."""
+    typical = spread_params(1.0).frequency_table()
+    if ratio == 10:
+        return spread_params(TARGET_HIGH * reach / typical[7, 1023])
+    return spread_params(TARGET_LOW * reach / typical[0, 0])
+
+
+async def beyond_reach(loop, ratio, reach, seed):
+    """The range's end falls short of the target, so calibration ends in fail with the error bit, through the
+    range check or the acquisition watchdog, and never locks."""
+    params = range_end_params(ratio, reach)
+    await loop.start(params, ratio, seed)
+    failed_for = 0
+
+    def settled_in_fail(loop):
+        nonlocal failed_for
+        failed_for = failed_for + 1 if loop.history["state"][-1] == FAIL else 0
+        return failed_for >= 200
+
+    # calibration, then at most two watched acquisitions before fail
+    await loop.run(LOCK_BUDGET + 2 * WATCHDOG + 400, until=settled_in_fail)
+    fail = loop.first("state", FAIL)
+    error = loop.first("error", 1)
+    steps = step_entries(loop.array("state"))
+    loop.notes.append({"fail_cycle": None if fail is None else fail + 1, "steps": len(steps),
+                       "bands": sorted({int(loop.history["band"][index]) for index in steps})})
+    loop.check("fail bit set in status", error is not None, f"set at cycle {None if error is None else error + 1}")
+    loop.check("ends in fail", loop.history["state"][-1] == FAIL,
+               f"final state {STATE_NAMES[loop.history['state'][-1]]} after {loop.cycle} cycles, "
+               f"states {[STATE_NAMES[value] for value in order_of_states(loop.array('state'))[:12]]}")
+    loop.check("lock never raised", not np.any(loop.array("lock") == 1),
+               f"{int(np.count_nonzero(loop.array('lock') == 1))} cycles with lock")
+    if fail is not None:
+        loop.check("stays failed", np.all(loop.array("state", fail) == FAIL))
+
+
+async def within_reach(loop, ratio, reach, seed):
+    band = 7 if ratio == 10 else 0
+    label = f"range end at {reach} of the target"
+    states = await calibrated_lock(loop, label, range_end_params(ratio, reach), ratio, seed)
     loop.check(f"{label}: acquired in band {band}", int(loop.history["band"][-1]) == band,
                f"band {loop.history['band'][-1]}")
+    loop.check(f"{label}: no retry", len(step_entries(states)) == 1, f"{len(step_entries(states))} steps")
+    settled = loop.settled_from()
+    loop.check(f"{label}: phase settled within 5 ps in the budget", settled is not None and settled < LOCK_BUDGET,
+               f"settled from cycle {settled}")
+
+
+@case
+async def top_beyond_reach_div10(dut, loop):
+    await beyond_reach(loop, 10, 0.995, 141)
+
+
+@case
+async def top_within_reach_div10(dut, loop):
+    await within_reach(loop, 10, 1.005, 142)
+
+
+@case
+async def bottom_beyond_reach_div6(dut, loop):
+    await beyond_reach(loop, 6, 1.005, 143)
+
+
+@case
+async def bottom_within_reach_div6(dut, loop):
+    await within_reach(loop, 6, 0.995, 144)
 
 
 async def impossible(loop, ratio, scale, seed):
@@ -659,13 +857,13 @@ async def impossible(loop, ratio, scale, seed):
 
 @case
 async def calibration_fail_high(dut, loop):
-    # the slow tables scaled to 0.6 top out below 4.0 GHz at band 7 code 1023
+    # the slow tables scaled to 0.6 top out far below 4.0 GHz at band 7 code 1023
     await impossible(loop, 10, 0.6, 41)
 
 
 @case
 async def calibration_fail_low(dut, loop):
-    # the fast tables scaled to 1.7 start above 2.4 GHz at band 0 code 0
+    # the fast tables scaled to 1.7 start far above 2.4 GHz at band 0 code 0
     await impossible(loop, 6, 1.7, 42)
 
 
@@ -683,7 +881,7 @@ async def lock_first(loop, ratio, seed, spread=1.0, **options):
     params = spread_params(spread)
     band, code = preset_for(params, ratio)
     straps = {"preset_skip": 1, "preset_band": band, "preset_code": code}
-    await loop.start(params, ratio, seed, straps=straps, cold=False, **options)
+    await loop.start(params, ratio, seed, straps=straps, cold=False, label="preset start", **options)
     locked = await loop.run(LOCK_BUDGET + 400, until=lambda loop: loop.history["lock"][-1] == 1)
     if not locked:
         raise RuntimeError(f"no lock within {LOCK_BUDGET + 400} cycles before the case proper")
@@ -716,6 +914,7 @@ async def hold_200us(dut, loop):
                f"{drift * 1e9:.2f} ns")
 
     loop.set_hold(0)
+    loop.mark("release")
     loop.hold_exempt = COUNT_WINDOW + 8
     await loop.run(REACQUIRE_BUDGET + 600)
     states = loop.array("state", entry)
@@ -759,8 +958,8 @@ async def loss_of_lock(dut, loop):
     await lock_first(loop, 8, 71)
     start = loop.cycle
     loop.disturbance = -150
+    loop.mark("disturbance")
     await loop.run(LOCK_BUDGET + 800)
-    lock = loop.array("lock", start)
     fell = loop.first("lock", 0, start)
     loop.check("lock falls after the disturbance", fell is not None and fell - start < 4 * COUNT_WINDOW,
                f"fell {None if fell is None else fell - start} cycles after")
@@ -787,6 +986,7 @@ async def divider_write(dut, loop):
     await lock_first(loop, 8, 81)
     start = loop.cycle
     loop.write(logic.CONTROL, 1 | SELECT[10] << 1)
+    loop.mark("write")
     await loop.run(LOCK_BUDGET + 400)
     fell = loop.first("lock", 0, start)
     loop.check("lock falls on the write", fell is not None and fell - start <= 6,
@@ -800,6 +1000,62 @@ async def divider_write(dut, loop):
     settled = loop.settled_from(start)
     loop.check("phase settled at the new ratio", settled is not None and settled - start < LOCK_BUDGET,
                f"settled {None if settled is None else settled - start} cycles after the write")
+
+
+@case
+async def gains_high_in_lock(dut, loop):
+    """Both gain registers written to 15 while locked, far above the settled gains. The loop then swings within
+    a divided period with exact counts, and lock must still fall."""
+    await lock_first(loop, 8, 171)
+    start = loop.cycle
+    loop.write(logic.GAINS, 15 | 15 << 4)
+    loop.mark("write")
+    await loop.run(LOCK_BUDGET + 400)
+    fell = loop.first("lock", 0, start)
+    phase = loop.array("phase", start)
+    loop.notes.append({"worst_phase_ps": float(np.nanmax(np.abs(phase)) * 1e12),
+                       "fell_after": None if fell is None else fell - start})
+    loop.check("lock falls after the gains are written", fell is not None and fell - start < 4 * COUNT_WINDOW,
+               f"fell {None if fell is None else fell - start} cycles after the write")
+    loop.check("loss of lock counted", int(loop.copy[logic.LOSS_COUNT]) >= 1,
+               f"loss count {int(loop.copy[logic.LOSS_COUNT])}")
+    if fell is not None:
+        loop.check("band search rerun", SEARCH in loop.array("state", fell),
+                   f"states {[STATE_NAMES[v] for v in order_of_states(loop.array('state', fell))[:8]]}")
+
+
+@case
+async def enable_restart(dut, loop):
+    """control.enable written low and high again while tracking. The bias starts from zero, and the sequencer
+    waits the bias time again before the band search."""
+    ratio = 8
+    params = await cold_start(loop, ratio, 1.0, 181)
+    requested = loop.cycle
+    disabled = await loop.write_through(logic.CONTROL, SELECT[ratio] << 1)
+    await loop.run(100)
+    enabled = await loop.write_through(logic.CONTROL, 1 | SELECT[ratio] << 1)
+    loop.mark("enable")
+    await loop.run(LOCK_BUDGET + 400)
+
+    fell = loop.first("lock", 0, requested)
+    loop.check("lock falls when enable goes low", fell is not None and fell - requested <= 6,
+               f"fell {None if fell is None else fell - requested} cycles after the write")
+    off = loop.array("state", disabled + 1, enabled)
+    loop.check("off while enable is low", len(off) > 0 and np.all(off == OFF),
+               f"states {[STATE_NAMES[v] for v in order_of_states(off)]}")
+    sequence_checks(loop, enabled, "after enable: ")
+    lock_check(loop, "after enable: ", loop.first("lock", 1, enabled), enabled)
+    settled = loop.settled_from(enabled)
+    loop.check("after enable: phase settled within 5 ps in the budget",
+               settled is not None and settled - enabled < LOCK_BUDGET,
+               f"settled {None if settled is None else settled - enabled} cycles after enable")
+    target = ratio * 400e6
+    band, code = loop.history["band"][-1], loop.history["code"][-1]
+    low, high = oscillator_hz(params, band, 0), oscillator_hz(params, band, 1023)
+    loop.check("after enable: chosen band reaches the target", low <= target <= high and 16 <= code <= 1007,
+               f"band {band} spans {low / 1e9:.4f} to {high / 1e9:.4f} GHz, code {code}")
+    spent, lock_cycle = state_phases(loop, enabled)
+    loop.notes.append({"after_enable": spent, "lock_cycle": lock_cycle})
 
 
 @case

@@ -4,12 +4,15 @@ module tb_wootick;
 
   localparam int HalfPeriod = 1250;
   localparam int Slots = 8;
+  localparam int HalfSlots = 16;
+  localparam int HalfBase = 22 + 16 * Slots;
 
   // rst_n starts high so that every assertion is an edge for the asynchronous resets
   logic        ref_clk = 1'b0;
   logic        rst_n = 1'b1;
   logic        hold = 1'b0;
   logic        div = 1'b0;
+  logic        half = 1'b0;
   logic        early = 1'b0;
   logic        detector = 1'b0;
 
@@ -22,8 +25,9 @@ module tb_wootick;
   logic [3:0]  preset_kr = 4'd6;
   logic [1:0]  div_sel = 2'd1;
 
-  // plan: [0] toggle, [1] decision, [5:2] edges, [21:6] pulse width, then Slots offsets of 16 bits (ps)
-  logic [22 + 16 * Slots - 1:0] plan = '0;
+  // plan: [0] toggle, [1] decision, [5:2] divided edges, [21:6] their pulse width, then Slots offsets of 16 bits (ps),
+  // then from HalfBase [4:0] half-rate edges, [20:5] their pulse width and HalfSlots offsets of 16 bits (ps)
+  logic [HalfBase + 21 + 16 * HalfSlots - 1:0] plan = '0;
 
   // request: [0] toggle, [8:1] address, [40:9] data
   logic [40:0] request = '0;
@@ -61,12 +65,18 @@ module tb_wootick;
   always @(posedge ref_clk) detector <= plan[1];
   always @(negedge ref_clk) early <= detector;
 
-  // divided edges of the next cycle, as delayed updates so that a pulse may outlast the cycle
+  // divided and half-rate edges of the next cycle, as delayed updates so that a pulse may outlast the cycle
   always @(plan) begin
     for (int slot = 0; slot < Slots; slot++) begin
       if (slot < plan[5:2]) begin
         div <= #(plan[22 + 16 * slot +: 16]) 1'b1;
         div <= #(plan[22 + 16 * slot +: 16] + plan[21:6]) 1'b0;
+      end
+    end
+    for (int slot = 0; slot < HalfSlots; slot++) begin
+      if (slot < plan[HalfBase +: 5]) begin
+        half <= #(plan[HalfBase + 21 + 16 * slot +: 16]) 1'b1;
+        half <= #(plan[HalfBase + 21 + 16 * slot +: 16] + plan[HalfBase + 5 +: 16]) 1'b0;
       end
     end
   end

@@ -1,6 +1,6 @@
 import pytest
 
-from wootick.logic_bench import BenchError, phase_durations
+from wootick.logic_bench import BenchError, flag_line, phase_durations
 
 HEADER = "cycle,time_ns,state,band,dac_code,acc,weight_exponent,boost,fast,lock,phase_error_ps,oscillator_ghz\n"
 
@@ -62,3 +62,16 @@ def test_skipped_cycle_fails(tmp_path):
     with pytest.raises(BenchError):
         phase_durations(trace(tmp_path, [1, 2, 3], [0, 0, 0], [1.0, 2.0, 3.0], times=[0.0, 2.5, 7.5]))
 
+
+
+def test_flag_of_one_start():
+    assert flag_line([{"at": "reset", "cycle": 534}]) == "lock flag: cycle 534"
+
+
+def test_flags_of_starts_and_events():
+    flags = [{"at": "reset", "cycle": 534}, {"at": "enable", "cycle": None}, {"at": "release", "cycle": "held"}]
+    assert flag_line(flags) == "lock flag: reset cycle 534; enable none; release held"
+
+
+def test_flag_of_a_case_that_never_started():
+    assert flag_line([]) == "lock flag: no start"

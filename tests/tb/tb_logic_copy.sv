@@ -4,11 +4,13 @@ module tb_logic_copy;
 
   localparam int Period = 2500;
   localparam int PulseWidth = 100;
+  localparam int HalfWidth = 60;
 
   logic        ref_clk = 1'b0;
   logic        rst_n = 1'b1;
   logic        early = 1'b0;
   logic        div = 1'b0;
+  logic        half = 1'b0;
   logic        hold = 1'b0;
   logic        psel = 1'b0;
   logic        penable = 1'b0;
@@ -19,6 +21,8 @@ module tb_logic_copy;
   int          skip, band, code, weight, adapt_off, ki, kr, select;
   int          cycles, seed, flip_percent;
   int          hold_from, hold_to, extra_at, slip_at;
+  int          runs_from, runs_to, runs, runs_first;
+  int          stretch_from;
   localparam int Writes = 6;
 
   int          write_at [Writes];
@@ -41,10 +45,12 @@ module tb_logic_copy;
 
   int          edges = 0;
   int          captured = 0;
+  int          half_edges = 0;
+  int          half_captured = 0;
   real         phase = 0.0;
 
   wootick_logic dut (
-      .ref_clk, .rst_n, .early, .div, .hold,
+      .ref_clk, .rst_n, .early, .div, .half, .hold,
       .preset_skip(1'(skip)), .preset_band(3'(band)), .preset_code(10'(code)), .preset_weight(4'(weight)),
       .preset_adapt_off(8'(adapt_off)), .preset_ki(4'(ki)), .preset_kr(4'(kr)), .div_sel(2'(select)),
       .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
@@ -53,9 +59,13 @@ module tb_logic_copy;
 
   always @(posedge div) if (rst_n) edges++;
   always @(negedge ref_clk) captured = edges;
+  always @(posedge half) if (rst_n) half_edges++;
+  always @(negedge ref_clk) half_captured = half_edges;
 
   longint      pending[$];
+  longint      half_pending[$];
   event        queued;
+  event        half_queued;
 
   // divided edges at the absolute times queued by the plant
   initial begin
@@ -69,20 +79,43 @@ module tb_logic_copy;
     end
   end
 
+  initial begin
+    longint at;
+    forever begin
+      while (half_pending.size() == 0) @half_queued;
+      at = half_pending.pop_front();
+      if (at > $time) #(at - $time);
+      half = 1'b1;
+      #(HalfWidth) half = 1'b0;
+    end
+  end
+
+  function automatic int divide();
+    return s1 ? 10 : s0 ? 8 : 6;
+  endfunction
+
   function automatic real ratio();
-    int divide;
     int shown_band;
     shown_band = 0;
     for (int k = 1; k <= 7; k++) if (g[k]) shown_band = k;
-    divide = s1 ? 10 : s0 ? 8 : 6;
-    return base * (1.14 ** shown_band) * (1.0 + 0.23 * dac_code / 1023.0) / divide;
+    return base * (1.14 ** shown_band) * (1.0 + 0.23 * dac_code / 1023.0) / divide();
   endfunction
 
-  function automatic int gray_to_binary(input logic [11:0] gray);
+  function automatic int gray_to_binary(input logic [11:0] gray, input int width);
     logic [11:0] binary;
-    binary[11] = gray[11];
-    for (int k = 10; k >= 0; k--) binary[k] = binary[k+1] ^ gray[k];
+    binary = '0;
+    for (int k = width - 1; k >= 0; k--) binary[k] = (k == width - 1 ? 1'b0 : binary[k+1]) ^ gray[k];
     return int'(binary);
+  endfunction
+
+  // edge offsets within a cycle, kept off the falling edge where the capture would race
+  function automatic int edge_delay(input real position);
+    int delay;
+    delay = int'(position * Period);
+    if (delay > Period / 2 - 3 && delay < Period / 2 + 3) delay = Period / 2 + 3;
+    if (delay < 2) delay = 2;
+    if (delay > Period - 2) delay = Period - 2;
+    return delay;
   endfunction
 
   initial begin
@@ -94,6 +127,10 @@ module tb_logic_copy;
     real r;
     real next_edge;
     int  delay;
+    int  halves;
+    int  last_decision;
+    int  run_length;
+    real next_half;
     string text;
     int  delays[$];
 
@@ -115,6 +152,13 @@ module tb_logic_copy;
     if (!$value$plusargs("hold_to=%d", hold_to)) hold_to = -1;
     if (!$value$plusargs("extra_at=%d", extra_at)) extra_at = -1;
     if (!$value$plusargs("slip_at=%d", slip_at)) slip_at = -1;
+    // from runs_from to runs_to, the decisions are runs of equal signs, runs long, the first of them runs_first
+    if (!$value$plusargs("runs_from=%d", runs_from)) runs_from = -1;
+    if (!$value$plusargs("runs_to=%d", runs_to)) runs_to = 1 << 30;
+    if (!$value$plusargs("runs=%d", runs)) runs = 1;
+    if (!$value$plusargs("runs_first=%d", runs_first)) runs_first = 0;
+    // from stretch_from on, a decision keeps its sign until it has been taken three times
+    if (!$value$plusargs("stretch_from=%d", stretch_from)) stretch_from = -1;
     // a write is +writeN=EDGE,ADDRESS,DATA with address and data in hex
     for (int k = 0; k < Writes; k++) begin
       write_at[k] = -1;
@@ -137,6 +181,8 @@ module tb_logic_copy;
     #(Period / 2) ref_clk = 1'b0;
 
     decision = 0;
+    last_decision = 0;
+    run_length = 0;
     for (cycle = 0; cycle < cycles; cycle++) begin
       #(Period / 2);
       sampled_early = early;
@@ -145,8 +191,9 @@ module tb_logic_copy;
       #1;
       written = -1;
       for (int k = 0; k < Writes; k++) if (write_at[k] == cycle) written = k;
-      $display("edge %0d early %0d count %0d captured %0d hold %0d write %0d %0d state %0d band %0d dac %0d acc %0d fast %0d lock %0d weight %0d error %0d miss %0d loss %0d status %0d prdata %0d",
-               cycle, sampled_early, captured % 4096, gray_to_binary(dut.edge_counter.captured_q), sampled_hold,
+      $display("edge %0d early %0d count %0d captured %0d half %0d half_captured %0d hold %0d write %0d %0d state %0d band %0d dac %0d acc %0d fast %0d lock %0d weight %0d error %0d miss %0d loss %0d status %0d prdata %0d",
+               cycle, sampled_early, captured % 4096, gray_to_binary(dut.edge_counter.captured_q, 12),
+               half_captured % 16, gray_to_binary(12'(dut.half_counter.captured_q), 4), sampled_hold,
                written >= 0 ? write_address[written] : -1, written >= 0 ? write_data[written] : 0,
                dut.state, dut.band, dac_code, dut.acc_q, fast, lock, weight_exp, dut.error, dut.hold_miss,
                dut.loss_count, dut.status, prdata);
@@ -174,17 +221,26 @@ module tb_logic_copy;
       r = ratio() * (1.0 - sag * $exp(-cycle / sag_cycles));
       decision = (phase - $floor(phase)) < 0.5;
       if (($urandom(seed) % 100) < flip_percent) decision = !decision;
+      if (runs_from >= 0 && cycle >= runs_from && cycle < runs_to) decision = ((cycle - runs_from) / runs + runs_first) % 2;
+      if (stretch_from >= 0 && cycle >= stretch_from && decision != last_decision && run_length < 3) decision = last_decision;
+      run_length = decision == last_decision ? run_length + 1 : 1;
+      last_decision = decision;
       seed = seed + 1;
       delays.delete();
       next_edge = $floor(phase) + 1.0;
       while (next_edge <= phase + r) begin
-        delay = int'((next_edge - phase) / r * Period);
-        if (delay > Period / 2 - 3 && delay < Period / 2 + 3) delay = Period / 2 + 3;
-        if (delay < 2) delay = 2;
-        if (delay > Period - 2) delay = Period - 2;
-        if (cycle != slip_at) delays.push_back(delay);
+        if (cycle != slip_at) delays.push_back(edge_delay((next_edge - phase) / r));
         next_edge = next_edge + 1.0;
       end
+
+      // half-rate edges, every divided edge among them
+      halves = divide() / 2;
+      next_half = $floor(phase * halves) + 1.0;
+      while (next_half <= (phase + r) * halves) begin
+        half_pending.push_back($time - 1 + edge_delay((next_half / halves - phase) / r));
+        next_half = next_half + 1.0;
+      end
+      ->half_queued;
       if (cycle == extra_at) begin
         delays.push_back(700);
         delays.push_back(1000);

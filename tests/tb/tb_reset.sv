@@ -26,7 +26,7 @@ module tb_reset;
 
   // cold-start straps, the bus reading without access phases
   wootick_logic dut (
-      .ref_clk, .rst_n, .early(1'b0), .div(1'b0), .hold(1'b0),
+      .ref_clk, .rst_n, .early(1'b0), .div(1'b0), .half(1'b0), .hold(1'b0),
       .preset_skip(1'b0), .preset_band(3'd3), .preset_code(10'd500), .preset_weight(4'd5),
       .preset_adapt_off(8'd10), .preset_ki(4'd1), .preset_kr(4'd6), .div_sel(2'd1),
       .psel, .penable(1'b0), .pwrite(1'b0), .paddr, .pwdata(32'd0), .prdata, .pready, .pslverr,

@@ -1,15 +1,15 @@
 # Loop logic
 
-The loop logic is synthesisable SystemVerilog clocked by the 400 MHz reference. It holds the bang-bang loop filter with its adaptive weight and proportional boost, a first-order sigma-delta modulator on the fraction of the code, the DAC and band decoders, a sequencer that calibrates the oscillator by counting divided edges, the lock detector, hold, and an APB3 register block. The clock port is named `ref_clk` because `ref` is a SystemVerilog keyword. The DAC controls, fast and lock come from flops, except that the DAC controls and fast show the presets while reset is held.
+The loop logic is synthesisable SystemVerilog clocked by the 400 MHz reference. It holds the bang-bang loop filter with its adaptive weight and proportional boost, a first-order sigma-delta modulator on the fraction of the code, the DAC and band decoders, a sequencer that calibrates the oscillator by counting the divider's half-rate edges, the lock detector on the divided edges, hold, and an APB3 register block. The clock port is named `ref_clk` because `ref` is a SystemVerilog keyword. The DAC controls, fast and lock come from flops, except that the DAC controls and fast show the presets while reset is held.
 
 The adaptive weight follows the algorithm of "A Compact, Low-Power Low-Jitter Digital PLL" (sections "Proposed DPLL Architecture" and "DPLL Adaptive Algorithm"), and the half-MSB decoding follows its section "DPLL Circuit Implementation".
 
 | File | Module | Function |
 |---|---|---|
 | wootick_logic.sv | wootick_logic | Top level, loop state, output registers, reset and preset loading |
-| wootick_sequencer.sv | wootick_sequencer | States, band search, frequency step, lock detector, hold |
+| wootick_sequencer.sv | wootick_sequencer | States, band search, frequency step, acquisition watchdog, lock detector, hold |
 | wootick_registers.sv | wootick_registers | APB3 slave, straps as reset values |
-| wootick_edge_counter.sv | wootick_edge_counter | Gray counter of divided edges and its capture into the reference domain |
+| wootick_edge_counter.sv | wootick_edge_counter | Gray counter of one clock's edges, its capture into the reference domain and, for a short counter, the running total |
 | wootick_loop_step.sv | wootick_loop_step | Next loop state for one value of the decision |
 | wootick_gain_adapt.sv | wootick_gain_adapt | Weight adaptation and KR boost |
 | wootick_loop_filter.sv | wootick_loop_filter | Integral and proportional paths with saturation |
@@ -29,6 +29,7 @@ The adaptive weight follows the algorithm of "A Compact, Low-Power Low-Jitter Di
 | rst_n | in | 1 | Asynchronous reset, active low |
 | early | in | 1 | Detector decision, retimed on the falling edge, 1 when the oscillator must slow down |
 | div | in | 1 | Divided clock, its own clock domain |
+| half | in | 1 | Half-rate clock from the divider's ÷2 stage, its own clock domain |
 | hold | in | 1 | Hold request, asynchronous |
 | preset_skip .. div_sel | in | 36 | Straps, the reset values of the registers (see Registers) |
 | psel, penable, pwrite | in | 1 each | APB3 control |
@@ -50,57 +51,100 @@ The adaptive weight follows the algorithm of "A Compact, Low-Power Low-Jitter Di
 
 ## Sequencer
 
-After reset the sequencer waits for the bias, picks the band by counting divided edges, sets the fine code by counting again, acquires phase with the adaptive weight, and reports lock once the weight has settled and a count is exact. The target of every count is N divided edges over N reference cycles, because the divider brings the output down to the reference frequency.
+After reset the sequencer waits for the bias, picks the band by counting half-rate edges, sets the fine code by counting again, acquires phase with the adaptive weight, and reports lock once the weight has settled, the KR boost is off and a 64-cycle count of divided edges is exact. The half-rate clock gives ratio/2 edges a reference cycle (3, 4 and 5 at ÷6, ÷8 and ÷10), so a calibration count over N cycles expects N·ratio/2 edges. A capture can err by one edge, so the half-rate count serves calibration only, and every lock, loss-of-lock and hold judgement counts divided edges.
 
 | State | Code | fast | Action | Leaves for |
 |---|---|---|---|---|
 | off | 0 | 0 | control.enable low, acc and band frozen | bias when enable rises (acquire at the presets with skip) |
-| bias | 1 | 1 | 32 cycles for the bias to settle | search |
+| bias | 1 | 1 | 80 cycles (200 ns) for the bias to settle | search |
 | search | 2 | 1 | Band search, or 11 edges of settling after a retry moves the band | step |
 | step | 3 | 1 for 11 edges, then 0 | Range check at band 0 or 7, counts at codes 256 and 768, division | acquire, search on a retry, or fail |
-| acquire | 4 | 0 | Loop runs from the stepped acc at the acquisition weight, or from the presets after a preset start | track when lock is judged, search on a false lock, hold |
-| track | 5 | 0 | Loop runs, lock set | search on a count error, hold |
+| acquire | 4 | 0 | Loop runs from the stepped acc at the acquisition weight, or from the presets after a preset start, under the watchdog | track when lock is judged, search on a false lock or a watchdog move, hold, fail |
+| track | 5 | 0 | Loop runs, lock set | search on a count error or on the sign history, hold |
 | hold | 6 | 0 | acc, weight, KR and band frozen, sigma-delta running | acquire on release |
 | fail | 7 | 0 | Calibration failure, error bit set, acc on a rail or at the last code counted | a restart, or off |
 
-Every calibration count is taken over a window that opens 11 edges after the code or band changed. The count reads the divider 2.5 cycles late (see Timing), so the oscillator is given 8 cycles to settle before the first edge that is counted. Fast stays high after every band change of the band search or a retry and falls on the edge that opens the next count window, so the legs switch and settle on the fast filter.
+Every calibration count is taken over a window that opens 11 edges after the code or band changed. The count reads its counter 2.5 cycles late (see Timing), so the oscillator is given 8 cycles to settle before the first edge that is counted. Fast stays high after every band change of the band search, a retry or a watchdog move and falls on the edge that opens the next count window, so the legs switch and settle on the fast filter.
 
 ### Band search
 
-The band is found by successive approximation over its three bits. Each decision counts the lower band of the boundary under test at code 816 and keeps the upper half when the count is below its target. The first two decisions (band 3, then band 1 or 5) count for 32 cycles, and the last one (band 0, 2, 4 or 6) counts for 128 cycles. Bands lie 12 to 15 % apart and the fine range is 23 % of the band frequency, so the lower band overlaps the next one from code 534 to 667 up to 1023. Code 816 lies at the centre of that overlap for every band step in the range, and a target within one count of it is reached from either band. Its LSB field is 16, away from a unit switching point. No fixed band step is assumed anywhere.
+The band is found by successive approximation over its three bits. Each decision counts the lower band of the boundary under test at code 848 and keeps the upper half when the count is below the number of edges expected. The first two decisions (band 3, then band 1 or 5) count at least 64 expected edges, and the last one (band 0, 2, 4 or 6) counts for 32 cycles.
+
+| Ratio | First two counts | Last count | Search |
+|---|---|---|---|
+| ÷6 | 22 cycles, 66 edges | 32 cycles, 96 edges | 109 cycles |
+| ÷8 | 16 cycles, 64 edges | 32 cycles, 128 edges | 97 cycles |
+| ÷10 | 13 cycles, 65 edges | 32 cycles, 160 edges | 91 cycles |
+
+With the fine range at 23 % of the band frequency, bands 12 to 16.5 % apart overlap from code 534 to 734 of the lower band up to code 1023, and the centres of the overlap lie at codes 773 to 877. An exact read errs only towards keeping the lower band, for a target up to one edge above the frequency at the count code, and a metastable capture adds up to one edge either way. The count code therefore lies below the centre. At code 848 a band step of 16.5 % leaves 2.2 % above the next band's bottom and 3.3 % below the band's own top, against 1.56 and 3.1 % for a 64-edge decision, and a 12 % step leaves 6.3 and 3.3 %. The LSB field of code 848 is 16, away from a unit switching point. No fixed band step is assumed anywhere.
 
 ### Frequency step
 
-When the band found is 0, code 0 is counted over 64 cycles first, and a count above 64 is a failure. When it is 7, code 1023 is counted, and a count below 64 is a failure. The step then counts c1 at code 256 and c2 at code 768 over 64 cycles each and sets, in fraction units,
+When the band found is 0, code 0 is counted over 32 cycles first, and a count above the expected E = 16·ratio edges is a failure. When it is 7, code 1023 is counted, and a count below E is a failure. The step then counts c1 at code 256 and c2 at code 768 over 32 cycles each and sets, in fraction units,
 
-acc = 256·256 + (64 - c1)·2^17 / (c2 - c1),
+acc = 256·256 + (E - c1)·2^17 / (c2 - c1),
 
-which interpolates the code whose count is 64. The quotient is formed by restoring division over 18 cycles, one quotient bit a cycle, and truncates toward code 256.
+which interpolates the code whose count is E. The quotient is formed by restoring division over 18 cycles, one quotient bit a cycle, and truncates toward code 256. The step takes 104 cycles, and 147 at band 0 or 7.
 
-A result between the rails starts acquisition, however close to a rail it lies. A count can be off by one edge in 64, which is about 70 codes of a band, so such a result does not show on which side of the rail the target lies. It is accepted all the same. In the model such results came from targets inside the band (the search decides at code 816, so targets from about code 816 to 900 of a band are found from the band above), and a retry on them cost 0.45 µs and pushed those starts over 2 µs. The step is retried in the neighbouring band only when one of the following holds and that band exists:
+A result between the rails starts acquisition, however close to a rail it lies. One edge of a count is about 30 to 50 codes of a band, so such a result does not show on which side of the rail the target lies, and the watchdog takes the rare target that lies beyond it. The step is retried in the neighbouring band only when one of the following holds and that band exists:
 
 - the result is on or beyond a rail (0 or 1023.0),
-- c2 > c1 and |64 - c1| ≥ 2·(c2 - c1), so the target lies more than 1024 codes from code 256.
+- c2 > c1 and |E - c1| ≥ 2·(c2 - c1), so the target lies more than 1024 codes from code 256.
 
-Such results come from a band search whose first counts read the ring slow while the bias filter is still settling, which ends one band too high. A retry moves the band one step toward the target and starts the step again as at the end of the band search, with the range check at band 0 or 7. The state shows search for 11 edges while the band changes and settles, and the step then begins as after the band search. At most two retries follow a band search, and all of them go in the direction of the first.
+Such results come from a band search misled by a bias that is still settling, which ends one band off. A retry moves the band one step toward the target and starts the step again as at the end of the band search, with the range check at band 0 or 7. The state shows search for 11 edges while the band changes and settles, and the step then begins as after the band search. At most two retries follow a band search, and all of them go in the direction of the first.
 
-At band 0 or 7 the range check has already placed the target within a count of the outer rail, so a result on or beyond that rail loads the rail and starts acquisition. The step fails when c2 ≤ c1, when |64 - c1| ≥ 2·(c2 - c1) and no retry is allowed, or when the result lies on or beyond a rail that no retry may cross and that is not the outer rail of band 0 or 7. A target outside the range still fails the range check. A failure sets the error bit and state fail, and lock is never reported until calibration is started again.
+At band 0 or 7 the range check has already placed the target within a count of the outer rail, so a result on or beyond that rail loads the rail and starts acquisition. The step fails when c2 ≤ c1, when |E - c1| ≥ 2·(c2 - c1) and no retry is allowed, or when the result lies on or beyond a rail that no retry may cross and that is not the outer rail of band 0 or 7. A target outside the range fails the range check. A failure sets the error bit and state fail, and lock is never reported until calibration is started again.
 
-A target that lies less than a count beyond a rail, in the neighbouring band, can give a result just inside the band, most often while the bias is still settling. The acquisition then holds acc on the rail and ends in a false lock, and the band search runs again. The step does not move the band when such an acquisition ends.
+### Acquisition watchdog
 
-Calibration takes 2 + 32 + 225 + 168 = 427 edges from the release of reset (reset synchroniser, bias, search, step), about 1.07 µs, and 75 edges more at band 0 or 7. Each retry adds 11 + 168 edges (0.45 µs), and 75 more when it moves to band 0 or 7.
+An acquisition that neither locks nor settles gets one more calibration, and a second such event ends in fail with the error bit. The events are the three below. The allowance is renewed at every start of calibration (reset, restart, a rising enable, a preset start and a loss of lock in track), so a calibration ends in lock or in fail within two acquisitions.
+
+| Event | Action the first time |
+|---|---|
+| acc on a rail (code 0 or 1023.0 exactly) for 256 consecutive decisions | the step again in the band beyond that rail |
+| no lock within 1024 cycles of the start of acquisition | the step again in the band above when acc lies in the upper half of the codes, and in the band below otherwise |
+| a false lock, a settled window whose count is not exactly 64 | the band search again |
+
+A move with no band on its side fails at once. A watchdog move counts as the first retry of its step, so the step that follows can retry once more in the same direction and never back. A reachable target d LSB inside a rail holds acc on the rail for up to about 2200/d decisions, while the phase slews at the small frequency margin that the rail leaves. In the model a target 8 LSB inside band 0's bottom rested for 242 decisions at most and one 18 LSB inside for 114, and both locked every time. A target within a few LSB of either end of the range can't be pulled in reliably. Every target within 1 LSB of an end ended in fail, and so did a quarter to a half of those 3 LSB inside, while the range leaves every target at least 3 % (about 130 LSB) from its ends. Targets up to 0.1 % beyond either end passed the range check, and the watchdog failed them 590 to 900 cycles after reset. At 0.2 % beyond the timeout failed them at 1360 cycles.
 
 ### Lock
 
-In acquire and track the divided edges are counted over 64-cycle windows, the first one opening on entry. In acquire a window opens again on every edge at which the weight is above 2 (weight_exp > 1), so a window closes only after 64 edges at w ≤ 2. Lock is then set and the state goes to track when the count is exactly 64 and the KR boost is off. A wrong count at that point is a false lock, and the band search is run again. In track the windows follow one another, and any window whose count is not exactly 64 is a loss of lock. Lock is cleared, the loss-of-lock count is raised (saturating at 255) and the band search is run again with fast high. Otherwise lock is cleared only by a start of calibration, by control.enable going low and on release from hold.
+In acquire and track the divided edges are counted over 64-cycle windows, the first one opening on entry. In acquire a window opens again on every edge at which the weight is above 2 (weight_exp > 1), so a window closes only after 64 edges at w ≤ 2. A window that closes with exactly 64 edges qualifies the acquisition, and lock is set on the first edge at which the acquisition is qualified and the KR boost is off. The boost's return of 64 decisions at w = 1 thus runs alongside the window, and a boost that fires after the weight has settled delays the flag by no more than its return. A wrong count at the close of a window is a false lock. The windows keep running while the boost is on, and each of them must be exact again.
+
+Calibration takes 2 + 80 + 97 + 104 = 283 edges at ÷8 from the release of reset (reset synchroniser, bias, search, step), 295 at ÷6 and 277 at ÷10, and 43 edges more at band 0 or 7. In 180 model cold starts (three spreads, 20 seeds each, at ÷6, ÷8 and ÷10), the flag first rose 458 to 606 cycles (1.15 to 1.52 µs) after reset, and acquisition to the flag took 166 to 296 cycles.
+
+| Model cold starts, synthetic tables, 16.5 % band steps, 8 seeds (wootick.model.cold_lock_time) | ÷6 | ÷8 | ÷10 |
+|---|---|---|---|
+| Lock flag, spread 0.694 | 1.18 to 1.26 µs | 1.28 to 1.33 µs | 1.34 to 1.49 µs |
+| Lock flag, spread 1.0 | 1.24 to 1.37 µs | 1.32 to 1.42 µs | 1.28 to 1.39 µs |
+| Lock flag, spread 1.405 | 1.23 to 1.35 µs | 1.28 to 1.42 µs | 1.19 to 1.30 µs |
+| Phase within 5 ps, worst | 1.13 µs | 1.13 µs | 1.13 µs |
+
+With band steps of 12 and 15 % (spreads 0.85 to 1.3, 12 seeds each) the flag rose within 588 cycles.
+
+### Loss of lock
+
+In track the windows follow one another, and any window whose count is not exactly 64 is a loss of lock. Counts alone miss a loop that swings by up to a divided period, so track also drops lock on the sign history. A settled loop ends a run of one or two equal decisions every few decisions, because its phase hunts about the detector's switching point. A loop that swings far around it, as with the gain registers written far above their settled values, takes runs of five to twenty equal decisions and never a short one. Lock falls when 384 decisions in track have passed since the last run of one or two ended.
+
+| Model run, copy on the synthetic tables | Longest stretch without a short run |
+|---|---|
+| 27 cold starts at ÷6, ÷8 and ÷10, spreads 0.694, 1.0 and 1.405, 24 000 cycles each | 66 decisions |
+| Release after a hold of 80 000 cycles, 6 runs | 62 |
+| Divided clock skewed from -1000 to +1000 ps over 20 000 cycles with 3 ps of jitter, 6 runs | 48 |
+| Reference phase modulation and ring FM like those of the jitter-transfer and rejection sweeps, 2^18 cycles each | 91 |
+| Oscillator noise 9 times the estimate (rms at the detector 2.96 ps, twice the nominal 1.41 ps), 12.5 million decisions | 245 |
+
+With both gain registers written to 15 in lock, 81 runs at ÷6, ÷8 and ÷10, three spreads and 0, 1 and 9 times the noise lost lock 83 to 388 cycles after the write, by a count where the swing passed a divided period and by the sign history, 342 to 388 cycles after the write, where it swung by 0.09 to 2.3 ns. The margin is 5.8 times over the longest normal stretch at the estimated noise, and 1.57 times at twice its rms. At twice the rms the number of stretches that reach a length falls about 3.3 times every 20 decisions, so the model bench's settled records at that noise (about 28 million decisions) would expect 5·10^-4 false losses by extrapolation, against about one for a limit of 256. The model bench's own synthetic run (wootick.model_bench --synthetic 1.0), whose settled records must stay in track, measured every one of them at its three noise scales.
+
+A loss of lock clears lock, raises the loss-of-lock count (saturating at 255) and runs the band search again with fast high. Otherwise lock is cleared only by a start of calibration, by control.enable going low and on release from hold.
 
 ### Hold
 
-Hold is requested by the hold pin (through two flops) or by control.hold, and is taken in acquire or track. A request during calibration takes effect when acquisition begins. The detector is ignored, acc, the weight, the KR boost and the band stay frozen, and the sigma-delta keeps running on the frozen acc, so the DAC shows acc without its proportional part. Lock keeps its value. Counts are judged over 1024-cycle windows, and a count outside 1022 to 1026 only sets the hold count miss bit. The miss bit is cleared on entry to hold and on every start of calibration. On release the state goes to acquire at the acquisition weight, keeping acc and band, and lock is judged again.
+Hold is requested by the hold pin (through two flops) or by control.hold, and is taken in acquire or track. A request during calibration takes effect when acquisition begins. The detector is ignored, acc, the weight, the KR boost and the band stay frozen, and the sigma-delta keeps running on the frozen acc, so the DAC shows acc without its proportional part. Lock keeps its value. Counts are judged over 1024-cycle windows, and a count outside 1022 to 1026 only sets the hold count miss bit. The miss bit is cleared on entry to hold and on every start of calibration. On release the state goes to acquire at the acquisition weight, keeping acc and band, the watchdog's timer and rail count start again, and lock is judged again.
 
 ### Restart and preset start
 
-A write to presets, a write to control that changes div_sel or sets restart, and a rising control.enable start calibration again. The error and miss bits and lock are cleared. The band search starts at once on a restart and after the bias wait when enable rises.
+A write to presets, a write to control that changes div_sel or sets restart, and a rising control.enable start calibration again. The error and miss bits and lock are cleared. The band search starts at once on a restart, and a rising enable waits the 80 cycles of the bias first, because the bias starts from zero.
 
 With the skip bit set, reset, a restart and a rising enable go straight to acquire at the preset band and code with fast low. The first decision after reset is then taken on the third rising edge after rst_n goes high. Adaptation is off for the first preset_adapt_off decisions, so the weight stays at its preset. The transistor loop bench uses this start.
 
@@ -138,16 +182,19 @@ The settled loop uses KI = 1/128 (ki = 1) and KR = 1/4 (kr = 6). Exponents above
 |---|---|
 | Detector decision at edge k to DAC | sampled at edge k+1, DAC registers updated on edge k+1 |
 | Code or band set by the sequencer | DAC registers and band legs updated on the same edge |
-| Divided edges to count | Gray counter in the div domain, captured on the falling reference edge, then two rising-edge flops |
-| Count read at edge e | divided edges up to the falling edge before edge e-2 |
-| Count window opened at edge a, closed at edge b | divided edges between 2.5 cycles before a and 2.5 cycles before b, exactly b - a cycles |
+| Divided edges to count | 12-bit Gray counter in the div domain, captured on the falling reference edge, then two rising-edge flops |
+| Half-rate edges to count | 4-bit Gray counter in the half domain, captured and synchronised as the divided count, then added into a 9-bit total |
+| Count read at edge e | edges up to the falling edge before edge e-2, for both counts |
+| Count window opened at edge a, closed at edge b | edges between 2.5 cycles before a and 2.5 cycles before b, exactly b - a cycles |
 | hold pin | sampled on two edges, acted on at the third |
 | APB write ending on edge e | register written on edge e, restart acted on at edge e+1 |
 | rst_n release | two edges of synchroniser, first decision on the third |
 
-Because `early` arrives only half a cycle before the edge, the next state for both values of the decision is computed from the registers by two copies of wootick_loop_step, and `early` drives only the final select in front of the flops. The sequencer and the open-loop path (a third sigma-delta and decoder) never depend on `early`.
+Because `early` arrives only half a cycle before the edge, the next state for both values of the decision is computed from the registers by two copies of wootick_loop_step, and `early` drives only the final select in front of the flops. The sequencer and the open-loop path (a third sigma-delta and decoder) never depend on `early`. The sign history reads the registered decisions.
 
-In lock the divided edges coincide with rising reference edges, so the Gray counter is captured on the falling edge, half a period away, and a locked count is exact whatever the jitter. Away from lock the capture flop can go metastable, and the Gray code limits the error to one count. The counter is 12 bits wide and counts from the release of rst_n. Its release is not synchronised, because the first step from zero changes one bit, so a release on a div edge can only drop that edge. The two synchronising flops are cleared until the reset release has passed the reset synchroniser.
+In lock the divided edges coincide with rising reference edges, so the Gray counters are captured on the falling edge, half a period away, and a locked count is exact whatever the jitter. Away from lock the capture flop can go metastable, and the Gray code limits the error to one count. In each clock's domain a binary register runs one edge ahead of the Gray register, so the Gray count is exact and the domain's only path is its incrementer. The counters count from the release of rst_n, which is not synchronised, because a release on an edge can only leave the count an edge or two off long before any window opens. The synchronising flops are cleared until the reset release has passed the reset synchroniser.
+
+The half-rate counter is 4 bits wide, because the divider's top frequency of about 7 GHz gives at most 9 half-rate edges between two reads, and the difference of two reads stays unambiguous up to 14 edges with a metastable read. The reference domain adds these differences into a 9-bit total, which holds the 280 edges of a 32-cycle window at 3.5 GHz. The half domain then holds a 4-bit incrementer alone. The divided counter is 12 bits wide, for the 1024-cycle windows of hold.
 
 ## Reset and presets
 
@@ -177,15 +224,15 @@ A run of 8 equal signs counts as a doubling even when the weight is already at 2
 
 ### Acquisition
 
-Acquisition after the frequency step, after a loss of lock (through the band search and the step) and on release from hold starts at the acquisition weight w = 256 with adaptation on from the first decision. The preset start keeps the preset weight, adapt_off and the boost return of 256 decisions, so the transistor loop bench sees the loop it was built for.
+Acquisition after the frequency step, after a loss of lock (through the band search and the step), after a watchdog move and on release from hold starts at the acquisition weight w = 256 with adaptation on from the first decision. The preset start keeps the preset weight, adapt_off and the boost return of 256 decisions, so the transistor loop bench sees the loop it was built for.
 
-The three rules below were chosen with the edge model and the logic copy (wootick.model.run on synthetic tables at 0.65, 1.0 and 1.5 of typical, ÷6, ÷8 and ÷10, 12 seeds each), then checked in the logic bench. The frequency step leaves a random phase error of up to half a reference period and a frequency error of up to about 1.5 %, and pulling that phase in from the old start at w = 32 took three doublings in a row and switched the boost on in nearly every cold start.
+The three rules below were chosen with the edge model and the logic copy on synthetic tables at three spreads, ÷6, ÷8 and ÷10, 12 seeds each, then checked in the logic bench. The frequency step leaves a random phase error of up to half a reference period and a frequency error of up to about 1.5 %, and pulling that phase in from a start at w = 32 took three doublings in a row and switched the boost on in nearly every cold start.
 
 | Rule | Reason |
 |---|---|
-| Start at w = 256 | The plan starts acquisition at w_max. Starts at 64, 128 and 256 gave cold-start and hold-release lock times within the seed scatter of each other, so the plan's w_max of 256 is kept. |
+| Start at w = 256 | Starts at 64, 128 and 256 gave cold-start and hold-release lock times within the seed scatter of each other, so w_max is 256. |
 | The opening slew at w = 256 does not count towards the boost until w first falls below 64 | With KR doubled, the frequency error that the slew leaves in acc decays about half as fast, because that decay has a time constant near KR/KI decisions, and lock must then wait for the boost to return. The boost still switches on when the weight later doubles three times in a row. |
-| The boost returns after 64 decisions at w = 1, not 256 | This departs from the plan (the architecture plan, section "Loop logic"). Lock waits for the return, and 256 decisions at w = 1 alone take 0.64 µs of the 2 µs lock budget. At w = 1 the loop is already settled, and 64 equals the lock window. In the model the settled phase error, the phase lock time and the boost after lock were unchanged, and lock was never lost. |
+| The boost returns after 64 decisions at w = 1 | Lock waits for the return, and 256 decisions at w = 1 alone would take 0.64 µs of the lock budget. At w = 1 the loop is already settled, and 64 equals the lock window. In the model the settled phase error, the phase lock time and the boost after lock were unchanged, and lock was never lost. |
 
 ## DAC decoder
 
@@ -206,19 +253,20 @@ wootick_cosim has exactly one input vector `vin` and one output vector `vout`, b
 
 | vin pins | vin bits | Field |
 |---|---|---|
-| 0 | 40 | ref_clk |
-| 1 | 39 | rst_n |
-| 2 | 38 | early |
-| 3 | 37 | div |
-| 4 | 36 | hold |
-| 5 | 35 | preset_skip |
-| 6..8 | 34:32 | preset_band[2:0] |
-| 9..18 | 31:22 | preset_code[9:0] |
-| 19..22 | 21:18 | preset_weight[3:0] |
-| 23..30 | 17:10 | preset_adapt_off[7:0] |
-| 31..34 | 9:6 | preset_ki[3:0] |
-| 35..38 | 5:2 | preset_kr[3:0] |
-| 39..40 | 1:0 | div_sel[1:0] |
+| 0 | 41 | ref_clk |
+| 1 | 40 | rst_n |
+| 2 | 39 | early |
+| 3 | 38 | div |
+| 4 | 37 | half |
+| 5 | 36 | hold |
+| 6 | 35 | preset_skip |
+| 7..9 | 34:32 | preset_band[2:0] |
+| 10..19 | 31:22 | preset_code[9:0] |
+| 20..23 | 21:18 | preset_weight[3:0] |
+| 24..31 | 17:10 | preset_adapt_off[7:0] |
+| 32..35 | 9:6 | preset_ki[3:0] |
+| 36..39 | 5:2 | preset_kr[3:0] |
+| 40..41 | 1:0 | div_sel[1:0] |
 
 | vout pins | vout bits | Field |
 |---|---|---|
@@ -241,18 +289,18 @@ wootick_cosim has exactly one input vector `vin` and one output vector `vout`, b
 
 ## Deck usage
 
-The lines below were run in ngspice 45 with d_cosim at 10 ps of delay. With presets of band 3, code 500, weight exponent 5, adaptation off for 10 decisions, KI = 1/128, KR = 1/4, ÷8 and the skip bit set, the outputs showed code 500, band 3 and weight exponent 5 from 10 ps on with reset held, and the first decision moved the code to 508 on the third edge after the release. The bridges and d_cosim carry explicit delays of 10 ps. Presets are tied to vdd or 0 through d_pullup and d_pulldown, and the debug fields need no bridge when the deck reads them as event nodes (for example with eprvcd).
+The lines below were run in ngspice 45 with d_cosim at 10 ps of delay. With presets of band 3, code 500, weight exponent 5, adaptation off for 10 decisions, KI = 1/128, KR = 1/4, ÷8 and the skip bit set, the outputs showed code 500, band 3 and fast low from 10 ps on with reset held, and the first decision moved the code to 508 on the third edge after the release. The bridges and d_cosim carry explicit delays of 10 ps. Presets are tied to vdd or 0 through d_pullup and d_pulldown, and the debug fields need no bridge when the deck reads them as event nodes (for example with eprvcd).
 
 ```
 .model adc adc_bridge in_low=0.35 in_high=0.35 rise_delay=10p fall_delay=10p
 .model wootick_a d_cosim simulation="build/cosim/wootick_cosim.so" delay=10p
 .model tie_high d_pullup
 .model tie_low d_pulldown
-aclock [ref rst early div] [ref_d rst_d early_d div_d] adc
+aclock [ref rst early div half] [ref_d rst_d early_d div_d half_d] adc
 ahold hold_d tie_low
 askip skip_d tie_high
-acosim_a [ref_d rst_d early_d div_d hold_d skip_d b2 b1 b0 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 w3 w2 w1 w0
-+ o7 o6 o5 o4 o3 o2 o1 o0 i3 i2 i1 i0 r3 r2 r1 r0 d1 d0]
+acosim_a [ref_d rst_d early_d div_d half_d hold_d skip_d b2 b1 b0 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
++ w3 w2 w1 w0 o7 o6 o5 o4 o3 o2 o1 o0 i3 i2 i1 i0 r3 r2 r1 r0 d1 d0]
 + [t30 t29 t28 t27 t26 t25 t24 t23 t22 t21 t20 t19 t18 t17 t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6
 + t5 t4 t3 t2 t1 t0 l4 l3 l2 l1 l0 h0 h1 g7 g6 g5 g4 g3 g2 g1 s0 s1 fast lock dac9 dac8 dac7 dac6
 + dac5 dac4 dac3 dac2 dac1 dac0 acc9 acc8 acc7 acc6 acc5 acc4 acc3 acc2 acc1 acc0 wexp3 wexp2
@@ -263,9 +311,37 @@ Each preset net (b2 to d0 above) is driven by its own tie instance, for example 
 
 ## Python copy
 
-wootick/logic.py is a bit-exact copy of the logic at reference-cycle granularity, in plain int64 arrays so that numba compiles it, and it also runs with NUMBA_DISABLE_JIT=1. `registers(**fields)` gives the register fields after reset from the straps (names as in the register table, with or without the preset_ prefix). `reset(regs)` gives the state once the release has passed the synchroniser, so the next `rising()` is the first decision. `rising(state, regs, early, div_count, hold)` is one rising edge, where `early` is the decision sampled on it, `div_count` the divided edges counted from the release up to the falling edge before it (modulo 2^12) and `hold` the level of the hold pin. `write(state, regs, address, data)` follows the `rising()` of the edge on which the access phase ends. After `rising()` the state holds what the RTL's registers show after that edge, at the indices DAC_CODE, BAND, FAST, LOCK, WEIGHT_EXP, ACC (fraction units), STATE, ERROR, HOLD_MISS and LOSS_COUNT.
+wootick/logic.py is a bit-exact copy of the logic at reference-cycle granularity, in plain int64 arrays so that numba compiles it, and it also runs with NUMBA_DISABLE_JIT=1. Each module has its own function, written to read beside its SystemVerilog.
 
-tests/test_logic_copy.py runs the RTL in Icarus (tests/tb/tb_logic_copy.sv) around a small plant of its own, whose frequency follows the band and code, with decisions from its phase and 10 % of them flipped by a seeded generator. It replays the recorded decisions, divided-edge counts, hold levels and writes through the copy and compares the outputs, the accumulator and the status register on every edge. Its cases are a cold start at ÷8 through search, step, lock, a hold with a forced count miss and a slipped edge in lock, then a write to ÷10; the preset start with writes to gains, control.hold, presets and enable; targets above band 7 and below band 0; and three starts whose ring runs fast or slow at first and settles exponentially, as a bias that settles during the search would make it. The step then retries once up from a count beyond the band, twice down from results beyond code 0, and down to the limit, after which a third result near code 0 starts acquisition. Further starts leave a result at band 6 code 23, which stands without a retry, and results beyond code 0 of band 0 and code 1023 of band 7, which load the rail and lock. The cold start also checks that the opening slew outlasts its first sign change and ends as the weight falls below 64. The bench also checks that the Gray capture reads the number of divided edges that it drove.
+| Function | Module |
+|---|---|
+| rising | wootick_logic, one rising edge |
+| sequencer | wootick_sequencer |
+| edge_counter, edge_total | wootick_edge_counter, its capture and its total |
+| synchroniser | wootick_synchroniser |
+| loop_step | wootick_loop_step |
+| gain_adapt | wootick_gain_adapt |
+| loop_filter | wootick_loop_filter |
+| sigma_delta | wootick_sigma_delta |
+| write | wootick_registers, one write |
+
+`registers(**fields)` gives the register fields after reset from the straps (names as in the register table, with or without the preset_ prefix). `reset(regs)` gives the state once the release has passed the synchroniser, so the next `rising()` is the first decision. `rising(state, regs, early, div_count, half_count, hold)` is one rising edge, where `early` is the decision sampled on it, `div_count` and `half_count` the divided and half-rate edges counted from the release up to the falling edge before it (modulo 2^12 and 2^4 at least) and `hold` the level of the hold pin. `write(state, regs, address, data)` follows the `rising()` of the edge on which the access phase ends. After `rising()` the state holds what the RTL's registers show after that edge, at the indices DAC_CODE, BAND, FAST, LOCK, WEIGHT_EXP, ACC (fraction units), STATE, ERROR, HOLD_MISS and LOSS_COUNT.
+
+tests/test_logic_copy.py runs the RTL in Icarus (tests/tb/tb_logic_copy.sv) around a small plant of its own, whose frequency follows the band and code and which drives both the divided and the half-rate pulses, with decisions from its phase and 10 % of them flipped by a seeded generator. It replays the recorded decisions, edge counts, hold levels and writes through the copy and compares the outputs, the accumulator and the status register on every edge, and it checks that both Gray captures read the number of edges that the bench drove.
+
+| Case | What it covers |
+|---|---|
+| Cold start at ÷8 | search, step, lock, a hold with a forced count miss, a slipped edge in lock, then a write to ÷10, and the opening slew outlasting its first sign change |
+| Preset start | writes to gains, control.hold, presets and enable |
+| Targets in band 0 and band 7 | range check at code 0 and code 1023, hold asked during the search, a presets write during the step |
+| Targets above band 7 and below band 0 | fail on the range check |
+| Bias settling during the search | one retry up, two retries down, and down to the limit, after which a result near code 0 starts acquisition |
+| Results near a rail | a result at band 6 code 23 stands without a retry, results beyond code 0 of band 0 and code 1023 of band 7 load the rail and lock |
+| Decisions forced down in acquisition | acc rests on code 0 of band 5, the watchdog steps again in band 4, and the loop locks |
+| Runs of 16 equal decisions | the watchdog moves once at 1024 cycles and fails at the second timeout |
+| Target 0.3 % above band 7's top | the range check passes and calibration ends in fail |
+| Extra divided edges in the first settled window | a false lock, the band search again, lock, then enable low and high with the 80-cycle bias wait |
+| Decisions kept for three edges in track | lock falls on the sign history with exact counts |
 
 ## Reset test
 
@@ -278,32 +354,18 @@ tests/test_logic_copy.py runs the RTL in Icarus (tests/tb/tb_logic_copy.sv) arou
 | Copy against RTL, every edge | tests/test_logic_copy.py |
 | Unknown outputs around reset | reset test, tests/test_reset_test.py |
 | DAC decoder, all 1024 codes | tests/test_decoder.py |
-| Band choice near every band edge (design review items 1 and 13) | the logic bench |
+| Half-rate edges of the plant, every second ring cycle | tests/test_model.py |
+| Band choice near every band edge (design review items 1, 13 and 31) | the logic bench |
 | Counted frequency step and lock on an exact count (item 2) | the logic bench |
 | Step retried in the next band from a result beyond a rail (item 1) | tests/test_logic_copy.py, the logic bench (step_retry) |
-| Result near a rail accepted, rail loaded at band 0 or 7 | tests/test_logic_copy.py, the logic bench (near_rail_target, end_band_targets) |
-| Hold exit and loss of lock on a count error only (item 7, case 14) | the logic bench |
+| Result near a rail accepted, rail loaded at band 0 or 7 | tests/test_logic_copy.py, the logic bench |
+| Watchdog on a rail, on the timeout and after a false lock (item 28) | tests/test_logic_copy.py, the logic bench |
+| Loss of lock on the sign history (item 29) | tests/test_logic_copy.py, the logic bench |
+| Bias wait after a rising enable (item 30) | tests/test_logic_copy.py, the logic bench |
+| Boost return alongside the lock window (item 32) | the logic bench (kr_boost), lock-flag times in every case |
+| Hold exit and loss of lock on a count error (item 7, case 14) | the logic bench |
 | Gray capture in lock with jitter and clock skew (case 11) | the logic bench |
 
-## Synthesis and power
+## Synthesis
 
-`make synth` maps wootick_logic with Yosys (read_slang) to the LVT cells of the ORFS asap7 platform at the typical corner (NLDM, 0.7 V, 25 °C), with the platform's dont-use list. The two loop steps are kept as separate modules until they are mapped, because abc would otherwise fold the late select on `early` back into the adders. `make logic-power` runs OpenSTA on that netlist and prints `logic_power_mw`.
-
-| Constraint | Value |
-|---|---|
-| ref_clk, div | 400 MHz each, ideal, 20 ps transition, asynchronous to each other |
-| early | input delay 1250 ps, 0.5 transitions a cycle (random decisions in lock) |
-| APB inputs | input delay 1000 ps, static for power |
-| rst_n, hold | false paths (synchronised inside) |
-| Straps | input delay 0, static |
-| Load on each output | 1 fF, the input of a switch driver |
-
-| Result at the typical corner | Value |
-|---|---|
-| Cells | 3455 (306 flops) |
-| Cell area | 434.0 µm² |
-| Worst setup slack | +513.0 ps (ref_clk), +2052.0 ps (div) |
-| Setup slack from early | +895.1 ps |
-| Power | 0.419 mW |
-
-The power is a vectorless estimate from propagated activity, without wires or clock tree. It moved between 0.33 and 0.56 mW across netlists that differed by a few dozen cells, so it is a rough figure against the 2.0 mW budget.
+`make flow` maps and routes wootick_logic through the kit's stock OpenROAD flow, and the flow bench reports its slack and violations (the project README). The half-rate domain was also checked alone: the edge counter with Width 4 and TotalWidth 9, mapped by Yosys and abc to the LVT cells at the slow Liberty (0.63 V, 100 °C) and timed by OpenSTA at 3.5 GHz with the 5 % derate and ideal wires, left 97.8 ps of setup slack on its incrementer, where a 9-bit counter missed by 8 ps. The reset flop's clock-to-output takes 84 ps of the 286 ps period.
