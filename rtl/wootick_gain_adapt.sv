@@ -7,14 +7,14 @@ module wootick_gain_adapt (
     input  logic [3:0] weight_q,
     input  logic [2:0] run_q,
     input  logic [1:0] doublings_q,
-    input  logic [8:0] at_one_q,
+    input  logic [8:0] return_count_q,
     input  logic       boost_q,
     input  logic       slewing_q,
     input  logic       short_return,
     output logic [3:0] weight_d,
     output logic [2:0] run_d,
     output logic [1:0] doublings_d,
-    output logic [8:0] at_one_d,
+    output logic [8:0] return_count_d,
     output logic       boost_d,
     output logic       slewing_d
 );
@@ -22,15 +22,16 @@ module wootick_gain_adapt (
   localparam logic [3:0] WeightMax = 4'd8;
   localparam logic [2:0] RunLast = 3'd7;
   localparam logic [1:0] DoublingsForBoost = 2'd3;
-  localparam logic [8:0] CyclesAtOne = 9'd256;
-  localparam logic [8:0] CyclesAtOneShort = 9'd64;
+  localparam logic [8:0] ReturnDecisions = 9'd256;
+  localparam logic [8:0] ReturnDecisionsShort = 9'd64;
   localparam logic [3:0] SlewLast = 4'd6;
 
   logic sign_change;
   logic overflow;
   logic exempt;
   logic trigger;
-  logic [8:0] at_one_last;
+  logic [8:0] return_last;
+  logic [3:0] return_weight;
 
   assign sign_change = seen && (early != early_q);
   assign overflow    = adaptive && !sign_change && (run_q == RunLast);
@@ -61,19 +62,21 @@ module wootick_gain_adapt (
     end
   end
 
-  // kr boost. decisions at w = 1 are counted from the last trigger, not in one run, because a
-  // settled loop still doubles w now and then and a run of 256 is rarely reached
+  // kr boost. decisions at a low weight are counted from the last trigger, not in one run, because a
+  // settled loop still doubles w now and then and a long run is rarely reached. w = 2 counts as well in
+  // an acquisition at the acquisition weight, because a settled loop spends about 30 % of its decisions there
   assign trigger = overflow && !exempt && doublings_d == DoublingsForBoost;
-  assign at_one_last = short_return ? CyclesAtOneShort : CyclesAtOne;
+  assign return_last = short_return ? ReturnDecisionsShort : ReturnDecisions;
+  assign return_weight = short_return ? 4'd1 : 4'd0;
 
   always_comb begin
-    if (!adaptive || trigger) at_one_d = 9'd0;
-    else if (weight_d != 4'd0 || at_one_q == at_one_last) at_one_d = at_one_q;
-    else at_one_d = at_one_q + 9'd1;
+    if (!adaptive || trigger) return_count_d = 9'd0;
+    else if (weight_d > return_weight || return_count_q == return_last) return_count_d = return_count_q;
+    else return_count_d = return_count_q + 9'd1;
 
     if (!adaptive) boost_d = 1'b0;
     else if (trigger) boost_d = 1'b1;
-    else if (at_one_d == at_one_last) boost_d = 1'b0;
+    else if (return_count_d == return_last) boost_d = 1'b0;
     else boost_d = boost_q;
   end
 

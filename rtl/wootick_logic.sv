@@ -80,26 +80,26 @@ module wootick_logic (
   logic [3:0]  weight_q;
   logic [2:0]  run_q;
   logic [1:0]  doublings_q;
-  logic [8:0]  at_one_q;
+  logic [8:0]  return_count_q;
   logic        boost_q;
   logic        slewing_q;
   logic        short_return_q;
   logic [7:0]  residue_q;
   logic [17:0] acc_q;
 
-  logic [3:0]  weight_d    [2];
-  logic [2:0]  run_d       [2];
-  logic [1:0]  doublings_d [2];
-  logic [8:0]  at_one_d    [2];
-  logic        boost_d     [2];
-  logic        slewing_d   [2];
-  logic [17:0] acc_d       [2];
-  logic [7:0]  residue_d   [2];
-  logic [9:0]  modulated   [2];
-  logic [30:0] units       [2];
-  logic [4:0]  binary      [2];
-  logic        half0       [2];
-  logic        half1       [2];
+  logic [3:0]  weight_d       [2];
+  logic [2:0]  run_d          [2];
+  logic [1:0]  doublings_d    [2];
+  logic [8:0]  return_count_d [2];
+  logic        boost_d        [2];
+  logic        slewing_d      [2];
+  logic [17:0] acc_d          [2];
+  logic [7:0]  residue_d      [2];
+  logic [9:0]  modulated      [2];
+  logic [30:0] units          [2];
+  logic [4:0]  binary         [2];
+  logic        half0          [2];
+  logic        half1          [2];
 
   // open loop: search, step, hold and off
   logic [17:0] static_acc;
@@ -242,7 +242,7 @@ module wootick_logic (
         .weight_q,
         .run_q,
         .doublings_q,
-        .at_one_q,
+        .return_count_q,
         .boost_q,
         .slewing_q,
         .short_return(short_return_q),
@@ -253,7 +253,7 @@ module wootick_logic (
         .weight_d(weight_d[decision]),
         .run_d(run_d[decision]),
         .doublings_d(doublings_d[decision]),
-        .at_one_d(at_one_d[decision]),
+        .return_count_d(return_count_d[decision]),
         .boost_d(boost_d[decision]),
         .slewing_d(slewing_d[decision]),
         .acc_d(acc_d[decision]),
@@ -305,7 +305,7 @@ module wootick_logic (
       weight_q       <= 4'd0;
       run_q          <= 3'd0;
       doublings_q    <= 2'd0;
-      at_one_q       <= 9'd0;
+      return_count_q <= 9'd0;
       boost_q        <= 1'b0;
       slewing_q      <= 1'b0;
       short_return_q <= 1'b0;
@@ -320,7 +320,7 @@ module wootick_logic (
         weight_q       <= running && acquire_adaptive ? WeightAcquire : weight_preset;
         run_q          <= 3'd0;
         doublings_q    <= 2'd0;
-        at_one_q       <= 9'd0;
+        return_count_q <= 9'd0;
         boost_q        <= 1'b0;
         slewing_q      <= running && acquire_adaptive;
         short_return_q <= running && acquire_adaptive;
@@ -331,7 +331,7 @@ module wootick_logic (
         weight_q       <= weight_d[early];
         run_q          <= run_d[early];
         doublings_q    <= doublings_d[early];
-        at_one_q       <= at_one_d[early];
+        return_count_q <= return_count_d[early];
         boost_q        <= boost_d[early];
         slewing_q      <= slewing_d[early];
       end

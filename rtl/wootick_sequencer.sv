@@ -59,10 +59,12 @@ module wootick_sequencer (
   // a reachable target holds acc on a rail while its phase slews at the margin the rail leaves, in the
   // model for up to 242 decisions with the target 8 lsb inside
   localparam logic [7:0] RailLast = 8'd255;
-  // a settled loop ends a run of one or two equal decisions every few decisions, and at twice the
-  // estimated noise went up to 245 decisions without one in the model. a loop swinging by a
-  // divided period with exact counts never does
+  // a settled loop ends a run of at most four equal decisions every few decisions, and went up to 241
+  // decisions without one in the model bench's records and to 287 in 302 million decisions at twice the
+  // estimated noise. a loop swinging far with exact counts takes longer runs
   localparam logic [8:0] QuietLast = 9'd383;
+  localparam logic [2:0] ShortRunLast = 3'd4;
+  localparam logic [3:0] LockWeightLast = 4'd2;
 
   // bands lie 12 to 16.5 % apart with a fine range of 23 %, so the lower band overlaps the next from
   // code 534 to 734 up to 1023, with centres from 773 to 877. the counts err towards the lower band,
@@ -97,7 +99,7 @@ module wootick_sequencer (
   logic        qualified_q, qualified_d;
   logic        watched_q, watched_d;
   logic        previous_q, previous_d;
-  logic [1:0]  length_q, length_d;
+  logic [2:0]  length_q, length_d;
   logic [8:0]  quiet_q, quiet_d;
 
   logic [11:0] count;
@@ -132,7 +134,7 @@ module wootick_sequencer (
   logic        resting;
   logic        timeout;
   logic        short_end;
-  logic [1:0]  run_length;
+  logic [2:0]  run_length;
   logic        swing;
   logic        begin_search;
   logic        search_again;
@@ -196,9 +198,9 @@ module wootick_sequencer (
   assign may_lower = band_q != 3'd0 && (retries_q == 2'd0 || (down_q && retries_q != RetryLimit));
   assign may_raise = band_q != 3'd7 && (retries_q == 2'd0 || (!down_q && retries_q != RetryLimit));
 
-  // sign history: a run of one or two equal decisions has just ended
-  assign short_end = early_q != previous_q && length_q <= 2'd2;
-  assign run_length = early_q != previous_q ? 2'd1 : length_q == 2'd3 ? length_q : length_q + 2'd1;
+  // sign history: a run of at most four equal decisions has just ended
+  assign short_end = early_q != previous_q && length_q <= ShortRunLast;
+  assign run_length = early_q != previous_q ? 3'd1 : length_q > ShortRunLast ? length_q : length_q + 3'd1;
 
   assign at_low_rail = acc_q == 18'd0;
   assign at_rail = at_low_rail || acc_q == CodeMax;
@@ -370,8 +372,8 @@ module wootick_sequencer (
             watch_d    = watch_q + 10'd1;
             rail_d     = at_rail ? rail_q + 8'd1 : 8'd0;
 
-            // a window restarts while w is above 2, so it closes on 64 edges at w <= 2
-            if (weight_q > 4'd1) begin
+            // a window restarts while w is above 4, so it closes on 64 edges at w <= 4
+            if (weight_q > LockWeightLast) begin
               window_start_d = edge_count;
               timer_d        = 10'd0;
               qualified_d    = 1'b0;
@@ -547,7 +549,7 @@ module wootick_sequencer (
       qualified_q    <= 1'b0;
       watched_q      <= 1'b0;
       previous_q     <= 1'b0;
-      length_q       <= 2'd0;
+      length_q       <= 3'd0;
       quiet_q        <= 9'd0;
       fast_q         <= 1'b0;
       lock_q         <= 1'b0;
@@ -574,7 +576,7 @@ module wootick_sequencer (
       qualified_q    <= 1'b0;
       watched_q      <= 1'b0;
       previous_q     <= 1'b0;
-      length_q       <= 2'd0;
+      length_q       <= 3'd0;
       quiet_q        <= 9'd0;
       fast_q         <= enable && !skip;
       lock_q         <= 1'b0;

@@ -73,11 +73,14 @@ WATCH_TOP = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki
                  plant=dict(cycles=1400, seed=3, flip=10, base=2.591), writes=[])
 # extra divided edges in the first settled window, then control.enable off and on after lock
 FALSE_LOCK = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
-                  plant=dict(cycles=1500, seed=11, flip=10, base=4.173, extra_at=420),
+                  plant=dict(cycles=1500, seed=11, flip=10, base=4.173, extra_at=360),
                   writes=[(900, logic.CONTROL, 0x2), (1000, logic.CONTROL, 0x3)])
-# decisions that keep their sign for three edges at least hold phase and counts but end no short run
+# runs of five equal decisions in track hold phase and counts but end no short run
 SWING = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
-             plant=dict(cycles=1400, seed=11, flip=10, base=4.173, stretch_from=760), writes=[])
+             plant=dict(cycles=1400, seed=11, flip=3, base=4.173, runs_from=800, runs=5), writes=[])
+# runs of four are short, and lock holds through them
+STEADY = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
+              plant=dict(cycles=1400, seed=11, flip=3, base=4.173, runs_from=800, runs=4), writes=[])
 
 def parse(text):
     rows = []
@@ -338,9 +341,16 @@ def test_false_lock_searches_again_and_enable_waits_the_bias(image):
 def test_sign_history_drops_lock(image):
     copies = []
     rows = replay(SWING, simulate(image, SWING), probe=copies)
-    locked = next(row["edge"] for row in rows if row["lock"])
-    fell = next(row["edge"] for row in rows[locked:] if not row["lock"])
+    start = SWING["plant"]["runs_from"]
+    assert rows[start]["lock"] == 1 and rows[start]["state"] == logic.TRACK, "not locked when the runs begin"
+    fell = next(row["edge"] for row in rows[start:] if not row["lock"])
     assert rows[fell]["state"] == logic.SEARCH and rows[fell]["loss"] == 1
     before = copies[fell - 1]
     assert before[logic.QUIET] == logic.QUIET_LAST and before[logic.TIMER] != logic.LOCK_COUNT - 1, \
         "lock fell on a count, not on the sign history"
+
+
+def test_runs_of_four_keep_lock(image):
+    rows = replay(STEADY, simulate(image, STEADY))
+    start = STEADY["plant"]["runs_from"]
+    assert all(row["lock"] == 1 for row in rows[start:]) and rows[-1]["loss"] == 0

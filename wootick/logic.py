@@ -60,7 +60,7 @@ SEEN = 12
 EARLY_PREVIOUS = 13
 RUN = 14
 DOUBLINGS = 15
-AT_ONE = 16
+RETURN_COUNT = 16
 BOOST = 17
 TIMER = 18
 WINDOW_START = 19
@@ -105,8 +105,8 @@ ACQUIRE_WEIGHT = 8
 GAIN_EXP_MAX = 12
 RUN_LAST = 7
 DOUBLINGS_FOR_BOOST = 3
-CYCLES_AT_ONE = 256
-CYCLES_AT_ONE_SHORT = 64
+RETURN_DECISIONS = 256
+RETURN_DECISIONS_SHORT = 64
 SLEW_LAST = 6
 CODE_MAX = 1023 * 256
 BIAS_CYCLES = 80
@@ -122,6 +122,8 @@ DIVIDE_STEPS = 18
 WATCH_LAST = 1023
 RAIL_LAST = 255
 QUIET_LAST = 383
+SHORT_RUN_LAST = 4
+LOCK_WEIGHT_LAST = 2
 CENTRE_CODE = 848 * 256
 LOW_CODE = 256 * 256
 HIGH_CODE = 768 * 256
@@ -161,7 +163,7 @@ def _load_loop(state, regs, acquiring):
     state[SHORT_RETURN] = 1 if acquiring else 0
     state[RUN] = 0
     state[DOUBLINGS] = 0
-    state[AT_ONE] = 0
+    state[RETURN_COUNT] = 0
     state[BOOST] = 0
 
 
@@ -216,9 +218,9 @@ def loop_filter(early, acc_q, weight_exp, boost, ki_exp, kr_exp):
 
 
 @njit
-def gain_adapt(early, adaptive, seen, early_q, weight_preset, weight_q, run_q, doublings_q, at_one_q, boost_q,
+def gain_adapt(early, adaptive, seen, early_q, weight_preset, weight_q, run_q, doublings_q, return_count_q, boost_q,
                slewing_q, short_return):
-    """wootick_gain_adapt: returns weight, run, doublings, at_one, boost and slewing after the decision."""
+    """wootick_gain_adapt: returns weight, run, doublings, return count, boost and slewing after the decision."""
     sign_change = seen != 0 and early != early_q
     overflow = adaptive and not sign_change and run_q == RUN_LAST
 
@@ -245,31 +247,32 @@ def gain_adapt(early, adaptive, seen, early_q, weight_preset, weight_q, run_q, d
 
     # kr boost
     trigger = overflow and not exempt and doublings_d == DOUBLINGS_FOR_BOOST
-    at_one_last = CYCLES_AT_ONE_SHORT if short_return else CYCLES_AT_ONE
+    return_last = RETURN_DECISIONS_SHORT if short_return else RETURN_DECISIONS
+    return_weight = 1 if short_return else 0
     if not adaptive or trigger:
-        at_one_d = 0
-    elif weight_d != 0 or at_one_q == at_one_last:
-        at_one_d = at_one_q
+        return_count_d = 0
+    elif weight_d > return_weight or return_count_q == return_last:
+        return_count_d = return_count_q
     else:
-        at_one_d = at_one_q + 1
+        return_count_d = return_count_q + 1
 
     if not adaptive:
         boost_d = 0
     elif trigger:
         boost_d = 1
-    elif at_one_d == at_one_last:
+    elif return_count_d == return_last:
         boost_d = 0
     else:
         boost_d = boost_q
-    return weight_d, run_d, doublings_d, at_one_d, boost_d, slewing_d
+    return weight_d, run_d, doublings_d, return_count_d, boost_d, slewing_d
 
 
 @njit
 def loop_step(state, regs, early, adaptive):
     """wootick_loop_step: the loop state after one decision, written into state."""
-    weight, run, doublings, at_one, boost, slewing = gain_adapt(
+    weight, run, doublings, return_count, boost, slewing = gain_adapt(
         early, adaptive, state[SEEN], state[EARLY_PREVIOUS], _weight_preset(regs), state[WEIGHT_EXP], state[RUN],
-        state[DOUBLINGS], state[AT_ONE], state[BOOST], state[SLEWING], state[SHORT_RETURN])
+        state[DOUBLINGS], state[RETURN_COUNT], state[BOOST], state[SLEWING], state[SHORT_RETURN])
     acc, code = loop_filter(early, state[ACC], weight, boost, regs[REG_KI], regs[REG_KR])
     residue, dac = sigma_delta(code, state[RESIDUE])
 
@@ -279,7 +282,7 @@ def loop_step(state, regs, early, adaptive):
     state[WEIGHT_EXP] = weight
     state[RUN] = run
     state[DOUBLINGS] = doublings
-    state[AT_ONE] = at_one
+    state[RETURN_COUNT] = return_count
     state[BOOST] = boost
     state[SLEWING] = slewing
     state[ACC] = acc
@@ -331,11 +334,11 @@ def sequencer(state, regs, edge_count, half_count, hold):
     may_lower = band_q != 0 and (retries_q == 0 or (state[DOWN] != 0 and retries_q != RETRY_LIMIT))
     may_raise = band_q != 7 and (retries_q == 0 or (state[DOWN] == 0 and retries_q != RETRY_LIMIT))
 
-    # sign history: a run of one or two equal decisions has just ended
+    # sign history: a run of at most four equal decisions has just ended
     early_q = state[EARLY_PREVIOUS]
     changed = early_q != state[SIGN_BEFORE]
-    short_end = changed and state[RUN_LENGTH] <= 2
-    length_d = 1 if changed else min(state[RUN_LENGTH] + 1, 3)
+    short_end = changed and state[RUN_LENGTH] <= SHORT_RUN_LAST
+    length_d = 1 if changed else min(state[RUN_LENGTH] + 1, SHORT_RUN_LAST + 1)
 
     at_low_rail = acc_q == 0
     at_rail = at_low_rail or acc_q == CODE_MAX
@@ -486,8 +489,8 @@ def sequencer(state, regs, edge_count, half_count, hold):
             watch_d = (state[WATCH] + 1) & 1023
             rail_d = (state[RAIL] + 1) & 255 if at_rail else 0
 
-            # a window restarts while w is above 2, so it closes on 64 edges at w <= 2
-            if state[WEIGHT_EXP] > 1:
+            # a window restarts while w is above 4, so it closes on 64 edges at w <= 4
+            if state[WEIGHT_EXP] > LOCK_WEIGHT_LAST:
                 window_start_d = edge_count
                 timer_d = 0
                 qualified_d = 0

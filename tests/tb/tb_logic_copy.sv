@@ -22,7 +22,6 @@ module tb_logic_copy;
   int          cycles, seed, flip_percent;
   int          hold_from, hold_to, extra_at, slip_at;
   int          runs_from, runs_to, runs, runs_first;
-  int          stretch_from;
   localparam int Writes = 6;
 
   int          write_at [Writes];
@@ -128,8 +127,6 @@ module tb_logic_copy;
     real next_edge;
     int  delay;
     int  halves;
-    int  last_decision;
-    int  run_length;
     real next_half;
     string text;
     int  delays[$];
@@ -157,8 +154,6 @@ module tb_logic_copy;
     if (!$value$plusargs("runs_to=%d", runs_to)) runs_to = 1 << 30;
     if (!$value$plusargs("runs=%d", runs)) runs = 1;
     if (!$value$plusargs("runs_first=%d", runs_first)) runs_first = 0;
-    // from stretch_from on, a decision keeps its sign until it has been taken three times
-    if (!$value$plusargs("stretch_from=%d", stretch_from)) stretch_from = -1;
     // a write is +writeN=EDGE,ADDRESS,DATA with address and data in hex
     for (int k = 0; k < Writes; k++) begin
       write_at[k] = -1;
@@ -181,8 +176,6 @@ module tb_logic_copy;
     #(Period / 2) ref_clk = 1'b0;
 
     decision = 0;
-    last_decision = 0;
-    run_length = 0;
     for (cycle = 0; cycle < cycles; cycle++) begin
       #(Period / 2);
       sampled_early = early;
@@ -222,9 +215,6 @@ module tb_logic_copy;
       decision = (phase - $floor(phase)) < 0.5;
       if (($urandom(seed) % 100) < flip_percent) decision = !decision;
       if (runs_from >= 0 && cycle >= runs_from && cycle < runs_to) decision = ((cycle - runs_from) / runs + runs_first) % 2;
-      if (stretch_from >= 0 && cycle >= stretch_from && decision != last_decision && run_length < 3) decision = last_decision;
-      run_length = decision == last_decision ? run_length + 1 : 1;
-      last_decision = decision;
       seed = seed + 1;
       delays.delete();
       next_edge = $floor(phase) + 1.0;

@@ -109,32 +109,44 @@ A move with no band on its side fails at once. A watchdog move counts as the fir
 
 ### Lock
 
-In acquire and track the divided edges are counted over 64-cycle windows, the first one opening on entry. In acquire a window opens again on every edge at which the weight is above 2 (weight_exp > 1), so a window closes only after 64 edges at w ≤ 2. A window that closes with exactly 64 edges qualifies the acquisition, and lock is set on the first edge at which the acquisition is qualified and the KR boost is off. The boost's return of 64 decisions at w = 1 thus runs alongside the window, and a boost that fires after the weight has settled delays the flag by no more than its return. A wrong count at the close of a window is a false lock. The windows keep running while the boost is on, and each of them must be exact again.
+In acquire and track the divided edges are counted over 64-cycle windows, the first one opening on entry. In acquire a window opens again on every edge at which the weight is above 4 (weight_exp > 2), so a window closes only after 64 edges at w ≤ 4. A window that closes with exactly 64 edges qualifies the acquisition, and lock is set on the first edge at which the acquisition is qualified and the KR boost is off. The boost's return of 64 decisions at w ≤ 2 thus runs alongside the window, and a boost that fires after the weight has settled delays the flag by no more than its return. A wrong count at the close of a window is a false lock. The windows keep running while the boost is on, and each of them must be exact again.
 
-Calibration takes 2 + 80 + 97 + 104 = 283 edges at ÷8 from the release of reset (reset synchroniser, bias, search, step), 295 at ÷6 and 277 at ÷10, and 43 edges more at band 0 or 7. In 180 model cold starts (three spreads, 20 seeds each, at ÷6, ÷8 and ÷10), the flag first rose 458 to 606 cycles (1.15 to 1.52 µs) after reset, and acquisition to the flag took 166 to 296 cycles.
+Calibration takes 2 + 80 + 97 + 104 = 283 edges at ÷8 from the release of reset (reset synchroniser, bias, search, step), 295 at ÷6 and 277 at ÷10, and 43 edges more at band 0 or 7. In 180 model cold starts on the synthetic tables (three spreads, 20 seeds each, at ÷6, ÷8 and ÷10), the flag first rose 445 to 585 cycles (1.11 to 1.46 µs) after reset, and acquisition to the flag took 136 to 268 cycles.
 
 | Model cold starts, synthetic tables, 16.5 % band steps, 8 seeds (wootick.model.cold_lock_time) | ÷6 | ÷8 | ÷10 |
 |---|---|---|---|
-| Lock flag, spread 0.694 | 1.18 to 1.26 µs | 1.28 to 1.33 µs | 1.34 to 1.49 µs |
-| Lock flag, spread 1.0 | 1.24 to 1.37 µs | 1.32 to 1.42 µs | 1.28 to 1.39 µs |
-| Lock flag, spread 1.405 | 1.23 to 1.35 µs | 1.28 to 1.42 µs | 1.19 to 1.30 µs |
-| Phase within 5 ps, worst | 1.13 µs | 1.13 µs | 1.13 µs |
+| Lock flag, spread 0.694 | 1.12 to 1.23 µs | 1.23 to 1.30 µs | 1.30 to 1.38 µs |
+| Lock flag, spread 1.0 | 1.22 to 1.32 µs | 1.22 to 1.31 µs | 1.23 to 1.30 µs |
+| Lock flag, spread 1.405 | 1.18 to 1.30 µs | 1.22 to 1.32 µs | 1.12 to 1.23 µs |
+| Phase within 5 ps, worst | 1.12 µs | 1.13 µs | 1.17 µs |
 
-With band steps of 12 and 15 % (spreads 0.85 to 1.3, 12 seeds each) the flag rose within 588 cycles.
+With band steps of 12 and 15 % (spreads 0.85 to 1.3, 12 seeds each) the flag rose within 596 cycles, except where 4.0 GHz lies above band 7 and calibration fails.
+
+The table below is the model bench's lock run (wootick.model.cold_lock_time, 4000 cycles, seeds 1 to 4, oscillator noise scaled to each ratio) on the parameters that the model bench takes from the schematic blocks at tt, ss and ff. The lock time is the later of the noiseless run's phase within 5 ps to the end and the noisy run's 16-edge mean within 5 ps for 400 edges. Over seeds 1 to 32 the flag rose within 1.53 µs in all 288 runs.
+
+| Model, schematic blocks' parameters, seeds 1 to 4 | ÷6 | ÷8 | ÷10 |
+|---|---|---|---|
+| Lock flag, tt | 1.24 to 1.36 µs | 1.28 to 1.37 µs | 1.33 to 1.50 µs |
+| Lock flag, ss | 1.16 to 1.26 µs | 1.26 to 1.32 µs | 1.37 to 1.48 µs |
+| Lock flag, ff | 1.09 to 1.16 µs | 1.27 to 1.45 µs | 1.34 to 1.48 µs |
+| Lock time, worst of tt, ss and ff | 1.01 µs | 1.21 µs | 1.22 µs |
+
+In these runs acquisition begins 280 cycles into the run at ÷8, 292 at ÷6 and 317 at ÷10, where 4.0 GHz lies in band 7 at every corner and the range check adds its 43 cycles. The weight first falls to 4 or below 47 to 154 cycles into the acquisition. The window then closes after 64 cycles, but a settled loop at these corners still raises w to 8 now and then, and up to four such restarts cost up to 95 cycles more. At ÷10 the frequency error left in acc when w first reaches 1 makes a run of about 24 equal decisions near cycle 200 of the acquisition, which restarts the window and switches the boost on, so three of the four seeds at tt flag at about 600 cycles.
 
 ### Loss of lock
 
-In track the windows follow one another, and any window whose count is not exactly 64 is a loss of lock. Counts alone miss a loop that swings by up to a divided period, so track also drops lock on the sign history. A settled loop ends a run of one or two equal decisions every few decisions, because its phase hunts about the detector's switching point. A loop that swings far around it, as with the gain registers written far above their settled values, takes runs of five to twenty equal decisions and never a short one. Lock falls when 384 decisions in track have passed since the last run of one or two ended.
+In track the windows follow one another, and any window whose count is not exactly 64 is a loss of lock. Counts alone miss a loop that swings by up to a divided period, so track also drops lock on the sign history. Lock falls when 384 decisions in track have passed since the last run of at most four equal decisions ended. A settled loop with noise ends such a run every few decisions, because its phase hunts about the detector's switching point. A noiseless settled loop repeats a short pattern of runs, at ÷6 on the tt parameters runs of 3, 4, 6 and 5 with the phase within 0.5 ps, and a run of at most two, the earlier criterion, never ended there. That rule dropped lock 649 cycles into track, and the noiseless phase of the model bench's ÷6 runs settled only at 3.2 to 8.6 µs at tt and ff. A loop that swings far, as with the gain registers written far above their settled values, takes runs of 4 to 21 equal decisions.
 
-| Model run, copy on the synthetic tables | Longest stretch without a short run |
+| Model runs of this logic (wootick.model with the copy), no loss of lock in any | Longest stretch without a run of at most four |
 |---|---|
-| 27 cold starts at ÷6, ÷8 and ÷10, spreads 0.694, 1.0 and 1.405, 24 000 cycles each | 66 decisions |
-| Release after a hold of 80 000 cycles, 6 runs | 62 |
-| Divided clock skewed from -1000 to +1000 ps over 20 000 cycles with 3 ps of jitter, 6 runs | 48 |
-| Reference phase modulation and ring FM like those of the jitter-transfer and rejection sweeps, 2^18 cycles each | 91 |
-| Oscillator noise 9 times the estimate (rms at the detector 2.96 ps, twice the nominal 1.41 ps), 12.5 million decisions | 245 |
+| Schematic blocks' parameters at tt, ss and ff, each: the model bench's noise-scale search, settled transfer records at half, the estimate and twice the rms at the detector, rejection and jitter records, cold starts of 24 000 cycles in each mode (6 noisy seeds, 2 noiseless) and a release after an 80 000-cycle hold in each mode, about 73 million decisions in track | 241 decisions at tt, 218 at ss, 235 at ff, the longest at tt during the noise-scale search |
+| The same runs on the synthetic tables, spreads 0.694, 1.0 and 1.405 | 182, 140 and 150 |
+| Noiseless cold starts and preset starts of 100 000 cycles, tt, ss, ff and the three spreads, each mode | 55 |
+| Twice the rms at tt and ff, ÷8, 302 million decisions each | 3 stretches of 256 to 271 at tt, 1 of 272 to 287 at ff |
 
-With both gain registers written to 15 in lock, 81 runs at ÷6, ÷8 and ÷10, three spreads and 0, 1 and 9 times the noise lost lock 83 to 388 cycles after the write, by a count where the swing passed a divided period and by the sign history, 342 to 388 cycles after the write, where it swung by 0.09 to 2.3 ns. The margin is 5.8 times over the longest normal stretch at the estimated noise, and 1.57 times at twice its rms. At twice the rms the number of stretches that reach a length falls about 3.3 times every 20 decisions, so the model bench's settled records at that noise (about 28 million decisions) would expect 5·10^-4 false losses by extrapolation, against about one for a limit of 256. The model bench's own synthetic run (wootick.model_bench --synthetic 1.0), whose settled records must stay in track, measured every one of them at its three noise scales.
+At twice the rms the number of stretches that reach a length falls about 2.7 times every 16 decisions at both corners, so a stretch of 384 is expected about once in 3·10^11 decisions in track, against once in 10^8 for a limit of 256. The limit is 1.59 times the longest stretch measured in the model bench's records.
+
+With both gain registers written to 15 in lock (preset start, the write 200 cycles after lock, 104 runs at ÷6, ÷8 and ÷10 on tt, ss, ff and the three spreads, seeds 1 to 6), lock fell 86 to 631 cycles after the write. In 55 runs a count fell 86 to 376 cycles after the write, where the phase swung by 2.3 to 2.7 ns, and in 49 the sign history dropped lock 366 to 631 cycles after it, where the phase swung by 0.9 to 2.4 ns. Lock fell within 256 cycles in 47 runs, and the logic bench's gains_high_in_lock case, which asks for 256, measures 392. No rule on the signs alone reaches 256 without firing in a settled loop. Right after the write the decisions often cycle in runs of four or of six for up to 250 decisions while the phase swings by 80 to 120 ps, the same runs as the noiseless settled loop above, and the larger swings that follow end no run of four or fewer, which a settled loop at twice the rms also does for up to 287 decisions. With runs of at most five or six counted as short, the longest settled stretch drops to 202 and 190 decisions, but the write's cycles of five and six then hold lock for good in some runs. The accumulator tells the two apart. Its peak-to-peak swing over a 64-cycle window stayed within 2.2 LSB in settled loops at twice the rms at tt, ss and ff in each mode (2^19 cycles each), and was at least 64 LSB in every window after the gain write in 27 runs at tt, ss and ff.
 
 A loss of lock clears lock, raises the loss-of-lock count (saturating at 255) and runs the band search again with fast high. Otherwise lock is cleared only by a start of calibration, by control.enable going low and on release from hold.
 
@@ -220,19 +232,21 @@ Saturation clamps at 0 and 1023.0 and never wraps, because a wrap would be a 16 
 | Same sign, run count was 7 (8 equal signs) | e + 1, not above 8 | 0 | +1, up to 3, kept in the opening slew at w = 256 | on when doublings reach 3 |
 | Same sign otherwise | kept | +1 | kept | kept |
 
-A run of 8 equal signs counts as a doubling even when the weight is already at 256, except in the slew that opens an acquisition at the acquisition weight. Until the weight of such an acquisition first falls below 64, a run at w = 256 leaves the doublings unchanged and never switches the boost on. The slew overshoots, and its weight returns to 256 after the first sign changes, so ending the exemption at the first sign change let the boost switch on in most cold starts. The boost returns to off on the Nth decision at w = 1 counted since it was last switched on, and that decision already steps with the register KR. N is 64 in an acquisition that starts at the acquisition weight and 256 after a preset start. The decisions need not be consecutive, because a settled loop still doubles w for a few decisions every hundred or so, and a long run at w = 1 is then rarely reached. Lock waits for the boost to return. The first decision of an acquisition has no predecessor and never counts as a sign change. The sign history is kept while adaptation is off, so the first adaptive decision can halve the weight, but the count of equal signs starts again at that decision.
+A run of 8 equal signs counts as a doubling even when the weight is already at 256, except in the slew that opens an acquisition at the acquisition weight. Until the weight of such an acquisition first falls below 64, a run at w = 256 leaves the doublings unchanged and never switches the boost on. The slew overshoots, and its weight returns to 256 after the first sign changes, so ending the exemption at the first sign change let the boost switch on in most cold starts. The boost returns to off on the Nth decision at a low weight counted since it was last switched on, and that decision already steps with the register KR. In an acquisition that starts at the acquisition weight N is 64 and decisions at w ≤ 2 count, and after a preset start N is 256 and only decisions at w = 1 count. The decisions need not be consecutive, because a settled loop still doubles w for a few decisions every hundred or so, and a long run at a low weight is then rarely reached. Lock waits for the boost to return. The first decision of an acquisition has no predecessor and never counts as a sign change. The sign history is kept while adaptation is off, so the first adaptive decision can halve the weight, but the count of equal signs starts again at that decision.
 
 ### Acquisition
 
 Acquisition after the frequency step, after a loss of lock (through the band search and the step), after a watchdog move and on release from hold starts at the acquisition weight w = 256 with adaptation on from the first decision. The preset start keeps the preset weight, adapt_off and the boost return of 256 decisions, so the transistor loop bench sees the loop it was built for.
 
-The three rules below were chosen with the edge model and the logic copy on synthetic tables at three spreads, ÷6, ÷8 and ÷10, 12 seeds each, then checked in the logic bench. The frequency step leaves a random phase error of up to half a reference period and a frequency error of up to about 1.5 %, and pulling that phase in from a start at w = 32 took three doublings in a row and switched the boost on in nearly every cold start.
+The first three rules below were chosen with the edge model and the logic copy on synthetic tables at three spreads, ÷6, ÷8 and ÷10, 12 seeds each, then checked in the logic bench. The frequency step leaves a random phase error of up to half a reference period and a frequency error of up to about 1.5 %, and pulling that phase in from a start at w = 32 took three doublings in a row and switched the boost on in nearly every cold start. The last two were chosen with the model bench's lock run (seeds 1 to 32) on the parameters of the schematic blocks at tt, ss and ff, where the noise walks the settled phase slowly and a settled loop at the estimated noise spends 58 to 61 % of its decisions at w = 1, 29 to 31 % at w = 2, 10 % at w = 4 and 0.7 to 0.8 % at w = 8 (÷8 settled records). With a window at w ≤ 2 and a return counted at w = 1, as first built, the flag came at 1.13 to 2.40 µs over seeds 1 to 4, and at up to 3.24 µs over seeds 1 to 32, 77 of 288 runs later than 1.6 µs.
 
 | Rule | Reason |
 |---|---|
 | Start at w = 256 | Starts at 64, 128 and 256 gave cold-start and hold-release lock times within the seed scatter of each other, so w_max is 256. |
 | The opening slew at w = 256 does not count towards the boost until w first falls below 64 | With KR doubled, the frequency error that the slew leaves in acc decays about half as fast, because that decay has a time constant near KR/KI decisions, and lock must then wait for the boost to return. The boost still switches on when the weight later doubles three times in a row. |
-| The boost returns after 64 decisions at w = 1 | Lock waits for the return, and 256 decisions at w = 1 alone would take 0.64 µs of the lock budget. At w = 1 the loop is already settled, and 64 equals the lock window. In the model the settled phase error, the phase lock time and the boost after lock were unchanged, and lock was never lost. |
+| The boost returns after 64 decisions | Lock waits for the return, and 256 decisions at w = 1 alone would take 0.64 µs of the lock budget. At w = 1 the loop is already settled, and 64 equals the lock window. In the model the settled phase error, the phase lock time and the boost after lock were unchanged, and lock was never lost. |
+| The lock window restarts while w is above 4, not above 2 | Restarting at w = 4, a window restarted up to 13 times after the phase had settled (tt, ÷6, seed 2). Restarting above 4, the worst flag over seeds 1 to 32 fell from 3.24 to 1.66 µs with the return at w = 1, and to 1.53 µs with the return below. The 16-edge mean of the phase stayed within 6.0 ps over the 400 cycles after every first rise (324 runs, seeds 1 to 12). It passed 5 ps in 4 of them, all at tt, as the settled loops of those seeds also do later in the run (up to 5.4 ps between cycles 1000 and 4000). A window at w ≤ 8 gave the same worst flag, 1.50 µs over seeds 1 to 4. |
+| In an acquisition at the acquisition weight, decisions at w ≤ 2 count towards the boost's return | 64 decisions at w = 1 took about 110 cycles of a settled loop, and about 75 when w = 2 counts as well. With the window above, the worst flag over seeds 1 to 4 fell from 1.66 to 1.50 µs, and with the window at w ≤ 2 it stayed at 2.01 µs. The boost is then on for 15.6 % of the settled record at tt instead of 19.5 %, and bandwidth and peaking at the estimated noise moved from 14.24 MHz and 1.26 dB to 14.21 MHz and 1.28 dB, at twice the rms from 10.95 MHz and 1.01 dB to 10.29 MHz and 1.14 dB, and at half the rms from 18.62 MHz and 1.31 dB to 18.54 MHz and 1.38 dB. The bias-chain share of the jitter through the measured rejection went from 1.17 to 1.19 ps. The preset start keeps 256 decisions at w = 1, so the transistor loop bench and the kr_boost case see a return of 256 decisions at w = 1. |
 
 ## DAC decoder
 
@@ -327,7 +341,7 @@ wootick/logic.py is a bit-exact copy of the logic at reference-cycle granularity
 
 `registers(**fields)` gives the register fields after reset from the straps (names as in the register table, with or without the preset_ prefix). `reset(regs)` gives the state once the release has passed the synchroniser, so the next `rising()` is the first decision. `rising(state, regs, early, div_count, half_count, hold)` is one rising edge, where `early` is the decision sampled on it, `div_count` and `half_count` the divided and half-rate edges counted from the release up to the falling edge before it (modulo 2^12 and 2^4 at least) and `hold` the level of the hold pin. `write(state, regs, address, data)` follows the `rising()` of the edge on which the access phase ends. After `rising()` the state holds what the RTL's registers show after that edge, at the indices DAC_CODE, BAND, FAST, LOCK, WEIGHT_EXP, ACC (fraction units), STATE, ERROR, HOLD_MISS and LOSS_COUNT.
 
-tests/test_logic_copy.py runs the RTL in Icarus (tests/tb/tb_logic_copy.sv) around a small plant of its own, whose frequency follows the band and code and which drives both the divided and the half-rate pulses, with decisions from its phase and 10 % of them flipped by a seeded generator. It replays the recorded decisions, edge counts, hold levels and writes through the copy and compares the outputs, the accumulator and the status register on every edge, and it checks that both Gray captures read the number of edges that the bench drove.
+tests/test_logic_copy.py runs the RTL in Icarus (tests/tb/tb_logic_copy.sv) around a small plant of its own, whose frequency follows the band and code and which drives both the divided and the half-rate pulses, with decisions from its phase and a share of them flipped by a seeded generator (10 %, and 3 % in the two sign-history cases). It replays the recorded decisions, edge counts, hold levels and writes through the copy and compares the outputs, the accumulator and the status register on every edge, and it checks that both Gray captures read the number of edges that the bench drove.
 
 | Case | What it covers |
 |---|---|
@@ -341,7 +355,8 @@ tests/test_logic_copy.py runs the RTL in Icarus (tests/tb/tb_logic_copy.sv) arou
 | Runs of 16 equal decisions | the watchdog moves once at 1024 cycles and fails at the second timeout |
 | Target 0.3 % above band 7's top | the range check passes and calibration ends in fail |
 | Extra divided edges in the first settled window | a false lock, the band search again, lock, then enable low and high with the 80-cycle bias wait |
-| Decisions kept for three edges in track | lock falls on the sign history with exact counts |
+| Runs of five equal decisions in track | lock falls on the sign history with exact counts |
+| Runs of four equal decisions in track | lock holds |
 
 ## Reset test
 
