@@ -678,8 +678,9 @@ def step_entries(states):
 @case
 async def step_retry(dut, loop):
     """Cold starts with a bias that settles over 525 ns, as the bias before its output leg did at ss, and the
-    target 0.5 % below band 4's bottom. The first count of the band search, on band 3 where it overlaps band 4, reads the ring a few
-    percent slow, so the search ends one band too high and the step moves down one band and runs again."""
+    target 0.5 % below band 4's bottom. The first count of the band search, on band 3 where it overlaps band 4,
+    reads the ring a few percent slow, so the search ends one band too high and the step moves down one band and
+    runs again."""
     typical = spread_params(1.0).frequency_table()
     for ratio, seed in ((8, 111), (10, 112)):
         spread = ratio * 400e6 / (0.995 * typical[4, 0])
