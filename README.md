@@ -113,7 +113,7 @@ The jitter figures in doc/wire2x.rst were made before the buffer's coupling resi
 
 ### Transistor loop and cold start
 
-The transistor loop starts from the preset band and code that its own oscillator points give, with fast low after the operating point, and the logic's counter and lock detector act during the run. The logic's lock flag does not rise within its 72 cycles, because lock needs 64 decisions at w ≤ 2 after the slew. After the run the bench runs the model from the same preset and start with no noise, and the agreement row compares the two slews.
+The transistor loop starts from the preset band and code that its own oscillator points give, with fast low after the operating point, and the logic's counter and lock detector act during the run. The logic's lock flag does not rise within its 72 cycles, because lock needs a 64-cycle window at w ≤ 4 after the slew and, after a preset start, the boost's return after 256 decisions at w = 1. After the run the bench runs the model from the same preset and start with no noise, and the agreement row compares the two slews.
 
 The lock transient of the first loop at tt (schematic, clean-clone CI run of commit a902b3d), drawn by doc/plot_lock.py from the bench's cycle table, a cold start at ÷8 from the model with the RTL in Icarus (`make model MODE=div8`, the logic bench's own tables), drawn by doc/plot_cold_start.py, and the tuning curves of every band from the osc bench of the CI run above (`make tuning`, drawn by doc/plot_tuning.py):
 
@@ -127,7 +127,7 @@ The lock transient of the first loop at tt (schematic, clean-clone CI run of com
 
 `make flow` takes the loop logic through the kit's stock OpenROAD flow (the OpenROAD flow scripts at $FLOW_HOME) for asap7 with the LVT cells, into build/flow. Synthesis reads the RTL with read_slang and maps at the slow corner. The two loop steps stay whole and abc maps the adders, because the flow's own full-adder chains and flattening put early at the head of an 18-bit ripple carry (doc/failures.rst). The core is at 45 % utilisation, about 40 µm square, and the pins follow flow/pins.tcl on M4 and M5: the detector and divider on the left, the DAC and band switches on the right, the register bus below, and the straps and status above. Timing repair sees the slow and fast corners together, with a 10 ps hold margin.
 
-The constraints (flow/constraint.sdc, in ps and fF) clock the logic by the 400 MHz reference, and the divided clock at 1 GHz, above the 4.56 GHz / 6 that the top band reaches at ff during band search. early arrives 1.25 ns after the reference edge, because the detector retimes it on the falling edge. The Gray count enters the reference domain under a 1 ns maximum delay, and hold and the release of rst_n under 2.5 ns, each without a hold check, because each is captured by a synchroniser.
+The constraints (flow/constraint.sdc, in ps and fF) clock the logic by the 400 MHz reference, and the divided clock at 1 GHz, above the 4.56 GHz / 6 that the top band reaches at ff during band search. early arrives 1.25 ns after the reference edge, because the detector retimes it on the falling edge. The divider's half-rate clock is constrained at half the divider's top frequency, 1.1 times the top of the highest band, against the band table of the matching analog corner: 431 ps (4.21 GHz at ss) at the slow Liberty and 399 ps (4.56 GHz at ff) at the fast one, which the flow itself also uses. Only the calibration counter's four Gray bits run in that domain. Each Gray count enters the reference domain under a maximum delay of its own clock's period, and hold and the release of rst_n under 2.5 ns, each without a hold check, because each is captured by a synchroniser.
 
 The flow bench times the routed netlist with its extracted parasitics in OpenSTA, one corner a session, at the kit's slow (SS, 0.63 V, 100 °C) and fast (FF, 0.77 V, 25 °C) Liberty with a 5 % derate early and late on cells and nets, once check_setup has found every path constrained. These corners are wider than the specification's supply range of 0.665 to 0.735 V. The bench prints the worst setup and hold slack at each corner and the detailed router's violation count, and it fails on a missing report or an unparsed line. It times build/flow when that was made from the current logic and flow inputs (their digest is kept in build/flow/inputs.sha256), and otherwise, as under a planted fault, it runs the flow itself on four cores. The flow's `make lvs` fails as installed, so LVS of the logic is not claimed, and no GDS is committed. doc/logic_layout.png shows the routed logic from M2 to M7 (`make layout`, drawn by doc/plot_layout.py).
 
