@@ -64,6 +64,9 @@ module wootick_sequencer (
   // estimated noise. a loop swinging far with exact counts takes longer runs
   localparam logic [8:0] QuietLast = 9'd383;
   localparam logic [2:0] ShortRunLast = 3'd4;
+  // in the model a settled loop's acc swung by at most 2 lsb over a window even at twice the estimated noise,
+  // while gains written far too high move it by 16 lsb or more a decision
+  localparam logic [9:0] SwingLast = 10'd16;
   localparam logic [3:0] LockWeightLast = 4'd2;
 
   // bands lie 12 to 16.5 % apart with a fine range of 23 %, so the lower band overlaps the next from
@@ -101,6 +104,8 @@ module wootick_sequencer (
   logic        previous_q, previous_d;
   logic [2:0]  length_q, length_d;
   logic [8:0]  quiet_q, quiet_d;
+  logic [9:0]  acc_high_q, acc_high_d;
+  logic [9:0]  acc_low_q, acc_low_d;
 
   logic [11:0] count;
   logic [8:0]  half_window;
@@ -136,6 +141,11 @@ module wootick_sequencer (
   logic        short_end;
   logic [2:0]  run_length;
   logic        swing;
+  logic [9:0]  acc_code;
+  logic [9:0]  window_high;
+  logic [9:0]  window_low;
+  logic        wide;
+  logic [9:0]  entry_code;
   logic        begin_search;
   logic        search_again;
   logic        begin_preset;
@@ -202,6 +212,15 @@ module wootick_sequencer (
   assign short_end = early_q != previous_q && length_q <= ShortRunLast;
   assign run_length = early_q != previous_q ? 3'd1 : length_q > ShortRunLast ? length_q : length_q + 3'd1;
 
+  // swing of acc's integer part over the lock window so far
+  assign acc_code = acc_q[17:8];
+  assign window_high = acc_code > acc_high_q ? acc_code : acc_high_q;
+  assign window_low = acc_code < acc_low_q ? acc_code : acc_low_q;
+  assign wide = window_high - window_low > SwingLast;
+
+  // the first lock window opens on the acc that acquisition starts from
+  assign entry_code = acc_load ? acc_value[17:8] : acc_code;
+
   assign at_low_rail = acc_q == 18'd0;
   assign at_rail = at_low_rail || acc_q == CodeMax;
   assign low_half = acc_q < 18'(512 * 256);
@@ -231,6 +250,8 @@ module wootick_sequencer (
     previous_d       = previous_q;
     length_d         = length_q;
     quiet_d          = 9'd0;
+    acc_high_d       = window_high;
+    acc_low_d        = window_low;
     higher           = 1'b0;
     loop_run         = 1'b0;
     acc_load         = 1'b0;
@@ -377,11 +398,15 @@ module wootick_sequencer (
               window_start_d = edge_count;
               timer_d        = 10'd0;
               qualified_d    = 1'b0;
+              acc_high_d     = acc_code;
+              acc_low_d      = acc_code;
             end else if (timer_q == LockCount - 10'd1) begin
               window_start_d = edge_count;
               timer_d        = 10'd0;
               false_lock     = count != 12'(LockCount);
               qualified_d    = !false_lock;
+              acc_high_d     = acc_code;
+              acc_low_d      = acc_code;
             end
 
             resting = at_rail && rail_q == RailLast;
@@ -411,8 +436,10 @@ module wootick_sequencer (
             if (timer_q == LockCount - 10'd1) begin
               window_start_d = edge_count;
               timer_d        = 10'd0;
+              acc_high_d     = acc_code;
+              acc_low_d      = acc_code;
             end
-            if ((timer_q == LockCount - 10'd1 && count != 12'(LockCount)) || swing) begin
+            if ((timer_q == LockCount - 10'd1 && count != 12'(LockCount)) || swing || wide) begin
               loss_count_d = loss_count_q == LossMax ? loss_count_q : loss_count_q + 8'd1;
               begin_search = 1'b1;
             end
@@ -551,6 +578,8 @@ module wootick_sequencer (
       previous_q     <= 1'b0;
       length_q       <= 3'd0;
       quiet_q        <= 9'd0;
+      acc_high_q     <= 10'd0;
+      acc_low_q      <= 10'd0;
       fast_q         <= 1'b0;
       lock_q         <= 1'b0;
       error_q        <= 1'b0;
@@ -578,6 +607,8 @@ module wootick_sequencer (
       previous_q     <= 1'b0;
       length_q       <= 3'd0;
       quiet_q        <= 9'd0;
+      acc_high_q     <= preset_code;
+      acc_low_q      <= preset_code;
       fast_q         <= enable && !skip;
       lock_q         <= 1'b0;
       error_q        <= 1'b0;
@@ -605,6 +636,8 @@ module wootick_sequencer (
       previous_q     <= previous_d;
       length_q       <= length_d;
       quiet_q        <= quiet_d;
+      acc_high_q     <= acquire_start ? entry_code : acc_high_d;
+      acc_low_q      <= acquire_start ? entry_code : acc_low_d;
       fast_q         <= fast_d;
       lock_q         <= lock_d;
       error_q        <= error_d;

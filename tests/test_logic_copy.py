@@ -81,6 +81,12 @@ SWING = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, 
 # runs of four are short, and lock holds through them
 STEADY = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
               plant=dict(cycles=1400, seed=11, flip=3, base=4.173, runs_from=800, runs=4), writes=[])
+# both gain registers written to 15 in track, so acc swings far within a window
+GAINS_HIGH = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
+                  plant=dict(cycles=1200, seed=11, flip=10, base=4.173), writes=[(900, logic.GAINS, 0xFF)])
+# a long settled loop with one decision in twenty flipped
+SETTLED = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
+               plant=dict(cycles=8000, seed=13, flip=5, base=4.173), writes=[])
 
 def parse(text):
     rows = []
@@ -354,3 +360,31 @@ def test_runs_of_four_keep_lock(image):
     rows = replay(STEADY, simulate(image, STEADY))
     start = STEADY["plant"]["runs_from"]
     assert all(row["lock"] == 1 for row in rows[start:]) and rows[-1]["loss"] == 0
+
+
+def window_swing(state):
+    """Swing of acc's integer part over the lock window so far, as the sequencer judges it on the next edge."""
+    code = state[logic.ACC] >> 8
+    return max(code, state[logic.ACC_HIGH]) - min(code, state[logic.ACC_LOW])
+
+
+def test_acc_swing_drops_lock(image):
+    copies = []
+    rows = replay(GAINS_HIGH, simulate(image, GAINS_HIGH), probe=copies)
+    write = GAINS_HIGH["writes"][0][0]
+    assert rows[write]["lock"] == 1 and rows[write]["state"] == logic.TRACK, "not locked at the gain write"
+    fell = next(row["edge"] for row in rows[write:] if not row["lock"])
+    assert fell - write <= 8 and rows[fell]["state"] == logic.SEARCH and rows[fell]["loss"] == rows[write]["loss"] + 1
+    before = copies[fell - 1]
+    assert window_swing(before) > logic.SWING_LAST, "lock fell without the swing"
+    assert before[logic.QUIET] < logic.QUIET_LAST and before[logic.TIMER] != logic.LOCK_COUNT - 1, \
+        "lock fell on the sign history or a count"
+
+
+def test_settled_loop_keeps_lock(image):
+    copies = []
+    rows = replay(SETTLED, simulate(image, SETTLED), probe=copies)
+    first = next(row["edge"] for row in rows if row["lock"])
+    assert all(row["lock"] == 1 for row in rows[first:]) and rows[-1]["loss"] == 0
+    widest = max(window_swing(copies[edge]) for edge in range(first, len(rows)))
+    assert widest <= logic.SWING_LAST // 4, f"acc swung by {widest} lsb in a window"

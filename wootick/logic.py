@@ -92,7 +92,9 @@ RUN_LENGTH = 44
 QUIET = 45
 HALF_PREVIOUS = 46
 HALF_TOTAL = 47
-STATE_SIZE = 48
+ACC_HIGH = 48
+ACC_LOW = 49
+STATE_SIZE = 50
 
 # frequency step phases
 CHECK = 0
@@ -123,6 +125,7 @@ WATCH_LAST = 1023
 RAIL_LAST = 255
 QUIET_LAST = 383
 SHORT_RUN_LAST = 4
+SWING_LAST = 16
 LOCK_WEIGHT_LAST = 2
 CENTRE_CODE = 848 * 256
 LOW_CODE = 256 * 256
@@ -340,6 +343,12 @@ def sequencer(state, regs, edge_count, half_count, hold):
     short_end = changed and state[RUN_LENGTH] <= SHORT_RUN_LAST
     length_d = 1 if changed else min(state[RUN_LENGTH] + 1, SHORT_RUN_LAST + 1)
 
+    # swing of acc's integer part over the lock window so far
+    acc_code = acc_q >> 8
+    window_high = max(acc_code, state[ACC_HIGH])
+    window_low = min(acc_code, state[ACC_LOW])
+    wide = window_high - window_low > SWING_LAST
+
     at_low_rail = acc_q == 0
     at_rail = at_low_rail or acc_q == CODE_MAX
     low_half = acc_q < 512 * 256
@@ -368,6 +377,8 @@ def sequencer(state, regs, edge_count, half_count, hold):
     previous_d = state[SIGN_BEFORE]
     run_length_d = state[RUN_LENGTH]
     quiet_d = 0
+    acc_high_d = window_high
+    acc_low_d = window_low
     loop_run = False
     acc_load = False
     acc_value = CENTRE_CODE
@@ -494,11 +505,15 @@ def sequencer(state, regs, edge_count, half_count, hold):
                 window_start_d = edge_count
                 timer_d = 0
                 qualified_d = 0
+                acc_high_d = acc_code
+                acc_low_d = acc_code
             elif timer_q == LOCK_COUNT - 1:
                 window_start_d = edge_count
                 timer_d = 0
                 false_lock = count != LOCK_COUNT
                 qualified_d = 0 if false_lock else 1
+                acc_high_d = acc_code
+                acc_low_d = acc_code
 
             resting = at_rail and state[RAIL] == RAIL_LAST
             timeout = state[WATCH] == WATCH_LAST
@@ -525,7 +540,9 @@ def sequencer(state, regs, edge_count, half_count, hold):
             if timer_q == LOCK_COUNT - 1:
                 window_start_d = edge_count
                 timer_d = 0
-            if (timer_q == LOCK_COUNT - 1 and count != LOCK_COUNT) or swing:
+                acc_high_d = acc_code
+                acc_low_d = acc_code
+            if (timer_q == LOCK_COUNT - 1 and count != LOCK_COUNT) or swing or wide:
                 loss_count_d = min(state[LOSS_COUNT] + 1, 255)
                 begin_search = True
 
@@ -622,6 +639,11 @@ def sequencer(state, regs, edge_count, half_count, hold):
         acc_value = regs[REG_CODE] << 8
         watched_d = 0
 
+    # the first lock window opens on the acc that acquisition starts from
+    if acquire_start:
+        acc_high_d = (acc_value if acc_load else acc_q) >> 8
+        acc_low_d = acc_high_d
+
     # fast stays high in the step until its first window opens
     settling = state_d == STEP and state[FAST] != 0 and not (state_q == STEP and window_open)
     fast_d = 1 if (state_d == BIAS or state_d == SEARCH or settling) else 0
@@ -647,6 +669,8 @@ def sequencer(state, regs, edge_count, half_count, hold):
     state[SIGN_BEFORE] = previous_d
     state[RUN_LENGTH] = run_length_d
     state[QUIET] = quiet_d
+    state[ACC_HIGH] = acc_high_d
+    state[ACC_LOW] = acc_low_d
     state[FAST] = fast_d
     state[LOCK] = lock_d
     state[ERROR] = error_d
@@ -667,6 +691,8 @@ def reset_state(regs):
     state[FAST] = 1 if (enable and not skip) else 0
     state[ACC] = regs[REG_CODE] << 8
     state[DAC_CODE] = regs[REG_CODE]
+    state[ACC_HIGH] = regs[REG_CODE]
+    state[ACC_LOW] = regs[REG_CODE]
     _load_loop(state, regs, False)
     return state
 

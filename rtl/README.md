@@ -60,7 +60,7 @@ After reset the sequencer waits for the bias, picks the band by counting half-ra
 | search | 2 | 1 | Band search, or 11 edges of settling after a retry moves the band | step |
 | step | 3 | 1 for 11 edges, then 0 | Range check at band 0 or 7, counts at codes 256 and 768, division | acquire, search on a retry, or fail |
 | acquire | 4 | 0 | Loop runs from the stepped acc at the acquisition weight, or from the presets after a preset start, under the watchdog | track when lock is judged, search on a false lock or a watchdog move, hold, fail |
-| track | 5 | 0 | Loop runs, lock set | search on a count error or on the sign history, hold |
+| track | 5 | 0 | Loop runs, lock set | search on a count error, on the sign history or on the swing of acc, hold |
 | hold | 6 | 0 | acc, weight, KR and band frozen, sigma-delta running | acquire on release |
 | fail | 7 | 0 | Calibration failure, error bit set, acc on a rail or at the last code counted | a restart, or off |
 
@@ -146,7 +146,16 @@ In track the windows follow one another, and any window whose count is not exact
 
 At twice the rms the number of stretches that reach a length falls about 2.7 times every 16 decisions at both corners, so a stretch of 384 is expected about once in 3·10^11 decisions in track, against once in 10^8 for a limit of 256. The limit is 1.59 times the longest stretch measured in the model bench's records.
 
-With both gain registers written to 15 in lock (preset start, the write 200 cycles after lock, 104 runs at ÷6, ÷8 and ÷10 on tt, ss, ff and the three spreads, seeds 1 to 6), lock fell 86 to 631 cycles after the write. In 55 runs a count fell 86 to 376 cycles after the write, where the phase swung by 2.3 to 2.7 ns, and in 49 the sign history dropped lock 366 to 631 cycles after it, where the phase swung by 0.9 to 2.4 ns. Lock fell within 256 cycles in 47 runs, and the logic bench's gains_high_in_lock case, which asks for 256, measures 392. No rule on the signs alone reaches 256 without firing in a settled loop. Right after the write the decisions often cycle in runs of four or of six for up to 250 decisions while the phase swings by 80 to 120 ps, the same runs as the noiseless settled loop above, and the larger swings that follow end no run of four or fewer, which a settled loop at twice the rms also does for up to 287 decisions. With runs of at most five or six counted as short, the longest settled stretch drops to 202 and 190 decisions, but the write's cycles of five and six then hold lock for good in some runs. The accumulator tells the two apart. Its peak-to-peak swing over a 64-cycle window stayed within 2.2 LSB in settled loops at twice the rms at tt, ss and ff in each mode (2^19 cycles each), and was at least 64 LSB in every window after the gain write in 27 runs at tt, ss and ff.
+With both gain registers written to 15 in lock (preset start, the write 200 cycles after lock, 104 runs at ÷6, ÷8 and ÷10 on tt, ss, ff and the three spreads, seeds 1 to 6), lock fell 86 to 631 cycles after the write. In 55 runs a count fell 86 to 376 cycles after the write, where the phase swung by 2.3 to 2.7 ns, and in 49 the sign history dropped lock 366 to 631 cycles after it, where the phase swung by 0.9 to 2.4 ns. Lock fell within 256 cycles in 47 runs, and the logic bench's gains_high_in_lock case, which asks for 256, measured 392. No rule on the signs alone reaches 256 without firing in a settled loop. Right after the write the decisions often cycle in runs of four or of six for up to 250 decisions while the phase swings by 80 to 120 ps, the same runs as the noiseless settled loop above, and the larger swings that follow end no run of four or fewer, which a settled loop at twice the rms also does for up to 287 decisions. With runs of at most five or six counted as short, the longest settled stretch drops to 202 and 190 decisions, but the write's cycles of five and six then hold lock for good in some runs. The accumulator tells the two apart, so track also drops lock on the swing of acc. Over each lock window the sequencer keeps the highest and the lowest integer part of acc it has seen, and lock falls on the first edge in track at which the two lie more than 16 LSB apart. Both restart with every lock window, in acquire as well, so the window that track inherits holds only decisions at w ≤ 4. A decision moves acc by KI·w LSB, w/128 at the settled gain, so a settled loop would have to stay near w = 32 for most of a window to swing by 16 LSB. With the gain register written to 15, KI is clamped to 16 and every decision moves acc by 16 LSB or more.
+
+| Model runs of this logic (wootick.model with the copy) | Widest swing of acc's integer part over a lock window in track |
+|---|---|
+| Schematic blocks' parameters at tt, ss and ff, each: the model bench's lock runs, noise-scale search, transfer records (phase modulation) at half, the estimate and twice the rms at the detector, rejection records (frequency modulation), jitter records, cold starts of 24 000 cycles in each mode (6 noisy seeds, 2 noiseless), noiseless preset starts of 100 000 cycles, a release after an 80 000-cycle hold and 2^19 cycles at twice the rms in each mode, about 75 million decisions in track | 2 LSB at each corner, in records at the estimate and at twice the rms, 1 LSB at half the rms and 0 LSB without noise. No loss of lock |
+| The same runs on the synthetic tables, spreads 0.694, 1.0 and 1.405 | 2 LSB, no loss of lock |
+| Both gain registers written to 15 in lock, the 104 runs above | Lock fell on the swing 2 to 5 cycles after the write in every run, with 17 to 65 LSB seen |
+| The same 104 runs with the swing rule taken out | 64 to 1023 LSB in each of the 304 whole windows in track after the write |
+
+The limit is thus 8 times the widest settled swing and a quarter of the narrowest window after the write. In the logic bench gains_high_in_lock now drops lock 7 cycles after the write, while loss_of_lock still falls 55 cycles after its disturbance, divider_write 4 cycles after its write, and long_lock_skew keeps lock and a loss count of 0 over its 20 000 cycles. The sign history stays for a loop that swings without moving acc far.
 
 A loss of lock clears lock, raises the loss-of-lock count (saturating at 255) and runs the band search again with fast high. Otherwise lock is cleared only by a start of calibration, by control.enable going low and on release from hold.
 
@@ -238,7 +247,7 @@ A run of 8 equal signs counts as a doubling even when the weight is already at 2
 
 Acquisition after the frequency step, after a loss of lock (through the band search and the step), after a watchdog move and on release from hold starts at the acquisition weight w = 256 with adaptation on from the first decision. The preset start keeps the preset weight, adapt_off and the boost return of 256 decisions, so the transistor loop bench sees the loop it was built for.
 
-The first three rules below were chosen with the edge model and the logic copy on synthetic tables at three spreads, ÷6, ÷8 and ÷10, 12 seeds each, then checked in the logic bench. The frequency step leaves a random phase error of up to half a reference period and a frequency error of up to about 1.5 %, and pulling that phase in from a start at w = 32 took three doublings in a row and switched the boost on in nearly every cold start. The last two were chosen with the model bench's lock run (seeds 1 to 32) on the parameters of the schematic blocks at tt, ss and ff, where the noise walks the settled phase slowly and a settled loop at the estimated noise spends 58 to 61 % of its decisions at w = 1, 29 to 31 % at w = 2, 10 % at w = 4 and 0.7 to 0.8 % at w = 8 (÷8 settled records). With a window at w ≤ 2 and a return counted at w = 1, as first built, the flag came at 1.13 to 2.40 µs over seeds 1 to 4, and at up to 3.24 µs over seeds 1 to 32, 77 of 288 runs later than 1.6 µs.
+The first three rules below were chosen with the edge model and the logic copy on synthetic tables at three spreads, ÷6, ÷8 and ÷10, 12 seeds each, then checked in the logic bench. The frequency step leaves a random phase error of up to half a reference period and a frequency error of up to about 1.5 %, and pulling that phase in from a start at w = 32 took three doublings in a row and switched the boost on in nearly every cold start. The fourth and fifth were chosen with the model bench's lock run (seeds 1 to 32) on the parameters of the schematic blocks at tt, ss and ff, where the noise walks the settled phase slowly and a settled loop at the estimated noise spends 58 to 61 % of its decisions at w = 1, 29 to 31 % at w = 2, 10 % at w = 4 and 0.7 to 0.8 % at w = 8 (÷8 settled records). With a window at w ≤ 2 and a return counted at w = 1, as first built, the flag came at 1.13 to 2.40 µs over seeds 1 to 4, and at up to 3.24 µs over seeds 1 to 32, 77 of 288 runs later than 1.6 µs. The last row is a rule of track, chosen as described under Loss of lock.
 
 | Rule | Reason |
 |---|---|
@@ -247,6 +256,7 @@ The first three rules below were chosen with the edge model and the logic copy o
 | The boost returns after 64 decisions | Lock waits for the return, and 256 decisions at w = 1 alone would take 0.64 µs of the lock budget. At w = 1 the loop is already settled, and 64 equals the lock window. In the model the settled phase error, the phase lock time and the boost after lock were unchanged, and lock was never lost. |
 | The lock window restarts while w is above 4, not above 2 | Restarting at w = 4, a window restarted up to 13 times after the phase had settled (tt, ÷6, seed 2). Restarting above 4, the worst flag over seeds 1 to 32 fell from 3.24 to 1.66 µs with the return at w = 1, and to 1.53 µs with the return below. The 16-edge mean of the phase stayed within 6.0 ps over the 400 cycles after every first rise (324 runs, seeds 1 to 12). It passed 5 ps in 4 of them, all at tt, as the settled loops of those seeds also do later in the run (up to 5.4 ps between cycles 1000 and 4000). A window at w ≤ 8 gave the same worst flag, 1.50 µs over seeds 1 to 4. |
 | In an acquisition at the acquisition weight, decisions at w ≤ 2 count towards the boost's return | 64 decisions at w = 1 took about 110 cycles of a settled loop, and about 75 when w = 2 counts as well. With the window above, the worst flag over seeds 1 to 4 fell from 1.66 to 1.50 µs, and with the window at w ≤ 2 it stayed at 2.01 µs. The boost is then on for 15.6 % of the settled record at tt instead of 19.5 %, and bandwidth and peaking at the estimated noise moved from 14.24 MHz and 1.26 dB to 14.21 MHz and 1.28 dB, at twice the rms from 10.95 MHz and 1.01 dB to 10.29 MHz and 1.14 dB, and at half the rms from 18.62 MHz and 1.31 dB to 18.54 MHz and 1.38 dB. The bias-chain share of the jitter through the measured rejection went from 1.17 to 1.19 ps. The preset start keeps 256 decisions at w = 1, so the transistor loop bench and the kr_boost case see a return of 256 decisions at w = 1. |
+| Track also drops lock when acc's integer part swings by more than 16 LSB within a lock window | The sign history alone dropped lock 366 to 631 cycles after both gain registers were written to 15 in lock, and gains_high_in_lock measured 392 cycles against its 256. No rule on the signs alone fell within 256 cycles without firing in a settled loop at twice the rms, which went up to 287 decisions without a run of four or fewer. The swing of acc was at most 2 LSB over any window of the model bench's settled records at tt, ss, ff and the three spreads, and at least 64 LSB over every whole window after the write. With a limit of 16 LSB, lock fell 2 to 5 cycles after the write in 104 model runs and 7 cycles after it in the logic bench, and never fell in the settled records. |
 
 ## DAC decoder
 
@@ -341,7 +351,7 @@ wootick/logic.py is a bit-exact copy of the logic at reference-cycle granularity
 
 `registers(**fields)` gives the register fields after reset from the straps (names as in the register table, with or without the preset_ prefix). `reset(regs)` gives the state once the release has passed the synchroniser, so the next `rising()` is the first decision. `rising(state, regs, early, div_count, half_count, hold)` is one rising edge, where `early` is the decision sampled on it, `div_count` and `half_count` the divided and half-rate edges counted from the release up to the falling edge before it (modulo 2^12 and 2^4 at least) and `hold` the level of the hold pin. `write(state, regs, address, data)` follows the `rising()` of the edge on which the access phase ends. After `rising()` the state holds what the RTL's registers show after that edge, at the indices DAC_CODE, BAND, FAST, LOCK, WEIGHT_EXP, ACC (fraction units), STATE, ERROR, HOLD_MISS and LOSS_COUNT.
 
-tests/test_logic_copy.py runs the RTL in Icarus (tests/tb/tb_logic_copy.sv) around a small plant of its own, whose frequency follows the band and code and which drives both the divided and the half-rate pulses, with decisions from its phase and a share of them flipped by a seeded generator (10 %, and 3 % in the two sign-history cases). It replays the recorded decisions, edge counts, hold levels and writes through the copy and compares the outputs, the accumulator and the status register on every edge, and it checks that both Gray captures read the number of edges that the bench drove.
+tests/test_logic_copy.py runs the RTL in Icarus (tests/tb/tb_logic_copy.sv) around a small plant of its own, whose frequency follows the band and code and which drives both the divided and the half-rate pulses, with decisions from its phase and a share of them flipped by a seeded generator (10 %, 3 % in the two sign-history cases and 5 % in the long settled one). It replays the recorded decisions, edge counts, hold levels and writes through the copy and compares the outputs, the accumulator and the status register on every edge, and it checks that both Gray captures read the number of edges that the bench drove.
 
 | Case | What it covers |
 |---|---|
@@ -357,6 +367,8 @@ tests/test_logic_copy.py runs the RTL in Icarus (tests/tb/tb_logic_copy.sv) arou
 | Extra divided edges in the first settled window | a false lock, the band search again, lock, then enable low and high with the 80-cycle bias wait |
 | Runs of five equal decisions in track | lock falls on the sign history with exact counts |
 | Runs of four equal decisions in track | lock holds |
+| Both gain registers written to 15 in track | lock falls on the swing of acc within 8 edges |
+| A settled loop of 8000 cycles | lock holds, and acc swings by at most a quarter of the limit over a window |
 
 ## Reset test
 
@@ -375,7 +387,7 @@ tests/test_logic_copy.py runs the RTL in Icarus (tests/tb/tb_logic_copy.sv) arou
 | Step retried in the next band from a result beyond a rail (item 1) | tests/test_logic_copy.py, the logic bench (step_retry) |
 | Result near a rail accepted, rail loaded at band 0 or 7 | tests/test_logic_copy.py, the logic bench |
 | Watchdog on a rail, on the timeout and after a false lock (item 28) | tests/test_logic_copy.py, the logic bench |
-| Loss of lock on the sign history (item 29) | tests/test_logic_copy.py, the logic bench |
+| Loss of lock on the sign history and on the swing of acc (item 29) | tests/test_logic_copy.py, the logic bench |
 | Bias wait after a rising enable (item 30) | tests/test_logic_copy.py, the logic bench |
 | Boost return alongside the lock window (item 32) | the logic bench (kr_boost), lock-flag times in every case |
 | Hold exit and loss of lock on a count error (item 7, case 14) | the logic bench |
