@@ -213,34 +213,34 @@ The built design missed one binding row, the logic bench's 800-cycle lock-flag b
      - A target 0.5 % above band 7's top at ÷10 passed the range check, because its 64-cycle count of divided edges read 64. The step loaded acc = 1023.0 and acquisition ran for ever near w = 128, neither locking nor failing. Band 0's bottom at ÷6 did the same.
      - serious
      - The range check counts half-rate edges. An acquisition whose acc rests on a rail, or that has not locked within 1024 cycles, reruns the step once in the neighbouring band where one exists, and otherwise ends in fail with the error bit.
-     - COVER28
+     - Logic bench cases top_beyond_reach_div10 and bottom_beyond_reach_div6 (fail with the error bit, no lock), top_within_reach_div10 and bottom_within_reach_div6 (lock within 800 cycles), calibration_fail_high and calibration_fail_low. The watchdog's own paths (a rail move, a time-out, then fail) are run in tests/test_logic_copy.py against the RTL in Icarus. At 0.5 % beyond the range the half-rate range check fails the calibration first, so the logic bench does not reach the watchdog.
    * - 29
      - With the gain registers written far above their settled values (ki 13, kr 15, both clamped to 12), the loop held lock with exact 64-cycle counts for 995 cycles while its phase swung by up to 1.1 ns.
      - serious
-     - Track also drops lock on a sign-history criterion chosen with the model, which never fires in the long locked cases.
-     - COVER29
+     - Track drops lock on the sign history, 384 decisions without a run of at most four equal decisions. No sign-history rule both dropped lock within 256 cycles of the write and kept it in settled loops at twice the estimated rms, so track also drops lock when the integer part of acc swings by more than 16 LSB within a lock window (at most 2 LSB in settled loops at every corner and noise scale, at least 64 LSB in every window after the write, in the model with the logic copy).
+     - Logic bench case gains_high_in_lock (lock falls within 256 cycles of ki and kr written to 15), with long_lock_skew, hold_200us and loss_of_lock keeping or losing lock as before, and the model bench's settled records at three noise scales, which fail their rows if the loop leaves track.
    * - 30
      - With calibration shortened, fast fell before the bias had settled (335 ns at tt and 526 ns at ss to 0.1 %). At ss about 2.3 % was left frozen on the filter capacitor and walked the code toward a rail some 60 µs after lock. A restart through enable left about 7 %.
      - serious
      - The bias with its bypass settles to 0.1 % within 200 ns of enable at every corner and at the slow, cold crossing, the bias wait is 80 cycles, and a restart through enable waits it again.
-     - COVER30
+     - Own row bias_settling (at most 200 ns, model bench, every corner) and bias_drift. The slow, cold crossing (140 ns at ss, 0 °C, R +15 %) was run while designing and is not a row. Logic bench case enable_restart, and at least 80 cycles in bias in every cold start.
    * - 31
      - Band decisions of 8 cycles could not resolve an 18 % grid whose bands overlap by ±2.07 %. A target 0.8 % above band 1's top was left in band 1 with a probability of 0.3, and the watchdog's retry put the flag at 2.09 µs.
      - serious
      - Every band decision counts at least 64 expected half-rate edges (22, 16 and 13 cycles at ÷6, ÷8 and ÷10), the last one 32 cycles, at the centre of each overlap.
-     - COVER31
+     - Logic bench band_edge_sweep at ÷8, band_edge_sweep_div6 and band_edge_sweep_div10 on tables with 16.5 % steps, and band_top_target. The osc bench's band_overlap row.
    * - 32
      - The lock budget did not close. With acquisition of 246 to 356 cycles and the 64-cycle window the flag would come at 1.64 to 1.83 µs, and a boost returning after 256 decisions at w = 1 pushed it to 2.15 µs.
      - serious
      - Calibration counts half-rate edges (about 219 cycles in place of 427), and a boost fired in acquisition returns after 64 decisions at w = 1, alongside the lock window.
-     - COVER32
+     - Own row lock_flag (at most 1.6 µs, every seed and mode, model bench at every corner), the lock_time rows, and the lock-flag cycle printed for every logic bench case against its 800-cycle budget.
    * - 33
      - The range needs a ratio of 1.77 between band 7's top at the slowest crossing and band 0's bottom at the fastest, with 3 % margins, against 1.76 built. Once the bands are widened, the divider and the half-rate counter must follow the higher top band.
      - serious
      - Band steps of 14.5 to 16.5 %, a divider that divides up to 1.1 times band 7's top at the fast, hot crossing, and the half-rate counter timed at half that frequency at each Liberty corner.
-     - COVER33
+     - The flow times the half-rate domain at 431 ps against the slow Liberty and 399 ps against the fast (setup_slack). The wider bands, range_high_cold and the divider at the fast, hot crossing are not built yet and stand in signoff/pending.
    * - 34
      - Bandwidth and peaking were shown at half and twice the detector's own noise, but the rms at the detector stayed at 1.50 to 1.61 ps in all three runs, because the oscillator, the chain and the dither set it. Half the real noise could carry the bandwidth toward 20 MHz.
      - serious
      - The oscillator's and the chain's noise are scaled together until the rms at the detector halves and doubles, and bandwidth and peaking are judged at each scale.
-     - COVER34
+     - The bandwidth and peaking rows, printed at the three noise scales at every corner by the model bench.
