@@ -80,7 +80,7 @@ Two commands cover the IP:
 
 ## Design notes
 
-The estimated integrated random jitter at ss, 1.47 ps, is shared as follows (model estimate; `make jitter CORNER=ss` in a clean clone of commit 53544fb printed 1.473 ps from the bench's profile and drew the plot below): the ring's own devices 0.81 ps, the band mirror 0.81 ps, the buffer with its coupling resistors 0.30 ps, the DAC base source 0.29 ps, the reference 0.16 ps, the DAC units 0.14 ps, the detector 0.12 ps and the loop's dither 0.11 ps, with the nbias filter, the LSB sources, the bias core and the bypass below 0.04 ps each. The band mirror is the largest part of the tuning chain (80 to 85 % of its noise at 1 MHz), which is why bias_jitter, the chain's own budget of 0.4 ps, is missed while the jitter row has a margin of 3.5 ps.
+The estimated integrated random jitter at ss, 1.48 ps, is shared as follows (model estimate; `make jitter CORNER=ss` in a fresh clone of commit e798587 printed 1.476 ps from the bench's profile and drew the plot below): the band mirror 0.84 ps, the ring's own devices 0.78 ps, the buffer with its coupling resistors 0.30 ps, the DAC base source 0.30 ps, the loop's dither 0.17 ps, the reference 0.15 ps, the DAC units 0.14 ps and the detector 0.11 ps, with the nbias filter, the LSB sources, the bias core and the bypass below 0.04 ps each. Added in power these shares give 1.25 ps, so about 0.78 ps of the total in quadrature is named by no source yet. The band mirror is the largest part of the tuning chain (80 to 85 % of its noise at 1 MHz), which is why bias_jitter, the chain's own budget of 0.4 ps, is missed while the jitter row has a margin of 3.5 ps.
 
 ![phase noise by source](doc/phase_noise.png)
 
