@@ -176,3 +176,13 @@ The flow took the caller's corner
 ---------------------------------
 
 `make jitter CORNER=ss` and `make loop CORNER=ss` stopped in synthesis on a fresh clone, at `read_liberty` with no file. Both targets build the routed logic first, and make hands its command-line variables to every make below it through MAKEFLAGS, so CORNER=ss overrode the flow's own CORNER = WC. `make test` sets no corner, so CI never saw it. flow/run.sh now starts the flow's make without MAKEFLAGS and without the project's own variables, and tests/test_flow.py runs the flow target under `make CORNER=ss MODE=div6` against a stand-in flow that records how it sees CORNER.
+
+The lock flag waited for the weight on the corners' tables
+----------------------------------------------------------
+
+The first half-rate calibration raised the flag within 1.27 to 1.56 µs on the model's own tables, but on the parameters that the model bench takes from the schematic blocks at tt it came at 1.35 to 2.40 µs, and the noiseless ÷6 run lost lock about 650 cycles into track. With the corners' noise the settled loop spends about 10 % of its decisions at w = 4, so a window that restarted whenever w rose above 2 was restarted up to 13 times after the phase had settled (458 cycles at tt, ÷6, seed 2), and the boost, which fires in settled loops too, needed 64 decisions at w = 1 to return. The noiseless ÷6 loop cycles in runs of 3, 4, 6 and 5 equal decisions within 0.5 ps, so a sign-history rule that waited for a run of one or two took it for a swinging loop. The lock window now restarts only above w = 4, an acquisition's boost returns after 64 decisions at w ≤ 2, and the sign history counts runs of up to four as short. The flag then came within 1.09 to 1.50 µs at tt, ss and ff and every noiseless run kept lock (model bench at each corner on commit ca00a17, and the model with the logic copy on the same parameters).
+
+The sign history dropped lock too late
+--------------------------------------
+
+With ki and kr written to 15 while locked, the loop first cycles in runs of four to six equal decisions for up to 250 decisions and then swings by up to 2.3 ns, and the sign history dropped lock 366 to 631 cycles after the write, against the logic bench's 256. A settled loop at twice the estimated rms at the detector went up to 287 decisions without a short run, so no sign-history limit could both fall in time and keep lock there (104 gain-write runs and 302 million settled decisions in the model with the logic copy). Track now also drops lock when the integer part of acc swings by more than 16 LSB within a lock window, which settled loops never exceed 2 LSB, and lock falls 2 to 5 cycles after the write.
