@@ -133,8 +133,8 @@ CHAIN = ["xbias vdd 0 en fast nbias bias",
          "cwvring vring 0 {wire_block_ff*1f}", "cwfast fast 0 {wire_block_ff*1f}"]
 
 
-OUTPUT_NODES = ("p", "n", "clk_out", "div", "divb", "half", "half_pin", "tree_in")
-OUTPUT_BLOCKS = ("xring.", "xbuffer.", "xdivider.", "xhalfpin.", "xtree.")
+OUTPUT_NODES = ("p", "n", "clk_out", "div", "divb", "half", "tree_in")
+OUTPUT_BLOCKS = ("xring.", "xbuffer.", "xdivider.", "xtree.")
 
 
 def start_state(snapshot, out_path):
@@ -163,8 +163,9 @@ def ring_and_loads(vdd):
             f"vtreesupply vdd_tree 0 {vdd}",
             "xtree clk_out vdd_tree 0 tree_in BUFx12f_ASAP7_75t_L",
             "ctree tree_in 0 5f",
-            "* half-rate clock into the logic's clock root",
-            "xhalfpin half vdd 0 half_pin BUFx8_ASAP7_75t_L",
+            "* half-rate clock into the logic's clock root. the pin is its input capacitance from the kit's",
+            "* liberty, because a kit cell there has no node in the running snapshot and stalled the ff start",
+            "chalfpin half 0 0.88f",
             "cwclk_out clk_out 0 {wire_block_ff*1f}", "cwdiv div 0 {wire_block_ff*1f}",
             "cwdivb divb 0 {wire_block_ff*1f}", "cwhalf half 0 {wire_block_ff*1f}", ""]
 
