@@ -186,3 +186,8 @@ The sign history dropped lock too late
 --------------------------------------
 
 With ki and kr written to 15 while locked, the loop first cycles in runs of four to six equal decisions for up to 250 decisions and then swings by up to 2.3 ns, and the sign history dropped lock 366 to 631 cycles after the write, against the logic bench's 256. A settled loop at twice the estimated rms at the detector went up to 287 decisions without a short run, so no sign-history limit could both fall in time and keep lock there (104 gain-write runs and 302 million settled decisions in the model with the logic copy). Track now also drops lock when the integer part of acc swings by more than 16 LSB within a lock window, which settled loops never exceed 2 LSB, and lock falls 2 to 5 cycles after the write.
+
+The half-rate pin stalled the oscillator start at ff
+----------------------------------------------------
+
+The oscillator decks first loaded the divider's new half output with the logic pin itself, a kit BUFx8. At ff the osc, duty and model benches then stopped on a time step too small some 0.3 to 0.9 ns into their transients (at band 6 code 1023 in the osc bench), on nets of the tuning chain far from the pin, while tt and ss ran (clean-clone CI run of commit 34eb912). The decks start the ring from a running snapshot, and the kit cell's internal nodes had no place in it, so its output fought the initial conditions of the half-rate buffer ahead of it. Without the cell, or without those initial conditions, the failing deck ran. The decks now load half with the pin's input capacitance from the kit's Liberty (0.88 fF) besides its wire, and the transistor loop, which needs no snapshot, keeps the kit cell.
