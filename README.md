@@ -15,55 +15,57 @@ The loop calibrates itself from reset. A start-up sequencer waits for the bias, 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/wootick.toml` in .ci/run on a clean clone of commit 665ef06, with an empty HOME and the shared documents beside it. .ci/run exited 0 with SIGNOFF OPEN in 2127 s of wall time on eight cores: the build, with the logic's flow, took about seven minutes, pytest passed 407 tests, the spec rows ended OPEN with 24 of 27 items met in 1064 s, and the faults took 612 s, with both circuit faults and the layout fault caught and the logic fault pending. Rows marked schematic come from transistor benches with estimated wire loads and no extracted layout. Rows marked model come from the edge-by-edge model, whose parameters the model bench measures on the schematic blocks at the same corner in the same run. The flow's rows come from the routed logic with its extracted parasitics. Rows that are not met are listed in signoff/pending, which CI prints, and doc/datasheet.md holds the same run's figures by row with their margins.
+Every figure below comes from `signoff run signoff/wootick.toml` in .ci/run on a clean clone of commit 7b40056, with an empty HOME and the shared documents beside it. .ci/run exited 0 with SIGNOFF OPEN in about 55 minutes of wall time on eight cores: pytest passed 438 tests, the spec rows ended OPEN with 27 of 29 items met, and the four planted faults each moved their row (the bias fault's lock_time to 10 µs, the run's length, the driver fault's duty to 43 to 44 %, the Gray-capture fault's logic_failures to 17 and the pin-layer fault's route_violations to 1), read from the fault runs' own logs while signoff was still finishing them. Rows marked schematic come from transistor benches with estimated wire loads and no extracted layout. Rows marked model come from the edge-by-edge model, whose parameters the model bench measures on the schematic blocks at the same corner in the same run. The flow's rows come from the routed logic with its extracted parasitics. Rows that are not met are listed in signoff/pending, which CI prints, and doc/datasheet.md holds the same run's figures by row with their margins.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
 | range_low | at most 2.4 GHz | 1.360 | 1.495 | 1.397 | schematic, osc | met |
-| range_high | at least 4.0 GHz | 4.292 | 4.212 | 4.559 | schematic, osc | met |
-| band_overlap | at least 10 % | 36.4 to 40.5 | 40.1 to 41.7 | 35.7 to 40.5 | schematic, osc | met |
-| fine_step | at most 1.5 MHz, worst of nominal and 16 seeds | 0.948 | 0.808 | 0.981 | schematic, osc | met |
-| msb_monotonic | at least 0 MHz, worst of nominal and 16 seeds | 0.187 | 0.237 | 0.175 | schematic, osc | met |
-| duty | 50 ± 3 %, nominal and 16 seeds | 48.98 to 50.65 | 48.93 to 50.85 | 48.93 to 50.46 | schematic, duty | met |
-| range_high_cold (own) | at least 4.0 GHz at 0 °C, R +15 % | 3.599 | 3.621 | 3.530 | schematic, osc_range | missed |
+| range_high | at least 4.0 GHz | 4.288 | 4.211 | 4.560 | schematic, osc | met |
+| band_overlap | at least 10 % | 36.2 to 40.2 | 40.2 to 41.7 | 35.4 to 40.4 | schematic, osc | met |
+| fine_step | at most 1.5 MHz, worst of nominal and 16 seeds | 0.885 | 0.778 | 0.926 | schematic, osc | met |
+| msb_monotonic | at least 0 MHz, worst of nominal and 16 seeds | 0.152 | 0.211 | 0.134 | schematic, osc | met |
+| duty | 50 ± 3 %, nominal and 16 seeds | 49.09 to 50.62 | 49.10 to 50.95 | 49.04 to 50.46 | schematic, duty | met |
+| range_high_cold (own) | at least 4.0 GHz at 0 °C, R +15 % | 3.598 | 3.621 | 3.522 | schematic, osc_range | missed |
 | range_low_hot (own) | at most 2.4 GHz at 105 °C, R -15 % | 2.000 | 1.926 | 2.010 | schematic, osc_range | met |
-| lock_time | at most 2.0 µs, worst of 4 seeds, ÷8 | 1.270 | 1.388 | 1.200 | model | met |
-| lock_time_div6 (own) | at most 2.0 µs, ÷6 | 1.450 | 1.873 | 1.333 | model | met |
-| lock_time_div10 (own) | at most 2.0 µs, ÷10 | 1.583 | 1.598 | 1.570 | model | met |
-| bandwidth | 5 to 20 MHz, at half, one and twice σ | 13.79 to 13.94 | 13.40 to 13.83 | 13.80 to 13.95 | model | met |
-| peaking | at most 2.5 dB | 1.30 | 1.33 | 1.32 | model | met |
-| jitter | at most 5.0 ps, estimated, 10 kHz to 200 MHz | 1.58 | 1.47 | 1.49 | model, estimated | met |
-| bias_jitter (own) | at most 0.4 ps, estimated | 1.04 | 0.88 | 0.94 | model, estimated | missed, out of reach |
-| bias_drift (own) | at most 1/128 LSB a cycle | 0.00027 | 0.00040 | 0.00020 | schematic, model bench | met |
+| lock_time | at most 2.0 µs, worst of 4 seeds, ÷8 | 1.042 | 1.130 | 1.040 | model | met |
+| lock_time_div6 (own) | at most 2.0 µs, ÷6 | 1.025 | 1.012 | 0.940 | model | met |
+| lock_time_div10 (own) | at most 2.0 µs, ÷10 | 1.222 | 1.198 | 1.090 | model | met |
+| lock_flag (own) | at most 1.6 µs, every seed at ÷6, ÷8 and ÷10 | 1.510 | 1.475 | 1.475 | model | met |
+| bandwidth | 5 to 20 MHz, at half, once and twice the rms at the detector | 10.31 to 18.66 | 10.06 to 17.85 | 10.31 to 18.17 | model | met |
+| peaking | at most 2.5 dB, at the same three noise scales | 1.36 | 1.36 | 1.30 | model | met |
+| jitter | at most 5.0 ps, estimated, 10 kHz to 200 MHz | 1.73 | 1.45 | 1.55 | model, estimated | met |
+| bias_jitter (own) | at most 0.4 ps, estimated | 1.19 | 0.88 | 0.99 | model, estimated | missed, out of reach |
+| bias_settling (own) | at most 200 ns, fast high, to 0.1 % | 93 | 139 | 61 | schematic, model bench | met |
+| bias_drift (own) | at most 1/128 LSB a cycle | 0.00031 | 0.00043 | 0.00027 | schematic, model bench | met |
 | lock_typical, lock_corners | locked = 1 | 1 | 1 | 1 | schematic, loop | met |
-| spur | at most -32 dBc | -81.6 | -65.7 | -66.4 | schematic, loop | met |
-| agreement | at most 20 % | 5.2 | 4.6 | 1.3 | loop against the model | met |
-| power | at most 32 mW at tt | 3.10 | (3.20) | (3.48) | schematic, loop, with the routed logic's power from OpenSTA | met |
-| logic_failures | 0 | 5 | | | model and RTL, logic | missed |
-| logic_cases | at least 8 | 18 | | | logic | met |
-| logic_reset | 0 unknown outputs | 0 | | | RTL, Icarus | met |
-| setup_slack | at least 0 ns, slow and fast Liberty, 5 % derate | 0.324 | | | routed layout, flow | met |
-| hold_slack | at least 0 ns, slow and fast Liberty, 5 % derate | 0.015 | | | routed layout, flow | met |
-| route_violations | 0 | 0 | | | routed layout, flow | met |
+| spur | at most -32 dBc | -80.9 | -70.2 | -73.8 | schematic, loop | met |
+| agreement | at most 20 % | 4.3 | 3.5 | 3.3 | loop against the model | met |
+| power | at most 32 mW at tt | 4.05 |  |  | schematic, loop, with the routed logic's power from OpenSTA | met |
+| logic_failures | 0 | 0 |  |  | model and RTL, logic | met |
+| logic_cases | at least 8 | 26 |  |  | logic | met |
+| logic_reset | 0 unknown outputs | 0 |  |  | RTL, Icarus | met |
+| setup_slack | at least 0 ns, slow and fast Liberty, 5 % derate | 0.238 |  |  | routed layout, flow | met |
+| hold_slack | at least 0 ns, slow and fast Liberty, 5 % derate | 0.016 |  |  | routed layout, flow | met |
+| route_violations | 0 | 0 |  |  | routed layout, flow | met |
 
-The power row holds tt only, so the ss and ff values are given for reference. The flow runs once and times its own Liberty corners, so its rows stand at tt. The stretch rows were printed: lock time 1.18 to 1.39 µs missed the 1 µs stretch, and the estimated jitter of 1.47 to 1.58 ps met the 4.0 ps stretch. bias_jitter is recorded as out of reach by three attempts (doc/attempts). The planted logic fault stays pending while logic_failures fails, and the faults are described under Benches.
+The power row holds tt only. The flow runs once and times its own Liberty corners, so its rows stand at tt. The stretch rows were printed: lock_time missed the 1 µs stretch and jitter met the 4.0 ps stretch. bias_jitter is recorded as out of reach by three attempts (doc/attempts), and range_high_cold stays pending for the wider bands. Bandwidth and peaking are printed at three noise scales a corner, and lock_flag for four seeds at each of ÷6, ÷8 and ÷10.
 
 Other figures from the same run:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Transistor loop preset, band and code | 5, 778 | 5, 610 | 5, 527 |
-| Worst phase error over the last 16 of 72 cycles (schematic, loop) | 1.46 ps | 2.92 ps | 3.08 ps |
+| Transistor loop preset, band and code | 5, 779 | 5, 609 | 5, 528 |
+| Worst phase error over the last 16 of 72 cycles (schematic, loop) | 1.97 ps | 3.39 ps | 2.81 ps |
 | Output duty cycle over the locked window (schematic, loop) | 49.98 % | 50.14 % | 49.87 % |
-| Supply power of bias, band mirror, DAC with ring, buffer, divider and detector (schematic, loop) | 0.266, 0.564, 1.841, 0.024, 0.008, 0.003 mW | 0.278, 0.596, 1.903, 0.020, 0.007, 0.003 mW | 0.302, 0.637, 2.099, 0.031, 0.009, 0.004 mW |
-| Logic power at 400 MHz (routed, OpenSTA, typical Liberty) | 0.398 mW | | |
-| Worst setup and hold slack at the slow Liberty corner (routed, flow) | 0.324 ns, 0.041 ns | | |
-| Worst setup and hold slack at the fast Liberty corner (routed, flow) | 0.737 ns, 0.015 ns | | |
+| Supply power of bias, band mirror, DAC with ring, buffer, divider and detector (schematic, loop) | 0.270, 0.564, 1.841, 0.024, 0.010, 0.004 mW | 0.279, 0.596, 1.903, 0.020, 0.009, 0.003 mW | 0.309, 0.637, 2.098, 0.031, 0.012, 0.004 mW |
+| Logic power, reference at 400 MHz and half-rate clock at 1.6 GHz (routed, OpenSTA, typical Liberty) | 1.336 mW | | |
+| Worst setup and hold slack at the slow Liberty corner (routed, flow) | 0.238 ns, 0.039 ns | | |
+| Worst setup and hold slack at the fast Liberty corner (routed, flow) | 0.300 ns, 0.016 ns | | |
 | Detector's static phase offset, divided edge after reference at the pins (schematic, model bench) | 2.87 ps | 4.28 ps | 1.71 ps |
 | Detector input-referred noise, estimated from .noise (schematic, model bench) | 39 fs | 91 fs | 36 fs |
-| Chain current noise into vring at 1 MHz, estimated from .noise | 54.8 pA/√Hz | 51.0 pA/√Hz | 56.2 pA/√Hz |
-| Bias settling with fast high, to 0.1 % | 335 ns | 526 ns | 209 ns |
-| Lock flag held from, worst of 4 seeds at ÷8 (model) | 2.19 µs | 1.94 µs | 1.94 µs |
+| Chain current noise into vring at 1 MHz, estimated from .noise | 54.8 pA/√Hz | 51.0 pA/√Hz | 56.3 pA/√Hz |
+| Bias settling with fast high, to 0.1 % (schematic, model bench) | 93 ns | 139 ns | 61 ns |
+| Lock flag held from, worst of 4 seeds at ÷8 (model) | 1.51 µs | 1.30 µs | 1.42 µs |
 
 The detector's static phase offset is where the loop settles: the divided edge trails the reference by that much at the detector's pins. It was 22.7, 30.0 and 18.2 ps at tt, ss and ff before div and divb got a buffer matched to the detector's clock path and the latch's sampling delay, and it is now 1.7 to 4.3 ps, a spread of 2.6 ps. The buffer raised the detector's estimated noise to 36 to 91 fs, which stays far below the reference's 0.3 ps.
 
@@ -151,12 +153,12 @@ The flow bench times the routed netlist with its extracted parasitics in OpenSTA
 
 | Bench | Cells | Rows | CPU in the CI run |
 |---|---|---|---|
-| osc | bias band dac ring buffer divider | range_low, range_high, band_overlap, fine_step, msb_monotonic, over 16 mismatch seeds | 122, 131 and 139 s at tt, ss and ff |
+| osc | bias band dac ring buffer divider | range_low, range_high, band_overlap, fine_step, msb_monotonic, over 16 mismatch seeds | 150, 181 and 166 s at tt, ss and ff |
 | osc_range | the same | range_high_cold, range_low_hot | 17 to 24 s a run, six runs |
-| duty | the same | duty, nominal and 16 mismatch seeds | 115, 112 and 118 s |
-| model | every block | lock_time (÷6, ÷8, ÷10), lock_flag, bandwidth and peaking at three noise scales, jitter, bias_jitter, bias_settling, bias_drift | 399, 397 and 385 s |
-| loop | every block | lock_typical, lock_corners, spur, agreement, power | 924, 896 and 941 s |
-| logic | none (no corners) | logic_failures, logic_cases, logic_reset, 26 cases | 27 s once |
+| duty | the same | duty, nominal and 16 mismatch seeds | 138, 136 and 144 s |
+| model | every block | lock_time (÷6, ÷8, ÷10), lock_flag, bandwidth and peaking at three noise scales, jitter, bias_jitter, bias_settling, bias_drift | 493, 530 and 566 s |
+| loop | every block | lock_typical, lock_corners, spur, agreement, power | 1818, 1730 and 1868 s |
+| logic | none (no corners) | logic_failures, logic_cases, logic_reset, 26 cases | 50 s once |
 | flow | none (no corners) | setup_slack, hold_slack, route_violations | a few seconds of timing on build/flow, whose flow took about seven minutes of the build on eight cores |
 
 The faults rerun their benches after the spec rows: the model bench with the bias fault took 335, 264 and 344 s at tt, ss and ff, the duty bench with the driver fault 82, 114 and 91 s, and the flow bench under the layout fault ran the flow on four cores in about 590 s of wall time, in the same run. The osc bench's bias at band 0 and one direct check of the DAC at ff once spent about two minutes each in ngspice's transient fallback of the operating point, which failed, before a looser tolerance converged. The operating points now start from the nearest band or from the band's all-off and all-on points where ngspice cannot find them from scratch, with the transient fallback off, and every printed figure is unchanged.
