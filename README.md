@@ -15,7 +15,7 @@ The loop calibrates itself from reset. A start-up sequencer waits for the bias, 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/wootick.toml` in .ci/run on a clean clone of commit 7b40056, with an empty HOME and the shared documents beside it. That run was still finishing its faults after 55 minutes of wall time on eight cores, so its exit and verdict line are not recorded here: pytest passed 438 tests, the spec rows ended OPEN with 27 of 29 items met, and the four planted faults each moved their row (the bias fault's lock_time to 10 µs, the run's length, the driver fault's duty to 43 to 44 %, the Gray-capture fault's logic_failures to 17 and the pin-layer fault's route_violations to 1), read from the fault runs' own logs while signoff was still finishing them. Rows marked schematic come from transistor benches with estimated wire loads and no extracted layout. Rows marked model come from the edge-by-edge model, whose parameters the model bench measures on the schematic blocks at the same corner in the same run. The flow's rows come from the routed logic with its extracted parasitics. Rows that are not met are listed in signoff/pending, which CI prints, and doc/datasheet.md holds the same run's figures by row with their margins.
+Every figure below comes from `signoff run signoff/wootick.toml` in .ci/run on a clean clone of commit 7b40056, with an empty HOME and the shared documents beside it. .ci/run exited 0 with SIGNOFF OPEN in 3444 s of wall time on eight cores, with the faults 4 of 4 in 905 s: pytest passed 438 tests, the spec rows ended OPEN with 27 of 29 items met, and the four planted faults each moved their row (the bias fault's lock_time to 10 µs, the run's length, the driver fault's duty to 43 to 44 %, the Gray-capture fault's logic_failures to 17 and the pin-layer fault's route_violations to 1). Rows marked schematic come from transistor benches with estimated wire loads and no extracted layout. Rows marked model come from the edge-by-edge model, whose parameters the model bench measures on the schematic blocks at the same corner in the same run. The flow's rows come from the routed logic with its extracted parasitics. Rows that are not met are listed in signoff/pending, which CI prints, and doc/datasheet.md holds the same run's figures by row with their margins.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
