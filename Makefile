@@ -74,6 +74,11 @@ crossings: all
 wire2x: all
 	$(PY) -m wootick.sweep wire2x --out build/wire2x --jobs $(JOBS)
 
+# the transistor loop at divide by 6 and 10 at every corner, and at divide by 8 across a unit switching point
+.PHONY: modes
+modes: all
+	$(PY) -m wootick.sweep modes --out build/modes --jobs $(JOBS)
+
 pytest: venv
 	$(PY) -m pytest -q tests
 

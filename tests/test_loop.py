@@ -238,3 +238,30 @@ def test_deck_feeds_the_cosim_input_vector_in_order(tmp_path, monkeypatch):
     assert [net.removesuffix("_d") for net in fed[:len(head)]] == head == loop.INPUTS
     bridge = re.search(r"ainputs \[([^]]*)\] \[([^]]*)\] bridge_in", text)
     assert dict(zip(bridge[1].split(), bridge[2].split()))["half"] == "half_d"
+
+
+def test_the_mode_comes_from_the_ratio_parameter(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_RATIO", raising=False)
+    assert loop.mode_ratio() == 8
+    monkeypatch.setenv("SIGNOFF_RATIO", "10.0")
+    assert loop.mode_ratio() == 10
+    assert loop.Mode(10).f_target == pytest.approx(4.0e9)
+    assert loop.Mode(10).select == 2 and loop.Mode(6).select == 0
+    for wrong in ("7", "six"):
+        monkeypatch.setenv("SIGNOFF_RATIO", wrong)
+        with pytest.raises(loop.BenchError):
+            loop.mode_ratio()
+
+
+def test_the_first_band_tried_follows_the_target():
+    assert loop.Mode(8).first_band == loop.FIRST_BAND
+    assert loop.Mode(6).first_band < loop.FIRST_BAND < loop.Mode(10).first_band <= 7
+
+
+def test_a_moved_reference_keeps_the_model_in_its_own_units():
+    params = loop.model_params(5, 779, 3.2e9 * 1.002, 0.6e6 * 1.002, 22e-12)
+    moved = loop.Mode(8, 400e6 * 1.002)
+    assert moved.t_ref == pytest.approx(2.5e-9 / 1.002)
+    record = loop.model_slew(loop.model_params(5, 779, 3.2e9, 0.6e6, 22e-12), 5, 779, 40e-12, 20)
+    assert record.error[0] == pytest.approx(40e-12, abs=1e-12)
+    assert params.frequency_table()[5, 779] == pytest.approx(3.2e9 * 1.002)

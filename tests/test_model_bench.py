@@ -162,3 +162,25 @@ def test_unsettled_seed_prints_the_flag_bound(monkeypatch, capsys):
     model_bench.lock_figures(model.synthetic_params(1.0))
     values = flag_figures(capsys.readouterr().out)
     assert values == [model_bench.LOCK_CYCLES * model.T_REF * 1e6] * (3 * len(model_bench.LOCK_SEEDS))
+
+
+def test_quantization_of_a_gaussian_error_follows_bussgang():
+    from types import SimpleNamespace
+    sigma = 1.5e-12
+    error = np.random.default_rng(3).normal(0, sigma, 1 << 16)
+    record = SimpleNamespace(error=error, early=(error > 0).astype(float))
+    frequency, density, slope = model_bench.quantization_density(record, 0.4, model_bench.KR)
+    assert slope == pytest.approx(math.sqrt(2 / math.pi) / sigma, rel=0.02)
+    assert np.all(np.isfinite(density)) and np.all(density >= 0)
+
+    # inside the loop's band the transfer is near one, so the density is the white (pi/2 - 1) sigma^2
+    low = frequency < 1e6
+    white = 2 * (math.pi / 2 - 1) * sigma ** 2 / model.F_REF
+    assert np.mean(density[low]) == pytest.approx(white, rel=0.15)
+
+
+def test_decisions_that_ignore_the_error_are_refused():
+    from types import SimpleNamespace
+    record = SimpleNamespace(error=np.zeros(1024), early=np.ones(1024))
+    with pytest.raises(model_bench.BenchError):
+        model_bench.quantization_density(record, 0.4, model_bench.KR)

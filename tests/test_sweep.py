@@ -171,7 +171,7 @@ def test_a_run_that_stops_short_is_failed(tmp_path, monkeypatch, body):
     run = sweep.Run("short", "osc_range", "tt", {}, tmp_path / "short", tmp_path / "short.log")
     sweep.execute(run, 1)
     assert run.failed and run.log.is_file()
-    assert str(run.log) in "\n".join(sweep.failed_list([run]))
+    assert f"(log {sweep.shown(run.log)})" in "\n".join(sweep.failed_list([run]))
     assert sweep.verdict(row(low=4.0), run).status == "failed"
 
 
@@ -210,3 +210,54 @@ def test_tuning_curve_adds_every_step_from_code_0():
     assert curve[8] == pytest.approx(2.0e9 + 8 * 1e-7 * 2e12)
     assert curve[1023] == pytest.approx(2.0e9 + 1023 * 1e-7 * 2e12)
     assert len([one for one in rows if one[2] == "point"]) == 2
+
+
+# modes
+
+def mode_run(tmp_path, name, text, at=None):
+    run = sweep.Run(name, "loop", "tt", dict(at or {}), tmp_path / name, tmp_path / f"{name}.log", name)
+    folder = run.folder / "spec" / "loop" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+    run.points.append(sweep.Point("tt", {}, folder, values=sweep.read_values(text)))
+    return run
+
+
+LOCKED = "locked = 1\nworst_phase_ps = 3.2\nspur_dbc = -70.5\nduty_pct = 49.1\npower_mw = 4.1\ncpu_s = 1500\n"
+
+
+def test_a_locked_mode_gives_its_figures(tmp_path):
+    values, fault = sweep.mode_values(mode_run(tmp_path, "div6_tt", LOCKED, {"ratio": 6}))
+    assert fault == ""
+    assert values["spur_dbc"] == -70.5
+
+
+def test_a_mode_missing_a_figure_is_failed(tmp_path):
+    values, fault = sweep.mode_values(mode_run(tmp_path, "div6_tt", LOCKED.replace("spur_dbc", "spur")))
+    assert "spur_dbc" in fault
+
+
+def test_a_mode_printing_a_figure_twice_is_failed(tmp_path):
+    values, fault = sweep.mode_values(mode_run(tmp_path, "div6_tt", LOCKED + "locked = 0\n"))
+    assert "locked printed 2 times" in fault
+
+
+def test_the_modes_table_names_runs_by_the_project_folder(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweep, "ROOT", tmp_path)
+    runs = [mode_run(tmp_path, "div10_tt", LOCKED, {"ratio": 10}),
+            mode_run(tmp_path, "div8_tt_switching", LOCKED + "reference_shift_pct = -0.21\nswitch_passes = 5\n",
+                     {"switching": 1})]
+    runs.append(sweep.Run("div6_ss", "loop", "ss", {"ratio": 6}, tmp_path / "div6_ss", tmp_path / "div6_ss.log",
+                          fault="timed out after 50 min"))
+    text = sweep.modes_text(runs, tmp_path, "make modes", 3000, 6)
+    assert str(tmp_path) not in text
+    assert "divide by 10" in text and "divide by 8, switching point" in text
+    assert "-0.210 %" in text and "5 times" in text
+    assert "div6_ss: timed out after 50 min" in text
+    assert "50 min of wall time at 6 runs" in text
+
+
+def test_a_folder_outside_the_project_shows_its_name_alone(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweep, "ROOT", tmp_path / "project")
+    assert sweep.shown(tmp_path / "elsewhere" / "run1") == "run1"
+    assert sweep.shown(tmp_path / "project" / "build" / "run1") == "build/run1"

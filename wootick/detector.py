@@ -55,12 +55,12 @@ class Noise:
     buffer_sigma: float
 
 
-def reference_source(vdd, rising):
+def reference_source(vdd, rising, frequency=F_REF):
     """A sine through the kit buffer, rising through vdd/2 at the given time and every period from it.
 
     A sine has no breakpoints, which a pulse's edges gave ngspice to trip on (timestep too small)."""
-    phase = -360 * ((rising / T_REF) % 1)
-    return f"vrefsource ref_source 0 sin({vdd / 2} {vdd / 2} {F_REF:.6e} 0 0 {phase:.6f})"
+    phase = -360 * ((rising * frequency) % 1)
+    return f"vrefsource ref_source 0 sin({vdd / 2} {vdd / 2} {frequency:.6e} 0 0 {phase:.6f})"
 
 
 def _kit():

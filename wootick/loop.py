@@ -4,9 +4,12 @@ Run under signoff (command bench), which sets SIGNOFF_HEADER, SIGNOFF_NETLIST, S
 """
 
 import hashlib
+import math
+import os
 import re
 import resource
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -42,6 +45,38 @@ MIN_SLEW_CYCLES = 4
 PROPORTIONAL_CODES = 1 << (KR_EXPONENT + WEIGHT_EXPONENT - 8)
 BAND_RATIO = 1.16
 
+SELECTS = {6: 0, 8: 1, 10: 2}
+# the switching-point run moves the reference so the loop settles between these two lsb fields
+SWITCH_BELOW, SWITCH_ABOVE = 7, 8
+SWITCH_SHIFT_LIMIT = 0.01
+
+
+@dataclass(frozen=True)
+class Mode:
+    ratio: int = RATIO
+    f_ref: float = F_REF
+
+    @property
+    def t_ref(self):
+        return 1 / self.f_ref
+
+    @property
+    def f_target(self):
+        return self.ratio * self.f_ref
+
+    @property
+    def select(self):
+        return SELECTS[self.ratio]
+
+    @property
+    def first_band(self):
+        """The band that the nominal 16 % grid puts the target in, counted from band 5 at 3.2 GHz."""
+        guess = FIRST_BAND + round(math.log(self.ratio * F_REF / F_TARGET) / math.log(BAND_RATIO))
+        return min(max(guess, 0), 7)
+
+
+NOMINAL = Mode()
+
 T_BITS = [f"t{index}" for index in range(30, -1, -1)]
 L_BITS = [f"l{index}" for index in range(4, -1, -1)]
 G_BITS = [f"g{index}" for index in range(7, 0, -1)]
@@ -65,13 +100,13 @@ def decode(band, code, select=DIVIDE_SELECT):
     return tuning.decode(band, code, select) | {"fast": 1}
 
 
-def preset_bits(band, code):
+def preset_bits(band, code, select=DIVIDE_SELECT):
     fields = [(1, 1), (band, 3), (code, 10), (WEIGHT_EXPONENT, 4), (ADAPT_OFF_CYCLES, 8), (KI_EXPONENT, 4), (KR_EXPONENT, 4),
-              (DIVIDE_SELECT, 2)]
+              (select, 2)]
     return [(value >> bit) & 1 for value, width in fields for bit in range(width - 1, -1, -1)]
 
 
-def deck(env, folder, name, band, code, stop, ref_start=None, release=None, start=None, snapshot=False):
+def deck(env, folder, name, band, code, stop, ref_start=None, release=None, start=None, snapshot=False, mode=NOMINAL):
     """The whole loop: transistor blocks from the netlist, the logic through d_cosim, the reference through a kit buffer."""
     kit = ROOT / "build/kit/asap7sc7p5t_28_L_cdl.sp"
     library = ROOT / "build/cosim/wootick_cosim.so"
@@ -79,7 +114,7 @@ def deck(env, folder, name, band, code, stop, ref_start=None, release=None, star
         if not needed.exists():
             raise BenchError(f"{needed} is missing; run make")
     vdd = float(env["SIGNOFF_VDD"])
-    presets = preset_bits(band, code)
+    presets = preset_bits(band, code, mode.select)
     lines = [f"* wootick loop, {name}",
              f".include {env['SIGNOFF_HEADER']}",
              f".include {env['SIGNOFF_NETLIST']}",
@@ -98,7 +133,7 @@ def deck(env, folder, name, band, code, stop, ref_start=None, release=None, star
     if ref_start is None:
         lines.append("vrefsource ref_source 0 0")
     else:
-        lines.append(reference_source(vdd, ref_start))
+        lines.append(reference_source(vdd, ref_start, mode.f_ref))
     lines += ["xrefbuffer ref_source vdd_ref 0 ref BUFx2_ASAP7_75t_L", "",
               "* clock-tree root on the output",
               "xtree clk_out vdd_tree 0 tree_in BUFx12f_ASAP7_75t_L",
@@ -127,7 +162,7 @@ def deck(env, folder, name, band, code, stop, ref_start=None, release=None, star
     lines.append("+ [" + " ".join(f"{net}_d" for net in OUTPUTS) + "] logic")
     # d_cosim gives no output at the operating point, so until 50 ps the bridges show the decoded preset
     lines += [f"vrun run 0 pwl(0 0 50p 0 51p {vdd})", "arun [run] [run_d] bridge_in", "arun_n run_d run_n_d gate_not"]
-    for net, level in decode(band, code).items():
+    for net, level in decode(band, code, mode.select).items():
         gate = f"[{net}_d run_n_d] {net}_x gate_or" if level else f"[{net}_d run_d] {net}_x gate_and"
         lines.append(f"ainit_{net} {gate}")
     held = [f"{net}_x" if net in CONTROLS else f"{net}_d" for net in OUTPUTS]
@@ -183,34 +218,34 @@ def start_state(folder):
     return path
 
 
-def settle(env, folder, band):
+def settle(env, folder, band, mode=NOMINAL):
     """A long run at mid code from the operating point; gives the settled frequency and the start state."""
     vdd = float(env["SIGNOFF_VDD"])
-    wave = simulate(env, folder, f"settle_b{band}", band, 512, SETTLE_STOP, snapshot=True)
+    wave = simulate(env, folder, f"settle_b{band}", band, 512, SETTLE_STOP, snapshot=True, mode=mode)
     return clock_frequency(wave, vdd, SETTLE_STOP - 8e-9), start_state(folder)
 
 
-def band_points(env, folder, band, start):
+def band_points(env, folder, band, start, mode=NOMINAL):
     vdd = float(env["SIGNOFF_VDD"])
     points = {}
     for code in (256, 768):
-        wave = simulate(env, folder, f"point_b{band}_c{code}", band, code, POINT_STOP, start=start)
+        wave = simulate(env, folder, f"point_b{band}_c{code}", band, code, POINT_STOP, start=start, mode=mode)
         points[code] = clock_frequency(wave, vdd, 1e-9)
     print(f"oscillator points band {band}: code 256 {points[256] / 1e9:.4f} GHz, code 768 {points[768] / 1e9:.4f} GHz")
     slope = (points[768] - points[256]) / 512
-    return 256 + (F_TARGET - points[256]) / slope, slope
+    return 256 + (mode.f_target - points[256]) / slope, slope
 
 
-def choose_preset(env, folder):
+def choose_preset(env, folder, mode=NOMINAL):
     """Walks the bands from band 5 until the target lies well inside one, from two points in each band tried.
 
     No band step is assumed, since the measured steps differ by band and corner."""
-    band = FIRST_BAND
+    band = mode.first_band
     tried = {}
     for _ in range(BAND_TRIES):
-        f_mid, start = settle(env, folder, band)
+        f_mid, start = settle(env, folder, band, mode)
         print(f"settled band {band} code 512: {f_mid / 1e9:.4f} GHz")
-        code, slope = band_points(env, folder, band, start)
+        code, slope = band_points(env, folder, band, start, mode)
         tried[band] = code
         if 64 <= code <= 960:
             return band, int(round(code)), slope, start
@@ -218,21 +253,21 @@ def choose_preset(env, folder):
         if not 0 <= band + step <= 7 or band + step in tried:
             break
         band += step
-    raise BenchError(f"3.2 GHz lies inside no band tried: codes {', '.join(f'band {b} {c:.0f}' for b, c in tried.items())}")
+    raise BenchError(f"{mode.f_target / 1e9:.2f} GHz lies inside no band tried: codes {', '.join(f'band {b} {c:.0f}' for b, c in tried.items())}")
 
 
-def analyse(wave, vdd, start_edge):
+def analyse(wave, vdd, start_edge, t_ref=T_REF):
     t = wave["time"]
     ref = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")
-    ref = ref[ref >= start_edge - T_REF / 4]
+    ref = ref[ref >= start_edge - t_ref / 4]
     div = measure.crossings(t, wave["v(div)"], vdd / 2, "rise")
     out = measure.crossings(t, wave["v(clk_out)"], vdd / 2, "rise")
     errors = np.asarray(measure.phase_errors(ref, div)) * 1e12
     counts = []
     for first, last in zip(ref[:-1], ref[1:]):
-        in_cycle = div[(div >= first - T_REF / 2) & (div < last - T_REF / 2)]
+        in_cycle = div[(div >= first - t_ref / 2) & (div < last - t_ref / 2)]
         counts.append(len(in_cycle))
-    fast = np.asarray(measure.edge_counts(out, div[div > ref[0] - T_REF / 2]))
+    fast = np.asarray(measure.edge_counts(out, div[div > ref[0] - t_ref / 2]))
     return ref, div, out, errors, np.asarray(counts), fast
 
 
@@ -336,25 +371,29 @@ def model_params(band, code, f_free, hz_per_code, offset):
                         bias_noise=None, bias_settling_s=0.0)
 
 
-def model_slew(params, band, code, start, cycles):
+def model_slew(params, band, code, start, cycles, ratio=RATIO):
     """The model loop with the logic copy preset as the transistor loop, from start (s) at the edge before the
-    logic's first decision."""
+    logic's first decision.
+
+    The model's reference is 400 MHz, so a run whose reference is moved comes with its frequencies scaled to it."""
     regs = logic.registers(skip=1, band=band, code=code, weight=WEIGHT_EXPONENT, adapt_off=ADAPT_OFF_CYCLES,
-                           ki=KI_EXPONENT, kr=KR_EXPONENT, div_sel=DIVIDE_SELECT)
-    record = model.run(params, regs, cycles, seed=1, ratio=RATIO, cold=False, start_phase_s=start, logic=logic)
+                           ki=KI_EXPONENT, kr=KR_EXPONENT, div_sel=SELECTS[ratio])
+    record = model.run(params, regs, cycles, seed=1, ratio=ratio, cold=False, start_phase_s=start, logic=logic)
     if np.any(record.band != band):
         raise BenchError(f"the model left band {band}")
 
     # a sign slip between the model and the bench would give a mirrored slew, so the first edge is checked
-    drift = T_REF * (1 - F_TARGET / params.frequency_table()[band, code])
+    drift = T_REF * (1 - ratio * F_REF / params.frequency_table()[band, code])
     if abs(record.error[0] - (start - drift)) > 1e-12:
         raise BenchError(f"the model starts at {record.error[0] * 1e12:.2f} ps where {start * 1e12:.2f} ps was set")
     return record
 
 
-def agreement(errors, words, band, code, f_free, hz_per_code, offset):
+def agreement(errors, words, band, code, f_free, hz_per_code, offset, mode=NOMINAL):
     """Prints the model's slew from the transistor run's own start, tuning line and detector offset, and the
     step figure that compares them."""
+    scale = F_REF / mode.f_ref
+    f_free, hz_per_code = f_free * scale, hz_per_code * scale
     changed = np.flatnonzero(words["dac"] != code)
     if not changed.size or changed[0] != FIRST_DECISION:
         raise BenchError(f"the dac code first changes at reference edge {changed[0] if changed.size else 'none'}, "
@@ -362,15 +401,15 @@ def agreement(errors, words, band, code, f_free, hz_per_code, offset):
     if np.any(words["wexp"][SLEW] != WEIGHT_EXPONENT):
         raise BenchError(f"the weight exponent leaves {WEIGHT_EXPONENT} during the slew cycles")
     params = model_params(band, code, f_free, hz_per_code, offset)
-    model_start = errors[0] * 1e-12 - (FIRST_DECISION - 1) * T_REF * (1 - F_TARGET / f_free)
-    record = model_slew(params, band, code, model_start, len(errors) - FIRST_DECISION)
+    model_start = errors[0] * 1e-12 - (FIRST_DECISION - 1) * T_REF * (1 - mode.ratio * F_REF / f_free)
+    record = model_slew(params, band, code, model_start, len(errors) - FIRST_DECISION, mode.ratio)
     turn = min(turning_edge(words["dac"], code), turning_edge(record.code, code) + FIRST_DECISION)
     cycles = slew_cycles(turn)
     measured = slew_figures(errors, cycles)
     modelled = slew_figures(record.error * 1e12, cycles, shift=FIRST_DECISION)
     print("model run without noise (detector sigma, metastability, reference jitter, bias and ring noise all zero), "
           "so both runs are deterministic")
-    print(f"model: band {band} through {f_free / 1e9:.5f} GHz at code {code} at {hz_per_code / 1e6:.3f} MHz per code, "
+    print(f"model: reference at {F_REF / 1e6:.0f} MHz, band {band} through {f_free / 1e9:.5f} GHz at code {code} at {hz_per_code / 1e6:.3f} MHz per code, "
           f"detector offset {offset * 1e12:.2f} ps, first decision at reference edge {FIRST_DECISION}, "
           f"{model_start * 1e12:.2f} ps at edge {FIRST_DECISION - 1}")
     shown = slice(SLEW.start - 1, SLEW.stop)
@@ -382,6 +421,46 @@ def agreement(errors, words, band, code, f_free, hz_per_code, offset):
     print(f"step_crossing_cycle = {measured[1]:.3f}")
     print(f"step_crossing_model_cycle = {modelled[1]:.3f}")
     print(f"step_error_pct = {step_error_pct(measured, modelled):.2f}")
+
+
+def mode_ratio():
+    """The divide ratio from the run's ratio parameter (signoff sim --at ratio=6); divide by 8 when unset."""
+    text = os.environ.get("SIGNOFF_RATIO", "8")
+    try:
+        ratio = float(text)
+    except ValueError:
+        raise BenchError(f"ratio {text!r} is not a number") from None
+    if ratio not in SELECTS:
+        raise BenchError(f"ratio {text} is not one of {sorted(SELECTS)}")
+    return int(ratio)
+
+
+def switching_run():
+    text = os.environ.get("SIGNOFF_SWITCHING", "0")
+    if text not in ("0", "1", "0.0", "1.0"):
+        raise BenchError(f"switching {text!r} is neither 0 nor 1")
+    return float(text) == 1
+
+
+def switching_point(env, folder, band, code, start, mode):
+    """Moves the reference so the loop settles between lsb fields 7 and 8 of the unit nearest the preset, the
+    only codes where a unit source switches, and presets the code above it."""
+    vdd = float(env["SIGNOFF_VDD"])
+    above = code - (code - SWITCH_ABOVE + 16) % 32 + 16
+    if not 64 <= above <= 960:
+        raise BenchError(f"no switching point near code {code} inside codes 64 to 960")
+    points = {}
+    for point in (above - 1, above):
+        wave = simulate(env, folder, f"switch_c{point}", band, point, PRESET_STOP, start=start, mode=mode)
+        points[point] = clock_frequency(wave, vdd, 1e-9)
+    f_ref = (points[above - 1] + points[above]) / 2 / mode.ratio
+    shift = f_ref / mode.f_ref - 1
+    print(f"switching point: band {band} code {above - 1} {points[above - 1] / 1e9:.5f} GHz, code {above} "
+          f"{points[above] / 1e9:.5f} GHz, reference moved by {100 * shift:+.3f} % to {f_ref / 1e6:.4f} MHz")
+    if abs(shift) >= SWITCH_SHIFT_LIMIT:
+        raise BenchError(f"the switching point needs the reference moved by {100 * shift:+.2f} %, not under 1 %")
+    print(f"reference_shift_pct = {100 * shift:.4f}")
+    return above, Mode(mode.ratio, f_ref)
 
 
 def main():
@@ -398,26 +477,30 @@ def main():
     offset, ref_delay = detector_offset(env, folder)
     print(f"detector switching point: divided edge {offset * 1e12:.2f} ps after the reference at the pins; "
           f"reference source to pin {ref_delay * 1e12:.2f} ps")
-    band, code, hz_per_code, start = choose_preset(env, folder)
-    wave = simulate(env, folder, "preset", band, code, PRESET_STOP, start=start)
+    mode = Mode(ratio=mode_ratio())
+    print(f"mode: divide by {mode.ratio}, target {mode.f_target / 1e9:.3f} GHz")
+    band, code, hz_per_code, start = choose_preset(env, folder, mode)
+    if switching_run():
+        code, mode = switching_point(env, folder, band, code, start, mode)
+    wave = simulate(env, folder, "preset", band, code, PRESET_STOP, start=start, mode=mode)
     f_free = clock_frequency(wave, vdd, 1e-9)
     div = measure.crossings(wave["time"], wave["v(div)"], vdd / 2, "rise")
     div = div[div > 3e-9]
     if not len(div):
         raise BenchError("no divided edge after 3 ns in the preset run")
     ref_start = div[0] - offset - PHASE_START - ref_delay
-    release = ref_start + T_REF / 2
-    stop = ref_start + (LOOP_CYCLES + 0.6) * T_REF
+    release = ref_start + mode.t_ref / 2
+    stop = ref_start + (LOOP_CYCLES + 0.6) * mode.t_ref
     print(f"preset band {band} code {code}: free-running {f_free / 1e9:.5f} GHz, {hz_per_code / 1e6:.3f} MHz per code")
 
-    wave = simulate(env, folder, "loop", band, code, stop, ref_start=ref_start, release=release, start=start)
-    ref, div, out, errors, counts, fast = analyse(wave, vdd, ref_start)
+    wave = simulate(env, folder, "loop", band, code, stop, ref_start=ref_start, release=release, start=start, mode=mode)
+    ref, div, out, errors, counts, fast = analyse(wave, vdd, ref_start, mode.t_ref)
     errors = errors - offset * 1e12
     cycles = len(errors)
     if cycles < LOOP_CYCLES:
         raise BenchError(f"the loop run gave {cycles} reference cycles, expected {LOOP_CYCLES}")
 
-    words = {name: np.array([word(wave, name, width, edge + 0.8 * T_REF, vdd) for edge in ref[:cycles]])
+    words = {name: np.array([word(wave, name, width, edge + 0.8 * mode.t_ref, vdd) for edge in ref[:cycles]])
              for name, width in DEBUG.items()}
     table = folder / "loop_cycles.csv"
     with open(table, "w") as handle:
@@ -432,12 +515,12 @@ def main():
     fast_window = fast[(div[1:len(fast) + 1] > first) & (div[1:len(fast) + 1] <= last)]
     half = measure.crossings(wave["time"], wave["v(half)"], vdd / 2, "rise")
     half_window = measure.edge_counts(half, div[(div > first) & (div <= last)])
-    counts_ok = len(fast_window) >= LOCK_WINDOW - 2 and np.all(fast_window == RATIO) and np.all(counts[window.start:cycles - 1] == 1)
-    verdict, worst = measure.locked(errors[window], np.full(LOCK_WINDOW, RATIO), RATIO, window=LOCK_WINDOW)
+    counts_ok = len(fast_window) >= LOCK_WINDOW - 2 and np.all(fast_window == mode.ratio) and np.all(counts[window.start:cycles - 1] == 1)
+    verdict, worst = measure.locked(errors[window], np.full(LOCK_WINDOW, mode.ratio), mode.ratio, window=LOCK_WINDOW)
     locked = verdict and counts_ok
 
     slew = measure.slope_ps_per_cycle(errors[SLEW])
-    spur = measure.spur_dbc(out[in_window], F_REF)
+    spur = measure.spur_dbc(out[in_window], mode.f_ref)
     t = wave["time"]
     span = (t >= first) & (t <= last)
     duty = measure.duty_pct(t[span], wave["v(clk_out)"][span], vdd / 2)
@@ -451,11 +534,17 @@ def main():
 
     print(f"phase at the first edge {errors[0]:.2f} ps, worst in the last {LOCK_WINDOW} cycles {worst:.2f} ps")
     print(f"divided edges per reference cycle exact: {bool(np.all(counts[window.start:cycles - 1] == 1))}; "
-          f"output edges per divided edge exact: {bool(np.all(fast_window == RATIO))}; "
-          f"half-rate edges per divided edge exact: {bool(np.all(half_window == RATIO // 2))}")
+          f"output edges per divided edge exact: {bool(np.all(fast_window == mode.ratio))}; "
+          f"half-rate edges per divided edge exact: {bool(np.all(half_window == mode.ratio // 2))}")
     print(f"logic lock flag at the end of the run: {int(np.interp(last, wave['time'], wave['v(lock)']) > vdd / 2)}")
     print(f"supply power of the locked window {analog_mw:.3f} mW, logic power {digital_mw:.3f} mW from OpenSTA on the routed "
           f"logic with its parasitics at the typical corner, 400 MHz, early toggling on {flow.EARLY_ACTIVITY:.0%} of cycles")
+    print(f"ratio = {mode.ratio}")
+    print(f"reference_mhz = {mode.f_ref / 1e6:.6f}")
+    settled = words["dac"][window] % 32
+    print(f"lsb fields of the dac code in the last {LOCK_WINDOW} cycles: {' '.join(map(str, settled))}")
+    passes = sum(1 for one, next_one in zip(settled[:-1], settled[1:]) if {one, next_one} == {SWITCH_BELOW, SWITCH_ABOVE})
+    print(f"switch_passes = {passes}")
     print(f"free_running_ghz = {f_free / 1e9:.6f}")
     print(f"preset_band = {band}")
     print(f"preset_code = {code}")
@@ -471,7 +560,7 @@ def main():
     print(f"power_mw = {analog_mw + digital_mw:.4f}")
     print(f"locked = {int(locked)}")
 
-    agreement(errors, words, band, code, f_free, hz_per_code, offset)
+    agreement(errors, words, band, code, f_free, hz_per_code, offset, mode)
 
     own = resource.getrusage(resource.RUSAGE_SELF)
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime + own.ru_utime + own.ru_stime:.1f}")

@@ -243,7 +243,24 @@ def free_time_density(source, frequency, f_out, part=None):
     return table
 
 
-def jitter_figures(params, sources, sweep, rejection, folder, corner):
+def quantization_density(record, gain, kr):
+    """Output density (s^2/Hz) of the detector's decisions less their linear part in the phase error.
+
+    A bang-bang detector's gain goes as the inverse of the whole jitter at its input, and what it adds beyond
+    that gain is as large as the jitter itself. The decisions are split as sign = K error + q with q
+    uncorrelated with the error (Bussgang), and q / K is passed as input noise through the fitted loop. q holds
+    the quantization of the whole jitter at the detector, and the detector's own noise, which the runs without
+    the oscillator's noise also count."""
+    sign = 2.0 * record.early - 1.0
+    error = record.error - np.mean(record.error)
+    slope = np.mean(sign * error) / np.mean(error * error)
+    if not math.isfinite(slope) or slope == 0:
+        raise BenchError("the detector's decisions are not correlated with the phase error")
+    frequency, density = model.periodogram((sign - slope * error) / slope)
+    return frequency[1:], density[1:] * np.abs(model.linear_transfer(frequency[1:], gain, KI, kr)) ** 2, slope
+
+
+def jitter_figures(params, sources, sweep, rejection, folder, corner, gain, kr):
     f_out = TARGETS[8]
     low, high = PROFILE_GRID[0], PROFILE_GRID[-1]
     step = math.sqrt(PROFILE_GRID[1] / PROFILE_GRID[0])
@@ -260,6 +277,15 @@ def jitter_figures(params, sources, sweep, rejection, folder, corner):
     record = model.settled_record(params, 8, TRANSFER_SEED, 1.0, length=JITTER_LENGTH)
     total = model.integrated_jitter(record.output)
     columns = {"total": profile_of(record)}
+
+    # the detector's quantization of the whole jitter, from the same record
+    frequency, density, slope = quantization_density(record, gain, kr)
+    centres, means = model.binned_density(frequency, density, edges)
+    if centres.size != PROFILE_GRID.size:
+        raise BenchError(f"the quantization density fills {centres.size} of {PROFILE_GRID.size} bins")
+    columns["quantization"] = means
+    print(f"detector gain in the settled record {abs(slope) * 1e-12:.4f} per ps, against sqrt(2/pi) over the rms at "
+          f"the detector for a gaussian error")
 
     # the loop's own sources switched on in turn
     steps = [("dither", model.noiseless(params)), ("detector", model.noiseless(params, sigma=True)),
@@ -426,7 +452,7 @@ def transfer_figures(params):
         print("  bias-chain share below, at the estimated noise alone: estimate from .noise times the oscillator "
               f"gain, through the measured rejection ({linear * 1e12:.3f} ps through the linearised loop)")
         print(f"bias_jitter_ps = {bias * 1e12:.4f}")
-        estimate = sweep, rejection
+        estimate = sweep, rejection, gain, kr
     return estimate
 
 
@@ -479,8 +505,8 @@ def main():
     # a loop that never settles leaves the settled-loop rows without a figure, so they fail while the lock
     # rows above keep theirs
     try:
-        sweep, rejection = transfer_figures(params)
-        jitter_figures(params, sources, sweep, rejection, folder, corner)
+        sweep, rejection, gain, kr = transfer_figures(params)
+        jitter_figures(params, sources, sweep, rejection, folder, corner, gain, kr)
     except model.ModelError as problem:
         print(f"the settled loop could not be measured ({problem}), so bandwidth, peaking, bias_jitter and "
               f"jitter are not printed and their rows fail")

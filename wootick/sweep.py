@@ -7,6 +7,7 @@ import re
 import signal
 import subprocess
 import sys
+import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -36,6 +37,14 @@ WIRE_CORNERS = ("tt", "ss", "ff")
 # the closed loop is the longest bench, so it runs at the slow corner alone
 WIRE_ONLY = {"loop": ("ss",)}
 WIRES = (("1x", {}), ("2x", {"wire_local_ff": 0.3, "wire_block_ff": 2}))
+
+# the transistor loop in the two other modes, with divide by 8 and its run across a unit switching point beside them
+MODE_RUNS = tuple((f"div{ratio}_{corner}", corner, {"ratio": ratio}) for ratio in (6, 10) for corner in WIRE_CORNERS) + (
+    ("div8_tt", "tt", {}),
+    ("div8_tt_switching", "tt", {"switching": 1}),
+)
+MODE_FIGURES = ("locked", "worst_phase_ps", "spur_dbc", "duty_pct", "power_mw", "reference_shift_pct", "switch_passes",
+                "preset_band", "preset_code", "cpu_s")
 
 SOURCES = {"model": "model", "loop.step_error_pct": "model and schematic"}
 ESTIMATES = {"model.jitter_ps", "model.bias_jitter_ps"}
@@ -282,7 +291,10 @@ def verdict(row, run):
 # runs
 
 def command(run):
-    words = [SIGNOFF, "sim", CONFIG, run.bench, "--corner", run.corner, "-j", "1", "--out", str(run.folder)]
+    folder = Path(run.folder).resolve()
+    inside = folder.is_relative_to(ROOT.resolve())
+    words = [SIGNOFF, "sim", CONFIG, run.bench, "--corner", run.corner, "-j", "1", "--out",
+             str(folder.relative_to(ROOT.resolve())) if inside else str(folder)]
     for name, value in run.at.items():
         words += ["--at", f"{name}={value:g}" if isinstance(value, (int, float)) else f"{name}={value}"]
     return words
@@ -326,7 +338,7 @@ def run_all(runs, rows, minutes, jobs):
         budget = minutes.get(run.bench, 30) * points_of(rows, run.bench) + SPARE_MINUTES
         result = execute(run, budget)
         state = f"failed: {result.reason}" if result.failed else "done"
-        print(f"{result.name}: {state}" + f" (log {result.log})" * result.failed, flush=True)
+        print(f"{result.name}: {state}" + f" (log {shown(result.log)})" * result.failed, flush=True)
         return result
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
@@ -336,6 +348,10 @@ def run_all(runs, rows, minutes, jobs):
 def crossing_runs(out, benches):
     return [Run(f"{bench}_{name}", bench, corner, dict(at), out / f"{bench}_{name}", out / f"{bench}_{name}.log", name)
             for bench in benches for name, corner, at in CROSSINGS]
+
+
+def mode_runs(out):
+    return [Run(name, "loop", corner, dict(at), out / name, out / f"{name}.log", name) for name, corner, at in MODE_RUNS]
 
 
 def wire_runs(out, benches):
@@ -408,6 +424,15 @@ def conditions(run):
                     for name, value in run.at.items())
 
 
+def shown(path):
+    """A run folder as the project names it, so no document carries the machine's own folders."""
+    path = Path(path).resolve()
+    try:
+        return str(path.relative_to(ROOT))
+    except ValueError:
+        return path.name
+
+
 def provenance(out):
     def git(*words):
         done = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
@@ -417,7 +442,7 @@ def provenance(out):
     changed = git("status", "--porcelain", "--untracked-files=no")
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     note = " with uncommitted changes in the tree" if changed else ""
-    return f"The runs were made on {stamp} from commit {commit}{note}, in {out}."
+    return f"The runs were made on {stamp} from commit {commit}{note}, in {shown(out)}."
 
 
 def heading(text, mark):
@@ -430,7 +455,7 @@ def failed_list(runs):
         return []
     lines = ["", *heading("Failed runs", "-"), "",
              "A failed run counts as a miss for every row of its bench.", ""]
-    return lines + [f"- {run.name}: {run.reason} (log {run.log})" for run in broken]
+    return lines + [f"- {run.name}: {run.reason} (log {shown(run.log)})" for run in broken]
 
 
 def crossings_text(runs, rows, out, generator):
@@ -478,7 +503,7 @@ def wire_text(runs, rows, out, generator):
              "margin is a miss. The change is the 2x margin less the 1x margin. A failed run counts as a miss. "
              "Stretch rows are shown and gate nothing. Figures of the model bench come from the model and all others "
              "from the schematic.", "",
-             provenance(out) + f" Each run's folder is {out}/BENCH_CORNER_1x or _2x."]
+             provenance(out) + f" Each run's folder is {shown(out)}/BENCH_CORNER_1x or _2x."]
     for bench in benches:
         mine = [run for run in runs if run.bench == bench]
         table = []
@@ -507,9 +532,70 @@ def wire_text(runs, rows, out, generator):
     return "\n".join(lines) + "\n"
 
 
+def mode_values(run):
+    """The figures of a mode run's single point, or the reason it has none."""
+    if run.fault:
+        return {}, run.fault
+    if len(run.points) != 1:
+        return {}, f"{len(run.points)} points where one was run"
+    point = run.points[0]
+    if point.fault:
+        return {}, point.fault
+    values = {}
+    for name in MODE_FIGURES:
+        found = point.values.get(name, [])
+        if len(found) > 1:
+            return {}, f"{name} printed {len(found)} times"
+        if found:
+            values[name] = found[0]
+    missing = [name for name in MODE_FIGURES[:5] if name not in values]
+    if missing:
+        return values, f"no {', '.join(missing)} printed"
+    return values, ""
+
+
+def mode_title(run):
+    ratio = int(run.at.get("ratio", 8))
+    return f"divide by {ratio}" + ", switching point" * bool(run.at.get("switching"))
+
+
+def modes_text(runs, out, generator, wall_s, jobs):
+    lines = [*heading("Loop modes on transistors", "="), "",
+             f"This file is generated by ``{generator}``. Edit the generator, not this file.", "",
+             "The closed-loop bench runs the whole loop on transistors, with the logic through d_cosim, from a preset "
+             "band and code and a 40 ps phase step, for 72 reference cycles at 400 MHz. It runs here at divide by 6 "
+             "(2.4 GHz) and divide by 10 (4.0 GHz) at tt, ss and ff, and at divide by 8 at tt twice: once as in CI "
+             "and once with the reference moved so that the loop settles between LSB fields 7 and 8 of the DAC code, "
+             "where a 32-LSB unit source switches. A run is locked when the last 16 cycles hold the phase error "
+             "within the lock window and every divided and output count is exact. The settled error is the worst "
+             "phase error of those 16 cycles, and spur, duty and power are taken over the same window. Every figure "
+             "comes from the schematic, with the logic's power from OpenSTA on the routed logic.", "",
+             provenance(out) + f" They took {wall_s / 60:.0f} min of wall time at {jobs} runs at a time."]
+    table, notes = [], []
+    for run in runs:
+        values, fault = mode_values(run)
+        locked = values.get("locked")
+        lock = "failed" if fault else "yes" if locked == 1 else "no"
+        table.append([mode_title(run), run.corner, lock, number(values.get("worst_phase_ps")),
+                      number(values.get("spur_dbc")), number(values.get("duty_pct")), number(values.get("power_mw")),
+                      f"{number(values.get('preset_band'))}/{number(values.get('preset_code'))}",
+                      number(values.get("cpu_s")), shown(run.folder)])
+        if fault:
+            notes.append(f"- {run.name}: {fault} (log {shown(run.log)})")
+        if "reference_shift_pct" in values:
+            notes.append(f"- {run.name}: reference moved by {values['reference_shift_pct']:+.3f} %, and the DAC code "
+                         f"passed between LSB fields 7 and 8 {number(values.get('switch_passes'))} times in the last "
+                         "16 cycles.")
+    lines += ["", *rst_table(["Mode", "Corner", "Locked", "Settled error (ps)", "Spur (dBc)", "Duty (%)", "Power (mW)",
+                              "Band/code", "CPU (s)", "Run"], table)]
+    if notes:
+        lines += ["", *notes]
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="wootick.sweep")
-    parser.add_argument("sweep", choices=("crossings", "wire2x"))
+    parser.add_argument("sweep", choices=("crossings", "wire2x", "modes"))
     parser.add_argument("--out", required=True, type=Path, help="folder for the runs and the csv table")
     parser.add_argument("--jobs", type=int, default=1, help="runs at a time, one ngspice thread each")
     parser.add_argument("--benches", help="benches, with commas between them, in place of the sweep's own")
@@ -522,20 +608,29 @@ def main(argv=None):
     benches = [name for name in args.benches.split(",") if name] if args.benches else list(default)
     out = args.out.resolve()
     out.mkdir(parents=True, exist_ok=True)
-    made = crossing_runs(out, benches) if args.sweep == "crossings" else wire_runs(out, benches)
-    print(f"{args.sweep}: {len(made)} runs, {args.jobs} at a time, in {out}")
+    if args.sweep == "modes":
+        made = mode_runs(out)
+    else:
+        made = crossing_runs(out, benches) if args.sweep == "crossings" else wire_runs(out, benches)
+    print(f"{args.sweep}: {len(made)} runs, {args.jobs} at a time, in {shown(out)}")
+    began = time.monotonic()
     runs = run_all(made, rows, minutes, args.jobs)
+    wall_s = time.monotonic() - began
 
     write_csv(out / f"{args.sweep}.csv", args.sweep, runs, rows)
     generator = " ".join(["build/venv/bin/python -m wootick.sweep", args.sweep, "--out", str(args.out),
                           *(["--jobs", str(args.jobs)] if args.jobs != 1 else []),
                           *(["--benches", args.benches] if args.benches else [])])
-    text = (crossings_text if args.sweep == "crossings" else wire_text)(runs, rows, out, generator)
+    if args.sweep == "modes":
+        text = modes_text(runs, out, generator, wall_s, args.jobs)
+        failed = [run.name for run in runs if mode_values(run)[1] or mode_values(run)[0].get("locked") != 1]
+    else:
+        text = (crossings_text if args.sweep == "crossings" else wire_text)(runs, rows, out, generator)
+        failed = [run.name for run in runs if run.failed]
     doc = args.doc or ROOT / "doc" / f"{args.sweep}.rst"
     doc.write_text(text)
     print(text)
     print(f"wrote {doc} and {out / f'{args.sweep}.csv'}")
-    failed = [run.name for run in runs if run.failed]
     if failed:
         print(f"failed runs: {', '.join(failed)}")
     return 1 if failed else 0
