@@ -93,3 +93,31 @@ def test_pin_table_fails_on_an_undescribed_pin(monkeypatch):
     monkeypatch.setattr(datasheet, "PLL_PINS", pins)
     with pytest.raises(datasheet.DatasheetError, match="half"):
         datasheet.pin_table()
+
+
+def test_the_modes_table_is_read_from_its_document(tmp_path, monkeypatch):
+    from wootick import sweep
+    monkeypatch.setattr(sweep, "ROOT", tmp_path)
+    folder = tmp_path / "div6_tt" / "spec" / "loop" / "tt"
+    folder.mkdir(parents=True)
+    run = sweep.Run("div6_tt", "loop", "tt", {"ratio": 6}, tmp_path / "div6_tt", tmp_path / "div6_tt.log", "div6_tt")
+    text = "locked = 1\nworst_phase_ps = 3.2\nspur_dbc = -70.5\nduty_pct = 49.1\npower_mw = 4.1\n"
+    run.points.append(sweep.Point("tt", {}, folder, values=sweep.read_values(text)))
+    broken = sweep.Run("div10_ss", "loop", "ss", {"ratio": 10}, tmp_path / "div10_ss", tmp_path / "div10_ss.log",
+                       fault="timed out after 50 min")
+    path = tmp_path / "modes.rst"
+    path.write_text(sweep.modes_text([run, broken], tmp_path, "make modes", 600, 6))
+    lines = datasheet.modes_lines(path)
+    assert lines[0].startswith("The runs were made")
+    assert "| divide by 6 | tt | yes | 3.2 | -70.5 | 49.1 | 4.1 |" in "\n".join(lines)
+    assert any("divide by 10 | ss | failed" in line for line in lines)
+    assert any(line.startswith("- div10_ss: timed out") for line in lines)
+
+
+def test_a_modes_document_without_a_table_fails(tmp_path):
+    path = tmp_path / "modes.rst"
+    path.write_text("Loop modes\n==========\n\nno runs\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.modes_lines(path)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.modes_lines(tmp_path / "absent.rst")

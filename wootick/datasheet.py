@@ -219,6 +219,8 @@ def build(folder, target):
         cell = f"{max(lock[row]):.2f} µs" if lock.get(row) else "no recorded figure"
         text.append(f"| {mode} | {code} | {output:.1f} GHz | {rate:.1f} Gb/s | {cell} |")
 
+    text += ["", "The transistor loop in each mode (schematic, from doc/modes.rst, made by `make modes`):", ""]
+    text += modes_lines(ROOT / "doc/modes.rst")
     text += ["", "## Pins", "", "The analog macro's pins are those of spice/pll.sp, and the logic's those of rtl/wootick_logic.sv. "
              "The PHY joins the six supply pins, which are apart so that each block's current can be read.", ""]
     text += pin_table()
@@ -263,6 +265,33 @@ def build(folder, target):
             key, _, reason = line.partition(" ")
             text.append(f"- {key.split(':')[-1]}: {reason.strip()}")
     target.write_text("\n".join(text) + "\n")
+
+
+def modes_lines(path):
+    """The table, its provenance and its notes from the modes document, as markdown."""
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing; run make modes")
+    lines = path.read_text().splitlines()
+    rules = [index for index, line in enumerate(lines) if line and set(line) <= {"=", " "} and " " in line]
+    if len(rules) != 3:
+        raise DatasheetError(f"{path} holds {len(rules)} table rules, not the 3 of one simple table")
+    spans = [match.span() for match in re.finditer(r"=+", lines[rules[0]])]
+
+    def cells(line):
+        return [line[start:end if index + 1 < len(spans) else None].strip()
+                for index, (start, end) in enumerate(spans)]
+
+    header = cells(lines[rules[0] + 1])
+    body = [cells(line) for line in lines[rules[1] + 1:rules[2]]]
+    if not body:
+        raise DatasheetError(f"{path} has an empty table")
+    made = next((line for line in lines if line.startswith("The runs were made")), None)
+    if made is None:
+        raise DatasheetError(f"{path} does not say which run made it")
+    table = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    table += ["| " + " | ".join(row) + " |" for row in body]
+    notes = [line for line in lines[rules[2] + 1:] if line.startswith("- ")]
+    return [made, "", *table, *([""] + notes if notes else [])]
 
 
 def diagram():
