@@ -238,7 +238,7 @@ The built design missed one binding row, the logic bench's 800-cycle lock-flag b
      - The range needs a ratio of 1.77 between band 7's top at the slowest crossing and band 0's bottom at the fastest, with 3 % margins, against 1.76 built. Once the bands are widened, the divider and the half-rate counter must follow the higher top band.
      - serious
      - Band steps of 14.5 to 16.5 %, a divider that divides up to 1.1 times band 7's top at the fast, hot crossing, and the half-rate counter timed at half that frequency at each Liberty corner.
-     - The flow times the half-rate domain at 431 ps against the slow Liberty and 399 ps against the fast (setup_slack). The wider bands, range_high_cold and the divider at the fast, hot crossing are not built yet and stand in signoff/pending.
+     - The flow times the half-rate domain at 431 ps against the slow Liberty and 399 ps against the fast (setup_slack). Own row divider_top (divider bench, no wrong period at ÷6, ÷8 and ÷10 driven at 1.1 times band 7's top, measured in the same run at 105 °C, 0.665 V and R -15 % at every corner). The wider bands and range_high_cold are not built yet and stand in signoff/pending.
    * - 34
      - Bandwidth and peaking were shown at half and twice the detector's own noise, but the rms at the detector stayed at 1.50 to 1.61 ps in all three runs, because the oscillator, the chain and the dither set it. Half the real noise could carry the bandwidth toward 20 MHz.
      - serious

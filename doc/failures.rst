@@ -191,3 +191,8 @@ The half-rate pin stalled the oscillator start at ff
 ----------------------------------------------------
 
 The oscillator decks first loaded the divider's new half output with the logic pin itself, a kit BUFx8. At ff the osc, duty and model benches then stopped on a time step too small some 0.3 to 0.9 ns into their transients (at band 6 code 1023 in the osc bench), on nets of the tuning chain far from the pin, while tt and ss ran (clean-clone CI run of commit 34eb912). The decks start the ring from a running snapshot, and the kit cell's internal nodes had no place in it, so its output fought the initial conditions of the half-rate buffer ahead of it. Without the cell, or without those initial conditions, the failing deck ran. The decks now load half with the pin's input capacitance from the kit's Liberty (0.88 fF) besides its wire, and the transistor loop, which needs no snapshot, keeps the kit cell.
+
+The divider bench ran over its time
+-----------------------------------
+
+The first divider bench loaded div and divb with the whole detector, took 50 steps a clock cycle and ran eleven output periods at each ratio. At ff, 105 °C, 0.665 V and R -15 % it spent 148 s of CPU, 117 s of it in the three divider runs, because the detector's 65 devices doubled the cost of every Newton iteration. The detector's pins are now 0.3 fF capacitors each, above its 0.27 fF small-signal input at mid-swing, the runs take 30 steps a cycle, which gave the same counts as 50, and one settling period and six counted periods. The bench then takes 44, 47 and 48 s at tt, ss and ff (signoff sim of the divider bench while designing, schematic).

@@ -15,8 +15,8 @@ RECORD = ROOT / "doc" / "record"
 CORNERS = ("tt", "ss", "ff")
 
 # where each bench's figures come from
-SOURCES = {"osc": "schematic", "osc_range": "schematic", "duty": "schematic", "loop": "schematic",
-           "model": "model", "logic": "RTL", "flow": "routed layout"}
+SOURCES = {"osc": "schematic", "osc_range": "schematic", "duty": "schematic", "divider": "schematic",
+           "loop": "schematic", "model": "model", "logic": "RTL", "flow": "routed layout"}
 ROW_SOURCES = {"bias_drift": "schematic", "agreement": "schematic against model",
                "power": "schematic, logic from routed layout"}
 BLOCK_POWER = (*BLOCKS, "logic")

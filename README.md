@@ -156,6 +156,7 @@ The flow bench times the routed netlist with its extracted parasitics in OpenSTA
 | osc | bias band dac ring buffer divider | range_low, range_high, band_overlap, fine_step, msb_monotonic, over 16 mismatch seeds | 150, 181 and 166 s at tt, ss and ff |
 | osc_range | the same | range_high_cold, range_low_hot | 17 to 24 s a run, six runs |
 | duty | the same | duty, nominal and 16 mismatch seeds | 138, 136 and 144 s |
+| divider | the same | divider_top | not yet in a CI run, 44, 47 and 48 s at tt, ss and ff with signoff sim while designing |
 | model | every block | lock_time (÷6, ÷8, ÷10), lock_flag, bandwidth and peaking at three noise scales, jitter, bias_jitter, bias_settling, bias_drift | 493, 530 and 566 s |
 | loop | every block | lock_typical, lock_corners, spur, agreement, power | 1818, 1730 and 1868 s |
 | logic | none (no corners) | logic_failures, logic_cases, logic_reset, 26 cases | 50 s once |
@@ -165,7 +166,7 @@ The faults rerun their benches after the spec rows: the model bench with the bia
 
 Mismatch in the osc and duty benches is delvtrand on every device at 20 mV/√nfin, where a device longer than the minimum 20 nm counts as a series stack of l/20 nm fins (a DAC unit of 128 fins at 1200 nm counts as 7680). That is how the plan sizes the unit stacks. The osc bench also prints the failure rate that the literal rule on nfin alone would give, which is 67 to 82 % of DACs with a negative MSB step.
 
-The osc bench measures oscillator points on the ring and buffer loaded by the divider and the clock-tree root, and takes the DAC's 1024 currents per band from two operating points and each source's steered current, checked against direct operating points within 0.1 LSB. The duty bench finds the band and code for 3.2 GHz on the same circuit and reads the duty cycle of clk_out over four whole periods for the nominal netlist and each seed at the nominal's code. The model bench measures the band table, the fine slopes near 2.4, 3.2 and 4.0 GHz, the DAC's MSB steps, the detector's offset, noise and metastability window, the tuning chain's noise, settling and drift, and the oscillator's noise sources, then runs the model. It prints the lock flag's time from reset for every seed at ÷6, ÷8 and ÷10 (own row lock_flag, at most 1.6 µs), and bandwidth and peaking at three scales of the oscillator's and the tuning chain's noise, found by a short search so that the rms at the detector is half, once and twice the estimate, because a bang-bang loop's gain goes as the inverse of that rms and the detector's own noise is too small a part of it to move it. The loop bench runs the transistor loop, reads each block's power at its own supply pin over the locked window and adds the logic's power from OpenSTA on the routed netlist with its SPEF (typical Liberty, the reference and divided clocks at 400 MHz and the half-rate clock at 1.6 GHz, early toggling on half the reference cycles, the other inputs static and every internal activity propagated by OpenSTA), and then runs the model from the run's own oscillator points, detector offset, preset and 40 ps start, with no noise, and compares the fixed-weight slew (slope up to the first turn-back and cycle of first crossing). The logic bench closes the model around the RTL in Icarus with tuning tables of its own, 16.5 % band steps, the widest that the tuning plan allows, spread from 0.694 to 1.405 of typical, the range that those tables cover with 3 % margins at both ends, and checks the Python copy of the logic against the RTL on every cycle.
+The osc bench measures oscillator points on the ring and buffer loaded by the divider and the clock-tree root, and takes the DAC's 1024 currents per band from two operating points and each source's steered current, checked against direct operating points within 0.1 LSB. The duty bench finds the band and code for 3.2 GHz on the same circuit and reads the duty cycle of clk_out over four whole periods for the nominal netlist and each seed at the nominal's code. The divider bench measures band 7 at code 1023 as the osc bench does, at 105 °C, 0.665 V and every resistor 15 % low at each corner, and drives the output buffer with two antiphase sines at 1.1 times that frequency, swinging from 0 V to the ring's vring, so that the divider's clock has the buffer's own edges and the loads of the loop deck. At ÷6, ÷8 and ÷10 it counts the clock's rising edges in six periods of div and of divb and in every period of half, after one settling period, and own row divider_top allows no period that differs from its ratio. The model bench measures the band table, the fine slopes near 2.4, 3.2 and 4.0 GHz, the DAC's MSB steps, the detector's offset, noise and metastability window, the tuning chain's noise, settling and drift, and the oscillator's noise sources, then runs the model. It prints the lock flag's time from reset for every seed at ÷6, ÷8 and ÷10 (own row lock_flag, at most 1.6 µs), and bandwidth and peaking at three scales of the oscillator's and the tuning chain's noise, found by a short search so that the rms at the detector is half, once and twice the estimate, because a bang-bang loop's gain goes as the inverse of that rms and the detector's own noise is too small a part of it to move it. The loop bench runs the transistor loop, reads each block's power at its own supply pin over the locked window and adds the logic's power from OpenSTA on the routed netlist with its SPEF (typical Liberty, the reference and divided clocks at 400 MHz and the half-rate clock at 1.6 GHz, early toggling on half the reference cycles, the other inputs static and every internal activity propagated by OpenSTA), and then runs the model from the run's own oscillator points, detector offset, preset and 40 ps start, with no noise, and compares the fixed-weight slew (slope up to the first turn-back and cycle of first crossing). The logic bench closes the model around the RTL in Icarus with tuning tables of its own, 16.5 % band steps, the widest that the tuning plan allows, spread from 0.694 to 1.405 of typical, the range that those tables cover with 3 % margins at both ends, and checks the Python copy of the logic against the RTL on every cycle.
 
 Two planted circuit faults and one layout fault come with the benches they are aimed at, and the CI run above caught all three. tests/faults/bias_bypass_one_fin.patch draws the nbias filter bypass at one fin, so the bias settles in 1.4 to 3.8 µs and lock_time reads 7.4 to 7.9 µs at tt and 10 µs, the length of the run, at ss and ff. tests/faults/buffer_driver_two_fins.patch gives the output driver's pmos two fins, so the duty cycle over the nominal and 16 seeds falls to 44.8 to 46.4 % at tt, 43.1 to 45.1 % at ss and 45.7 to 47.1 % at ff. At ss the oscillator start first failed with that slip, so in the CI runs of commits a780ea4 and deb9489 signoff could not count it; a fourth start kick that also sets the buffer's cross-coupled pairs mends that (doc/failures.rst). In the CI run of commit a780ea4 the model bench also stopped on the bias fault at ss and ff, when it went on to measure a loop that had not settled. The model bench now leaves the settled-loop rows without a figure in that case and keeps the lock rows. tests/faults/pins_on_m2.patch places the logic's pins on M2 and M3 in place of M4 and M5, and the detailed router leaves two metal spacing violations between neighbouring pins on M2 at the left edge (div and hold, ref_clk and rst_n), so route_violations reads 2. Two other slips were tried as the layout fault while designing and were not caught, because the flow closed timing in spite of them: the fast corner left out of the flow's corners (hold slack 0.9 ps at the fast Liberty) and the loop steps left off the keep list (setup slack 0.07 ns at the slow Liberty). A slip in the constraints themselves is read by the flow bench too, so it can only be caught where it makes the logic fail timing (early constrained from the falling edge gave -0.14 ns), which takes the flow some 20 minutes of repair. These three were scratch runs of the flow bench on patched copies.
 
