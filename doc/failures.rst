@@ -195,4 +195,4 @@ The oscillator decks first loaded the divider's new half output with the logic p
 The divider bench ran over its time
 -----------------------------------
 
-The first divider bench loaded div and divb with the whole detector, took 50 steps a clock cycle and ran eleven output periods at each ratio. At ff, 105 °C, 0.665 V and R -15 % it spent 148 s of CPU, 117 s of it in the three divider runs, because the detector's 65 devices doubled the cost of every Newton iteration. The detector's pins are now 0.3 fF capacitors each, above its 0.27 fF small-signal input at mid-swing, the runs take 30 steps a cycle, which gave the same counts as 50, and one settling period and six counted periods. The bench then takes 44, 47 and 48 s at tt, ss and ff (signoff sim of the divider bench while designing, schematic).
+The first divider bench loaded div and divb with the whole detector, took 50 steps a clock cycle and ran twelve output periods at each ratio. At ff, 105 °C, 0.665 V and R -15 % it spent 148 s of CPU, 117 s of it in the three divider runs, because the detector's 65 devices doubled the cost of every Newton iteration. The detector's pins are now 0.3 fF capacitors each, above its 0.27 fF small-signal input at mid-swing, the runs take 30 steps a cycle, which gave the same counts as 50, and one settling period and six counted periods. The bench then takes 44, 47 and 48 s at tt, ss and ff (signoff sim of the divider bench while designing, schematic).
