@@ -3,16 +3,17 @@ current_design wootick_logic
 
 create_clock -name ref_clk -period 2500 [get_ports ref_clk]
 
-# the top of the highest band at ff is 4.56 GHz, so at divide-by-6 the divided clock stays under 1 GHz
+# the top of the highest band at ff is 5.45 GHz, so at divide-by-6 the divided clock stays under 1 GHz
+# even 10 % above it
 create_clock -name div -period 1000 [get_ports div]
 
-# half the divider's top frequency, 1.1 times the top of the highest band: 4.21 GHz at ss against the
-# slow Liberty and 4.56 GHz at ff against the fast (osc bench, clean-clone CI run of 665ef06). the flow
+# half the divider's top frequency, 1.1 times the top of the highest band: 4.76 GHz at ss against the
+# slow Liberty and 5.45 GHz at ff against the fast (osc bench on the widened band mirror). the flow
 # sees both libraries and takes the faster corner's period
 if {[llength [get_libs -quiet *_SS_*]] && ![llength [get_libs -quiet *_FF_*]]} {
-  set half_period 431
+  set half_period 381
 } else {
-  set half_period 399
+  set half_period 333
 }
 create_clock -name half -period $half_period [get_ports half]
 
