@@ -191,3 +191,8 @@ The half-rate pin stalled the oscillator start at ff
 ----------------------------------------------------
 
 The oscillator decks first loaded the divider's new half output with the logic pin itself, a kit BUFx8. At ff the osc, duty and model benches then stopped on a time step too small some 0.3 to 0.9 ns into their transients (at band 6 code 1023 in the osc bench), on nets of the tuning chain far from the pin, while tt and ss ran (clean-clone CI run of commit 34eb912). The decks start the ring from a running snapshot, and the kit cell's internal nodes had no place in it, so its output fought the initial conditions of the half-rate buffer ahead of it. Without the cell, or without those initial conditions, the failing deck ran. The decks now load half with the pin's input capacitance from the kit's Liberty (0.88 fF) besides its wire, and the transistor loop, which needs no snapshot, keeps the kit cell.
+
+Uniform band steps closed the top overlap
+-----------------------------------------
+
+The first widened band table gave every step 16.0 to 16.4 % at ff, which placed both crossings with margin, but adjacent upper bands then overlapped by as little as 2.4 % either side of their centre at ff and 2.6 % at tt, against the 3 % that the band search needs. The fine range shrinks from 26 % at band 0 to 21 % at band 7 at ff, because vring rises up the bands and the DAC sources lose headroom, so a uniform step eats the top overlap. The band legs now taper the steps at ff from 16.4 % in the low bands to 15.1 % at band 7. The overlap is then 3.0 % or more either side at tt, ss and ff, and at ff band 7's top cold with high resistors reaches 4.26 GHz while band 0's bottom hot with low resistors stays at 2.25 GHz (osc and osc_range benches on the schematic).
