@@ -196,3 +196,8 @@ The divider bench ran over its time
 -----------------------------------
 
 The first divider bench loaded div and divb with the whole detector, took 50 steps a clock cycle and ran twelve output periods at each ratio. At ff, 105 °C, 0.665 V and R -15 % it spent 148 s of CPU, 117 s of it in the three divider runs, because the detector's 65 devices doubled the cost of every Newton iteration. The detector's pins are now 0.3 fF capacitors each, above its 0.27 fF small-signal input at mid-swing, the runs take 30 steps a cycle, which gave the same counts as 50, and one settling period and six counted periods. The bench then takes 44, 47 and 48 s at tt, ss and ff (signoff sim of the divider bench while designing, schematic).
+
+Uniform band steps closed the top overlap
+-----------------------------------------
+
+The first widened band table gave every step 16.0 to 16.4 % at ff, which placed both crossings with margin, but adjacent upper bands then overlapped by as little as 2.4 % either side of their centre at ff and 2.6 % at tt, against the 3 % that the band search needs. The fine range shrinks from 26 % at band 0 to 21 % at band 7 at ff, because vring rises up the bands and the DAC sources lose headroom, so a uniform step eats the top overlap. The band legs now taper the steps at ff from 16.4 % in the low bands to 15.1 % at band 7. The overlap is then 3.0 % or more either side at tt, ss and ff, and at ff band 7's top cold with high resistors reaches 4.26 GHz while band 0's bottom hot with low resistors stays at 2.25 GHz (osc and osc_range benches on the schematic).
