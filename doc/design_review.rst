@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The tuning span of 3.39:1 is smaller than the 3.85:1 that a spread of 0.65 to 1.5 needs, and the corners pair temperature and resistor spread so that a crossing can fail unseen.
      - serious
      - Bands 18 % apart and a fine range of 23 % (3.94:1). Band and DAC are built to this plan. Cold with +15 % resistors and hot with -15 % resistors become range rows.
-     - Rows range_high_cold and range_low_hot of the osc_range bench. range_high_cold misses (see signoff/pending).
+     - Rows range_high_cold and range_low_hot of the osc_range bench at tt, ss and ff, and the crossings run (doc/crossings.rst).
    * - 13
      - Band search can keep a band whose top lies just below the target, because the two counts round to a tie or the wrong way, and recovery then reruns only the frequency step.
      - serious
@@ -155,7 +155,7 @@ Building the sequencer changed the plan's acquisition: calibrated acquisitions s
    * - 23
      - With a detector sigma of 1 ps doubled, peaking on the logic bench's tables reached 2.62 to 2.79 dB, with or without the changes.
      - minor
-     - None yet. At the corners the jitter at the detector is set by the ring's and the tuning chain's noise, not by the detector, and with every noise source in the model the model bench gives 1.18 to 1.31 dB at half to twice the detector's estimated sigma (clean-clone CI run of commit a780ea4). The settled KI and KR are to be chosen again once the band block is quieter.
+     - At the corners the jitter at the detector is set by the ring's and the tuning chain's noise, not by the detector. The settled KI and KR are held to the bandwidth and peaking rows with that noise scaled so that the rms at the detector halves and doubles (finding 34).
      - model.peaking_db at every corner.
 
 Review of the lock window and the jitter estimate
@@ -238,7 +238,7 @@ The built design missed one binding row, the logic bench's 800-cycle lock-flag b
      - The range needs a ratio of 1.77 between band 7's top at the slowest crossing and band 0's bottom at the fastest, with 3 % margins, against 1.76 built. Once the bands are widened, the divider and the half-rate counter must follow the higher top band.
      - serious
      - Band steps of 14.5 to 16.5 %, a divider that divides up to 1.1 times band 7's top at the fast, hot crossing, and the half-rate counter timed at half that frequency at each Liberty corner.
-     - The flow times the half-rate domain at 431 ps against the slow Liberty and 399 ps against the fast (setup_slack). Own row divider_top (divider bench, no wrong period at ÷6, ÷8 and ÷10 driven at 1.1 times band 7's top, measured in the same run at 105 °C, 0.665 V and R -15 % at every corner). The wider bands and range_high_cold are not built yet and stand in signoff/pending.
+     - Rows range_high_cold and range_low_hot with their margins at tt, ss and ff. Own row divider_top (divider bench, no wrong period at ÷6, ÷8 and ÷10 driven at 1.1 times band 7's top, measured in the same run at 105 °C, 0.665 V and R -15 % at every corner). The flow times the half-rate domain at 381 ps against the slow Liberty and 333 ps against the fast (setup_slack). The steps came out 13.7 to 15.9 % at tt, 14.4 to 16.5 % at ff and 9.7 to 14.6 % at ss, where the ring's frequency goes as about the 0.63 power of its current in the top bands, so the ss steps are narrower than the plan's window and the 3 % margins and overlaps hold (doc/failures.rst, "Uniform band steps closed the top overlap").
    * - 34
      - Bandwidth and peaking were shown at half and twice the detector's own noise, but the rms at the detector stayed at 1.50 to 1.61 ps in all three runs, because the oscillator, the chain and the dither set it. Half the real noise could carry the bandwidth toward 20 MHz.
      - serious

@@ -95,7 +95,7 @@ The jitter row is an estimate from simulated sensitivities and device noise, bec
 1. The ring's impulse sensitivity comes from 20 charge kicks of 2 fC on node p, three cycles apart, in one transient at 200 steps a cycle, timed at the ring's own p and n crossings against a run without kicks. The other five nodes take the same function shifted by k/6 of a period, which the node waveforms confirm within 0.06 % of the swing. A kick at twice the charge checks that the response is linear.
 2. .noise of the ring's devices at 24 bias points of the cycle, with every ring node held at its voltage at that instant, gives each device's noise current with its flicker part (the BSIM-CMG 1/f term) and its white part apart. Each device counts with the sensitivity of its drain less that of its source, as a cyclostationary source. The buffer's devices count as edge-time noise while their stage crosses mid-rail, and its two coupling resistors (Rfp, Rfn) by their thermal noise voltage at the input amplifiers' gates, read by .noise with the gates free, over the gates' slew. The tuning chain's blocks (bias core, nbias filter resistor, filter bypass, band mirror, DAC base, units and LSB sources) come from .noise into vring held at its running voltage, times the oscillator gain.
 3. These sources join the edge model's plant as frequency noise and edge-time noise, and the model runs the closed loop with its bit-exact copy of the logic, the detector's estimated noise, the reference's 0.3 ps rms and the loop's own bang-bang dither and ΣΔ pattern, from a cold start with a fixed seed. model.jitter_ps is the output's integrated jitter from 10 kHz to 200 MHz over 2^20 reference cycles.
-4. Each oscillator source's share goes through the rejection that the model measures with frequency modulation at the settled gain, so the loop's suppression is its own and not a first-order high-pass. The reference, detector and dither shares come from runs with every random source off, then the detector's and the reference's noise added in turn. The dither record has no random source.
+4. Each oscillator source's share goes through the rejection that the model measures with frequency modulation at the settled gain, so the loop's suppression is its own and not a first-order high-pass. The reference, detector and dither shares come from runs with every random source off, then the detector's and the reference's noise added in turn. The dither record has no random source. The quantization share comes from the full run itself. A bang-bang detector's gain K is set by the whole jitter at its input, and its decisions are split as sign = K·error + q, with K taken so that q is uncorrelated with the phase error (Bussgang). q / K then acts as input noise of about (π/2 - 1) times the variance at the detector, and it is passed through the loop transfer fitted to the modulation sweep. It holds the detector's own noise as well, which the detector share also counts.
 
 The shares come from separate runs and from the measured rejection, so they need not add up exactly to the total. The coupling resistors were left out at first on a kT/C estimate of about 0.1 ps, which took the ring's full swing at the gate. The gates see an attenuated, slower swing, and counted at their own slew the resistors take the buffer's share at ss from 0.23 to 0.30 ps (make jitter on clean clones of commits a780ea4 and 53544fb). The ÷6 and ÷10 lock runs reuse the noise measured at 3.2 GHz, scaled by the larger of f/3.2 GHz and its square.
 
@@ -129,7 +129,7 @@ The lock transient of the first loop at tt (schematic, clean-clone CI run of com
 
 `make flow` takes the loop logic through the kit's stock OpenROAD flow (the OpenROAD flow scripts at $FLOW_HOME) for asap7 with the LVT cells, into build/flow. Synthesis reads the RTL with read_slang and maps at the slow corner. The two loop steps stay whole and abc maps the adders, because the flow's own full-adder chains and flattening put early at the head of an 18-bit ripple carry (doc/failures.rst). The core is at 45 % utilisation, about 40 µm square, and the pins follow flow/pins.tcl on M4 and M5: the detector and divider on the left, the DAC and band switches on the right, the register bus below, and the straps and status above. Timing repair sees the slow and fast corners together, with a 10 ps hold margin.
 
-The constraints (flow/constraint.sdc, in ps and fF) clock the logic by the 400 MHz reference, and the divided clock at 1 GHz, above the 4.56 GHz / 6 that the top band reaches at ff during band search. early arrives 1.25 ns after the reference edge, because the detector retimes it on the falling edge. The divider's half-rate clock is constrained at half the divider's top frequency, 1.1 times the top of the highest band, against the band table of the matching analog corner: 431 ps (4.21 GHz at ss) at the slow Liberty and 399 ps (4.56 GHz at ff) at the fast one, which the flow itself also uses. Only the calibration counter's four Gray bits run in that domain. Each Gray count enters the reference domain under a maximum delay of its own clock's period, and hold and the release of rst_n under 2.5 ns, each without a hold check, because each is captured by a synchroniser.
+The constraints (flow/constraint.sdc, in ps and fF) clock the logic by the 400 MHz reference, and the divided clock at 1 GHz, above 1.1 times the 5.45 GHz / 6 that the top band reaches at ff during band search. early arrives 1.25 ns after the reference edge, because the detector retimes it on the falling edge. The divider's half-rate clock is constrained at half the divider's top frequency, 1.1 times the top of the highest band, against the band table of the matching analog corner: 381 ps (band 7's top 4.76 GHz at ss) at the slow Liberty and 333 ps (5.45 GHz at ff) at the fast one, which the flow itself also uses. The flow closed both with setup slack of 0.187 and 0.233 ns (flow bench while designing, routed layout). Only the calibration counter's four Gray bits run in that domain. Each Gray count enters the reference domain under a maximum delay of its own clock's period, and hold and the release of rst_n under 2.5 ns, each without a hold check, because each is captured by a synchroniser.
 
 The flow bench times the routed netlist with its extracted parasitics in OpenSTA, one corner a session, at the kit's slow (SS, 0.63 V, 100 °C) and fast (FF, 0.77 V, 25 °C) Liberty with a 5 % derate early and late on cells and nets, once check_setup has found every path constrained. These corners are wider than the specification's supply range of 0.665 to 0.735 V. The bench prints the worst setup and hold slack at each corner and the detailed router's violation count, and it fails on a missing report or an unparsed line. It times build/flow when that was made from the current logic and flow inputs (their digest is kept in build/flow/inputs.sha256), and otherwise, as under a planted fault, it runs the flow itself on four cores. The flow's `make lvs` fails as installed, so LVS of the logic is not claimed, and no GDS is committed. doc/logic_layout.png shows the routed logic from M2 to M7 (`make layout`, drawn by doc/plot_layout.py).
 
