@@ -124,7 +124,7 @@ On the same scratch runs the step from code 39 to 40 settled to 1.02 to 2.95 LSB
 
 The DAC was not at fault. The trapezoidal rule does not damp a stiff node, so the charge moved when the sources switch leaves a current through an ideal source that changes sign from one time step to the next and hardly decays. A single sample then depends on the time step it falls on, and so on the history of the run. With vring held at band 0, samples of the current 25 to 600 ns after a step were up to 1.28 LSB off the operating point at tt with ngspice's default tolerances, and up to 0.65 LSB off at ss with reltol 1e-6. Averaged over 5 ns, the same runs lie within 0.03 LSB of the operating points after either step, and with Gear integration every sample does, within 0.016 LSB at tt, ss and ff. The current then settles within 0.1 LSB 0.11 ns after the step. Every switched source has its dump, the cell nodes return to within 5 nV after each step at tt, and vbp moves by at most 35 µV and recovers with the current. The switching glitch takes 0.6 to 1.4 fC out of vring in either direction.
 
-The DAC is unchanged, and the steps that the osc bench reads from operating points stand. A current read from a transient is averaged over many time steps, or the deck is run with Gear integration. All figures are from the schematic, in scratch transients of bias, band mirror and DAC at each corner while designing.
+The decks of the first scratch runs were not kept, so this was shown on new decks of the same kind with vring held by a source. A run with the ring as the load did not finish in its time slot. The transistor loop settled across a unit switching point is the check on the real load (doc/modes.rst). The DAC is unchanged, and the steps that the osc bench reads from operating points stand. A current read from a transient is averaged over many time steps, or the deck is run with Gear integration. All figures are from the schematic, in scratch transients of bias, band mirror and DAC at each corner while designing.
 
 Last band change met the slow filter
 ------------------------------------
