@@ -168,7 +168,8 @@ def test_quantization_of_a_gaussian_error_follows_bussgang():
     from types import SimpleNamespace
     sigma = 1.5e-12
     error = np.random.default_rng(3).normal(0, sigma, 1 << 16)
-    record = SimpleNamespace(error=error, early=(error > 0).astype(float))
+    record = SimpleNamespace(error=error, early=(error > 0).astype(float), weight=np.zeros(error.size),
+                             boost=np.zeros(error.size))
     frequency, density, slope = model_bench.quantization_density(record, 0.4, model_bench.KR)
     assert slope == pytest.approx(math.sqrt(2 / math.pi) / sigma, rel=0.02)
     assert np.all(np.isfinite(density)) and np.all(density >= 0)
@@ -181,6 +182,6 @@ def test_quantization_of_a_gaussian_error_follows_bussgang():
 
 def test_decisions_that_ignore_the_error_are_refused():
     from types import SimpleNamespace
-    record = SimpleNamespace(error=np.zeros(1024), early=np.ones(1024))
+    record = SimpleNamespace(error=np.zeros(1024), early=np.ones(1024), weight=np.zeros(1024), boost=np.zeros(1024))
     with pytest.raises(model_bench.BenchError):
         model_bench.quantization_density(record, 0.4, model_bench.KR)

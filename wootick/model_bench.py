@@ -244,19 +244,20 @@ def free_time_density(source, frequency, f_out, part=None):
 
 
 def quantization_density(record, gain, kr):
-    """Output density (s^2/Hz) of the detector's decisions less their linear part in the phase error.
+    """Output density (s^2/Hz) of the detector's weighted decisions less their linear part in the phase error.
 
     A bang-bang detector's gain goes as the inverse of the whole jitter at its input, and what it adds beyond
-    that gain is as large as the jitter itself. The decisions are split as sign = K error + q with q
-    uncorrelated with the error (Bussgang), and q / K is passed as input noise through the fitted loop. q holds
-    the quantization of the whole jitter at the detector, and the detector's own noise, which the runs without
-    the oscillator's noise also count."""
-    sign = 2.0 * record.early - 1.0
+    that gain is as large as the jitter itself. Each step that reaches the filter, sign times the weight and the
+    boost, is split as K error + q with q uncorrelated with the error (Bussgang), and q / K is passed as input
+    noise through the fitted loop. q holds the quantization of the whole jitter at the detector, the weight's
+    and the boost's bursts, and the detector's own noise, which the runs without the oscillator's noise also
+    count."""
+    step = (2.0 * record.early - 1.0) * 2.0 ** record.weight * (1.0 + record.boost)
     error = record.error - np.mean(record.error)
-    slope = np.mean(sign * error) / np.mean(error * error)
+    slope = np.mean(step * error) / np.mean(error * error)
     if not math.isfinite(slope) or slope == 0:
         raise BenchError("the detector's decisions are not correlated with the phase error")
-    frequency, density = model.periodogram((sign - slope * error) / slope)
+    frequency, density = model.periodogram((step - slope * error) / slope)
     return frequency[1:], density[1:] * np.abs(model.linear_transfer(frequency[1:], gain, KI, kr)) ** 2, slope
 
 
@@ -284,7 +285,7 @@ def jitter_figures(params, sources, sweep, rejection, folder, corner, gain, kr):
     if centres.size != PROFILE_GRID.size:
         raise BenchError(f"the quantization density fills {centres.size} of {PROFILE_GRID.size} bins")
     columns["quantization"] = means
-    print(f"detector gain in the settled record {abs(slope) * 1e-12:.4f} per ps, against sqrt(2/pi) over the rms at "
+    print(f"gain of the weighted decisions in the settled record {abs(slope) * 1e-12:.4f} per ps, against sqrt(2/pi) over the rms at "
           f"the detector for a gaussian error")
 
     # the loop's own sources switched on in turn
