@@ -23,7 +23,9 @@ RMS_TARGETS = (("half the rms", 0.5), ("twice the rms", 2.0))
 SCALE_TOLERANCE = 0.03
 SCALE_TRIES = 8
 SWEEP_HZ = np.array([1, 2, 3, 4, 5, 6, 7, 8, 10, 12, 14, 17, 20, 25, 30, 40, 60]) * 1e6
-REJECTION_HZ = np.array([0.01, 0.03, 0.1, 0.3, 1, 3, 10, 30, 100, 190]) * 1e6
+# dense about the loop's bandwidth, where the rejection peaks above one and log-log interpolation between
+# decades would cut the peak
+REJECTION_HZ = np.array([0.01, 0.03, 0.1, 0.3, 1, 3, 5, 7, 10, 14, 20, 30, 50, 100, 190]) * 1e6
 TRANSFER_SEED = 11
 NOISE_GRID = np.geomspace(1e3, 1e9, 121)
 PROFILE_GRID = np.geomspace(10e3, 200e6, 88)
