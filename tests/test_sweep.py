@@ -261,3 +261,15 @@ def test_a_folder_outside_the_project_shows_its_name_alone(tmp_path, monkeypatch
     monkeypatch.setattr(sweep, "ROOT", tmp_path / "project")
     assert sweep.shown(tmp_path / "elsewhere" / "run1") == "run1"
     assert sweep.shown(tmp_path / "project" / "build" / "run1") == "build/run1"
+
+
+def test_a_finished_run_is_read_again_and_a_broken_one_is_not(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweep, "SIGNOFF", fake_signoff(tmp_path, "exit 2"))
+    done = sweep.Run("done", "osc_range", "tt", {}, tmp_path / "done", tmp_path / "done.log")
+    done.log.write_text("signoff sim ...\nosc_range tt: f_low_ghz=1.0\nNot a sign-off. runs in x\n")
+    broken = sweep.Run("broken", "osc_range", "tt", {}, tmp_path / "broken", tmp_path / "broken.log")
+    broken.log.write_text("signoff sim ...\n")
+    runs = sweep.run_all([done, broken], [], {}, 1, reuse=True)
+    assert runs[0].reused and not runs[1].reused
+    assert runs[1].failed
+    assert "were read again" in sweep.reused_note(runs) and "done" in sweep.reused_note(runs)

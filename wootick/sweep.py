@@ -111,6 +111,7 @@ class Run:
     label: str = ""
     fault: str = ""
     points: list = field(default_factory=list)
+    reused: bool = False
 
     @property
     def failed(self):
@@ -333,8 +334,26 @@ def points_of(rows, bench):
     return max(1, len(sets))
 
 
-def run_all(runs, rows, minutes, jobs):
+def finished(run):
+    """A run whose log shows that its signoff sim ran to its end, so it can be read again without a rerun."""
+    try:
+        text = run.log.read_text(errors="replace")
+    except OSError:
+        return False
+    return "Not a sign-off." in text
+
+
+def reread(run):
+    run.reused = True
+    return collect(run, run.log.read_text(errors="replace"))
+
+
+def run_all(runs, rows, minutes, jobs, reuse=False):
     def one(run):
+        if reuse and finished(run):
+            result = reread(run)
+            print(f"{result.name}: read again from its log {shown(result.log)}", flush=True)
+            return result
         budget = minutes.get(run.bench, 30) * points_of(rows, run.bench) + SPARE_MINUTES
         result = execute(run, budget)
         state = f"failed: {result.reason}" if result.failed else "done"
@@ -445,6 +464,14 @@ def provenance(out):
     return f"The runs were made on {stamp} from commit {commit}{note}, in {shown(out)}."
 
 
+def reused_note(runs):
+    again = [run.name for run in runs if run.reused]
+    if not again:
+        return ""
+    return (f" The runs {', '.join(again)} were read again from the logs that earlier runs in the same folders left, "
+            "and were not run for this file.")
+
+
 def heading(text, mark):
     return [text, mark * len(text)]
 
@@ -470,7 +497,7 @@ def crossings_text(runs, rows, out, generator):
              "crossing, so a negative margin is a miss. A run that fails, times out or prints no figure counts as a "
              "miss. Stretch rows are shown and gate nothing. Figures of the model bench come from the model, fitted "
              "to block simulations at the same conditions, and all others from the schematic.", "",
-             provenance(out)]
+             provenance(out) + reused_note(runs)]
     names = [name for name, _, _ in CROSSINGS]
     for bench in benches:
         mine = {run.label: run for run in runs if run.bench == bench}
@@ -503,7 +530,7 @@ def wire_text(runs, rows, out, generator):
              "margin is a miss. The change is the 2x margin less the 1x margin. A failed run counts as a miss. "
              "Stretch rows are shown and gate nothing. Figures of the model bench come from the model and all others "
              "from the schematic.", "",
-             provenance(out) + f" Each run's folder is {shown(out)}/BENCH_CORNER_1x or _2x."]
+             provenance(out) + f" Each run's folder is {shown(out)}/BENCH_CORNER_1x or _2x." + reused_note(runs)]
     for bench in benches:
         mine = [run for run in runs if run.bench == bench]
         table = []
@@ -570,7 +597,8 @@ def modes_text(runs, out, generator, wall_s, jobs):
              "within the lock window and every divided and output count is exact. The settled error is the worst "
              "phase error of those 16 cycles, and spur, duty and power are taken over the same window. Every figure "
              "comes from the schematic, with the logic's power from OpenSTA on the routed logic.", "",
-             provenance(out) + f" They took {wall_s / 60:.0f} min of wall time at {jobs} runs at a time."]
+             provenance(out) + f" They took {wall_s / 60:.0f} min of wall time at {jobs} runs at a time."
+             + reused_note(runs)]
     table, notes = [], []
     for run in runs:
         values, fault = mode_values(run)
@@ -600,6 +628,9 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=1, help="runs at a time, one ngspice thread each")
     parser.add_argument("--benches", help="benches, with commas between them, in place of the sweep's own")
     parser.add_argument("--doc", type=Path, help="where to write the rst table (default doc/SWEEP.rst)")
+    parser.add_argument("--only", help="run names, with commas between them, to run; the others are left out")
+    parser.add_argument("--reuse", action="store_true",
+                        help="read a run whose log shows a finished signoff sim again instead of running it")
     args = parser.parse_args(argv)
     sys.stdout.reconfigure(line_buffering=True)
 
@@ -612,15 +643,22 @@ def main(argv=None):
         made = mode_runs(out)
     else:
         made = crossing_runs(out, benches) if args.sweep == "crossings" else wire_runs(out, benches)
+    if args.only:
+        wanted = {name for name in args.only.split(",") if name}
+        unknown = wanted - {run.name for run in made}
+        if unknown:
+            raise SweepError(f"no run named {', '.join(sorted(unknown))} in the {args.sweep} sweep")
+        made = [run for run in made if run.name in wanted]
     print(f"{args.sweep}: {len(made)} runs, {args.jobs} at a time, in {shown(out)}")
     began = time.monotonic()
-    runs = run_all(made, rows, minutes, args.jobs)
+    runs = run_all(made, rows, minutes, args.jobs, args.reuse)
     wall_s = time.monotonic() - began
 
     write_csv(out / f"{args.sweep}.csv", args.sweep, runs, rows)
     generator = " ".join(["build/venv/bin/python -m wootick.sweep", args.sweep, "--out", str(args.out),
                           *(["--jobs", str(args.jobs)] if args.jobs != 1 else []),
-                          *(["--benches", args.benches] if args.benches else [])])
+                          *(["--benches", args.benches] if args.benches else []),
+                          *(["--only", args.only] if args.only else []), *(["--reuse"] if args.reuse else [])])
     if args.sweep == "modes":
         text = modes_text(runs, out, generator, wall_s, args.jobs)
         failed = [run.name for run in runs if mode_values(run)[1] or mode_values(run)[0].get("locked") != 1]
