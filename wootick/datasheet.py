@@ -28,7 +28,7 @@ PLOTS = [
     ("tuning.png", "Tuning curves", "Every band at tt, ss and ff (schematic, osc bench of the recorded run, `make tuning`)."),
     ("lock_transient.png", "Lock transient", "Phase error of the transistor loop at tt (schematic, clean-clone CI run of commit a902b3d)."),
     ("cold_start.png", "Cold start", "Cold start at ÷8 from the model with the RTL in Icarus (model, `make model MODE=div8`)."),
-    ("phase_noise.png", "Phase noise by source", "Estimated output phase noise at ss by source (model, `make jitter CORNER=ss` on a clean clone of commit 53544fb)."),
+    ("phase_noise.png", "Phase noise by source", "Estimated output phase noise at ss by source (model, the model bench's profile at ss in the recorded run, drawn by `python -m wootick.jitter`)."),
     ("logic_layout.png", "Logic layout", "The routed loop logic, M2 to M7 (routed layout of the recorded run's build, `make layout`)."),
 ]
 
