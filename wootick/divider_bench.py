@@ -1,6 +1,4 @@
 import argparse
-import hashlib
-import re
 import sys
 from pathlib import Path
 
@@ -8,8 +6,8 @@ import numpy as np
 
 from wootick import measure, tuning
 from wootick.ngspice import BenchError, cpu_seconds, environment
+from wootick.osc import read_netlist
 
-CELLS = {"bias", "band", "dac", "ring", "buffer", "divider"}
 TOP_BAND = 7
 TOP_CODE = 1023
 MARGIN = 1.1
@@ -27,15 +25,6 @@ PERIODS = 6
 DETECTOR_PIN_FF = 0.3
 # every clock period at the divider's input must lie this close to the drive's, or the drive is at fault
 CLOCK_TOLERANCE = 0.05
-
-
-def read_netlist(path):
-    text = Path(path).read_text()
-    cells = {cell.lower() for cell in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
-    if not CELLS <= cells:
-        raise BenchError(f"the netlist lacks {', '.join(sorted(CELLS - cells))}")
-    digest = hashlib.sha256(text.encode()).hexdigest()[:16]
-    print(f"read netlist {path} (sha256 {digest}, {len(text.splitlines())} lines)")
 
 
 def division_errors(clock_edges, output_edges, ratio, start, stop):
