@@ -144,6 +144,7 @@ The flow bench times the routed netlist with its extracted parasitics in OpenSTA
 | `make jitter CORNER=ss` | Runs the model bench at one corner and prints the estimated integrated random jitter, its band and each source's share from the bench's phase-noise profile. At ss it redraws doc/phase_noise.png |
 | `make wire2x` | Reruns the osc, duty and model benches at every corner and the loop bench at ss, at the estimated wire loads and at twice them, and writes doc/wire2x.rst (about 2 CPU-hours and 30 minutes at `JOBS=6` runs at a time on an otherwise idle machine) |
 | `make crossings` | Runs the osc, duty and model benches at the crossings of the specification's ranges and writes doc/crossings.rst (about 1.5 CPU-hours) |
+| `make modes` | Runs the transistor loop bench at ÷6 and ÷10 at tt, ss and ff and twice at ÷8 at tt, once as in CI and once with the reference moved so that the loop settles across a DAC unit's switching point, and writes doc/modes.rst (eight runs of 25 to 35 CPU-minutes each) |
 | `make tuning` | Draws doc/tuning.png from the osc bench's folders of the last `make signoff` |
 | `make flow` | Runs the kit's stock OpenROAD flow (ORFS at $FLOW_HOME) on the loop logic into build/flow, on every core (about 7 minutes on eight) |
 | `make layout` | Draws doc/logic_layout.png from build/flow's GDS with the klayout module of $PYTHON_EXE |
