@@ -36,7 +36,8 @@ FIRST_DECISION = 3
 SETTLE_STOP = 24e-9
 POINT_STOP = 5e-9
 PRESET_STOP = 7e-9
-FIRST_BAND = 5
+# 3.2 GHz lies in band 4 of the widened band table at every corner, and far below band 5's code 64
+FIRST_BAND = 4
 BAND_TRIES = 8
 # a 2 ps ceiling reads the ring frequency within 0.1 % of a 0.25 ps run, and closer than 1 ps does
 STEP = "2p"
