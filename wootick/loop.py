@@ -71,7 +71,7 @@ class Mode:
 
     @property
     def first_band(self):
-        """The band that the nominal 16 % grid puts the target in, counted from band 5 at 3.2 GHz."""
+        """The band that the nominal 16 % grid puts the target in, counted from the band that holds 3.2 GHz."""
         guess = FIRST_BAND + round(math.log(self.ratio * F_REF / F_TARGET) / math.log(BAND_RATIO))
         return min(max(guess, 0), 7)
 
@@ -238,7 +238,7 @@ def band_points(env, folder, band, start, mode=NOMINAL):
 
 
 def choose_preset(env, folder, mode=NOMINAL):
-    """Walks the bands from band 5 until the target lies well inside one, from two points in each band tried.
+    """Walks the bands from the mode's first band until the target lies well inside one, from two points in each band tried.
 
     No band step is assumed, since the measured steps differ by band and corner."""
     band = mode.first_band
