@@ -82,7 +82,7 @@ Two commands cover the IP:
 
 ## Design notes
 
-The estimated integrated random jitter at ss, 1.48 ps, is shared as follows (model estimate; `make jitter CORNER=ss` in a fresh clone of commit e798587 printed 1.476 ps from the bench's profile and drew the plot below): the band mirror 0.84 ps, the ring's own devices 0.78 ps, the buffer with its coupling resistors 0.30 ps, the DAC base source 0.30 ps, the loop's dither 0.17 ps, the reference 0.15 ps, the DAC units 0.14 ps and the detector 0.11 ps, with the nbias filter, the LSB sources, the bias core and the bypass below 0.04 ps each. Added in power these shares give 1.25 ps, so about 0.78 ps of the total in quadrature is named by no source yet. The band mirror is the largest part of the tuning chain (80 to 85 % of its noise at 1 MHz), which is why bias_jitter, the chain's own budget of 0.4 ps, is missed while the jitter row has a margin of 3.5 ps.
+The estimated integrated random jitter at ss, 1.50 ps, is shared as follows (model estimate, the model bench's profile at ss in `signoff run signoff/wootick.toml --release` on a clean clone of commit 7ab6e9f, drawn below by `python -m wootick.jitter`): the band mirror 0.87 ps, the ring's own devices 0.85 ps, the detector's quantization 0.64 ps, the DAC base source 0.32 ps, the buffer with its coupling resistors 0.30 ps, the reference 0.17 ps, the DAC units 0.14 ps, the loop's dither 0.13 ps and the detector's own noise 0.10 ps, with the nbias filter, the LSB sources, the bias core and the bypass below 0.04 ps each. Added in power these shares give 1.47 ps, 96 % of the total's power. Before the quantization share was counted and the ring's rejection was measured at 5, 7, 14, 20 and 50 MHz as well, the shares gave 1.24 ps against 1.47 ps, and 0.79 ps in quadrature was named by no source. The quantization is what a bang-bang detector adds beyond its linear gain, which is set by the whole jitter at its input, and the rejection's peak about the loop bandwidth had fallen between the decade points. The band mirror is the largest part of the tuning chain (80 to 85 % of its noise at 1 MHz), which is why bias_jitter, the chain's own budget of 0.4 ps, is missed while the jitter row has a margin of 3.3 ps.
 
 ![phase noise by source](doc/phase_noise.png)
 
