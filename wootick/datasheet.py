@@ -25,10 +25,10 @@ BLOCK_NAMES = {"bias": "Constant-gm bias and its filter", "band": "Band mirror",
                "logic": "Loop logic (OpenSTA, routed, typical corner)"}
 MODES = [("÷6", "00", 2.4, 4.8, "lock_time_div6"), ("÷8", "01", 3.2, 6.4, "lock_time"), ("÷10", "10", 4.0, 8.0, "lock_time_div10")]
 PLOTS = [
-    ("tuning.png", "Tuning curves", "Every band at tt, ss and ff (schematic, osc bench of the recorded run, `make tuning`)."),
+    ("tuning.png", "Tuning curves", "Every band at tt, ss and ff (schematic, osc bench of `signoff run --release` on a clean clone of commit 7ab6e9f, drawn by doc/plot_tuning.py)."),
     ("lock_transient.png", "Lock transient", "Phase error of the transistor loop at tt (schematic, clean-clone CI run of commit a902b3d)."),
     ("cold_start.png", "Cold start", "Cold start at ÷8 from the model with the RTL in Icarus (model, `make model MODE=div8`)."),
-    ("phase_noise.png", "Phase noise by source", "Estimated output phase noise at ss by source (model, the model bench's profile at ss in the recorded run, drawn by `python -m wootick.jitter`)."),
+    ("phase_noise.png", "Phase noise by source", "Estimated output phase noise at ss by source (model, the model bench's profile at ss in `signoff run --release` on a clean clone of commit 7ab6e9f, drawn by `python -m wootick.jitter`)."),
     ("logic_layout.png", "Logic layout", "The routed loop logic, M2 to M7 (routed layout of the recorded run's build, `make layout`)."),
 ]
 
