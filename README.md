@@ -117,7 +117,7 @@ The jitter figures in doc/wire2x.rst were made before the buffer's coupling resi
 
 The transistor loop starts from the preset band and code that its own oscillator points give, with fast low after the operating point, and the logic's counter and lock detector act during the run. The logic's lock flag does not rise within its 72 cycles, because lock needs a 64-cycle window at w ≤ 4 after the slew and, after a preset start, the boost's return after 256 decisions at w = 1. After the run the bench runs the model from the same preset and start with no noise, and the agreement row compares the two slews.
 
-The lock transient of the first loop at tt (schematic, clean-clone CI run of commit a902b3d), drawn by doc/plot_lock.py from the bench's cycle table, a cold start at ÷8 from the model with the RTL in Icarus (`make model MODE=div8`, the logic bench's own tables), drawn by doc/plot_cold_start.py, and the tuning curves of every band from the osc bench of the CI run above (`make tuning`, drawn by doc/plot_tuning.py):
+The lock transient of the first loop at tt (schematic, clean-clone CI run of commit a902b3d), drawn by doc/plot_lock.py from the bench's cycle table, a cold start at ÷8 from the model with the RTL in Icarus (`make model MODE=div8`, the logic bench's own tables), drawn by doc/plot_cold_start.py, and the tuning curves of every band from the osc bench of `signoff run --release` on a clean clone of commit 7ab6e9f (drawn by doc/plot_tuning.py, as `make tuning` does):
 
 ![lock transient](doc/lock_transient.png)
 
