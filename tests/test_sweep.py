@@ -273,3 +273,19 @@ def test_a_finished_run_is_read_again_and_a_broken_one_is_not(tmp_path, monkeypa
     assert runs[0].reused and not runs[1].reused
     assert runs[1].failed
     assert "were read again" in sweep.reused_note(runs) and "done" in sweep.reused_note(runs)
+
+
+def test_the_normal_run_is_named_by_its_source(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweep, "ROOT", tmp_path)
+    run = mode_run(tmp_path, "div8_tt", LOCKED)
+    run.reused, run.shown_as = True, "the CI run of commit abc1234"
+    text = sweep.modes_text([run], tmp_path, "make modes", 0, 1)
+    assert "The run div8_tt is read from the CI run of commit abc1234." in text
+    assert "no wall time is given" in text
+
+
+def test_collecting_runs_nothing(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweep, "SIGNOFF", str(tmp_path / "nowhere"))
+    absent = sweep.Run("absent", "osc_range", "tt", {}, tmp_path / "absent", tmp_path / "absent.log")
+    run = sweep.run_all([absent], [], {}, 1, collect_only=True)[0]
+    assert run.failed and run.reason.startswith("not run") and not absent.log.exists()

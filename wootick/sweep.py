@@ -112,6 +112,7 @@ class Run:
     fault: str = ""
     points: list = field(default_factory=list)
     reused: bool = False
+    shown_as: str = ""
 
     @property
     def failed(self):
@@ -348,12 +349,15 @@ def reread(run):
     return collect(run, run.log.read_text(errors="replace"))
 
 
-def run_all(runs, rows, minutes, jobs, reuse=False):
+def run_all(runs, rows, minutes, jobs, reuse=False, collect_only=False):
     def one(run):
-        if reuse and finished(run):
+        if (reuse or collect_only) and finished(run):
             result = reread(run)
             print(f"{result.name}: read again from its log {shown(result.log)}", flush=True)
             return result
+        if collect_only:
+            run.fault = "not run: no finished log in its folder"
+            return run
         budget = minutes.get(run.bench, 30) * points_of(rows, run.bench) + SPARE_MINUTES
         result = execute(run, budget)
         state = f"failed: {result.reason}" if result.failed else "done"
@@ -465,11 +469,12 @@ def provenance(out):
 
 
 def reused_note(runs):
-    again = [run.name for run in runs if run.reused]
+    again = [run.name for run in runs if run.reused and not run.shown_as]
+    note = "".join(f" The run {run.name} is read from {run.shown_as}." for run in runs if run.shown_as)
     if not again:
-        return ""
+        return note
     return (f" The runs {', '.join(again)} were read again from the logs that earlier runs in the same folders left, "
-            "and were not run for this file.")
+            "and were not run for this file." + note)
 
 
 def heading(text, mark):
@@ -597,8 +602,10 @@ def modes_text(runs, out, generator, wall_s, jobs):
              "within the lock window and every divided and output count is exact. The settled error is the worst "
              "phase error of those 16 cycles, and spur, duty and power are taken over the same window. Every figure "
              "comes from the schematic, with the logic's power from OpenSTA on the routed logic.", "",
-             provenance(out) + f" They took {wall_s / 60:.0f} min of wall time at {jobs} runs at a time."
-             + reused_note(runs)]
+             provenance(out) + (f" They took {wall_s / 60:.0f} min of wall time at {jobs} runs at a time."
+                                if not any(run.reused for run in runs) else
+                                " The runs were made in groups beside other work, so no wall time is given, and each "
+                                "run's CPU time is in the table.") + reused_note(runs)]
     table, notes = [], []
     for run in runs:
         values, fault = mode_values(run)
@@ -607,7 +614,7 @@ def modes_text(runs, out, generator, wall_s, jobs):
         table.append([mode_title(run), run.corner, lock, number(values.get("worst_phase_ps")),
                       number(values.get("spur_dbc")), number(values.get("duty_pct")), number(values.get("power_mw")),
                       f"{number(values.get('preset_band'))}/{number(values.get('preset_code'))}",
-                      number(values.get("cpu_s")), shown(run.folder)])
+                      number(values.get("cpu_s")), run.shown_as or shown(run.folder)])
         if fault:
             notes.append(f"- {run.name}: {fault} (log {shown(run.log)})")
         if "reference_shift_pct" in values:
@@ -629,6 +636,10 @@ def main(argv=None):
     parser.add_argument("--benches", help="benches, with commas between them, in place of the sweep's own")
     parser.add_argument("--doc", type=Path, help="where to write the rst table (default doc/SWEEP.rst)")
     parser.add_argument("--only", help="run names, with commas between them, to run; the others are left out")
+    parser.add_argument("--normal", nargs=2, metavar=("FOLDER", "RUN"),
+                        help="modes: take the divide-by-8 run at tt from a loop bench folder of another run, named RUN")
+    parser.add_argument("--collect", action="store_true",
+                        help="run nothing: read the runs that have finished logs and list the others as not run")
     parser.add_argument("--reuse", action="store_true",
                         help="read a run whose log shows a finished signoff sim again instead of running it")
     args = parser.parse_args(argv)
@@ -643,6 +654,19 @@ def main(argv=None):
         made = mode_runs(out)
     else:
         made = crossing_runs(out, benches) if args.sweep == "crossings" else wire_runs(out, benches)
+    normal = None
+    if args.normal:
+        if args.sweep != "modes":
+            raise SweepError("--normal serves the modes sweep alone")
+        folder = Path(args.normal[0]).resolve()
+        try:
+            text = (folder / "command.log").read_text(errors="replace")
+        except OSError as problem:
+            raise SweepError(f"can't read the divide-by-8 run: {problem}") from None
+        normal = Run("div8_tt", "loop", "tt", {}, folder, folder / "command.log", "div8_tt", reused=True,
+                     shown_as=args.normal[1])
+        normal.points.append(Point("tt", {}, folder, values=read_values(text)))
+        made = [run for run in made if run.name != "div8_tt"]
     if args.only:
         wanted = {name for name in args.only.split(",") if name}
         unknown = wanted - {run.name for run in made}
@@ -651,14 +675,18 @@ def main(argv=None):
         made = [run for run in made if run.name in wanted]
     print(f"{args.sweep}: {len(made)} runs, {args.jobs} at a time, in {shown(out)}")
     began = time.monotonic()
-    runs = run_all(made, rows, minutes, args.jobs, args.reuse)
+    runs = run_all(made, rows, minutes, args.jobs, args.reuse, args.collect)
     wall_s = time.monotonic() - began
+    if normal is not None:
+        runs.insert(len(runs) - 1, normal)
 
     write_csv(out / f"{args.sweep}.csv", args.sweep, runs, rows)
     generator = " ".join(["build/venv/bin/python -m wootick.sweep", args.sweep, "--out", str(args.out),
                           *(["--jobs", str(args.jobs)] if args.jobs != 1 else []),
                           *(["--benches", args.benches] if args.benches else []),
-                          *(["--only", args.only] if args.only else []), *(["--reuse"] if args.reuse else [])])
+                          *(["--only", args.only] if args.only else []), *(["--reuse"] if args.reuse else []),
+                          *(["--collect"] if args.collect else []),
+                          *(["--normal", "FOLDER", repr(args.normal[1])] if args.normal else [])])
     if args.sweep == "modes":
         text = modes_text(runs, out, generator, wall_s, args.jobs)
         failed = [run.name for run in runs if mode_values(run)[1] or mode_values(run)[0].get("locked") != 1]
