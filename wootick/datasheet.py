@@ -285,7 +285,7 @@ def modes_lines(path):
     body = [cells(line) for line in lines[rules[1] + 1:rules[2]]]
     if not body:
         raise DatasheetError(f"{path} has an empty table")
-    made = next((line for line in lines if line.startswith("The runs were made")), None)
+    made = next((line for line in lines if line.startswith(("The runs were made", "This file was written"))), None)
     if made is None:
         raise DatasheetError(f"{path} does not say which run made it")
     table = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]

@@ -456,7 +456,7 @@ def shown(path):
         return path.name
 
 
-def provenance(out):
+def provenance(out, written=False):
     def git(*words):
         done = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
         return done.stdout.strip() if done.returncode == 0 else ""
@@ -465,6 +465,8 @@ def provenance(out):
     changed = git("status", "--porcelain", "--untracked-files=no")
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     note = " with uncommitted changes in the tree" if changed else ""
+    if written:
+        return f"This file was written on {stamp} from commit {commit}{note}, with the runs in {shown(out)}."
     return f"The runs were made on {stamp} from commit {commit}{note}, in {shown(out)}."
 
 
@@ -502,7 +504,7 @@ def crossings_text(runs, rows, out, generator):
              "crossing, so a negative margin is a miss. A run that fails, times out or prints no figure counts as a "
              "miss. Stretch rows are shown and gate nothing. Figures of the model bench come from the model, fitted "
              "to block simulations at the same conditions, and all others from the schematic.", "",
-             provenance(out) + reused_note(runs)]
+             provenance(out, any(run.reused for run in runs)) + reused_note(runs)]
     names = [name for name, _, _ in CROSSINGS]
     for bench in benches:
         mine = {run.label: run for run in runs if run.bench == bench}
@@ -535,7 +537,8 @@ def wire_text(runs, rows, out, generator):
              "margin is a miss. The change is the 2x margin less the 1x margin. A failed run counts as a miss. "
              "Stretch rows are shown and gate nothing. Figures of the model bench come from the model and all others "
              "from the schematic.", "",
-             provenance(out) + f" Each run's folder is {shown(out)}/BENCH_CORNER_1x or _2x." + reused_note(runs)]
+             provenance(out, any(run.reused for run in runs)) + f" Each run's folder is {shown(out)}/BENCH_CORNER_1x or _2x."
+             + reused_note(runs)]
     for bench in benches:
         mine = [run for run in runs if run.bench == bench]
         table = []
@@ -602,7 +605,7 @@ def modes_text(runs, out, generator, wall_s, jobs):
              "within the lock window and every divided and output count is exact. The settled error is the worst "
              "phase error of those 16 cycles, and spur, duty and power are taken over the same window. Every figure "
              "comes from the schematic, with the logic's power from OpenSTA on the routed logic.", "",
-             provenance(out) + (f" They took {wall_s / 60:.0f} min of wall time at {jobs} runs at a time."
+             provenance(out, any(run.reused for run in runs)) + (f" They took {wall_s / 60:.0f} min of wall time at {jobs} runs at a time."
                                 if not any(run.reused for run in runs) else
                                 " The runs were made in groups beside other work, so no wall time is given, and each "
                                 "run's CPU time is in the table.") + reused_note(runs)]
