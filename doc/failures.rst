@@ -205,3 +205,8 @@ Uniform band steps closed the top overlap
 -----------------------------------------
 
 The first widened band table gave every step 16.0 to 16.4 % at ff, which placed both crossings with margin, but adjacent upper bands then overlapped by as little as 2.4 % either side of their centre at ff and 2.6 % at tt, against the 3 % that the band search needs. The fine range shrinks from 26 % at band 0 to 21 % at band 7 at ff, because vring rises up the bands and the DAC sources lose headroom, so a uniform step eats the top overlap. The band legs now taper the steps at ff from 16.4 % in the low bands to 15.1 % at band 7. The overlap is then 3.0 % or more either side at tt, ss and ff, and at ff band 7's top cold with high resistors reaches 4.26 GHz while band 0's bottom hot with low resistors stays at 2.25 GHz (osc and osc_range benches on the schematic).
+
+The loop bench outran its time on the widened band table
+---------------------------------------------------------
+
+With the band mirror re-sized, 3.2 GHz lies in band 4, and the loop bench walked from band 5 with one more settling run and two more oscillator points before its preset. Its 72-cycle transient also took 27 CPU-minutes or more where it took about 23 on the first band table. In `signoff run signoff/wootick.toml --release` on a clean clone of commit 7ab6e9f, beside the modes and wire-load sweeps, all three corners stopped at the bench's 45 minutes, and so did the six runs of ÷6 and ÷10 that `make modes` started at six at a time beside the crossings and wire-load sweeps, and both runs of ÷8 after them. The walk now starts at band 4, which gives the same preset at every corner, because band 5 holds 3.2 GHz at no code above 64, and a loop bench run may take an hour. A loaded machine still needs the runs spread so that no more run than there are cores.
