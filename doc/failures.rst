@@ -209,4 +209,4 @@ The first widened band table gave every step 16.0 to 16.4 % at ff, which placed 
 The loop bench outran its time on the widened band table
 ---------------------------------------------------------
 
-With the band mirror re-sized, 3.2 GHz lies in band 4, and the loop bench walked from band 5 with one more settling run and two more oscillator points before its preset. Its 72-cycle transient also took 27 CPU-minutes or more where it took about 23 on the first band table. In `signoff run signoff/wootick.toml --release` on a clean clone of commit 7ab6e9f, beside the modes and wire-load sweeps, all three corners stopped at the bench's 45 minutes, and so did the six runs of ÷6 and ÷10 that `make modes` started at six at a time beside the crossings and wire-load sweeps, and both runs of ÷8 after them. The walk now starts at band 4, which gives the same preset at every corner, because band 5 holds 3.2 GHz at no code above 64, and a loop bench run may take an hour. A loaded machine still needs the runs spread so that no more run than there are cores.
+With the band mirror re-sized, 3.2 GHz lies in band 4, and the loop bench walked from band 5 with one more settling run and two more oscillator points before its preset. Its 72-cycle transient also took 27 CPU-minutes or more where it took about 23 on the first band table. In `signoff run signoff/wootick.toml --release` on a clean clone of commit 7ab6e9f, beside the modes and wire-load sweeps, all three corners stopped at the bench's 45 minutes, and so did the six runs of ÷6 and ÷10 that `make modes` started at six at a time beside the crossings and wire-load sweeps, and both runs of ÷8 after them. The walk now starts at band 4, which gives the same preset at every corner, because band 5 holds 3.2 GHz at no code above 64, and a loop bench run may take an hour. Runs beside other work must still be spread so that no more of them run at once than there are cores.
