@@ -17,6 +17,8 @@ The loop calibrates itself from reset. A start-up sequencer waits for the bias, 
 
 Every figure below comes from `signoff run signoff/wootick.toml` in .ci/run on a clean clone of commit 7b40056, with an empty HOME and the shared documents beside it. .ci/run exited 0 with SIGNOFF OPEN in 3444 s of wall time on eight cores, with the faults 4 of 4 in 905 s: pytest passed 438 tests, the spec rows ended OPEN with 27 of 29 items met, and the four planted faults each moved their row (the bias fault's lock_time to 10 µs, the run's length, the driver fault's duty to 43 to 44 %, the Gray-capture fault's logic_failures to 17 and the pin-layer fault's route_violations to 1). Rows marked schematic come from transistor benches with estimated wire loads and no extracted layout. Rows marked model come from the edge-by-edge model, whose parameters the model bench measures on the schematic blocks at the same corner in the same run. The flow's rows come from the routed logic with its extracted parasitics. Rows that are not met are listed in signoff/pending, which CI prints, and doc/datasheet.md holds the same run's figures by row with their margins.
 
+`signoff run signoff/wootick.toml --release` was run once, on a clean clone of commit 7ab6e9f with the shared documents beside it, and ended SIGNOFF FAIL (not signed off). Its spec group met 23 of 30 items and its faults 4 of 4 in 1706 s. The loop bench stopped at its 45-minute limit at every corner, run beside the modes and wire-load sweeps, so lock_typical, lock_corners, spur, agreement and power gave no value. lock_flag missed at ss (1.628 µs, listed in signoff/pending), bias_jitter is out of reach by three recorded attempts, and the quadrature output is not built, so the release could not pass in any case. The loop bench's limit was then raised to an hour (doc/failures.rst, "The loop bench outran its time on the widened band table"). The tuning curves and the phase noise by source were drawn from that run.
+
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
 | range_low | at most 2.4 GHz | 1.360 | 1.495 | 1.397 | schematic, osc | met |
