@@ -29,6 +29,7 @@ Every figure below comes from `signoff run signoff/wootick.toml` in .ci/run on a
 | duty | 50 ± 3 %, nominal and 16 seeds | 49.09 to 50.62 | 49.10 to 50.95 | 49.04 to 50.46 | schematic, duty | met |
 | range_high_cold (own) | at least 4.0 GHz at 0 °C, R +15 % | 3.598 | 3.621 | 3.522 | schematic, osc_range | missed |
 | range_low_hot (own) | at most 2.4 GHz at 105 °C, R -15 % | 2.000 | 1.926 | 2.010 | schematic, osc_range | met |
+| divider_top (own) | no wrong period at ÷6, ÷8 and ÷10 at 1.1 times band 7's top, 105 °C, 0.665 V, R -15 % | | | | schematic, divider | |
 | lock_time | at most 2.0 µs, worst of 4 seeds, ÷8 | 1.042 | 1.130 | 1.040 | model | met |
 | lock_time_div6 (own) | at most 2.0 µs, ÷6 | 1.025 | 1.012 | 0.940 | model | met |
 | lock_time_div10 (own) | at most 2.0 µs, ÷10 | 1.222 | 1.198 | 1.090 | model | met |
