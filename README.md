@@ -130,7 +130,7 @@ The lock transient of the first loop at tt (schematic, clean-clone CI run of com
 
 ### Modes and the DAC's switching point
 
-`make modes` runs the transistor loop bench at ÷6 (2.4 GHz) and ÷10 (4.0 GHz) at tt, ss and ff, and at ÷8 at tt with the reference moved so that the loop settles between LSB fields 7 and 8 of the DAC code, the only place a 32-LSB unit switches (doc/modes.rst, schematic). ÷6 at tt and ÷10 at ss and ff locked, with settled errors of 2.4, 4.3 and 2.4 ps, spurs of -78.9, -68.0 and -65.7 dBc and 3.3, 5.5 and 6.0 mW. The switching-point run moved the reference by -0.060 %, passed between fields 7 and 8 four times in the last 16 cycles and locked with 2.3 ps, -70.6 dBc and 4.15 mW, against 1.97 ps and -80.9 dBc for the ÷8 run at tt on the first band table (clean-clone CI run of 7b40056). The first `make modes` at `JOBS=6`, beside the crossings and wire-load sweeps, lost all six ÷6 and ÷10 runs and both ÷8 runs to the bench's 45-minute limit. They were started again in groups with `--only`, and ÷6 at ss and ff and ÷10 at tt were stopped before they finished to give the cores to the CI run, so they stand in doc/modes.rst as not run and in signoff/pending. Each run took 33 to 41 CPU-minutes.
+`make modes` runs the transistor loop bench at ÷6 (2.4 GHz) and ÷10 (4.0 GHz) at tt, ss and ff, and at ÷8 at tt with the reference moved so that the loop settles between LSB fields 7 and 8 of the DAC code, the only place a 32-LSB unit switches (doc/modes.rst, schematic). ÷6 at tt and ÷10 at ss and ff locked, with settled errors of 2.4, 4.3 and 2.4 ps, spurs of -78.9, -68.0 and -65.7 dBc and 3.3, 5.5 and 6.0 mW. The switching-point run moved the reference by -0.060 %, passed between fields 7 and 8 four times in the last 16 cycles and locked with 2.3 ps, -70.6 dBc and 4.15 mW, against 2.9 ps, -84.8 dBc and 4.15 mW for the ÷8 loop bench at tt of the clean-clone CI run of commit 7cb5959, which doc/modes.rst carries as its ÷8 row. The first `make modes` at `JOBS=6`, beside the crossings and wire-load sweeps, lost all six ÷6 and ÷10 runs and both ÷8 runs to the bench's 45-minute limit. They were started again in groups with `--only`, and ÷6 at ss and ff and ÷10 at tt were stopped before they finished to give the cores to the CI run, so they stand in doc/modes.rst as not run and in signoff/pending. Each run took 33 to 41 CPU-minutes.
 
 The DAC step that scratch runs had read as 1.02 to 2.95 LSB one way and -1.19 to +0.31 LSB the other at the switching point was the trapezoidal rule's undamped ringing in a current read through an ideal source, not the DAC. Gear integration, or the same runs averaged over 5 ns, put both directions within 0.016 LSB of the operating points at tt, ss and ff (doc/failures.rst, "DAC step depends on its direction"), and spice/dac.sp is unchanged.
 
