@@ -15,40 +15,40 @@ The loop calibrates itself from reset. A start-up sequencer waits for the bias, 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/wootick.toml` in .ci/run on a clean clone of commit 7b40056, with an empty HOME and the shared documents beside it. .ci/run exited 0 with SIGNOFF OPEN in 3444 s of wall time on eight cores, with the faults 4 of 4 in 905 s: pytest passed 438 tests, the spec rows ended OPEN with 27 of 29 items met, and the four planted faults each moved their row (the bias fault's lock_time to 10 µs, the run's length, the driver fault's duty to 43 to 44 %, the Gray-capture fault's logic_failures to 17 and the pin-layer fault's route_violations to 1). Rows marked schematic come from transistor benches with estimated wire loads and no extracted layout. Rows marked model come from the edge-by-edge model, whose parameters the model bench measures on the schematic blocks at the same corner in the same run. The flow's rows come from the routed logic with its extracted parasitics. Rows that are not met are listed in signoff/pending, which CI prints, and doc/datasheet.md holds the same run's figures by row with their margins.
+Every figure below comes from `signoff run signoff/wootick.toml` in .ci/run on a clean clone of commit 7cb5959, with an empty HOME and the shared documents beside it, unless a row says otherwise. That run's spec group met 27 of 30 items in 2454 s: lock_flag (pending) and bias_jitter (out of reach) missed as listed, and lock_corners missed at ff, where the loop bench read locked = 0 although its phase error stayed within 2.7 ps over the last 16 cycles, so that run ended SIGNOFF FAIL. lock_corners was listed in signoff/pending after that run. The faults and the CI wall time of that run were not read before this was written. Rows marked schematic come from transistor benches with estimated wire loads and no extracted layout. Rows marked model come from the edge-by-edge model, whose parameters the model bench measures on the schematic blocks at the same corner in the same run. The flow's rows come from the routed logic with its extracted parasitics. Rows that are not met are listed in signoff/pending, which CI prints.
 
 `signoff run signoff/wootick.toml --release` was run once, on a clean clone of commit 7ab6e9f with the shared documents beside it, and ended SIGNOFF FAIL (not signed off). Its spec group met 23 of 30 items and its faults 4 of 4 in 1706 s. The loop bench stopped at its 45-minute limit at every corner, run beside the modes and wire-load sweeps, so lock_typical, lock_corners, spur, agreement and power gave no value. lock_flag missed at ss (1.628 µs, listed in signoff/pending), bias_jitter is out of reach by three recorded attempts, and the quadrature output is not built, so the release could not pass in any case. The loop bench's limit was then raised to an hour (doc/failures.rst, "The loop bench outran its time on the widened band table"). The tuning curves and the phase noise by source were drawn from that run.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| range_low | at most 2.4 GHz | 1.360 | 1.495 | 1.397 | schematic, osc | met |
-| range_high | at least 4.0 GHz | 4.288 | 4.211 | 4.560 | schematic, osc | met |
-| band_overlap | at least 10 % | 36.2 to 40.2 | 40.2 to 41.7 | 35.4 to 40.4 | schematic, osc | met |
-| fine_step | at most 1.5 MHz, worst of nominal and 16 seeds | 0.885 | 0.778 | 0.926 | schematic, osc | met |
-| msb_monotonic | at least 0 MHz, worst of nominal and 16 seeds | 0.152 | 0.211 | 0.134 | schematic, osc | met |
-| duty | 50 ± 3 %, nominal and 16 seeds | 49.09 to 50.62 | 49.10 to 50.95 | 49.04 to 50.46 | schematic, duty | met |
-| range_high_cold (own) | at least 4.0 GHz at 0 °C, R +15 % | 3.598 | 3.621 | 3.522 | schematic, osc_range | missed |
-| range_low_hot (own) | at most 2.4 GHz at 105 °C, R -15 % | 2.000 | 1.926 | 2.010 | schematic, osc_range | met |
-| divider_top (own) | no wrong period at ÷6, ÷8 and ÷10 at 1.1 times band 7's top, 105 °C, 0.665 V, R -15 % | | | | schematic, divider | |
-| lock_time | at most 2.0 µs, worst of 4 seeds, ÷8 | 1.042 | 1.130 | 1.040 | model | met |
-| lock_time_div6 (own) | at most 2.0 µs, ÷6 | 1.025 | 1.012 | 0.940 | model | met |
-| lock_time_div10 (own) | at most 2.0 µs, ÷10 | 1.222 | 1.198 | 1.090 | model | met |
-| lock_flag (own) | at most 1.6 µs, every seed at ÷6, ÷8 and ÷10 | 1.510 | 1.475 | 1.475 | model | met |
-| bandwidth | 5 to 20 MHz, at half, once and twice the rms at the detector | 10.31 to 18.66 | 10.06 to 17.85 | 10.31 to 18.17 | model | met |
-| peaking | at most 2.5 dB, at the same three noise scales | 1.36 | 1.36 | 1.30 | model | met |
-| jitter | at most 5.0 ps, estimated, 10 kHz to 200 MHz | 1.73 | 1.45 | 1.55 | model, estimated | met |
-| bias_jitter (own) | at most 0.4 ps, estimated | 1.19 | 0.88 | 0.99 | model, estimated | missed, out of reach |
-| bias_settling (own) | at most 200 ns, fast high, to 0.1 % | 93 | 139 | 61 | schematic, model bench | met |
-| bias_drift (own) | at most 1/128 LSB a cycle | 0.00031 | 0.00043 | 0.00027 | schematic, model bench | met |
-| lock_typical, lock_corners | locked = 1 | 1 | 1 | 1 | schematic, loop | met |
-| spur | at most -32 dBc | -80.9 | -70.2 | -73.8 | schematic, loop | met |
-| agreement | at most 20 % | 4.3 | 3.5 | 3.3 | loop against the model | met |
-| power | at most 32 mW at tt | 4.05 |  |  | schematic, loop, with the routed logic's power from OpenSTA | met |
+| range_low | at most 2.4 GHz | 1.542 | 1.68 | 1.587 | schematic, osc | met |
+| range_high | at least 4.0 GHz | 5.071 | 4.761 | 5.447 | schematic, osc | met |
+| band_overlap | at least 10 % | 31.28 to 36.66 | 34.19 to 40.88 | 31.03 to 36.9 | schematic, osc | met |
+| fine_step | at most 1.5 MHz, worst of nominal and 16 seeds | 0.8404 | 0.7637 | 0.9474 | schematic, osc | met |
+| msb_monotonic | at least 0 MHz, worst of nominal and 16 seeds | 0.1794 | 0.24 | 0.1604 | schematic, osc | met |
+| duty | 50 ± 3 %, nominal and 16 seeds | 49.12 to 50.62 | 49.09 to 50.95 | 49.17 to 50.5 | schematic, duty | met |
+| range_high_cold (own) | at least 4.0 GHz at 0 °C, R +15 % | 4.328 | 4.304 | 4.258 | schematic, osc_range | met |
+| range_low_hot (own) | at most 2.4 GHz at 105 °C, R -15 % | 2.24 | 2.152 | 2.253 | schematic, osc_range | met |
+| divider_top (own) | no wrong period at ÷6, ÷8 and ÷10 at 1.1 times band 7's top, 105 °C, 0.665 V, R -15 % | 0 | 0 | 0 | schematic, divider | met |
+| lock_time | at most 2.0 µs, worst of 4 seeds, ÷8 | 1.1 | 1.03 | 0.975 | model | met |
+| lock_time_div6 (own) | at most 2.0 µs, ÷6 | 0.79 | 1.407 | 1.097 | model | met |
+| lock_time_div10 (own) | at most 2.0 µs, ÷10 | 1.12 | 1.093 | 1.015 | model | met |
+| lock_flag (own) | at most 1.6 µs, every seed at ÷6, ÷8 and ÷10 | 1.427 | 1.627 | 1.397 | model | missed, pending |
+| bandwidth | 5 to 20 MHz, at half, once and twice the rms at the detector | 10.52 to 18.93 | 10.47 to 18.55 | 10.85 to 19.61 | model | met |
+| peaking | at most 2.5 dB, at the same three noise scales | 1.32 | 1.372 | 1.336 | model | met |
+| jitter | at most 5.0 ps, estimated, 10 kHz to 200 MHz | 1.658 | 1.5 | 1.587 | model, estimated | met |
+| bias_jitter (own) | at most 0.4 ps, estimated | 1.183 | 0.9444 | 1.109 | model, estimated | missed, out of reach |
+| bias_settling (own) | at most 200 ns, fast high, to 0.1 % | 93.23 | 139.6 | 61.11 | schematic, model bench | met |
+| bias_drift (own) | at most 1/128 LSB a cycle | 0.000464 | 0.000666 | 0.00039 | schematic, model bench | met |
+| lock_typical, lock_corners | locked = 1 | 1 | 1 | 0 | schematic, loop | missed at ff, pending |
+| spur | at most -32 dBc | -84.84 | -67.71 | -75.28 | schematic, loop | met |
+| agreement | at most 20 % | 3.7 | 1.59 | 3.57 | loop against the model | met |
+| power | at most 32 mW at tt | 4.147 |  |  | schematic, loop, with the routed logic's power from OpenSTA | met |
 | logic_failures | 0 | 0 |  |  | model and RTL, logic | met |
 | logic_cases | at least 8 | 26 |  |  | logic | met |
 | logic_reset | 0 unknown outputs | 0 |  |  | RTL, Icarus | met |
-| setup_slack | at least 0 ns, slow and fast Liberty, 5 % derate | 0.238 |  |  | routed layout, flow | met |
-| hold_slack | at least 0 ns, slow and fast Liberty, 5 % derate | 0.016 |  |  | routed layout, flow | met |
+| setup_slack | at least 0 ns, slow and fast Liberty, 5 % derate | 0.1871 |  |  | routed layout, flow | met |
+| hold_slack | at least 0 ns, slow and fast Liberty, 5 % derate | 0.015 |  |  | routed layout, flow | met |
 | route_violations | 0 | 0 |  |  | routed layout, flow | met |
 
 The power row holds tt only. The flow runs once and times its own Liberty corners, so its rows stand at tt. The stretch rows were printed: lock_time missed the 1 µs stretch and jitter met the 4.0 ps stretch. bias_jitter is recorded as out of reach by three attempts (doc/attempts), and range_high_cold stays pending for the wider bands. Bandwidth and peaking are printed at three noise scales a corner, and lock_flag for four seeds at each of ÷6, ÷8 and ÷10.
@@ -163,13 +163,13 @@ The flow bench times the routed netlist with its extracted parasitics in OpenSTA
 
 | Bench | Cells | Rows | CPU in the CI run |
 |---|---|---|---|
-| osc | bias band dac ring buffer divider | range_low, range_high, band_overlap, fine_step, msb_monotonic, over 16 mismatch seeds | 150, 181 and 166 s at tt, ss and ff |
-| osc_range | the same | range_high_cold, range_low_hot | 17 to 24 s a run, six runs |
-| duty | the same | duty, nominal and 16 mismatch seeds | 138, 136 and 144 s |
-| divider | the same | divider_top | not yet in a CI run, 44, 47 and 48 s at tt, ss and ff with signoff sim while designing |
-| model | every block | lock_time (÷6, ÷8, ÷10), lock_flag, bandwidth and peaking at three noise scales, jitter, bias_jitter, bias_settling, bias_drift | 493, 530 and 566 s |
-| loop | every block | lock_typical, lock_corners, spur, agreement, power | 1818, 1730 and 1868 s |
-| logic | none (no corners) | logic_failures, logic_cases, logic_reset, 26 cases | 50 s once |
+| osc | bias band dac ring buffer divider | range_low, range_high, band_overlap, fine_step, msb_monotonic, over 16 mismatch seeds | 233, 228 and 285 s at tt, ss and ff |
+| osc_range | the same | range_high_cold, range_low_hot | 36 to 79 s a run, six runs |
+| duty | the same | duty, nominal and 16 mismatch seeds | 234, 228 and 275 s |
+| divider | the same | divider_top | 72, 58 and 58 s |
+| model | every block | lock_time (÷6, ÷8, ÷10), lock_flag, bandwidth and peaking at three noise scales, jitter, bias_jitter, bias_settling, bias_drift | 750, 782 and 844 s |
+| loop | every block | lock_typical, lock_corners, spur, agreement, power | 2064, 1966 and 2091 s |
+| logic | none (no corners) | logic_failures, logic_cases, logic_reset, 26 cases | 81 s once |
 | flow | none (no corners) | setup_slack, hold_slack, route_violations | a few seconds of timing on build/flow, whose flow took about seven minutes of the build on eight cores |
 
 The faults rerun their benches after the spec rows: the model bench with the bias fault took 335, 264 and 344 s at tt, ss and ff, the duty bench with the driver fault 82, 114 and 91 s, and the flow bench under the layout fault ran the flow on four cores in about 590 s of wall time, in the same run. The osc bench's bias at band 0 and one direct check of the DAC at ff once spent about two minutes each in ngspice's transient fallback of the operating point, which failed, before a looser tolerance converged. The operating points now start from the nearest band or from the band's all-off and all-on points where ngspice cannot find them from scratch, with the transient fallback off, and every printed figure is unchanged.
