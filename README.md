@@ -53,21 +53,21 @@ Every figure below comes from `signoff run signoff/wootick.toml` in .ci/run on a
 
 The power row holds tt only. The flow runs once and times its own Liberty corners, so its rows stand at tt. The stretch rows were printed: lock_time missed the 1 µs stretch and jitter met the 4.0 ps stretch. bias_jitter is recorded as out of reach by three attempts (doc/attempts), and range_high_cold stays pending for the wider bands. Bandwidth and peaking are printed at three noise scales a corner, and lock_flag for four seeds at each of ÷6, ÷8 and ÷10.
 
-Other figures from the same run:
+Other figures from the same run (the detector, chain-noise and lock-flag rows from the clean-clone CI run of 7b40056, before the band mirror was widened):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Transistor loop preset, band and code | 5, 779 | 5, 609 | 5, 528 |
-| Worst phase error over the last 16 of 72 cycles (schematic, loop) | 1.97 ps | 3.39 ps | 2.81 ps |
-| Output duty cycle over the locked window (schematic, loop) | 49.98 % | 50.14 % | 49.87 % |
-| Supply power of bias, band mirror, DAC with ring, buffer, divider and detector (schematic, loop) | 0.270, 0.564, 1.841, 0.024, 0.010, 0.004 mW | 0.279, 0.596, 1.903, 0.020, 0.009, 0.003 mW | 0.309, 0.637, 2.098, 0.031, 0.012, 0.004 mW |
-| Logic power, reference at 400 MHz and half-rate clock at 1.6 GHz (routed, OpenSTA, typical Liberty) | 1.336 mW | | |
-| Worst setup and hold slack at the slow Liberty corner (routed, flow) | 0.238 ns, 0.039 ns | | |
-| Worst setup and hold slack at the fast Liberty corner (routed, flow) | 0.300 ns, 0.016 ns | | |
+| Transistor loop preset, band and code | 4, 653 | 4, 492 | 4, 407 |
+| Worst phase error over the last 16 of 72 cycles (schematic, loop) | 2.92 ps | 4.24 ps | 2.71 ps |
+| Output duty cycle over the last 16 cycles (schematic, loop) | 49.98 % | 50.14 % | 49.87 % |
+| Supply power of bias, band mirror, DAC with ring, buffer, divider and detector (schematic, loop) | 0.270, 0.585, 1.908, 0.024, 0.010, 0.003 mW | 0.279, 0.618, 1.973, 0.020, 0.009, 0.003 mW | 0.309, 0.660, 2.176, 0.031, 0.012, 0.004 mW |
+| Logic power, reference at 400 MHz and half-rate clock at 1.6 GHz (routed, OpenSTA, typical Liberty) | 1.347 mW | | |
+| Worst setup and hold slack at the slow Liberty corner (routed, flow) | 0.187 ns, 0.038 ns | | |
+| Worst setup and hold slack at the fast Liberty corner (routed, flow) | 0.233 ns, 0.015 ns | | |
 | Detector's static phase offset, divided edge after reference at the pins (schematic, model bench) | 2.87 ps | 4.28 ps | 1.71 ps |
 | Detector input-referred noise, estimated from .noise (schematic, model bench) | 39 fs | 91 fs | 36 fs |
 | Chain current noise into vring at 1 MHz, estimated from .noise | 54.8 pA/√Hz | 51.0 pA/√Hz | 56.3 pA/√Hz |
-| Bias settling with fast high, to 0.1 % (schematic, model bench) | 93 ns | 139 ns | 61 ns |
+| Bias settling with fast high, to 0.1 % (schematic, model bench) | 93 ns | 140 ns | 61 ns |
 | Lock flag held from, worst of 4 seeds at ÷8 (model) | 1.51 µs | 1.30 µs | 1.42 µs |
 
 The detector's static phase offset is where the loop settles: the divided edge trails the reference by that much at the detector's pins. It was 22.7, 30.0 and 18.2 ps at tt, ss and ff before div and divb got a buffer matched to the detector's clock path and the latch's sampling delay, and it is now 1.7 to 4.3 ps, a spread of 2.6 ps. The buffer raised the detector's estimated noise to 36 to 91 fs, which stays far below the reference's 0.3 ps.
