@@ -112,7 +112,7 @@ The tuning chain's noise is the open problem of this design. The bias runs at tw
 
 The band mirror's legs were re-sized so that both crossings of the range hold with the plan's 3 % margins. Band 7's top at 0 °C with every resistor 15 % high is 4.33, 4.30 and 4.26 GHz at tt, ss and ff (range_high_cold, at least 4.0, was 3.52 to 3.62 GHz on the first band table), and band 0's bottom at 105 °C with resistors 15 % low is 2.24, 2.15 and 2.25 GHz (range_low_hot, at most 2.4), from the osc_range bench of `signoff run --release` on a clean clone of commit 7ab6e9f. The steps came out 13.7 to 15.9 % at tt, 14.4 to 16.5 % at ff, tapered toward band 7 so that the top bands still overlap by 3 % either side of their centre, and 9.7 to 14.6 % at ss. At ss the ring's frequency goes as about the 0.63 power of its current in the top bands, where the DAC sources lose headroom, so no leg ratio fits the plan's 14.5 to 16.5 % at every corner, and the margins and overlaps were kept instead. vring at band 7's top at ss is 0.398 V at 4.76 GHz and about 0.37 V at 4.0 GHz, under the plan's 0.44 V, and fine_step and msb_monotonic hold at the top codes. The chain's supply current at tt rises by about 0.17 mW at band 0 and 1.1 mW at band 7 at code 0, and at 3.2 GHz by about 0.08 mW (operating points while designing, schematic). The loop bench's power at tt is 4.15 mW against 4.05 mW on the first band table (clean-clone CI runs of commits 7cb5959 and 7b40056). The divider divides exactly at ÷6, ÷8 and ÷10 at 1.1 times band 7's top at 105 °C, 0.665 V and R -15 % at every corner (divider_top), and scratch runs of the same bench found it exact up to 30 GHz at ff, so the band plan needed no change to it.
 
-The crossings were run again on the widened band mirror from a clean clone of commit 30fcf02 with the sweep's own command (`build/venv/bin/python -m wootick.sweep crossings --out build/crossings --jobs 3`, what `make crossings` runs, started while the clone's flow was built), which wrote doc/crossings.rst. Every row of the osc and duty benches holds at the four crossings, and the model bench meets every row but two: the lock flag came at 1.613 µs at ff, 105 °C, 0.665 V and at 1.605 µs at ss with R and C 15 % low, against the project's own 1.6 µs, and the bandwidth at half the rms at the detector reached 20.59 MHz at ff with R and C 15 % high. Both stand in signoff/pending, with the lock flag's 1.628 µs at ss, ÷6, from the corners. The settled gains and the lock schedule were not chosen again for the widened band table. `make wire2x` was started on the same clone, but its model and loop runs were stopped to give the cores to the modes runs and the release run, so doc/wire2x.rst holds the osc and duty benches at 1× and 2× from that clone and lists the model and loop benches as not run. Their figures at 1× and 2× on the first band table stand in the clean-clone run of commit b71f5ae, which found every row that is met at 1× still met at 2×.
+The crossings were run again on the widened band mirror from a clean clone of commit 30fcf02 with the sweep's own command (`build/venv/bin/python -m wootick.sweep crossings --out build/crossings --jobs 3`, what `make crossings` runs, started while the clone's flow was built), which wrote doc/crossings.rst. Every row of the osc and duty benches holds at the four crossings, and the model bench meets every row but two: the lock flag came at 1.613 µs at ff, 105 °C, 0.665 V and at 1.605 µs at ss with R and C 15 % low, against the project's own 1.6 µs, and the bandwidth at half the rms at the detector reached 20.59 MHz at ff with R and C 15 % high. Both stand in signoff/pending, with the lock flag's 1.628 µs at ss, ÷6, from the corners. The settled gains and the lock schedule were not chosen again for the widened band table. `make wire2x` ran on the same clone in groups (`--only`, written with `--collect`): the osc and duty benches from commit 30fcf02 and the model bench from commit c5c5afe, whose design and benches are the same. Every row that is met at 1× is still met at 2×, and the loop bench at ss was not run, to give the cores to the modes and CI runs (doc/wire2x.rst, signoff/pending). Their figures at 1× and 2× on the first band table stand in the clean-clone run of commit b71f5ae, which found every row that is met at 1× still met at 2×.
 
 The loop bench took 2064, 1966 and 2091 s of CPU at tt, ss and ff in the CI run of 7cb5959, over the 15 to 23 CPU-minutes a corner that its budget gives, because the widened band table's 72-cycle transient is slower, so a run now gets an hour (doc/failures.rst, "The loop bench outran its time on the widened band table").
 
