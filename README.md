@@ -15,7 +15,7 @@ The loop calibrates itself from reset. A start-up sequencer waits for the bias, 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/wootick.toml` in .ci/run on a clean clone of commit 7cb5959, with an empty HOME and the shared documents beside it, unless a row says otherwise. That run's spec group met 27 of 30 items in 2454 s: lock_flag (pending) and bias_jitter (out of reach) missed as listed, and lock_corners missed at ff, where the loop bench read locked = 0 although its phase error stayed within 2.7 ps over the last 16 cycles, so that run ended SIGNOFF FAIL. lock_corners was listed in signoff/pending after that run. The faults and the CI wall time of that run were not read before this was written. Rows marked schematic come from transistor benches with estimated wire loads and no extracted layout. Rows marked model come from the edge-by-edge model, whose parameters the model bench measures on the schematic blocks at the same corner in the same run. The flow's rows come from the routed logic with its extracted parasitics. Rows that are not met are listed in signoff/pending, which CI prints.
+Every figure below comes from `signoff run signoff/wootick.toml` in .ci/run on a clean clone of commit 7cb5959, with an empty HOME and the shared documents beside it, unless a row says otherwise. That run's spec group met 27 of 30 items in 2454 s: lock_flag (pending) and bias_jitter (out of reach) missed as listed, and lock_corners missed at ff, where the loop bench read locked = 0 although its phase error stayed within 2.7 ps over the last 16 cycles, so that run ended SIGNOFF FAIL. lock_corners was listed in signoff/pending after that run. Its four planted faults each moved their row (4 of 4 in 1149 s), and make test stopped on the FAIL, so .ci/run did not pass on that commit. Rows marked schematic come from transistor benches with estimated wire loads and no extracted layout. Rows marked model come from the edge-by-edge model, whose parameters the model bench measures on the schematic blocks at the same corner in the same run. The flow's rows come from the routed logic with its extracted parasitics. Rows that are not met are listed in signoff/pending, which CI prints.
 
 `signoff run signoff/wootick.toml --release` was run once, on a clean clone of commit 7ab6e9f with the shared documents beside it, and ended SIGNOFF FAIL (not signed off). Its spec group met 23 of 30 items and its faults 4 of 4 in 1706 s. The loop bench stopped at its 45-minute limit at every corner, run beside the modes and wire-load sweeps, so lock_typical, lock_corners, spur, agreement and power gave no value. lock_flag missed at ss (1.628 µs, listed in signoff/pending), bias_jitter is out of reach by three recorded attempts, and the quadrature output is not built, so the release could not pass in any case. The loop bench's limit was then raised to an hour (doc/failures.rst, "The loop bench outran its time on the widened band table"). The tuning curves and the phase noise by source were drawn from that run.
 
