@@ -51,7 +51,7 @@ Every figure below comes from `signoff run signoff/wootick.toml` in .ci/run on a
 | hold_slack | at least 0 ns, slow and fast Liberty, 5 % derate | 0.015 |  |  | routed layout, flow | met |
 | route_violations | 0 | 0 |  |  | routed layout, flow | met |
 
-The power row holds tt only. The flow runs once and times its own Liberty corners, so its rows stand at tt. The stretch rows were printed: lock_time missed the 1 µs stretch and jitter met the 4.0 ps stretch. bias_jitter is recorded as out of reach by three attempts (doc/attempts), and range_high_cold stays pending for the wider bands. Bandwidth and peaking are printed at three noise scales a corner, and lock_flag for four seeds at each of ÷6, ÷8 and ÷10.
+The power row holds tt only. The flow runs once and times its own Liberty corners, so its rows stand at tt. The stretch rows were printed: lock_time missed the 1 µs stretch and jitter met the 4.0 ps stretch. bias_jitter is recorded as out of reach by three attempts (doc/attempts), and range_high_cold is met on the widened band mirror. Bandwidth and peaking are printed at three noise scales a corner, and lock_flag for four seeds at each of ÷6, ÷8 and ÷10.
 
 Other figures from the same run (the detector, chain-noise and lock-flag rows from the clean-clone CI run of 7b40056, before the band mirror was widened):
 
