@@ -265,3 +265,36 @@ def test_a_moved_reference_keeps_the_model_in_its_own_units():
     record = loop.model_slew(loop.model_params(5, 779, 3.2e9, 0.6e6, 22e-12), 5, 779, 40e-12, 20)
     assert record.error[0] == pytest.approx(40e-12, abs=1e-12)
     assert params.frequency_table()[5, 779] == pytest.approx(3.2e9 * 1.002)
+
+
+# lock window counts
+
+def edges_of_a_locked_loop(ratio=8, early=2, lead_ps=-2.5):
+    """Reference edges, divided edges a few ps early (with early divided edges from before
+    the reference starts, as at ff in the clean-clone CI run of 7cb5959), output edges."""
+    t_ref = loop.T_REF
+    ref = 5e-9 + t_ref * np.arange(73)
+    div = np.concatenate([ref[0] - t_ref * np.arange(early, 0, -1), ref]) + lead_ps * 1e-12
+    out = np.arange(div[0], div[-1] + t_ref, t_ref / ratio) + 1e-12
+    return ref, div, out
+
+
+@pytest.mark.parametrize("early", [0, 1, 2, 3])
+def test_window_counts_every_period_of_the_window(early):
+    ref, div, out = edges_of_a_locked_loop(early=early)
+    counts = loop.window_counts(out, div, ref[-16], ref[-1])
+    assert len(counts) == 15
+    assert np.all(counts == 8)
+
+
+def test_window_counts_sees_a_missed_divided_edge():
+    ref, div, out = edges_of_a_locked_loop()
+    counts = loop.window_counts(out, np.delete(div, len(div) - 5), ref[-16], ref[-1])
+    assert len(counts) == 14
+    assert 16 in counts
+
+
+def test_window_counts_without_divided_edges_fails():
+    ref, div, out = edges_of_a_locked_loop()
+    with pytest.raises(BenchError):
+        loop.window_counts(out, div[:10], ref[-16], ref[-1])

@@ -268,8 +268,17 @@ def analyse(wave, vdd, start_edge, t_ref=T_REF):
     for first, last in zip(ref[:-1], ref[1:]):
         in_cycle = div[(div >= first - t_ref / 2) & (div < last - t_ref / 2)]
         counts.append(len(in_cycle))
-    fast = np.asarray(measure.edge_counts(out, div[div > ref[0] - t_ref / 2]))
-    return ref, div, out, errors, np.asarray(counts), fast
+    return ref, div, out, errors, np.asarray(counts)
+
+
+def window_counts(edges, div, first, last, t_ref=T_REF):
+    """Edges in each divided period whose divided edges lie within half a reference
+    period of the window's first and last reference edges, so that a divided edge a
+    few ps before its reference edge still opens its period."""
+    slow = div[(div >= first - t_ref / 2) & (div < last + t_ref / 2)]
+    if len(slow) < 2:
+        raise BenchError(f"{len(slow)} divided edges in the lock window")
+    return np.asarray(measure.edge_counts(edges, slow))
 
 
 def word(wave, prefix, width, at, vdd):
@@ -495,7 +504,7 @@ def main():
     print(f"preset band {band} code {code}: free-running {f_free / 1e9:.5f} GHz, {hz_per_code / 1e6:.3f} MHz per code")
 
     wave = simulate(env, folder, "loop", band, code, stop, ref_start=ref_start, release=release, start=start, mode=mode)
-    ref, div, out, errors, counts, fast = analyse(wave, vdd, ref_start, mode.t_ref)
+    ref, div, out, errors, counts = analyse(wave, vdd, ref_start, mode.t_ref)
     errors = errors - offset * 1e12
     cycles = len(errors)
     if cycles < LOOP_CYCLES:
@@ -513,10 +522,10 @@ def main():
     window = slice(cycles - LOCK_WINDOW, cycles)
     first, last = ref[window.start], ref[cycles - 1]
     in_window = (out >= first) & (out < last)
-    fast_window = fast[(div[1:len(fast) + 1] > first) & (div[1:len(fast) + 1] <= last)]
+    fast_window = window_counts(out, div, first, last, mode.t_ref)
     half = measure.crossings(wave["time"], wave["v(half)"], vdd / 2, "rise")
-    half_window = measure.edge_counts(half, div[(div > first) & (div <= last)])
-    counts_ok = len(fast_window) >= LOCK_WINDOW - 2 and np.all(fast_window == mode.ratio) and np.all(counts[window.start:cycles - 1] == 1)
+    half_window = window_counts(half, div, first, last, mode.t_ref)
+    counts_ok = len(fast_window) == LOCK_WINDOW - 1 and np.all(fast_window == mode.ratio) and np.all(counts[window.start:cycles - 1] == 1)
     verdict, worst = measure.locked(errors[window], np.full(LOCK_WINDOW, mode.ratio), mode.ratio, window=LOCK_WINDOW)
     locked = verdict and counts_ok
 
