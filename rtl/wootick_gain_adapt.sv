@@ -11,6 +11,7 @@ module wootick_gain_adapt (
     input  logic       boost_q,
     input  logic       slewing_q,
     input  logic       short_return,
+    input  logic       opening,
     output logic [3:0] weight_d,
     output logic [2:0] run_d,
     output logic [1:0] doublings_d,
@@ -52,7 +53,9 @@ module wootick_gain_adapt (
       run_d       = 3'd0;
       doublings_d = 2'd0;
     end else if (sign_change) begin
-      weight_d    = weight_q == 4'd0 ? 4'd0 : weight_q - 4'd1;
+      // an acquisition that starts near half a reference period from lock sees the sign flip across the
+      // wrap, so w holds over the opening decisions and the slew runs at w_max whichever way it goes
+      weight_d    = opening || weight_q == 4'd0 ? weight_q : weight_q - 4'd1;
       run_d       = 3'd1;
       doublings_d = 2'd0;
     end else if (overflow) begin

@@ -37,6 +37,8 @@ module wootick_logic (
 
   localparam logic [3:0] WeightMax = 4'd8;
   localparam logic [3:0] WeightAcquire = 4'd8;
+  // decisions at the start of a calibrated or hold acquisition that keep w on a sign change
+  localparam logic [3:0] OpeningDecisions = 4'd8;
 
   logic        running;
   logic        adaptive;
@@ -84,6 +86,7 @@ module wootick_logic (
   logic        boost_q;
   logic        slewing_q;
   logic        short_return_q;
+  logic [3:0]  opening_q;
   logic [7:0]  residue_q;
   logic [17:0] acc_q;
 
@@ -246,6 +249,7 @@ module wootick_logic (
         .boost_q,
         .slewing_q,
         .short_return(short_return_q),
+        .opening(opening_q != 4'd0),
         .acc_q,
         .residue_q,
         .ki_exp(ki),
@@ -309,6 +313,7 @@ module wootick_logic (
       boost_q        <= 1'b0;
       slewing_q      <= 1'b0;
       short_return_q <= 1'b0;
+      opening_q      <= 4'd0;
       residue_q      <= 8'd0;
     end else begin
       if (!running || acquire_start) begin
@@ -324,6 +329,7 @@ module wootick_logic (
         boost_q        <= 1'b0;
         slewing_q      <= running && acquire_adaptive;
         short_return_q <= running && acquire_adaptive;
+        opening_q      <= running && acquire_adaptive ? OpeningDecisions : 4'd0;
       end else if (loop_run) begin
         cycle_q        <= cycle_q == 8'hff ? cycle_q : cycle_q + 8'd1;
         seen_q         <= 1'b1;
@@ -334,6 +340,7 @@ module wootick_logic (
         return_count_q <= return_count_d[early];
         boost_q        <= boost_d[early];
         slewing_q      <= slewing_d[early];
+        opening_q      <= opening_q == 4'd0 ? opening_q : opening_q - 4'd1;
       end
       if (!running) residue_q <= 8'd0;
       else if (loop_run) residue_q <= residue_d[early];

@@ -43,7 +43,9 @@ module wootick_sequencer (
   localparam logic [1:0] High = 2'd2;
   localparam logic [1:0] Divide = 2'd3;
 
-  localparam logic [9:0] BiasCycles = 10'd80;
+  // the bias settles to 0.1 % within 140 ns at worst (ss, and ss at 0 C with R +15 %)
+  // the bias settles to 0.1 % within 140 ns at worst (ss, and ss at 0 C with R +15 %)
+  localparam logic [9:0] BiasCycles = 10'd64;
   // a count reads its counter 2.5 cycles late, so opening the window 11 edges after a code change
   // leaves the oscillator 8 cycles to settle
   localparam logic [9:0] SettleEdges = 10'd11;

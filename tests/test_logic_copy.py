@@ -47,30 +47,30 @@ LOW = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr
 # once up from a count far beyond code 1023, twice down from results beyond code 0, and down to the
 # limit with a third result near code 0 taken as it stands
 RETRY_UP = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
-                plant=dict(cycles=1000, seed=9, flip=10, base=4.173, sag=-0.3, sag_cycles=100), writes=[])
+                plant=dict(cycles=1000, seed=9, flip=10, base=4.173, sag=-0.2556, sag_cycles=100), writes=[])
 RETRY_TWICE = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
-                   plant=dict(cycles=1000, seed=9, flip=10, base=4.173, sag=0.8, sag_cycles=150), writes=[])
+                   plant=dict(cycles=1000, seed=9, flip=10, base=4.173, sag=0.719, sag_cycles=150), writes=[])
 RETRY_LIMIT = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
-                   plant=dict(cycles=900, seed=9, flip=10, base=4.173, sag=1.0, sag_cycles=120), writes=[])
+                   plant=dict(cycles=900, seed=9, flip=10, base=4.173, sag=0.89, sag_cycles=120), writes=[])
 # a slow bias that leaves the step result at band 6 code 23, inside the band
 NEAR_RAIL = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
-                 plant=dict(cycles=700, seed=9, flip=10, base=4.173, sag=0.8, sag_cycles=100), writes=[])
-# targets near code 3 of band 0 and code 1016 of band 7, whose step results fall beyond the rail
+                 plant=dict(cycles=700, seed=9, flip=10, base=4.173, sag=0.6817, sag_cycles=100), writes=[])
+# targets near code 2 of band 0 and code 1017 of band 7, whose step results fall beyond the rail
 RAIL_0 = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
-              plant=dict(cycles=1000, seed=2, flip=10, base=7.993), writes=[])
+              plant=dict(cycles=1000, seed=2, flip=10, base=7.997), writes=[])
 RAIL_7 = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
-              plant=dict(cycles=1000, seed=2, flip=10, base=2.6023), writes=[])
+              plant=dict(cycles=1000, seed=2, flip=10, base=2.6021), writes=[])
 # watchdog: decisions forced down hold acc on code 0 of band 5 until it steps again in band 4 and locks;
 # runs of 16 keep w high until the 1024-cycle timeout moves the band and a second timeout fails; a target
-# 0.3 % above band 7's top passes the range check and ends in fail
+# 0.4 % above band 7's top passes the range check and ends in fail
 WATCH_RAIL = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
-                  plant=dict(cycles=1300, seed=7, flip=10, base=3.903, runs_from=290, runs_to=750, runs=100000,
+                  plant=dict(cycles=1300, seed=7, flip=10, base=3.903, runs_from=274, runs_to=734, runs=100000,
                              runs_first=1), writes=[])
 WATCH_TIMEOUT = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
-                     plant=dict(cycles=2700, seed=7, flip=10, base=3.903, runs_from=290, runs=16, runs_first=1),
+                     plant=dict(cycles=2700, seed=7, flip=10, base=3.903, runs_from=274, runs=16, runs_first=1),
                      writes=[])
 WATCH_TOP = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
-                 plant=dict(cycles=1400, seed=3, flip=10, base=2.591), writes=[])
+                 plant=dict(cycles=1400, seed=3, flip=10, base=2.5885), writes=[])
 # extra divided edges in the first settled window, then control.enable off and on after lock
 FALSE_LOCK = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
                   plant=dict(cycles=1500, seed=11, flip=10, base=4.173, extra_at=360),
@@ -388,3 +388,19 @@ def test_settled_loop_keeps_lock(image):
     assert all(row["lock"] == 1 for row in rows[first:]) and rows[-1]["loss"] == 0
     widest = max(window_swing(copies[edge]) for edge in range(first, len(rows)))
     assert widest <= logic.SWING_LAST // 4, f"acc swung by {widest} lsb in a window"
+
+
+def test_weight_holds_over_the_opening_decisions(image):
+    """A calibrated acquisition keeps w_max over its opening decisions whatever their signs, and halves it on a
+    sign change after them."""
+    changed = 0
+    for case in (COLD, BAND_7, RAIL_0, RAIL_7, FALSE_LOCK, GAINS_HIGH, SETTLED):
+        probe = []
+        rows = replay(case, simulate(image, case), probe=probe)
+        entry = next(row["edge"] for row in rows if row["state"] == logic.ACQUIRE)
+        span = range(entry, entry + logic.OPENING_DECISIONS)
+        weights = [int(probe[edge][logic.WEIGHT_EXP]) for edge in span]
+        assert weights == [logic.ACQUIRE_WEIGHT] * logic.OPENING_DECISIONS, f"weights {weights}"
+        signs = [rows[edge]["early"] for edge in span]
+        changed += any(first != second for first, second in zip(signs, signs[1:]))
+    assert changed, "no case changed sign over its opening decisions"

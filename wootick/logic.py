@@ -94,7 +94,8 @@ HALF_PREVIOUS = 46
 HALF_TOTAL = 47
 ACC_HIGH = 48
 ACC_LOW = 49
-STATE_SIZE = 50
+OPENING = 50
+STATE_SIZE = 51
 
 # frequency step phases
 CHECK = 0
@@ -110,8 +111,13 @@ DOUBLINGS_FOR_BOOST = 3
 RETURN_DECISIONS = 256
 RETURN_DECISIONS_SHORT = 64
 SLEW_LAST = 6
+# an acquisition that starts near half a reference period from lock sees the detector's sign flip across
+# the wrap, and halving w on those flips left it to slew 1.25 ns at w = 8 to 32, so w holds for the first
+# decisions
+OPENING_DECISIONS = 8
 CODE_MAX = 1023 * 256
-BIAS_CYCLES = 80
+# the bias settles to 0.1 % within 140 ns at worst (ss, and ss at 0 C with R +15 %)
+BIAS_CYCLES = 64
 SETTLE_EDGES = 11
 FINAL_CYCLES = 32
 SEARCH_CYCLES = (22, 16, 13, 13)
@@ -163,6 +169,7 @@ def _load_loop(state, regs, acquiring):
     state[EARLY_PREVIOUS] = 0
     state[WEIGHT_EXP] = ACQUIRE_WEIGHT if acquiring else _weight_preset(regs)
     state[SLEWING] = 1 if acquiring else 0
+    state[OPENING] = OPENING_DECISIONS if acquiring else 0
     state[SHORT_RETURN] = 1 if acquiring else 0
     state[RUN] = 0
     state[DOUBLINGS] = 0
@@ -222,7 +229,7 @@ def loop_filter(early, acc_q, weight_exp, boost, ki_exp, kr_exp):
 
 @njit
 def gain_adapt(early, adaptive, seen, early_q, weight_preset, weight_q, run_q, doublings_q, return_count_q, boost_q,
-               slewing_q, short_return):
+               slewing_q, short_return, opening_q):
     """wootick_gain_adapt: returns weight, run, doublings, return count, boost and slewing after the decision."""
     sign_change = seen != 0 and early != early_q
     overflow = adaptive and not sign_change and run_q == RUN_LAST
@@ -238,7 +245,7 @@ def gain_adapt(early, adaptive, seen, early_q, weight_preset, weight_q, run_q, d
         run_d = 0
         doublings_d = 0
     elif sign_change:
-        weight_d = max(weight_q - 1, 0)
+        weight_d = weight_q if opening_q != 0 else max(weight_q - 1, 0)
         run_d = 1
         doublings_d = 0
     elif overflow:
@@ -275,7 +282,8 @@ def loop_step(state, regs, early, adaptive):
     """wootick_loop_step: the loop state after one decision, written into state."""
     weight, run, doublings, return_count, boost, slewing = gain_adapt(
         early, adaptive, state[SEEN], state[EARLY_PREVIOUS], _weight_preset(regs), state[WEIGHT_EXP], state[RUN],
-        state[DOUBLINGS], state[RETURN_COUNT], state[BOOST], state[SLEWING], state[SHORT_RETURN])
+        state[DOUBLINGS], state[RETURN_COUNT], state[BOOST], state[SLEWING], state[SHORT_RETURN],
+        state[OPENING])
     acc, code = loop_filter(early, state[ACC], weight, boost, regs[REG_KI], regs[REG_KR])
     residue, dac = sigma_delta(code, state[RESIDUE])
 
@@ -288,6 +296,7 @@ def loop_step(state, regs, early, adaptive):
     state[RETURN_COUNT] = return_count
     state[BOOST] = boost
     state[SLEWING] = slewing
+    state[OPENING] = max(state[OPENING] - 1, 0)
     state[ACC] = acc
     state[DAC_CODE] = dac
     state[RESIDUE] = residue

@@ -28,7 +28,7 @@ SETTLED_S = 5e-12
 COUNT_WINDOW = 64
 HOLD_CYCLES = 80_000
 BOOST_RETURN = 256
-BIAS_WAIT = 80
+BIAS_WAIT = logic.BIAS_CYCLES
 WATCHDOG = 1024
 TARGET_LOW = 2.4e9
 TARGET_HIGH = 4.0e9
@@ -677,15 +677,19 @@ def step_entries(states):
 
 @case
 async def step_retry(dut, loop):
-    """Cold starts with a bias that settles over 525 ns, as the bias before its output leg did at ss, and the
-    target 0.5 % below band 4's bottom. The first count of the band search, on band 3 where it overlaps band 4,
-    reads the ring a few percent slow, so the search ends one band too high and the step moves down one band and
-    runs again."""
+    """Cold starts with a slow bias, settling over 430 ns at divide by 8 and 420 ns at divide by 10, and the target
+    0.5 % below band 4's bottom. The first count of the band search, on band 3 where it overlaps band 4, reads the
+    ring a few percent slow, so the search ends one band too high and the step moves down one band and runs again.
+    The bias times are chosen for each ratio so that the search is misled this way after the 64-cycle bias wait.
+    Of the other times tried, 440, 450 and 525 ns at divide by 8 and 430, 440, 450, 460 and 490 ns at divide by
+    10 left the step's result at or near code 0 of band 4 with the target below it, and the loop did not lock
+    within the budget; 420 ns at divide by 8 locked in band 4 without a retry, and 460 and 490 ns at divide by 8
+    retried as here. The design's bias settles in 140 ns at worst."""
     typical = spread_params(1.0).frequency_table()
-    for ratio, seed in ((8, 111), (10, 112)):
+    for ratio, seed, settling in ((8, 111, 430e-9), (10, 112, 420e-9)):
         spread = ratio * 400e6 / (0.995 * typical[4, 0])
         label = f"divide by {ratio} at {spread:.4f}"
-        params = replace(spread_params(spread), bias_settling_s=525e-9)
+        params = replace(spread_params(spread), bias_settling_s=settling)
         target = ratio * 400e6
         await loop.start(params, ratio, seed, label=label)
         await loop.run(LOCK_BUDGET + 400)

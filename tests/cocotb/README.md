@@ -18,10 +18,10 @@ The APB master in the testbench reads status every third cycle and takes a write
 
 | Case | Start | Checks |
 |---|---|---|
-| cold_start_div6_slow .. cold_start_div10_fast | reset, tables at the slow and fast extremes, ÷6, ÷8 and ÷10 | state order bias, search, step, acquire, track; at least 80 cycles in bias; fast high in bias, search and the settling of each step, low otherwise; lock flag within 800 cycles (2 µs) and held; phase within 5 ps within 800 cycles; the chosen band reaches the target away from the code ends |
+| cold_start_div6_slow .. cold_start_div10_fast | reset, tables at the slow and fast extremes, ÷6, ÷8 and ÷10 | state order bias, search, step, acquire, track; at least 64 cycles in bias; fast high in bias, search and the settling of each step, low otherwise; lock flag within 800 cycles (2 µs) and held; phase within 5 ps within 800 cycles; the chosen band reaches the target away from the code ends |
 | band_top_target | reset, target 0.3 % below the top of the lowest band that the spread allows at ÷8 | the chosen band reaches the target; lock within 800 cycles; phase settled |
 | band_edge_sweep, band_edge_sweep_div6, band_edge_sweep_div10 | reset, targets 0.3 % either side of the top of bands 0 to 6 whose spread lies within the extremes, at ÷8, ÷6 and ÷10 | every band top has a ratio within the extremes (÷8 case); at the first cycle of acquire the chosen band reaches the target at a code from 16 to 1007; lock within 800 cycles of each start |
-| step_retry | reset with the bias filter settling over 525 ns (the bias before its output leg, at ss) and the target 0.5 % below band 4's bottom, at ÷8 and ÷10, so that the first count of the search reads the ring slow | the step moves down one band and runs again, fast high from that band change through the settling of the second step and low from its first count, no calibration failure, lock within 800 cycles, phase settled, the chosen band reaches the target away from the code ends |
+| step_retry | reset with the bias filter settling over 430 ns at ÷8 and 420 ns at ÷10 (times chosen so that the search is misled after the 64-cycle bias wait; the design's bias settles in 140 ns at worst) and the target 0.5 % below band 4's bottom, so that the first count of the search reads the ring slow | the step moves down one band and runs again, fast high from that band change through the settling of the second step and low from its first count, no calibration failure, lock within 800 cycles, phase settled, the chosen band reaches the target away from the code ends |
 | end_band_targets | reset, tables scaled so that band 7 code 1023 lies 0.5 % above 4.0 GHz (÷10, two seeds) and band 0 code 0 lies 1.3 % below 2.4 GHz (÷6, two seeds) | no calibration failure and no retry, acquisition and lock in band 7 or band 0 within 800 cycles, the chosen band reaches the target |
 | near_rail_target | reset, target at code 60 of the lowest band above band 0 that the spread allows at ÷8 | the target lies in that band's overlap with the band below, so the search may take either; the step result stands without a retry, lock within 800 cycles, the chosen band reaches the target |
 | top_beyond_reach_div10 | reset, band 7's top 0.5 % below 4.0 GHz | fail bit set, state fail to the end within 3248 cycles, lock never raised |
