@@ -222,8 +222,8 @@ The built design missed one binding row, the logic bench's 800-cycle lock-flag b
    * - 30
      - With calibration shortened, fast fell before the bias had settled (335 ns at tt and 526 ns at ss to 0.1 %). At ss about 2.3 % was left frozen on the filter capacitor and walked the code toward a rail some 60 µs after lock. A restart through enable left about 7 %.
      - serious
-     - The bias with its bypass settles to 0.1 % within 200 ns of enable at every corner and at the slow, cold crossing, the bias wait is 80 cycles, and a restart through enable waits it again.
-     - Own row bias_settling (at most 200 ns, model bench, every corner) and bias_drift. The slow, cold crossing (140 ns at ss, 0 °C, R +15 %) was run while designing and is not a row. Logic bench case enable_restart, and at least 80 cycles in bias in every cold start.
+     - The bias with its bypass settles to 0.1 % within 200 ns of enable at every corner and at the slow, cold crossing, the bias wait is 64 cycles (160 ns; it was 80 until the lock flag needed the time), and a restart through enable waits it again.
+     - Own row bias_settling (at most 160 ns, the 64-cycle wait, model bench, every corner) and bias_drift. The slow, cold crossing (140 ns at ss, 0 °C, R +15 %) was run while designing and is not a row. Logic bench case enable_restart, and at least 64 cycles in bias in every cold start.
    * - 31
      - Band decisions of 8 cycles could not resolve an 18 % grid whose bands overlap by ±2.07 %. A target 0.8 % above band 1's top was left in band 1 with a probability of 0.3, and the watchdog's retry put the flag at 2.09 µs.
      - serious

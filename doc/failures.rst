@@ -210,3 +210,13 @@ The loop bench outran its time on the widened band table
 ---------------------------------------------------------
 
 With the band mirror re-sized, 3.2 GHz lies in band 4, and the loop bench walked from band 5 with one more settling run and two more oscillator points before its preset. Its 72-cycle transient also took 27 CPU-minutes or more where it took about 23 on the first band table. In `signoff run signoff/wootick.toml --release` on a clean clone of commit 7ab6e9f, beside the modes and wire-load sweeps, all three corners stopped at the bench's 45 minutes, and so did the six runs of ÷6 and ÷10 that `make modes` started at six at a time beside the crossings and wire-load sweeps, and both runs of ÷8 after them. The walk now starts at band 4, which gives the same preset at every corner, because band 5 holds 3.2 GHz at no code above 64, and a loop bench run may take an hour. Runs beside other work must still be spread so that no more of them run at once than there are cores.
+
+Lock flag came late after a start near half a period
+----------------------------------------------------
+
+On the widened band table the model bench flagged lock at 1.628 µs at ss at divide by 6 (seed 4), against the plan's 1.6 µs, and the crossings run gave 1.613 µs at ff, 105 °C, 0.665 V and 1.605 µs at ss with R and C -15 %. The frequency step leaves the phase anywhere within half a reference period, and that run began 1.16 ns from lock. There the detector's sign flips as the phase crosses the wrap, each flip halved w, and within four decisions w was 32. The loop then slewed 1.25 ns the long way at w = 32 to 128, the three doublings on the way switched the KR boost on, and the flag waited for the boost's return. Three changes were tried first, in the model's logic copy on the parameters of the schematic blocks (scratch runs while designing, seeds 1 to 64 at ss, divide by 6): the boost exemption kept for the whole opening slew, ending below w = 16, left the worst flag at 1.68 µs; the same with w_max at 128 gave 1.63 µs over seeds 1 to 16; a cap of w = 8 or 32 on the integral step during the opening slew gave 1.70 and 1.72 µs. Holding w over the first eight decisions of the acquisition brought the worst at ss, divide by 6 to 1.49 µs, but one run of 32 at ff with R and C +15 % at divide by 10 still came at 1.62 µs, from a boost that noise switched on after the loop had settled. The bias settles in 140 ns at worst, so the bias wait is now 64 cycles rather than 80, and with both changes every run of seeds 1 to 32 at tt, ss, ff and three of the crossings flagged within 1.57 µs (rtl/README.md, Acquisition). The logic copy's stimuli that were timed to the 80-cycle wait (the bias sags, the forced decision runs and three targets at the ends of the range) and the bias of the logic bench's step_retry case were moved with it. Of the step_retry biases tried, several between 430 and 525 ns left the step at code 0 of band 4 with the target just below it, and the loop did not lock within 2 µs, because the watchdog takes 1024 cycles there; the design's bias settles in 140 ns at worst.
+
+The loop bench read a locked loop as unlocked at ff
+---------------------------------------------------
+
+In the clean-clone CI run of commit 7cb5959 the loop bench at ff printed locked = 0 with the phase error within 2.7 ps over the last 16 cycles and every count exact. It counted output edges in each divided period from the divided edges after the first reference edge, but picked the window's periods by their index among all divided edges. At ff two divided edges came before the first reference edge, so the window lost two periods and held 13 of the 14 that the bench asked for. The window's periods are now counted from the divided edges within half a reference period of its first and last reference edges, and all 15 must hold exactly the ratio (tests/test_loop.py). Read again with this count, the same run's waveforms hold 15 periods of 8 output edges at tt, ss and ff, and a loop bench run at ff on commit cd1f8cf read locked = 1.

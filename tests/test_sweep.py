@@ -289,3 +289,11 @@ def test_collecting_runs_nothing(tmp_path, monkeypatch):
     absent = sweep.Run("absent", "osc_range", "tt", {}, tmp_path / "absent", tmp_path / "absent.log")
     run = sweep.run_all([absent], [], {}, 1, collect_only=True)[0]
     assert run.failed and run.reason.startswith("not run") and not absent.log.exists()
+
+
+def test_a_note_follows_the_provenance(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweep, "ROOT", tmp_path)
+    monkeypatch.setattr(sweep, "NOTES", ["The runs were made on commit abc1234."])
+    run = mode_run(tmp_path, "div8_tt", LOCKED)
+    text = sweep.modes_text([run], tmp_path, "make modes", 0, 1)
+    assert "The runs were made on commit abc1234." in text

@@ -456,6 +456,10 @@ def shown(path):
         return path.name
 
 
+# what the runs' logs do not record, given with --note and printed after the provenance
+NOTES = []
+
+
 def provenance(out, written=False):
     def git(*words):
         done = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True)
@@ -465,9 +469,10 @@ def provenance(out, written=False):
     changed = git("status", "--porcelain", "--untracked-files=no")
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     note = " with uncommitted changes in the tree" if changed else ""
+    extra = "".join(f" {text}" for text in NOTES)
     if written:
-        return f"This file was written on {stamp} from commit {commit}{note}, with the runs in {shown(out)}."
-    return f"The runs were made on {stamp} from commit {commit}{note}, in {shown(out)}."
+        return f"This file was written on {stamp} from commit {commit}{note}, with the runs in {shown(out)}.{extra}"
+    return f"The runs were made on {stamp} from commit {commit}{note}, in {shown(out)}.{extra}"
 
 
 def reused_note(runs):
@@ -645,8 +650,11 @@ def main(argv=None):
                         help="run nothing: read the runs that have finished logs and list the others as not run")
     parser.add_argument("--reuse", action="store_true",
                         help="read a run whose log shows a finished signoff sim again instead of running it")
+    parser.add_argument("--note", action="append", default=[],
+                        help="a sentence on the runs that their logs do not record, such as the commit that made them")
     args = parser.parse_args(argv)
     sys.stdout.reconfigure(line_buffering=True)
+    NOTES[:] = args.note
 
     rows, minutes = load_rows()
     default = CROSSING_BENCHES if args.sweep == "crossings" else WIRE_BENCHES
@@ -689,7 +697,8 @@ def main(argv=None):
                           *(["--benches", args.benches] if args.benches else []),
                           *(["--only", args.only] if args.only else []), *(["--reuse"] if args.reuse else []),
                           *(["--collect"] if args.collect else []),
-                          *(["--normal", "FOLDER", repr(args.normal[1])] if args.normal else [])])
+                          *(["--normal", "FOLDER", repr(args.normal[1])] if args.normal else []),
+                          *(word for text in args.note for word in ("--note", repr(text)))])
     if args.sweep == "modes":
         text = modes_text(runs, out, generator, wall_s, args.jobs)
         failed = [run.name for run in runs if mode_values(run)[1] or mode_values(run)[0].get("locked") != 1]

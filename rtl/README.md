@@ -56,7 +56,7 @@ After reset the sequencer waits for the bias, picks the band by counting half-ra
 | State | Code | fast | Action | Leaves for |
 |---|---|---|---|---|
 | off | 0 | 0 | control.enable low, acc and band frozen | bias when enable rises (acquire at the presets with skip) |
-| bias | 1 | 1 | 80 cycles (200 ns) for the bias to settle | search |
+| bias | 1 | 1 | 64 cycles (160 ns) for the bias to settle, which takes 140 ns at worst (ss, and ss at 0 °C with R +15 %) | search |
 | search | 2 | 1 | Band search, or 11 edges of settling after a retry moves the band | step |
 | step | 3 | 1 for 11 edges, then 0 | Range check at band 0 or 7, counts at codes 256 and 768, division | acquire, search on a retry, or fail |
 | acquire | 4 | 0 | Loop runs from the stepped acc at the acquisition weight, or from the presets after a preset start, under the watchdog | track when lock is judged, search on a false lock or a watchdog move, hold, fail |
@@ -111,7 +111,7 @@ A move with no band on its side fails at once. A watchdog move counts as the fir
 
 In acquire and track the divided edges are counted over 64-cycle windows, the first one opening on entry. In acquire a window opens again on every edge at which the weight is above 4 (weight_exp > 2), so a window closes only after 64 edges at w ≤ 4. A window that closes with exactly 64 edges qualifies the acquisition, and lock is set on the first edge at which the acquisition is qualified and the KR boost is off. The boost's return of 64 decisions at w ≤ 2 thus runs alongside the window, and a boost that fires after the weight has settled delays the flag by no more than its return. A wrong count at the close of a window is a false lock. The windows keep running while the boost is on, and each of them must be exact again.
 
-Calibration takes 2 + 80 + 97 + 104 = 283 edges at ÷8 from the release of reset (reset synchroniser, bias, search, step), 295 at ÷6 and 277 at ÷10, and 43 edges more at band 0 or 7. In 180 model cold starts on the synthetic tables (three spreads, 20 seeds each, at ÷6, ÷8 and ÷10), the flag first rose 445 to 585 cycles (1.11 to 1.46 µs) after reset, and acquisition to the flag took 136 to 268 cycles.
+Calibration takes 2 + 64 + 97 + 104 = 267 edges at ÷8 from the release of reset (reset synchroniser, bias, search, step), 279 at ÷6 and 261 at ÷10, and 43 edges more at band 0 or 7. The figures in the rest of this section and its tables come from the logic with an 80-cycle bias wait and without the opening hold (see Acquisition), 16 edges later throughout. In 180 model cold starts on the synthetic tables (three spreads, 20 seeds each, at ÷6, ÷8 and ÷10), the flag first rose 445 to 585 cycles (1.11 to 1.46 µs) after reset, and acquisition to the flag took 136 to 268 cycles.
 
 | Model cold starts, synthetic tables, 16.5 % band steps, 8 seeds (wootick.model.cold_lock_time) | ÷6 | ÷8 | ÷10 |
 |---|---|---|---|
@@ -237,11 +237,11 @@ Saturation clamps at 0 and 1023.0 and never wraps, because a wrap would be a 16 
 | Condition for a decision | Weight exponent | Run count | Doublings | Boost |
 |---|---|---|---|---|
 | Adaptation off (decision number below adapt_off) | preset | 0 | 0 | off |
-| Sign differs from the previous decision | e - 1, not below 0 | 1 | 0 | kept |
+| Sign differs from the previous decision | e - 1, not below 0, and kept over the opening decisions | 1 | 0 | kept |
 | Same sign, run count was 7 (8 equal signs) | e + 1, not above 8 | 0 | +1, up to 3, kept in the opening slew at w = 256 | on when doublings reach 3 |
 | Same sign otherwise | kept | +1 | kept | kept |
 
-A run of 8 equal signs counts as a doubling even when the weight is already at 256, except in the slew that opens an acquisition at the acquisition weight. Until the weight of such an acquisition first falls below 64, a run at w = 256 leaves the doublings unchanged and never switches the boost on. The slew overshoots, and its weight returns to 256 after the first sign changes, so ending the exemption at the first sign change let the boost switch on in most cold starts. The boost returns to off on the Nth decision at a low weight counted since it was last switched on, and that decision already steps with the register KR. In an acquisition that starts at the acquisition weight N is 64 and decisions at w ≤ 2 count, and after a preset start N is 256 and only decisions at w = 1 count. The decisions need not be consecutive, because a settled loop still doubles w for a few decisions every hundred or so, and a long run at a low weight is then rarely reached. Lock waits for the boost to return. The first decision of an acquisition has no predecessor and never counts as a sign change. The sign history is kept while adaptation is off, so the first adaptive decision can halve the weight, but the count of equal signs starts again at that decision.
+A run of 8 equal signs counts as a doubling even when the weight is already at 256, except in the slew that opens an acquisition at the acquisition weight. Until the weight of such an acquisition first falls below 64, a run at w = 256 leaves the doublings unchanged and never switches the boost on. The slew overshoots, and its weight returns to 256 after the first sign changes, so ending the exemption at the first sign change let the boost switch on in most cold starts. The boost returns to off on the Nth decision at a low weight counted since it was last switched on, and that decision already steps with the register KR. In an acquisition that starts at the acquisition weight N is 64 and decisions at w ≤ 2 count, and after a preset start N is 256 and only decisions at w = 1 count. The decisions need not be consecutive, because a settled loop still doubles w for a few decisions every hundred or so, and a long run at a low weight is then rarely reached. Lock waits for the boost to return. The first decision of an acquisition has no predecessor and never counts as a sign change. Over the first eight decisions of an acquisition at the acquisition weight (the opening decisions) a sign change keeps the weight. The sign history is kept while adaptation is off, so the first adaptive decision can halve the weight, but the count of equal signs starts again at that decision.
 
 ### Acquisition
 
@@ -256,6 +256,7 @@ The first three rules below were chosen with the edge model and the logic copy o
 | The boost returns after 64 decisions | Lock waits for the return, and 256 decisions at w = 1 alone would take 0.64 µs of the lock budget. At w = 1 the loop is already settled, and 64 equals the lock window. In the model the settled phase error, the phase lock time and the boost after lock were unchanged, and lock was never lost. |
 | The lock window restarts while w is above 4, not above 2 | Restarting at w = 4, a window restarted up to 13 times after the phase had settled (tt, ÷6, seed 2). Restarting above 4, the worst flag over seeds 1 to 32 fell from 3.24 to 1.66 µs with the return at w = 1, and to 1.53 µs with the return below. The 16-edge mean of the phase stayed within 6.0 ps over the 400 cycles after every first rise (324 runs, seeds 1 to 12). It passed 5 ps in 4 of them, all at tt, as the settled loops of those seeds also do later in the run (up to 5.4 ps between cycles 1000 and 4000). A window at w ≤ 8 gave the same worst flag, 1.50 µs over seeds 1 to 4. |
 | In an acquisition at the acquisition weight, decisions at w ≤ 2 count towards the boost's return | 64 decisions at w = 1 took about 110 cycles of a settled loop, and about 75 when w = 2 counts as well. With the window above, the worst flag over seeds 1 to 4 fell from 1.66 to 1.50 µs, and with the window at w ≤ 2 it stayed at 2.01 µs. The boost is then on for 15.6 % of the settled record at tt instead of 19.5 %, and bandwidth and peaking at the estimated noise moved from 14.24 MHz and 1.26 dB to 14.21 MHz and 1.28 dB, at twice the rms from 10.95 MHz and 1.01 dB to 10.29 MHz and 1.14 dB, and at half the rms from 18.62 MHz and 1.31 dB to 18.54 MHz and 1.38 dB. The bias-chain share of the jitter through the measured rejection went from 1.17 to 1.19 ps. The preset start keeps 256 decisions at w = 1, so the transistor loop bench and the kr_boost case see a return of 256 decisions at w = 1. |
+| The weight holds over the eight opening decisions | The frequency step leaves the phase anywhere within half a reference period. Near half a period the detector's sign flips as the phase crosses the wrap, and halving w on those flips took it from 256 to 32 within a few decisions, so the loop then slewed up to 1.25 ns at w = 8 to 32, the doublings on the way switched the boost on, and the flag came at 1.63 µs (ss, ÷6, seed 4, model bench of commit 7cb5959's clean-clone CI run). Held over eight decisions, the slew runs at w = 256 whichever way it goes. Model lock runs on the parameters of the schematic blocks (scratch runs while designing, seeds 1 to 32 at ÷6, ÷8 and ÷10): with the hold alone the worst flag at ss, ÷6 fell from 1.68 to 1.49 µs over seeds 1 to 64, but one run of 32 at ff with R and C +15 % at ÷10 still came at 1.62 µs, from a boost that noise switched on after the loop had settled; with the hold and the 64-cycle bias wait every run at tt, ss and ff, at ff at 105 °C and 0.665 V, at ss with R and C -15 % and at ff with R and C +15 % flagged within 1.57 µs (576 runs; the slow, cold crossing was not run). Holding eight or sixteen decisions gave the same runs at ss, ÷6. A boost exemption for the whole opening slew, the same with w_max of 128, and a cap on the integral weight during the opening slew each left runs later than 1.6 µs (doc/failures.rst). |
 | Track also drops lock when acc's integer part swings by more than 16 LSB within a lock window | The sign history alone dropped lock 366 to 631 cycles after both gain registers were written to 15 in lock, and gains_high_in_lock measured 392 cycles against its 256. No rule on the signs alone fell within 256 cycles without firing in a settled loop at twice the rms, which went up to 287 decisions without a run of four or fewer. The swing of acc was at most 2 LSB over any window of the model bench's settled records at tt, ss, ff and the three spreads, and at least 64 LSB over every whole window after the write. With a limit of 16 LSB, lock fell 2 to 5 cycles after the write in 104 model runs and 7 cycles after it in the logic bench, and never fell in the settled records. |
 
 ## DAC decoder
