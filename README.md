@@ -15,7 +15,7 @@ The loop calibrates itself from reset. A start-up sequencer waits for the bias, 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/wootick.toml` in .ci/run on a clean clone of commit 7cb5959, with an empty HOME and the shared documents beside it, unless a row says otherwise. That run's spec group met 27 of 30 items in 2454 s: lock_flag (pending) and bias_jitter (out of reach) missed as listed, and lock_corners missed at ff, where the loop bench read locked = 0 although its phase error stayed within 2.7 ps over the last 16 cycles, so that run ended SIGNOFF FAIL. lock_corners was listed in signoff/pending after that run. Its four planted faults each moved their row (4 of 4 in 1149 s), and make test stopped on the FAIL, so .ci/run did not pass on that commit. Rows marked schematic come from transistor benches with estimated wire loads and no extracted layout. Rows marked model come from the edge-by-edge model, whose parameters the model bench measures on the schematic blocks at the same corner in the same run. The flow's rows come from the routed logic with its extracted parasitics. Rows that are not met are listed in signoff/pending, which CI prints.
+Every figure below comes from `signoff run signoff/wootick.toml` in .ci/run on a clean clone of commit 0503cf9, with an empty HOME and the shared documents beside it, unless a row says otherwise. That run ended SIGNOFF OPEN (not signed off) and .ci/run passed in 4464 s of wall time. Its spec group met 29 of 30 items in 2500 s, and the one left, bias_jitter, is out of reach by three recorded attempts. Its four planted faults each moved their row (4 of 4 in 1134 s). Rows marked schematic come from transistor benches with estimated wire loads and no extracted layout. Rows marked model come from the edge-by-edge model, whose parameters the model bench measures on the schematic blocks at the same corner in the same run. The flow's rows come from the routed logic with its extracted parasitics. Rows that are not met are listed in signoff/pending, which CI prints.
 
 `signoff run signoff/wootick.toml --release` was run once, on a clean clone of commit 7ab6e9f with the shared documents beside it, and ended SIGNOFF FAIL (not signed off). Its spec group met 23 of 30 items and its faults 4 of 4 in 1706 s. The loop bench stopped at its 45-minute limit at every corner, run beside the modes and wire-load sweeps, so lock_typical, lock_corners, spur, agreement and power gave no value. lock_flag missed at ss (1.628 µs, listed in signoff/pending), bias_jitter is out of reach by three recorded attempts, and the quadrature output is not built, so the release could not pass in any case. The loop bench's limit was then raised to an hour (doc/failures.rst, "The loop bench outran its time on the widened band table"). The tuning curves and the phase noise by source were drawn from that run.
 
@@ -30,30 +30,30 @@ Every figure below comes from `signoff run signoff/wootick.toml` in .ci/run on a
 | range_high_cold (own) | at least 4.0 GHz at 0 °C, R +15 % | 4.328 | 4.304 | 4.258 | schematic, osc_range | met |
 | range_low_hot (own) | at most 2.4 GHz at 105 °C, R -15 % | 2.24 | 2.152 | 2.253 | schematic, osc_range | met |
 | divider_top (own) | no wrong period at ÷6, ÷8 and ÷10 at 1.1 times band 7's top, 105 °C, 0.665 V, R -15 % | 0 | 0 | 0 | schematic, divider | met |
-| lock_time | at most 2.0 µs, worst of 4 seeds, ÷8 | 1.1 | 1.03 | 0.975 | model | met |
-| lock_time_div6 (own) | at most 2.0 µs, ÷6 | 0.79 | 1.407 | 1.097 | model | met |
-| lock_time_div10 (own) | at most 2.0 µs, ÷10 | 1.12 | 1.093 | 1.015 | model | met |
-| lock_flag (own) | at most 1.6 µs, every seed at ÷6, ÷8 and ÷10 | 1.427 | 1.627 | 1.397 | model | missed, pending |
-| bandwidth | 5 to 20 MHz, at half, once and twice the rms at the detector | 10.52 to 18.93 | 10.47 to 18.55 | 10.85 to 19.61 | model | met |
-| peaking | at most 2.5 dB, at the same three noise scales | 1.32 | 1.372 | 1.336 | model | met |
-| jitter | at most 5.0 ps, estimated, 10 kHz to 200 MHz | 1.658 | 1.5 | 1.587 | model, estimated | met |
-| bias_jitter (own) | at most 0.4 ps, estimated | 1.183 | 0.9444 | 1.109 | model, estimated | missed, out of reach |
-| bias_settling (own) | at most 200 ns, fast high, to 0.1 % | 93.23 | 139.6 | 61.11 | schematic, model bench | met |
+| lock_time | at most 2.0 µs, worst of 4 seeds, ÷8 | 0.86 | 0.97 | 0.995 | model | met |
+| lock_time_div6 (own) | at most 2.0 µs, ÷6 | 0.87 | 0.9975 | 1.042 | model | met |
+| lock_time_div10 (own) | at most 2.0 µs, ÷10 | 0.98 | 1.022 | 0.9675 | model | met |
+| lock_flag (own) | at most 1.6 µs, every seed at ÷6, ÷8 and ÷10 | 1.21 | 1.327 | 1.278 | model | met |
+| bandwidth | 5 to 20 MHz, at half, once and twice the rms at the detector | 10.51 to 19.06 | 10.31 to 18.56 | 10.79 to 19.51 | model | met |
+| peaking | at most 2.5 dB, at the same three noise scales | 1.299 | 1.348 | 1.348 | model | met |
+| jitter | at most 5.0 ps, estimated, 10 kHz to 200 MHz | 1.659 | 1.497 | 1.588 | model, estimated | met |
+| bias_jitter (own) | at most 0.4 ps, estimated | 1.184 | 0.9439 | 1.109 | model, estimated | missed, out of reach |
+| bias_settling (own) | at most 160 ns (the 64-cycle bias wait), fast high, to 0.1 % | 93.23 | 139.6 | 61.11 | schematic, model bench | met |
 | bias_drift (own) | at most 1/128 LSB a cycle | 0.000464 | 0.000666 | 0.00039 | schematic, model bench | met |
-| lock_typical, lock_corners | locked = 1 | 1 | 1 | 0 | schematic, loop | missed at ff, pending |
+| lock_typical, lock_corners | locked = 1 | 1 | 1 | 1 | schematic, loop | met |
 | spur | at most -32 dBc | -84.84 | -67.71 | -75.28 | schematic, loop | met |
 | agreement | at most 20 % | 3.7 | 1.59 | 3.57 | loop against the model | met |
-| power | at most 32 mW at tt | 4.147 |  |  | schematic, loop, with the routed logic's power from OpenSTA | met |
+| power | at most 32 mW at tt | 4.205 |  |  | schematic, loop, with the routed logic's power from OpenSTA | met |
 | logic_failures | 0 | 0 |  |  | model and RTL, logic | met |
 | logic_cases | at least 8 | 26 |  |  | logic | met |
 | logic_reset | 0 unknown outputs | 0 |  |  | RTL, Icarus | met |
-| setup_slack | at least 0 ns, slow and fast Liberty, 5 % derate | 0.1871 |  |  | routed layout, flow | met |
-| hold_slack | at least 0 ns, slow and fast Liberty, 5 % derate | 0.015 |  |  | routed layout, flow | met |
+| setup_slack | at least 0 ns, slow and fast Liberty, 5 % derate | 0.1903 |  |  | routed layout, flow | met |
+| hold_slack | at least 0 ns, slow and fast Liberty, 5 % derate | 0.0154 |  |  | routed layout, flow | met |
 | route_violations | 0 | 0 |  |  | routed layout, flow | met |
 
-The power row holds tt only. The flow runs once and times its own Liberty corners, so its rows stand at tt. The stretch rows were printed: lock_time missed the 1 µs stretch and jitter met the 4.0 ps stretch. bias_jitter is recorded as out of reach by three attempts (doc/attempts), and range_high_cold is met on the widened band mirror. Bandwidth and peaking are printed at three noise scales a corner, and lock_flag for four seeds at each of ÷6, ÷8 and ÷10.
+The power row holds tt only. The flow runs once and times its own Liberty corners, so its rows stand at tt. The stretch rows were printed: lock_time met the 1 µs stretch with 0.995 µs at ff, its first time, and jitter met the 4.0 ps stretch. bias_jitter is recorded as out of reach by three attempts (doc/attempts), and range_high_cold is met on the widened band mirror. Bandwidth and peaking are printed at three noise scales a corner, and lock_flag for four seeds at each of ÷6, ÷8 and ÷10.
 
-Other figures from the same run (the detector, chain-noise and lock-flag rows from the clean-clone CI run of 7b40056, before the band mirror was widened):
+Other figures from the same run (the chain-noise row from the clean-clone CI run of 7b40056, before the band mirror was widened):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -61,14 +61,14 @@ Other figures from the same run (the detector, chain-noise and lock-flag rows fr
 | Worst phase error over the last 16 of 72 cycles (schematic, loop) | 2.92 ps | 4.24 ps | 2.71 ps |
 | Output duty cycle over the last 16 cycles (schematic, loop) | 49.98 % | 50.14 % | 49.87 % |
 | Supply power of bias, band mirror, DAC with ring, buffer, divider and detector (schematic, loop) | 0.270, 0.585, 1.908, 0.024, 0.010, 0.003 mW | 0.279, 0.618, 1.973, 0.020, 0.009, 0.003 mW | 0.309, 0.660, 2.176, 0.031, 0.012, 0.004 mW |
-| Logic power, reference at 400 MHz and half-rate clock at 1.6 GHz (routed, OpenSTA, typical Liberty) | 1.347 mW | | |
-| Worst setup and hold slack at the slow Liberty corner (routed, flow) | 0.187 ns, 0.038 ns | | |
-| Worst setup and hold slack at the fast Liberty corner (routed, flow) | 0.233 ns, 0.015 ns | | |
+| Logic power, reference at 400 MHz and half-rate clock at 1.6 GHz (routed, OpenSTA, typical Liberty) | 1.404 mW | | |
+| Worst setup and hold slack at the slow Liberty corner (routed, flow) | 0.190 ns, 0.038 ns | | |
+| Worst setup and hold slack at the fast Liberty corner (routed, flow) | 0.235 ns, 0.015 ns | | |
 | Detector's static phase offset, divided edge after reference at the pins (schematic, model bench) | 2.87 ps | 4.28 ps | 1.71 ps |
 | Detector input-referred noise, estimated from .noise (schematic, model bench) | 39 fs | 91 fs | 36 fs |
 | Chain current noise into vring at 1 MHz, estimated from .noise | 54.8 pA/√Hz | 51.0 pA/√Hz | 56.3 pA/√Hz |
 | Bias settling with fast high, to 0.1 % (schematic, model bench) | 93 ns | 140 ns | 61 ns |
-| Lock flag held from, worst of 4 seeds at ÷8 (model) | 1.51 µs | 1.30 µs | 1.42 µs |
+| Lock flag held from, worst of 4 seeds at ÷8 (model) | 1.19 µs | 1.33 µs | 1.18 µs |
 
 The detector's static phase offset is where the loop settles: the divided edge trails the reference by that much at the detector's pins. It was 22.7, 30.0 and 18.2 ps at tt, ss and ff before div and divb got a buffer matched to the detector's clock path and the latch's sampling delay, and it is now 1.7 to 4.3 ps, a spread of 2.6 ps. The buffer raised the detector's estimated noise to 36 to 91 fs, which stays far below the reference's 0.3 ps.
 
@@ -112,9 +112,11 @@ The tuning chain's noise is the open problem of this design. The bias runs at tw
 
 The band mirror's legs were re-sized so that both crossings of the range hold with the plan's 3 % margins. Band 7's top at 0 °C with every resistor 15 % high is 4.33, 4.30 and 4.26 GHz at tt, ss and ff (range_high_cold, at least 4.0, was 3.52 to 3.62 GHz on the first band table), and band 0's bottom at 105 °C with resistors 15 % low is 2.24, 2.15 and 2.25 GHz (range_low_hot, at most 2.4), from the osc_range bench of `signoff run --release` on a clean clone of commit 7ab6e9f. The steps came out 13.7 to 15.9 % at tt, 14.4 to 16.5 % at ff, tapered toward band 7 so that the top bands still overlap by 3 % either side of their centre, and 9.7 to 14.6 % at ss. At ss the ring's frequency goes as about the 0.63 power of its current in the top bands, where the DAC sources lose headroom, so no leg ratio fits the plan's 14.5 to 16.5 % at every corner, and the margins and overlaps were kept instead. vring at band 7's top at ss is 0.398 V at 4.76 GHz and about 0.37 V at 4.0 GHz, under the plan's 0.44 V, and fine_step and msb_monotonic hold at the top codes. The chain's supply current at tt rises by about 0.17 mW at band 0 and 1.1 mW at band 7 at code 0, and at 3.2 GHz by about 0.08 mW (operating points while designing, schematic). The loop bench's power at tt is 4.15 mW against 4.05 mW on the first band table (clean-clone CI runs of commits 7cb5959 and 7b40056). The divider divides exactly at ÷6, ÷8 and ÷10 at 1.1 times band 7's top at 105 °C, 0.665 V and R -15 % at every corner (divider_top), and scratch runs of the same bench found it exact up to 30 GHz at ff, so the band plan needed no change to it.
 
-The crossings were run again on the widened band mirror from a clean clone of commit 30fcf02 with the sweep's own command (`build/venv/bin/python -m wootick.sweep crossings --out build/crossings --jobs 3`, what `make crossings` runs, started while the clone's flow was built), which wrote doc/crossings.rst. Every row of the osc and duty benches holds at the four crossings, and the model bench meets every row but two: the lock flag came at 1.613 µs at ff, 105 °C, 0.665 V and at 1.605 µs at ss with R and C 15 % low, against the project's own 1.6 µs, and the bandwidth at half the rms at the detector reached 20.59 MHz at ff with R and C 15 % high. Both stand in signoff/pending, with the lock flag's 1.628 µs at ss, ÷6, from the corners. The settled gains and the lock schedule were not chosen again for the widened band table. `make wire2x` ran on the same clone in groups (`--only`, written with `--collect`): the osc and duty benches from commit 30fcf02 and the model bench from commit c5c5afe, whose design and benches are the same. Every row that is met at 1× is still met at 2×, and the loop bench at ss was not run, to give the cores to the modes and CI runs (doc/wire2x.rst, signoff/pending). Their figures at 1× and 2× on the first band table stand in the clean-clone run of commit b71f5ae, which found every row that is met at 1× still met at 2×.
+The crossings were run again on the widened band mirror with the sweep's own command (what `make crossings` runs): the osc and duty benches on a clean clone of commit 30fcf02, and the model bench on commit 1e74dbd, after the change to the acquisition below, collected into doc/crossings.rst with `--collect`. Every row of the osc and duty benches holds at the four crossings. The model bench meets every row but two there: the lock flag came at 1.637 µs at ff, 105 °C, 0.665 V at ÷6 for one seed of four, and the bandwidth at half the rms at the detector reached 20.59 MHz at ff with R and C 15 % high. Both stand in signoff/pending. Three recorded attempts at the bandwidth (doc/attempts) found that, with gains that are powers of two, it and the 1.6 µs flag were not met together at that crossing: halving KI left 20.29 MHz, halving KR raised the peaking to 2.87 dB, and halving both put the flag at up to 2.32 µs. `make wire2x` ran in groups (`--only`, written with `--collect`): the osc and duty benches on the tree of commit 7ab6e9f or later, the loop bench at ss on commit cd1f8cf and the model bench on commit 91e97b7. Every row that is met at 1× is met at 2×, and the loop locked at ss at both (doc/wire2x.rst).
 
-The loop bench took 2064, 1966 and 2091 s of CPU at tt, ss and ff in the CI run of 7cb5959, over the 15 to 23 CPU-minutes a corner that its budget gives, because the widened band table's 72-cycle transient is slower, so a run now gets an hour (doc/failures.rst, "The loop bench outran its time on the widened band table").
+On the widened band table the lock flag came at 1.628 µs at ss at ÷6 in the model, against the plan's 1.6 µs. The frequency step leaves the phase anywhere within half a reference period, and near half a period the detector's sign flips as the phase crosses the wrap. Halving w on those flips left the loop to slew up to 1.25 ns at a low weight, and the doublings on the way switched the KR boost on. w now holds over the first eight decisions of an acquisition, and the bias wait is 64 cycles, since the bias settles in 140 ns at worst. Model bench runs of commit 1e74dbd while designing flagged within 1.21, 1.33 and 1.28 µs at tt, ss and ff (doc/failures.rst, "Lock flag came late after a start near half a period"). Three other changes to the acquisition, tried first, left runs later than 1.6 µs. The transistor loop starts from presets, which neither change reaches.
+
+The loop bench took 2204, 2168 and 2293 s of CPU at tt, ss and ff in the CI run of 0503cf9, over the 15 to 23 CPU-minutes a corner that its budget gives, because the widened band table's 72-cycle transient is slower, so a run now gets an hour (doc/failures.rst, "The loop bench outran its time on the widened band table").
 
 ### Transistor loop and cold start
 
@@ -130,7 +132,7 @@ The lock transient of the first loop at tt (schematic, clean-clone CI run of com
 
 ### Modes and the DAC's switching point
 
-`make modes` runs the transistor loop bench at ÷6 (2.4 GHz) and ÷10 (4.0 GHz) at tt, ss and ff, and at ÷8 at tt with the reference moved so that the loop settles between LSB fields 7 and 8 of the DAC code, the only place a 32-LSB unit switches (doc/modes.rst, schematic). ÷6 at tt and ÷10 at ss and ff locked, with settled errors of 2.4, 4.3 and 2.4 ps, spurs of -78.9, -68.0 and -65.7 dBc and 3.3, 5.5 and 6.0 mW. The switching-point run moved the reference by -0.060 %, passed between fields 7 and 8 four times in the last 16 cycles and locked with 2.3 ps, -70.6 dBc and 4.15 mW, against 2.9 ps, -84.8 dBc and 4.15 mW for the ÷8 loop bench at tt of the clean-clone CI run of commit 7cb5959, which doc/modes.rst carries as its ÷8 row. The first `make modes` at `JOBS=6`, beside the crossings and wire-load sweeps, lost all six ÷6 and ÷10 runs and both ÷8 runs to the bench's 45-minute limit. They were started again in groups with `--only`, and ÷6 at ss and ff and ÷10 at tt were stopped before they finished to give the cores to the CI run, so they stand in doc/modes.rst as not run and in signoff/pending. Each run took 33 to 41 CPU-minutes.
+`make modes` runs the transistor loop bench at ÷6 (2.4 GHz) and ÷10 (4.0 GHz) at tt, ss and ff, and at ÷8 at tt with the reference moved so that the loop settles between LSB fields 7 and 8 of the DAC code, the only place a 32-LSB unit switches (doc/modes.rst, schematic). Every mode locked at every corner: at ÷6 with settled errors of 2.4, 2.6 and 1.7 ps at tt, ss and ff, spurs of -78.9, -77.7 and -82.6 dBc and 3.3, 3.4 and 3.6 mW, and at ÷10 with 3.1, 4.3 and 2.4 ps, -59.1, -68.0 and -65.7 dBc and 5.4, 5.5 and 6.0 mW. The switching-point run moved the reference by -0.060 %, passed between fields 7 and 8 four times in the last 16 cycles and locked with 2.3 ps, -70.6 dBc and 4.15 mW, against 2.9 ps, -84.8 dBc and 4.15 mW for the ÷8 loop bench at tt of the clean-clone CI run of commit 7cb5959, which doc/modes.rst carries as its ÷8 row. The first `make modes` at `JOBS=6`, beside the crossings and wire-load sweeps, lost all its runs to the bench's 45-minute limit, and the runs were then made in groups with `--only`: ÷6 at ss and ff and ÷10 at tt took 29 minutes of wall time at three at a time on commit cd1f8cf, beside three other loop runs. No wall time of `make modes` at `JOBS=6` is on record. Each run took 27 to 41 CPU-minutes.
 
 The DAC step that scratch runs had read as 1.02 to 2.95 LSB one way and -1.19 to +0.31 LSB the other at the switching point was the trapezoidal rule's undamped ringing in a current read through an ideal source, not the DAC. Gear integration, or the same runs averaged over 5 ns, put both directions within 0.016 LSB of the operating points at tt, ss and ff (doc/failures.rst, "DAC step depends on its direction"), and spice/dac.sp is unchanged.
 
@@ -163,13 +165,13 @@ The flow bench times the routed netlist with its extracted parasitics in OpenSTA
 
 | Bench | Cells | Rows | CPU in the CI run |
 |---|---|---|---|
-| osc | bias band dac ring buffer divider | range_low, range_high, band_overlap, fine_step, msb_monotonic, over 16 mismatch seeds | 233, 228 and 285 s at tt, ss and ff |
-| osc_range | the same | range_high_cold, range_low_hot | 36 to 79 s a run, six runs |
-| duty | the same | duty, nominal and 16 mismatch seeds | 234, 228 and 275 s |
-| divider | the same | divider_top | 72, 58 and 58 s |
-| model | every block | lock_time (÷6, ÷8, ÷10), lock_flag, bandwidth and peaking at three noise scales, jitter, bias_jitter, bias_settling, bias_drift | 750, 782 and 844 s |
-| loop | every block | lock_typical, lock_corners, spur, agreement, power | 2064, 1966 and 2091 s |
-| logic | none (no corners) | logic_failures, logic_cases, logic_reset, 26 cases | 81 s once |
+| osc | bias band dac ring buffer divider | range_low, range_high, band_overlap, fine_step, msb_monotonic, over 16 mismatch seeds | 195, 197 and 242 s at tt, ss and ff |
+| osc_range | the same | range_high_cold, range_low_hot | 37 to 93 s a run, six runs |
+| duty | the same | duty, nominal and 16 mismatch seeds | 189, 196 and 237 s |
+| divider | the same | divider_top | 86, 68 and 70 s |
+| model | every block | lock_time (÷6, ÷8, ÷10), lock_flag, bandwidth and peaking at three noise scales, jitter, bias_jitter, bias_settling, bias_drift | 738, 755 and 823 s |
+| loop | every block | lock_typical, lock_corners, spur, agreement, power | 2204, 2168 and 2293 s |
+| logic | none (no corners) | logic_failures, logic_cases, logic_reset, 26 cases | 87 s once |
 | flow | none (no corners) | setup_slack, hold_slack, route_violations | a few seconds of timing on build/flow, whose flow took about seven minutes of the build on eight cores |
 
 The faults rerun their benches after the spec rows: the model bench with the bias fault took 335, 264 and 344 s at tt, ss and ff, the duty bench with the driver fault 82, 114 and 91 s, and the flow bench under the layout fault ran the flow on four cores in about 590 s of wall time, in the same run. The osc bench's bias at band 0 and one direct check of the DAC at ff once spent about two minutes each in ngspice's transient fallback of the operating point, which failed, before a looser tolerance converged. The operating points now start from the nearest band or from the band's all-off and all-on points where ngspice cannot find them from scratch, with the transient fallback off, and every printed figure is unchanged.
