@@ -165,7 +165,7 @@ Hold is requested by the hold pin (through two flops) or by control.hold, and is
 
 ### Restart and preset start
 
-A write to presets, a write to control that changes div_sel or sets restart, and a rising control.enable start calibration again. The error and miss bits and lock are cleared. The band search starts at once on a restart, and a rising enable waits the 80 cycles of the bias first, because the bias starts from zero.
+A write to presets, a write to control that changes div_sel or sets restart, and a rising control.enable start calibration again. The error and miss bits and lock are cleared. The band search starts at once on a restart, and a rising enable waits the 64 cycles of the bias first, because the bias starts from zero.
 
 With the skip bit set, reset, a restart and a rising enable go straight to acquire at the preset band and code with fast low. The first decision after reset is then taken on the third rising edge after rst_n goes high. Adaptation is off for the first preset_adapt_off decisions, so the weight stays at its preset. The transistor loop bench uses this start.
 
@@ -365,7 +365,7 @@ tests/test_logic_copy.py runs the RTL in Icarus (tests/tb/tb_logic_copy.sv) arou
 | Decisions forced down in acquisition | acc rests on code 0 of band 5, the watchdog steps again in band 4, and the loop locks |
 | Runs of 16 equal decisions | the watchdog moves once at 1024 cycles and fails at the second timeout |
 | Target 0.3 % above band 7's top | the range check passes and calibration ends in fail |
-| Extra divided edges in the first settled window | a false lock, the band search again, lock, then enable low and high with the 80-cycle bias wait |
+| Extra divided edges in the first settled window | a false lock, the band search again, lock, then enable low and high with the 64-cycle bias wait |
 | Runs of five equal decisions in track | lock falls on the sign history with exact counts |
 | Runs of four equal decisions in track | lock holds |
 | Both gain registers written to 15 in track | lock falls on the swing of acc within 8 edges |
