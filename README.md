@@ -17,7 +17,7 @@ The loop calibrates itself from reset. A start-up sequencer waits for the bias, 
 
 Every figure below comes from `signoff run signoff/wootick.toml` in .ci/run on a clean clone of commit 0503cf9, with an empty HOME and the shared documents beside it, unless a row says otherwise. That run ended SIGNOFF OPEN (not signed off) and .ci/run passed in 4464 s of wall time. Its spec group met 29 of 30 items in 2500 s, and the one left, bias_jitter, is out of reach by three recorded attempts. Its four planted faults each moved their row (4 of 4 in 1134 s). Rows marked schematic come from transistor benches with estimated wire loads and no extracted layout. Rows marked model come from the edge-by-edge model, whose parameters the model bench measures on the schematic blocks at the same corner in the same run. The flow's rows come from the routed logic with its extracted parasitics. Rows that are not met are listed in signoff/pending, which CI prints.
 
-`signoff run signoff/wootick.toml --release` was run once, on a clean clone of commit 7ab6e9f with the shared documents beside it, and ended SIGNOFF FAIL (not signed off). Its spec group met 23 of 30 items and its faults 4 of 4 in 1706 s. The loop bench stopped at its 45-minute limit at every corner, run beside the modes and wire-load sweeps, so lock_typical, lock_corners, spur, agreement and power gave no value. lock_flag missed at ss (1.628 µs, listed in signoff/pending), bias_jitter is out of reach by three recorded attempts, and the quadrature output is not built, so the release could not pass in any case. The loop bench's limit was then raised to an hour (doc/failures.rst, "The loop bench outran its time on the widened band table"). The tuning curves and the phase noise by source were drawn from that run.
+`signoff run signoff/wootick.toml --release` was run on a clean clone of commit 0503cf9 with the shared documents beside it, alone on the machine after the CI run, and ended SIGNOFF OPEN (not signed off). Its spec group met 29 of 30 items in 2069 s, bias_jitter being out of reach, and its faults 4 of 4 in 1152 s. Every figure it printed equals the CI run's, so doc/record and doc/datasheet.md (`make record` in that clone, then `make datasheet`) stand for both runs. The crossings of the lock flag and the bandwidth and the quadrature output stay listed in signoff/pending, so no release is cut. An earlier --release run on a clean clone of commit 7ab6e9f, beside the modes and wire-load sweeps, ended SIGNOFF FAIL (23 of 30, faults 4 of 4 in 1706 s): the loop bench hit its then 45-minute limit at every corner and lock_flag missed at ss. The tuning curves and the phase noise by source were drawn from that earlier run, whose blocks are those of this design.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
