@@ -214,7 +214,7 @@ With the band mirror re-sized, 3.2 GHz lies in band 4, and the loop bench walked
 Lock flag came late after a start near half a period
 ----------------------------------------------------
 
-On the widened band table the model bench flagged lock at 1.628 µs at ss at divide by 6 (seed 4), against the plan's 1.6 µs, and the crossings run gave 1.613 µs at ff, 105 °C, 0.665 V and 1.605 µs at ss with R and C -15 %. The frequency step leaves the phase anywhere within half a reference period, and that run began 1.16 ns from lock. There the detector's sign flips as the phase crosses the wrap, each flip halved w, and within four decisions w was 32. The loop then slewed 1.25 ns the long way at w = 32 to 128, the three doublings on the way switched the KR boost on, and the flag waited for the boost's return. Three changes were tried first, in the model's logic copy on the parameters of the schematic blocks (scratch runs while designing, seeds 1 to 64 at ss, divide by 6): the boost exemption kept for the whole opening slew, ending below w = 16, left the worst flag at 1.68 µs; the same with w_max at 128 gave 1.63 µs over seeds 1 to 16; a cap of w = 8 or 32 on the integral step during the opening slew gave 1.70 and 1.72 µs. Holding w over the first eight decisions of the acquisition brought the worst at ss, divide by 6 to 1.49 µs, but one run of 32 at ff with R and C +15 % at divide by 10 still came at 1.62 µs, from a boost that noise switched on after the loop had settled. The bias settles in 140 ns at worst, so the bias wait is now 64 cycles rather than 80, and with both changes every run of seeds 1 to 32 at tt, ss, ff and three of the crossings flagged within 1.57 µs (rtl/README.md, Acquisition). The logic copy's stimuli that were timed to the 80-cycle wait (the bias sags, the forced decision runs and three targets at the ends of the range) and the bias of the logic bench's step_retry case were moved with it. Of the step_retry biases tried, several between 430 and 525 ns left the step at code 0 of band 4 with the target just below it, and the loop did not lock within 2 µs, because the watchdog takes 1024 cycles there; the design's bias settles in 140 ns at worst.
+On the widened band table the model bench flagged lock at 1.628 µs at ss at divide by 6 (seed 4), against the plan's 1.6 µs, and the crossings run gave 1.613 µs at ff, 105 °C, 0.665 V and 1.605 µs at ss with R and C -15 %. The frequency step leaves the phase anywhere within half a reference period, and that run began 1.16 ns from lock. There the detector's sign flips as the phase crosses the wrap, each flip halved w, and within four decisions w was 32. The loop then slewed 1.25 ns the long way at w = 32 to 128, the three doublings on the way switched the KR boost on, and the flag waited for the boost's return. Three changes were tried first, in the model's logic copy on the parameters of the schematic blocks (scratch runs while designing, seeds 1 to 64 at ss, divide by 6): the boost exemption kept for the whole opening slew, ending below w = 16, left the worst flag at 1.68 µs; the same with w_max at 128 gave 1.63 µs over seeds 1 to 16; a cap of w = 8 or 32 on the integral step during the opening slew gave 1.70 and 1.72 µs. Holding w over the first eight decisions of the acquisition brought the worst at ss, divide by 6 to 1.49 µs, but one run of 32 at ff with R and C +15 % at divide by 10 still came at 1.62 µs, from a boost that noise switched on after the loop had settled. The bias settles in 140 ns at worst, so the bias wait is now 64 cycles rather than 80, and with both changes every run of seeds 1 to 32 at tt, ss, ff and three of the crossings flagged within 1.57 µs in those scratch runs (rtl/README.md, Acquisition). The clean-clone CI run of commit 0503cf9 then flagged within 1.21, 1.33 and 1.28 µs at tt, ss and ff, but the crossings run of commit 1e74dbd flagged at 1.637 µs at ff, 105 °C, 0.665 V, divide by 6, seed 3, where the scratch run of the same seed gave 1.41 µs. The scratch runs took a pickled copy of the block parameters, whose rms at the detector differed from the bench's in the fourth digit, and the flag's tail moves with such differences; the difference was not traced, and that crossing stands in signoff/pending. The logic copy's stimuli that were timed to the 80-cycle wait (the bias sags, the forced decision runs and three targets at the ends of the range) and the bias of the logic bench's step_retry case were moved with it. Of the step_retry biases tried, several between 430 and 525 ns left the step at code 0 of band 4 with the target just below it, and the loop did not lock within 2 µs, because the watchdog takes 1024 cycles there; the design's bias settles in 140 ns at worst.
 
 The loop bench read a locked loop as unlocked at ff
 ---------------------------------------------------

@@ -698,7 +698,7 @@ def main(argv=None):
                           *(["--only", args.only] if args.only else []), *(["--reuse"] if args.reuse else []),
                           *(["--collect"] if args.collect else []),
                           *(["--normal", "FOLDER", repr(args.normal[1])] if args.normal else []),
-                          *(word for text in args.note for word in ("--note", repr(text)))])
+                          *(word for _ in args.note for word in ("--note", "TEXT"))])
     if args.sweep == "modes":
         text = modes_text(runs, out, generator, wall_s, args.jobs)
         failed = [run.name for run in runs if mode_values(run)[1] or mode_values(run)[0].get("locked") != 1]

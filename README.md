@@ -114,7 +114,7 @@ The band mirror's legs were re-sized so that both crossings of the range hold wi
 
 The crossings were run again on the widened band mirror with the sweep's own command (what `make crossings` runs): the osc and duty benches on a clean clone of commit 30fcf02, and the model bench on commit 1e74dbd, after the change to the acquisition below, collected into doc/crossings.rst with `--collect`. Every row of the osc and duty benches holds at the four crossings. The model bench meets every row but two there: the lock flag came at 1.637 µs at ff, 105 °C, 0.665 V at ÷6 for one seed of four, and the bandwidth at half the rms at the detector reached 20.59 MHz at ff with R and C 15 % high. Both stand in signoff/pending. Three recorded attempts at the bandwidth (doc/attempts) found that, with gains that are powers of two, it and the 1.6 µs flag were not met together at that crossing: halving KI left 20.29 MHz, halving KR raised the peaking to 2.87 dB, and halving both put the flag at up to 2.32 µs. `make wire2x` ran in groups (`--only`, written with `--collect`): the osc and duty benches on the tree of commit 7ab6e9f or later, the loop bench at ss on commit cd1f8cf and the model bench on commit 91e97b7. Every row that is met at 1× is met at 2×, and the loop locked at ss at both (doc/wire2x.rst).
 
-On the widened band table the lock flag came at 1.628 µs at ss at ÷6 in the model, against the plan's 1.6 µs. The frequency step leaves the phase anywhere within half a reference period, and near half a period the detector's sign flips as the phase crosses the wrap. Halving w on those flips left the loop to slew up to 1.25 ns at a low weight, and the doublings on the way switched the KR boost on. w now holds over the first eight decisions of an acquisition, and the bias wait is 64 cycles, since the bias settles in 140 ns at worst. Model bench runs of commit 1e74dbd while designing flagged within 1.21, 1.33 and 1.28 µs at tt, ss and ff (doc/failures.rst, "Lock flag came late after a start near half a period"). Three other changes to the acquisition, tried first, left runs later than 1.6 µs. The transistor loop starts from presets, which neither change reaches.
+On the widened band table the lock flag came at 1.628 µs at ss at ÷6 in the model, against the plan's 1.6 µs. The frequency step leaves the phase anywhere within half a reference period, and near half a period the detector's sign flips as the phase crosses the wrap. Halving w on those flips left the loop to slew up to 1.25 ns at a low weight, and the doublings on the way switched the KR boost on. w now holds over the first eight decisions of an acquisition, and the bias wait is 64 cycles, since the bias settles in 140 ns at worst. The clean-clone CI run of commit 0503cf9 flagged within 1.21, 1.33 and 1.28 µs at tt, ss and ff (doc/failures.rst, "Lock flag came late after a start near half a period"). Three other changes to the acquisition, tried first, left runs later than 1.6 µs. The transistor loop starts from presets, which neither change reaches.
 
 The loop bench took 2204, 2168 and 2293 s of CPU at tt, ss and ff in the CI run of 0503cf9, over the 15 to 23 CPU-minutes a corner that its budget gives, because the widened band table's 72-cycle transient is slower, so a run now gets an hour (doc/failures.rst, "The loop bench outran its time on the widened band table").
 

@@ -256,7 +256,7 @@ The first three rules below were chosen with the edge model and the logic copy o
 | The boost returns after 64 decisions | Lock waits for the return, and 256 decisions at w = 1 alone would take 0.64 µs of the lock budget. At w = 1 the loop is already settled, and 64 equals the lock window. In the model the settled phase error, the phase lock time and the boost after lock were unchanged, and lock was never lost. |
 | The lock window restarts while w is above 4, not above 2 | Restarting at w = 4, a window restarted up to 13 times after the phase had settled (tt, ÷6, seed 2). Restarting above 4, the worst flag over seeds 1 to 32 fell from 3.24 to 1.66 µs with the return at w = 1, and to 1.53 µs with the return below. The 16-edge mean of the phase stayed within 6.0 ps over the 400 cycles after every first rise (324 runs, seeds 1 to 12). It passed 5 ps in 4 of them, all at tt, as the settled loops of those seeds also do later in the run (up to 5.4 ps between cycles 1000 and 4000). A window at w ≤ 8 gave the same worst flag, 1.50 µs over seeds 1 to 4. |
 | In an acquisition at the acquisition weight, decisions at w ≤ 2 count towards the boost's return | 64 decisions at w = 1 took about 110 cycles of a settled loop, and about 75 when w = 2 counts as well. With the window above, the worst flag over seeds 1 to 4 fell from 1.66 to 1.50 µs, and with the window at w ≤ 2 it stayed at 2.01 µs. The boost is then on for 15.6 % of the settled record at tt instead of 19.5 %, and bandwidth and peaking at the estimated noise moved from 14.24 MHz and 1.26 dB to 14.21 MHz and 1.28 dB, at twice the rms from 10.95 MHz and 1.01 dB to 10.29 MHz and 1.14 dB, and at half the rms from 18.62 MHz and 1.31 dB to 18.54 MHz and 1.38 dB. The bias-chain share of the jitter through the measured rejection went from 1.17 to 1.19 ps. The preset start keeps 256 decisions at w = 1, so the transistor loop bench and the kr_boost case see a return of 256 decisions at w = 1. |
-| The weight holds over the eight opening decisions | The frequency step leaves the phase anywhere within half a reference period. Near half a period the detector's sign flips as the phase crosses the wrap, and halving w on those flips took it from 256 to 32 within a few decisions, so the loop then slewed up to 1.25 ns at w = 8 to 32, the doublings on the way switched the boost on, and the flag came at 1.63 µs (ss, ÷6, seed 4, model bench of commit 7cb5959's clean-clone CI run). Held over eight decisions, the slew runs at w = 256 whichever way it goes. Model lock runs on the parameters of the schematic blocks (scratch runs while designing, seeds 1 to 32 at ÷6, ÷8 and ÷10): with the hold alone the worst flag at ss, ÷6 fell from 1.68 to 1.49 µs over seeds 1 to 64, but one run of 32 at ff with R and C +15 % at ÷10 still came at 1.62 µs, from a boost that noise switched on after the loop had settled; with the hold and the 64-cycle bias wait every run at tt, ss and ff, at ff at 105 °C and 0.665 V, at ss with R and C -15 % and at ff with R and C +15 % flagged within 1.57 µs (576 runs; the slow, cold crossing was not run). Holding eight or sixteen decisions gave the same runs at ss, ÷6. A boost exemption for the whole opening slew, the same with w_max of 128, and a cap on the integral weight during the opening slew each left runs later than 1.6 µs (doc/failures.rst). |
+| The weight holds over the eight opening decisions | The frequency step leaves the phase anywhere within half a reference period. Near half a period the detector's sign flips as the phase crosses the wrap, and halving w on those flips took it from 256 to 32 within a few decisions, so the loop then slewed up to 1.25 ns at w = 8 to 32, the doublings on the way switched the boost on, and the flag came at 1.63 µs (ss, ÷6, seed 4, model bench of commit 7cb5959's clean-clone CI run). Held over eight decisions, the slew runs at w = 256 whichever way it goes. Model lock runs on the parameters of the schematic blocks (scratch runs while designing, seeds 1 to 32 at ÷6, ÷8 and ÷10): with the hold alone the worst flag at ss, ÷6 fell from 1.68 to 1.49 µs over seeds 1 to 64, but one run of 32 at ff with R and C +15 % at ÷10 still came at 1.62 µs, from a boost that noise switched on after the loop had settled; with the hold and the 64-cycle bias wait every run at tt, ss and ff, at ff at 105 °C and 0.665 V, at ss with R and C -15 % and at ff with R and C +15 % flagged within 1.57 µs (576 runs; the slow, cold crossing was not run). The model bench itself, in the crossings run of commit 1e74dbd, flagged at 1.637 µs at ff, 105 °C, 0.665 V, ÷6, seed 3, where the scratch run of that seed gave 1.41 µs on a pickled copy of the same block parameters; that difference was not traced, and the crossing is listed in signoff/pending. The clean-clone CI run of commit 0503cf9 flagged within 1.21, 1.33 and 1.28 µs at tt, ss and ff. Holding eight or sixteen decisions gave the same runs at ss, ÷6. A boost exemption for the whole opening slew, the same with w_max of 128, and a cap on the integral weight during the opening slew each left runs later than 1.6 µs (doc/failures.rst). |
 | Track also drops lock when acc's integer part swings by more than 16 LSB within a lock window | The sign history alone dropped lock 366 to 631 cycles after both gain registers were written to 15 in lock, and gains_high_in_lock measured 392 cycles against its 256. No rule on the signs alone fell within 256 cycles without firing in a settled loop at twice the rms, which went up to 287 decisions without a run of four or fewer. The swing of acc was at most 2 LSB over any window of the model bench's settled records at tt, ss, ff and the three spreads, and at least 64 LSB over every whole window after the write. With a limit of 16 LSB, lock fell 2 to 5 cycles after the write in 104 model runs and 7 cycles after it in the logic bench, and never fell in the settled records. |
 
 ## DAC decoder
