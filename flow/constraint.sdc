@@ -3,18 +3,12 @@ current_design wootick_logic
 
 create_clock -name ref_clk -period 2500 [get_ports ref_clk]
 
-# the top of the highest band at ff is 5.45 GHz, so at divide-by-6 the divided clock stays under 1 GHz
-# even 10 % above it
-create_clock -name div -period 1000 [get_ports div]
-
-# half the divider's top frequency, 1.1 times the top of the highest band: 4.76 GHz at ss against the
-# slow Liberty and 5.45 GHz at ff against the fast (osc bench on the widened band mirror). the flow
-# sees both libraries and takes the faster corner's period
-if {[llength [get_libs -quiet *_SS_*]] && ![llength [get_libs -quiet *_FF_*]]} {
-  set half_period 381
-} else {
-  set half_period 333
-}
+# band 7 tops out at 6.02 ghz at ff, 105 c, 0.665 v and r -15 %. half and div are timed at 1.1 times
+# that, halved and divided by 6. no liberty corner matches that crossing, so both corners take these
+# periods and the slow liberty is the bound that counts
+set div_period 906
+set half_period 302
+create_clock -name div -period $div_period [get_ports div]
 create_clock -name half -period $half_period [get_ports half]
 
 set_timing_derate -early 0.95
@@ -31,7 +25,7 @@ set_input_delay 0 -clock ref_clk [get_ports {preset_* div_sel* hold rst_n}]
 set_output_delay 0 -clock ref_clk [all_outputs]
 
 # gray count into the falling-edge capture: each bit within one divided period, no hold relation
-set_max_delay 1000 -ignore_clock_latency -from [get_clocks div] -to [get_clocks ref_clk]
+set_max_delay $div_period -ignore_clock_latency -from [get_clocks div] -to [get_clocks ref_clk]
 set_false_path -hold -from [get_clocks div] -to [get_clocks ref_clk]
 set_max_delay $half_period -ignore_clock_latency -from [get_clocks half] -to [get_clocks ref_clk]
 set_false_path -hold -from [get_clocks half] -to [get_clocks ref_clk]

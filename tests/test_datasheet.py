@@ -98,6 +98,8 @@ def test_pin_table_fails_on_an_undescribed_pin(monkeypatch):
 def test_the_modes_table_is_read_from_its_document(tmp_path, monkeypatch):
     from wootick import sweep
     monkeypatch.setattr(sweep, "ROOT", tmp_path)
+    monkeypatch.setattr(sweep, "provenance", lambda out, written=False: "The runs were made on 2026-12-22 01:00 UTC "
+                        "from commit abc1234, in build/modes.")
     folder = tmp_path / "div6_tt" / "spec" / "loop" / "tt"
     folder.mkdir(parents=True)
     run = sweep.Run("div6_tt", "loop", "tt", {"ratio": 6}, tmp_path / "div6_tt", tmp_path / "div6_tt.log", "div6_tt")
@@ -108,7 +110,8 @@ def test_the_modes_table_is_read_from_its_document(tmp_path, monkeypatch):
     path = tmp_path / "modes.rst"
     path.write_text(sweep.modes_text([run, broken], tmp_path, "make modes", 600, 6))
     lines = datasheet.modes_lines(path)
-    assert lines[0].startswith("The runs were made")
+    assert lines[0].startswith("Made by `make modes` from commit abc1234 ")
+    assert "The runs were made" not in "\n".join(lines)
     assert "| divide by 6 | tt | yes | 3.2 | -70.5 | 49.1 | 4.1 |" in "\n".join(lines)
     assert any("divide by 10 | ss | failed" in line for line in lines)
     assert any(line.startswith("- div10_ss: timed out") for line in lines)
@@ -121,3 +124,11 @@ def test_a_modes_document_without_a_table_fails(tmp_path):
         datasheet.modes_lines(path)
     with pytest.raises(datasheet.DatasheetError):
         datasheet.modes_lines(tmp_path / "absent.rst")
+
+
+def test_a_modes_document_that_names_no_commit_fails(tmp_path):
+    table = "==== ======\nMode Corner\n==== ======\ndiv6 tt\n==== ======\n"
+    path = tmp_path / "modes.rst"
+    path.write_text(f"Loop modes\n==========\n\nThe runs were made on 2026-12-22 from commit unknown, in build/modes.\n\n{table}")
+    with pytest.raises(datasheet.DatasheetError, match="commit"):
+        datasheet.modes_lines(path)

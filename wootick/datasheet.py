@@ -16,7 +16,7 @@ CORNERS = ("tt", "ss", "ff")
 
 # where each bench's figures come from
 SOURCES = {"osc": "schematic", "osc_range": "schematic", "duty": "schematic", "divider": "schematic",
-           "loop": "schematic", "model": "model", "logic": "RTL", "flow": "routed layout"}
+           "loop": "schematic", "standby": "schematic", "model": "model", "logic": "RTL", "flow": "routed layout"}
 ROW_SOURCES = {"bias_drift": "schematic", "agreement": "schematic against model",
                "power": "schematic, logic from routed layout"}
 BLOCK_POWER = (*BLOCKS, "logic")
@@ -268,7 +268,7 @@ def build(folder, target):
 
 
 def modes_lines(path):
-    """The table, its provenance and its notes from the modes document, as markdown."""
+    """The table, the command and commit that made it, and its notes from the modes document, as markdown."""
     if not path.is_file():
         raise DatasheetError(f"{path} is missing; run make modes")
     lines = path.read_text().splitlines()
@@ -286,12 +286,14 @@ def modes_lines(path):
     if not body:
         raise DatasheetError(f"{path} has an empty table")
     made = next((line for line in lines if line.startswith(("The runs were made", "This file was written"))), None)
-    if made is None:
-        raise DatasheetError(f"{path} does not say which run made it")
+    commit = re.search(r"\bfrom commit ([0-9a-f]{7,40})\b", made or "")
+    if commit is None:
+        raise DatasheetError(f"{path} does not say which commit made it")
     table = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     table += ["| " + " | ".join(row) + " |" for row in body]
     notes = [line for line in lines[rules[2] + 1:] if line.startswith("- ")]
-    return [made, "", *table, *([""] + notes if notes else [])]
+    source = f"Made by `make modes` from commit {commit[1]} ({path.name}, which names each run's own commit)."
+    return [source, "", *table, *([""] + notes if notes else [])]
 
 
 def diagram():
@@ -324,7 +326,7 @@ PLL_PINS = {
     "vdd_bias, vdd_band, vdd_dac": "Supplies of the tuning chain, 0.7 V",
     "vdd_buffer, vdd_divider, vdd_bbpd": "Supplies of the output buffer, divider and detector, 0.7 V",
     "vss": "Ground",
-    "en": "Enable of the bias",
+    "en": "Enable of the bias, from the logic's control.enable, low to power the chain and ring down",
     "fast": "Bias filter bypass, from the logic",
     "ref": "400 MHz reference, from a buffer",
     "clk_out": "2.4 to 4.0 GHz output",

@@ -3,12 +3,14 @@
 Wootick is a bang-bang digital PLL that multiplies a 400 MHz reference to 2.4, 3.2 or 4.0 GHz for the PHY of a wide stacked-memory interface. It is built in ASAP7 low-threshold FinFETs at 0.7 V ±5 % over 0 to 105 °C. The analog blocks are hand-written SPICE subcircuits, and the loop logic is synthesisable SystemVerilog clocked by the reference, which runs inside ngspice through d_cosim and Verilator and is routed by the kit's stock OpenROAD flow.
 
 ```
- ref ──┬───────────────────────────────► bbpd ──early──► logic (SystemVerilog, reference domain)
-       │                                  ▲             │ g1..g7        t0..t30 l0..l4 h0 h1
-       │                            div/divb            ▼               ▼
- bias ─nbias─► band ─vbp─► dac (base + 10-bit segmented) ─vring─► ring ─p/n─► buffer ─► clk_out
-                                                                                 │
-                                                 divider ÷6/8/10 ◄───────────────┘
+ ref ──┬───────────────────────────────► bbpd ──early──► logic (SystemVerilog, reference domain) ──en, fast──┐
+       │                                  ▲             │ g1..g7        t0..t30 l0..l4 h0 h1                 │
+       │                            div/divb            ▼               ▼                                    │
+ bias ─nbias─► band ─vbp─► dac (base + 10-bit segmented) ─vring─► ring ─p/n─► buffer ─► clk_out              │
+  ▲                                                                              │                           │
+  │                                              divider ÷6/8/10 ◄───────────────┘                           │
+  │                                                │ div, half ──► logic                                     │
+  └──────────────────────────────────────────────────────────────────────────────────────────────────────────┘
 ```
 
 The loop calibrates itself from reset. A start-up sequencer waits for the bias, picks the band and sets the fine code by counting the edges of the divider's half-rate clock, and then acquires phase and tracks, raising lock only after an exact 64-cycle count of divided edges. An acquisition that rests on a rail or does not lock in time is stepped again in the neighbouring band once, and otherwise ends in a calibration failure, so a calibration always ends locked or failed. The logic also holds loss-of-lock detection, a hold mode that freezes the codes during memory training, and an APB3 register block (rtl/README.md). The loop locks with binary-weighted bang-bang gain after "A Compact, Low-Power Low-Jitter Digital PLL" (sections "Proposed DPLL Architecture" and "DPLL Adaptive Algorithm"). The detector's weight w starts large, halves on every sign change and doubles after eight equal signs, and KR doubles after three consecutive doublings. The DAC has 31 thermometer MSB units, five binary LSB sources and two half-MSB sources that keep a unit from switching near LSB codes 00000 and 11111 (same document, section "DPLL Circuit Implementation"). The decoder shows every code as code + 16 LSB, so every step is one LSB and a unit switches only where the LSB field passes 7 to 8.
