@@ -1,6 +1,6 @@
 module wootick_cosim (
     input  logic [41:0] vin,
-    output logic [72:0] vout
+    output logic [73:0] vout
 );
 
   logic        ref_clk;
@@ -26,6 +26,7 @@ module wootick_cosim (
   logic        s0;
   logic        s1;
   logic        fast;
+  logic        en;
   logic        lock;
   logic [9:0]  dac_code;
   logic [9:0]  acc_code;
@@ -39,7 +40,7 @@ module wootick_cosim (
   assign {ref_clk, rst_n, early, div, half, hold, preset_skip, preset_band, preset_code, preset_weight,
           preset_adapt_off, preset_ki, preset_kr, div_sel} = vin;
 
-  assign vout = {t, l, h0, h1, g, s0, s1, fast, lock, dac_code, acc_code, weight_exp};
+  assign vout = {t, l, h0, h1, g, s0, s1, fast, en, lock, dac_code, acc_code, weight_exp};
 
   // no bus in the transistor loop, so the straps give every register
   wootick_logic logic_core (
@@ -73,6 +74,7 @@ module wootick_cosim (
       .s0,
       .s1,
       .fast,
+      .en,
       .lock,
       .dac_code,
       .acc_code,

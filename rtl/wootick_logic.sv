@@ -29,6 +29,7 @@ module wootick_logic (
     output logic        s0,
     output logic        s1,
     output logic        fast,
+    output logic        en,
     output logic        lock,
     output logic [9:0]  dac_code,
     output logic [9:0]  acc_code,
@@ -215,7 +216,6 @@ module wootick_logic (
       .acc_q,
       .weight_q,
       .boost_q,
-      .early_q,
       .state,
       .band,
       .fast(fast_q),
@@ -388,7 +388,8 @@ module wootick_logic (
   assign g          = legs;
   assign s0         = divide_select[0];
   assign s1         = divide_select[1];
-  assign fast       = running ? fast_q : enable && !skip;
+  assign fast       = running ? fast_q : !(enable && skip);
+  assign en         = enable;
   assign lock       = lock_q;
   assign acc_code   = running ? acc_q[17:8] : code_preset;
   assign weight_exp = shown_weight;

@@ -14,7 +14,6 @@ module wootick_sequencer (
     input  logic [17:0] acc_q,
     input  logic [3:0]  weight_q,
     input  logic        boost_q,
-    input  logic        early_q,
     output logic [2:0]  state,
     output logic [2:0]  band,
     output logic        fast,
@@ -44,7 +43,6 @@ module wootick_sequencer (
   localparam logic [1:0] Divide = 2'd3;
 
   // the bias settles to 0.1 % within 140 ns at worst (ss, and ss at 0 C with R +15 %)
-  // the bias settles to 0.1 % within 140 ns at worst (ss, and ss at 0 C with R +15 %)
   localparam logic [9:0] BiasCycles = 10'd64;
   // a count reads its counter 2.5 cycles late, so opening the window 11 edges after a code change
   // leaves the oscillator 8 cycles to settle
@@ -61,11 +59,6 @@ module wootick_sequencer (
   // a reachable target holds acc on a rail while its phase slews at the margin the rail leaves, in the
   // model for up to 242 decisions with the target 8 lsb inside
   localparam logic [7:0] RailLast = 8'd255;
-  // a settled loop ends a run of at most four equal decisions every few decisions, and went up to 241
-  // decisions without one in the model bench's records and to 287 in 302 million decisions at twice the
-  // estimated noise. a loop swinging far with exact counts takes longer runs
-  localparam logic [8:0] QuietLast = 9'd383;
-  localparam logic [2:0] ShortRunLast = 3'd4;
   // in the model a settled loop's acc swung by at most 2 lsb over a window even at twice the estimated noise,
   // while gains written far too high move it by 16 lsb or more a decision
   localparam logic [9:0] SwingLast = 10'd16;
@@ -103,9 +96,6 @@ module wootick_sequencer (
   logic [7:0]  rail_q, rail_d;
   logic        qualified_q, qualified_d;
   logic        watched_q, watched_d;
-  logic        previous_q, previous_d;
-  logic [2:0]  length_q, length_d;
-  logic [8:0]  quiet_q, quiet_d;
   logic [9:0]  acc_high_q, acc_high_d;
   logic [9:0]  acc_low_q, acc_low_d;
 
@@ -140,9 +130,6 @@ module wootick_sequencer (
   logic        false_lock;
   logic        resting;
   logic        timeout;
-  logic        short_end;
-  logic [2:0]  run_length;
-  logic        swing;
   logic [9:0]  acc_code;
   logic [9:0]  window_high;
   logic [9:0]  window_low;
@@ -210,10 +197,6 @@ module wootick_sequencer (
   assign may_lower = band_q != 3'd0 && (retries_q == 2'd0 || (down_q && retries_q != RetryLimit));
   assign may_raise = band_q != 3'd7 && (retries_q == 2'd0 || (!down_q && retries_q != RetryLimit));
 
-  // sign history: a run of at most four equal decisions has just ended
-  assign short_end = early_q != previous_q && length_q <= ShortRunLast;
-  assign run_length = early_q != previous_q ? 3'd1 : length_q > ShortRunLast ? length_q : length_q + 3'd1;
-
   // swing of acc's integer part over the lock window so far
   assign acc_code = acc_q[17:8];
   assign window_high = acc_code > acc_high_q ? acc_code : acc_high_q;
@@ -249,9 +232,6 @@ module wootick_sequencer (
     rail_d           = rail_q;
     qualified_d      = qualified_q;
     watched_d        = watched_q;
-    previous_d       = previous_q;
-    length_d         = length_q;
-    quiet_d          = 9'd0;
     acc_high_d       = window_high;
     acc_low_d        = window_low;
     higher           = 1'b0;
@@ -263,7 +243,6 @@ module wootick_sequencer (
     false_lock       = 1'b0;
     resting          = 1'b0;
     timeout          = 1'b0;
-    swing            = 1'b0;
     begin_search     = 1'b0;
     search_again     = 1'b0;
     begin_preset     = 1'b0;
@@ -278,18 +257,34 @@ module wootick_sequencer (
     if (!enable) begin
       state_d = Off;
       lock_d  = 1'b0;
-    end else if (restart || state_q == Off) begin
+    end else if (state_q == Off) begin
+      // the bias starts from zero, so every start through enable waits for it on the bypass. a preset
+      // start shows its band and code from here, so the legs switch while fast is high
+      error_d     = 1'b0;
+      hold_miss_d = 1'b0;
+      lock_d      = 1'b0;
+      state_d     = Bias;
+      timer_d     = 10'd0;
+      if (skip) begin
+        band_d    = preset_band;
+        acc_load  = 1'b1;
+        acc_value = {preset_code, 8'd0};
+      end
+    end else if (restart && state_q != Bias) begin
       error_d     = 1'b0;
       hold_miss_d = 1'b0;
       lock_d      = 1'b0;
       if (skip) begin_preset = 1'b1;
-      else if (state_q == Off) begin
-        state_d = Bias;
-        timer_d = 10'd0;
-      end else begin_search = 1'b1;
+      else begin_search = 1'b1;
     end else begin
       case (state_q)
-        Bias: if (timer_q == BiasCycles - 10'd1) begin_search = 1'b1;
+        // a restart during the wait leaves it to run out
+        Bias: begin
+          if (timer_q == BiasCycles - 10'd1) begin
+            if (skip) begin_preset = 1'b1;
+            else begin_search = 1'b1;
+          end
+        end
 
         // successive approximation, each count taken on the lower band of the boundary
         Search: begin
@@ -389,11 +384,9 @@ module wootick_sequencer (
             timer_d        = 10'd0;
             hold_miss_d    = 1'b0;
           end else begin
-            loop_run   = 1'b1;
-            previous_d = early_q;
-            length_d   = run_length;
-            watch_d    = watch_q + 10'd1;
-            rail_d     = at_rail ? rail_q + 8'd1 : 8'd0;
+            loop_run = 1'b1;
+            watch_d  = watch_q + 10'd1;
+            rail_d   = at_rail ? rail_q + 8'd1 : 8'd0;
 
             // a window restarts while w is above 4, so it closes on 64 edges at w <= 4
             if (weight_q > LockWeightLast) begin
@@ -430,18 +423,14 @@ module wootick_sequencer (
             timer_d        = 10'd0;
             hold_miss_d    = 1'b0;
           end else begin
-            loop_run   = 1'b1;
-            previous_d = early_q;
-            length_d   = run_length;
-            quiet_d    = short_end ? 9'd0 : quiet_q + 9'd1;
-            swing      = quiet_q == QuietLast && !short_end;
+            loop_run = 1'b1;
             if (timer_q == LockCount - 10'd1) begin
               window_start_d = edge_count;
               timer_d        = 10'd0;
               acc_high_d     = acc_code;
               acc_low_d      = acc_code;
             end
-            if ((timer_q == LockCount - 10'd1 && count != 12'(LockCount)) || swing || wide) begin
+            if ((timer_q == LockCount - 10'd1 && count != 12'(LockCount)) || wide) begin
               loss_count_d = loss_count_q == LossMax ? loss_count_q : loss_count_q + 8'd1;
               begin_search = 1'b1;
             end
@@ -459,6 +448,7 @@ module wootick_sequencer (
             watch_d          = 10'd0;
             rail_d           = 8'd0;
             qualified_d      = 1'b0;
+            watched_d        = 1'b0;
           end else if (timer_q == HoldLast) begin
             window_start_d = edge_count;
             timer_d        = 10'd0;
@@ -552,9 +542,10 @@ module wootick_sequencer (
       watched_d = 1'b0;
     end
 
-    // fast stays high in the step until its first window opens, so a band change settles on the
-    // fast filter and the charge injected as fast falls is taken up by the counts that follow
-    fast_d = state_d == Bias || state_d == Search || (state_d == Step && fast_q && !(state_q == Step && window_open));
+    // fast is high in off, so the filter discharges through the bypass and not the resistor. it stays high
+    // in the step until its first window opens, so a band change settles on the fast filter and the charge
+    // injected as fast falls is taken up by the counts that follow
+    fast_d = state_d == Off || state_d == Bias || state_d == Search || (state_d == Step && fast_q && !(state_q == Step && window_open));
   end
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -577,9 +568,6 @@ module wootick_sequencer (
       rail_q         <= 8'd0;
       qualified_q    <= 1'b0;
       watched_q      <= 1'b0;
-      previous_q     <= 1'b0;
-      length_q       <= 3'd0;
-      quiet_q        <= 9'd0;
       acc_high_q     <= 10'd0;
       acc_low_q      <= 10'd0;
       fast_q         <= 1'b0;
@@ -606,12 +594,9 @@ module wootick_sequencer (
       rail_q         <= 8'd0;
       qualified_q    <= 1'b0;
       watched_q      <= 1'b0;
-      previous_q     <= 1'b0;
-      length_q       <= 3'd0;
-      quiet_q        <= 9'd0;
       acc_high_q     <= preset_code;
       acc_low_q      <= preset_code;
-      fast_q         <= enable && !skip;
+      fast_q         <= !(enable && skip);
       lock_q         <= 1'b0;
       error_q        <= 1'b0;
       hold_miss_q    <= 1'b0;
@@ -635,9 +620,6 @@ module wootick_sequencer (
       rail_q         <= rail_d;
       qualified_q    <= qualified_d;
       watched_q      <= watched_d;
-      previous_q     <= previous_d;
-      length_q       <= length_d;
-      quiet_q        <= quiet_d;
       acc_high_q     <= acquire_start ? entry_code : acc_high_d;
       acc_low_q      <= acquire_start ? entry_code : acc_low_d;
       fast_q         <= fast_d;

@@ -12,13 +12,13 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = sorted((ROOT / "rtl").glob("wootick_*.sv"))
 BENCH = ROOT / "tests" / "tb" / "tb_logic_copy.sv"
 FIELDS = ["edge", "early", "count", "captured", "half", "half_captured", "hold", "write", "write_data", "state", "band",
-          "dac", "acc", "fast", "lock", "weight", "error", "miss", "loss", "status", "prdata"]
+          "dac", "acc", "fast", "en", "lock", "weight", "error", "miss", "loss", "status", "prdata"]
 LINE = re.compile(r"edge (\d+) early (\d) count (\d+) captured (\d+) half (\d+) half_captured (\d+) hold (\d) "
                   r"write (-?\d+) (\d+) state (\d) band (\d) "
-                  r"dac (\d+) acc (\d+) fast (\d) lock (\d) weight (\d+) error (\d) miss (\d) loss (\d+) "
+                  r"dac (\d+) acc (\d+) fast (\d) en (\d) lock (\d) weight (\d+) error (\d) miss (\d) loss (\d+) "
                   r"status (\d+) prdata (\d+)$")
 COMPARED = {"state": logic.STATE, "band": logic.BAND, "dac": logic.DAC_CODE, "acc": logic.ACC, "fast": logic.FAST,
-            "lock": logic.LOCK, "weight": logic.WEIGHT_EXP, "error": logic.ERROR, "miss": logic.HOLD_MISS,
+            "en": logic.EN, "lock": logic.LOCK, "weight": logic.WEIGHT_EXP, "error": logic.ERROR, "miss": logic.HOLD_MISS,
             "loss": logic.LOSS_COUNT}
 
 # cold start at 8 for band 4 code 600, then hold with a miss, a slip in lock and a change to 10
@@ -69,17 +69,22 @@ WATCH_RAIL = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, k
 WATCH_TIMEOUT = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
                      plant=dict(cycles=2700, seed=7, flip=10, base=3.903, runs_from=274, runs=16, runs_first=1),
                      writes=[])
+# decisions forced down until the watchdog moves from band 5 to band 4, lock, a hold by the pin, then decisions
+# forced down again after the release until acc rests on code 0 of band 4
+WATCH_HOLD = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
+                  plant=dict(cycles=2700, seed=7, flip=10, base=3.903, runs_from=274, runs_to=734, runs=100000,
+                             runs_first=1, hold_from=1400, hold_to=1800, again_from=1803, again_to=2700), writes=[])
 WATCH_TOP = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
                  plant=dict(cycles=1400, seed=3, flip=10, base=2.5885), writes=[])
-# extra divided edges in the first settled window, then control.enable off and on after lock
+# extra divided edges in the first settled window, then control.enable off and on after lock, and a restart
+# during the bias wait
 FALSE_LOCK = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
                   plant=dict(cycles=1500, seed=11, flip=10, base=4.173, extra_at=360),
-                  writes=[(900, logic.CONTROL, 0x2), (1000, logic.CONTROL, 0x3)])
-# runs of five equal decisions in track hold phase and counts but end no short run
-SWING = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
+                  writes=[(900, logic.CONTROL, 0x2), (1000, logic.CONTROL, 0x3), (1030, logic.CONTROL, 0x13)])
+# runs of five and of four equal decisions in track hold phase, counts and acc
+RUNS_OF_FIVE = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
              plant=dict(cycles=1400, seed=11, flip=3, base=4.173, runs_from=800, runs=5), writes=[])
-# runs of four are short, and lock holds through them
-STEADY = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
+RUNS_OF_FOUR = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
               plant=dict(cycles=1400, seed=11, flip=3, base=4.173, runs_from=800, runs=4), writes=[])
 # both gain registers written to 15 in track, so acc swings far within a window
 GAINS_HIGH = dict(straps=dict(skip=0, band=3, code=512, weight=5, adapt_off=0, ki=1, kr=6, select=1),
@@ -148,7 +153,7 @@ def replay(case, rows, slewing=None, probe=None):
         if row["edge"] > 0 and row["edge"] not in writes and row["edge"] + 1 not in writes:
             assert row["prdata"] == row["status"], f"edge {row['edge']}: status read"
     fast = [row["fast"] for row in rows]
-    assert fast == expected_fast(rows), "fast differs from bias, search and the settling of each step"
+    assert fast == expected_fast(rows), "fast differs from off, bias, search and the settling of each step"
     return rows
 
 
@@ -161,7 +166,7 @@ def expected_fast(rows):
         elif entry is None:
             entry = row["edge"]
         settling = entry is not None and row["edge"] - entry < logic.SETTLE_EDGES
-        expected.append(1 if row["state"] in (logic.BIAS, logic.SEARCH) or settling else 0)
+        expected.append(1 if row["state"] in (logic.OFF, logic.BIAS, logic.SEARCH) or settling else 0)
     return expected
 
 
@@ -193,7 +198,17 @@ def test_preset_start_and_register_writes(image):
     assert [row["weight"] for row in rows[:12]] == [5] * 12, "adaptation was not off for 12 decisions"
     assert any(row["lock"] for row in rows[:1500]), "no lock from the preset start"
     assert rows[1503]["state"] == logic.HOLD, "control.hold did not hold"
-    assert rows[2900 + 2]["state"] == logic.OFF and rows[3000 + 2]["state"] == logic.ACQUIRE
+
+    # enable written low at 2900 and high at 3000 with the skip bit of the presets written at 2300
+    assert [row["en"] for row in rows[2899:2901]] == [1, 0] and [row["en"] for row in rows[2999:3001]] == [0, 1]
+    off = [row for row in rows[2901:3001] if row["state"] == logic.OFF]
+    assert len(off) == 100 and all(row["fast"] == 1 and row["lock"] == 0 for row in off)
+    bias = [row["edge"] for row in rows[3000:] if row["state"] == logic.BIAS]
+    assert bias == list(range(3001, 3001 + logic.BIAS_CYCLES)), "the preset start through enable skipped the bias wait"
+    assert all(rows[edge]["fast"] == 1 and rows[edge]["band"] == 4 and rows[edge]["dac"] in (610, 611) for edge in bias)
+    entry = rows[bias[-1] + 1]
+    assert entry["state"] == logic.ACQUIRE and entry["fast"] == 0 and entry["acc"] == 610 * 256
+    assert any(row["lock"] for row in rows[entry["edge"]:]), "no lock after the preset start through enable"
 
 
 def test_band_0_and_band_7_targets(image):
@@ -227,7 +242,7 @@ def test_copy_catches_a_changed_gain(image):
 def test_parser_rejects_truncated_output():
     with pytest.raises(AssertionError):
         parse("edge 0 early 0 count 0 captured 0 half 0 half_captured 0 hold 0 write -1 0 state 1 band 3 dac 512 "
-              "acc 131072 fast 1 lock 0 weight 5 error 0 miss 0 loss 0 status 0 prdata 0\n")
+              "acc 131072 fast 1 en 1 lock 0 weight 5 error 0 miss 0 loss 0 status 0 prdata 0\n")
     with pytest.raises(AssertionError):
         parse("edge 0 early 0 count x\ndone\n")
 
@@ -323,6 +338,20 @@ def test_watchdog_timeout_moves_once_then_fails(image):
     assert rows[-1]["state"] == logic.FAIL and rows[-1]["error"] == 1 and not any(row["lock"] for row in rows)
 
 
+def test_hold_release_renews_the_watchdog_allowance(image):
+    rows = replay(WATCH_HOLD, simulate(image, WATCH_HOLD))
+    moves = [(before["band"], after["band"]) for before, after in zip(rows, rows[1:])
+             if before["state"] == logic.ACQUIRE and after["state"] == logic.SEARCH]
+    assert moves == [(5, 4), (4, 3)], f"watchdog moves {moves}"
+    locked = [row["edge"] for row in rows if row["lock"]]
+    release = WATCH_HOLD["plant"]["hold_to"]
+    assert locked and locked[0] < WATCH_HOLD["plant"]["hold_from"], "no lock after the first move"
+    assert any(row["state"] == logic.HOLD for row in rows[:release + 3])
+    moved = next(row["edge"] for row in rows[release:] if row["state"] == logic.SEARCH)
+    assert rows[moved - 1]["state"] == logic.ACQUIRE and rows[moved - 1]["acc"] == 0 and rows[moved - 1]["error"] == 0
+    assert rows[moved]["band"] == 3 and rows[moved]["error"] == 0, "the second rail event failed at once"
+
+
 def test_target_beyond_band_7_passes_the_range_check_and_fails(image):
     rows = replay(WATCH_TOP, simulate(image, WATCH_TOP))
     assert any(row["state"] == logic.ACQUIRE and row["band"] == 7 for row in rows), "range check failed the target"
@@ -336,30 +365,25 @@ def test_false_lock_searches_again_and_enable_waits_the_bias(image):
     assert rows[again]["state"] == logic.SEARCH and not any(row["lock"] for row in rows[:again])
     assert any(row["lock"] for row in rows[again:900]) and rows[-1]["loss"] == 0
 
-    # enable written low at 900 and high at 1000
-    assert rows[902]["state"] == logic.OFF and rows[902]["fast"] == 0
+    # enable written low at 900 and high at 1000, restart written at 1030
+    assert rows[902]["state"] == logic.OFF and rows[902]["fast"] == 1 and rows[902]["en"] == 0
+    assert all(row["en"] == 0 for row in rows[900:1000]) and rows[1000]["en"] == 1
     bias = [row["edge"] for row in rows[1000:] if row["state"] == logic.BIAS]
-    assert len(bias) == logic.BIAS_CYCLES and bias == list(range(bias[0], bias[0] + logic.BIAS_CYCLES))
+    assert bias == list(range(1001, 1001 + logic.BIAS_CYCLES)), "the restart cut the bias wait short"
     assert all(rows[edge]["fast"] == 1 for edge in bias) and rows[bias[-1] + 1]["state"] == logic.SEARCH
     assert any(row["lock"] for row in rows[bias[-1]:])
 
 
-def test_sign_history_drops_lock(image):
+@pytest.mark.parametrize("case", [RUNS_OF_FIVE, RUNS_OF_FOUR], ids=["five", "four"])
+def test_runs_of_equal_decisions_keep_lock(image, case):
+    """Long runs of equal decisions alone no longer drop lock, since track judges only counts and the swing of acc."""
     copies = []
-    rows = replay(SWING, simulate(image, SWING), probe=copies)
-    start = SWING["plant"]["runs_from"]
+    rows = replay(case, simulate(image, case), probe=copies)
+    start = case["plant"]["runs_from"]
     assert rows[start]["lock"] == 1 and rows[start]["state"] == logic.TRACK, "not locked when the runs begin"
-    fell = next(row["edge"] for row in rows[start:] if not row["lock"])
-    assert rows[fell]["state"] == logic.SEARCH and rows[fell]["loss"] == 1
-    before = copies[fell - 1]
-    assert before[logic.QUIET] == logic.QUIET_LAST and before[logic.TIMER] != logic.LOCK_COUNT - 1, \
-        "lock fell on a count, not on the sign history"
-
-
-def test_runs_of_four_keep_lock(image):
-    rows = replay(STEADY, simulate(image, STEADY))
-    start = STEADY["plant"]["runs_from"]
     assert all(row["lock"] == 1 for row in rows[start:]) and rows[-1]["loss"] == 0
+    widest = max(window_swing(copies[edge]) for edge in range(start, len(rows)))
+    assert widest <= logic.SWING_LAST // 4, f"acc swung by {widest} lsb in a window"
 
 
 def window_swing(state):
@@ -377,8 +401,7 @@ def test_acc_swing_drops_lock(image):
     assert fell - write <= 8 and rows[fell]["state"] == logic.SEARCH and rows[fell]["loss"] == rows[write]["loss"] + 1
     before = copies[fell - 1]
     assert window_swing(before) > logic.SWING_LAST, "lock fell without the swing"
-    assert before[logic.QUIET] < logic.QUIET_LAST and before[logic.TIMER] != logic.LOCK_COUNT - 1, \
-        "lock fell on the sign history or a count"
+    assert before[logic.TIMER] != logic.LOCK_COUNT - 1, "lock fell on a count"
 
 
 def test_settled_loop_keeps_lock(image):

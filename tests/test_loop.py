@@ -240,6 +240,29 @@ def test_deck_feeds_the_cosim_input_vector_in_order(tmp_path, monkeypatch):
     assert dict(zip(bridge[1].split(), bridge[2].split()))["half"] == "half_d"
 
 
+def test_deck_drives_en_from_the_logic(tmp_path, monkeypatch):
+    lines = written_deck(tmp_path, monkeypatch)
+    text = " ".join(" ".join(fields) for fields in lines)
+    instance = next(fields for fields in lines if fields[0] == "xpll")
+    nets = dict(zip(subckt_ports(ROOT / "spice/pll.sp", "pll"), instance[1:-1]))
+    assert not [fields for fields in lines if fields[0].lower().startswith("v") and nets["en"] in fields[1:3]]
+
+    # en leaves the cosim output vector after fast, and reads high until the run starts
+    widths, _ = cosim_vectors()
+    order = re.search(r"assign\s+vout\s*=\s*\{([^}]*)\}", (ROOT / "rtl/wootick_cosim.sv").read_text())[1]
+    fields = [name.strip() for name in order.split(",")]
+    driven = re.search(r"acosim \[[^]]*\] \+ \[([^]]*)\] logic", text)[1].split()
+    assert fields[fields.index("fast") + 1] == "en" and driven[driven.index("fast_d") + 1] == "en_d"
+    assert ["ainit_en", "[en_d", "run_n_d]", "en_x", "gate_or"] in lines
+    bridge = re.search(r"aoutputs \[([^]]*)\] \+ \[([^]]*)\] bridge_out", text)
+    assert dict(zip(bridge[2].split(), bridge[1].split()))[nets["en"]] == "en_x"
+
+    # the cosim's flops reset only on a falling rst_n, which must come before the gates open at 50 ps
+    points = re.search(r"vreset reset 0 pwl\(([^)]*)\)", text)[1].replace("p", "e-12").split()
+    times, levels = [float(value) for value in points[0::2]], [float(value) for value in points[1::2]]
+    assert levels[0] == 0.7 and next(time for time, level in zip(times, levels) if level == 0) < 50e-12
+
+
 def test_the_mode_comes_from_the_ratio_parameter(monkeypatch):
     monkeypatch.delenv("SIGNOFF_RATIO", raising=False)
     assert loop.mode_ratio() == 8

@@ -53,49 +53,47 @@ STATE = 6
 ERROR = 7
 HOLD_MISS = 8
 LOSS_COUNT = 9
+EN = 10
 # state array: inner registers
-RESIDUE = 10
-CYCLE = 11
-SEEN = 12
-EARLY_PREVIOUS = 13
-RUN = 14
-DOUBLINGS = 15
-RETURN_COUNT = 16
-BOOST = 17
-TIMER = 18
-WINDOW_START = 19
-BIT = 20
-RESULT = 21
-PHASE = 22
-COUNT_LOW = 23
-DIVISOR = 24
-REMAINDER = 25
-QUOTIENT = 26
-NEGATIVE = 27
-HOLD_FIRST = 28
-HOLD_SYNCED = 29
-COUNT_FIRST = 30
-COUNT_SYNCED = 31
-RESTART = 32
-SLEWING = 33
-SHORT_RETURN = 34
-RETRIES = 35
-DOWN = 36
-HALF_FIRST = 37
-HALF_SYNCED = 38
-WATCH = 39
-RAIL = 40
-QUALIFIED = 41
-WATCHED = 42
-SIGN_BEFORE = 43
-RUN_LENGTH = 44
-QUIET = 45
-HALF_PREVIOUS = 46
-HALF_TOTAL = 47
-ACC_HIGH = 48
-ACC_LOW = 49
-OPENING = 50
-STATE_SIZE = 51
+RESIDUE = 11
+CYCLE = 12
+SEEN = 13
+EARLY_PREVIOUS = 14
+RUN = 15
+DOUBLINGS = 16
+RETURN_COUNT = 17
+BOOST = 18
+TIMER = 19
+WINDOW_START = 20
+BIT = 21
+RESULT = 22
+PHASE = 23
+COUNT_LOW = 24
+DIVISOR = 25
+REMAINDER = 26
+QUOTIENT = 27
+NEGATIVE = 28
+HOLD_FIRST = 29
+HOLD_SYNCED = 30
+COUNT_FIRST = 31
+COUNT_SYNCED = 32
+RESTART = 33
+SLEWING = 34
+SHORT_RETURN = 35
+RETRIES = 36
+DOWN = 37
+HALF_FIRST = 38
+HALF_SYNCED = 39
+WATCH = 40
+RAIL = 41
+QUALIFIED = 42
+WATCHED = 43
+HALF_PREVIOUS = 44
+HALF_TOTAL = 45
+ACC_HIGH = 46
+ACC_LOW = 47
+OPENING = 48
+STATE_SIZE = 49
 
 # frequency step phases
 CHECK = 0
@@ -129,8 +127,6 @@ HOLD_TOLERANCE = 2
 DIVIDE_STEPS = 18
 WATCH_LAST = 1023
 RAIL_LAST = 255
-QUIET_LAST = 383
-SHORT_RUN_LAST = 4
 SWING_LAST = 16
 LOCK_WEIGHT_LAST = 2
 CENTRE_CODE = 848 * 256
@@ -346,12 +342,6 @@ def sequencer(state, regs, edge_count, half_count, hold):
     may_lower = band_q != 0 and (retries_q == 0 or (state[DOWN] != 0 and retries_q != RETRY_LIMIT))
     may_raise = band_q != 7 and (retries_q == 0 or (state[DOWN] == 0 and retries_q != RETRY_LIMIT))
 
-    # sign history: a run of at most four equal decisions has just ended
-    early_q = state[EARLY_PREVIOUS]
-    changed = early_q != state[SIGN_BEFORE]
-    short_end = changed and state[RUN_LENGTH] <= SHORT_RUN_LAST
-    length_d = 1 if changed else min(state[RUN_LENGTH] + 1, SHORT_RUN_LAST + 1)
-
     # swing of acc's integer part over the lock window so far
     acc_code = acc_q >> 8
     window_high = max(acc_code, state[ACC_HIGH])
@@ -383,9 +373,6 @@ def sequencer(state, regs, edge_count, half_count, hold):
     rail_d = state[RAIL]
     qualified_d = state[QUALIFIED]
     watched_d = state[WATCHED]
-    previous_d = state[SIGN_BEFORE]
-    run_length_d = state[RUN_LENGTH]
-    quiet_d = 0
     acc_high_d = window_high
     acc_low_d = window_low
     loop_run = False
@@ -410,20 +397,31 @@ def sequencer(state, regs, edge_count, half_count, hold):
     if not enable:
         state_d = OFF
         lock_d = 0
-    elif state[RESTART] or state_q == OFF:
+    elif state_q == OFF:
+        # every start through enable waits for the bias, and a preset start shows its band and code meanwhile
+        error_d = 0
+        hold_miss_d = 0
+        lock_d = 0
+        state_d = BIAS
+        timer_d = 0
+        if skip:
+            band_d = regs[REG_BAND]
+            acc_load = True
+            acc_value = regs[REG_CODE] << 8
+    elif state[RESTART] and state_q != BIAS:
         error_d = 0
         hold_miss_d = 0
         lock_d = 0
         if skip:
             begin_preset = True
-        elif state_q == OFF:
-            state_d = BIAS
-            timer_d = 0
         else:
             begin_search = True
     elif state_q == BIAS:
         if timer_q == BIAS_CYCLES - 1:
-            begin_search = True
+            if skip:
+                begin_preset = True
+            else:
+                begin_search = True
 
     # successive approximation, each count taken on the lower band of the boundary
     elif state_q == SEARCH:
@@ -504,8 +502,6 @@ def sequencer(state, regs, edge_count, half_count, hold):
             hold_miss_d = 0
         else:
             loop_run = True
-            previous_d = early_q
-            run_length_d = length_d
             watch_d = (state[WATCH] + 1) & 1023
             rail_d = (state[RAIL] + 1) & 255 if at_rail else 0
 
@@ -542,16 +538,12 @@ def sequencer(state, regs, edge_count, half_count, hold):
             hold_miss_d = 0
         else:
             loop_run = True
-            previous_d = early_q
-            run_length_d = length_d
-            quiet_d = 0 if short_end else (state[QUIET] + 1) & 511
-            swing = state[QUIET] == QUIET_LAST and not short_end
             if timer_q == LOCK_COUNT - 1:
                 window_start_d = edge_count
                 timer_d = 0
                 acc_high_d = acc_code
                 acc_low_d = acc_code
-            if (timer_q == LOCK_COUNT - 1 and count != LOCK_COUNT) or swing or wide:
+            if (timer_q == LOCK_COUNT - 1 and count != LOCK_COUNT) or wide:
                 loss_count_d = min(state[LOSS_COUNT] + 1, 255)
                 begin_search = True
 
@@ -566,6 +558,7 @@ def sequencer(state, regs, edge_count, half_count, hold):
             watch_d = 0
             rail_d = 0
             qualified_d = 0
+            watched_d = 0
         elif timer_q == HOLD_COUNT - 1:
             window_start_d = edge_count
             timer_d = 0
@@ -653,9 +646,9 @@ def sequencer(state, regs, edge_count, half_count, hold):
         acc_high_d = (acc_value if acc_load else acc_q) >> 8
         acc_low_d = acc_high_d
 
-    # fast stays high in the step until its first window opens
+    # fast is high in off and stays high in the step until its first window opens
     settling = state_d == STEP and state[FAST] != 0 and not (state_q == STEP and window_open)
-    fast_d = 1 if (state_d == BIAS or state_d == SEARCH or settling) else 0
+    fast_d = 1 if (state_d == OFF or state_d == BIAS or state_d == SEARCH or settling) else 0
 
     state[STATE] = state_d
     state[BAND] = band_d
@@ -675,9 +668,6 @@ def sequencer(state, regs, edge_count, half_count, hold):
     state[RAIL] = rail_d
     state[QUALIFIED] = qualified_d
     state[WATCHED] = watched_d
-    state[SIGN_BEFORE] = previous_d
-    state[RUN_LENGTH] = run_length_d
-    state[QUIET] = quiet_d
     state[ACC_HIGH] = acc_high_d
     state[ACC_LOW] = acc_low_d
     state[FAST] = fast_d
@@ -697,7 +687,8 @@ def reset_state(regs):
     state[BAND] = regs[REG_BAND]
     state[BIT] = 2
     state[PHASE] = CHECK
-    state[FAST] = 1 if (enable and not skip) else 0
+    state[FAST] = 0 if (enable and skip) else 1
+    state[EN] = enable
     state[ACC] = regs[REG_CODE] << 8
     state[DAC_CODE] = regs[REG_CODE]
     state[ACC_HIGH] = regs[REG_CODE]
@@ -734,6 +725,7 @@ def rising(state, regs, early, div_count, half_count, hold):
         state[ACC] = acc
         state[DAC_CODE] = dac
         state[RESIDUE] = residue
+    state[EN] = regs[REG_ENABLE]
     state[RESTART] = 0
 
 
@@ -747,6 +739,7 @@ def write(state, regs, address, data):
         regs[REG_ENABLE] = data & 1
         regs[REG_DIV_SEL] = div_sel
         regs[REG_HOLD] = (data >> 3) & 1
+        state[EN] = regs[REG_ENABLE]
     elif address == GAINS:
         regs[REG_KI] = data & 15
         regs[REG_KR] = (data >> 4) & 15

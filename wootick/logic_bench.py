@@ -3,6 +3,7 @@
 import argparse
 import csv
 import json
+import math
 import os
 import re
 import resource
@@ -10,6 +11,8 @@ import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 TESTBENCH = ROOT / "tests/cocotb"
@@ -19,7 +22,8 @@ CASES = ["cold_start_div6_slow", "cold_start_div6_fast", "cold_start_div8_slow",
          "band_edge_sweep_div6", "band_edge_sweep_div10", "step_retry", "end_band_targets", "near_rail_target",
          "top_beyond_reach_div10", "top_within_reach_div10", "bottom_beyond_reach_div6", "bottom_within_reach_div6",
          "calibration_fail_high", "calibration_fail_low", "hold_200us", "long_lock_skew", "loss_of_lock",
-         "divider_write", "gains_high_in_lock", "enable_restart", "kr_boost"]
+         "divider_write", "gains_high_in_lock", "enable_restart", "disable_in_lock", "preset_start_enable",
+         "hold_after_lock_walk", "kr_boost"]
 MODES = {"div6": 6, "div8": 8, "div10": 10}
 STATE_NAMES = ("off", "bias", "search", "step", "acquire", "track", "hold", "fail")
 T_REF_NS = 2.5
@@ -153,6 +157,27 @@ def phase_durations(trace):
     durations["settled"] = time[settled] if settled < len(rows) else None
     durations["run"] = time[-1]
     return durations
+
+
+def mean_shift(values, first, last, window):
+    """Mean of a per-cycle record over window cycles from cycle last, less its mean over window cycles from first."""
+    try:
+        record = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as problem:
+        raise BenchError(f"the record is not numeric: {problem}") from None
+    if record.ndim != 1 or window < 1 or not 0 <= first <= last or last + window > record.size:
+        raise BenchError(f"windows of {window} cycles from {first} and {last} do not fit a record of {record.size}")
+    early, late = record[first:first + window], record[last:last + window]
+    if not (np.all(np.isfinite(early)) and np.all(np.isfinite(late))):
+        raise BenchError("the record holds a value that is not finite")
+    return float(np.mean(late) - np.mean(early))
+
+
+def relaxed(total, tau_s, start_s, stop_s):
+    """Change from start_s to stop_s of an offset that relaxes toward total with time constant tau_s from time 0."""
+    if not (math.isfinite(total) and math.isfinite(tau_s) and tau_s > 0 and 0 <= start_s <= stop_s):
+        raise BenchError(f"no relaxation of {total} with {tau_s} s from {start_s} to {stop_s} s")
+    return total * (math.exp(-start_s / tau_s) - math.exp(-stop_s / tau_s))
 
 
 def model(mode, folder):

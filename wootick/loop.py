@@ -82,7 +82,7 @@ T_BITS = [f"t{index}" for index in range(30, -1, -1)]
 L_BITS = [f"l{index}" for index in range(4, -1, -1)]
 G_BITS = [f"g{index}" for index in range(7, 0, -1)]
 DEBUG = {"dac": 10, "acc": 10, "wexp": 4}
-CONTROLS = T_BITS + L_BITS + ["h0", "h1"] + G_BITS + ["s0", "s1", "fast"]
+CONTROLS = T_BITS + L_BITS + ["h0", "h1"] + G_BITS + ["s0", "s1", "fast", "en"]
 PLL_PORTS = ([f"t{index}" for index in range(31)] + [f"l{index}" for index in range(5)] + ["h0", "h1"]
              + [f"g{index}" for index in range(1, 8)] + ["s0", "s1"])
 INPUTS = ["ref", "reset", "early", "div", "half", "hold"]
@@ -97,8 +97,8 @@ def netlist_summary(path):
 
 
 def decode(band, code, select=DIVIDE_SELECT):
-    """Control levels for a preset, with fast high for the operating point."""
-    return tuning.decode(band, code, select) | {"fast": 1}
+    """Control levels for a preset, with fast and en high for the operating point."""
+    return tuning.decode(band, code, select) | {"fast": 1, "en": 1}
 
 
 def preset_bits(band, code, select=DIVIDE_SELECT):
@@ -127,7 +127,6 @@ def deck(env, folder, name, band, code, stop, ref_start=None, release=None, star
              f"vrefsupply vdd_ref 0 {vdd}",
              f"vtreesupply vdd_tree 0 {vdd}",
              f"vpinsupply vdd_pin 0 {vdd}",
-             "ven en 0 {vdd}",
              "",
              "* reference through a kit buffer",
              ]
@@ -149,10 +148,14 @@ def deck(env, folder, name, band, code, stop, ref_start=None, release=None, star
               ".model tie_high d_pullup", ".model tie_low d_pulldown",
               ".model gate_and d_and rise_delay=1p fall_delay=1p", ".model gate_or d_or rise_delay=1p fall_delay=1p",
               ".model gate_not d_inverter rise_delay=1p fall_delay=1p"]
+    # the logic's flops reset on a falling rst_n, which a reset held low from the operating point never gives in
+    # the cosim, so reset falls at 10 ps. control.enable then reads its reset value, and en is high by the time
+    # the run starts, also in the runs without a reference
+    held = f"0 {vdd} 5p {vdd} 10p 0"
     if release is None:
-        lines.append("vreset reset 0 0")
+        lines.append(f"vreset reset 0 pwl({held})")
     else:
-        lines.append(f"vreset reset 0 pwl(0 0 {release:.6e} 0 {release + 20e-12:.6e} {vdd})")
+        lines.append(f"vreset reset 0 pwl({held} {release:.6e} 0 {release + 20e-12:.6e} {vdd})")
     lines.append("ainputs [ref reset early div half] [ref_d reset_d early_d div_d half_d] bridge_in")
     lines.append("ahold hold_d tie_low")
     preset_nets = []
@@ -161,7 +164,8 @@ def deck(env, folder, name, band, code, stop, ref_start=None, release=None, star
         lines.append(f"apreset{index} preset{index}_d {'tie_high' if bit else 'tie_low'}")
     lines.append("acosim [" + " ".join(f"{net}_d" for net in INPUTS) + " " + " ".join(preset_nets) + "]")
     lines.append("+ [" + " ".join(f"{net}_d" for net in OUTPUTS) + "] logic")
-    # d_cosim gives no output at the operating point, so until 50 ps the bridges show the decoded preset
+    # d_cosim gives no output at the operating point, so until 50 ps the bridges show the decoded preset with
+    # the bias enabled
     lines += [f"vrun run 0 pwl(0 0 50p 0 51p {vdd})", "arun [run] [run_d] bridge_in", "arun_n run_d run_n_d gate_not"]
     for net, level in decode(band, code, mode.select).items():
         gate = f"[{net}_d run_n_d] {net}_x gate_or" if level else f"[{net}_d run_d] {net}_x gate_and"

@@ -12,6 +12,7 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import ReadWrite, RisingEdge
 
 from wootick import logic, model
+from wootick.logic_bench import mean_shift, relaxed
 
 PERIOD_PS = 2500
 HALF_PS = 1250
@@ -200,7 +201,9 @@ class Loop:
         self.band = self.straps["preset_band"]
         self.code = self.straps["preset_code"]
         self.ratio = ratio
-        self.history = {key: [] for key in ("state", "lock", "fast", "band", "code", "acc", "weight", "error", "phase")}
+        self.history = {key: [] for key in ("state", "lock", "fast", "en", "band", "code", "acc", "weight", "error",
+                                            "phase", "frequency")}
+        self.status_reads = []
         if trace or os.environ.get("WOOTICK_TRACE_ALL"):
             self.trace = []
         self.mark(label)
@@ -288,7 +291,8 @@ class Loop:
             h1 = (word >> 38) & 1
             h0 = (word >> 39) & 1
             status = (word >> 76) & 0xFFFFFFFF
-            rtl_state = word >> 108
+            rtl_state = (word >> 108) & 7
+            rtl_en = word >> 111
             rtl_band = thermometer(legs)
             if rtl_band is None or units is None or dac_sum(units, binary, h0, h1) != rtl_code + 16:
                 self.decoder_faults += 1
@@ -296,6 +300,7 @@ class Loop:
         else:
             rtl_code, rtl_acc, rtl_weight, rtl_fast, rtl_lock = self.code, -1, -1, -1, -1
             rtl_band, fresh, written, status, select, rtl_state = self.band, 0, 0, None, self.select, -1
+            rtl_en = -1
 
         # copy of the same edge
         if self.cycle <= RESET_EDGES:
@@ -311,14 +316,16 @@ class Loop:
             self.select_faults += 1
         state = self.copy
         expected = (int(state[logic.DAC_CODE]), int(state[logic.ACC]) >> 8, int(state[logic.WEIGHT_EXP]),
-                    int(state[logic.FAST]), int(state[logic.LOCK]), int(state[logic.BAND]), int(state[logic.STATE]))
-        seen = (rtl_code, rtl_acc, rtl_weight, rtl_fast, rtl_lock, rtl_band, rtl_state)
+                    int(state[logic.FAST]), int(state[logic.LOCK]), int(state[logic.BAND]), int(state[logic.EN]),
+                    int(state[logic.STATE]))
+        seen = (rtl_code, rtl_acc, rtl_weight, rtl_fast, rtl_lock, rtl_band, rtl_en, rtl_state)
         # until the release has passed the synchroniser the sequencer still shows its reset state
-        if expected != seen and not (self.cycle <= RESET_EDGES and expected[:6] == seen[:6]):
-            self.mismatch(f"outputs (code acc weight fast lock band state) rtl {seen} copy {expected}")
+        if expected != seen and not (self.cycle <= RESET_EDGES and expected[:7] == seen[:7]):
+            self.mismatch(f"outputs (code acc weight fast lock band en state) rtl {seen} copy {expected}")
         self.pollable += self.cycle > RESET_EDGES
         if fresh and status is not None and self.cycle > RESET_EDGES:
             self.polls += 1
+            self.status_reads.append((self.cycle, status))
             if status != self.status_history[0]:
                 self.mismatch(f"status rtl {status:#010x} copy {self.status_history[0]:#010x}")
         self.status_history.append(int(logic.status(state)))
@@ -351,8 +358,9 @@ class Loop:
         if self.origin is None:
             self.origin = self.now
         plant_code = min(1023, max(0, rtl_code + self.disturbance))
-        # the bias restarts from zero while control.enable is low, as on a cold start
-        if int(self.regs[logic.REG_ENABLE]) == 0 and self.params.bias_settling_s > 0:
+        # the bias restarts from zero while the logic holds en low, as on a cold start
+        enabled = rtl_en if rtl_en >= 0 else int(state[logic.EN])
+        if enabled == 0 and self.params.bias_settling_s > 0:
             self.plant.state[model.BIAS_ERROR] = -1.0
         times, decision, phase = self.plant.advance(rtl_band, plant_code, fast=max(rtl_fast, 0))
         self.early_pipe.append(int(decision))
@@ -373,12 +381,14 @@ class Loop:
         history["state"].append(int(state[logic.STATE]))
         history["lock"].append(rtl_lock)
         history["fast"].append(rtl_fast)
+        history["en"].append(rtl_en)
         history["band"].append(rtl_band)
         history["code"].append(rtl_code)
         history["acc"].append(rtl_acc)
         history["weight"].append(rtl_weight)
         history["error"].append(int(state[logic.ERROR]))
         history["phase"].append(float(phase))
+        history["frequency"].append(float(self.plant.state[model.FREQUENCY]))
         if self.trace is not None:
             self.trace.append((self.cycle, (self.now - self.origin) * 1e-3, int(state[logic.STATE]), rtl_band, rtl_code,
                                int(state[logic.ACC]) / 256, rtl_weight, int(state[logic.BOOST]), rtl_fast, rtl_lock,
@@ -486,7 +496,7 @@ def order_of_states(states):
 
 
 def fast_expected(states):
-    expected = np.isin(states, (BIAS, SEARCH))
+    expected = np.isin(states, (OFF, BIAS, SEARCH))
     entry = None
     for index, value in enumerate(states):
         if value != STEP:
@@ -521,7 +531,7 @@ def sequence_checks(loop, start=0, prefix=""):
     bias = int(np.count_nonzero(states == BIAS))
     loop.check(f"{prefix}bias wait of {BIAS_WAIT} cycles", bias >= BIAS_WAIT, f"{bias} cycles in bias")
     calibrating = fast_expected(states)
-    loop.check(f"{prefix}fast high in bias, search and the settling of the step",
+    loop.check(f"{prefix}fast high in off, bias, search and the settling of the step",
                np.all(fast[calibrating] == 1) and np.all(fast[~calibrating] == 0),
                f"{int(np.count_nonzero(fast != calibrating))} cycles differ")
 
@@ -1061,6 +1071,162 @@ async def enable_restart(dut, loop):
                f"band {band} spans {low / 1e9:.4f} to {high / 1e9:.4f} GHz, code {code}")
     spent, lock_cycle = state_phases(loop, enabled)
     loop.notes.append({"after_enable": spent, "lock_cycle": lock_cycle})
+
+
+def enable_checks(loop, disabled, enabled, prefix=""):
+    """en low exactly while control.enable reads low, state off and the bypass on meanwhile."""
+    en = loop.array("en")
+    low = np.zeros(len(en), bool)
+    low[disabled - 1:enabled - 1] = True
+    loop.check(f"{prefix}en follows control.enable", np.all(en[low] == 0) and np.all(en[~low] == 1),
+               f"{int(np.count_nonzero(en[low] != 0))} cycles high while disabled, "
+               f"{int(np.count_nonzero(en[~low] != 1))} low while enabled")
+    off = loop.array("state", disabled + 1, enabled)
+    loop.check(f"{prefix}off while enable is low", len(off) > 0 and np.all(off == OFF),
+               f"states {[STATE_NAMES[v] for v in order_of_states(off)]}")
+    fast = loop.array("fast", disabled + 1, enabled)
+    loop.check(f"{prefix}fast high while disabled", len(fast) > 0 and np.all(fast == 1),
+               f"{int(np.count_nonzero(fast != 1))} of {len(fast)} cycles low")
+
+
+async def cycle_enable(loop, ratio, cycles):
+    """control.enable written low, held low for cycles and written high; returns the cycles of both writes."""
+    disabled = await loop.write_through(logic.CONTROL, SELECT[ratio] << 1)
+    await loop.run(cycles)
+    enabled = await loop.write_through(logic.CONTROL, 1 | SELECT[ratio] << 1)
+    loop.mark("enable")
+    return disabled, enabled
+
+
+@case
+async def disable_in_lock(dut, loop):
+    """control.enable low for 400 cycles while tracking after a cold start at divide by 6, then high. en powers the
+    bias down, so after enable the sequencer must wait the bias time on the bypass before the band search."""
+    ratio = 6
+    await loop.start(spread_params(1.0), ratio, 191)
+    locked = await loop.run(LOCK_BUDGET + 400, until=lambda loop: loop.history["lock"][-1] == 1)
+    if not locked:
+        raise RuntimeError(f"no lock within {LOCK_BUDGET + 400} cycles before the case proper")
+    await loop.run(200)
+    disabled, enabled = await cycle_enable(loop, ratio, 400)
+    await loop.run(LOCK_BUDGET + 400)
+
+    enable_checks(loop, disabled, enabled)
+    fell = loop.first("lock", 0, disabled)
+    loop.check("lock falls when enable goes low", fell is not None and fell - disabled <= 2,
+               f"fell {None if fell is None else fell - disabled} cycles after the write")
+    sequence_checks(loop, enabled, "after enable: ")
+    lock_check(loop, "after enable: ", loop.first("lock", 1, enabled), enabled)
+    spent, lock_cycle = state_phases(loop, enabled)
+    loop.notes.append({"after_enable": spent, "lock_cycle": lock_cycle})
+
+
+@case
+async def preset_start_enable(dut, loop):
+    """A preset start through enable: the skip bit set, control.enable low for 300 cycles after lock and high again.
+    The bias starts from zero, so the bias wait with fast high must come before the acquisition at the presets,
+    where a bias recovering through the slow filter would make the first window a false lock."""
+    ratio = 8
+    await lock_first(loop, ratio, 201)
+    band = loop.straps["preset_band"]
+    disabled, enabled = await cycle_enable(loop, ratio, 300)
+    await loop.run(LOCK_BUDGET + 400)
+
+    enable_checks(loop, disabled, enabled)
+    states, fast = loop.array("state", enabled), loop.array("fast", enabled)
+    order = order_of_states(states)
+    while order and order[0] == OFF:
+        order.pop(0)
+    loop.check("after enable: sequence bias, acquire, track and no band search", order == [BIAS, ACQUIRE, TRACK],
+               f"states {[STATE_NAMES[value] for value in order[:12]]}")
+    bias = states == BIAS
+    loop.check(f"after enable: bias wait of {BIAS_WAIT} cycles with fast high", np.count_nonzero(bias) >= BIAS_WAIT
+               and np.all(fast[bias] == 1), f"{int(np.count_nonzero(bias))} cycles in bias, "
+               f"{int(np.count_nonzero(fast[bias] != 1))} with fast low")
+    loop.check("after enable: preset band shown through the bias wait", np.all(loop.array("band", enabled)[bias] == band))
+    running = np.isin(states, (ACQUIRE, TRACK))
+    loop.check("after enable: fast low from the acquisition on", np.all(fast[running] == 0),
+               f"{int(np.count_nonzero(fast[running] != 0))} cycles high")
+    lock = loop.first("lock", 1, enabled)
+    lock_check(loop, "after enable: ", lock, enabled)
+    if lock is not None:
+        loop.check("after enable: lock held to the end", np.all(loop.array("lock", lock) == 1),
+                   f"{int(np.count_nonzero(loop.array('lock', lock) == 0))} cycles low after lock")
+    settled = loop.settled_from(enabled)
+    loop.check("after enable: phase settled within 5 ps in the budget",
+               settled is not None and settled - enabled < LOCK_BUDGET,
+               f"settled {None if settled is None else settled - enabled} cycles after enable")
+    spent, lock_cycle = state_phases(loop, enabled)
+    loop.notes.append({"after_enable": spent, "lock_cycle": lock_cycle})
+
+
+# rfilter 3.3 meg and cfilter 40 p of spice/bias.sp, both 15 % up at ss: 175 us
+FILTER_TAU_SS = 3.3e6 * 1.15 * 40e-12 * 1.15
+# the bound on the filter's leakage offset, 0.1 % of the band current
+WALK_LSB = 4
+HOLD_AFTER_FLAG = 50
+
+
+@case
+async def hold_after_lock_walk(dut, loop):
+    """A 200 us hold from 50 cycles after the lock flag of a cold start at divide by 8, while the leakage offset
+    of the bias filter walks the ring down by the 4 lsb bound with the filter's time constant at ss. The hold's
+    counts must not miss, and the release must relock from the frozen acc without a band search."""
+    ratio = 8
+    params = spread_params(1.0)
+    band, code = preset_for(params, ratio)
+    table = params.frequency_table()
+    slope = (table[band, code + 32] - table[band, code - 32]) / 64
+    walk = -WALK_LSB * slope / table[band, code]
+    params = replace(params, walk=walk, walk_tau_s=FILTER_TAU_SS)
+    await loop.start(params, ratio, 211)
+    locked = await loop.run(LOCK_BUDGET + 400, until=lambda loop: loop.history["lock"][-1] == 1)
+    if not locked:
+        raise RuntimeError(f"no lock within {LOCK_BUDGET + 400} cycles of reset")
+    flag = loop.cycle
+    await loop.run(HOLD_AFTER_FLAG)
+    entry = loop.cycle
+    loop.set_hold(1)
+    await loop.run(HOLD_CYCLES)
+    release = loop.cycle
+    loop.set_hold(0)
+    loop.mark("release")
+    loop.hold_exempt = COUNT_WINDOW + 8
+    await loop.run(LOCK_BUDGET + 200)
+
+    loop.check("hold starts within 800 cycles of the lock flag", entry - flag <= LOCK_BUDGET, f"{entry - flag} cycles")
+    frozen = slice(entry + 3, release)
+    states = loop.array("state")[frozen]
+    loop.check("state hold throughout", np.all(states == HOLD),
+               f"states {[STATE_NAMES[value] for value in order_of_states(states)]}")
+
+    # the ring over the hold against the kick and walk relaxing from where fast fell, from 1024-cycle means
+    fast = loop.array("fast")
+    fell = max(index for index in range(1, entry) if fast[index - 1] == 1 and fast[index] == 0)
+    window = 1024
+    early, late = entry + 3, release - window
+    measured = mean_shift(loop.array("frequency"), early, late, window) / slope
+    spent = [(start + window / 2 - fell) * PERIOD_PS * 1e-12 for start in (early, late)]
+    expected = relaxed((walk - params.fast_kick) * table[band, code] / slope, FILTER_TAU_SS, *spent)
+    loop.notes.append({"walk_lsb": round(measured, 3), "walk_expected_lsb": round(expected, 3),
+                       "tau_us": round(FILTER_TAU_SS * 1e6, 1), "hold_after_flag": entry - flag})
+    loop.check("ring walked with the bias filter during the hold", abs(measured - expected) < 0.25 * abs(expected),
+               f"{measured:.2f} lsb, {expected:.2f} expected")
+
+    reads = [status for cycle, status in loop.status_reads if cycle > entry + 3]
+    loop.check("hold count miss bit clear in every status read", len(reads) > 0
+               and not any(status >> 22 & 1 for status in reads),
+               f"{sum(status >> 22 & 1 for status in reads)} of {len(reads)} reads with the miss bit")
+    states = loop.array("state", entry)
+    loop.check("no band search or frequency step from hold entry on", not np.any(np.isin(states, (SEARCH, STEP, BIAS))),
+               f"states {[STATE_NAMES[value] for value in order_of_states(states)]}")
+    dropped = loop.first("lock", 0, release)
+    back = None if dropped is None else loop.first("lock", 1, dropped)
+    lock_check(loop, "after release: ", back, release)
+    settled = loop.settled_from(release)
+    loop.check("after release: phase settled within 5 ps in the budget",
+               settled is not None and settled - release < LOCK_BUDGET,
+               f"settled {None if settled is None else settled - release} cycles after release")
 
 
 @case

@@ -52,7 +52,7 @@ module tb_wootick;
 
   logic [30:0] t;
   logic [4:0]  l;
-  logic        h0, h1, s0, s1, fast, lock;
+  logic        h0, h1, s0, s1, fast, en, lock;
   logic [7:1]  g;
   logic [9:0]  dac_code, acc_code;
   logic [3:0]  weight_exp;
@@ -120,8 +120,8 @@ module tb_wootick;
 
   // observe: [9:0] dac, [19:10] acc, [23:20] weight, [24] fast, [25] lock, [26] status fresh,
   // [27] write done, [28] bus fault, [29] s0, [30] s1, [37:31] g, [38] h1, [39] h0, [44:40] l,
-  // [75:45] t, [107:76] status, [110:108] sequencer state
-  wire [110:0] observe = {dut.state, status, t, l, h0, h1, g, s1, s0, bus_fault, write_done, status_fresh, lock,
+  // [75:45] t, [107:76] status, [110:108] sequencer state, [111] en
+  wire [111:0] observe = {en, dut.state, status, t, l, h0, h1, g, s1, s0, bus_fault, write_done, status_fresh, lock,
                           fast, weight_exp, acc_code, dac_code};
 
 endmodule

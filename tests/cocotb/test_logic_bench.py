@@ -1,6 +1,9 @@
+import math
+
+import numpy as np
 import pytest
 
-from wootick.logic_bench import BenchError, flag_line, phase_durations
+from wootick.logic_bench import BenchError, flag_line, mean_shift, phase_durations, relaxed
 
 HEADER = "cycle,time_ns,state,band,dac_code,acc,weight_exponent,boost,fast,lock,phase_error_ps,oscillator_ghz\n"
 
@@ -75,3 +78,37 @@ def test_flags_of_starts_and_events():
 
 def test_flag_of_a_case_that_never_started():
     assert flag_line([]) == "lock flag: no start"
+
+
+def test_mean_shift_of_a_ramp():
+    record = 3.2e9 + 625e3 * np.arange(4000) / 1000
+    assert mean_shift(record, 100, 2100, 1024) == pytest.approx(1250e3)
+    assert mean_shift(record[::-1], 100, 2100, 1024) == pytest.approx(-1250e3)
+
+
+@pytest.mark.parametrize("first, last, window", [(0, 3500, 1024), (-1, 10, 8), (20, 10, 8), (0, 10, 0)])
+def test_mean_shift_outside_the_record_fails(first, last, window):
+    with pytest.raises(BenchError):
+        mean_shift(np.zeros(4000), first, last, window)
+
+
+def test_mean_shift_of_a_garbled_record_fails():
+    record = np.zeros(100)
+    record[60] = np.nan
+    with pytest.raises(BenchError):
+        mean_shift(record, 0, 50, 20)
+    with pytest.raises(BenchError):
+        mean_shift(["a"] * 100, 0, 50, 20)
+
+
+def test_relaxed_known_answers():
+    assert relaxed(-4.0, 175e-6, 0.0, 175e-6) == pytest.approx(-4.0 * (1 - math.exp(-1)))
+    assert relaxed(4.0, 175e-6, 175e-6, 350e-6) == pytest.approx(4.0 * (math.exp(-1) - math.exp(-2)))
+    assert relaxed(4.0, 1e-6, 0.0, 1.0) == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("arguments", [(4.0, 0.0, 0.0, 1e-6), (4.0, 1e-6, 2e-6, 1e-6), (math.nan, 1e-6, 0.0, 1e-6)])
+def test_relaxed_without_a_time_constant_fails(arguments):
+    with pytest.raises(BenchError):
+        relaxed(*arguments)
+

@@ -22,6 +22,7 @@ module tb_logic_copy;
   int          cycles, seed, flip_percent;
   int          hold_from, hold_to, extra_at, slip_at;
   int          runs_from, runs_to, runs, runs_first;
+  int          again_from, again_to;
   localparam int Writes = 6;
 
   int          write_at [Writes];
@@ -38,7 +39,7 @@ module tb_logic_copy;
   logic [4:0]  l;
   logic        h0, h1;
   logic [7:1]  g;
-  logic        s0, s1, fast, lock;
+  logic        s0, s1, fast, en, lock;
   logic [9:0]  dac_code, acc_code;
   logic [3:0]  weight_exp;
 
@@ -53,7 +54,7 @@ module tb_logic_copy;
       .preset_skip(1'(skip)), .preset_band(3'(band)), .preset_code(10'(code)), .preset_weight(4'(weight)),
       .preset_adapt_off(8'(adapt_off)), .preset_ki(4'(ki)), .preset_kr(4'(kr)), .div_sel(2'(select)),
       .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
-      .t, .l, .h0, .h1, .g, .s0, .s1, .fast, .lock, .dac_code, .acc_code, .weight_exp
+      .t, .l, .h0, .h1, .g, .s0, .s1, .fast, .en, .lock, .dac_code, .acc_code, .weight_exp
   );
 
   always @(posedge div) if (rst_n) edges++;
@@ -154,6 +155,9 @@ module tb_logic_copy;
     if (!$value$plusargs("runs_to=%d", runs_to)) runs_to = 1 << 30;
     if (!$value$plusargs("runs=%d", runs)) runs = 1;
     if (!$value$plusargs("runs_first=%d", runs_first)) runs_first = 0;
+    // a second stretch of the same runs from again_from to again_to
+    if (!$value$plusargs("again_from=%d", again_from)) again_from = -1;
+    if (!$value$plusargs("again_to=%d", again_to)) again_to = 1 << 30;
     // a write is +writeN=EDGE,ADDRESS,DATA with address and data in hex
     for (int k = 0; k < Writes; k++) begin
       write_at[k] = -1;
@@ -184,11 +188,11 @@ module tb_logic_copy;
       #1;
       written = -1;
       for (int k = 0; k < Writes; k++) if (write_at[k] == cycle) written = k;
-      $display("edge %0d early %0d count %0d captured %0d half %0d half_captured %0d hold %0d write %0d %0d state %0d band %0d dac %0d acc %0d fast %0d lock %0d weight %0d error %0d miss %0d loss %0d status %0d prdata %0d",
+      $display("edge %0d early %0d count %0d captured %0d half %0d half_captured %0d hold %0d write %0d %0d state %0d band %0d dac %0d acc %0d fast %0d en %0d lock %0d weight %0d error %0d miss %0d loss %0d status %0d prdata %0d",
                cycle, sampled_early, captured % 4096, gray_to_binary(dut.edge_counter.captured_q, 12),
                half_captured % 16, gray_to_binary(12'(dut.half_counter.captured_q), 4), sampled_hold,
                written >= 0 ? write_address[written] : -1, written >= 0 ? write_data[written] : 0,
-               dut.state, dut.band, dac_code, dut.acc_q, fast, lock, weight_exp, dut.error, dut.hold_miss,
+               dut.state, dut.band, dac_code, dut.acc_q, fast, en, lock, weight_exp, dut.error, dut.hold_miss,
                dut.loss_count, dut.status, prdata);
 
       // bus: setup phase after edge n-2, access after edge n-1, the write lands on edge n
@@ -215,6 +219,7 @@ module tb_logic_copy;
       decision = (phase - $floor(phase)) < 0.5;
       if (($urandom(seed) % 100) < flip_percent) decision = !decision;
       if (runs_from >= 0 && cycle >= runs_from && cycle < runs_to) decision = ((cycle - runs_from) / runs + runs_first) % 2;
+      if (again_from >= 0 && cycle >= again_from && cycle < again_to) decision = ((cycle - again_from) / runs + runs_first) % 2;
       seed = seed + 1;
       delays.delete();
       next_edge = $floor(phase) + 1.0;

@@ -3,7 +3,7 @@
 module tb_reset;
 
   localparam int Period = 2500;
-  localparam int Width = 107;
+  localparam int Width = 108;
 
   logic        ref_clk = 1'b0;
   logic        rst_n = 1'b1;
@@ -17,7 +17,7 @@ module tb_reset;
   logic [4:0]  l;
   logic        h0, h1;
   logic [7:1]  g;
-  logic        s0, s1, fast, lock;
+  logic        s0, s1, fast, en, lock;
   logic [9:0]  dac_code, acc_code;
   logic [3:0]  weight_exp;
 
@@ -30,10 +30,10 @@ module tb_reset;
       .preset_skip(1'b0), .preset_band(3'd3), .preset_code(10'd500), .preset_weight(4'd5),
       .preset_adapt_off(8'd10), .preset_ki(4'd1), .preset_kr(4'd6), .div_sel(2'd1),
       .psel, .penable(1'b0), .pwrite(1'b0), .paddr, .pwdata(32'd0), .prdata, .pready, .pslverr,
-      .t, .l, .h0, .h1, .g, .s0, .s1, .fast, .lock, .dac_code, .acc_code, .weight_exp
+      .t, .l, .h0, .h1, .g, .s0, .s1, .fast, .en, .lock, .dac_code, .acc_code, .weight_exp
   );
 
-  assign outputs = {prdata, pready, pslverr, t, l, h0, h1, g, s0, s1, fast, lock, dac_code, acc_code, weight_exp};
+  assign outputs = {prdata, pready, pslverr, t, l, h0, h1, g, s0, s1, fast, en, lock, dac_code, acc_code, weight_exp};
 
   task automatic check(input string moment);
     int count;

@@ -1,6 +1,6 @@
 # Loop logic
 
-The loop logic is synthesisable SystemVerilog clocked by the 400 MHz reference. It holds the bang-bang loop filter with its adaptive weight and proportional boost, a first-order sigma-delta modulator on the fraction of the code, the DAC and band decoders, a sequencer that calibrates the oscillator by counting the divider's half-rate edges, the lock detector on the divided edges, hold, and an APB3 register block. The clock port is named `ref_clk` because `ref` is a SystemVerilog keyword. The DAC controls, fast and lock come from flops, except that the DAC controls and fast show the presets while reset is held.
+The loop logic is synthesisable SystemVerilog clocked by the 400 MHz reference. It holds the bang-bang loop filter with its adaptive weight and proportional boost, a first-order sigma-delta modulator on the fraction of the code, the DAC and band decoders, a sequencer that calibrates the oscillator by counting the divider's half-rate edges, the lock detector on the divided edges, hold, and an APB3 register block. The clock port is named `ref_clk` because `ref` is a SystemVerilog keyword. The DAC controls, fast, en and lock come from flops, except that the DAC controls and fast show the presets while reset is held.
 
 The adaptive weight follows the algorithm of "A Compact, Low-Power Low-Jitter Digital PLL" (sections "Proposed DPLL Architecture" and "DPLL Adaptive Algorithm"), and the half-MSB decoding follows its section "DPLL Circuit Implementation".
 
@@ -44,6 +44,7 @@ The adaptive weight follows the algorithm of "A Compact, Low-Power Low-Jitter Di
 | g | out | 7 (7:1) | Band legs |
 | s0, s1 | out | 1 each | Divider select (00 for ÷6, 01 for ÷8, 10 for ÷10) |
 | fast | out | 1 | Bypass of the bias filter resistor |
+| en | out | 1 | Enable of the bias, straight from the control.enable flop |
 | lock | out | 1 | Lock flag |
 | dac_code | out | 10 | Integer code after the sigma-delta, as decoded onto the DAC |
 | acc_code | out | 10 | Integer part of the accumulator |
@@ -55,12 +56,12 @@ After reset the sequencer waits for the bias, picks the band by counting half-ra
 
 | State | Code | fast | Action | Leaves for |
 |---|---|---|---|---|
-| off | 0 | 0 | control.enable low, acc and band frozen | bias when enable rises (acquire at the presets with skip) |
-| bias | 1 | 1 | 64 cycles (160 ns) for the bias to settle, which takes 140 ns at worst (ss, and ss at 0 °C with R +15 %) | search |
+| off | 0 | 1 | control.enable and en low, acc and band frozen, fast high so that the filtered nbias discharges through the bypass and not through the 3.3 MΩ resistor | bias when enable rises |
+| bias | 1 | 1 | 64 cycles (160 ns) for the bias to settle, which takes 140 ns at worst (ss, and ss at 0 °C with R +15 %), with the preset band and code shown when the skip bit is set | search, or acquire at the presets with the skip bit |
 | search | 2 | 1 | Band search, or 11 edges of settling after a retry moves the band | step |
 | step | 3 | 1 for 11 edges, then 0 | Range check at band 0 or 7, counts at codes 256 and 768, division | acquire, search on a retry, or fail |
 | acquire | 4 | 0 | Loop runs from the stepped acc at the acquisition weight, or from the presets after a preset start, under the watchdog | track when lock is judged, search on a false lock or a watchdog move, hold, fail |
-| track | 5 | 0 | Loop runs, lock set | search on a count error, on the sign history or on the swing of acc, hold |
+| track | 5 | 0 | Loop runs, lock set | search on a count error or on the swing of acc, hold |
 | hold | 6 | 0 | acc, weight, KR and band frozen, sigma-delta running | acquire on release |
 | fail | 7 | 0 | Calibration failure, error bit set, acc on a rail or at the last code counted | a restart, or off |
 
@@ -97,7 +98,7 @@ At band 0 or 7 the range check has already placed the target within a count of t
 
 ### Acquisition watchdog
 
-An acquisition that neither locks nor settles gets one more calibration, and a second such event ends in fail with the error bit. The events are the three below. The allowance is renewed at every start of calibration (reset, restart, a rising enable, a preset start and a loss of lock in track), so a calibration ends in lock or in fail within two acquisitions.
+An acquisition that neither locks nor settles gets one more calibration, and a second such event ends in fail with the error bit. The events are the three below. The allowance is renewed at every start of calibration (reset, restart, a rising enable, a preset start and a loss of lock in track) and on release from hold, so a calibration or a release ends in lock or in fail within two acquisitions.
 
 | Event | Action the first time |
 |---|---|
@@ -135,39 +136,36 @@ In these runs acquisition begins 280 cycles into the run at ÷8, 292 at ÷6 and 
 
 ### Loss of lock
 
-In track the windows follow one another, and any window whose count is not exactly 64 is a loss of lock. Counts alone miss a loop that swings by up to a divided period, so track also drops lock on the sign history. Lock falls when 384 decisions in track have passed since the last run of at most four equal decisions ended. A settled loop with noise ends such a run every few decisions, because its phase hunts about the detector's switching point. A noiseless settled loop repeats a short pattern of runs, at ÷6 on the tt parameters runs of 3, 4, 6 and 5 with the phase within 0.5 ps, and a run of at most two, the earlier criterion, never ended there. That rule dropped lock 649 cycles into track, and the noiseless phase of the model bench's ÷6 runs settled only at 3.2 to 8.6 µs at tt and ff. A loop that swings far, as with the gain registers written far above their settled values, takes runs of 4 to 21 equal decisions.
+In track the windows follow one another, and any window whose count is not exactly 64 is a loss of lock. Counts alone miss a loop that swings by up to a divided period, so track also drops lock on the swing of acc. Over each lock window the sequencer keeps the highest and the lowest integer part of acc it has seen, and lock falls on the first edge in track at which the two lie more than 16 LSB apart. Both restart with every lock window, in acquire as well, so the window that track inherits holds only decisions at w ≤ 4. A decision moves acc by KI·w LSB, w/128 at the settled gain, so a settled loop would have to stay near w = 32 for most of a window to swing by 16 LSB. With the gain register written to 15, KI is clamped to 16 and every decision moves acc by 16 LSB or more.
 
-| Model runs of this logic (wootick.model with the copy), no loss of lock in any | Longest stretch without a run of at most four |
-|---|---|
-| Schematic blocks' parameters at tt, ss and ff, each: the model bench's noise-scale search, settled transfer records at half, the estimate and twice the rms at the detector, rejection and jitter records, cold starts of 24 000 cycles in each mode (6 noisy seeds, 2 noiseless) and a release after an 80 000-cycle hold in each mode, about 73 million decisions in track | 241 decisions at tt, 218 at ss, 235 at ff, the longest at tt during the noise-scale search |
-| The same runs on the synthetic tables, spreads 0.694, 1.0 and 1.405 | 182, 140 and 150 |
-| Noiseless cold starts and preset starts of 100 000 cycles, tt, ss, ff and the three spreads, each mode | 55 |
-| Twice the rms at tt and ff, ÷8, 302 million decisions each | 3 stretches of 256 to 271 at tt, 1 of 272 to 287 at ff |
+A loss of lock reruns the band search under a running PHY, so every rule must leave at least ten years between false alarms at twice the estimated rms at the detector, from a tail fit of the model. The earlier logic also dropped lock after 384 decisions in track without a run of at most four equal decisions. By its own tail fit that rule fired about once in 3·10^11 decisions at twice the rms, about every 12 minutes at 400 MHz, and it caught no case that the swing of acc misses, so it was removed.
 
-At twice the rms the number of stretches that reach a length falls about 2.7 times every 16 decisions at both corners, so a stretch of 384 is expected about once in 3·10^11 decisions in track, against once in 10^8 for a limit of 256. The limit is 1.59 times the longest stretch measured in the model bench's records.
+With both gain registers written to 15 in lock (preset start, the write 200 cycles after lock, 104 model runs at ÷6, ÷8 and ÷10 on tt, ss, ff and the three spreads, seeds 1 to 6, logic without the swing rule), counts dropped lock in 55 runs, 86 to 376 cycles after the write, where the phase swung by 2.3 to 2.7 ns. In the other 49 the counts stayed exact while the phase swung by 0.9 to 2.4 ns, and only the earlier sign-history rule dropped lock, 366 to 631 cycles after the write. The accumulator tells such a loop from a settled one within a few cycles.
 
-With both gain registers written to 15 in lock (preset start, the write 200 cycles after lock, 104 runs at ÷6, ÷8 and ÷10 on tt, ss, ff and the three spreads, seeds 1 to 6), lock fell 86 to 631 cycles after the write. In 55 runs a count fell 86 to 376 cycles after the write, where the phase swung by 2.3 to 2.7 ns, and in 49 the sign history dropped lock 366 to 631 cycles after it, where the phase swung by 0.9 to 2.4 ns. Lock fell within 256 cycles in 47 runs, and the logic bench's gains_high_in_lock case, which asks for 256, measured 392. No rule on the signs alone reaches 256 without firing in a settled loop. Right after the write the decisions often cycle in runs of four or of six for up to 250 decisions while the phase swings by 80 to 120 ps, the same runs as the noiseless settled loop above, and the larger swings that follow end no run of four or fewer, which a settled loop at twice the rms also does for up to 287 decisions. With runs of at most five or six counted as short, the longest settled stretch drops to 202 and 190 decisions, but the write's cycles of five and six then hold lock for good in some runs. The accumulator tells the two apart, so track also drops lock on the swing of acc. Over each lock window the sequencer keeps the highest and the lowest integer part of acc it has seen, and lock falls on the first edge in track at which the two lie more than 16 LSB apart. Both restart with every lock window, in acquire as well, so the window that track inherits holds only decisions at w ≤ 4. A decision moves acc by KI·w LSB, w/128 at the settled gain, so a settled loop would have to stay near w = 32 for most of a window to swing by 16 LSB. With the gain register written to 15, KI is clamped to 16 and every decision moves acc by 16 LSB or more.
-
-| Model runs of this logic (wootick.model with the copy) | Widest swing of acc's integer part over a lock window in track |
+| Model runs of the logic with the sign-history rule (wootick.model with the copy) | Widest swing of acc's integer part over a lock window in track |
 |---|---|
 | Schematic blocks' parameters at tt, ss and ff, each: the model bench's lock runs, noise-scale search, transfer records (phase modulation) at half, the estimate and twice the rms at the detector, rejection records (frequency modulation), jitter records, cold starts of 24 000 cycles in each mode (6 noisy seeds, 2 noiseless), noiseless preset starts of 100 000 cycles, a release after an 80 000-cycle hold and 2^19 cycles at twice the rms in each mode, about 75 million decisions in track | 2 LSB at each corner, in records at the estimate and at twice the rms, 1 LSB at half the rms and 0 LSB without noise. No loss of lock |
 | The same runs on the synthetic tables, spreads 0.694, 1.0 and 1.405 | 2 LSB, no loss of lock |
 | Both gain registers written to 15 in lock, the 104 runs above | Lock fell on the swing 2 to 5 cycles after the write in every run, with 17 to 65 LSB seen |
 | The same 104 runs with the swing rule taken out | 64 to 1023 LSB in each of the 304 whole windows in track after the write |
 
-The limit is thus 8 times the widest settled swing and a quarter of the narrowest window after the write. In the logic bench gains_high_in_lock now drops lock 7 cycles after the write, while loss_of_lock still falls 55 cycles after its disturbance, divider_write 4 cycles after its write, and long_lock_skew keeps lock and a loss count of 0 over its 20 000 cycles. The sign history stays for a loop that swings without moving acc far.
+The sign-history rule never dropped lock in the settled records and fell later than the swing after every write, so the first three rows hold for this logic as well. The limit is thus 8 times the widest settled swing and a quarter of the narrowest window after the write. In a logic bench run of this logic on the model's synthetic tables, gains_high_in_lock drops lock 7 cycles after the write, loss_of_lock falls 55 cycles after its disturbance, divider_write 4 cycles after its write, and long_lock_skew keeps lock and a loss count of 0 over its 20 000 cycles. The copy test's runs of five and of four equal decisions in track keep lock.
 
 A loss of lock clears lock, raises the loss-of-lock count (saturating at 255) and runs the band search again with fast high. Otherwise lock is cleared only by a start of calibration, by control.enable going low and on release from hold.
 
 ### Hold
 
-Hold is requested by the hold pin (through two flops) or by control.hold, and is taken in acquire or track. A request during calibration takes effect when acquisition begins. The detector is ignored, acc, the weight, the KR boost and the band stay frozen, and the sigma-delta keeps running on the frozen acc, so the DAC shows acc without its proportional part. Lock keeps its value. Counts are judged over 1024-cycle windows, and a count outside 1022 to 1026 only sets the hold count miss bit. The miss bit is cleared on entry to hold and on every start of calibration. On release the state goes to acquire at the acquisition weight, keeping acc and band, the watchdog's timer and rail count start again, and lock is judged again.
+Hold is requested by the hold pin (through two flops) or by control.hold, and is taken in acquire or track. A request during calibration takes effect when acquisition begins. The detector is ignored, acc, the weight, the KR boost and the band stay frozen, and the sigma-delta keeps running on the frozen acc, so the DAC shows acc without its proportional part. Lock keeps its value. Counts are judged over 1024-cycle windows, and a count outside 1022 to 1026 only sets the hold count miss bit. The miss bit is cleared on entry to hold and on every start of calibration. On release the state goes to acquire at the acquisition weight, keeping acc and band, and lock is judged again. The watchdog starts again with its timer, its rail count and its allowance of one more calibration, because the phase after a long hold is unrelated to the one before.
+
+A hold that follows lock closely also sees the walk that the leakage of the bias filter leaves once fast falls, which must stay within 4 LSB. In the logic bench case hold_after_lock_walk (cold start at ÷8 on the synthetic tables, a hold of 80 000 cycles from 50 cycles after the flag, the model's walk set to -4 LSB with the filter's time constant at ss, 175 µs) the ring moved by 3.3 LSB during the hold, no count missed, and lock rose again 180 cycles after the release without a band search.
 
 ### Restart and preset start
 
-A write to presets, a write to control that changes div_sel or sets restart, and a rising control.enable start calibration again. The error and miss bits and lock are cleared. The band search starts at once on a restart, and a rising enable waits the 64 cycles of the bias first, because the bias starts from zero.
+control.enable drives en, the enable of the bias, so with enable low the bias, band mirror, DAC and ring are off. Lock falls on the edge after enable goes low, and the sequencer waits in off with fast high.
 
-With the skip bit set, reset, a restart and a rising enable go straight to acquire at the preset band and code with fast low. The first decision after reset is then taken on the third rising edge after rst_n goes high. Adaptation is off for the first preset_adapt_off decisions, so the weight stays at its preset. The transistor loop bench uses this start.
+A write to presets, a write to control that changes div_sel or sets restart, and a rising control.enable start calibration again. The error and miss bits and lock are cleared. A restart starts the band search at once. A rising enable first waits the 64 cycles of the bias with fast high, because the bias starts from zero, and a restart during that wait lets it run to its end.
+
+With the skip bit set, reset and a restart go straight to acquire at the preset band and code with fast low. The first decision after reset is then taken on the third rising edge after rst_n goes high. Adaptation is off for the first preset_adapt_off decisions, so the weight stays at its preset. The transistor loop bench uses this start from reset. A rising enable with the skip bit waits the bias as well, showing the preset band and code from the first cycle of the wait so that the legs switch while fast is high, and acquires at the presets when the wait ends. Without the wait the bias recovered through the slow filter, and the first window could end in a false lock (design review item 38, flag 738 to 774 cycles after enable). In the logic bench case preset_start_enable the flag rose 579 cycles after enable, most of them the 256 decisions at w = 1 that the boost of a preset start takes to return.
 
 ## Registers
 
@@ -208,10 +206,10 @@ The settled loop uses KI = 1/128 (ki = 1) and KR = 1/4 (kr = 6). Exponents above
 | Count read at edge e | edges up to the falling edge before edge e-2, for both counts |
 | Count window opened at edge a, closed at edge b | edges between 2.5 cycles before a and 2.5 cycles before b, exactly b - a cycles |
 | hold pin | sampled on two edges, acted on at the third |
-| APB write ending on edge e | register written on edge e, restart acted on at edge e+1 |
+| APB write ending on edge e | register written on edge e, en following control.enable on edge e, restart and enable acted on at edge e+1 |
 | rst_n release | two edges of synchroniser, first decision on the third |
 
-Because `early` arrives only half a cycle before the edge, the next state for both values of the decision is computed from the registers by two copies of wootick_loop_step, and `early` drives only the final select in front of the flops. The sequencer and the open-loop path (a third sigma-delta and decoder) never depend on `early`. The sign history reads the registered decisions.
+Because `early` arrives only half a cycle before the edge, the next state for both values of the decision is computed from the registers by two copies of wootick_loop_step, and `early` drives only the final select in front of the flops. The sequencer and the open-loop path (a third sigma-delta and decoder) never depend on `early`.
 
 In lock the divided edges coincide with rising reference edges, so the Gray counters are captured on the falling edge, half a period away, and a locked count is exact whatever the jitter. Away from lock the capture flop can go metastable, and the Gray code limits the error to one count. In each clock's domain a binary register runs one edge ahead of the Gray register, so the Gray count is exact and the domain's only path is its incrementer. The counters count from the release of rst_n, which is not synchronised, because a release on an edge can only leave the count an edge or two off long before any window opens. The synchronising flops are cleared until the reset release has passed the reset synchroniser.
 
@@ -257,7 +255,7 @@ The first three rules below were chosen with the edge model and the logic copy o
 | The lock window restarts while w is above 4, not above 2 | Restarting at w = 4, a window restarted up to 13 times after the phase had settled (tt, ÷6, seed 2). Restarting above 4, the worst flag over seeds 1 to 32 fell from 3.24 to 1.66 µs with the return at w = 1, and to 1.53 µs with the return below. The 16-edge mean of the phase stayed within 6.0 ps over the 400 cycles after every first rise (324 runs, seeds 1 to 12). It passed 5 ps in 4 of them, all at tt, as the settled loops of those seeds also do later in the run (up to 5.4 ps between cycles 1000 and 4000). A window at w ≤ 8 gave the same worst flag, 1.50 µs over seeds 1 to 4. |
 | In an acquisition at the acquisition weight, decisions at w ≤ 2 count towards the boost's return | 64 decisions at w = 1 took about 110 cycles of a settled loop, and about 75 when w = 2 counts as well. With the window above, the worst flag over seeds 1 to 4 fell from 1.66 to 1.50 µs, and with the window at w ≤ 2 it stayed at 2.01 µs. The boost is then on for 15.6 % of the settled record at tt instead of 19.5 %, and bandwidth and peaking at the estimated noise moved from 14.24 MHz and 1.26 dB to 14.21 MHz and 1.28 dB, at twice the rms from 10.95 MHz and 1.01 dB to 10.29 MHz and 1.14 dB, and at half the rms from 18.62 MHz and 1.31 dB to 18.54 MHz and 1.38 dB. The bias-chain share of the jitter through the measured rejection went from 1.17 to 1.19 ps. The preset start keeps 256 decisions at w = 1, so the transistor loop bench and the kr_boost case see a return of 256 decisions at w = 1. |
 | The weight holds over the eight opening decisions | The frequency step leaves the phase anywhere within half a reference period. Near half a period the detector's sign flips as the phase crosses the wrap, and halving w on those flips took it from 256 to 32 within a few decisions, so the loop then slewed up to 1.25 ns at w = 8 to 32, the doublings on the way switched the boost on, and the flag came at 1.63 µs (ss, ÷6, seed 4, model bench of commit 7cb5959's clean-clone CI run). Held over eight decisions, the slew runs at w = 256 whichever way it goes. Model lock runs on the parameters of the schematic blocks (scratch runs while designing, seeds 1 to 32 at ÷6, ÷8 and ÷10): with the hold alone the worst flag at ss, ÷6 fell from 1.68 to 1.49 µs over seeds 1 to 64, but one run of 32 at ff with R and C +15 % at ÷10 still came at 1.62 µs, from a boost that noise switched on after the loop had settled; with the hold and the 64-cycle bias wait every run at tt, ss and ff, at ff at 105 °C and 0.665 V, at ss with R and C -15 % and at ff with R and C +15 % flagged within 1.57 µs (576 runs; the slow, cold crossing was not run). The model bench itself, in the crossings run of commit 1e74dbd, flagged at 1.637 µs at ff, 105 °C, 0.665 V, ÷6, seed 3, where the scratch run of that seed gave 1.41 µs on a pickled copy of the same block parameters; that difference was not traced, and the crossing is listed in signoff/pending. The clean-clone CI run of commit 0503cf9 flagged within 1.21, 1.33 and 1.28 µs at tt, ss and ff. Holding eight or sixteen decisions gave the same runs at ss, ÷6. A boost exemption for the whole opening slew, the same with w_max of 128, and a cap on the integral weight during the opening slew each left runs later than 1.6 µs (doc/failures.rst). |
-| Track also drops lock when acc's integer part swings by more than 16 LSB within a lock window | The sign history alone dropped lock 366 to 631 cycles after both gain registers were written to 15 in lock, and gains_high_in_lock measured 392 cycles against its 256. No rule on the signs alone fell within 256 cycles without firing in a settled loop at twice the rms, which went up to 287 decisions without a run of four or fewer. The swing of acc was at most 2 LSB over any window of the model bench's settled records at tt, ss, ff and the three spreads, and at least 64 LSB over every whole window after the write. With a limit of 16 LSB, lock fell 2 to 5 cycles after the write in 104 model runs and 7 cycles after it in the logic bench, and never fell in the settled records. |
+| Track also drops lock when acc's integer part swings by more than 16 LSB within a lock window | The earlier sign-history rule alone dropped lock 366 to 631 cycles after both gain registers were written to 15 in lock, and gains_high_in_lock measured 392 cycles against its 256. No rule on the signs alone fell within 256 cycles without firing in a settled loop at twice the rms, which went up to 287 decisions without a run of four or fewer (model runs of the earlier logic). The swing of acc was at most 2 LSB over any window of the model bench's settled records at tt, ss, ff and the three spreads, and at least 64 LSB over every whole window after the write. With a limit of 16 LSB, lock fell 2 to 5 cycles after the write in 104 model runs and 7 cycles after it in the logic bench, and never fell in the settled records. |
 
 ## DAC decoder
 
@@ -295,18 +293,19 @@ wootick_cosim has exactly one input vector `vin` and one output vector `vout`, b
 
 | vout pins | vout bits | Field |
 |---|---|---|
-| 0..30 | 72:42 | t[30:0] |
-| 31..35 | 41:37 | l[4:0] |
-| 36 | 36 | h0 |
-| 37 | 35 | h1 |
-| 38..44 | 34:28 | g[7:1] |
-| 45 | 27 | s0 |
-| 46 | 26 | s1 |
-| 47 | 25 | fast |
-| 48 | 24 | lock |
-| 49..58 | 23:14 | dac_code[9:0] |
-| 59..68 | 13:4 | acc_code[9:0] |
-| 69..72 | 3:0 | weight_exp[3:0] |
+| 0..30 | 73:43 | t[30:0] |
+| 31..35 | 42:38 | l[4:0] |
+| 36 | 37 | h0 |
+| 37 | 36 | h1 |
+| 38..44 | 35:29 | g[7:1] |
+| 45 | 28 | s0 |
+| 46 | 27 | s1 |
+| 47 | 26 | fast |
+| 48 | 25 | en |
+| 49 | 24 | lock |
+| 50..59 | 23:14 | dac_code[9:0] |
+| 60..69 | 13:4 | acc_code[9:0] |
+| 70..73 | 3:0 | weight_exp[3:0] |
 
 ## Building the cosim library
 
@@ -314,7 +313,7 @@ wootick_cosim has exactly one input vector `vin` and one output vector `vout`, b
 
 ## Deck usage
 
-The lines below were run in ngspice 45 with d_cosim at 10 ps of delay. With presets of band 3, code 500, weight exponent 5, adaptation off for 10 decisions, KI = 1/128, KR = 1/4, ÷8 and the skip bit set, the outputs showed code 500, band 3 and fast low from 10 ps on with reset held, and the first decision moved the code to 508 on the third edge after the release. The bridges and d_cosim carry explicit delays of 10 ps. Presets are tied to vdd or 0 through d_pullup and d_pulldown, and the debug fields need no bridge when the deck reads them as event nodes (for example with eprvcd).
+The lines below were run in ngspice 45 with d_cosim at 10 ps of delay. The flops of the logic reset on a falling rst_n, and a reset that is low from the operating point gives no such edge in the cosim, so control.enable, and with it en, reads 0 until the first reference edge. The rst source therefore starts at vdd and falls at 10 ps, as in the loop deck. With presets of band 3, code 500, weight exponent 5, adaptation off for 10 decisions, KI = 1/128, KR = 1/4, ÷8 and the skip bit set, the outputs showed code 500, band 3, fast low and en high from 40 ps on with reset held, and the first decision moved the code to 508 on the third edge after the release. The bridges and d_cosim carry explicit delays of 10 ps. Presets are tied to vdd or 0 through d_pullup and d_pulldown, and the debug fields need no bridge when the deck reads them as event nodes (for example with eprvcd).
 
 ```
 .model adc adc_bridge in_low=0.35 in_high=0.35 rise_delay=10p fall_delay=10p
@@ -327,8 +326,8 @@ askip skip_d tie_high
 acosim_a [ref_d rst_d early_d div_d half_d hold_d skip_d b2 b1 b0 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
 + w3 w2 w1 w0 o7 o6 o5 o4 o3 o2 o1 o0 i3 i2 i1 i0 r3 r2 r1 r0 d1 d0]
 + [t30 t29 t28 t27 t26 t25 t24 t23 t22 t21 t20 t19 t18 t17 t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6
-+ t5 t4 t3 t2 t1 t0 l4 l3 l2 l1 l0 h0 h1 g7 g6 g5 g4 g3 g2 g1 s0 s1 fast lock dac9 dac8 dac7 dac6
-+ dac5 dac4 dac3 dac2 dac1 dac0 acc9 acc8 acc7 acc6 acc5 acc4 acc3 acc2 acc1 acc0 wexp3 wexp2
++ t5 t4 t3 t2 t1 t0 l4 l3 l2 l1 l0 h0 h1 g7 g6 g5 g4 g3 g2 g1 s0 s1 fast en lock dac9 dac8 dac7
++ dac6 dac5 dac4 dac3 dac2 dac1 dac0 acc9 acc8 acc7 acc6 acc5 acc4 acc3 acc2 acc1 acc0 wexp3 wexp2
 + wexp1 wexp0] wootick_a
 ```
 
@@ -350,14 +349,14 @@ wootick/logic.py is a bit-exact copy of the logic at reference-cycle granularity
 | sigma_delta | wootick_sigma_delta |
 | write | wootick_registers, one write |
 
-`registers(**fields)` gives the register fields after reset from the straps (names as in the register table, with or without the preset_ prefix). `reset(regs)` gives the state once the release has passed the synchroniser, so the next `rising()` is the first decision. `rising(state, regs, early, div_count, half_count, hold)` is one rising edge, where `early` is the decision sampled on it, `div_count` and `half_count` the divided and half-rate edges counted from the release up to the falling edge before it (modulo 2^12 and 2^4 at least) and `hold` the level of the hold pin. `write(state, regs, address, data)` follows the `rising()` of the edge on which the access phase ends. After `rising()` the state holds what the RTL's registers show after that edge, at the indices DAC_CODE, BAND, FAST, LOCK, WEIGHT_EXP, ACC (fraction units), STATE, ERROR, HOLD_MISS and LOSS_COUNT.
+`registers(**fields)` gives the register fields after reset from the straps (names as in the register table, with or without the preset_ prefix). `reset(regs)` gives the state once the release has passed the synchroniser, so the next `rising()` is the first decision. `rising(state, regs, early, div_count, half_count, hold)` is one rising edge, where `early` is the decision sampled on it, `div_count` and `half_count` the divided and half-rate edges counted from the release up to the falling edge before it (modulo 2^12 and 2^4 at least) and `hold` the level of the hold pin. `write(state, regs, address, data)` follows the `rising()` of the edge on which the access phase ends. After `rising()` the state holds what the RTL's registers show after that edge, at the indices DAC_CODE, BAND, FAST, LOCK, WEIGHT_EXP, ACC (fraction units), STATE, ERROR, HOLD_MISS, LOSS_COUNT and EN.
 
-tests/test_logic_copy.py runs the RTL in Icarus (tests/tb/tb_logic_copy.sv) around a small plant of its own, whose frequency follows the band and code and which drives both the divided and the half-rate pulses, with decisions from its phase and a share of them flipped by a seeded generator (10 %, 3 % in the two sign-history cases and 5 % in the long settled one). It replays the recorded decisions, edge counts, hold levels and writes through the copy and compares the outputs, the accumulator and the status register on every edge, and it checks that both Gray captures read the number of edges that the bench drove.
+tests/test_logic_copy.py runs the RTL in Icarus (tests/tb/tb_logic_copy.sv) around a small plant of its own, whose frequency follows the band and code and which drives both the divided and the half-rate pulses, with decisions from its phase and a share of them flipped by a seeded generator (10 %, 3 % in the two cases of runs in track and 5 % in the long settled one). It replays the recorded decisions, edge counts, hold levels and writes through the copy and compares the outputs, the accumulator and the status register on every edge, and it checks that both Gray captures read the number of edges that the bench drove.
 
 | Case | What it covers |
 |---|---|
 | Cold start at ÷8 | search, step, lock, a hold with a forced count miss, a slipped edge in lock, then a write to ÷10, and the opening slew outlasting its first sign change |
-| Preset start | writes to gains, control.hold, presets and enable |
+| Preset start | writes to gains, control.hold and presets, then enable low and high with the skip bit, which waits the bias with the preset band and code shown and then acquires at the presets |
 | Targets in band 0 and band 7 | range check at code 0 and code 1023, hold asked during the search, a presets write during the step |
 | Targets above band 7 and below band 0 | fail on the range check |
 | Bias settling during the search | one retry up, two retries down, and down to the limit, after which a result near code 0 starts acquisition |
@@ -365,9 +364,9 @@ tests/test_logic_copy.py runs the RTL in Icarus (tests/tb/tb_logic_copy.sv) arou
 | Decisions forced down in acquisition | acc rests on code 0 of band 5, the watchdog steps again in band 4, and the loop locks |
 | Runs of 16 equal decisions | the watchdog moves once at 1024 cycles and fails at the second timeout |
 | Target 0.3 % above band 7's top | the range check passes and calibration ends in fail |
-| Extra divided edges in the first settled window | a false lock, the band search again, lock, then enable low and high with the 64-cycle bias wait |
-| Runs of five equal decisions in track | lock falls on the sign history with exact counts |
-| Runs of four equal decisions in track | lock holds |
+| Decisions forced down again after a hold release | the watchdog steps from band 5 to band 4 and the loop locks, then after a hold by the pin acc rests on code 0 of band 4 and the watchdog moves to band 3 instead of failing |
+| Extra divided edges in the first settled window | a false lock, the band search again, lock, then enable low with fast high and en low, and high again with the 64-cycle bias wait, which a restart during it does not shorten |
+| Runs of five and of four equal decisions in track | lock holds, and acc swings by at most a quarter of the limit over a window |
 | Both gain registers written to 15 in track | lock falls on the swing of acc within 8 edges |
 | A settled loop of 8000 cycles | lock holds, and acc swings by at most a quarter of the limit over a window |
 
@@ -388,8 +387,10 @@ tests/test_logic_copy.py runs the RTL in Icarus (tests/tb/tb_logic_copy.sv) arou
 | Step retried in the next band from a result beyond a rail (item 1) | tests/test_logic_copy.py, the logic bench (step_retry) |
 | Result near a rail accepted, rail loaded at band 0 or 7 | tests/test_logic_copy.py, the logic bench |
 | Watchdog on a rail, on the timeout and after a false lock (item 28) | tests/test_logic_copy.py, the logic bench |
-| Loss of lock on the sign history and on the swing of acc (item 29) | tests/test_logic_copy.py, the logic bench |
-| Bias wait after a rising enable (item 30) | tests/test_logic_copy.py, the logic bench |
+| Loss of lock on the swing of acc (item 29), none on long runs of equal decisions (item 36) | tests/test_logic_copy.py, the logic bench |
+| Bias wait after every rising enable, the preset start included, en and fast high in off (items 30 and 38) | tests/test_logic_copy.py, the logic bench (enable_restart, disable_in_lock, preset_start_enable) |
+| Watchdog allowance renewed on release from hold (item 38) | tests/test_logic_copy.py |
+| Hold right after lock while the bias filter walks (item 35) | the logic bench (hold_after_lock_walk) |
 | Boost return alongside the lock window (item 32) | the logic bench (kr_boost), lock-flag times in every case |
 | Hold exit and loss of lock on a count error (item 7, case 14) | the logic bench |
 | Gray capture in lock with jitter and clock skew (case 11) | the logic bench |

@@ -1,6 +1,6 @@
 # Logic bench
 
-The logic bench closes the loop around the synthesisable RTL. cocotb drives wootick_logic in Icarus through the testbench tb_wootick.sv, and the edge model (wootick/model.py) stands in for the ring, divider and detector, stepped once a reference cycle. The bit-exact copy of the logic (wootick/logic.py) runs alongside on the same decisions and edge counts, and every cycle it must agree with the RTL on the DAC code, accumulator, band, fast, lock, weight exponent and sequencer state. The status register read over APB is compared as well. The bench uses the model's own tuning tables from `synthetic_params`, never results of another bench.
+The logic bench closes the loop around the synthesisable RTL. cocotb drives wootick_logic in Icarus through the testbench tb_wootick.sv, and the edge model (wootick/model.py) stands in for the ring, divider and detector, stepped once a reference cycle. The bit-exact copy of the logic (wootick/logic.py) runs alongside on the same decisions and edge counts, and every cycle it must agree with the RTL on the DAC code, accumulator, band, fast, en, lock, weight exponent and sequencer state. The status register read over APB is compared as well. The bench uses the model's own tuning tables from `synthetic_params`, never results of another bench.
 
 ## Tuning tables
 
@@ -12,7 +12,7 @@ The reference is an ideal 400 MHz clock with its first rising edge at 1250 ps. A
 
 The copy is stepped with the divided and half-rate edges that fell before the falling edge ahead of each rising edge, each counted from the reset release as its Gray counter counts them. An edge of either clock that would land exactly on a falling reference edge is moved by 1 ps, because the capture of the Gray count on that edge is a race in an event simulator.
 
-The APB master in the testbench reads status every third cycle and takes a write request in place of the next read. The copy applies a write after the edge on which its access phase ends. While control.enable is low the plant's bias is held at zero, as at a cold start, so it settles again after enable rises.
+The APB master in the testbench reads status every third cycle and takes a write request in place of the next read. The copy applies a write after the edge on which its access phase ends. While the logic holds en low the plant's bias is held at zero, as at a cold start, so it settles again after enable rises. The model has no power-down, and with fast high the bias error decays within each cycle, so a disabled plant still runs at a few percent of its frequency.
 
 ## Cases
 
@@ -36,6 +36,9 @@ The APB master in the testbench reads status every third cycle and takes a write
 | divider_write | preset start in lock at ÷8, then control written to ÷10 | lock falls within 6 cycles, calibration restarts, lock returns within 800 cycles at ÷10, phase settled |
 | gains_high_in_lock | preset start in lock at ÷8, then ki and kr written to 15 | lock falls within four windows of the write, loss counted, the band search reruns |
 | enable_restart | cold start at ÷8 to lock, then control.enable written low for 100 cycles and high again | lock falls within 6 cycles, state off while enable is low; after enable the checks of a cold start, counted from the write that raised enable |
+| disable_in_lock | cold start at ÷6 to lock, then control.enable written low for 400 cycles and high again | en low exactly while control.enable reads low, state off and fast high meanwhile, lock falls on the write; after enable the order bias, search, step, acquire, track with at least 64 cycles in bias and fast high in bias, search and the settling of the step, lock within 800 cycles of the write that raised enable |
+| preset_start_enable | preset start in lock at ÷8 with the skip bit, then control.enable written low for 300 cycles and high again | as disable_in_lock while disabled; after enable the order bias, acquire, track and no band search, at least 64 cycles in bias with fast high and the preset band shown, fast low from the acquisition on, lock within 800 cycles of the write and held to the end, phase settled within 800 cycles |
+| hold_after_lock_walk | cold start at ÷8 with the model's walk at -4 LSB of the 3.2 GHz slope and its time constant at R·C of the bias filter at ss (175 µs), hold pin high for 80 000 cycles from 50 cycles after the lock flag | hold starts within 800 cycles of the flag, state hold throughout, the ring's mean frequency over the hold moves as the kick and walk relax from where fast fell (within 25 %), hold count miss bit clear in every status read, no bias, search or step from hold entry on, lock within 800 cycles of release and phase settled |
 | kr_boost | preset start at w = 1 with a 1 ns phase error | the boost follows from the RTL weights alone (on at the third doubling in a row, off at the 256th cycle at w = 1 after it, as after every preset start), and lock waits for it |
 
 Every case also checks that the copy matches the RTL on every cycle, that no output is unknown, that the band legs and DAC controls decode to the band and code, that s1 s0 follow the divider select register, that every divided and half-rate edge reached its pin without overlapping the last pulse, that no APB transfer ends in pslverr, that lock rises only when the last 64 cycles held exactly 64 divided edges, and that lock falls within 68 cycles of a wrong count outside hold. A failed check counts once in `failures`, and a case that stops on an exception counts as one failed check. The preset start is the one the transistor loop uses (`preset_skip`), so that the cases after lock do not depend on cold start.
