@@ -18,11 +18,11 @@ Npmirror diode pgate vdd vdd pmos_lvt nfin=40 l=80n asej=2.916e-14 adej=2.916e-1
 Npdiode pgate pgate vdd vdd pmos_lvt nfin=40 l=80n asej=2.916e-14 adej=2.916e-14 psej=2.214e-06 pdej=2.214e-06
 
 * output leg
-* six times the core's diode pair at its density and drain voltage, so out sits at the diode's voltage
-* with 285 ua at tt. out is a plain diode of 190 to 225 ohm, where the core's own node is raised by its
-* positive feedback, and core and leg together draw what the twenty-times core drew
-Npout out pgate vdd vdd pmos_lvt nfin=240 l=80n asej=1.7496e-13 adej=1.7496e-13 psej=1.3014e-05 pdej=1.3014e-05
-Nout out out vss vss nmos_lvt nfin=120 l=40n asej=8.748e-14 adej=8.748e-14 psej=6.534e-06 pdej=6.534e-06
+* 24 times the core's diode pair at its density and drain voltage, so out sits at the diode's voltage
+* with 1.14 ma at tt. four times the first leg, so that out, a plain diode of about 50 ohm, charges the
+* fourfold filter capacitor through the bypass as fast as the first leg charged its capacitor
+Npout out pgate vdd vdd pmos_lvt nfin=960 l=80n asej=6.9984e-13 adej=6.9984e-13 psej=5.1894e-05 pdej=5.1894e-05
+Nout out out vss vss nmos_lvt nfin=480 l=40n asej=3.4992e-13 adej=3.4992e-13 psej=2.5974e-05 pdej=2.5974e-05
 
 * shut-down when en is low
 Npoff pgate en vdd vdd pmos_lvt nfin=4 l=20n asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
@@ -44,16 +44,20 @@ Nsuoutkick pgate outsense kick vss nmos_lvt nfin=8 l=20n asej=5.832e-15 adej=5.8
 Nsuen kick en vss vss nmos_lvt nfin=8 l=20n asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07
 
 * nbias filter
-* 1.2 khz, 1.7 khz with r and c both at -15 %. the resistor's own noise dominates above the corner and
-* goes as 1/(r c^2), so c is as large as the settling through the bypass allows and r is large
-Rfilter out nbias {3.3meg*res_scale}
-Cfilter nbias vss {40p*cap_scale}
+* 7.7 khz, 10.6 khz with r and c both at -15 %. once fast is low the band legs' gate leakage, 0.1 to
+* 0.55 na at 105 c and most with legs off, crosses r, so r is small enough to hold its drop within 0.1 %
+* of the band current in every band. the resistor's noise above the corner goes as 1/(r c^2), so c is
+* as large as a fourfold output leg settles in the bias wait, which keeps the chain's noise at 1 mhz
+* within a few percent of the 3.3 mohm and 40 pf filter
+Rfilter out nbias {130k*res_scale}
+Cfilter nbias vss {160p*cap_scale}
 
 * filter bypass while fast is high
-* 370 ohm at ss, so with the output leg's 225 ohm the capacitor settles with a time constant near 20 ns.
-* the pmos is wider than the nmos so that their charges nearly cancel when it opens, within 0.2 lsb
-Nbypassn out fast nbias vss nmos_lvt nfin=48 l=20n asej=3.4992e-14 adej=3.4992e-14 psej=2.646e-06 pdej=2.646e-06
-Nbypassp out fastb nbias vdd pmos_lvt nfin=80 l=20n asej=5.832e-14 adej=5.832e-14 psej=4.374e-06 pdej=4.374e-06
+* about 95 ohm at ss, four times the first switch for the fourfold capacitor, so with the output leg the
+* capacitor settles with a time constant near 20 ns. the pmos is 1.6 times the nmos so that their
+* charges nearly cancel when it opens, leaving -0.1 to +0.3 lsb over the corners and crossings
+Nbypassn out fast nbias vss nmos_lvt nfin=192 l=20n asej=1.39968e-13 adej=1.39968e-13 psej=1.0422e-05 pdej=1.0422e-05
+Nbypassp out fastb nbias vdd pmos_lvt nfin=304 l=20n asej=2.21616e-13 adej=2.21616e-13 psej=1.647e-05 pdej=1.647e-05
 
 Cwenb enb vss {wire_local_ff*1f}
 Cwfastb fastb vss {wire_local_ff*1f}

@@ -4,12 +4,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from wootick.chain import (SETTLE_RECORD, block_densities, growing_settling, noise_spectrum, printed, settling_time,
-                           shares, worst_slope)
+from wootick import chain
+from wootick.chain import (SETTLE_RECORD, WALK_RECORD, WALK_STEPS, Untimed, block_densities, growing_settling,
+                           noise_spectrum, operating_points, printed, relaxation_time, settling_time, shares,
+                           timed_relaxation, walk_after_fast, worst_slope)
 from wootick.loop import BenchError
 
 CASES = Path(__file__).parent / "cases"
 SPECTRUM = CASES / "chain_noise_spectrum.txt"
+ENV = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "0.665"}
 
 
 # noise rawfile
@@ -214,3 +217,184 @@ def test_printed_missing_or_garbled_fails():
         printed(LOG, ["v(vbp)"], "case.sp")
     with pytest.raises(BenchError, match="garbled"):
         printed(LOG.replace("3.2023966132e-01", "3.20239x"), ["v(nbias)"], "case.sp")
+
+
+# a deck with no operating point runs again
+
+def failing_ngspice(monkeypatch, failures, message="Error: The operating point could not be simulated successfully."):
+    """Stands in for ngspice: the first failures runs log message and fail, the others print LOG."""
+    decks = []
+
+    def run(path, log_path):
+        decks.append(Path(path).read_text())
+        if len(decks) <= failures:
+            Path(log_path).write_text(message + "\nop simulation(s) aborted\n")
+            raise BenchError(f"ngspice: 'aborted' in {log_path}")
+        Path(log_path).write_text(LOG)
+        return LOG
+
+    monkeypatch.setattr(chain, "run_ngspice", run)
+    return decks
+
+
+def test_operating_point_runs_again_without_the_direct_iteration(monkeypatch, tmp_path):
+    decks = failing_ngspice(monkeypatch, 1)
+    points = operating_points(ENV, tmp_path, "case", [(4, 512), (4, 544)], 0.336, False)
+    assert [point["current"] for point in points] == pytest.approx([2.4486270809e-03, 8.7254694495e-04])
+    assert len(decks) == 2
+    assert ".options noopiter" not in decks[0] and ".options noopiter" in decks[1]
+
+
+def test_operating_point_lost_twice_fails(monkeypatch, tmp_path):
+    decks = failing_ngspice(monkeypatch, 2)
+    with pytest.raises(BenchError, match="aborted"):
+        operating_points(ENV, tmp_path, "case", [(4, 512), (4, 544)], 0.336, False)
+    assert len(decks) == 2
+
+
+def test_other_failure_does_not_run_again(monkeypatch, tmp_path):
+    decks = failing_ngspice(monkeypatch, 1, message="Error: unknown subckt")
+    with pytest.raises(BenchError, match="aborted"):
+        operating_points(ENV, tmp_path, "case", [(4, 512), (4, 544)], 0.336, False)
+    assert len(decks) == 1
+
+
+# walk after fast
+
+@pytest.mark.parametrize("begin, final", [(0.3, -2.0), (-0.1, 3.5)])
+def test_relaxation_time_of_an_exponential_either_way(begin, final):
+    time, value = exponential(final, begin, 27.5e-6, 10e-9, 200e-6)
+    assert relaxation_time(time, value, final, 10e-9, 0.25) == pytest.approx(27.5e-6, rel=2e-3)
+
+
+def test_relaxation_time_leaves_the_kick_out():
+    # fine steps after the edge, as ngspice takes them
+    time = np.unique(np.r_[np.linspace(0, 200e-6, 4001), np.linspace(10e-9, 60e-9, 51)])
+    value = np.where(time < 10e-9, 0.0, -2.0 + 2.3 * np.exp(-(time - 10e-9) / 27.5e-6))
+    assert relaxation_time(time, value, -2.0, 30e-9, 0.25) == pytest.approx(27.5e-6, rel=2e-3)
+
+
+@pytest.mark.parametrize("stop, message", [(55e-6, "short of"), (14e-6, "of the way to")])
+def test_relaxation_time_truncated_record_fails(stop, message):
+    time, value = exponential(-2.0, 0.0, 27.5e-6, 10e-9, stop)
+    with pytest.raises(BenchError, match=message):
+        relaxation_time(time, value, -2.0, 10e-9, 0.25)
+
+
+def test_relaxation_too_small_is_untimed():
+    time, value = exponential(0.1, 0.0, 27.5e-6, 10e-9, 200e-6)
+    with pytest.raises(Untimed, match="under 0.25"):
+        relaxation_time(time, value, 0.1, 10e-9, 0.25)
+
+
+@pytest.mark.parametrize("time, value, start", [
+    (np.linspace(0, 1, 10), np.linspace(0, 1, 9), 0.1),
+    (np.linspace(0, 1, 10), np.r_[np.linspace(0, 1, 9), np.nan], 0.1),
+    (np.r_[0, 0.2, 0.1, np.linspace(0.3, 1, 7)], np.linspace(0, 1, 10), 0.1),
+    (np.linspace(0, 1, 10), np.linspace(0, 1, 10), 1.0),
+])
+def test_relaxation_bad_record_fails(time, value, start):
+    with pytest.raises(BenchError):
+        relaxation_time(time, value, 1.0, start, 0.25)
+
+
+class Walks:
+    """A walk from 0 to -2 with time constant tau from 10 ns, sampled in WALK_STEPS steps over any record."""
+
+    def __init__(self, tau):
+        self.tau = tau
+        self.stops = []
+
+    def __call__(self, stop):
+        self.stops.append(stop)
+        return exponential(-2.0, 0.0, self.tau, 10e-9, stop, WALK_STEPS + 1)
+
+
+def test_timed_relaxation_keeps_a_record_that_covers_the_walk():
+    walks = Walks(27.5e-6)
+    assert timed_relaxation(walks, -2.0, 30e-9, 0.25) == pytest.approx(27.5e-6, rel=5e-3)
+    assert walks.stops == [WALK_RECORD]
+
+
+def test_timed_relaxation_lengthens_a_slow_walk():
+    walks = Walks(172e-6)
+    assert timed_relaxation(walks, -2.0, 30e-9, 0.25) == pytest.approx(172e-6, rel=5e-3)
+    assert walks.stops == pytest.approx([WALK_RECORD, 4 * WALK_RECORD, 10 * 172e-6], rel=1e-2)
+
+
+def test_timed_relaxation_redraws_a_coarse_record():
+    walks = Walks(1e-6)
+    assert timed_relaxation(walks, -2.0, 30e-9, 0.25) == pytest.approx(1e-6, rel=5e-3)
+    assert walks.stops == pytest.approx([WALK_RECORD, 10e-6], rel=3e-2)
+
+
+def test_timed_relaxation_gives_up():
+    walks = Walks(50e-3)
+    with pytest.raises(BenchError, match="no record"):
+        timed_relaxation(walks, -2.0, 30e-9, 0.25)
+    assert len(walks.stops) == 4
+
+
+LSB = 0.75e-6
+
+
+def fake_chain(monkeypatch, walk, tau, kick=0.2, charged=0.3309, truncate=None):
+    """Stands in for ngspice: operating points with and without fast, and records of the walk after fast
+    falls at 10 ns and of nbias charging from enable at 10 ns."""
+    current = {True: 2.5e-3, False: 2.5e-3 + walk * LSB}
+    nbias = {True: 0.331, False: 0.3309}
+    monkeypatch.setattr(chain, "lsb_current", lambda *args, **options: LSB)
+    monkeypatch.setattr(chain, "operating_points", lambda env, folder, name, states, vring_v, fast: [
+        {"current": current[fast], "nbias": nbias[fast], "bias_supply": 1e-3}])
+    names = []
+
+    def transient(folder, name, lines, saved, stop, step, most):
+        names.append(name)
+        end = min(stop, truncate or stop)
+        time = np.unique(np.r_[np.linspace(0, end, WALK_STEPS + 1), np.linspace(10e-9, 60e-9, 51)])
+        decay = np.exp(-np.clip(time - 10e-9, 0, None) / tau)
+        if saved == ["i(vhold)"]:
+            value = np.where(time < 10e-9, current[True], current[False] + (current[True] + kick * LSB
+                                                                             - current[False]) * decay)
+        else:
+            value = charged * (1 - decay)
+        return {"time": time, saved[0]: value}
+
+    monkeypatch.setattr(chain, "_transient", transient)
+    return names
+
+
+@pytest.mark.parametrize("walk", [-2.1, 3.0])
+def test_walk_after_fast_total_and_time_constant(monkeypatch, walk):
+    names = fake_chain(monkeypatch, walk, 27.5e-6)
+    total, tau = walk_after_fast(ENV, "folder", 4, 534, 0.336)
+    assert total == pytest.approx(walk, rel=1e-6)
+    assert tau == pytest.approx(27.5e-6, rel=5e-3)
+    assert names == ["walk_b4_c534"]
+
+
+def test_walk_too_small_is_timed_on_the_charge(monkeypatch):
+    names = fake_chain(monkeypatch, 0.05, 27.5e-6, kick=0.0)
+    total, tau = walk_after_fast(ENV, "folder", 4, 534, 0.336)
+    assert total == pytest.approx(0.05, rel=1e-6)
+    assert tau == pytest.approx(27.5e-6, rel=5e-3)
+    assert names == ["walk_b4_c534", "walk_charge_b4_c534"]
+
+
+def test_walk_with_no_charge_fails(monkeypatch):
+    fake_chain(monkeypatch, 0.05, 27.5e-6, kick=0.0, charged=0.0)
+    with pytest.raises(BenchError):
+        walk_after_fast(ENV, "folder", 4, 534, 0.336)
+
+
+def test_walk_truncated_run_fails(monkeypatch):
+    fake_chain(monkeypatch, -2.1, 27.5e-6, truncate=20e-6)
+    with pytest.raises(BenchError, match="no record"):
+        walk_after_fast(ENV, "folder", 4, 534, 0.336)
+
+
+def test_walk_garbled_run_fails(monkeypatch):
+    fake_chain(monkeypatch, -2.1, np.nan)
+    with pytest.raises(BenchError, match="not finite"):
+        walk_after_fast(ENV, "folder", 4, 534, 0.336)
+

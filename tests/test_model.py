@@ -59,7 +59,7 @@ def stub_reset(regs):
 
 
 STUB = SimpleNamespace(rising=stub_rising, reset=stub_reset, registers=stub_registers, DAC_CODE=DAC, BAND=BAND,
-                       FAST=FAST, LOCK=LOCK, WEIGHT_EXP=WEIGHT, STATE=STATE, BOOST=WEIGHT)
+                       FAST=FAST, LOCK=LOCK, WEIGHT_EXP=WEIGHT, STATE=STATE, BOOST=WEIGHT, ACC=ACC)
 
 
 def target_preset(params, target=3.2e9):
@@ -447,33 +447,93 @@ def test_cold_bias_settles_with_fast_high_and_stalls_with_fast_low():
                                                              rel=1e-3)
 
 
-def test_fast_falling_gives_a_kick_then_a_ramp():
-    params = quiet_params()
-    params.fast_kick, params.fast_rate_per_s, params.fast_ramp_s = 3e-4, -100.0, 1e-6
+def walk_shifts(params, band, code, falls, cycles):
+    """Relative frequency shift on every cycle with fast low, after fast high for a cycle before each fall."""
     table = params.frequency_table()
-    band, code = 4, 300
     plant = model.Plant(params, 8, 1, band=band, code=code)
-    plant.advance(band, code, fast=1)
     shifts = []
-    for _ in range(800):
-        plant.advance(band, code, fast=0)
-        shifts.append(plant.state[model.FREQUENCY] / table[band, code] - 1)
-    assert shifts[0] == pytest.approx(3e-4 - 100 * model.T_REF / 2, rel=1e-6)
-    assert shifts[199] == pytest.approx(3e-4 - 100 * 199.5 * model.T_REF, rel=1e-6)
-    assert shifts[-1] == pytest.approx(3e-4 - 100 * 1e-6, rel=1e-6)
+    for _ in range(falls):
+        plant.advance(band, code, fast=1)
+        shifts.append([])
+        for _ in range(cycles):
+            plant.advance(band, code, fast=0)
+            shifts[-1].append(plant.state[model.FREQUENCY] / table[band, code] - 1)
+    return plant, np.array(shifts)
 
 
-def test_drift_terms_split_the_change_into_kick_and_ramp():
-    kick, rate, length = model.drift_terms(-0.11, 1e-4)
-    assert rate == pytest.approx(-1e-4 / model.T_REF)
-    assert length == pytest.approx(2e-6)
-    assert kick + rate * length == pytest.approx(-0.11)
-    kick, rate, length = model.drift_terms(0.02, 1e-4)
-    assert kick == 0 and rate > 0 and rate * length == pytest.approx(0.02)
+def expected_walk(kick, walk, tau, cycles):
+    """Mean shift over each cycle after the fall, with the step relaxing toward the walk."""
+    start = np.arange(cycles) * model.T_REF
+    return walk + (kick - walk) * np.exp(-start / tau) * tau / model.T_REF * (1 - math.exp(-model.T_REF / tau))
+
+
+@pytest.mark.parametrize("kick, walk", [(3e-4, -8e-4), (-1e-4, 5e-4)])
+def test_walk_after_fast_falls_relaxes_from_the_kick_to_the_walk(kick, walk):
+    params = quiet_params()
+    params.fast_kick, params.walk, params.walk_tau_s = kick, walk, 2e-6
+    tau_cycles = 800
+    _, shifts = walk_shifts(params, 4, 300, 1, 5 * tau_cycles)
+    shifts = shifts[0]
+    assert shifts == pytest.approx(expected_walk(kick, walk, 2e-6, shifts.size), rel=1e-6, abs=1e-12)
+
+    # a third of the way after one time constant, within 1 % of the walk after five, sign kept
+    assert (shifts[tau_cycles] - walk) / (kick - walk) == pytest.approx(math.exp(-1), rel=0.01)
+    assert shifts[-1] == pytest.approx(walk, rel=0.01)
+    assert np.sign(shifts[-1]) == np.sign(walk)
+    assert shifts[0] == pytest.approx(kick, rel=0.01)
+
+
+def test_fast_high_clears_the_walk_and_a_new_fall_starts_it_again():
+    params = quiet_params()
+    params.fast_kick, params.walk, params.walk_tau_s = 3e-4, -8e-4, 2e-6
+    table = params.frequency_table()
+    plant, shifts = walk_shifts(params, 4, 300, 2, 2000)
+    assert shifts[1] == pytest.approx(shifts[0], rel=1e-9, abs=1e-15)
+    plant.advance(4, 300, fast=1)
+    assert plant.state[model.FREQUENCY] == table[4, 300]
+
+
+def test_walk_takes_the_whole_run_and_is_off_without_a_fall():
+    params = quiet_params()
+    params.fast_kick, params.walk, params.walk_tau_s = 0.0, -4e-4, 150e-6
+    _, shifts = walk_shifts(params, 4, 300, 1, 20000)
+    assert shifts[0][-1] == pytest.approx(-4e-4 * (1 - math.exp(-20000 * model.T_REF / 150e-6)), rel=0.01)
+
+    # a warm start with fast low from the first edge has no fall, so the table stands
+    table = params.frequency_table()
+    plant = model.Plant(params, 8, 1, band=4, code=300)
+    for _ in range(100):
+        plant.advance(4, 300, fast=0)
+    assert plant.state[model.FREQUENCY] == table[4, 300]
+
+
+def test_synthetic_walk_is_two_lsb_down_over_150_us():
+    params = model.synthetic_params(1.0)
+    table = params.frequency_table()
+    band, code = model.preset_for(params, 3.2e9)
+    lsb = np.gradient(table[band])[code] / 3.2e9
+    assert params.walk / lsb == pytest.approx(-2, abs=0.1)
+    assert params.fast_kick / lsb == pytest.approx(1.1, abs=0.1)
+    assert params.walk_tau_s == 150e-6
+
+
+@pytest.mark.parametrize("name, value", [("walk", math.nan), ("fast_kick", math.inf), ("walk_tau_s", 0.0),
+                                         ("walk_tau_s", -1e-6)])
+def test_walk_parameters_that_are_not_usable_fail(name, value):
     with pytest.raises(ModelError):
-        model.drift_terms(float("nan"), 1e-4)
-    with pytest.raises(ModelError):
-        model.drift_terms(0.1, -1e-4)
+        model.Params(**{**model.synthetic_params(1.0).__dict__, name: value})
+
+
+def test_record_carries_acc_of_every_cycle():
+    params = quiet_params()
+    band, code = target_preset(params)
+    regs = stub_registers(code - 20, band, weight=5, adapt_off=0)
+    record = model.run(params, regs, 400, 2, cold=False, start_phase_s=30e-12, logic=STUB)
+    assert record.acc.shape == record.code.shape and record.acc.dtype == np.int64
+    # the code is acc's integer part plus the proportional step, 2^(kr + w) fractions at most
+    steps = np.abs(record.code - record.acc / 256)
+    assert np.all(steps <= 2.0 ** (6 + record.weight) / 256 + 1)
+    assert record.acc[0] != record.acc[-1]
 
 
 # dac step errors from the oscillator bench's currents

@@ -1,10 +1,14 @@
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
+from scipy.signal import lfilter
+from scipy.stats import norm
 
-from wootick import model, model_bench
+from wootick import logic, model, model_bench
 from wootick.model import ModelError
+from wootick.ngspice import BenchError
 
 GRID = np.geomspace(1e3, 1e9, 25)
 
@@ -132,7 +136,7 @@ def test_flag_not_held_gives_the_run_length():
 
 def fake_lock(flag):
     zeros = np.zeros(model_bench.LOCK_CYCLES)
-    record = model.Record(zeros, zeros, *(np.zeros(zeros.size, dtype=np.int64) for _ in range(7)))
+    record = model.Record(zeros, zeros, *(np.zeros(zeros.size, dtype=np.int64) for _ in range(8)))
     return model.Lock(1.2e-6, 1.2e-6, 1.1e-6, flag, record)
 
 
@@ -165,7 +169,6 @@ def test_unsettled_seed_prints_the_flag_bound(monkeypatch, capsys):
 
 
 def test_quantization_of_a_gaussian_error_follows_bussgang():
-    from types import SimpleNamespace
     sigma = 1.5e-12
     error = np.random.default_rng(3).normal(0, sigma, 1 << 16)
     record = SimpleNamespace(error=error, early=(error > 0).astype(float), weight=np.zeros(error.size),
@@ -181,7 +184,155 @@ def test_quantization_of_a_gaussian_error_follows_bussgang():
 
 
 def test_decisions_that_ignore_the_error_are_refused():
-    from types import SimpleNamespace
     record = SimpleNamespace(error=np.zeros(1024), early=np.ones(1024), weight=np.zeros(1024), boost=np.zeros(1024))
     with pytest.raises(model_bench.BenchError):
         model_bench.quantization_density(record, 0.4, model_bench.KR)
+
+
+# bias walk and the step after fast falls
+def stand_in_chain(result):
+    return SimpleNamespace(walk_after_fast=lambda env, folder, band, code, vring_v: result, DRIFT_WINDOW=2e-6)
+
+
+def test_kick_is_the_change_less_the_walk_share():
+    kick, walk, tau = 0.35, -43.0, 150e-6
+    remainder = math.exp(-2e-6 / tau)
+    change = kick * remainder + walk * (1 - remainder)
+    assert model_bench.kick_after_fast(change, walk, tau, 2e-6) == pytest.approx(kick, rel=1e-9)
+    assert change < kick - 0.5
+    assert model_bench.kick_after_fast(change, 0.0, tau, 2e-6) == pytest.approx(change / remainder)
+    for garbled in ((math.nan, walk, tau), (change, walk, 0.0), (change, math.inf, tau)):
+        with pytest.raises(BenchError):
+            model_bench.kick_after_fast(*garbled, 2e-6)
+
+
+def test_walk_figure_is_the_magnitude_with_the_signed_total_before_it(capsys):
+    walk, tau, kick = model_bench.walk_figures(stand_in_chain((-43.2, 170e-6)), {}, ".", 5, 780, 0.34, -0.5)
+    lines = capsys.readouterr().out.splitlines()
+    assert walk == -43.2 and tau == 170e-6
+    assert lines.index("bias_walk_lsb = 43.2000") == 1 and "-43.200 lsb" in lines[0] and "170.0 us" in lines[0]
+    assert "bias_walk_tau_us = 170.00" in lines
+    assert kick == pytest.approx(model_bench.kick_after_fast(-0.5, -43.2, 170e-6, 2e-6))
+
+
+@pytest.mark.parametrize("result", [(-1.0,), (-1.0, 150e-6, 0.0), (math.nan, 150e-6), (-1.0, -150e-6),
+                                    (-1.0, 0.0), ("x", 150e-6), [-1.0, 150e-6]])
+def test_walk_fails_on_a_garbled_result(result):
+    with pytest.raises(BenchError):
+        model_bench.bias_walk(stand_in_chain(result), {}, ".", 5, 780, 0.34)
+
+
+def test_walk_fails_without_the_chain_function():
+    with pytest.raises(BenchError):
+        model_bench.bias_walk(SimpleNamespace(), {}, ".", 5, 780, 0.34)
+
+
+# tail fit of the loss-of-lock statistics
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_tail_fit_of_an_exponential_extrapolates_within_a_factor_of_two(seed):
+    scale = 2.0
+    values = np.random.default_rng(seed).exponential(scale, 1 << 18)
+    limit = scale * math.log(1e8)
+    tail = model_bench.tail_fit(values, limit)
+    assert tail.log10_survival == pytest.approx(-8, abs=math.log10(2))
+    assert tail.slope == pytest.approx(-1 / (scale * math.log(10)), rel=0.05)
+    assert tail.windows == values.size and tail.bottom == pytest.approx(30 / values.size)
+
+
+def test_tail_fit_of_a_gaussian_is_close_inside_and_conservative_beyond():
+    values = np.abs(np.random.default_rng(4).normal(0, 1.5, 1 << 18))
+    tail = model_bench.tail_fit(values, 9.0)
+    inside = norm.isf(0.5e-3) * 1.5
+    assert tail.intercept + tail.slope * inside == pytest.approx(-3, abs=math.log10(2))
+    truth = math.log10(2 * norm.sf(6))
+    assert truth + 1 < tail.log10_survival < truth + 3
+
+
+def test_tail_fit_ignores_the_order_of_the_values():
+    values = np.random.default_rng(5).exponential(1.0, 20000)
+    fits = [model_bench.tail_fit(order, 20.0) for order in (values, np.sort(values), np.sort(values)[::-1])]
+    assert fits[0] == fits[1] == fits[2]
+
+
+@pytest.mark.parametrize("values", [[], np.zeros((100, 100)), ["a"] * 1000, [np.nan] + [1.0] * 9999,
+                                    -np.random.default_rng(6).exponential(1.0, 10000),
+                                    np.random.default_rng(6).exponential(1.0, 200),
+                                    np.round(np.random.default_rng(6).exponential(0.3, 10000)),
+                                    np.ones(10000)])
+def test_tail_fit_fails_on_garbled_short_or_flat_input(values):
+    with pytest.raises(BenchError):
+        model_bench.tail_fit(values, 10.0)
+
+
+def test_interval_of_a_known_survival():
+    years = model_bench.log10_years(-20.0)
+    assert years == pytest.approx(20 + math.log10(64 * 2.5e-9 / (365.25 * 86400)))
+    assert model_bench.log10_years(-15.0) < 1 < model_bench.log10_years(-16.0)
+
+
+# false-alarm figures from records
+def settled_track(seed, cycles=1 << 19, loss_at=None, swing_at=None):
+    rng = np.random.default_rng(seed)
+    error = rng.normal(0, 3e-12, cycles)
+    acc = (512 * 256 + np.round(lfilter([1], [1, -0.95], rng.normal(0, 8, cycles)))).astype(np.int64)
+    state = np.full(cycles, logic.TRACK, dtype=np.int64)
+    if loss_at is not None:
+        error[loss_at - 40:loss_at] = np.linspace(0, 1.2e-9, 40)
+        state[loss_at:] = logic.SEARCH
+    if swing_at is not None:
+        acc[swing_at:swing_at + 10] += 20 * 256
+    zeros = np.zeros(cycles, dtype=np.int64)
+    return model.Record(error, error, zeros, zeros, state, zeros + 1, zeros, zeros, zeros, acc)
+
+
+def alarm_figures(monkeypatch, capsys, records):
+    monkeypatch.setattr(model_bench, "alarm_records", lambda params, seeds, length: iter(records))
+    scales = [("half the rms", 0.2, 0.8e-12), ("the estimate", 1.0, 1.5e-12), ("twice the rms", 4.0, 3e-12)]
+    model_bench.false_alarm_figures(model.synthetic_params(1.0), scales, None, seeds=(1, 2, 3, 4), length=1 << 19)
+    lines = capsys.readouterr().out.splitlines()
+    return [float(line.split("=")[1]) for line in lines if line.startswith("false_alarm_log10_years =")], lines
+
+
+def test_settled_records_give_passing_figures_from_the_fit(monkeypatch, capsys):
+    values, lines = alarm_figures(monkeypatch, capsys, [settled_track(seed) for seed in range(4)])
+    assert len(values) == 2 and min(values) > 1
+    notes = [line for line in lines if "tail fit of the model" in line]
+    assert len(notes) == 2 and "count rule" in notes[0] and "acc-swing rule" in notes[1]
+    assert "4 settled records" in lines[0] and "32768 whole windows" in lines[0]
+
+
+def test_a_loss_of_lock_inside_the_record_fails_the_count_figure(monkeypatch, capsys):
+    records = [settled_track(seed) for seed in range(3)] + [settled_track(3, loss_at=40000)]
+    values, lines = alarm_figures(monkeypatch, capsys, records)
+    assert values[0] < 1 < values[1]
+    assert any("false alarms inside the record, 1 losses of lock" in line for line in lines)
+
+
+def test_a_swing_over_the_limit_inside_the_record_fails_the_swing_figure(monkeypatch, capsys):
+    records = [settled_track(0, swing_at=1000)] + [settled_track(seed) for seed in range(1, 4)]
+    values, _ = alarm_figures(monkeypatch, capsys, records)
+    assert values[1] < 1 < values[0]
+
+
+def test_a_loss_that_neither_rule_explains_fails_a_figure_of_its_own(monkeypatch, capsys):
+    record = settled_track(2, loss_at=40000)
+    record.error[39000:40000] = 3e-12
+    values, _ = alarm_figures(monkeypatch, capsys, [settled_track(seed) for seed in range(3)] + [record])
+    assert len(values) == 3 and values[2] < 1 < min(values[:2])
+
+
+def test_a_swing_without_a_tail_fails(monkeypatch, capsys):
+    flat = [settled_track(seed) for seed in range(4)]
+    for record in flat:
+        record.acc[:] = 512 * 256
+    values, lines = alarm_figures(monkeypatch, capsys, flat)
+    assert values[0] > 1 > values[1]
+    assert any("cannot be fitted" in line for line in lines)
+
+
+def test_records_that_never_track_fail_both_figures(monkeypatch, capsys):
+    records = [settled_track(seed) for seed in range(4)]
+    for record in records:
+        record.state[:] = logic.ACQUIRE
+    values, _ = alarm_figures(monkeypatch, capsys, records)
+    assert len(values) == 2 and max(values) < 1

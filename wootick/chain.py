@@ -1,3 +1,4 @@
+import math
 import re
 from pathlib import Path
 
@@ -16,18 +17,32 @@ NOISE_POINTS = 61
 CONTRIBUTORS = 8
 EDGE = 15e-12
 SETTLE_TOLERANCE = 1e-3
-# a slow bias gets a longer record, up to 1.2, 4.8 and 19.2 us
+# a slow bias gets a longer record, up to 1.2, 4.8, 19.2 and 76.8 us
 SETTLE_RECORD = 1.2e-6
 SETTLE_GROWTH = 4
-SETTLE_RECORDS = 3
+SETTLE_RECORDS = 4
 BAND_TOLERANCE = 1e-2
 DRIFT_WINDOW = 2e-6
 DRIFT_SLOPE_WINDOW = 200e-9
 # the charge injected as fast falls lands within 20 ns, a step that the frequency step absorbs
 DRIFT_EDGE_SKIP = 20e-9
 LSB_SPAN = 32
+# records of the walk start at 200 us and are drawn again until one covers five time constants in steps
+# of at most a twentieth of one
+WALK_RECORD = 200e-6
+WALK_STEPS = 400
+WALK_RECORDS = 4
+WALK_SPAN = 5
+WALK_RESOLUTION = 20
+WALK_END = 0.05
+# a walk under a quarter lsb is timed on the filter's charge from zero instead, through the same resistor
+WALK_TIMED = 0.25
 # the default reltol of 1e-3 is four lsb of the dac current
 PRECISE = ".options reltol=1e-5"
+# ngspice finds no operating point for about one state in a hundred at ff, where skipping the direct
+# iteration for gmin stepping finds it, so a deck that fails so runs once more with noopiter
+NO_OPERATING_POINT = "operating point could not be simulated"
+RETRY = ".options noopiter"
 
 
 def noise_table(path, points=None):
@@ -235,8 +250,7 @@ def operating_points(env, folder, name, states, vring_v, fast):
         lines += ["op", "print i(vhold) v(nbias) i(vbiassupply)"]
         previous = levels
     lines += [".endc"]
-    path = _write(folder, name, lines)
-    text = run_ngspice(path, Path(folder) / f"{name}.log")
+    path, text = _solved(folder, name, lines, lambda path: run_ngspice(path, Path(path).with_suffix(".log")))
     values = printed(text, ["i(vhold)", "v(nbias)", "i(vbiassupply)"], path)
     if any(len(found) != len(states) for found in values.values()):
         raise BenchError(f"{path} printed {len(values['i(vhold)'])} operating points, expected {len(states)}")
@@ -305,7 +319,23 @@ def _transient(folder, name, lines, saved, stop, step, most):
     lines = lines + [".include " + str(KIT), PRECISE, ".control", "set wr_singlescale", "set wr_vecnames",
                      "set numdgt=15", "save " + " ".join(saved), f"tran {step} {stop:.6e} 0 {most}",
                      f"wrdata {name}.dat " + " ".join(saved), ".endc"]
-    return run_wave(_write(folder, name, lines), folder, name, saved, stop)
+    return _solved(folder, name, lines, lambda path: run_wave(path, folder, name, saved, stop))[1]
+
+
+def _solved(folder, name, lines, run):
+    """Writes a deck and runs it with run(path), again with RETRY when ngspice finds no operating point.
+
+    Returns the deck that ran and what run returned."""
+    path = _write(folder, name, lines)
+    try:
+        return path, run(path)
+    except BenchError:
+        log = path.with_suffix(".log")
+        if not (log.exists() and NO_OPERATING_POINT in log.read_text(errors="replace")):
+            raise
+    retried = lines[:lines.index(PRECISE) + 1] + [RETRY] + lines[lines.index(PRECISE) + 1:]
+    path = _write(folder, f"{name}_noopiter", retried)
+    return path, run(path)
 
 
 def run_wave(path, folder, name, saved, stop):
@@ -370,3 +400,101 @@ def vbp_settling(env, folder, band_from, band_to, code, vring_v=0.337):
         lines += _step(net, before[net], after[net], switch)
     wave = _transient(folder, f"band_b{band_from}_b{band_to}", lines, ["i(vhold)"], stop, "5p", "50p")
     return settling_time(wave["time"], wave["i(vhold)"], final["current"], BAND_TOLERANCE, switch)
+
+
+class Untimed(BenchError):
+    """A relaxation too small to time."""
+
+
+def relaxation_time(time, value, final, start, smallest):
+    """Time from start until value has covered 1 - 1/e of its way from its value at start to final.
+
+    The record must end within WALK_END of that way from final. A way shorter than smallest raises Untimed."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise BenchError("relaxation needs two equal one-dimensional records")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value)) and np.isfinite(final)):
+        raise BenchError("relaxation record holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise BenchError("relaxation record time is not increasing")
+    if not time[0] <= start < time[-1]:
+        raise BenchError(f"relaxation starts at {start:.4g} s, outside the record")
+
+    begin = float(np.interp(start, time, value))
+    way = final - begin
+    if not abs(way) >= smallest:
+        raise Untimed(f"a way of {way:.4g} to the settled value is under {smallest:.4g}")
+    covered = np.concatenate(([0.0], (value[time > start] - begin) / way))
+    after = np.concatenate(([start], time[time > start]))
+    target = 1 - math.exp(-1)
+    reached = np.flatnonzero(covered >= target)
+    if reached.size == 0:
+        raise Unsettled(f"the record ends {covered[-1]:.1%} of the way to the settled value")
+    if abs(1 - covered[-1]) > WALK_END:
+        raise Unsettled(f"the record ends {abs(1 - covered[-1]):.1%} of the way short of the settled value")
+    high = reached[0]
+    fraction = (target - covered[high - 1]) / (covered[high] - covered[high - 1])
+    return float(after[high - 1] + fraction * (after[high] - after[high - 1]) - start)
+
+
+def timed_relaxation(simulate, final, start, smallest, stop=WALK_RECORD, records=WALK_RECORDS):
+    """Time constant as relaxation_time, from records that cover WALK_SPAN time constants after start in steps
+    of at most 1/WALK_RESOLUTION of one.
+
+    simulate(stop) returns the (time, value) record up to stop. A record that ends unsettled is lengthened
+    SETTLE_GROWTH times, and one too short or too coarse for its time constant is drawn again at twice
+    WALK_SPAN time constants."""
+    for _ in range(records):
+        time, value = simulate(stop)
+        try:
+            tau = relaxation_time(time, value, final, start, smallest)
+        except Unsettled:
+            stop *= SETTLE_GROWTH
+            continue
+        if time[-1] - start >= WALK_SPAN * tau and np.max(np.diff(time)) <= tau / WALK_RESOLUTION:
+            return tau
+        stop = 2 * WALK_SPAN * tau
+    raise BenchError(f"no record up to {stop:.3g} s covered {WALK_SPAN} time constants of the relaxation")
+
+
+def walk_after_fast(env, folder, band, code, vring_v):
+    """Walk of the dac current once fast falls, as the gate leakage on nbias crosses the filter resistor.
+
+    Returns (total in lsb, time constant in s). The total is the settled current with fast low less the
+    current with fast high, from operating points. The time constant is the time that the current takes
+    to cover 1 - 1/e of its way from just after the kick to the settled value. A way under WALK_TIMED lsb
+    is too small to time, so the filter is then timed on nbias as it charges from zero with fast held low
+    from enable, which also counts the core's start of some 0.1 us."""
+    fall = enable = 10e-9
+    lsb = lsb_current(env, folder, band, code, vring_v)
+    fast, slow = (operating_points(env, folder, f"walk_{label}_b{band}_c{code}", [(band, code)], vring_v, high)[0]
+                  for label, high in (("fast", True), ("slow", False)))
+    total = (slow["current"] - fast["current"]) / lsb
+
+    lines = _chain(env, vring_v, band, code)
+    lines += ["ven en 0 {vdd}", "Cwfast fast 0 {wire_block_ff*1f}", "Cwen en 0 {wire_block_ff*1f}"]
+    lines += _step("fast", True, False, fall)
+
+    def walk(stop):
+        step = f"{stop / WALK_STEPS:.6g}"
+        wave = _transient(folder, f"walk_b{band}_c{code}", lines, ["i(vhold)"], fall + stop, step, step)
+        return wave["time"], wave["i(vhold)"] / lsb
+
+    try:
+        tau = timed_relaxation(walk, slow["current"] / lsb, fall + DRIFT_EDGE_SKIP, WALK_TIMED)
+    except Untimed:
+        lines = _chain(env, vring_v, band, code)
+        lines += ["vfast fast 0 0", "Cwfast fast 0 {wire_block_ff*1f}", "Cwen en 0 {wire_block_ff*1f}"]
+        lines += _step("en", False, True, enable)
+
+        def charge(stop):
+            step = f"{stop / WALK_STEPS:.6g}"
+            wave = _transient(folder, f"walk_charge_b{band}_c{code}", lines, ["v(nbias)"], enable + stop, step, step)
+            return wave["time"], wave["v(nbias)"]
+
+        try:
+            tau = timed_relaxation(charge, slow["nbias"], enable, abs(slow["nbias"]) / 2)
+        except Untimed as failure:
+            raise BenchError(f"nbias did not charge from zero with fast low: {failure}") from None
+    return float(total), float(tau)

@@ -98,9 +98,10 @@ class Params:
     fm_scale: float = 1.0
     bias_settling_s: float = 0.0
     bias_filter_tau_s: float = 4e-6
+    # after fast falls: the step that it injects, and the leakage offset that the filter walks toward
     fast_kick: float = 0.0
-    fast_rate_per_s: float = 0.0
-    fast_ramp_s: float = 0.0
+    walk: float = 0.0
+    walk_tau_s: float = 150e-6
 
     def __post_init__(self):
         self.band_codes = np.asarray(self.band_codes, dtype=float)
@@ -127,7 +128,10 @@ class Params:
                 raise ModelError(f"{name} = {value} must be finite and not negative")
         if not (math.isfinite(self.fm_scale) and self.fm_scale > 0):
             raise ModelError(f"fm_scale = {self.fm_scale} must be positive")
-        for name in ("vbp_tau_s", "bias_filter_tau_s"):
+        for name in ("fast_kick", "walk"):
+            if not math.isfinite(getattr(self, name)):
+                raise ModelError(f"{name} = {getattr(self, name)} must be finite")
+        for name in ("vbp_tau_s", "bias_filter_tau_s", "walk_tau_s"):
             value = getattr(self, name)
             if not (math.isfinite(value) and value > 0):
                 raise ModelError(f"{name} = {value} must be positive")
@@ -170,13 +174,13 @@ class Params:
     def vector(self):
         return np.array([self.detector_offset_s, self.detector_sigma_s, self.metastable_s, self.ref_jitter_s,
                          self.vbp_tau_s, self.bias_settling_s, self.bias_filter_tau_s, self.fast_kick,
-                         self.fast_rate_per_s, self.fast_ramp_s])
+                         self.walk, self.walk_tau_s])
 
 
-OFFSET, SIGMA, METASTABLE, REF_JITTER, VBP_TAU, BIAS_SETTLING, FILTER_TAU, FAST_KICK, FAST_RATE, FAST_RAMP = range(10)
+OFFSET, SIGMA, METASTABLE, REF_JITTER, VBP_TAU, BIAS_SETTLING, FILTER_TAU, FAST_KICK, WALK, WALK_TAU = range(10)
 
 # plant state
-CYCLE, TIME, PHASE, BAND_ERROR, BIAS_ERROR, FAST_SINCE, FAST_ACTIVE, LAST_BAND, LAST_FAST, FREQUENCY = range(10)
+CYCLE, TIME, PHASE, BAND_ERROR, BIAS_ERROR, WALK_OFFSET, WALK_ACTIVE, LAST_BAND, LAST_FAST, FREQUENCY = range(10)
 PLANT_STATE = 10
 
 
@@ -199,6 +203,7 @@ def synthetic_params(spread=1.0):
 
     # ring near -94 dBc/Hz at 1 MHz (white fm 2 f^2 L), chain 0.44 nA/rtHz with a 200 kHz flicker corner
     # behind a 20 kHz filter, and 5 pA/rtHz from the band legs and dac after it
+    # a kick of about +1 lsb and a walk of about -2 lsb at the 3.2 GHz slope (2.0e-4 of f a code)
     frequency = np.logspace(3, 9, 61)
     chain = 0.44e-9 * np.sqrt(1 + 200e3 / frequency) / np.sqrt(1 + (frequency / 20e3) ** 2)
     current = np.sqrt(chain ** 2 + 5e-12 ** 2)
@@ -208,20 +213,7 @@ def synthetic_params(spread=1.0):
                   vbp_tau_s=2.5e-9, white_fm_hz2_per_hz=white_fm,
                   bias_noise=BiasNoise(frequency, current, 0.885e12),
                   bias_settling_s=150e-9, bias_filter_tau_s=1 / (2 * math.pi * 20e3), fast_kick=2.2e-4,
-                  fast_rate_per_s=-20, fast_ramp_s=2e-6)
-
-
-def drift_terms(change_lsb, rate_lsb_per_cycle, window=2e-6):
-    """Kick (lsb), ramp rate (lsb/s) and ramp length (s) after fast falls, from the change over window and
-    the worst rate, whose sign is taken from the change."""
-    if not (math.isfinite(change_lsb) and math.isfinite(rate_lsb_per_cycle) and rate_lsb_per_cycle >= 0):
-        raise ModelError(f"drift of {change_lsb} lsb at {rate_lsb_per_cycle} lsb a cycle is not usable")
-    rate = math.copysign(rate_lsb_per_cycle / T_REF, change_lsb)
-    if rate == 0:
-        return change_lsb, 0.0, 0.0
-    if abs(rate) * window >= abs(change_lsb):
-        return 0.0, rate, abs(change_lsb / rate)
-    return change_lsb - rate * window, rate, window
+                  walk=-4.0e-4, walk_tau_s=150e-6)
 
 
 def frequency_noise(params, cycles, seed, f_out=3.2e9):
@@ -271,12 +263,14 @@ def advance_cycle(state, table, vector, ratio, band, code, fast, next_offset, fr
     if band != last:
         state[BAND_ERROR] = (1 + state[BAND_ERROR]) * table[last, code] / table[band, code] - 1
         state[LAST_BAND] = band
-    # charge injected when fast falls gives a kick, then the filter drifts for a while
+    # fast falling injects a step on nbias, which then relaxes toward the leakage offset through the filter.
+    # fast high bypasses the filter and clears both
     if state[LAST_FAST] > 0.5 and fast == 0:
-        state[FAST_SINCE] = 0.0
-        state[FAST_ACTIVE] = 1
+        state[WALK_OFFSET] = vector[FAST_KICK]
+        state[WALK_ACTIVE] = 1
     elif fast:
-        state[FAST_ACTIVE] = 0
+        state[WALK_OFFSET] = 0.0
+        state[WALK_ACTIVE] = 0
     state[LAST_FAST] = fast
 
     start = state[TIME]
@@ -288,10 +282,10 @@ def advance_cycle(state, table, vector, ratio, band, code, fast, next_offset, fr
         factor *= 1 + _average(state[BIAS_ERROR], interval, bias_tau)
     else:
         factor *= 1 + state[BIAS_ERROR]
-    if state[FAST_ACTIVE] > 0.5:
-        ramp = min(state[FAST_SINCE] + interval / 2, vector[FAST_RAMP])
-        factor *= 1 + vector[FAST_KICK] + vector[FAST_RATE] * ramp
-        state[FAST_SINCE] += interval
+    # mean over the cycle of walk + (offset - walk) exp(-t / tau)
+    walk = vector[WALK]
+    if state[WALK_ACTIVE] > 0.5:
+        factor *= 1 + walk + _average(state[WALK_OFFSET] - walk, interval, vector[WALK_TAU])
     frequency = max(table[band, code] * factor + frequency_noise, 0.0)
 
     phase = state[PHASE]
@@ -317,6 +311,8 @@ def advance_cycle(state, table, vector, ratio, band, code, fast, next_offset, fr
 
     state[BAND_ERROR] *= math.exp(-interval / vector[VBP_TAU])
     state[BIAS_ERROR] = state[BIAS_ERROR] * math.exp(-interval / bias_tau) if bias_tau > 0 else 0.0
+    if state[WALK_ACTIVE] > 0.5:
+        state[WALK_OFFSET] = walk + (state[WALK_OFFSET] - walk) * math.exp(-interval / vector[WALK_TAU])
     state[PHASE] = advanced
     state[TIME] = stop
     state[CYCLE] += 1
@@ -406,14 +402,14 @@ def _kernel(logic):
     if rising in _kernels:
         return _kernels[rising]
     dac_index, band_index, fast_index = logic.DAC_CODE, logic.BAND, logic.FAST
-    lock_index, weight_index, state_index = logic.LOCK, logic.WEIGHT_EXP, logic.STATE
+    lock_index, weight_index, state_index, acc_index = logic.LOCK, logic.WEIGHT_EXP, logic.STATE, logic.ACC
     boost_index = getattr(logic, "BOOST", logic.WEIGHT_EXP)
     mask = (1 << getattr(logic, "COUNT_BITS", 62)) - 1
     half_mask = (1 << getattr(logic, "HALF_COUNT_BITS", 62)) - 1
 
     @numba.njit
     def kernel(table, vector, ratio, plant, logic_state, regs, offsets, noise, hold_from, hold_to, seed,
-               error, output, code, band, state, lock, weight, early, boost):
+               error, output, code, band, state, lock, weight, early, boost, acc):
         np.random.seed(seed)
         edges = np.zeros(MAX_EDGES)
         half_edges = np.zeros(MAX_HALF_EDGES)
@@ -439,6 +435,7 @@ def _kernel(logic):
             lock[k] = logic_state[lock_index]
             weight[k] = logic_state[weight_index]
             boost[k] = logic_state[boost_index]
+            acc[k] = logic_state[acc_index]
             early[k] = decision
             error[k] = phase_error(plant[PHASE], plant[FREQUENCY], ratio, vector)
             output[k] = error[k] + offsets[k]
@@ -470,6 +467,8 @@ class Record:
     weight: np.ndarray
     early: np.ndarray
     boost: np.ndarray
+    # in fractions of 1/256 lsb
+    acc: np.ndarray
 
     @property
     def time(self):
@@ -510,10 +509,10 @@ def run(params, regs, cycles, seed, ratio=8, cold=True, start_phase_s=0.0, logic
         amplitude, frequency = fm
         noise[:cycles] += amplitude * np.cos(2 * np.pi * frequency * (edge_index[:-1] + 0.5) * T_REF)
 
-    record = Record(*(np.zeros(cycles) for _ in range(2)), *(np.zeros(cycles, dtype=np.int64) for _ in range(7)))
+    record = Record(*(np.zeros(cycles) for _ in range(2)), *(np.zeros(cycles, dtype=np.int64) for _ in range(8)))
     done = _kernel(logic)(table, vector, float(ratio), plant, logic_state, regs, offsets, noise, hold[0], hold[1],
                           int(rng.integers(1 << 31)), record.error, record.output, record.code, record.band,
-                          record.state, record.lock, record.weight, record.early, record.boost)
+                          record.state, record.lock, record.weight, record.early, record.boost, record.acc)
     if done != cycles:
         raise ModelError(f"more than {MAX_EDGES} divided or {MAX_HALF_EDGES} half-rate edges in reference cycle "
                          f"{done}")
@@ -783,10 +782,14 @@ def settled_record(params, ratio, seed, sigma_scale=1.0, settle=4000, length=1 <
     return Record(*(getattr(record, name)[settle:] for name in Record.__dataclass_fields__))
 
 
+def record_jitter(params, record, sigma_scale=1.0):
+    """Total rms jitter at the detector in a settled record: its own noise and the phase error there."""
+    return math.sqrt(np.var(record.error) + (params.detector_sigma_s * sigma_scale) ** 2)
+
+
 def detector_jitter(params, ratio, seed, sigma_scale=1.0, settle=4000, length=1 << 18, logic=None):
-    """Total rms jitter at the detector in the settled loop: its own noise and the phase error there."""
-    error = settled_record(params, ratio, seed, sigma_scale, settle, length, logic).error
-    return math.sqrt(np.var(error) + (params.detector_sigma_s * sigma_scale) ** 2)
+    """Total rms jitter at the detector in the settled loop."""
+    return record_jitter(params, settled_record(params, ratio, seed, sigma_scale, settle, length, logic), sigma_scale)
 
 
 def settled_transfer(params, ratio, seed, frequencies, sigma_scale=1.0, settle=4000, length=1 << 20, logic=None):

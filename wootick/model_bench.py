@@ -1,6 +1,7 @@
 import argparse
 import hashlib
 import importlib
+import itertools
 import math
 import re
 import sys
@@ -9,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from wootick import jitter, model
+from wootick import jitter, logic, model
 from wootick.ngspice import BenchError, cpu_seconds, environment
 
 TARGETS = {6: 2.4e9, 8: 3.2e9, 10: 4.0e9}
@@ -19,7 +20,8 @@ LOCK_SEEDS = (1, 2, 3, 4)
 LOCK_CYCLES = 4000
 LOCK_WINDOW = 400
 MODES = {8: "÷8 at 3.2 GHz", 6: "÷6 at 2.4 GHz", 10: "÷10 at 4.0 GHz"}
-RMS_TARGETS = (("half the rms", 0.5), ("twice the rms", 2.0))
+TWICE = 2.0
+RMS_TARGETS = (("half the rms", 0.5), ("twice the rms", TWICE))
 SCALE_TOLERANCE = 0.03
 SCALE_TRIES = 8
 SWEEP_HZ = np.array([1, 2, 3, 4, 5, 6, 7, 8, 10, 12, 14, 17, 20, 25, 30, 40, 60]) * 1e6
@@ -108,6 +110,48 @@ def msb_step_errors(tuning, env, folder, band, vring):
     return errors[order]
 
 
+def bias_walk(chain, env, folder, band, code, vring):
+    """Total walk (lsb, signed) of the dac current once fast is low, and the filter's time constant (s)."""
+    if not hasattr(chain, "walk_after_fast"):
+        raise BenchError("wootick.chain has no walk_after_fast, so the bias walk cannot be measured")
+    total, tau = unpacked("bias walk", measured("bias walk", chain.walk_after_fast, env, folder, band, code, vring), 2)
+    try:
+        total, tau = float(total), float(tau)
+    except (TypeError, ValueError):
+        raise BenchError(f"bias walk came back as {total!r:.40} lsb with {tau!r:.40} s") from None
+    if not math.isfinite(total):
+        raise BenchError(f"bias walk came back as {total} lsb")
+    return total, positive("bias filter time constant", tau)
+
+
+def walk_figures(chain, env, folder, band, code, vring, change):
+    """Prints the bias walk and returns it (lsb), the filter's time constant (s) and the step after fast falls
+    (lsb) that leaves the chain's change over its drift window."""
+    walk_lsb, tau = bias_walk(chain, env, folder, band, code, vring)
+    print(f"bias walk with fast low, the dac current with the filter settled less that with fast high: "
+          f"{walk_lsb:+.3f} lsb, approached with a time constant of {tau * 1e6:.1f} us")
+    print(f"bias_walk_lsb = {abs(walk_lsb):.4f}")
+    print(f"bias_walk_tau_us = {tau * 1e6:.2f}")
+    kick_lsb = kick_after_fast(change, walk_lsb, tau, chain.DRIFT_WINDOW)
+    print(f"after fast falls the model takes a step of {kick_lsb:+.4f} lsb that relaxes toward the walk with "
+          f"{tau * 1e6:.1f} us, which leaves the chain's {change:+.4f} lsb after {chain.DRIFT_WINDOW * 1e6:g} us")
+    return walk_lsb, tau, kick_lsb
+
+
+def kick_after_fast(change_lsb, walk_lsb, tau_s, window):
+    """Step (lsb) that fast's falling edge leaves on nbias, from the change of the dac current over window.
+
+    The model takes the current after the fall as walk + (step - walk) exp(-t / tau), the injected step
+    relaxing through the filter toward the leakage offset, so the change over the window is the step's
+    remainder plus the walk's own share, walk (1 - exp(-window / tau))."""
+    values = (change_lsb, walk_lsb, tau_s, window)
+    if not (all(math.isfinite(value) for value in values) and tau_s > 0 and window >= 0):
+        raise BenchError(f"a change of {change_lsb} lsb over {window} s with a walk of {walk_lsb} lsb and a time "
+                         f"constant of {tau_s} s is not usable")
+    remainder = math.exp(-window / tau_s)
+    return (change_lsb - walk_lsb * (1 - remainder)) / remainder
+
+
 def block_params(env, folder):
     tuning, detector, chain = block_module("tuning"), block_module("detector"), block_module("chain")
 
@@ -179,9 +223,7 @@ def block_params(env, folder):
                                                 env, folder, band_from, band_to, code, vring))
               for band_from, band_to in ((band - 1, band), (band + 1, band)) if 0 <= band_from < model.BANDS)
     print(f"vbp_settling_ns = {vbp * 1e9:.3f}")
-    kick_lsb, ramp_lsb, ramp_s = model.drift_terms(float(change), float(rate))
-    print(f"after fast falls the model takes a kick of {kick_lsb:+.4f} lsb and a ramp of {ramp_lsb * 1e-6:+.4f} lsb/us "
-          f"for {ramp_s * 1e6:.2f} us")
+    walk_lsb, tau, kick_lsb = walk_figures(chain, env, folder, band, code, vring, float(change))
     f_target = TARGETS[8]
 
     # oscillator noise by source
@@ -196,7 +238,7 @@ def block_params(env, folder):
                           vbp_tau_s=vbp / -math.log(chain.BAND_TOLERANCE), white_fm_hz2_per_hz=0.0,
                           bias_noise=model.BiasNoise(frequency, density, gain),
                           bias_settling_s=settling, fast_kick=kick_lsb * slope / f_target,
-                          fast_rate_per_s=ramp_lsb * slope / f_target, fast_ramp_s=ramp_s)
+                          walk=walk_lsb * slope / f_target, walk_tau_s=tau, bias_filter_tau_s=tau)
     add_oscillator_noise(params, sources)
     return params, sources
 
@@ -387,7 +429,16 @@ def lock_figures(params):
 
 def noise_scales(params):
     """Density factors of the oscillator's noise that halve and double the rms at the detector, with the
-    estimate's own, as (label, factor, rms) in rising factor."""
+    estimate's own, as (label, factor, rms) in rising factor, and the search's settled record at the factor
+    found for twice the rms (None where that factor was not a try of its own)."""
+    records = {}
+
+    def measure(factor):
+        scaled = model.noise_scaled(params, factor)
+        record = model.settled_record(scaled, 8, TRANSFER_SEED)
+        records[factor] = record
+        return model.record_jitter(scaled, record)
+
     nominal = model.detector_jitter(params, 8, TRANSFER_SEED)
     print(f"noise scales: every frequency-noise and edge-time-noise source of the oscillator (the ring's, the "
           f"chain's and the buffer's) is scaled together in density until the rms at the detector of the settled "
@@ -395,9 +446,14 @@ def noise_scales(params):
           f"reference, the detector's own noise and the dither stay as estimated")
     print(f"  at the estimate the rms at the detector is {nominal * 1e12:.3f} ps")
     scales = [("the estimate", 1.0, nominal)]
+    kept = None
     for label, share in RMS_TARGETS:
+        records.clear()
         found = model.scale_for_rms(params, 8, TRANSFER_SEED, share * nominal, SCALE_TOLERANCE, SCALE_TRIES,
-                                    known=((1.0, nominal),))
+                                    known=((1.0, nominal),), measure=measure)
+        if share == TWICE:
+            kept = records.get(found.factor)
+        records.clear()
         for count, (factor, rms) in enumerate(found.tries, 1):
             print(f"  {label}, {found.target_s * 1e12:.3f} ps, try {count}: noise at {factor:.4g} of its density, "
                   f"rms at the detector {rms * 1e12:.3f} ps")
@@ -413,13 +469,13 @@ def noise_scales(params):
                   f"{SCALE_TRIES}, so bandwidth and peaking are judged at the closest, noise at {found.factor:.4g} "
                   f"of its density and {found.rms_s * 1e12:.3f} ps")
         scales.append((label, found.factor, found.rms_s))
-    return sorted(scales, key=lambda scale: scale[1])
+    return sorted(scales, key=lambda scale: scale[1]), kept
 
 
-def transfer_figures(params):
+def transfer_figures(params, scales):
     f_out = TARGETS[8]
     estimate = None
-    for label, factor, rms in noise_scales(params):
+    for label, factor, rms in scales:
         nominal = label == "the estimate"
         scaled = params if nominal else model.noise_scaled(params, factor)
         frequency, transfer, weights, boost = model.settled_transfer(scaled, 8, TRANSFER_SEED, SWEEP_HZ)
@@ -457,6 +513,174 @@ def transfer_figures(params):
         print(f"bias_jitter_ps = {bias * 1e12:.4f}")
         estimate = sweep, rejection, gain, kr
     return estimate
+
+
+# loss of lock at twice the rms: every whole 64-cycle window in track, read against each rule's limit
+WINDOW_CYCLES = 64
+WINDOW_S = WINDOW_CYCLES * model.T_REF
+YEAR_S = 365.25 * 86400
+ALARM_SEEDS = tuple(range(21, 37))
+ALARM_LENGTH = 1 << 20
+COUNT_LIMIT_S = model.T_REF / 2
+# the integer parts of acc lie more than 16 lsb apart only when acc itself swings by more than 15
+SWING_LIMIT_LSB = 15.0
+TAIL_TOP = 0.1
+TAIL_FEWEST = 30
+TAIL_POINTS = 4
+TAIL_DISTINCT = 8
+
+
+@dataclass
+class Tail:
+    windows: int
+    slope: float
+    intercept: float
+    low: float
+    high: float
+    bottom: float
+    misfit: float
+    last_slope: float
+    log10_survival: float
+
+
+def tail_fit(values, limit, top=TAIL_TOP, fewest=TAIL_FEWEST, points=TAIL_POINTS, distinct=TAIL_DISTINCT):
+    """Straight line of log10 survival against a per-window statistic over its upper tail, from survival top
+    down to the fewest windows, extrapolated to limit.
+
+    The points are the empirical survival, the share of windows at or above a value, at values spaced evenly
+    in log survival, so that every decade weighs alike. A line through the last decade alone is fitted as
+    well, and whichever of the two gives the larger survival at the limit is taken, so a tail that flattens
+    at its end is not cut short."""
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as problem:
+        raise BenchError(f"window statistics are not numeric: {problem}") from None
+    if values.ndim != 1 or values.size == 0:
+        raise BenchError("no window statistics to fit")
+    if not (np.all(np.isfinite(values)) and np.all(values >= 0)):
+        raise BenchError("a window statistic is negative or not finite")
+    if not (math.isfinite(limit) and limit > 0):
+        raise BenchError(f"limit {limit} is not positive")
+    count = values.size
+    bottom = fewest / count
+    if bottom > top / 10:
+        raise BenchError(f"{count} windows hold less than a decade of tail above {fewest} windows")
+
+    levels = np.geomspace(top, bottom, int(points * math.log10(top / bottom)) + 1)
+    ordered = np.sort(values)
+    at = np.unique(ordered[count - np.round(levels * count).astype(int)])
+    survival = np.log10((count - np.searchsorted(ordered, at, side="left")) / count)
+    if at.size < distinct:
+        raise BenchError(f"the tail holds {at.size} distinct values, fewer than {distinct}")
+    slope, intercept = np.polyfit(at, survival, 1)
+    if not slope < 0:
+        raise BenchError("the survival does not fall over the tail")
+    misfit = float(np.max(np.abs(intercept + slope * at - survival)))
+
+    last = survival <= math.log10(bottom) + 1
+    last_slope, last_intercept = np.polyfit(at[last], survival[last], 1) if np.sum(last) >= 3 else (slope, intercept)
+    log10_survival = intercept + slope * limit
+    if last_slope < 0:
+        log10_survival = max(log10_survival, last_intercept + last_slope * limit)
+    else:
+        log10_survival = 0.0
+    return Tail(count, float(slope), float(intercept), float(at[0]), float(at[-1]), float(bottom), misfit,
+                float(last_slope), float(min(log10_survival, 0.0)))
+
+
+def log10_years(log10_survival, window=WINDOW_S):
+    """Mean interval between windows above the limit, in log10 years, from the log10 survival of a window."""
+    return math.log10(window / YEAR_S) - log10_survival
+
+
+def window_statistics(record, track):
+    """Largest |phase error| (s) and swing of acc (lsb) over every whole 64-cycle window in track."""
+    whole = record.error.size // WINDOW_CYCLES * WINDOW_CYCLES
+    inside = (record.state[:whole] == track).reshape(-1, WINDOW_CYCLES).all(axis=1)
+    error = np.abs(record.error[:whole]).reshape(-1, WINDOW_CYCLES).max(axis=1)
+    acc = record.acc[:whole].reshape(-1, WINDOW_CYCLES) / 256
+    return error[inside], (acc.max(axis=1) - acc.min(axis=1))[inside]
+
+
+def losses(record, track):
+    """Each exit from track, as the largest |phase error| (s) over the two windows before it and the swing
+    of acc (lsb) over the window before it."""
+    inside = record.state == track
+    found = []
+    for edge in np.flatnonzero(inside[:-1] & ~inside[1:]) + 1:
+        acc = record.acc[max(0, edge - WINDOW_CYCLES):edge + 1] / 256
+        found.append((float(np.max(np.abs(record.error[max(0, edge - 2 * WINDOW_CYCLES):edge + 1]))),
+                      float(acc.max() - acc.min())))
+    return found
+
+
+def alarm_records(params, seeds=ALARM_SEEDS, length=ALARM_LENGTH):
+    """Settled records of the ÷8 loop from cold starts, without modulation, one seed at a time."""
+    regs = logic.registers(div_sel=model.DIVIDE_SELECT[8])
+    for seed in seeds:
+        settle = model.settled_from(params, 8, seed)
+        record = model.run(params, regs, settle + length, seed, ratio=8, cold=True)
+        yield model.Record(*(getattr(record, name)[settle:] for name in model.Record.__dataclass_fields__))
+
+
+def false_alarm_figures(params, scales, kept=None, seeds=ALARM_SEEDS, length=ALARM_LENGTH):
+    label = next(label for label, share in RMS_TARGETS if share == TWICE)
+    _, factor, rms = next(scale for scale in scales if scale[0] == label)
+    scaled = model.noise_scaled(params, factor)
+    count_windows, swing_windows, found, lengths = [], [], [], []
+    track_cycles = 0
+    sources = [kept] if kept is not None else []
+    for record in itertools.chain(sources, alarm_records(scaled, seeds, length)):
+        error, swing = window_statistics(record, logic.TRACK)
+        count_windows.append(error)
+        swing_windows.append(swing)
+        found += losses(record, logic.TRACK)
+        track_cycles += int(np.sum(record.state == logic.TRACK))
+        lengths.append(record.error.size)
+    count_windows, swing_windows = np.concatenate(count_windows), np.concatenate(swing_windows)
+    track_s = track_cycles * model.T_REF
+    # a record with no window in track bounds the interval by a single window
+    bound_s = max(track_s, WINDOW_S)
+    reused = f"the noise scale search's own record of {lengths[0]} cycles and " if kept is not None else ""
+    print(f"false alarms of loss of lock at {label}, noise at {factor:.4g} of its density and {rms * 1e12:.3f} ps "
+          f"at the detector: {len(lengths)} settled records of the ÷8 loop without modulation, {reused}"
+          f"{len(lengths) - len(sources)} from cold starts (seeds {seeds[0]} to {seeds[-1]}), {sum(lengths)} cycles "
+          f"in all, {track_s * 1e3:.2f} ms and {count_windows.size} whole windows of {WINDOW_CYCLES} cycles in track")
+
+    count_found = sum(1 for error, _ in found if error >= COUNT_LIMIT_S / 2)
+    swing_found = sum(1 for _, swing in found if swing > SWING_LIMIT_LSB)
+    other_found = sum(1 for error, swing in found if error < COUNT_LIMIT_S / 2 and swing <= SWING_LIMIT_LSB)
+    rules = [("count rule", "largest |phase error| in a window", count_windows * 1e12, COUNT_LIMIT_S * 1e12, "ps",
+              count_found),
+             ("acc-swing rule", "swing of acc in a window", swing_windows, SWING_LIMIT_LSB, "lsb", swing_found)]
+    for rule, statistic, values, limit, unit, lost in rules:
+        events = lost + int(np.sum(values >= limit))
+        if events:
+            print(f"  {rule}: false alarms inside the record, {lost} losses of lock and {events - lost} windows at "
+                  f"or above {limit:g} {unit}, so the interval is the record's {track_s * 1e3:.2f} ms in track "
+                  f"over their number")
+            print(f"false_alarm_log10_years = {math.log10(track_s / events / YEAR_S):.3f}")
+            continue
+        try:
+            tail = tail_fit(values, limit)
+        except BenchError as problem:
+            print(f"  {rule}: the tail of the {statistic} cannot be fitted ({problem}), so the record bounds the "
+                  f"interval only by its own {bound_s * 1e3:.4g} ms in track")
+            print(f"false_alarm_log10_years = {math.log10(bound_s / YEAR_S):.3f}")
+            continue
+        print(f"  {rule}: {statistic} over {values.size} windows, {track_s * 1e3:.2f} ms in track, {np.max(values):.4g} "
+              f"{unit} at most. Exponential tail log10 survival = "
+              f"{tail.intercept:.3f} {tail.slope:+.4f} x, x in {unit} ({tail.last_slope:+.4f} a {unit} over the last "
+              f"decade alone), fitted from survival {TAIL_TOP:g} down to {tail.bottom:.2g} over {tail.low:.4g} to "
+              f"{tail.high:.4g} {unit} within {tail.misfit:.2f} decades of the points, gives "
+              f"10^{tail.log10_survival:.1f} at {limit:g} {unit}. The mean interval between false alarms below is an "
+              f"estimate from a tail fit of the model")
+        print(f"false_alarm_log10_years = {log10_years(tail.log10_survival):.3f}")
+    if other_found:
+        print(f"  {other_found} losses of lock inside the record came with neither a phase error of "
+              f"{COUNT_LIMIT_S / 2 * 1e12:g} ps nor a swing of acc over {SWING_LIMIT_LSB:g} lsb, so another rule "
+              f"of the logic fired, and its interval is the record's time in track over their number")
+        print(f"false_alarm_log10_years = {math.log10(track_s / other_found / YEAR_S):.3f}")
 
 
 @dataclass
@@ -507,12 +731,23 @@ def main():
 
     # a loop that never settles leaves the settled-loop rows without a figure, so they fail while the lock
     # rows above keep theirs
+    scales = None
     try:
-        sweep, rejection, gain, kr = transfer_figures(params)
+        scales, kept = noise_scales(params)
+        sweep, rejection, gain, kr = transfer_figures(params, scales)
         jitter_figures(params, sources, sweep, rejection, folder, corner, gain, kr)
     except model.ModelError as problem:
         print(f"the settled loop could not be measured ({problem}), so bandwidth, peaking, bias_jitter and "
               f"jitter are not printed and their rows fail")
+    if scales is None:
+        print("without the noise scales there is no record at twice the rms, so false_alarm is not printed and "
+              "its row fails")
+    else:
+        try:
+            false_alarm_figures(params, scales, kept)
+        except model.ModelError as problem:
+            print(f"the records at twice the rms could not be made ({problem}), so false_alarm is not printed "
+                  f"and its row fails")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 

@@ -1160,8 +1160,8 @@ async def preset_start_enable(dut, loop):
     loop.notes.append({"after_enable": spent, "lock_cycle": lock_cycle})
 
 
-# rfilter 3.3 meg and cfilter 40 p of spice/bias.sp, both 15 % up at ss: 175 us
-FILTER_TAU_SS = 3.3e6 * 1.15 * 40e-12 * 1.15
+# rfilter 130 k and cfilter 160 p of spice/bias.sp, both 15 % up at ss: 27.5 us
+FILTER_TAU_SS = 130e3 * 1.15 * 160e-12 * 1.15
 # the bound on the filter's leakage offset, 0.1 % of the band current
 WALK_LSB = 4
 HOLD_AFTER_FLAG = 50

@@ -56,7 +56,7 @@ After reset the sequencer waits for the bias, picks the band by counting half-ra
 
 | State | Code | fast | Action | Leaves for |
 |---|---|---|---|---|
-| off | 0 | 1 | control.enable and en low, acc and band frozen, fast high so that the filtered nbias discharges through the bypass and not through the 3.3 MΩ resistor | bias when enable rises |
+| off | 0 | 1 | control.enable and en low, acc and band frozen, fast high so that the filtered nbias discharges through the bypass and not through the filter resistor | bias when enable rises |
 | bias | 1 | 1 | 64 cycles (160 ns) for the bias to settle, which takes 140 ns at worst (ss, and ss at 0 °C with R +15 %), with the preset band and code shown when the skip bit is set | search, or acquire at the presets with the skip bit |
 | search | 2 | 1 | Band search, or 11 edges of settling after a retry moves the band | step |
 | step | 3 | 1 for 11 edges, then 0 | Range check at band 0 or 7, counts at codes 256 and 768, division | acquire, search on a retry, or fail |
@@ -157,7 +157,7 @@ A loss of lock clears lock, raises the loss-of-lock count (saturating at 255) an
 
 Hold is requested by the hold pin (through two flops) or by control.hold, and is taken in acquire or track. A request during calibration takes effect when acquisition begins. The detector is ignored, acc, the weight, the KR boost and the band stay frozen, and the sigma-delta keeps running on the frozen acc, so the DAC shows acc without its proportional part. Lock keeps its value. Counts are judged over 1024-cycle windows, and a count outside 1022 to 1026 only sets the hold count miss bit. The miss bit is cleared on entry to hold and on every start of calibration. On release the state goes to acquire at the acquisition weight, keeping acc and band, and lock is judged again. The watchdog starts again with its timer, its rail count and its allowance of one more calibration, because the phase after a long hold is unrelated to the one before.
 
-A hold that follows lock closely also sees the walk that the leakage of the bias filter leaves once fast falls, which must stay within 4 LSB. In the logic bench case hold_after_lock_walk (cold start at ÷8 on the synthetic tables, a hold of 80 000 cycles from 50 cycles after the flag, the model's walk set to -4 LSB with the filter's time constant at ss, 175 µs) the ring moved by 3.3 LSB during the hold, no count missed, and lock rose again 180 cycles after the release without a band search.
+A hold that follows lock closely also sees the walk that the leakage of the bias filter leaves once fast falls, which must stay within 4 LSB. In the logic bench case hold_after_lock_walk (cold start at ÷8 on the synthetic tables, a hold of 80 000 cycles from 50 cycles after the flag, the model's walk set to -4 LSB with the filter's time constant at ss, 27.5 µs) the ring moved by 4.6 LSB during the hold, kick and walk together, no count missed, and lock rose again 224 cycles after the release without a band search (logic bench on the tree of commit b9fd3f1 with the 130 kΩ filter).
 
 ### Restart and preset start
 

@@ -38,7 +38,7 @@ The APB master in the testbench reads status every third cycle and takes a write
 | enable_restart | cold start at ÷8 to lock, then control.enable written low for 100 cycles and high again | lock falls within 6 cycles, state off while enable is low; after enable the checks of a cold start, counted from the write that raised enable |
 | disable_in_lock | cold start at ÷6 to lock, then control.enable written low for 400 cycles and high again | en low exactly while control.enable reads low, state off and fast high meanwhile, lock falls on the write; after enable the order bias, search, step, acquire, track with at least 64 cycles in bias and fast high in bias, search and the settling of the step, lock within 800 cycles of the write that raised enable |
 | preset_start_enable | preset start in lock at ÷8 with the skip bit, then control.enable written low for 300 cycles and high again | as disable_in_lock while disabled; after enable the order bias, acquire, track and no band search, at least 64 cycles in bias with fast high and the preset band shown, fast low from the acquisition on, lock within 800 cycles of the write and held to the end, phase settled within 800 cycles |
-| hold_after_lock_walk | cold start at ÷8 with the model's walk at -4 LSB of the 3.2 GHz slope and its time constant at R·C of the bias filter at ss (175 µs), hold pin high for 80 000 cycles from 50 cycles after the lock flag | hold starts within 800 cycles of the flag, state hold throughout, the ring's mean frequency over the hold moves as the kick and walk relax from where fast fell (within 25 %), hold count miss bit clear in every status read, no bias, search or step from hold entry on, lock within 800 cycles of release and phase settled |
+| hold_after_lock_walk | cold start at ÷8 with the model's walk at -4 LSB of the 3.2 GHz slope and its time constant at R·C of the bias filter at ss (27.5 µs), hold pin high for 80 000 cycles from 50 cycles after the lock flag | hold starts within 800 cycles of the flag, state hold throughout, the ring's mean frequency over the hold moves as the kick and walk relax from where fast fell (within 25 %), hold count miss bit clear in every status read, no bias, search or step from hold entry on, lock within 800 cycles of release and phase settled |
 | kr_boost | preset start at w = 1 with a 1 ns phase error | the boost follows from the RTL weights alone (on at the third doubling in a row, off at the 256th cycle at w = 1 after it, as after every preset start), and lock waits for it |
 
 Every case also checks that the copy matches the RTL on every cycle, that no output is unknown, that the band legs and DAC controls decode to the band and code, that s1 s0 follow the divider select register, that every divided and half-rate edge reached its pin without overlapping the last pulse, that no APB transfer ends in pslverr, that lock rises only when the last 64 cycles held exactly 64 divided edges, and that lock falls within 68 cycles of a wrong count outside hold. A failed check counts once in `failures`, and a case that stops on an exception counts as one failed check. The preset start is the one the transistor loop uses (`preset_skip`), so that the cases after lock do not depend on cold start.
