@@ -238,9 +238,29 @@ The built design missed one binding row, the logic bench's 800-cycle lock-flag b
      - The range needs a ratio of 1.77 between band 7's top at the slowest crossing and band 0's bottom at the fastest, with 3 % margins, against 1.76 built. Once the bands are widened, the divider and the half-rate counter must follow the higher top band.
      - serious
      - Band steps of 14.5 to 16.5 %, a divider that divides up to 1.1 times band 7's top at the fast, hot crossing, and the half-rate counter timed at half that frequency at each Liberty corner.
-     - Rows range_high_cold and range_low_hot with their margins at tt, ss and ff. Own row divider_top (divider bench, no wrong period at ÷6, ÷8 and ÷10 driven at 1.1 times band 7's top, measured in the same run at 105 °C, 0.665 V and R -15 % at every corner). The flow times the half-rate domain at 381 ps against the slow Liberty and 333 ps against the fast (setup_slack). The steps came out 13.7 to 15.9 % at tt, 14.4 to 16.5 % at ff and 9.7 to 14.6 % at ss, where the ring's frequency goes as about the 0.63 power of its current in the top bands, so the ss steps are narrower than the plan's window and the 3 % margins and overlaps hold (doc/failures.rst, "Uniform band steps closed the top overlap").
+     - Rows range_high_cold and range_low_hot with their margins at tt, ss and ff. Own row divider_top (divider bench, no wrong period at ÷6, ÷8 and ÷10 driven at 1.1 times band 7's top, measured in the same run at 105 °C, 0.665 V and R -15 % at every corner). The flow times the half-rate domain at 302 ps and the divided clock at 906 ps at both Liberty corners (setup_slack, finding 37). The steps came out 13.7 to 15.9 % at tt, 14.4 to 16.5 % at ff and 9.7 to 14.6 % at ss, where the ring's frequency goes as about the 0.63 power of its current in the top bands, so the ss steps are narrower than the plan's window and the 3 % margins and overlaps hold (doc/failures.rst, "Uniform band steps closed the top overlap").
    * - 34
      - Bandwidth and peaking were shown at half and twice the detector's own noise, but the rms at the detector stayed at 1.50 to 1.61 ps in all three runs, because the oscillator, the chain and the dither set it. Half the real noise could carry the bandwidth toward 20 MHz.
      - serious
      - The oscillator's and the chain's noise are scaled together until the rms at the detector halves and doubles, and bandwidth and peaking are judged at each scale.
      - The bandwidth and peaking rows, printed at the three noise scales at every corner by the model bench.
+   * - 35
+     - Once fast falls, the gate leakage of the band legs on the filtered nbias crossed the 3.3 MΩ filter resistor and walked the DAC current down by 24, 46 and 15 LSB at tt, ss and ff at 3.2 GHz (54 LSB at ss with R and C -15 %) over 95 to 175 µs. The leakage is 0.1 to 0.55 nA at 105 °C, highest in the low bands, where more legs are off (the plan's 220 nA is off by a factor of 1000, and the offset it gives is right). A hold right after lock then misses its count, and bias_drift judged only the rate over 2 µs.
+     - serious
+     - The filter is 130 kΩ and 160 pF (7.7 kHz), with the bias output leg and the bypass four times wider so that the capacitor still settles in the bias wait. The walk is 1.3, 2.1 and 1.0 LSB at tt, ss and ff and at most 2.4 LSB at the crossings, within 0.1 % of the band current in every band, with time constants of 15 to 28 µs. The chain's noise into vring at 1 MHz rose by 1.4 to 3.4 %, and the bias draws 0.85 mA more at tt.
+     - Own row bias_walk (at most 4 LSB, model bench, every corner: the DAC current with the filter settled and fast low against fast high), its time constant printed beside it, and bias_settling and bias_drift. The model carries the whole exponential walk with the measured total and time constant in every run. Logic bench case hold_after_lock_walk (a 200 µs hold from 50 cycles after the flag while the plant walks by 4 LSB with the time constant at ss). The crossings were measured with wootick/chain.py while designing (doc/failures.rst, "Gate leakage walked the DAC current after fast fell").
+   * - 36
+     - The sign-history loss of lock fires about once in 3·10^11 decisions at twice the estimated rms at the detector, about every 12 minutes, and each firing reruns the band search under a running PHY. The acc-swing rule already catches the gain write that it was kept for.
+     - serious
+     - The sign-history rule is removed. Track drops lock on a wrong 64-cycle count or on a swing of acc over 16 LSB in a lock window.
+     - Own row false_alarm (at least ten years, printed as log10 years for each rule, model bench, every corner), from a tail fit of per-window statistics in 17 settled records at twice the rms: the largest phase error against the 1.25 ns a count needs, and acc's swing against 15 LSB. Logic bench cases gains_high_in_lock (lock falls 7 cycles after the write), loss_of_lock, divider_write and long_lock_skew.
+   * - 37
+     - The half-rate and divided clocks were timed at band 7's top at the nominal corners, but band 7 reaches 6.02 GHz at ff, 105 °C, 0.665 V and R -15 %.
+     - moderate
+     - half at 302 ps and div at 906 ps (1.1 times 6.02 GHz, halved and divided by 6) at both Liberty corners, the slow one being the bound that counts.
+     - setup_slack and hold_slack (flow bench, routed layout, slow and fast Liberty with a 5 % derate).
+   * - 38
+     - The logic never drove the bias's en, so a disabled PLL kept its ring running, and a preset start through enable went straight to acquire with fast low, where the bias recovered through the slow filter and the first window could be a false lock. A release from hold did not renew the watchdog's allowance.
+     - serious
+     - control.enable drives en through the cosim vector into the loop deck, fast is high in off, every start through enable waits the 64-cycle bias time with fast high, the preset start included, and a release from hold renews the allowance.
+     - Logic bench cases disable_in_lock and preset_start_enable (flag within 800 cycles of the rising enable, bias wait with fast high first), enable_restart, and tests/test_logic_copy.py for the copy. Own row standby_power (analog blocks with en low at tt, at most 0.2 mW, under 5 % of the power row's figure; standby bench). The loop bench drives the pll's en from the logic.

@@ -220,3 +220,13 @@ The loop bench read a locked loop as unlocked at ff
 ---------------------------------------------------
 
 In the clean-clone CI run of commit 7cb5959 the loop bench at ff printed locked = 0 with the phase error within 2.7 ps over the last 16 cycles and every count exact. It counted output edges in each divided period from the divided edges after the first reference edge, but picked the window's periods by their index among all divided edges. At ff two divided edges came before the first reference edge, so the window lost two periods and held 13 of the 14 that the bench asked for. The window's periods are now counted from the divided edges within half a reference period of its first and last reference edges, and all 15 must hold exactly the ratio (tests/test_loop.py). Read again with this count, the same run's waveforms hold 15 periods of 8 output edges at tt, ss and ff, and a loop bench run at ff on commit cd1f8cf read locked = 1.
+
+Gate leakage walked the DAC current after fast fell
+---------------------------------------------------
+
+Once fast fell, the gate leakage of the band legs on the filtered nbias crossed the 3.3 MΩ filter resistor. It is 0.1 to 0.55 nA at 105 °C, and highest in the low bands, where more legs are off. The DAC current then walked down by 24, 46 and 15 LSB at tt, ss and ff at the 3.2 GHz point, and by 54 LSB at ss with R and C 15 % low, with time constants of 95 to 175 µs, so a hold that began right after lock missed its count. The filter is now 130 kΩ and 160 pF (7.7 kHz). The bias output leg and the bypass are four times wider, so the capacitor still settles within the bias wait. The walk is now 1.3, 2.1 and 1.0 LSB at tt, ss and ff, and at most 2.4 LSB at the crossings, with time constants of 15 to 28 µs, within 0.1 % of the band current in every band. The chain's noise into vring at 1 MHz rose by 1.4 to 3.4 %, bias_settling moved by under 1 ns (140.5 ns at ss), and the bias draws 0.85 mA more at tt. These are schematic figures from wootick/chain.py at each corner and crossing, run from a scratch driver while designing. A cascode bias for the legs' upper devices was not taken, because the upper and lower devices share their gate, so an unfiltered gate on the upper devices passes a large part of the bias noise, and a gate on a filtered node of its own leaks through its own resistor.
+
+Disabled logic showed its enable low in the loop deck
+-----------------------------------------------------
+
+In the d_cosim run the logic's flops are cleared only on a falling rst_n, and the loop deck held reset low from the operating point, so no falling edge came and control.enable, and with it en, read 0 until the first reference edge. The deck now starts reset high and lowers it at 10 ps, so en is high before the gates that show the presets open at about 60 ps.

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from wootick import chain
-from wootick.chain import (SETTLE_RECORD, SETTLE_RECORDS, WALK_RECORD, WALK_STEPS, Untimed, block_densities, growing_settling,
+from wootick.chain import (SETTLE_RECORD, WALK_RECORD, WALK_STEPS, Untimed, block_densities, growing_settling,
                            noise_spectrum, operating_points, printed, relaxation_time, settling_time, shares,
                            timed_relaxation, walk_after_fast, worst_slope)
 from wootick.loop import BenchError
@@ -152,7 +152,7 @@ def test_growing_settling_keeps_the_first_record_when_it_settles():
     assert records.stops == [SETTLE_RECORD]
 
 
-@pytest.mark.parametrize("tau, count", [(300e-9, 2), (1e-6, 3), (5e-6, 4)])
+@pytest.mark.parametrize("tau, count", [(300e-9, 2), (1e-6, 3)])
 def test_growing_settling_lengthens_a_slow_record(tau, count):
     records = Records(tau)
     settled = growing_settling(records, 1.0, 1e-3, 2e-9)
@@ -161,10 +161,10 @@ def test_growing_settling_lengthens_a_slow_record(tau, count):
 
 
 def test_growing_settling_gives_up_after_its_last_record():
-    records = Records(20e-6)
+    records = Records(5e-6)
     with pytest.raises(BenchError, match="longest record"):
         growing_settling(records, 1.0, 1e-3, 2e-9)
-    assert len(records.stops) == SETTLE_RECORDS
+    assert len(records.stops) == 3
 
 
 def test_growing_settling_passes_a_bad_record_on():

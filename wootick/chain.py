@@ -17,10 +17,10 @@ NOISE_POINTS = 61
 CONTRIBUTORS = 8
 EDGE = 15e-12
 SETTLE_TOLERANCE = 1e-3
-# a slow bias gets a longer record, up to 1.2, 4.8, 19.2 and 76.8 us
+# a slow bias gets a longer record, up to 1.2, 4.8 and 19.2 us
 SETTLE_RECORD = 1.2e-6
 SETTLE_GROWTH = 4
-SETTLE_RECORDS = 4
+SETTLE_RECORDS = 3
 BAND_TOLERANCE = 1e-2
 DRIFT_WINDOW = 2e-6
 DRIFT_SLOPE_WINDOW = 200e-9

@@ -110,11 +110,19 @@ The lock time of a seed is the later of two times from the same cold start: the 
 
 ### Open problems
 
-The tuning chain's noise is the open problem of this design. The bias runs at twenty times its first current behind a 1.2 kHz filter, and the band mirror's diode and legs are twice their first size and drive vbp without a resistor. That brought the chain's current noise into vring at 1 MHz from 1.39 nA/√Hz in the first loop to 51 to 56 pA/√Hz, which the model turns into 0.87 to 1.04 ps of integrated jitter against the 0.4 ps budget of the chain. The band mirror now holds 80 to 85 % of it, and a filter on vbp is ruled out by the DAC's gate leakage (doc/failures.rst).
+The tuning chain's noise is the open problem of this design. The bias runs at twenty times its first current behind a 7.7 kHz filter of 130 kΩ and 160 pF, and the band mirror's diode and legs are twice their first size and drive vbp without a resistor. That brought the chain's current noise into vring at 1 MHz from 1.39 nA/√Hz in the first loop to 51 to 56 pA/√Hz, which the model turns into 0.87 to 1.04 ps of integrated jitter against the 0.4 ps budget of the chain. The band mirror now holds 80 to 85 % of it, and a filter on vbp is ruled out by the DAC's gate leakage (doc/failures.rst).
 
 The band mirror's legs were re-sized so that both crossings of the range hold with the plan's 3 % margins. Band 7's top at 0 °C with every resistor 15 % high is 4.33, 4.30 and 4.26 GHz at tt, ss and ff (range_high_cold, at least 4.0, was 3.52 to 3.62 GHz on the first band table), and band 0's bottom at 105 °C with resistors 15 % low is 2.24, 2.15 and 2.25 GHz (range_low_hot, at most 2.4), from the osc_range bench of `signoff run --release` on a clean clone of commit 7ab6e9f. The steps came out 13.7 to 15.9 % at tt, 14.4 to 16.5 % at ff, tapered toward band 7 so that the top bands still overlap by 3 % either side of their centre, and 9.7 to 14.6 % at ss. At ss the ring's frequency goes as about the 0.63 power of its current in the top bands, where the DAC sources lose headroom, so no leg ratio fits the plan's 14.5 to 16.5 % at every corner, and the margins and overlaps were kept instead. vring at band 7's top at ss is 0.398 V at 4.76 GHz and about 0.37 V at 4.0 GHz, under the plan's 0.44 V, and fine_step and msb_monotonic hold at the top codes. The chain's supply current at tt rises by about 0.17 mW at band 0 and 1.1 mW at band 7 at code 0, and at 3.2 GHz by about 0.08 mW (operating points while designing, schematic). The loop bench's power at tt is 4.15 mW against 4.05 mW on the first band table (clean-clone CI runs of commits 7cb5959 and 7b40056). The divider divides exactly at ÷6, ÷8 and ÷10 at 1.1 times band 7's top at 105 °C, 0.665 V and R -15 % at every corner (divider_top), and scratch runs of the same bench found it exact up to 30 GHz at ff, so the band plan needed no change to it.
 
 The crossings were run again on the widened band mirror with the sweep's own command (what `make crossings` runs): the osc and duty benches on a clean clone of commit 30fcf02, and the model bench on commit 1e74dbd, after the change to the acquisition below, collected into doc/crossings.rst with `--collect`. Every row of the osc and duty benches holds at the four crossings. The model bench meets every row but two there: the lock flag came at 1.637 µs at ff, 105 °C, 0.665 V at ÷6 for one seed of four, and the bandwidth at half the rms at the detector reached 20.59 MHz at ff with R and C 15 % high. Both stand in signoff/pending. Three recorded attempts at the bandwidth (doc/attempts) found that, with gains that are powers of two, it and the 1.6 µs flag were not met together at that crossing: halving KI left 20.29 MHz, halving KR raised the peaking to 2.87 dB, and halving both put the flag at up to 2.32 µs. `make wire2x` ran in groups (`--only`, written with `--collect`): the osc and duty benches on the tree of commit 7ab6e9f or later, the loop bench at ss on commit cd1f8cf and the model bench on commit 91e97b7. Every row that is met at 1× is met at 2×, and the loop locked at ss at both (doc/wire2x.rst).
+
+### Mission mode
+
+Once fast falls, the gate leakage of the band legs on the filtered nbias crosses the filter resistor. With the first filter of 3.3 MΩ and 40 pF that walked the DAC current down by 24, 46 and 15 LSB at tt, ss and ff over 95 to 175 µs after lock, so a hold that began right after lock missed its count. The filter is now 130 kΩ and 160 pF, with the bias output leg and its bypass four times wider so that the capacitor still settles in the 64-cycle bias wait. The walk is then 1.3, 2.1 and 1.0 LSB at tt, ss and ff and at most 2.4 LSB at the crossings, within the 4 LSB (0.1 % of the band current) that own row bias_walk allows, and the chain's noise into vring at 1 MHz rose by 1.4 to 3.4 % (wootick/chain.py while designing, schematic, doc/failures.rst). The bias draws 0.85 mA more. The model carries the walk as an exponential with the total and time constant that the model bench measures, and the logic bench holds the loop for 200 µs right after lock while its plant walks by 4 LSB with the time constant at ss.
+
+Track drops lock on a wrong 64-cycle count of divided edges or on a swing of acc over 16 LSB within a lock window. The sign-history rule of the earlier logic fired about every 12 minutes at twice the estimated rms at the detector and caught nothing that the swing misses, so it was removed. Own row false_alarm holds each rule's mean interval between false alarms at twice the rms to at least ten years. The model bench estimates it from a tail fit of per-window statistics in 17 settled records of the model, and prints it as log10 years, because a count error needs a phase excursion of 1.25 ns and its estimate lies far beyond a float's range.
+
+control.enable drives the bias's en, so with enable low the bias, band mirror, DAC and ring are off, and fast is held high so that the filter discharges through its bypass. Every start through enable, a preset start included, waits the 64-cycle bias time with fast high. The standby bench reads the analog blocks' supply power with en low at tt (own row standby_power, at most 0.2 mW, under 5 % of the power row's figure). Most of it is the output buffer's self-biased input stage, which stays biased with its input at rest. The logic's own power with its reference running is not part of that row.
 
 On the widened band table the lock flag came at 1.628 µs at ss at ÷6 in the model, against the plan's 1.6 µs. The frequency step leaves the phase anywhere within half a reference period, and near half a period the detector's sign flips as the phase crosses the wrap. Halving w on those flips left the loop to slew up to 1.25 ns at a low weight, and the doublings on the way switched the KR boost on. w now holds over the first eight decisions of an acquisition, and the bias wait is 64 cycles, since the bias settles in 140 ns at worst. The clean-clone CI run of commit 0503cf9 flagged within 1.21, 1.33 and 1.28 µs at tt, ss and ff (doc/failures.rst, "Lock flag came late after a start near half a period"). Three other changes to the acquisition, tried first, left runs later than 1.6 µs. The transistor loop starts from presets, which neither change reaches.
 
@@ -142,7 +150,7 @@ The DAC step that scratch runs had read as 1.02 to 2.95 LSB one way and -1.19 to
 
 `make flow` takes the loop logic through the kit's stock OpenROAD flow (the OpenROAD flow scripts at $FLOW_HOME) for asap7 with the LVT cells, into build/flow. Synthesis reads the RTL with read_slang and maps at the slow corner. The two loop steps stay whole and abc maps the adders, because the flow's own full-adder chains and flattening put early at the head of an 18-bit ripple carry (doc/failures.rst). The core is at 45 % utilisation, about 40 µm square, and the pins follow flow/pins.tcl on M4 and M5: the detector and divider on the left, the DAC and band switches on the right, the register bus below, and the straps and status above. Timing repair sees the slow and fast corners together, with a 10 ps hold margin.
 
-The constraints (flow/constraint.sdc, in ps and fF) clock the logic by the 400 MHz reference, and the divided clock at 1 GHz, above 1.1 times the 5.45 GHz / 6 that the top band reaches at ff during band search. early arrives 1.25 ns after the reference edge, because the detector retimes it on the falling edge. The divider's half-rate clock is constrained at half the divider's top frequency, 1.1 times the top of the highest band, against the band table of the matching analog corner: 381 ps (band 7's top 4.76 GHz at ss) at the slow Liberty and 333 ps (5.45 GHz at ff) at the fast one, which the flow itself also uses. The flow closed both with setup slack of 0.187 and 0.233 ns (flow bench while designing, routed layout). Only the calibration counter's four Gray bits run in that domain. Each Gray count enters the reference domain under a maximum delay of its own clock's period, and hold and the release of rst_n under 2.5 ns, each without a hold check, because each is captured by a synchroniser.
+The constraints (flow/constraint.sdc, in ps and fF) clock the logic by the 400 MHz reference. early arrives 1.25 ns after the reference edge, because the detector retimes it on the falling edge. The divided clock and the divider's half-rate clock are timed from the divider's top frequency, 1.1 times the top of band 7 at the fast, hot crossing (6.02 GHz at ff, 105 °C, 0.665 V and R -15 %): div at 906 ps (÷6) and half at 302 ps. No Liberty corner matches that crossing, so both Liberty corners take these periods, and the slow Liberty is the bound that counts. Only the calibration counter's four Gray bits run in the half-rate domain. Each Gray count enters the reference domain under a maximum delay of its own clock's period, and hold and the release of rst_n under 2.5 ns, each without a hold check, because each is captured by a synchroniser.
 
 The flow bench times the routed netlist with its extracted parasitics in OpenSTA, one corner a session, at the kit's slow (SS, 0.63 V, 100 °C) and fast (FF, 0.77 V, 25 °C) Liberty with a 5 % derate early and late on cells and nets, once check_setup has found every path constrained. These corners are wider than the specification's supply range of 0.665 to 0.735 V. The bench prints the worst setup and hold slack at each corner and the detailed router's violation count, and it fails on a missing report or an unparsed line. It times build/flow when that was made from the current logic and flow inputs (their digest is kept in build/flow/inputs.sha256), and otherwise, as under a planted fault, it runs the flow itself on four cores. The flow's `make lvs` fails as installed, so LVS of the logic is not claimed, and no GDS is committed. doc/logic_layout.png shows the routed logic from M2 to M7 (`make layout`, drawn by doc/plot_layout.py).
 
