@@ -116,22 +116,28 @@ def shares(total, devices, frequency, at, count=CONTRIBUTORS):
     return {name: float(devices[name][index] ** 2 / power) for name in ranked}
 
 
+def checked_record(time, value, final, start, what):
+    """The record as float arrays, once it is one-dimensional, finite, increasing in time and holds start."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise BenchError(f"{what} needs two equal one-dimensional records")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value)) and np.isfinite(final)):
+        raise BenchError(f"{what} record holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise BenchError(f"{what} record time is not increasing")
+    if not time[0] <= start < time[-1]:
+        raise BenchError(f"{what} starts at {start:.4g} s, outside the record")
+    return time, value
+
+
 class Unsettled(BenchError):
     """A record that ends outside the settling band."""
 
 
 def settling_time(time, value, final, tolerance, start):
     """Time from start until value stays within tolerance times |final| of final to the end of the record."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise BenchError("settling needs two equal one-dimensional records")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value)) and np.isfinite(final)):
-        raise BenchError("settling record holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise BenchError("settling record time is not increasing")
-    if not time[0] <= start < time[-1]:
-        raise BenchError(f"settling starts at {start:.4g} s, outside the record")
+    time, value = checked_record(time, value, final, start, "settling")
     band = tolerance * abs(final)
     if not band > 0:
         raise BenchError("settling band is empty")
@@ -410,16 +416,7 @@ def relaxation_time(time, value, final, start, smallest):
     """Time from start until value has covered 1 - 1/e of its way from its value at start to final.
 
     The record must end within WALK_END of that way from final. A way shorter than smallest raises Untimed."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise BenchError("relaxation needs two equal one-dimensional records")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value)) and np.isfinite(final)):
-        raise BenchError("relaxation record holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise BenchError("relaxation record time is not increasing")
-    if not time[0] <= start < time[-1]:
-        raise BenchError(f"relaxation starts at {start:.4g} s, outside the record")
+    time, value = checked_record(time, value, final, start, "relaxation")
 
     begin = float(np.interp(start, time, value))
     way = final - begin
