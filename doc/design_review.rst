@@ -232,7 +232,7 @@ The built design missed one binding row, the logic bench's 800-cycle lock-flag b
    * - 32
      - The lock budget did not close. With acquisition of 246 to 356 cycles and the 64-cycle window the flag would come at 1.64 to 1.83 µs, and a boost returning after 256 decisions at w = 1 pushed it to 2.15 µs.
      - serious
-     - Calibration counts half-rate edges (about 219 cycles in place of 427), and a boost fired in acquisition returns after 64 decisions at w = 1, alongside the lock window. On the widened band table the flag came at 1.63 µs at ss, ÷6, after starts near half a reference period; w now holds over the first eight decisions of an acquisition and the bias wait is 64 cycles (doc/failures.rst, "Lock flag came late after a start near half a period"). The flag still came at 1.64 µs at ff, 105 °C, 0.665 V, ÷6, one seed of four, listed in signoff/pending.
+     - Calibration counts half-rate edges (about 219 cycles in place of 427), and a boost fired in acquisition returns after 64 decisions at w = 1, alongside the lock window. On the widened band table the flag came at 1.63 µs at ss, ÷6, after starts near half a reference period; w now holds over the first eight decisions of an acquisition and the bias wait is 64 cycles (doc/failures.rst, "Lock flag came late after a start near half a period"). The flag still came at 1.64 µs at ff, 105 °C, 0.665 V, ÷6, one seed of four, in the crossings run of commit 1e74dbd. With the 130 kΩ bias filter and the logic of finding 38 every crossing flagged within 1.478 µs (crossings run of commit ecbf257).
      - Own row lock_flag (at most 1.6 µs, every seed and mode, model bench at every corner), the lock_time rows, the lock-flag cycle printed for every logic bench case against its 800-cycle budget, the crossings run (doc/crossings.rst), and tests/test_logic_copy.py for the opening decisions.
    * - 33
      - The range needs a ratio of 1.77 between band 7's top at the slowest crossing and band 0's bottom at the fastest, with 3 % margins, against 1.76 built. Once the bands are widened, the divider and the half-rate counter must follow the higher top band.

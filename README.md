@@ -114,7 +114,7 @@ The tuning chain's noise is the open problem of this design. The bias runs at tw
 
 The band mirror's legs were re-sized so that both crossings of the range hold with the plan's 3 % margins. Band 7's top at 0 °C with every resistor 15 % high is 4.33, 4.30 and 4.26 GHz at tt, ss and ff (range_high_cold, at least 4.0, was 3.52 to 3.62 GHz on the first band table), and band 0's bottom at 105 °C with resistors 15 % low is 2.24, 2.15 and 2.25 GHz (range_low_hot, at most 2.4), from the osc_range bench of `signoff run --release` on a clean clone of commit 7ab6e9f. The steps came out 13.7 to 15.9 % at tt, 14.4 to 16.5 % at ff, tapered toward band 7 so that the top bands still overlap by 3 % either side of their centre, and 9.7 to 14.6 % at ss. At ss the ring's frequency goes as about the 0.63 power of its current in the top bands, where the DAC sources lose headroom, so no leg ratio fits the plan's 14.5 to 16.5 % at every corner, and the margins and overlaps were kept instead. vring at band 7's top at ss is 0.398 V at 4.76 GHz and about 0.37 V at 4.0 GHz, under the plan's 0.44 V, and fine_step and msb_monotonic hold at the top codes. The chain's supply current at tt rises by about 0.17 mW at band 0 and 1.1 mW at band 7 at code 0, and at 3.2 GHz by about 0.08 mW (operating points while designing, schematic). The loop bench's power at tt is 4.15 mW against 4.05 mW on the first band table (clean-clone CI runs of commits 7cb5959 and 7b40056). The divider divides exactly at ÷6, ÷8 and ÷10 at 1.1 times band 7's top at 105 °C, 0.665 V and R -15 % at every corner (divider_top), and scratch runs of the same bench found it exact up to 30 GHz at ff, so the band plan needed no change to it.
 
-The crossings were run again on the widened band mirror with the sweep's own command (what `make crossings` runs): the osc and duty benches on a clean clone of commit 30fcf02, and the model bench on commit 1e74dbd, after the change to the acquisition below, collected into doc/crossings.rst with `--collect`. Every row of the osc and duty benches holds at the four crossings. The model bench meets every row but two there: the lock flag came at 1.637 µs at ff, 105 °C, 0.665 V at ÷6 for one seed of four, and the bandwidth at half the rms at the detector reached 20.59 MHz at ff with R and C 15 % high. Both stand in signoff/pending. Three recorded attempts at the bandwidth (doc/attempts) found that, with gains that are powers of two, it and the 1.6 µs flag were not met together at that crossing: halving KI left 20.29 MHz, halving KR raised the peaking to 2.87 dB, and halving both put the flag at up to 2.32 µs. `make wire2x` ran in groups (`--only`, written with `--collect`): the osc and duty benches on the tree of commit 7ab6e9f or later, the loop bench at ss on commit cd1f8cf and the model bench on commit 91e97b7. Every row that is met at 1× is met at 2×, and the loop locked at ss at both (doc/wire2x.rst).
+The crossings were run again on the present design with the sweep's own command on a clean clone of commit ecbf257, whose blocks and logic are those of this design (doc/crossings.rst). Every row of the osc and duty benches holds at the four crossings. The model bench meets every row but one there, besides bias_jitter: the bandwidth at half the rms at the detector reached 20.40 MHz at ff with R and C 15 % high (20.59 MHz on commit 1e74dbd), which stands in signoff/pending. The lock flag, which came at 1.637 µs at ff, 105 °C, 0.665 V on commit 1e74dbd, now flags within 1.478 µs at every crossing. bias_walk reads at most 2.37 LSB and false_alarm at least 36.5 log10 years at the crossings. Three recorded attempts at the bandwidth (doc/attempts) found that, with gains that are powers of two, it and the 1.6 µs flag were not met together at that crossing: halving KI left 20.29 MHz, halving KR raised the peaking to 2.87 dB, and halving both put the flag at up to 2.32 µs. `make wire2x` ran in groups (`--only`, written with `--collect`): the osc and duty benches on the tree of commit 7ab6e9f or later, the loop bench at ss on commit cd1f8cf and the model bench on commit 91e97b7. Every row that is met at 1× is met at 2×, and the loop locked at ss at both (doc/wire2x.rst).
 
 ### Mission mode
 
