@@ -132,3 +132,13 @@ def test_a_modes_document_that_names_no_commit_fails(tmp_path):
     path.write_text(f"Loop modes\n==========\n\nThe runs were made on 2026-12-22 from commit unknown, in build/modes.\n\n{table}")
     with pytest.raises(datasheet.DatasheetError, match="commit"):
         datasheet.modes_lines(path)
+
+
+def test_the_standby_power_is_stated_and_required(tmp_path):
+    assert "the analog blocks draw 147 µW at tt" in built(tmp_path)
+    record = tmp_path / "record"
+    shutil.copytree(CASES, record)
+    values = record / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(True) if not line.startswith("standby")))
+    with pytest.raises(datasheet.DatasheetError, match="standby_power"):
+        datasheet.build(record, tmp_path / "sheet.md")

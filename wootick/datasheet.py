@@ -251,6 +251,12 @@ def build(folder, target):
              "| Block | Power |", "|---|---|"]
     text += [f"| {BLOCK_NAMES[block]} | {by_name[f'power_{block}']:.3f} mW |" for block in BLOCK_POWER]
     text += [f"| Total | {total:.3f} mW |", ""]
+    if not lock.get("standby_power"):
+        raise DatasheetError("the record holds no standby_power figure")
+    text += [f"With control.enable low, en turns the bias, band mirror, DAC and ring off, and the analog blocks draw "
+             f"{max(lock['standby_power']) * 1e3:.0f} µW at tt (schematic, standby bench, the reference held low), most "
+             "of it in the output buffer's self-biased input stage. The logic's own power on its running reference is "
+             "not counted there.", ""]
 
     text += ["## Plots", ""]
     for name, title, caption in PLOTS:
