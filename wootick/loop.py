@@ -180,8 +180,10 @@ def deck(env, folder, name, band, code, stop, ref_start=None, release=None, star
         lines.append(f".include {start}")
     # dynamic nodes of the divider and detector float at the operating point without a shunt. fast is
     # high at the operating point, so the shunt's nanoampere on the filtered nbias crosses the bypass and
-    # not the filter resistor, and the filter holds that voltage once the logic lowers fast at 50 ps
-    lines += [".options rshunt=1e9", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15", "save " + " ".join(saved),
+    # not the filter resistor, and the filter holds that voltage once the logic lowers fast at 50 ps. at ff the
+    # whole loop's operating point fails from ngspice's first newton step since the bias output leg grew
+    # fourfold, and converges by gmin stepping from the start, so that step is skipped
+    lines += [".options rshunt=1e9 noopiter", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15", "save " + " ".join(saved),
               f"tran {STEP} {stop:.6e} 0 {STEP}", f"wrdata {name}.dat " + " ".join(saved), *(["wrnodev snapshot.ic"] if snapshot else []), ".endc", ".end"]
     path = folder / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
