@@ -230,3 +230,8 @@ Disabled logic showed its enable low in the loop deck
 -----------------------------------------------------
 
 In the d_cosim run the logic's flops are cleared only on a falling rst_n, and the loop deck held reset low from the operating point, so no falling edge came and control.enable, and with it en, read 0 until the first reference edge. The deck now starts reset high and lowers it at 10 ps, so en is high before the gates that show the presets open at about 60 ps.
+
+The loop deck's operating point failed at ff with the wider bias leg
+--------------------------------------------------------------------
+
+In the clean-clone CI run of commit c01342d the loop bench stopped at ff on its first deck: the operating point of the whole loop failed through gmin and source stepping, and the transient's own operating point then failed with a time step too small. The same deck with the bias of the 3.3 MΩ filter converged by dynamic gmin stepping. With the fourfold output leg, ngspice's first Newton iteration from zero left a state from which its gmin steps did not recover. Starting straight from gmin stepping (``.options noopiter``) converges to the same nbias, 312.28 mV, and the settling run then ran to its end (scratch runs of that deck at ff). The loop deck now skips the first iteration at every corner.
