@@ -17,60 +17,65 @@ The loop calibrates itself from reset. A start-up sequencer waits for the bias, 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/wootick.toml` in .ci/run on a clean clone of commit 0503cf9, with an empty HOME and the shared documents beside it, unless a row says otherwise. That run ended SIGNOFF OPEN (not signed off) and .ci/run passed in 4464 s of wall time. Its spec group met 29 of 30 items in 2500 s, and the one left, bias_jitter, is out of reach by three recorded attempts. Its four planted faults each moved their row (4 of 4 in 1134 s). Rows marked schematic come from transistor benches with estimated wire loads and no extracted layout. Rows marked model come from the edge-by-edge model, whose parameters the model bench measures on the schematic blocks at the same corner in the same run. The flow's rows come from the routed logic with its extracted parasitics. Rows that are not met are listed in signoff/pending, which CI prints.
+Every figure below comes from `signoff run signoff/wootick.toml` in .ci/run on a clean clone of commit 0edf9e5, with an empty HOME and the shared documents beside it, unless a row says otherwise. That run ended SIGNOFF OPEN (not signed off) and .ci/run passed in 2661 s of wall time. Its spec group met 32 of 33 items in 1082 s, and the one left, bias_jitter, is out of reach by three recorded attempts. Four of its five planted faults moved their row (938 s). The fifth, pins_on_m2, routed with no violation and stands in signoff/pending. Rows marked schematic come from transistor benches with estimated wire loads and no extracted layout. Rows marked model come from the edge-by-edge model, whose parameters the model bench measures on the schematic blocks at the same corner in the same run. The flow's rows come from the routed logic with its extracted parasitics. Rows that are not met are listed in signoff/pending, which CI prints.
 
-`signoff run signoff/wootick.toml --release` was run on a clean clone of commit 0503cf9 with the shared documents beside it, alone on the machine after the CI run, and ended SIGNOFF OPEN (not signed off). Its spec group met 29 of 30 items in 2069 s, bias_jitter being out of reach, and its faults 4 of 4 in 1152 s. Every figure it printed equals the CI run's, so doc/record and doc/datasheet.md (`make record` in that clone, then `make datasheet`) stand for both runs. The crossings of the lock flag and the bandwidth and the quadrature output stay listed in signoff/pending, so no release is cut. An earlier --release run on a clean clone of commit 7ab6e9f, beside the modes and wire-load sweeps, ended SIGNOFF FAIL (23 of 30, faults 4 of 4 in 1706 s): the loop bench hit its then 45-minute limit at every corner and lock_flag missed at ss. The tuning curves and the phase noise by source were drawn from that earlier run, whose blocks are those of this design.
+The last `signoff run signoff/wootick.toml --release` was run on a clean clone of commit 0503cf9, before the present bias filter and logic, and ended SIGNOFF OPEN (not signed off). No release run was made of this design, because the bandwidth at one crossing and the quadrature output stay listed in signoff/pending. The tuning curves and the phase noise by source were drawn from the --release run of commit 7ab6e9f, before the bias filter changed. The osc rows have moved by at most 1.3 % since (the osc benches of the two runs).
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| range_low | at most 2.4 GHz | 1.542 | 1.68 | 1.587 | schematic, osc | met |
-| range_high | at least 4.0 GHz | 5.071 | 4.761 | 5.447 | schematic, osc | met |
-| band_overlap | at least 10 % | 31.28 to 36.66 | 34.19 to 40.88 | 31.03 to 36.9 | schematic, osc | met |
-| fine_step | at most 1.5 MHz, worst of nominal and 16 seeds | 0.8404 | 0.7637 | 0.9474 | schematic, osc | met |
-| msb_monotonic | at least 0 MHz, worst of nominal and 16 seeds | 0.1794 | 0.24 | 0.1604 | schematic, osc | met |
-| duty | 50 ± 3 %, nominal and 16 seeds | 49.12 to 50.62 | 49.09 to 50.95 | 49.17 to 50.5 | schematic, duty | met |
-| range_high_cold (own) | at least 4.0 GHz at 0 °C, R +15 % | 4.328 | 4.304 | 4.258 | schematic, osc_range | met |
-| range_low_hot (own) | at most 2.4 GHz at 105 °C, R -15 % | 2.24 | 2.152 | 2.253 | schematic, osc_range | met |
+| range_low | at most 2.4 GHz | 1.552 | 1.702 | 1.594 | schematic, osc | met |
+| range_high | at least 4.0 GHz | 5.081 | 4.779 | 5.455 | schematic, osc | met |
+| band_overlap | at least 10 % | 31.37 to 36.74 | 34.95 to 42.32 | 30.84 to 37.13 | schematic, osc | met |
+| fine_step | at most 1.5 MHz, worst of nominal and 16 seeds | 0.8494 | 0.7695 | 0.945 | schematic, osc | met |
+| msb_monotonic | at least 0 MHz, worst of nominal and 16 seeds | 0.181 | 0.2435 | 0.1616 | schematic, osc | met |
+| duty | 50 ± 3 %, nominal and 16 seeds | 49.10 to 50.63 | 49.12 to 50.96 | 49.06 to 50.43 | schematic, duty | met |
+| range_high_cold (own) | at least 4.0 GHz at 0 °C, R +15 % | 4.335 | 4.312 | 4.26 | schematic, osc_range | met |
+| range_low_hot (own) | at most 2.4 GHz at 105 °C, R -15 % | 2.261 | 2.175 | 2.268 | schematic, osc_range | met |
 | divider_top (own) | no wrong period at ÷6, ÷8 and ÷10 at 1.1 times band 7's top, 105 °C, 0.665 V, R -15 % | 0 | 0 | 0 | schematic, divider | met |
-| lock_time | at most 2.0 µs, worst of 4 seeds, ÷8 | 0.86 | 0.97 | 0.995 | model | met |
-| lock_time_div6 (own) | at most 2.0 µs, ÷6 | 0.87 | 0.9975 | 1.042 | model | met |
-| lock_time_div10 (own) | at most 2.0 µs, ÷10 | 0.98 | 1.022 | 0.9675 | model | met |
-| lock_flag (own) | at most 1.6 µs, every seed at ÷6, ÷8 and ÷10 | 1.21 | 1.327 | 1.278 | model | met |
-| bandwidth | 5 to 20 MHz, at half, once and twice the rms at the detector | 10.51 to 19.06 | 10.31 to 18.56 | 10.79 to 19.51 | model | met |
-| peaking | at most 2.5 dB, at the same three noise scales | 1.299 | 1.348 | 1.348 | model | met |
-| jitter | at most 5.0 ps, estimated, 10 kHz to 200 MHz | 1.659 | 1.497 | 1.588 | model, estimated | met |
-| bias_jitter (own) | at most 0.4 ps, estimated | 1.184 | 0.9439 | 1.109 | model, estimated | missed, out of reach |
-| bias_settling (own) | at most 160 ns (the 64-cycle bias wait), fast high, to 0.1 % | 93.23 | 139.6 | 61.11 | schematic, model bench | met |
-| bias_drift (own) | at most 1/128 LSB a cycle | 0.000464 | 0.000666 | 0.00039 | schematic, model bench | met |
+| lock_time | at most 2.0 µs, worst of 4 seeds, ÷8 | 1.02 | 0.92 | 1.0025 | model | met |
+| lock_time_div6 (own) | at most 2.0 µs, ÷6 | 1.2025 | 0.985 | 1.015 | model | met |
+| lock_time_div10 (own) | at most 2.0 µs, ÷10 | 1.1275 | 1.0175 | 1.1275 | model | met |
+| lock_flag (own) | at most 1.6 µs, every seed at ÷6, ÷8 and ÷10 | 1.38 | 1.3375 | 1.355 | model | met |
+| bandwidth | 5 to 20 MHz, at half, once and twice the rms at the detector | 10.58 to 19.17 | 10.32 to 18.50 | 10.88 to 19.81 | model | met |
+| peaking | at most 2.5 dB, at the same three noise scales | 1.31 | 1.363 | 1.399 | model | met |
+| jitter | at most 5.0 ps, estimated, 10 kHz to 200 MHz | 1.706 | 1.457 | 1.665 | model, estimated | met |
+| bias_jitter (own) | at most 0.4 ps, estimated | 1.215 | 0.9058 | 1.164 | model, estimated | missed, out of reach |
+| bias_settling (own) | at most 160 ns (the 64-cycle bias wait), fast high, to 0.1 % | 93.5 | 140.5 | 61.13 | schematic, model bench | met |
+| bias_drift (own) | at most 1/128 LSB a cycle | 0.000176 | 0.000203 | 0.000161 | schematic, model bench | met |
+| bias_walk (own) | at most 4 LSB, fast low against fast high, filter settled | 1.312 | 2.062 | 0.984 | schematic, model bench | met |
+| false_alarm (own) | at least 1 (ten years), log10 years, each loss-of-lock rule at twice the rms, estimated | 41.8 | 45.8 | 43.6 | model, tail fit | met |
 | lock_typical, lock_corners | locked = 1 | 1 | 1 | 1 | schematic, loop | met |
-| spur | at most -32 dBc | -84.84 | -67.71 | -75.28 | schematic, loop | met |
-| agreement | at most 20 % | 3.7 | 1.59 | 3.57 | loop against the model | met |
-| power | at most 32 mW at tt | 4.205 |  |  | schematic, loop, with the routed logic's power from OpenSTA | met |
+| spur | at most -32 dBc | -67.12 | -67.75 | -69.08 | schematic, loop | met |
+| agreement | at most 20 % | 1.74 | 0.66 | 2.59 | loop against the model | met |
+| power | at most 32 mW at tt | 4.595 |  |  | schematic, loop, with the routed logic's power from OpenSTA | met |
+| standby_power (own) | at most 0.2 mW at tt, enable low | 0.1471 |  |  | schematic, standby | met |
 | logic_failures | 0 | 0 |  |  | model and RTL, logic | met |
-| logic_cases | at least 8 | 26 |  |  | logic | met |
+| logic_cases | at least 8 | 29 |  |  | logic | met |
 | logic_reset | 0 unknown outputs | 0 |  |  | RTL, Icarus | met |
-| setup_slack | at least 0 ns, slow and fast Liberty, 5 % derate | 0.1903 |  |  | routed layout, flow | met |
-| hold_slack | at least 0 ns, slow and fast Liberty, 5 % derate | 0.0154 |  |  | routed layout, flow | met |
+| setup_slack | at least 0 ns, slow and fast Liberty, 5 % derate | 0.1085 |  |  | routed layout, flow | met |
+| hold_slack | at least 0 ns, slow and fast Liberty, 5 % derate | 0.0089 |  |  | routed layout, flow | met |
 | route_violations | 0 | 0 |  |  | routed layout, flow | met |
 
-The power row holds tt only. The flow runs once and times its own Liberty corners, so its rows stand at tt. The stretch rows were printed: lock_time met the 1 µs stretch with 0.995 µs at ff, its first time, and jitter met the 4.0 ps stretch. bias_jitter is recorded as out of reach by three attempts (doc/attempts), and range_high_cold is met on the widened band mirror. Bandwidth and peaking are printed at three noise scales a corner, and lock_flag for four seeds at each of ÷6, ÷8 and ÷10.
+The power row holds tt only. The flow runs once and times its own Liberty corners, so its rows stand at tt. The stretch rows were printed: jitter met the 4.0 ps stretch, and lock_time missed the 1 µs stretch with 1.02 µs at tt. bias_jitter is recorded as out of reach by three attempts (doc/attempts). Bandwidth and peaking are printed at three noise scales a corner, lock_flag for four seeds at each of ÷6, ÷8 and ÷10, and false_alarm once for each loss-of-lock rule (the count rule gave 333 to 402 and the swing rule 41.8 to 45.8 log10 years). The power at tt rose from 4.21 to 4.60 mW, because the bias output leg that charges the larger filter capacitor draws four times its former current.
 
-Other figures from the same run (the chain-noise row from the clean-clone CI run of 7b40056, before the band mirror was widened):
+Other figures from the same run:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Transistor loop preset, band and code | 4, 653 | 4, 492 | 4, 407 |
-| Worst phase error over the last 16 of 72 cycles (schematic, loop) | 2.92 ps | 4.24 ps | 2.71 ps |
+| Worst phase error over the last 16 of 72 cycles (schematic, loop) | 3.40 ps | 4.01 ps | 2.61 ps |
 | Output duty cycle over the last 16 cycles (schematic, loop) | 49.98 % | 50.14 % | 49.87 % |
-| Supply power of bias, band mirror, DAC with ring, buffer, divider and detector (schematic, loop) | 0.270, 0.585, 1.908, 0.024, 0.010, 0.003 mW | 0.279, 0.618, 1.973, 0.020, 0.009, 0.003 mW | 0.309, 0.660, 2.176, 0.031, 0.012, 0.004 mW |
-| Logic power, reference at 400 MHz and half-rate clock at 1.6 GHz (routed, OpenSTA, typical Liberty) | 1.404 mW | | |
-| Worst setup and hold slack at the slow Liberty corner (routed, flow) | 0.190 ns, 0.038 ns | | |
-| Worst setup and hold slack at the fast Liberty corner (routed, flow) | 0.235 ns, 0.015 ns | | |
+| Supply power of bias, band mirror, DAC with ring, buffer, divider and detector (schematic, loop) | 0.866, 0.585, 1.909, 0.024, 0.010, 0.003 mW | 0.900, 0.618, 1.973, 0.020, 0.009, 0.003 mW | 0.984, 0.660, 2.176, 0.031, 0.012, 0.004 mW |
+| Logic power, reference at 400 MHz and half-rate clock at 1.6 GHz (routed, OpenSTA, typical Liberty) | 1.199 mW | | |
+| Worst setup and hold slack at the slow Liberty corner (routed, flow) | 0.109 ns, 0.035 ns | | |
+| Worst setup and hold slack at the fast Liberty corner (routed, flow) | 0.202 ns, 0.009 ns | | |
 | Detector's static phase offset, divided edge after reference at the pins (schematic, model bench) | 2.87 ps | 4.28 ps | 1.71 ps |
 | Detector input-referred noise, estimated from .noise (schematic, model bench) | 39 fs | 91 fs | 36 fs |
-| Chain current noise into vring at 1 MHz, estimated from .noise | 54.8 pA/√Hz | 51.0 pA/√Hz | 56.3 pA/√Hz |
+| Chain current noise into vring at 1 MHz, estimated from .noise (model bench) | 54.6 pA/√Hz | 50.1 pA/√Hz | 57.0 pA/√Hz |
 | Bias settling with fast high, to 0.1 % (schematic, model bench) | 93 ns | 140 ns | 61 ns |
-| Lock flag held from, worst of 4 seeds at ÷8 (model) | 1.19 µs | 1.33 µs | 1.18 µs |
+| Time constant of the bias filter's walk (schematic, model bench) | 20.9 µs | 27.5 µs | 15.1 µs |
+| Lock flag held from, worst of 4 seeds at ÷8 (model) | 1.29 µs | 1.18 µs | 1.36 µs |
+| Supply power of the analog blocks with enable low (schematic, standby) | 0.147 mW | | |
 
 The detector's static phase offset is where the loop settles: the divided edge trails the reference by that much at the detector's pins. It was 22.7, 30.0 and 18.2 ps at tt, ss and ff before div and divb got a buffer matched to the detector's clock path and the latch's sampling delay, and it is now 1.7 to 4.3 ps, a spread of 2.6 ps. The buffer raised the detector's estimated noise to 36 to 91 fs, which stays far below the reference's 0.3 ps.
 
@@ -126,7 +131,7 @@ control.enable drives the bias's en, so with enable low the bias, band mirror, D
 
 On the widened band table the lock flag came at 1.628 µs at ss at ÷6 in the model, against the plan's 1.6 µs. The frequency step leaves the phase anywhere within half a reference period, and near half a period the detector's sign flips as the phase crosses the wrap. Halving w on those flips left the loop to slew up to 1.25 ns at a low weight, and the doublings on the way switched the KR boost on. w now holds over the first eight decisions of an acquisition, and the bias wait is 64 cycles, since the bias settles in 140 ns at worst. The clean-clone CI run of commit 0503cf9 flagged within 1.21, 1.33 and 1.28 µs at tt, ss and ff (doc/failures.rst, "Lock flag came late after a start near half a period"). Three other changes to the acquisition, tried first, left runs later than 1.6 µs. The transistor loop starts from presets, which neither change reaches.
 
-The loop bench took 2204, 2168 and 2293 s of CPU at tt, ss and ff in the CI run of 0503cf9, over the 15 to 23 CPU-minutes a corner that its budget gives, because the widened band table's 72-cycle transient is slower, so a run now gets an hour (doc/failures.rst, "The loop bench outran its time on the widened band table").
+The loop bench took 2204, 2168 and 2293 s of CPU at tt, ss and ff in the CI run of 0503cf9, over the 15 to 23 CPU-minutes a corner that its budget gives, so a run gets an hour (doc/failures.rst, "The loop bench outran its time on the widened band table"). In the clean-clone CI run of commit 0edf9e5 it took 965, 928 and 960 s on a less loaded machine.
 
 ### Transistor loop and cold start
 
@@ -175,22 +180,23 @@ The flow bench times the routed netlist with its extracted parasitics in OpenSTA
 
 | Bench | Cells | Rows | CPU in the CI run |
 |---|---|---|---|
-| osc | bias band dac ring buffer divider | range_low, range_high, band_overlap, fine_step, msb_monotonic, over 16 mismatch seeds | 195, 197 and 242 s at tt, ss and ff |
-| osc_range | the same | range_high_cold, range_low_hot | 37 to 93 s a run, six runs |
-| duty | the same | duty, nominal and 16 mismatch seeds | 189, 196 and 237 s |
-| divider | the same | divider_top | 86, 68 and 70 s |
-| model | every block | lock_time (÷6, ÷8, ÷10), lock_flag, bandwidth and peaking at three noise scales, jitter, bias_jitter, bias_settling, bias_drift | 738, 755 and 823 s |
-| loop | every block | lock_typical, lock_corners, spur, agreement, power | 2204, 2168 and 2293 s |
-| logic | none (no corners) | logic_failures, logic_cases, logic_reset, 26 cases | 87 s once |
+| osc | bias band dac ring buffer divider | range_low, range_high, band_overlap, fine_step, msb_monotonic, over 16 mismatch seeds | 118, 97 and 109 s at tt, ss and ff |
+| osc_range | the same | range_high_cold, range_low_hot | 15 to 26 s a run, six runs |
+| duty | the same | duty, nominal and 16 mismatch seeds | 100, 106 and 107 s |
+| divider | the same | divider_top | 26, 28 and 26 s |
+| model | every block | lock_time (÷6, ÷8, ÷10), lock_flag, bandwidth and peaking at three noise scales, jitter, bias_jitter, bias_settling, bias_drift, bias_walk, false_alarm | 353, 335 and 350 s |
+| loop | every block | lock_typical, lock_corners, spur, agreement, power | 965, 928 and 960 s |
+| standby | every block but the logic | standby_power, tt only | 3 s |
+| logic | none (no corners) | logic_failures, logic_cases, logic_reset, 29 cases | 58 s once |
 | flow | none (no corners) | setup_slack, hold_slack, route_violations | a few seconds of timing on build/flow, whose flow took about seven minutes of the build on eight cores |
 
-The faults rerun their benches after the spec rows: the model bench with the bias fault took 335, 264 and 344 s at tt, ss and ff, the duty bench with the driver fault 82, 114 and 91 s, and the flow bench under the layout fault ran the flow on four cores in about 590 s of wall time, in the same run. The osc bench's bias at band 0 and one direct check of the DAC at ff once spent about two minutes each in ngspice's transient fallback of the operating point, which failed, before a looser tolerance converged. The operating points now start from the nearest band or from the band's all-off and all-on points where ngspice cannot find them from scratch, with the transient fallback off, and every printed figure is unchanged.
+The faults rerun their benches after the spec rows: the model bench with the bias fault took 280, 299 and 323 s at tt, ss and ff, the duty bench with the driver fault 93, 111 and 96 s, and the flow bench under each layout fault ran the flow on four cores, in the same run.
 
 Mismatch in the osc and duty benches is delvtrand on every device at 20 mV/√nfin, where a device longer than the minimum 20 nm counts as a series stack of l/20 nm fins (a DAC unit of 128 fins at 1200 nm counts as 7680). That is how the plan sizes the unit stacks. The osc bench also prints the failure rate that the literal rule on nfin alone would give, which is 67 to 82 % of DACs with a negative MSB step.
 
 The osc bench measures oscillator points on the ring and buffer loaded by the divider and the clock-tree root, and takes the DAC's 1024 currents per band from two operating points and each source's steered current, checked against direct operating points within 0.1 LSB. The duty bench finds the band and code for 3.2 GHz on the same circuit and reads the duty cycle of clk_out over four whole periods for the nominal netlist and each seed at the nominal's code. The divider bench measures band 7 at code 1023 as the osc bench does, at 105 °C, 0.665 V and every resistor 15 % low at each corner, and drives the output buffer with two antiphase sines at 1.1 times that frequency, swinging from 0 V to the ring's vring, so that the divider's clock has the buffer's own edges and the loads of the loop deck. At ÷6, ÷8 and ÷10 it counts the clock's rising edges in six periods of div and of divb and in every period of half, after one settling period, and own row divider_top allows no period that differs from its ratio. The model bench measures the band table, the fine slopes near 2.4, 3.2 and 4.0 GHz, the DAC's MSB steps, the detector's offset, noise and metastability window, the tuning chain's noise, settling and drift, and the oscillator's noise sources, then runs the model. It prints the lock flag's time from reset for every seed at ÷6, ÷8 and ÷10 (own row lock_flag, at most 1.6 µs), and bandwidth and peaking at three scales of the oscillator's and the tuning chain's noise, found by a short search so that the rms at the detector is half, once and twice the estimate, because a bang-bang loop's gain goes as the inverse of that rms and the detector's own noise is too small a part of it to move it. The loop bench runs the transistor loop, reads each block's power at its own supply pin over the locked window and adds the logic's power from OpenSTA on the routed netlist with its SPEF (typical Liberty, the reference and divided clocks at 400 MHz and the half-rate clock at 1.6 GHz, early toggling on half the reference cycles, the other inputs static and every internal activity propagated by OpenSTA), and then runs the model from the run's own oscillator points, detector offset, preset and 40 ps start, with no noise, and compares the fixed-weight slew (slope up to the first turn-back and cycle of first crossing). The logic bench closes the model around the RTL in Icarus with tuning tables of its own, 16.5 % band steps, the widest that the tuning plan allows, spread from 0.694 to 1.405 of typical, the range that those tables cover with 3 % margins at both ends, and checks the Python copy of the logic against the RTL on every cycle.
 
-Two planted circuit faults and one layout fault come with the benches they are aimed at, and the CI run above caught all three. tests/faults/bias_bypass_one_fin.patch draws the nbias filter bypass at one fin, so the bias settles in 1.4 to 3.8 µs and lock_time reads 7.4 to 7.9 µs at tt and 10 µs, the length of the run, at ss and ff. tests/faults/buffer_driver_two_fins.patch gives the output driver's pmos two fins, so the duty cycle over the nominal and 16 seeds falls to 44.8 to 46.4 % at tt, 43.1 to 45.1 % at ss and 45.7 to 47.1 % at ff. At ss the oscillator start first failed with that slip, so in the CI runs of commits a780ea4 and deb9489 signoff could not count it; a fourth start kick that also sets the buffer's cross-coupled pairs mends that (doc/failures.rst). In the CI run of commit a780ea4 the model bench also stopped on the bias fault at ss and ff, when it went on to measure a loop that had not settled. The model bench now leaves the settled-loop rows without a figure in that case and keeps the lock rows. tests/faults/pins_on_m2.patch places the logic's pins on M2 and M3 in place of M4 and M5, and the detailed router leaves two metal spacing violations between neighbouring pins on M2 at the left edge (div and hold, ref_clk and rst_n), so route_violations reads 2. Two other slips were tried as the layout fault while designing and were not caught, because the flow closed timing in spite of them: the fast corner left out of the flow's corners (hold slack 0.9 ps at the fast Liberty) and the loop steps left off the keep list (setup slack 0.07 ns at the slow Liberty). A slip in the constraints themselves is read by the flow bench too, so it can only be caught where it makes the logic fail timing (early constrained from the falling edge gave -0.14 ns), which takes the flow some 20 minutes of repair. These three were scratch runs of the flow bench on patched copies.
+Two planted circuit faults, one logic fault and two layout faults come with the benches they are aimed at. tests/faults/bias_bypass_one_fin.patch draws the nbias filter bypass at one fin, so the bias settles in 8.0, 13.4 and 4.8 µs at tt, ss and ff and lock_time reads 10 µs, the length of the run, at every corner. tests/faults/buffer_driver_two_fins.patch gives the output driver's pmos two fins, so the duty cycle over the nominal and 16 seeds falls to 44.9 to 46.5 % at tt, 43.2 to 45.3 % at ss and 45.8 to 47.2 % at ff. tests/faults/gray_capture_rising.patch captures the Gray count on the rising reference edge, and the logic bench counts 21 failures. tests/faults/route_iterations_cut.patch stops the detailed router after its second iteration, and the route keeps 160 violations. tests/faults/pins_on_m2.patch places the logic's pins on M2 and M3 in place of M4 and M5. In earlier runs the detailed router left two spacing violations between neighbouring pins at the left edge, but since the half and div clocks were timed at 302 and 906 ps and the en pin was added it routes clean, so that fault is no longer caught and stands in signoff/pending as a miss (figures of the clean-clone CI run of commit 0edf9e5). At ss the oscillator start first failed with the driver fault, so in the CI runs of commits a780ea4 and deb9489 signoff could not count it; a fourth start kick that also sets the buffer's cross-coupled pairs mends that (doc/failures.rst). In the CI run of commit a780ea4 the model bench also stopped on the bias fault at ss and ff, when it went on to measure a loop that had not settled. The model bench now leaves the settled-loop rows without a figure in that case and keeps the lock rows. Two other slips were tried as the layout fault while designing the flow and were not caught, because the flow closed timing in spite of them: the fast corner left out of the flow's corners (hold slack 0.9 ps at the fast Liberty) and the loop steps left off the keep list (setup slack 0.07 ns at the slow Liberty). These were scratch runs of the flow bench on patched copies, on the earlier clock constraints.
 
 ## Layout of the project
 
