@@ -473,11 +473,14 @@ def walk_after_fast(env, folder, band, code, vring_v):
     lines += ["ven en 0 {vdd}", "Cwfast fast 0 {wire_block_ff*1f}", "Cwen en 0 {wire_block_ff*1f}"]
     lines += _step("fast", True, False, fall)
 
-    def walk(stop):
-        step = f"{stop / WALK_STEPS:.6g}"
-        wave = _transient(folder, f"walk_b{band}_c{code}", lines, ["i(vhold)"], fall + stop, step, step)
-        return wave["time"], wave["i(vhold)"] / lsb
+    def record(name, lines, saved, start, scale=1.0):
+        def simulate(stop):
+            step = f"{stop / WALK_STEPS:.6g}"
+            wave = _transient(folder, name, lines, [saved], start + stop, step, step)
+            return wave["time"], wave[saved] / scale
+        return simulate
 
+    walk = record(f"walk_b{band}_c{code}", lines, "i(vhold)", fall, lsb)
     try:
         tau = timed_relaxation(walk, slow["current"] / lsb, fall + DRIFT_EDGE_SKIP, WALK_TIMED)
     except Untimed:
@@ -485,11 +488,7 @@ def walk_after_fast(env, folder, band, code, vring_v):
         lines += ["vfast fast 0 0", "Cwfast fast 0 {wire_block_ff*1f}", "Cwen en 0 {wire_block_ff*1f}"]
         lines += _step("en", False, True, enable)
 
-        def charge(stop):
-            step = f"{stop / WALK_STEPS:.6g}"
-            wave = _transient(folder, f"walk_charge_b{band}_c{code}", lines, ["v(nbias)"], enable + stop, step, step)
-            return wave["time"], wave["v(nbias)"]
-
+        charge = record(f"walk_charge_b{band}_c{code}", lines, "v(nbias)", enable)
         try:
             tau = timed_relaxation(charge, slow["nbias"], enable, abs(slow["nbias"]) / 2)
         except Untimed as failure:
