@@ -17,7 +17,7 @@ The loop calibrates itself from reset. A start-up sequencer waits for the bias, 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/wootick.toml` in .ci/run on a clean clone of commit 0edf9e5, with an empty HOME and the shared documents beside it, unless a row says otherwise. That run ended SIGNOFF OPEN (not signed off) and .ci/run passed in 2661 s of wall time. Its spec group met 32 of 33 items in 1082 s, and the one left, bias_jitter, is out of reach by three recorded attempts. Four of its five planted faults moved their row (938 s). The fifth, pins_on_m2, routed with no violation and stands in signoff/pending. Rows marked schematic come from transistor benches with estimated wire loads and no extracted layout. Rows marked model come from the edge-by-edge model, whose parameters the model bench measures on the schematic blocks at the same corner in the same run. The flow's rows come from the routed logic with its extracted parasitics. Rows that are not met are listed in signoff/pending, which CI prints.
+Every figure below comes from `signoff run signoff/wootick.toml` in .ci/run on a clean clone of commit 0edf9e5, with an empty HOME and the shared documents beside it, unless a row says otherwise. That run ended SIGNOFF OPEN (not signed off) and .ci/run passed in 2661 s of wall time. Its spec group met 32 of 33 items in 1082 s, and the one left, bias_jitter, is out of reach by three recorded attempts. Four of its five planted faults moved their row (938 s). The fifth, pins_on_m2, routed with no violation and stands in signoff/pending. A second clean-clone .ci/run, of commit 9d3621f, whose only code change is a refactor in wootick/chain.py, printed the same figures and ended SIGNOFF OPEN in 2691 s. Rows marked schematic come from transistor benches with estimated wire loads and no extracted layout. Rows marked model come from the edge-by-edge model, whose parameters the model bench measures on the schematic blocks at the same corner in the same run. The flow's rows come from the routed logic with its extracted parasitics. Rows that are not met are listed in signoff/pending, which CI prints.
 
 The last `signoff run signoff/wootick.toml --release` was run on a clean clone of commit 0503cf9, before the present bias filter and logic, and ended SIGNOFF OPEN (not signed off). No release run was made of this design, because the bandwidth at one crossing and the quadrature output stay listed in signoff/pending. The tuning curves and the phase noise by source were drawn from the --release run of commit 7ab6e9f, before the bias filter changed. The osc rows have moved by at most 1.3 % since (the osc benches of the two runs).
 
