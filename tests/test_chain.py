@@ -134,15 +134,15 @@ def test_settling_bad_record_fails(time, value, start):
 
 
 class Records:
-    """An exponential from 0 to 1 starting at 2 ns, sampled over whatever record is asked for."""
+    """An exponential from 0 to final starting at start, sampled over whatever record is asked for."""
 
-    def __init__(self, tau):
-        self.tau = tau
+    def __init__(self, tau, final=1.0, start=2e-9, points=20001):
+        self.tau, self.final, self.start, self.points = tau, final, start, points
         self.stops = []
 
     def __call__(self, stop):
         self.stops.append(stop)
-        return exponential(1.0, 0.0, self.tau, 2e-9, stop)
+        return exponential(self.final, 0.0, self.tau, self.start, stop, self.points)
 
 
 def test_growing_settling_keeps_the_first_record_when_it_settles():
@@ -298,38 +298,31 @@ def test_relaxation_bad_record_fails(time, value, start):
         relaxation_time(time, value, 1.0, start, 0.25)
 
 
-class Walks:
+def walk_records(tau):
     """A walk from 0 to -2 with time constant tau from 10 ns, sampled in WALK_STEPS steps over any record."""
-
-    def __init__(self, tau):
-        self.tau = tau
-        self.stops = []
-
-    def __call__(self, stop):
-        self.stops.append(stop)
-        return exponential(-2.0, 0.0, self.tau, 10e-9, stop, WALK_STEPS + 1)
+    return Records(tau, final=-2.0, start=10e-9, points=WALK_STEPS + 1)
 
 
 def test_timed_relaxation_keeps_a_record_that_covers_the_walk():
-    walks = Walks(27.5e-6)
+    walks = walk_records(27.5e-6)
     assert timed_relaxation(walks, -2.0, 30e-9, 0.25) == pytest.approx(27.5e-6, rel=5e-3)
     assert walks.stops == [WALK_RECORD]
 
 
 def test_timed_relaxation_lengthens_a_slow_walk():
-    walks = Walks(172e-6)
+    walks = walk_records(172e-6)
     assert timed_relaxation(walks, -2.0, 30e-9, 0.25) == pytest.approx(172e-6, rel=5e-3)
     assert walks.stops == pytest.approx([WALK_RECORD, 4 * WALK_RECORD, 10 * 172e-6], rel=1e-2)
 
 
 def test_timed_relaxation_redraws_a_coarse_record():
-    walks = Walks(1e-6)
+    walks = walk_records(1e-6)
     assert timed_relaxation(walks, -2.0, 30e-9, 0.25) == pytest.approx(1e-6, rel=5e-3)
     assert walks.stops == pytest.approx([WALK_RECORD, 10e-6], rel=3e-2)
 
 
 def test_timed_relaxation_gives_up():
-    walks = Walks(50e-3)
+    walks = walk_records(50e-3)
     with pytest.raises(BenchError, match="no record"):
         timed_relaxation(walks, -2.0, 30e-9, 0.25)
     assert len(walks.stops) == 4

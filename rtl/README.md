@@ -149,7 +149,7 @@ With both gain registers written to 15 in lock (preset start, the write 200 cycl
 | Both gain registers written to 15 in lock, the 104 runs above | Lock fell on the swing 2 to 5 cycles after the write in every run, with 17 to 65 LSB seen |
 | The same 104 runs with the swing rule taken out | 64 to 1023 LSB in each of the 304 whole windows in track after the write |
 
-The sign-history rule never dropped lock in the settled records and fell later than the swing after every write, so the first three rows hold for this logic as well. The limit is thus 8 times the widest settled swing and a quarter of the narrowest window after the write. In a logic bench run of this logic on the model's synthetic tables, gains_high_in_lock drops lock 7 cycles after the write, loss_of_lock falls 55 cycles after its disturbance, divider_write 4 cycles after its write, and long_lock_skew keeps lock and a loss count of 0 over its 20 000 cycles. The copy test's runs of five and of four equal decisions in track keep lock.
+The sign-history rule never dropped lock in the settled records and fell later than the swing after every write, so the first three rows hold for this logic as well. The limit is thus 8 times the widest settled swing and a quarter of the narrowest window after the write. In the logic bench of the clean-clone CI run of commit 9d3621f, on the model's synthetic tables, gains_high_in_lock drops lock 7 cycles after the write, long_lock_skew keeps lock over its 20 000 cycles, and loss_of_lock and divider_write pass. With the earlier logic, loss_of_lock fell 55 cycles after its disturbance and divider_write 4 cycles after its write, both on a count, which the removal of the sign history does not touch; the bench does not print those two delays. The copy test's runs of five and of four equal decisions in track keep lock.
 
 A loss of lock clears lock, raises the loss-of-lock count (saturating at 255) and runs the band search again with fast high. Otherwise lock is cleared only by a start of calibration, by control.enable going low and on release from hold.
 
@@ -157,7 +157,7 @@ A loss of lock clears lock, raises the loss-of-lock count (saturating at 255) an
 
 Hold is requested by the hold pin (through two flops) or by control.hold, and is taken in acquire or track. A request during calibration takes effect when acquisition begins. The detector is ignored, acc, the weight, the KR boost and the band stay frozen, and the sigma-delta keeps running on the frozen acc, so the DAC shows acc without its proportional part. Lock keeps its value. Counts are judged over 1024-cycle windows, and a count outside 1022 to 1026 only sets the hold count miss bit. The miss bit is cleared on entry to hold and on every start of calibration. On release the state goes to acquire at the acquisition weight, keeping acc and band, and lock is judged again. The watchdog starts again with its timer, its rail count and its allowance of one more calibration, because the phase after a long hold is unrelated to the one before.
 
-A hold that follows lock closely also sees the walk that the leakage of the bias filter leaves once fast falls, which must stay within 4 LSB. In the logic bench case hold_after_lock_walk (cold start at ÷8 on the synthetic tables, a hold of 80 000 cycles from 50 cycles after the flag, the model's walk set to -4 LSB with the filter's time constant at ss, 27.5 µs) the ring moved by 4.6 LSB during the hold, kick and walk together, no count missed, and lock rose again 224 cycles after the release without a band search (logic bench on the tree of commit b9fd3f1 with the 130 kΩ filter).
+A hold that follows lock closely also sees the walk that the leakage of the bias filter leaves once fast falls, which must stay within 4 LSB. In the logic bench case hold_after_lock_walk (cold start at ÷8 on the synthetic tables, a hold of 80 000 cycles from 50 cycles after the flag, the model's walk set to -4 LSB with the filter's time constant at ss, 27.5 µs) the ring moved by 4.6 LSB during the hold, kick and walk together, no count missed, and lock rose again 224 cycles after the release without a band search (logic bench of the clean-clone CI run of commit 9d3621f).
 
 ### Restart and preset start
 
@@ -165,7 +165,7 @@ control.enable drives en, the enable of the bias, so with enable low the bias, b
 
 A write to presets, a write to control that changes div_sel or sets restart, and a rising control.enable start calibration again. The error and miss bits and lock are cleared. A restart starts the band search at once. A rising enable first waits the 64 cycles of the bias with fast high, because the bias starts from zero, and a restart during that wait lets it run to its end.
 
-With the skip bit set, reset and a restart go straight to acquire at the preset band and code with fast low. The first decision after reset is then taken on the third rising edge after rst_n goes high. Adaptation is off for the first preset_adapt_off decisions, so the weight stays at its preset. The transistor loop bench uses this start from reset. A rising enable with the skip bit waits the bias as well, showing the preset band and code from the first cycle of the wait so that the legs switch while fast is high, and acquires at the presets when the wait ends. Without the wait the bias recovered through the slow filter, and the first window could end in a false lock (design review item 38, flag 738 to 774 cycles after enable). In the logic bench case preset_start_enable the flag rose 579 cycles after enable, most of them the 256 decisions at w = 1 that the boost of a preset start takes to return.
+With the skip bit set, reset and a restart go straight to acquire at the preset band and code with fast low. The first decision after reset is then taken on the third rising edge after rst_n goes high. Adaptation is off for the first preset_adapt_off decisions, so the weight stays at its preset. The transistor loop bench uses this start from reset. A rising enable with the skip bit waits the bias as well, showing the preset band and code from the first cycle of the wait so that the legs switch while fast is high, and acquires at the presets when the wait ends. Without the wait the bias recovered through the slow filter, and the first window could end in a false lock (design review item 38, flag 738 to 774 cycles after enable). In the logic bench case preset_start_enable (clean-clone CI run of commit 9d3621f) the flag rose 579 cycles after enable, most of them the 256 decisions at w = 1 that the boost of a preset start takes to return.
 
 ## Registers
 
