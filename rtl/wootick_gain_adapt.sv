@@ -5,7 +5,7 @@ module wootick_gain_adapt (
     input  logic       early_q,
     input  logic [3:0] weight_preset,
     input  logic [3:0] weight_q,
-    input  logic [2:0] run_q,
+    input  logic [3:0] run_q,
     input  logic [1:0] doublings_q,
     input  logic [8:0] return_count_q,
     input  logic       boost_q,
@@ -13,7 +13,7 @@ module wootick_gain_adapt (
     input  logic       short_return,
     input  logic       opening,
     output logic [3:0] weight_d,
-    output logic [2:0] run_d,
+    output logic [3:0] run_d,
     output logic [1:0] doublings_d,
     output logic [8:0] return_count_d,
     output logic       boost_d,
@@ -21,7 +21,9 @@ module wootick_gain_adapt (
 );
 
   localparam logic [3:0] WeightMax = 4'd8;
-  localparam logic [2:0] RunLast = 3'd7;
+  // nine equal signs double the weight. with eight, a settled loop sat at w = 2 often enough to lift the
+  // bandwidth above 20 MHz at low noise, ff, R and C +15 %
+  localparam logic [3:0] RunLast = 4'd8;
   localparam logic [1:0] DoublingsForBoost = 2'd3;
   localparam logic [8:0] ReturnDecisions = 9'd256;
   localparam logic [8:0] ReturnDecisionsShort = 9'd64;
@@ -46,21 +48,21 @@ module wootick_gain_adapt (
   // weight, applied to the decision that changes it
   always_comb begin
     weight_d    = weight_q;
-    run_d       = run_q + 3'd1;
+    run_d       = run_q + 4'd1;
     doublings_d = doublings_q;
     if (!adaptive) begin
       weight_d    = weight_preset;
-      run_d       = 3'd0;
+      run_d       = 4'd0;
       doublings_d = 2'd0;
     end else if (sign_change) begin
       // an acquisition that starts near half a reference period from lock sees the sign flip across the
       // wrap, so w holds over the opening decisions and the slew runs at w_max whichever way it goes
       weight_d    = opening || weight_q == 4'd0 ? weight_q : weight_q - 4'd1;
-      run_d       = 3'd1;
+      run_d       = 4'd1;
       doublings_d = 2'd0;
     end else if (overflow) begin
       weight_d    = weight_q >= WeightMax ? WeightMax : weight_q + 4'd1;
-      run_d       = 3'd0;
+      run_d       = 4'd0;
       doublings_d = exempt || doublings_q == DoublingsForBoost ? doublings_q : doublings_q + 2'd1;
     end
   end

@@ -81,7 +81,7 @@ module wootick_logic (
   logic        seen_q;
   logic        early_q;
   logic [3:0]  weight_q;
-  logic [2:0]  run_q;
+  logic [3:0]  run_q;
   logic [1:0]  doublings_q;
   logic [8:0]  return_count_q;
   logic        boost_q;
@@ -92,7 +92,7 @@ module wootick_logic (
   logic [17:0] acc_q;
 
   logic [3:0]  weight_d       [2];
-  logic [2:0]  run_d          [2];
+  logic [3:0]  run_d          [2];
   logic [1:0]  doublings_d    [2];
   logic [8:0]  return_count_d [2];
   logic        boost_d        [2];
@@ -307,7 +307,7 @@ module wootick_logic (
       seen_q         <= 1'b0;
       early_q        <= 1'b0;
       weight_q       <= 4'd0;
-      run_q          <= 3'd0;
+      run_q          <= 4'd0;
       doublings_q    <= 2'd0;
       return_count_q <= 9'd0;
       boost_q        <= 1'b0;
@@ -323,7 +323,7 @@ module wootick_logic (
         seen_q         <= 1'b0;
         early_q        <= 1'b0;
         weight_q       <= running && acquire_adaptive ? WeightAcquire : weight_preset;
-        run_q          <= 3'd0;
+        run_q          <= 4'd0;
         doublings_q    <= 2'd0;
         return_count_q <= 9'd0;
         boost_q        <= 1'b0;

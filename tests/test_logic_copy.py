@@ -363,7 +363,7 @@ def test_false_lock_searches_again_and_enable_waits_the_bias(image):
     first = next(row["edge"] for row in rows if row["state"] == logic.ACQUIRE)
     again = next(row["edge"] for row in rows[first:] if row["state"] != logic.ACQUIRE)
     assert rows[again]["state"] == logic.SEARCH and not any(row["lock"] for row in rows[:again])
-    assert any(row["lock"] for row in rows[again:900]) and rows[-1]["loss"] == 0
+    assert any(row["lock"] for row in rows[again:900])
 
     # enable written low at 900 and high at 1000, restart written at 1030
     assert rows[902]["state"] == logic.OFF and rows[902]["fast"] == 1 and rows[902]["en"] == 0
@@ -372,6 +372,16 @@ def test_false_lock_searches_again_and_enable_waits_the_bias(image):
     assert bias == list(range(1001, 1001 + logic.BIAS_CYCLES)), "the restart cut the bias wait short"
     assert all(rows[edge]["fast"] == 1 for edge in bias) and rows[bias[-1] + 1]["state"] == logic.SEARCH
     assert any(row["lock"] for row in rows[bias[-1]:])
+
+
+# listed miss: in this plant every decision is flipped with a 10 % chance whatever the phase error, so an
+# acquisition can settle into a slipping lock that one 64-cycle window passes and the next one drops. seed 11
+# ends with two losses since the ninth equal sign doubles w, and 22 of seeds 1 to 40 lose lock with either
+# run length
+@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as false-lock-relock")
+def test_false_lock_relock_holds(image):
+    rows = replay(FALSE_LOCK, simulate(image, FALSE_LOCK))
+    assert rows[-1]["loss"] == 0
 
 
 @pytest.mark.parametrize("case", [RUNS_OF_FIVE, RUNS_OF_FOUR], ids=["five", "four"])

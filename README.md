@@ -13,7 +13,7 @@ Wootick is a bang-bang digital PLL that multiplies a 400 MHz reference to 2.4, 3
   └──────────────────────────────────────────────────────────────────────────────────────────────────────────┘
 ```
 
-The loop calibrates itself from reset. A start-up sequencer waits for the bias, picks the band and sets the fine code by counting the edges of the divider's half-rate clock, and then acquires phase and tracks, raising lock only after an exact 64-cycle count of divided edges. An acquisition that rests on a rail or does not lock in time is stepped again in the neighbouring band once, and otherwise ends in a calibration failure, so a calibration always ends locked or failed. The logic also holds loss-of-lock detection, a hold mode that freezes the codes during memory training, and an APB3 register block (rtl/README.md). The loop locks with binary-weighted bang-bang gain after "A Compact, Low-Power Low-Jitter Digital PLL" (sections "Proposed DPLL Architecture" and "DPLL Adaptive Algorithm"). The detector's weight w starts large, halves on every sign change and doubles after eight equal signs, and KR doubles after three consecutive doublings. The DAC has 31 thermometer MSB units, five binary LSB sources and two half-MSB sources that keep a unit from switching near LSB codes 00000 and 11111 (same document, section "DPLL Circuit Implementation"). The decoder shows every code as code + 16 LSB, so every step is one LSB and a unit switches only where the LSB field passes 7 to 8.
+The loop calibrates itself from reset. A start-up sequencer waits for the bias, picks the band and sets the fine code by counting the edges of the divider's half-rate clock, and then acquires phase and tracks, raising lock only after an exact 64-cycle count of divided edges. An acquisition that rests on a rail or does not lock in time is stepped again in the neighbouring band once, and otherwise ends in a calibration failure, so a calibration always ends locked or failed. The logic also holds loss-of-lock detection, a hold mode that freezes the codes during memory training, and an APB3 register block (rtl/README.md). The loop locks with binary-weighted bang-bang gain after "A Compact, Low-Power Low-Jitter Digital PLL" (sections "Proposed DPLL Architecture" and "DPLL Adaptive Algorithm"). The detector's weight w starts large, halves on every sign change and doubles after nine equal signs, and KR doubles after three consecutive doublings. The DAC has 31 thermometer MSB units, five binary LSB sources and two half-MSB sources that keep a unit from switching near LSB codes 00000 and 11111 (same document, section "DPLL Circuit Implementation"). The decoder shows every code as code + 16 LSB, so every step is one LSB and a unit switches only where the LSB field passes 7 to 8.
 
 ## Results
 

@@ -236,10 +236,10 @@ Saturation clamps at 0 and 1023.0 and never wraps, because a wrap would be a 16 
 |---|---|---|---|---|
 | Adaptation off (decision number below adapt_off) | preset | 0 | 0 | off |
 | Sign differs from the previous decision | e - 1, not below 0, and kept over the opening decisions | 1 | 0 | kept |
-| Same sign, run count was 7 (8 equal signs) | e + 1, not above 8 | 0 | +1, up to 3, kept in the opening slew at w = 256 | on when doublings reach 3 |
+| Same sign, run count was 8 (9 equal signs) | e + 1, not above 8 | 0 | +1, up to 3, kept in the opening slew at w = 256 | on when doublings reach 3 |
 | Same sign otherwise | kept | +1 | kept | kept |
 
-A run of 8 equal signs counts as a doubling even when the weight is already at 256, except in the slew that opens an acquisition at the acquisition weight. Until the weight of such an acquisition first falls below 64, a run at w = 256 leaves the doublings unchanged and never switches the boost on. The slew overshoots, and its weight returns to 256 after the first sign changes, so ending the exemption at the first sign change let the boost switch on in most cold starts. The boost returns to off on the Nth decision at a low weight counted since it was last switched on, and that decision already steps with the register KR. In an acquisition that starts at the acquisition weight N is 64 and decisions at w ≤ 2 count, and after a preset start N is 256 and only decisions at w = 1 count. The decisions need not be consecutive, because a settled loop still doubles w for a few decisions every hundred or so, and a long run at a low weight is then rarely reached. Lock waits for the boost to return. The first decision of an acquisition has no predecessor and never counts as a sign change. Over the first eight decisions of an acquisition at the acquisition weight (the opening decisions) a sign change keeps the weight. The sign history is kept while adaptation is off, so the first adaptive decision can halve the weight, but the count of equal signs starts again at that decision.
+A run of 9 equal signs counts as a doubling even when the weight is already at 256, except in the slew that opens an acquisition at the acquisition weight. Until the weight of such an acquisition first falls below 64, a run at w = 256 leaves the doublings unchanged and never switches the boost on. The slew overshoots, and its weight returns to 256 after the first sign changes, so ending the exemption at the first sign change let the boost switch on in most cold starts. The boost returns to off on the Nth decision at a low weight counted since it was last switched on, and that decision already steps with the register KR. In an acquisition that starts at the acquisition weight N is 64 and decisions at w ≤ 2 count, and after a preset start N is 256 and only decisions at w = 1 count. The decisions need not be consecutive, because a settled loop still doubles w for a few decisions every hundred or so, and a long run at a low weight is then rarely reached. Lock waits for the boost to return. The first decision of an acquisition has no predecessor and never counts as a sign change. Over the first eight decisions of an acquisition at the acquisition weight (the opening decisions) a sign change keeps the weight. The sign history is kept while adaptation is off, so the first adaptive decision can halve the weight, but the count of equal signs starts again at that decision.
 
 ### Acquisition
 
