@@ -239,4 +239,4 @@ In the clean-clone CI run of commit c01342d the loop bench stopped at ff on its 
 Bandwidth above 20 MHz at ff with R and C +15 %
 -----------------------------------------------
 
-The crossings runs of commits 1e74dbd and ecbf257 gave the model a bandwidth of 20.59 and 20.40 MHz at ff with every resistor and capacitor 15 % high, at the noise scale that halves the rms at the detector, against the specification's 20 MHz. The oscillator's fine step is largest there (0.97 MHz), and at low noise the bang-bang gain is high. Halving KI, KR or both, each a power of two, either left the bandwidth above 20 MHz, raised the peaking above 2.5 dB, or made the lock flag later than 1.6 µs (doc/attempts). The gain that the settled loop sees also depends on how often a run of equal signs doubles w, and at half the rms the loop sat at w = 2 for 17 % of its decisions. The weight now doubles after nine equal signs, not eight. On the block parameters of this crossing (scratch runs of the model while designing, on the logic of commit 75f9098) the bandwidth fell to 18.51 MHz with 1.41 dB of peaking, and to 13.6 and 9.8 MHz at the estimate and at twice the rms. Over seeds 1 to 32 at ÷6, ÷8 and ÷10 at ss, ss at 0 °C, ff at 105 °C and 0.665 V, and ff with R and C +15 %, every lock flag came within 1.48 µs, as before. The bang-bang loop's pull-in range, about 1/(2·Nerr), shrinks from 6.2 to 5.6 %, still more than three times the frequency step's residue of about 1.5 %.
+The crossings runs of commits 1e74dbd and ecbf257 gave the model a bandwidth of 20.59 and 20.40 MHz at ff with every resistor and capacitor 15 % high, at the noise scale that halves the rms at the detector, against the specification's 20 MHz. The oscillator's fine step is largest there (0.97 MHz), and at low noise the bang-bang gain is high. Halving KI, KR or both, each a power of two, either left the bandwidth above 20 MHz, raised the peaking above 2.5 dB, or made the lock flag later than 1.6 µs (doc/attempts). The gain that the settled loop sees also depends on how often a run of equal signs doubles w, and at half the rms the loop sat at w = 2 for 17 % of its decisions. The weight now doubles after nine equal signs, not eight. On the block parameters of this crossing (scratch runs of the model while designing, on the logic of commit 75f9098) the bandwidth fell to 18.51 MHz with 1.41 dB of peaking, and to 13.6 and 9.8 MHz at the estimate and at twice the rms. The crossings run of commit 2195924 read the same 18.51 MHz there, and 8.47 to 18.51 MHz over every crossing and noise scale. Over seeds 1 to 32 at ÷6, ÷8 and ÷10 at ss, ss at 0 °C, ff at 105 °C and 0.665 V, and ff with R and C +15 %, every lock flag came within 1.48 µs, as before. The bang-bang loop's pull-in range, about 1/(2·Nerr), shrinks from 6.2 to 5.6 %, still more than three times the frequency step's residue of about 1.5 %.

@@ -119,7 +119,7 @@ The tuning chain's noise is the open problem of this design. The bias runs at tw
 
 The band mirror's legs were re-sized so that both crossings of the range hold with the plan's 3 % margins. Band 7's top at 0 °C with every resistor 15 % high is 4.33, 4.30 and 4.26 GHz at tt, ss and ff (range_high_cold, at least 4.0, was 3.52 to 3.62 GHz on the first band table), and band 0's bottom at 105 °C with resistors 15 % low is 2.24, 2.15 and 2.25 GHz (range_low_hot, at most 2.4), from the osc_range bench of `signoff run --release` on a clean clone of commit 7ab6e9f. The steps came out 13.7 to 15.9 % at tt, 14.4 to 16.5 % at ff, tapered toward band 7 so that the top bands still overlap by 3 % either side of their centre, and 9.7 to 14.6 % at ss. At ss the ring's frequency goes as about the 0.63 power of its current in the top bands, where the DAC sources lose headroom, so no leg ratio fits the plan's 14.5 to 16.5 % at every corner, and the margins and overlaps were kept instead. vring at band 7's top at ss is 0.398 V at 4.76 GHz and about 0.37 V at 4.0 GHz, under the plan's 0.44 V, and fine_step and msb_monotonic hold at the top codes. The chain's supply current at tt rises by about 0.17 mW at band 0 and 1.1 mW at band 7 at code 0, and at 3.2 GHz by about 0.08 mW (operating points while designing, schematic). The loop bench's power at tt is 4.15 mW against 4.05 mW on the first band table (clean-clone CI runs of commits 7cb5959 and 7b40056). The divider divides exactly at ÷6, ÷8 and ÷10 at 1.1 times band 7's top at 105 °C, 0.665 V and R -15 % at every corner (divider_top), and scratch runs of the same bench found it exact up to 30 GHz at ff, so the band plan needed no change to it.
 
-The crossings were run again on the present design with the sweep's own command on a clean clone of commit ecbf257, whose blocks and logic are those of this design (doc/crossings.rst). Every row of the osc and duty benches holds at the four crossings. The model bench meets every row but one there, besides bias_jitter: the bandwidth at half the rms at the detector reached 20.40 MHz at ff with R and C 15 % high (20.59 MHz on commit 1e74dbd), which stands in signoff/pending. The lock flag, which came at 1.637 µs at ff, 105 °C, 0.665 V on commit 1e74dbd, now flags within 1.478 µs at every crossing. bias_walk reads at most 2.37 LSB and false_alarm at least 36.5 log10 years at the crossings. Three recorded attempts at the bandwidth (doc/attempts) found that, with gains that are powers of two, it and the 1.6 µs flag were not met together at that crossing: halving KI left 20.29 MHz, halving KR raised the peaking to 2.87 dB, and halving both put the flag at up to 2.32 µs. `make wire2x` ran in groups (`--only`, written with `--collect`): the osc and duty benches on the tree of commit 7ab6e9f or later, the loop bench at ss on commit cd1f8cf and the model bench on commit 91e97b7. Every row that is met at 1× is met at 2×, and the loop locked at ss at both (doc/wire2x.rst).
+The crossings and the doubled wire loads were run again on the release design, from a clean clone of commit 2195924 (doc/crossings.rst and doc/wire2x.rst, with the sweeps' own commands). Every row of the osc and duty benches holds at the four crossings, and the model bench meets every row there but bias_jitter. The bandwidth at half the rms at the detector, which had reached 20.40 MHz at ff with R and C 15 % high on commit ecbf257, is 18.51 MHz there now that w doubles after nine equal signs rather than eight (doc/failures.rst, "Bandwidth above 20 MHz at ff with R and C +15 %"), and the lowest bandwidth at any crossing and noise scale is 8.47 MHz. The lock flag comes within 1.393 µs at every crossing, bias_walk reads at most 2.37 LSB and false_alarm at least 32.4 log10 years. Three earlier attempts at that bandwidth with gains that are powers of two are kept in doc/attempts: halving KI left 20.29 MHz, halving KR raised the peaking to 2.87 dB, and halving both put the flag at up to 2.32 µs. In the wire-load sweep every row that is met at 1× is met at 2×, and the loop locked at ss at both, with spurs of -69.6 and -65.6 dBc. Its two loop runs were made first, beside `make modes`, and the sweep then read them from their logs.
 
 ### Mission mode
 
@@ -147,7 +147,7 @@ The lock transient of the first loop at tt (schematic, clean-clone CI run of com
 
 ### Modes and the DAC's switching point
 
-`make modes` runs the transistor loop bench at ÷6 (2.4 GHz) and ÷10 (4.0 GHz) at tt, ss and ff, and at ÷8 at tt with the reference moved so that the loop settles between LSB fields 7 and 8 of the DAC code, the only place a 32-LSB unit switches (doc/modes.rst, schematic). Every mode locked at every corner: at ÷6 with settled errors of 2.4, 2.6 and 1.7 ps at tt, ss and ff, spurs of -78.9, -77.7 and -82.6 dBc and 3.3, 3.4 and 3.6 mW, and at ÷10 with 3.1, 4.3 and 2.4 ps, -59.1, -68.0 and -65.7 dBc and 5.4, 5.5 and 6.0 mW. The switching-point run moved the reference by -0.060 %, passed between fields 7 and 8 four times in the last 16 cycles and locked with 2.3 ps, -70.6 dBc and 4.15 mW, against 2.9 ps, -84.8 dBc and 4.15 mW for the ÷8 loop bench at tt of the clean-clone CI run of commit 7cb5959, which doc/modes.rst carries as its ÷8 row. The first `make modes` at `JOBS=6`, beside the crossings and wire-load sweeps, lost all its runs to the bench's 45-minute limit, and the runs were then made in groups with `--only`: ÷6 at ss and ff and ÷10 at tt took 29 minutes of wall time at three at a time on commit cd1f8cf, beside three other loop runs. No wall time of `make modes` at `JOBS=6` is on record. Each run took 27 to 41 CPU-minutes.
+`make modes` runs the transistor loop bench at ÷6 (2.4 GHz) and ÷10 (4.0 GHz) at tt, ss and ff, and twice at ÷8 at tt, once as in CI and once with the reference moved so that the loop settles between LSB fields 7 and 8 of the DAC code, the only place a 32-LSB unit switches (doc/modes.rst, schematic). In the run of commit 2195924 on a clean clone every mode locked at every corner. At ÷6 the settled errors were 3.2, 4.2 and 2.9 ps at tt, ss and ff, the spurs -68.9, -66.3 and -66.4 dBc and the power 3.9, 4.0 and 4.2 mW. At ÷10 they were 3.4, 4.0 and 0.9 ps, -62.4, -65.9 and -68.6 dBc and 6.0, 6.1 and 6.7 mW. The switching-point run moved the reference by -0.057 %, passed between fields 7 and 8 six times in the last 16 cycles and locked with 2.5 ps, -65.6 dBc and 4.74 mW, beside 2.5 ps, -63.8 dBc and 4.74 mW for the ÷8 run at tt. The eight runs took 32 minutes of wall time at `JOBS=6`, beside the two loop runs of the wire-load sweep, and 15 to 17 CPU-minutes each.
 
 The DAC step that scratch runs had read as 1.02 to 2.95 LSB one way and -1.19 to +0.31 LSB the other at the switching point was the trapezoidal rule's undamped ringing in a current read through an ideal source, not the DAC. Gear integration, or the same runs averaged over 5 ns, put both directions within 0.016 LSB of the operating points at tt, ss and ff (doc/failures.rst, "DAC step depends on its direction"), and spice/dac.sp is unchanged.
 
@@ -168,9 +168,9 @@ The flow bench times the routed netlist with its extracted parasitics in OpenSTA
 | `make loop CORNER=tt` | Builds the cosim library, the kit views and the routed logic, then runs the closed-loop bench at one corner (tt, ss or ff) and prints lock, duty cycle, spur and power |
 | `make model MODE=div8` | Runs the edge-by-edge model with cocotb driving the logic in Icarus from reset (also div6 and div10), prints the duration of each phase and the lock flag, and draws doc/cold_start.png for div8 |
 | `make jitter CORNER=ss` | Runs the model bench at one corner and prints the estimated integrated random jitter, its band and each source's share from the bench's phase-noise profile. At ss it redraws doc/phase_noise.png |
-| `make wire2x` | Reruns the osc, duty and model benches at every corner and the loop bench at ss, at the estimated wire loads and at twice them, and writes doc/wire2x.rst (about 2 CPU-hours and 30 minutes at `JOBS=6` runs at a time on an otherwise idle machine) |
-| `make crossings` | Runs the osc, duty and model benches at the crossings of the specification's ranges and writes doc/crossings.rst (about 1.5 CPU-hours) |
-| `make modes` | Runs the transistor loop bench at ÷6 and ÷10 at tt, ss and ff and twice at ÷8 at tt, once as in CI and once with the reference moved so that the loop settles across a DAC unit's switching point, and writes doc/modes.rst (eight runs of 25 to 35 CPU-minutes each) |
+| `make wire2x` | Reruns the osc, duty and model benches at every corner and the loop bench at ss, at the estimated wire loads and at twice them, and writes doc/wire2x.rst (about 1.5 CPU-hours, of which the two loop runs take half) |
+| `make crossings` | Runs the osc, duty and model benches at the crossings of the specification's ranges and writes doc/crossings.rst (about 40 CPU-minutes) |
+| `make modes` | Runs the transistor loop bench at ÷6 and ÷10 at tt, ss and ff and twice at ÷8 at tt, once as in CI and once with the reference moved so that the loop settles across a DAC unit's switching point, and writes doc/modes.rst (eight runs of 15 to 17 CPU-minutes each, 32 minutes of wall time at `JOBS=6` in the run of commit 2195924) |
 | `make tuning` | Draws doc/tuning.png from the osc bench's folders of the last `make signoff` |
 | `make flow` | Runs the kit's stock OpenROAD flow (ORFS at $FLOW_HOME) on the loop logic into build/flow, on every core (about 7 minutes on eight) |
 | `make layout` | Draws doc/logic_layout.png from build/flow's GDS with the klayout module of $PYTHON_EXE |
