@@ -366,6 +366,7 @@ tests/test_logic_copy.py runs the RTL in Icarus (tests/tb/tb_logic_copy.sv) arou
 | Target 0.3 % above band 7's top | the range check passes and calibration ends in fail |
 | Decisions forced down again after a hold release | the watchdog steps from band 5 to band 4 and the loop locks, then after a hold by the pin acc rests on code 0 of band 4 and the watchdog moves to band 3 instead of failing |
 | Extra divided edges in the first settled window | a false lock, the band search again, lock, then enable low with fast high and en low, and high again with the 64-cycle bias wait, which a restart during it does not shorten |
+| The same stimulus to its end | no loss of lock after the second lock; an expected failure, listed in signoff/pending as false-lock-relock, because the plant flips one decision in ten whatever the phase error and the acquisition after the second search settles into a slipping lock that one window qualifies |
 | Runs of five and of four equal decisions in track | lock holds, and acc swings by at most a quarter of the limit over a window |
 | Both gain registers written to 15 in track | lock falls on the swing of acc within 8 edges |
 | A settled loop of 8000 cycles | lock holds, and acc swings by at most a quarter of the limit over a window |
