@@ -17,9 +17,9 @@ The loop calibrates itself from reset. A start-up sequencer waits for the bias, 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/wootick.toml` in .ci/run on a clean clone of commit 0edf9e5, with an empty HOME and the shared documents beside it, unless a row says otherwise. That run ended SIGNOFF OPEN (not signed off) and .ci/run passed in 2661 s of wall time. Its spec group met 32 of 33 items in 1082 s, and the one left, bias_jitter, is out of reach by three recorded attempts. Four of its five planted faults moved their row (938 s). The fifth, pins_on_m2, routed with no violation and stands in signoff/pending. A second clean-clone .ci/run, of commit 9d3621f, whose only code change is a refactor in wootick/chain.py, printed the same figures and ended SIGNOFF OPEN in 2691 s. Rows marked schematic come from transistor benches with estimated wire loads and no extracted layout. Rows marked model come from the edge-by-edge model, whose parameters the model bench measures on the schematic blocks at the same corner in the same run. The flow's rows come from the routed logic with its extracted parasitics. Rows that are not met are listed in signoff/pending, which CI prints.
+Every figure below comes from `signoff run signoff/wootick.toml` in .ci/run on a clean clone of commit c0c6b6c, with an empty HOME and the shared documents beside it, unless a row says otherwise. That run ended SIGNOFF OPEN (not signed off) and .ci/run passed in 3295 s of wall time, beside a release run on the same machine. Its spec group met 32 of 33 items in 1353 s, and the one left, bias_jitter, is out of reach by three recorded attempts. All five planted faults moved their row (1312 s). Rows marked schematic come from transistor benches with estimated wire loads and no extracted layout. Rows marked model come from the edge-by-edge model, whose parameters the model bench measures on the schematic blocks at the same corner in the same run. The flow's rows come from the routed logic with its extracted parasitics. Rows that are not met are listed in signoff/pending, which CI prints.
 
-The last `signoff run signoff/wootick.toml --release` was run on a clean clone of commit 0503cf9, before the present bias filter and logic, and ended SIGNOFF OPEN (not signed off). No release run was made of this design, because the bandwidth at one crossing and the quadrature output stay listed in signoff/pending. The tuning curves and the phase noise by source were drawn from the --release run of commit 7ab6e9f, before the bias filter changed. The osc rows have moved by at most 1.3 % since (the osc benches of the two runs).
+`signoff run signoff/wootick.toml --release` was run on a clean clone of commit c0c6b6c and ended SIGNOFF OPEN (not signed off): spec 32 of 33 items in 1379 s with bias_jitter out of reach, faults 5 of 5 in 1294 s. Its values equal the CI run's, and doc/record, doc/datasheet.md, doc/tuning.png and doc/phase_noise.png were made from it. The first release run of this design, on commit 23cea6f, ended SIGNOFF FAIL with the same figures, because pins_on_m2 was caught again while its pending row still stood. The quadrature output is not built yet and stays in signoff/pending.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -32,49 +32,49 @@ The last `signoff run signoff/wootick.toml --release` was run on a clean clone o
 | range_high_cold (own) | at least 4.0 GHz at 0 °C, R +15 % | 4.335 | 4.312 | 4.26 | schematic, osc_range | met |
 | range_low_hot (own) | at most 2.4 GHz at 105 °C, R -15 % | 2.261 | 2.175 | 2.268 | schematic, osc_range | met |
 | divider_top (own) | no wrong period at ÷6, ÷8 and ÷10 at 1.1 times band 7's top, 105 °C, 0.665 V, R -15 % | 0 | 0 | 0 | schematic, divider | met |
-| lock_time | at most 2.0 µs, worst of 4 seeds, ÷8 | 1.02 | 0.92 | 1.0025 | model | met |
-| lock_time_div6 (own) | at most 2.0 µs, ÷6 | 1.2025 | 0.985 | 1.015 | model | met |
-| lock_time_div10 (own) | at most 2.0 µs, ÷10 | 1.1275 | 1.0175 | 1.1275 | model | met |
-| lock_flag (own) | at most 1.6 µs, every seed at ÷6, ÷8 and ÷10 | 1.38 | 1.3375 | 1.355 | model | met |
-| bandwidth | 5 to 20 MHz, at half, once and twice the rms at the detector | 10.58 to 19.17 | 10.32 to 18.50 | 10.88 to 19.81 | model | met |
-| peaking | at most 2.5 dB, at the same three noise scales | 1.31 | 1.363 | 1.399 | model | met |
-| jitter | at most 5.0 ps, estimated, 10 kHz to 200 MHz | 1.706 | 1.457 | 1.665 | model, estimated | met |
-| bias_jitter (own) | at most 0.4 ps, estimated | 1.215 | 0.9058 | 1.164 | model, estimated | missed, out of reach |
+| lock_time | at most 2.0 µs, worst of 4 seeds, ÷8 | 0.895 | 0.97 | 1.025 | model | met |
+| lock_time_div6 (own) | at most 2.0 µs, ÷6 | 1.1875 | 0.9375 | 1.005 | model | met |
+| lock_time_div10 (own) | at most 2.0 µs, ÷10 | 1.135 | 0.9575 | 1.4575 | model | met |
+| lock_flag (own) | at most 1.6 µs, every seed at ÷6, ÷8 and ÷10 | 1.3625 | 1.35 | 1.3475 | model | met |
+| bandwidth | 5 to 20 MHz, at half, once and twice the rms at the detector | 9.378 to 17.35 | 9.209 to 16.90 | 9.559 to 17.92 | model | met |
+| peaking | at most 2.5 dB, at the same three noise scales | 1.439 | 1.529 | 1.46 | model | met |
+| jitter | at most 5.0 ps, estimated, 10 kHz to 200 MHz | 1.766 | 1.499 | 1.720 | model, estimated | met |
+| bias_jitter (own) | at most 0.4 ps, estimated | 1.283 | 0.9503 | 1.228 | model, estimated | missed, out of reach |
 | bias_settling (own) | at most 160 ns (the 64-cycle bias wait), fast high, to 0.1 % | 93.5 | 140.5 | 61.13 | schematic, model bench | met |
 | bias_drift (own) | at most 1/128 LSB a cycle | 0.000176 | 0.000203 | 0.000161 | schematic, model bench | met |
 | bias_walk (own) | at most 4 LSB, fast low against fast high, filter settled | 1.312 | 2.062 | 0.984 | schematic, model bench | met |
-| false_alarm (own) | at least 1 (ten years), log10 years, each loss-of-lock rule at twice the rms, estimated | 41.8 | 45.8 | 43.6 | model, tail fit | met |
+| false_alarm (own) | at least 1 (ten years), log10 years, each loss-of-lock rule at twice the rms, estimated | 41.4 | 41.5 | 43.3 | model, tail fit | met |
 | lock_typical, lock_corners | locked = 1 | 1 | 1 | 1 | schematic, loop | met |
-| spur | at most -32 dBc | -67.12 | -67.75 | -69.08 | schematic, loop | met |
+| spur | at most -32 dBc | -63.84 | -69.64 | -72.64 | schematic, loop | met |
 | agreement | at most 20 % | 1.74 | 0.66 | 2.59 | loop against the model | met |
-| power | at most 32 mW at tt | 4.595 |  |  | schematic, loop, with the routed logic's power from OpenSTA | met |
+| power | at most 32 mW at tt | 4.737 |  |  | schematic, loop, with the routed logic's power from OpenSTA | met |
 | standby_power (own) | at most 0.2 mW at tt, enable low | 0.1471 |  |  | schematic, standby | met |
 | logic_failures | 0 | 0 |  |  | model and RTL, logic | met |
 | logic_cases | at least 8 | 29 |  |  | logic | met |
 | logic_reset | 0 unknown outputs | 0 |  |  | RTL, Icarus | met |
-| setup_slack | at least 0 ns, slow and fast Liberty, 5 % derate | 0.1085 |  |  | routed layout, flow | met |
-| hold_slack | at least 0 ns, slow and fast Liberty, 5 % derate | 0.0089 |  |  | routed layout, flow | met |
+| setup_slack | at least 0 ns, slow and fast Liberty, 5 % derate | 0.1051 |  |  | routed layout, flow | met |
+| hold_slack | at least 0 ns, slow and fast Liberty, 5 % derate | 0.0149 |  |  | routed layout, flow | met |
 | route_violations | 0 | 0 |  |  | routed layout, flow | met |
 
-The power row holds tt only. The flow runs once and times its own Liberty corners, so its rows stand at tt. The stretch rows were printed: jitter met the 4.0 ps stretch, and lock_time missed the 1 µs stretch with 1.02 µs at tt. bias_jitter is recorded as out of reach by three attempts (doc/attempts). Bandwidth and peaking are printed at three noise scales a corner, lock_flag for four seeds at each of ÷6, ÷8 and ÷10, and false_alarm once for each loss-of-lock rule (the count rule gave 333 to 402 and the swing rule 41.8 to 45.8 log10 years). The power at tt rose from 4.21 to 4.60 mW, because the bias output leg that charges the larger filter capacitor draws four times its former current.
+The power row holds tt only. The flow runs once and times its own Liberty corners, so its rows stand at tt. The stretch rows were printed: jitter met the 4.0 ps stretch, and lock_time missed the 1 µs stretch with 1.025 µs at ff. bias_jitter is recorded as out of reach by three attempts (doc/attempts). Bandwidth and peaking are printed at three noise scales a corner, lock_flag for four seeds at each of ÷6, ÷8 and ÷10, and false_alarm once for each loss-of-lock rule (the count rule gave 323.6 to 375.4 and the swing rule 41.4 to 43.3 log10 years). With the weight doubling after nine equal signs, the bandwidth's top at ff fell from 19.81 to 17.92 MHz, and the spur at tt rose from -67.1 to -63.8 dBc. The power at tt is 4.74 mW, 0.14 mW more than with eight equal signs, all of it in the routed logic's figure from OpenSTA (1.199 against 1.341 mW). The run count gained one flop, and the rest of that rise was not traced. The analog blocks' supply power is unchanged.
 
 Other figures from the same run:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Transistor loop preset, band and code | 4, 653 | 4, 492 | 4, 407 |
-| Worst phase error over the last 16 of 72 cycles (schematic, loop) | 3.40 ps | 4.01 ps | 2.61 ps |
+| Worst phase error over the last 16 of 72 cycles (schematic, loop) | 2.54 ps | 4.09 ps | 2.96 ps |
 | Output duty cycle over the last 16 cycles (schematic, loop) | 49.98 % | 50.14 % | 49.87 % |
 | Supply power of bias, band mirror, DAC with ring, buffer, divider and detector (schematic, loop) | 0.866, 0.585, 1.909, 0.024, 0.010, 0.003 mW | 0.900, 0.618, 1.973, 0.020, 0.009, 0.003 mW | 0.984, 0.660, 2.176, 0.031, 0.012, 0.004 mW |
-| Logic power, reference at 400 MHz and half-rate clock at 1.6 GHz (routed, OpenSTA, typical Liberty) | 1.199 mW | | |
-| Worst setup and hold slack at the slow Liberty corner (routed, flow) | 0.109 ns, 0.035 ns | | |
-| Worst setup and hold slack at the fast Liberty corner (routed, flow) | 0.202 ns, 0.009 ns | | |
+| Logic power, reference at 400 MHz and half-rate clock at 1.6 GHz (routed, OpenSTA, typical Liberty) | 1.341 mW | | |
+| Worst setup and hold slack at the slow Liberty corner (routed, flow) | 0.105 ns, 0.039 ns | | |
+| Worst setup and hold slack at the fast Liberty corner (routed, flow) | 0.200 ns, 0.015 ns | | |
 | Detector's static phase offset, divided edge after reference at the pins (schematic, model bench) | 2.87 ps | 4.28 ps | 1.71 ps |
 | Detector input-referred noise, estimated from .noise (schematic, model bench) | 39 fs | 91 fs | 36 fs |
 | Chain current noise into vring at 1 MHz, estimated from .noise (model bench) | 54.6 pA/√Hz | 50.1 pA/√Hz | 57.0 pA/√Hz |
 | Bias settling with fast high, to 0.1 % (schematic, model bench) | 93 ns | 140 ns | 61 ns |
 | Time constant of the bias filter's walk (schematic, model bench) | 20.9 µs | 27.5 µs | 15.1 µs |
-| Lock flag held from, worst of 4 seeds at ÷8 (model) | 1.29 µs | 1.18 µs | 1.36 µs |
+| Lock flag held from, worst of 4 seeds at ÷8 (model) | 1.27 µs | 1.18 µs | 1.35 µs |
 | Supply power of the analog blocks with enable low (schematic, standby) | 0.147 mW | | |
 
 The detector's static phase offset is where the loop settles: the divided edge trails the reference by that much at the detector's pins. It was 22.7, 30.0 and 18.2 ps at tt, ss and ff before div and divb got a buffer matched to the detector's clock path and the latch's sampling delay, and it is now 1.7 to 4.3 ps, a spread of 2.6 ps. The buffer raised the detector's estimated noise to 36 to 91 fs, which stays far below the reference's 0.3 ps.
@@ -196,7 +196,7 @@ Mismatch in the osc and duty benches is delvtrand on every device at 20 mV/√nf
 
 The osc bench measures oscillator points on the ring and buffer loaded by the divider and the clock-tree root, and takes the DAC's 1024 currents per band from two operating points and each source's steered current, checked against direct operating points within 0.1 LSB. The duty bench finds the band and code for 3.2 GHz on the same circuit and reads the duty cycle of clk_out over four whole periods for the nominal netlist and each seed at the nominal's code. The divider bench measures band 7 at code 1023 as the osc bench does, at 105 °C, 0.665 V and every resistor 15 % low at each corner, and drives the output buffer with two antiphase sines at 1.1 times that frequency, swinging from 0 V to the ring's vring, so that the divider's clock has the buffer's own edges and the loads of the loop deck. At ÷6, ÷8 and ÷10 it counts the clock's rising edges in six periods of div and of divb and in every period of half, after one settling period, and own row divider_top allows no period that differs from its ratio. The model bench measures the band table, the fine slopes near 2.4, 3.2 and 4.0 GHz, the DAC's MSB steps, the detector's offset, noise and metastability window, the tuning chain's noise, settling and drift, and the oscillator's noise sources, then runs the model. It prints the lock flag's time from reset for every seed at ÷6, ÷8 and ÷10 (own row lock_flag, at most 1.6 µs), and bandwidth and peaking at three scales of the oscillator's and the tuning chain's noise, found by a short search so that the rms at the detector is half, once and twice the estimate, because a bang-bang loop's gain goes as the inverse of that rms and the detector's own noise is too small a part of it to move it. The loop bench runs the transistor loop, reads each block's power at its own supply pin over the locked window and adds the logic's power from OpenSTA on the routed netlist with its SPEF (typical Liberty, the reference and divided clocks at 400 MHz and the half-rate clock at 1.6 GHz, early toggling on half the reference cycles, the other inputs static and every internal activity propagated by OpenSTA), and then runs the model from the run's own oscillator points, detector offset, preset and 40 ps start, with no noise, and compares the fixed-weight slew (slope up to the first turn-back and cycle of first crossing). The logic bench closes the model around the RTL in Icarus with tuning tables of its own, 16.5 % band steps, the widest that the tuning plan allows, spread from 0.694 to 1.405 of typical, the range that those tables cover with 3 % margins at both ends, and checks the Python copy of the logic against the RTL on every cycle.
 
-Two planted circuit faults, one logic fault and two layout faults come with the benches they are aimed at. tests/faults/bias_bypass_one_fin.patch draws the nbias filter bypass at one fin, so the bias settles in 8.0, 13.4 and 4.8 µs at tt, ss and ff and lock_time reads 10 µs, the length of the run, at every corner. tests/faults/buffer_driver_two_fins.patch gives the output driver's pmos two fins, so the duty cycle over the nominal and 16 seeds falls to 44.9 to 46.5 % at tt, 43.2 to 45.3 % at ss and 45.8 to 47.2 % at ff. tests/faults/gray_capture_rising.patch captures the Gray count on the rising reference edge, and the logic bench counts 21 failures. tests/faults/route_iterations_cut.patch stops the detailed router after its second iteration, and the route keeps 160 violations. tests/faults/pins_on_m2.patch places the logic's pins on M2 and M3 in place of M4 and M5. In earlier runs the detailed router left two spacing violations between neighbouring pins at the left edge, but since the half and div clocks were timed at 302 and 906 ps and the en pin was added it routes clean, so that fault is no longer caught and stands in signoff/pending as a miss (figures of the clean-clone CI run of commit 0edf9e5). At ss the oscillator start first failed with the driver fault, so in the CI runs of commits a780ea4 and deb9489 signoff could not count it; a fourth start kick that also sets the buffer's cross-coupled pairs mends that (doc/failures.rst). In the CI run of commit a780ea4 the model bench also stopped on the bias fault at ss and ff, when it went on to measure a loop that had not settled. The model bench now leaves the settled-loop rows without a figure in that case and keeps the lock rows. Two other slips were tried as the layout fault while designing the flow and were not caught, because the flow closed timing in spite of them: the fast corner left out of the flow's corners (hold slack 0.9 ps at the fast Liberty) and the loop steps left off the keep list (setup slack 0.07 ns at the slow Liberty). These were scratch runs of the flow bench on patched copies, on the earlier clock constraints.
+Two planted circuit faults, one logic fault and two layout faults come with the benches they are aimed at. tests/faults/bias_bypass_one_fin.patch draws the nbias filter bypass at one fin, so the bias settles in 8.0, 13.4 and 4.8 µs at tt, ss and ff and lock_time reads 10 µs, the length of the run, at every corner. tests/faults/buffer_driver_two_fins.patch gives the output driver's pmos two fins, so the duty cycle over the nominal and 16 seeds falls to 44.9 to 46.5 % at tt, 43.2 to 45.3 % at ss and 45.8 to 47.2 % at ff. tests/faults/gray_capture_rising.patch captures the Gray count on the rising reference edge, and the logic bench counts 20 failures. tests/faults/route_iterations_cut.patch stops the detailed router after its second iteration, and the route keeps 169 violations. tests/faults/pins_on_m2.patch places the logic's pins on M2 and M3 in place of M4 and M5, and the detailed router leaves two spacing violations between neighbouring pins. On the logic of commit 0edf9e5 it routed clean and stood in signoff/pending as a missed fault, and on the present logic, whose run count is one bit wider, it is caught again, so that row is gone. Whether it is caught depends on where the placer puts those pins, and route_iterations_cut is the layout fault that does not. These are the figures of the --release runs of commits 23cea6f and c0c6b6c, which agree. At ss the oscillator start first failed with the driver fault, so in the CI runs of commits a780ea4 and deb9489 signoff could not count it; a fourth start kick that also sets the buffer's cross-coupled pairs mends that (doc/failures.rst). In the CI run of commit a780ea4 the model bench also stopped on the bias fault at ss and ff, when it went on to measure a loop that had not settled. The model bench now leaves the settled-loop rows without a figure in that case and keeps the lock rows. Two other slips were tried as the layout fault while designing the flow and were not caught, because the flow closed timing in spite of them: the fast corner left out of the flow's corners (hold slack 0.9 ps at the fast Liberty) and the loop steps left off the keep list (setup slack 0.07 ns at the slow Liberty). These were scratch runs of the flow bench on patched copies, on the earlier clock constraints.
 
 ## Layout of the project
 
