@@ -240,3 +240,18 @@ Bandwidth above 20 MHz at ff with R and C +15 %
 -----------------------------------------------
 
 The crossings runs of commits 1e74dbd and ecbf257 gave the model a bandwidth of 20.59 and 20.40 MHz at ff with every resistor and capacitor 15 % high, at the noise scale that halves the rms at the detector, against the specification's 20 MHz. The oscillator's fine step is largest there (0.97 MHz), and at low noise the bang-bang gain is high. Halving KI, KR or both, each a power of two, either left the bandwidth above 20 MHz, raised the peaking above 2.5 dB, or made the lock flag later than 1.6 µs (doc/attempts). The gain that the settled loop sees also depends on how often a run of equal signs doubles w, and at half the rms the loop sat at w = 2 for 17 % of its decisions. The weight now doubles after nine equal signs, not eight. On the block parameters of this crossing (scratch runs of the model while designing, on the logic of commit 75f9098) the bandwidth fell to 18.51 MHz with 1.41 dB of peaking, and to 13.6 and 9.8 MHz at the estimate and at twice the rms. The crossings run of commit 2195924 read the same 18.51 MHz there, and 8.47 to 18.51 MHz over every crossing and noise scale. Over seeds 1 to 32 at ÷6, ÷8 and ÷10 at ss, ss at 0 °C, ff at 105 °C and 0.665 V, and ff with R and C +15 %, every lock flag came within 1.48 µs, as before. The bang-bang loop's pull-in range, about 1/(2·Nerr), shrinks from 6.2 to 5.6 %, still more than three times the frequency step's residue of about 1.5 %.
+
+Kit cells inside the strobe blocks came in with another pin order
+-----------------------------------------------------------------
+
+The first delay line ended in two kit root buffers and the first line detector used kit flip-flops. signoff builds the bench netlist from the kit's extracted view (asap7sc7p5t_28_L.sp), whose subcircuits list VSS and VDD first, while the blocks were written to the CDL pin order, and the decks also include the CDL view, so ngspice kept whichever definition came first. The roots of clk_i and clk_q now sit outside the line, in the decks, as clk_out's root does, and the detector's nine flip-flops are a transistor flop of its own (line_flop), written as the bang-bang detector's retiming flop is.
+
+The strobe deck found no operating point
+----------------------------------------
+
+The first strobe deck drove the buffer with sines and failed its operating point. The buffer's self-biased input stage sits at its trip point at DC, so out and outb rest near mid-rail, and the line's drivers, which latch on rising edges, have no single solution there. The deck now starts the buffer's second and third stages at the rails, as the tuning decks do. A ceiling of 6.9 ps on the time step then lost the step at about 2.6 ns at 2.4 GHz, and 4 ps holds.
+
+The line's current settles in 2 ns, not 1 ns
+--------------------------------------------
+
+A 64-code step of the line DAC leaves 1.2 LSB at 1 ns and 0.1 LSB at 2 ns at tt (scratch runs of the line DAC and line). The detector samples 0.2 to 0.6 ns after the reference edge that wrote the code, so a decision sees part of the previous code. Near lock the two codes differ by one LSB and the dither stays about the switching point, but the near-band search overshoots, and the bench's near-lock runs take 16 reference cycles to settle within 16 codes.

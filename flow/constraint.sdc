@@ -18,10 +18,10 @@ set data_inputs [delete_from_list [all_inputs] [get_ports {ref_clk div half}]]
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_L -pin Y $data_inputs
 set_load 1.0 [all_outputs]
 
-# the detector retimes early on the falling edge of ref
-set_input_delay 1250 -clock ref_clk [get_ports early]
+# the detectors retime their decisions on the falling edge of ref
+set_input_delay 1250 -clock ref_clk [get_ports {early late far over}]
 set_input_delay 1000 -clock ref_clk [get_ports {psel penable pwrite paddr* pwdata*}]
-set_input_delay 0 -clock ref_clk [get_ports {preset_* div_sel* hold rst_n}]
+set_input_delay 0 -clock ref_clk [get_ports {preset_* div_sel* strobe_* hold rst_n}]
 set_output_delay 0 -clock ref_clk [all_outputs]
 
 # gray count into the falling-edge capture: each bit within one divided period, no hold relation

@@ -8,8 +8,8 @@ set_propagated_clock [all_clocks]
 set_load 1.0 [all_outputs]
 read_spef $results/6_final.spef
 
-# transitions per reference cycle: early is a random decision in lock, and the other inputs are static
-set_power_activity -input_ports [delete_from_list [all_inputs] [get_ports {ref_clk div half early}]] -activity 0.0
-set_power_activity -input_ports [get_ports early] -activity $::env(FLOW_EARLY_ACTIVITY) -duty 0.5
+# transitions per reference cycle: early and late are random decisions in lock, and the other inputs are static
+set_power_activity -input_ports [delete_from_list [all_inputs] [get_ports {ref_clk div half early late}]] -activity 0.0
+set_power_activity -input_ports [get_ports {early late}] -activity $::env(FLOW_EARLY_ACTIVITY) -duty 0.5
 
 report_power -digits 6

@@ -1,6 +1,6 @@
 module wootick_cosim (
-    input  logic [41:0] vin,
-    output logic [73:0] vout
+    input  logic [56:0] vin,
+    output logic [89:0] vout
 );
 
   logic        ref_clk;
@@ -17,6 +17,12 @@ module wootick_cosim (
   logic [3:0]  preset_ki;
   logic [3:0]  preset_kr;
   logic [1:0]  div_sel;
+  logic        late;
+  logic        far;
+  logic        over;
+  logic        strobe_enable;
+  logic        strobe_skip;
+  logic [9:0]  strobe_code;
 
   logic [30:0] t;
   logic [4:0]  l;
@@ -31,6 +37,10 @@ module wootick_cosim (
   logic [9:0]  dac_code;
   logic [9:0]  acc_code;
   logic [3:0]  weight_exp;
+  logic [1:0]  r;
+  logic [9:0]  c;
+  logic        qlock;
+  logic [2:0]  strobe_state;
 
   logic [31:0] prdata;
   logic        pready;
@@ -38,9 +48,11 @@ module wootick_cosim (
 
   // the first d_cosim pin is the most significant bit of each vector
   assign {ref_clk, rst_n, early, div, half, hold, preset_skip, preset_band, preset_code, preset_weight,
-          preset_adapt_off, preset_ki, preset_kr, div_sel} = vin;
+          preset_adapt_off, preset_ki, preset_kr, div_sel, late, far, over, strobe_enable, strobe_skip,
+          strobe_code} = vin;
 
-  assign vout = {t, l, h0, h1, g, s0, s1, fast, en, lock, dac_code, acc_code, weight_exp};
+  assign vout = {t, l, h0, h1, g, s0, s1, fast, en, lock, dac_code, acc_code, weight_exp, r, c, qlock,
+                 strobe_state};
 
   // no bus in the transistor loop, so the straps give every register
   wootick_logic logic_core (
@@ -58,6 +70,12 @@ module wootick_cosim (
       .preset_ki,
       .preset_kr,
       .div_sel,
+      .late,
+      .far,
+      .over,
+      .strobe_enable,
+      .strobe_skip,
+      .strobe_code,
       .psel(1'b0),
       .penable(1'b0),
       .pwrite(1'b0),
@@ -78,7 +96,11 @@ module wootick_cosim (
       .lock,
       .dac_code,
       .acc_code,
-      .weight_exp
+      .weight_exp,
+      .r,
+      .c,
+      .qlock,
+      .strobe_state
   );
 
 endmodule

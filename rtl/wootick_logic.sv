@@ -13,6 +13,12 @@ module wootick_logic (
     input  logic [3:0]  preset_ki,
     input  logic [3:0]  preset_kr,
     input  logic [1:0]  div_sel,
+    input  logic        late,
+    input  logic        far,
+    input  logic        over,
+    input  logic        strobe_enable,
+    input  logic        strobe_skip,
+    input  logic [9:0]  strobe_code,
     input  logic        psel,
     input  logic        penable,
     input  logic        pwrite,
@@ -33,13 +39,18 @@ module wootick_logic (
     output logic        lock,
     output logic [9:0]  dac_code,
     output logic [9:0]  acc_code,
-    output logic [3:0]  weight_exp
+    output logic [3:0]  weight_exp,
+    output logic [1:0]  r,
+    output logic [9:0]  c,
+    output logic        qlock,
+    output logic [2:0]  strobe_state
 );
 
   localparam logic [3:0] WeightMax = 4'd8;
   localparam logic [3:0] WeightAcquire = 4'd8;
   // decisions at the start of a calibrated or hold acquisition that keep w on a sign change
   localparam logic [3:0] OpeningDecisions = 4'd8;
+  localparam logic [2:0] SequencerHold = 3'd6;
 
   logic        running;
   logic        adaptive;
@@ -58,6 +69,12 @@ module wootick_logic (
   logic [7:0]  adapt_off;
   logic        restart;
   logic [31:0] status;
+
+  logic        line_enable;
+  logic        line_skip;
+  logic [9:0]  line_code;
+  logic [31:0] strobe_status;
+  logic [11:0] strobe_decisions;
 
   // sequencer
   logic        hold_synced;
@@ -197,7 +214,14 @@ module wootick_logic (
       .code(code_preset),
       .weight(weight_register),
       .adapt_off,
-      .restart
+      .restart,
+      .strap_strobe_enable(strobe_enable),
+      .strap_strobe_skip(strobe_skip),
+      .strap_strobe_code(strobe_code),
+      .strobe_status,
+      .strobe_enable(line_enable),
+      .strobe_skip(line_skip),
+      .strobe_code(line_code)
   );
 
   wootick_sequencer sequencer (
@@ -228,6 +252,28 @@ module wootick_logic (
       .acc_value,
       .acquire_start,
       .acquire_adaptive
+  );
+
+  // the line follows the pll's lock flag and hold state, and every restart of calibration restarts it
+  wootick_strobe strobe (
+      .ref_clk,
+      .rst_n,
+      .running,
+      .enable(enable && line_enable),
+      .skip(line_skip),
+      .preset_code(line_code),
+      .div_sel(divide_select),
+      .lock(lock_q),
+      .hold(state == SequencerHold),
+      .restart,
+      .late,
+      .far,
+      .over,
+      .r,
+      .c,
+      .qlock,
+      .state(strobe_state),
+      .decisions(strobe_decisions)
   );
 
   assign adaptive = cycle_q >= adapt_off;
@@ -395,5 +441,6 @@ module wootick_logic (
   assign weight_exp = shown_weight;
 
   assign status = {loss_count, 1'b0, hold_miss, error, lock_q, shown_weight, shown_code, shown_band, state};
+  assign strobe_status = {4'd0, strobe_decisions, r, strobe_state, qlock, c};
 
 endmodule

@@ -1,4 +1,4 @@
-.subckt bias vdd vss en fast nbias
+.subckt bias vdd vss en fast nbias nline
 
 * enable and fast complements
 Nenp enb en vdd vdd pmos_lvt nfin=1 l=20n asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
@@ -23,6 +23,12 @@ Npdiode pgate pgate vdd vdd pmos_lvt nfin=40 l=80n asej=2.916e-14 adej=2.916e-14
 * fourfold filter capacitor through the bypass as fast as the first leg charged its capacitor
 Npout out pgate vdd vdd pmos_lvt nfin=960 l=80n asej=6.9984e-13 adej=6.9984e-13 psej=5.1894e-05 pdej=5.1894e-05
 Nout out out vss vss nmos_lvt nfin=480 l=40n asej=3.4992e-13 adej=3.4992e-13 psej=2.5974e-05 pdej=2.5974e-05
+
+* line leg
+* a copy of the core's pmos mirror into its own diode before the filter, so the line's current
+* tracks the core over process and temperature and no line gate hangs on nbias
+Nplineleg nline pgate vdd vdd pmos_lvt nfin=40 l=80n asej=2.916e-14 adej=2.916e-14 psej=2.214e-06 pdej=2.214e-06
+Nlinediode nline nline vss vss nmos_lvt nfin=16 l=80n asej=1.1664e-14 adej=1.1664e-14 psej=9.18e-07 pdej=9.18e-07
 
 * shut-down when en is low
 Npoff pgate en vdd vdd pmos_lvt nfin=4 l=20n asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
@@ -68,4 +74,5 @@ Cwout out vss {wire_local_ff*1f}
 Cwsense sense vss {wire_local_ff*1f}
 Cwoutsense outsense vss {wire_local_ff*1f}
 Cwkick kick vss {wire_local_ff*1f}
+Cwnline nline vss {wire_local_ff*1f}
 .ends bias

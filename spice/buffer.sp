@@ -1,4 +1,4 @@
-.subckt buffer vdd vss inp inn out
+.subckt buffer vdd vss inp inn out outb
 
 * coupling and self bias
 * 4 fF passes nearly the whole ring swing to the amplifier gate
@@ -43,7 +43,7 @@ Ncross3b_n x3 y3 vss vss nmos_lvt nfin=1 l=20n asej=7.29e-16 adej=7.29e-16 psej=
 * eight fins drive the root buffer, divider and wire, the ninth pmos fin centres the duty cycle
 Ndrive_p out x3 vdd vdd pmos_lvt nfin=9 l=20n asej=6.561e-15 adej=6.561e-15 psej=5.4e-07 pdej=5.4e-07
 Ndrive_n out x3 vss vss nmos_lvt nfin=8 l=20n asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07
-* twin of the driver, gives y3 the same load as x3
+* twin of the driver, gives y3 the same load as x3 and drives the line's complement input
 Ntwin_p outb y3 vdd vdd pmos_lvt nfin=9 l=20n asej=6.561e-15 adej=6.561e-15 psej=5.4e-07 pdej=5.4e-07
 Ntwin_n outb y3 vss vss nmos_lvt nfin=8 l=20n asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07
 
@@ -56,5 +56,4 @@ Cw_x2 x2 vss {wire_local_ff*1f}
 Cw_y2 y2 vss {wire_local_ff*1f}
 Cw_x3 x3 vss {wire_local_ff*1f}
 Cw_y3 y3 vss {wire_local_ff*1f}
-Cw_outb outb vss {wire_local_ff*1f}
 .ends buffer

@@ -1,15 +1,55 @@
-.subckt pll vdd_bias vdd_band vdd_dac vdd_buffer vdd_divider vdd_bbpd vss en fast ref early div divb half clk_out t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 l0 l1 l2 l3 l4 h0 h1 g1 g2 g3 g4 g5 g6 g7 s0 s1
+.subckt pll vdd_bias vdd_band vdd_dac vdd_buffer vdd_divider vdd_bbpd vdd_line_dac vdd_line vdd_detector vss en fast ref early div divb half clk_out t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 l0 l1 l2 l3 l4 h0 h1 g1 g2 g3 g4 g5 g6 g7 s0 s1 r0 r1 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 late far over clk_i clk_q
 
 * one supply pin a block, joined in the phy, so that each block's current can be read
 
+* clock loop
+xloop vdd_bias vdd_band vdd_dac vdd_buffer vdd_divider vdd_bbpd vss en fast ref early div divb half clk_out t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 l0 l1 l2 l3 l4 h0 h1 g1 g2 g3 g4 g5 g6 g7 s0 s1 outb nline pll_loop
+
+* quadrature strobe
+xline_dac vdd_line_dac vss nline r0 r1 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 vline line_dac
+xline vdd_line vss vline clk_out outb clk_i clk_q tap0 tap0b tap1 tap1b tap2 tap2b tap3 tap3b tap4 tap4b delay_line
+xdetector vdd_detector vss ref div tap0 tap0b tap1 tap1b tap2 tap2b tap3 tap3b tap4 tap4b late far over line_detector
+
+* wires of the strobe
+Cwnline nline vss {wire_block_ff*1f}
+Cwvline vline vss {wire_block_ff*1f}
+Cwtap0 tap0 vss {wire_block_ff*1f}
+Cwtap0b tap0b vss {wire_block_ff*1f}
+Cwtap1 tap1 vss {wire_block_ff*1f}
+Cwtap1b tap1b vss {wire_block_ff*1f}
+Cwtap2 tap2 vss {wire_block_ff*1f}
+Cwtap2b tap2b vss {wire_block_ff*1f}
+Cwtap3 tap3 vss {wire_block_ff*1f}
+Cwtap3b tap3b vss {wire_block_ff*1f}
+Cwtap4 tap4 vss {wire_block_ff*1f}
+Cwtap4b tap4b vss {wire_block_ff*1f}
+Cwr0 r0 vss {wire_block_ff*1f}
+Cwr1 r1 vss {wire_block_ff*1f}
+Cwc0 c0 vss {wire_block_ff*1f}
+Cwc1 c1 vss {wire_block_ff*1f}
+Cwc2 c2 vss {wire_block_ff*1f}
+Cwc3 c3 vss {wire_block_ff*1f}
+Cwc4 c4 vss {wire_block_ff*1f}
+Cwc5 c5 vss {wire_block_ff*1f}
+Cwc6 c6 vss {wire_block_ff*1f}
+Cwc7 c7 vss {wire_block_ff*1f}
+Cwc8 c8 vss {wire_block_ff*1f}
+Cwc9 c9 vss {wire_block_ff*1f}
+Cwlate late vss {wire_block_ff*1f}
+Cwfar far vss {wire_block_ff*1f}
+Cwover over vss {wire_block_ff*1f}
+.ends pll
+
+.subckt pll_loop vdd_bias vdd_band vdd_dac vdd_buffer vdd_divider vdd_bbpd vss en fast ref early div divb half clk_out t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 l0 l1 l2 l3 l4 h0 h1 g1 g2 g3 g4 g5 g6 g7 s0 s1 outb nline
+
 * tuning chain
-xbias vdd_bias vss en fast nbias bias
+xbias vdd_bias vss en fast nbias nline bias
 xband vdd_band vss nbias g1 g2 g3 g4 g5 g6 g7 vbp band
 xdac vdd_dac vss vbp t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 l0 l1 l2 l3 l4 h0 h1 vring dac
 xring vring vss p n ring
 
 * output and feedback
-xbuffer vdd_buffer vss p n clk_out buffer
+xbuffer vdd_buffer vss p n clk_out outb buffer
 xdivider vdd_divider vss clk_out s0 s1 div divb half divider
 xbbpd vdd_bbpd vss ref div divb early bbpd
 
@@ -20,6 +60,7 @@ Cwvring vring vss {wire_block_ff*1f}
 Cwp p vss {wire_block_ff*1f}
 Cwn n vss {wire_block_ff*1f}
 Cwclk_out clk_out vss {wire_block_ff*1f}
+Cwoutb outb vss {wire_block_ff*1f}
 Cwdiv div vss {wire_block_ff*1f}
 Cwdivb divb vss {wire_block_ff*1f}
 Cwhalf half vss {wire_block_ff*1f}
@@ -75,4 +116,4 @@ Cwg6 g6 vss {wire_block_ff*1f}
 Cwg7 g7 vss {wire_block_ff*1f}
 Cws0 s0 vss {wire_block_ff*1f}
 Cws1 s1 vss {wire_block_ff*1f}
-.ends pll
+.ends pll_loop

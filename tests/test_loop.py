@@ -216,12 +216,14 @@ def written_deck(tmp_path, monkeypatch):
 def test_deck_wires_every_pll_pin(tmp_path, monkeypatch):
     lines = written_deck(tmp_path, monkeypatch)
     instance = [fields for fields in lines if fields[0] == "xpll"]
-    assert len(instance) == 1 and instance[0][-1] == "pll"
-    ports = subckt_ports(ROOT / "spice/pll.sp", "pll")
+    assert len(instance) == 1 and instance[0][-1] == "pll_loop"
+    ports = subckt_ports(ROOT / "spice/pll.sp", "pll_loop")
     nets = dict(zip(ports, instance[0][1:-1]))
     assert len(instance[0]) - 2 == len(ports)
     assert [nets[pin] for pin in ("div", "divb", "half", "clk_out")] == ["div", "divb", "half", "clk_out"]
     assert ["xhalfpin", "half"] in [fields[:2] for fields in lines]
+    # the strobe line's first cell loads the buffer's out and outb as in the whole pll
+    assert ["xlineload", "vdd_line", "0", nets["clk_out"], nets["outb"], "line_input"] in lines
 
 
 def test_deck_feeds_the_cosim_input_vector_in_order(tmp_path, monkeypatch):
@@ -244,7 +246,7 @@ def test_deck_drives_en_from_the_logic(tmp_path, monkeypatch):
     lines = written_deck(tmp_path, monkeypatch)
     text = " ".join(" ".join(fields) for fields in lines)
     instance = next(fields for fields in lines if fields[0] == "xpll")
-    nets = dict(zip(subckt_ports(ROOT / "spice/pll.sp", "pll"), instance[1:-1]))
+    nets = dict(zip(subckt_ports(ROOT / "spice/pll.sp", "pll_loop"), instance[1:-1]))
     assert not [fields for fields in lines if fields[0].lower().startswith("v") and nets["en"] in fields[1:3]]
 
     # en leaves the cosim output vector after fast, and reads high until the run starts

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from wootick.mismatch import MismatchError, fin_count, seeded_netlist
+from wootick.mismatch import MismatchError, fin_count, own_copies, seeded_netlist
 
 CASES = Path(__file__).parent / "cases"
 NETLIST = CASES / "mismatch_netlist.sp"
@@ -81,3 +81,21 @@ def test_device_without_fins_fails(tmp_path):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(OSError):
         seeded_netlist(tmp_path / "absent.sp", 1, tmp_path / "out.sp")
+
+
+def test_own_copies_give_each_cell_its_draw(tmp_path):
+    copied = tmp_path / "copied.sp"
+    made = own_copies(CASES / "mismatch_cells.sp", ["line"], copied)
+    assert made == ["line_x1_cell", "line_x2_cell", "line_xbuf_pair", "line_xbuf_pair_x1_cell", "line_xbuf_pair_x2_cell"]
+    text = copied.read_text()
+    assert "x1 a b vss line_x1_cell" in text and ".ends line_xbuf_pair_x2_cell" in text
+    # the pair outside the line keeps its shared cell
+    assert "x1 a m vss cell" in text
+    offsets = seeded_netlist(copied, 1, tmp_path / "seeded.sp")
+    cells = [value for name, value in offsets.items() if name.startswith("line_")]
+    assert len(cells) == 4 and len(set(cells)) == 4
+
+
+def test_own_copies_of_a_missing_parent_fail(tmp_path):
+    with pytest.raises(MismatchError, match="no subcircuit nothere"):
+        own_copies(CASES / "mismatch_cells.sp", ["nothere"], tmp_path / "copied.sp")

@@ -1,29 +1,28 @@
 import pytest
 
-from wootick.loop import BLOCKS
 from wootick.ngspice import BenchError
-from wootick.standby import read_op, standby_deck, standby_power
+from wootick.standby import SUPPLIES, read_op, standby_deck, standby_power
 
 VDD = 0.7
 
 
 def printed(currents, nbias=1e-5, vbp=0.64, vring=0.02):
     lines = [f"i(vsupply_{block}) = {-current:.6e}" for block, current in currents.items()]
-    lines += [f"v(xpll.nbias) = {nbias:.6e}", f"v(xpll.vbp) = {vbp:.6e}", f"v(xpll.vring) = {vring:.6e}"]
+    lines += [f"v(xpll.xloop.nbias) = {nbias:.6e}", f"v(xpll.xloop.vbp) = {vbp:.6e}", f"v(xpll.xloop.vring) = {vring:.6e}"]
     return "\n".join(lines) + "\n"
 
 
 def currents(total=20e-6):
     # unequal shares, so a block dropped or counted twice shows
-    weights = range(1, len(BLOCKS) + 1)
-    return {block: total * weight / sum(weights) for block, weight in zip(BLOCKS, weights)}
+    weights = range(1, len(SUPPLIES) + 1)
+    return {block: total * weight / sum(weights) for block, weight in zip(SUPPLIES, weights)}
 
 
 def test_power_is_the_sum_of_the_supplies():
     values = read_op(printed(currents(20e-6)), "deck")
     total, shares = standby_power(values, VDD)
     assert total == pytest.approx(20e-6 * VDD, rel=1e-6)
-    assert shares[BLOCKS[-1]] > shares[BLOCKS[0]] > 0
+    assert shares[SUPPLIES[-1]] > shares[SUPPLIES[0]] > 0
 
 
 def test_a_chain_left_running_fails():
@@ -36,9 +35,9 @@ def test_a_chain_left_running_fails():
 def test_a_missing_or_garbled_value_fails():
     text = printed(currents())
     with pytest.raises(BenchError, match="0 values"):
-        read_op(text.replace("v(xpll.vring)", "v(xpll.other)"), "deck")
+        read_op(text.replace("v(xpll.xloop.vring)", "v(xpll.xloop.other)"), "deck")
     with pytest.raises(BenchError, match="garbled"):
-        read_op(text.replace(f"v(xpll.vbp) = {0.64:.6e}", "v(xpll.vbp) = nan?"), "deck")
+        read_op(text.replace(f"v(xpll.xloop.vbp) = {0.64:.6e}", "v(xpll.xloop.vbp) = nan?"), "deck")
     with pytest.raises(BenchError, match="2 values"):
         read_op(text + text, "deck")
 

@@ -198,7 +198,7 @@ def _chain(env, vring_v, band, code, dynamic=()):
     levels = decode(band, code)
     lines = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", "",
              "vsupply vdd 0 {vdd}", "vbiassupply vdd_bias 0 {vdd}", "",
-             "xbias vdd_bias 0 en fast nbias bias",
+             "xbias vdd_bias 0 en fast nbias nline bias",
              "xband vdd 0 nbias " + " ".join(LEGS) + " vbp band",
              "xdac vdd 0 vbp " + " ".join(DAC_CONTROLS) + " vring dac",
              "Cwnbias nbias 0 {wire_block_ff*1f}", "Cwvbp vbp 0 {wire_block_ff*1f}",

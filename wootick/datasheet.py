@@ -16,9 +16,11 @@ CORNERS = ("tt", "ss", "ff")
 
 # where each bench's figures come from
 SOURCES = {"osc": "schematic", "osc_range": "schematic", "duty": "schematic", "divider": "schematic",
-           "loop": "schematic", "standby": "schematic", "model": "model", "logic": "RTL", "flow": "routed layout"}
+           "loop": "schematic", "standby": "schematic", "model": "model", "logic": "RTL", "flow": "routed layout",
+           "strobe": "schematic"}
 ROW_SOURCES = {"bias_drift": "schematic", "agreement": "schematic against model",
-               "power": "schematic, logic from routed layout"}
+               "power": "schematic, logic from routed layout", "strobe_lock": "model",
+               "strobe_search_agreement": "schematic against model", "strobe_power": "schematic, logic from routed layout"}
 BLOCK_POWER = (*BLOCKS, "logic")
 BLOCK_NAMES = {"bias": "Constant-gm bias and its filter", "band": "Band mirror", "dac": "DAC and the ring it feeds",
                "buffer": "Output buffer", "divider": "TSPC divider", "bbpd": "Bang-bang detector",
@@ -331,6 +333,7 @@ def section_table(path, heading):
 PLL_PINS = {
     "vdd_bias, vdd_band, vdd_dac": "Supplies of the tuning chain, 0.7 V",
     "vdd_buffer, vdd_divider, vdd_bbpd": "Supplies of the output buffer, divider and detector, 0.7 V",
+    "vdd_line_dac, vdd_line, vdd_detector": "Supplies of the strobe's line DAC, delay line and line detector, 0.7 V",
     "vss": "Ground",
     "en": "Enable of the bias, from the logic's control.enable, low to power the chain and ring down",
     "fast": "Bias filter bypass, from the logic",
@@ -342,11 +345,19 @@ PLL_PINS = {
     "t0..t30, l0..l4, h0, h1": "DAC units, binary sources and half-MSB sources, from the logic",
     "g1..g7": "Band legs, from the logic",
     "s0, s1": "Divider select, from the logic",
+    "r0, r1": "Range of the strobe line's current, from the logic (00 at ÷6, 01 at ÷8, 10 at ÷10)",
+    "c0..c9": "Fine code of the strobe line's current, from the logic, 1023 for the shortest delay",
+    "late, far, over": "Line detector decisions, retimed on the falling reference edge, to the logic",
+    "clk_i": "In-phase output clock, the line's tap 0 from its driver, into the PHY's clock-tree root",
+    "clk_q": "Quadrature output clock, 90° after clk_i, the line's tap 1 from a driver matched to clk_i's, into an identical root",
 }
 
 
 def pin_table():
-    header = (ROOT / "spice/pll.sp").read_text().split(".subckt pll", 1)[1].splitlines()[0].split()
+    found = re.search(r"(?m)^\.subckt pll\s+(.*)$", (ROOT / "spice/pll.sp").read_text())
+    if not found:
+        raise DatasheetError("spice/pll.sp has no subcircuit pll")
+    header = found[1].split()
     listed = set()
     for group in PLL_PINS:
         for pin in re.split(r",\s*", group):

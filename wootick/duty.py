@@ -11,7 +11,7 @@ from wootick.mismatch import MismatchError, seeded_netlist
 from wootick.ngspice import BenchError, cpu_seconds, environment
 
 TARGET_HZ = 3.2e9
-CELLS = {"bias", "band", "dac", "ring", "buffer", "divider"}
+CELLS = {"bias", "band", "dac", "ring", "buffer", "divider", "line_input"}
 SEEDS = range(1, 17)
 SIGMA_MV = 20
 FIRST_BAND = 5

@@ -130,6 +130,28 @@ def logic_power_mw(folder=BUILT, log=None):
     return power * 1e3
 
 
+def strobe_power_mw(folder=BUILT, log=None):
+    """Power of the strobe logic's flops and the cells in their input cones at the typical corner."""
+    if not current(folder):
+        raise FlowError(f"{folder} is not the flow of the current logic and constraints; run make flow")
+    log = log or Path(folder) / "strobe_power.log"
+    text = openroad("strobe_power.tcl", folder, "typical", log, {"FLOW_EARLY_ACTIVITY": str(EARLY_ACTIVITY)})
+    block = re.search(r"^strobe instances begin$(.*)^strobe instances end$", text, re.M | re.S)
+    if not block:
+        raise FlowError(f"no strobe power table in {log}")
+    rows = re.findall(r"^\s*(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", block[1], re.M)
+    values = []
+    for row in rows:
+        try:
+            values.append(float(row[3]))
+        except ValueError:
+            continue
+    counted = re.search(r"^strobe flops (\d+), cone cells (\d+)$", text, re.M)
+    if not counted or not values or len(values) != int(counted[1]) + int(counted[2]):
+        raise FlowError(f"the strobe power table in {log} does not list every counted cell")
+    return sum(values) * 1e3
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("action", nargs="?", choices=["bench", "digest"], default="bench")

@@ -23,7 +23,8 @@ CASES = ["cold_start_div6_slow", "cold_start_div6_fast", "cold_start_div8_slow",
          "top_beyond_reach_div10", "top_within_reach_div10", "bottom_beyond_reach_div6", "bottom_within_reach_div6",
          "calibration_fail_high", "calibration_fail_low", "hold_200us", "long_lock_skew", "loss_of_lock",
          "divider_write", "gains_high_in_lock", "enable_restart", "disable_in_lock", "preset_start_enable",
-         "hold_after_lock_walk", "kr_boost"]
+         "hold_after_lock_walk", "kr_boost", "strobe_cold_div6", "strobe_cold_div8", "strobe_cold_div10",
+         "strobe_hold", "strobe_divider_write", "strobe_pll_loss", "strobe_disable", "strobe_drift"]
 MODES = {"div6": 6, "div8": 8, "div10": 10}
 STATE_NAMES = ("off", "bias", "search", "step", "acquire", "track", "hold", "fail")
 T_REF_NS = 2.5
@@ -34,7 +35,7 @@ class BenchError(Exception):
 
 
 def sources():
-    found = sorted(path for path in (ROOT / "rtl").glob("*.sv") if path.name != "wootick_cosim.sv")
+    found = sorted(path for path in (ROOT / "rtl").glob("*.sv") if not path.name.endswith("_cosim.sv"))
     if not any(path.name == "wootick_logic.sv" for path in found):
         raise BenchError("rtl/wootick_logic.sv is missing")
     return [*found, TESTBENCH / "tb_wootick.sv"]
@@ -110,6 +111,18 @@ def flag_line(flags):
     return "lock flag: " + "; ".join(f"{flag.get('at')} {value(flag)}" for flag in flags)
 
 
+def search_line(searches):
+    """Decisions from each strobe search's start to qlock, by the start or event that began it."""
+    parts = []
+    for search in searches:
+        decisions = search.get("decisions")
+        text = "none" if decisions is None else f"{decisions} decisions"
+        if search.get("periods") is not None:
+            text += f" at {search['periods']:.4f} periods, code {search['code']}"
+        parts.append(f"{search.get('at')} {text}")
+    return "qlock: " + "; ".join(parts)
+
+
 def bench(folder, selected, trace=False):
     records, ran = simulate(folder, selected, {"WOOTICK_TRACE_ALL": "1", "WOOTICK_TRACE": str(folder)} if trace else None)
     failures = 0
@@ -126,6 +139,8 @@ def bench(folder, selected, trace=False):
         verdict = "pass" if not failed else "miss"
         print(f"case {name}: {verdict}, {len(entry['checks'])} checks over {entry['cycles']} reference cycles")
         print(f"    {flag_line(entry.get('flags', []))}")
+        if entry.get("searches"):
+            print(f"    {search_line(entry['searches'])}")
         for check in failed:
             # a crashed case keeps its traceback in cases.jsonl, and its last line is enough here
             detail = check["detail"].strip().splitlines()[-1] if check["detail"] else ""

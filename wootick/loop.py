@@ -87,6 +87,10 @@ PLL_PORTS = ([f"t{index}" for index in range(31)] + [f"l{index}" for index in ra
              + [f"g{index}" for index in range(1, 8)] + ["s0", "s1"])
 INPUTS = ["ref", "reset", "early", "div", "half", "hold"]
 OUTPUTS = CONTROLS + ["lock"] + [f"{name}{index}" for name, width in DEBUG.items() for index in range(width - 1, -1, -1)]
+# the strobe has its own bench, so here its detector inputs and register straps sit low and its outputs stay digital
+STROBE_INPUTS = ["late", "far", "over", "strobe_enable", "strobe_skip", *[f"strobe_code{index}" for index in range(9, -1, -1)]]
+STROBE_OUTPUTS = ["r1", "r0", *[f"c{index}" for index in range(9, -1, -1)], "qlock", "strobe_state2", "strobe_state1",
+                  "strobe_state0"]
 
 
 def netlist_summary(path):
@@ -140,7 +144,11 @@ def deck(env, folder, name, band, code, stop, ref_start=None, release=None, star
               "ctree tree_in 0 5f", "",
               "* the routed logic roots its div clock on a BUFx8, so half gets the same pin",
               "xhalfpin half vdd_pin 0 half_pin BUFx8_ASAP7_75t_L", "",
-              "xpll " + " ".join(f"vdd_{block}" for block in BLOCKS) + " 0 en fast ref early div divb half clk_out " + " ".join(PLL_PORTS) + " pll", ""]
+              "* the clock loop, whose buffer carries the strobe line's first cell. the strobe has its own bench",
+              "xpll " + " ".join(f"vdd_{block}" for block in BLOCKS) + " 0 en fast ref early div divb half clk_out " + " ".join(PLL_PORTS)
+              + " outb nline pll_loop",
+              f"vlinesupply vdd_line 0 {vdd}",
+              "xlineload vdd_line 0 clk_out outb line_input", ""]
 
     lines += ["* logic", f".model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p",
               f".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=10p t_fall=10p",
@@ -162,8 +170,10 @@ def deck(env, folder, name, band, code, stop, ref_start=None, release=None, star
     for index, bit in enumerate(presets):
         preset_nets.append(f"preset{index}_d")
         lines.append(f"apreset{index} preset{index}_d {'tie_high' if bit else 'tie_low'}")
-    lines.append("acosim [" + " ".join(f"{net}_d" for net in INPUTS) + " " + " ".join(preset_nets) + "]")
-    lines.append("+ [" + " ".join(f"{net}_d" for net in OUTPUTS) + "] logic")
+    lines.append("astrobe_low strobe_low_d tie_low")
+    lines.append("acosim [" + " ".join(f"{net}_d" for net in INPUTS) + " " + " ".join(preset_nets) + " "
+                 + " ".join("strobe_low_d" for _ in STROBE_INPUTS) + "]")
+    lines.append("+ [" + " ".join(f"{net}_d" for net in OUTPUTS + STROBE_OUTPUTS) + "] logic")
     # d_cosim gives no output at the operating point, so until 50 ps the bridges show the decoded preset with
     # the bias enabled
     lines += [f"vrun run 0 pwl(0 0 50p 0 51p {vdd})", "arun [run] [run_d] bridge_in", "arun_n run_d run_n_d gate_not"]
@@ -208,7 +218,7 @@ def start_state(folder):
     """The settled run's node voltages as .ic lines, less the nets that sources drive and the dac's own nodes.
 
     The dac is solved again at the new code against the held vbp, so a unit that changes state does not kick vbp."""
-    driven = {*[f"vdd_{block}" for block in BLOCKS], "vdd_ref", "vdd_tree", "vdd_pin", "en", "ref_source", "reset", "run", *CONTROLS, *OUTPUTS}
+    driven = {*[f"vdd_{block}" for block in BLOCKS], "vdd_ref", "vdd_tree", "vdd_pin", "vdd_line", "en", "ref_source", "reset", "run", *CONTROLS, *OUTPUTS}
     kept = []
     for line in (folder / "snapshot.ic").read_text().splitlines():
         found = re.match(r"\.ic v\(([^)]+)\) = (\S+)$", line)
@@ -486,7 +496,7 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
     summary, cells = netlist_summary(env["SIGNOFF_NETLIST"])
     print(summary)
-    needed = {"bias", "band", "dac", "ring", "buffer", "divider", "bbpd"}
+    needed = {"bias", "band", "dac", "ring", "buffer", "divider", "bbpd", "line_input"}
     if not needed <= {cell.lower() for cell in cells}:
         raise BenchError(f"the netlist lacks {sorted(needed - {cell.lower() for cell in cells})}")
 

@@ -74,3 +74,60 @@ def seeded_netlist(netlist_path, seed, out_path, sigma_mv=20, gate_length_nm=GAT
         lines[last] = f"{lines[last]} delvtrand={offset:.6e}"
     Path(out_path).write_text("\n".join(lines) + "\n")
     return offsets
+
+
+def own_copies(netlist_path, parents, out_path):
+    """Copy of a netlist in which every subcircuit instance inside the named parents gets its own copy of
+    its subcircuit, named after the parent and the instance, so that seeded_netlist draws for each instance.
+
+    A line of identical cells written as one cell subcircuit would otherwise repeat one draw in every cell
+    and hide the cells' mismatch. Instances nested deeper are copied in the same way. Returns the names of
+    the copies made."""
+    lines = Path(netlist_path).read_text().splitlines()
+    bodies = {}
+    order = []
+    current = None
+    for line in lines:
+        fields = line.split()
+        word = fields[0].lower() if fields else ""
+        if word == ".subckt" and len(fields) > 1:
+            current = fields[1]
+            bodies[current.lower()] = [line]
+            order.append(current.lower())
+        elif current is not None:
+            bodies[current.lower()].append(line)
+            if word == ".ends":
+                current = None
+    missing = [parent for parent in parents if parent.lower() not in bodies]
+    if missing:
+        raise MismatchError(f"{netlist_path} has no subcircuit {', '.join(missing)}")
+
+    made = {}
+
+    def expand(name, prefix):
+        body = bodies[name]
+        out = []
+        for line in body:
+            fields = line.split()
+            if fields and fields[0].lower().startswith("x") and fields[-1].lower() in bodies:
+                child = fields[-1].lower()
+                copy = f"{prefix}_{fields[0].lower()}_{child}"
+                if copy not in made:
+                    made[copy] = None
+                    made[copy] = expand(child, copy)
+                line = " ".join(fields[:-1] + [copy])
+            out.append(line)
+        return out
+
+    result = []
+    for name in order:
+        body = bodies[name]
+        if name in (parent.lower() for parent in parents):
+            body = expand(name, name)
+        result += body
+    for copy, body in made.items():
+        ends = [f".ends {copy}" if line.split()[:1] == [".ends"] or line.lower().startswith(".ends") else line
+                for line in body[1:]]
+        result += [body[0].replace(body[0].split()[1], copy, 1), *ends]
+    Path(out_path).write_text("\n".join(result) + "\n")
+    return list(made)

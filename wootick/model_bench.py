@@ -42,7 +42,7 @@ REFERENCE_JITTER = 0.3e-12
 def netlist_summary(path):
     text = Path(path).read_text()
     cells = {cell.lower() for cell in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
-    needed = {"bias", "band", "dac", "ring", "buffer", "divider", "bbpd"}
+    needed = {"bias", "band", "dac", "ring", "buffer", "divider", "bbpd", "line_input"}
     if not needed <= cells:
         raise BenchError(f"the netlist lacks {sorted(needed - cells)}")
     digest = hashlib.sha256(text.encode()).hexdigest()[:16]

@@ -17,7 +17,7 @@ SEEDS = range(1, 17)
 SIGMA_MV = 20
 DRAWS = 1000
 DRAW_SEED = 5
-CELLS = {"bias", "band", "dac", "ring", "buffer", "divider"}
+CELLS = {"bias", "band", "dac", "ring", "buffer", "divider", "line_input"}
 CHECK_CODES = (0, 519, 520, 1023)
 # direct operating points scatter by about 0.02 lsb, so the superposition must land within 0.1 lsb of them
 SUPERPOSITION_LIMIT_LSB = 0.1

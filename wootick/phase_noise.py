@@ -37,8 +37,9 @@ PART = re.compile(r"1overf|corl|id|ig[a-z]*|r[dgs]|thermal|shot|flicker")
 RING_NODES = ("p", "n", "xring.p1", "xring.n1", "xring.p2", "xring.n2")
 RING_PORTS = {"vring": "vring", "vss": "0", "p": "p", "n": "n"}
 BUFFER_STAGES = ("x1", "y1", "x2", "y2", "x3", "y3", "out")
-BUFFER_NODES = ("a", "b", "x1", "y1", "x2", "y2", "x3", "y3", "outb")
-BUFFER_PORTS = {"vdd": "vdd", "vss": "0", "inp": "p", "inn": "n", "out": "clk_out"}
+BUFFER_NODES = ("a", "b", "x1", "y1", "x2", "y2", "x3", "y3")
+BUFFER_PORTS = {"vdd": "vdd", "vss": "0", "inp": "p", "inn": "n", "out": "clk_out", "outb": "outb"}
+BUFFER_NETS = (*[f"xbuffer.{node}" for node in BUFFER_NODES], "outb")
 # the input amplifiers' gates and the self-bias resistors that tie them to their outputs
 COUPLING = {"x1": ("a", "rfp"), "y1": ("b", "rfn")}
 
@@ -228,7 +229,7 @@ def _pwl(times, scale, charge):
 
 
 REFERENCE_SAVED = ["v(clk_out)", "i(vhold)", *[f"v({node})" for node in RING_NODES],
-                   *[f"v(xbuffer.{node})" for node in BUFFER_NODES]]
+                   *[f"v({net})" for net in BUFFER_NETS]]
 KICKED_SAVED = ["v(p)", "v(n)", "i(vhold)"]
 
 
@@ -560,8 +561,8 @@ def buffer_sources(env, folder, wave, edge, period):
     gate capacitance, well below the ring frequency, so its density counts as it is at each offset."""
     vdd = float(env["SIGNOFF_VDD"])
     devices = subckt_devices(env["SIGNOFF_NETLIST"], "buffer")
-    nets = ["p", "n", *[f"xbuffer.{node}" for node in BUFFER_NODES], "clk_out"]
-    circuit = [f"vsupply vdd 0 {vdd}", "xbuffer vdd 0 p n clk_out buffer"]
+    nets = ["p", "n", *BUFFER_NETS, "clk_out"]
+    circuit = [f"vsupply vdd 0 {vdd}", "xbuffer vdd 0 p n clk_out outb buffer"]
     time = wave["time"]
     f0 = 1 / period
     white, slow, frequency = 0.0, 0.0, None

@@ -12,10 +12,18 @@ from wootick.osc import read_netlist
 BAND = 3
 CODE = 512
 DIVIDE_SELECT = 1
+STROBE_BLOCKS = ("line_dac", "line", "detector")
+SUPPLIES = (*BLOCKS, *STROBE_BLOCKS)
+STROBE_PORTS = ["r0", "r1", *[f"c{index}" for index in range(10)]]
+# the strobe's range and code as the disabled strobe logic shows them
+STROBE_LEVELS = {"r0": 1, "r1": 0, **{f"c{index}": 1 for index in range(10)}}
 # a disabled chain leaves nbias and vring at their leakage levels, far below these
 OFF_NBIAS_V = 0.05
 OFF_VRING_V = 0.05
-READS = [*(f"i(vsupply_{block})" for block in BLOCKS), "v(xpll.nbias)", "v(xpll.vbp)", "v(xpll.vring)"]
+NBIAS = "v(xpll.xloop.nbias)"
+VBP = "v(xpll.xloop.vbp)"
+VRING = "v(xpll.xloop.vring)"
+READS = [*(f"i(vsupply_{block})" for block in SUPPLIES), NBIAS, VBP, VRING]
 
 
 def standby_deck(env, folder, name):
@@ -27,16 +35,18 @@ def standby_deck(env, folder, name):
              f".include {env['SIGNOFF_NETLIST']}",
              f".include {ROOT / 'spice/pll.sp'}",
              f".include {tuning.KIT}", "",
-             *[f"vsupply_{block} vdd_{block} 0 {vdd}" for block in BLOCKS],
+             *[f"vsupply_{block} vdd_{block} 0 {vdd}" for block in SUPPLIES],
              f"vtreesupply vdd_tree 0 {vdd}", f"vpinsupply vdd_pin 0 {vdd}", "",
              "* disabled, bypass closed, reference held low",
              "ven en 0 0", f"vfast fast 0 {vdd}", "vref ref 0 0", ""]
     lines += [f"v{net} {net} 0 {vdd if levels[net] else 0}" for net in PLL_PORTS]
+    lines += [f"v{net} {net} 0 {vdd if STROBE_LEVELS[net] else 0}" for net in STROBE_PORTS]
     lines += ["", "* loads as in the loop deck",
               "xtree clk_out vdd_tree 0 tree_in BUFx12f_ASAP7_75t_L", "ctree tree_in 0 5f",
               "xhalfpin half vdd_pin 0 half_pin BUFx8_ASAP7_75t_L",
-              "xpll " + " ".join(f"vdd_{block}" for block in BLOCKS)
-              + " 0 en fast ref early div divb half clk_out " + " ".join(PLL_PORTS) + " pll", "",
+              "xpll " + " ".join(f"vdd_{block}" for block in SUPPLIES)
+              + " 0 en fast ref early div divb half clk_out " + " ".join(PLL_PORTS + STROBE_PORTS)
+              + " late far over clk_i clk_q pll", "",
               # the divider's and detector's dynamic nodes float at the operating point without a shunt
               ".options rshunt=1e9", ".control", "op", "print " + " ".join(READS), ".endc", ".end"]
     path = Path(folder) / f"{name}.sp"
@@ -59,10 +69,9 @@ def read_op(text, path):
 
 def standby_power(values, vdd):
     """Supply power of the ip's blocks (W), each block's share, after checking that the chain is off."""
-    if values["v(xpll.nbias)"] > OFF_NBIAS_V or values["v(xpll.vring)"] > OFF_VRING_V:
-        raise BenchError(f"the chain is not off with en low: nbias {values['v(xpll.nbias)']:.4f} V, "
-                         f"vring {values['v(xpll.vring)']:.4f} V")
-    shares = {block: -values[f"i(vsupply_{block})"] * vdd for block in BLOCKS}
+    if values[NBIAS] > OFF_NBIAS_V or values[VRING] > OFF_VRING_V:
+        raise BenchError(f"the chain is not off with en low: nbias {values[NBIAS]:.4f} V, vring {values[VRING]:.4f} V")
+    shares = {block: -values[f"i(vsupply_{block})"] * vdd for block in SUPPLIES}
     return sum(shares.values()), shares
 
 
@@ -78,8 +87,8 @@ def main():
     path = standby_deck(env, folder, "standby")
     values = read_op(run_ngspice(path, folder / "standby.log"), path)
     total, shares = standby_power(values, vdd)
-    print(f"en low, fast high: nbias {values['v(xpll.nbias)'] * 1e3:.2f} mV, vbp {values['v(xpll.vbp)']:.4f} V, "
-          f"vring {values['v(xpll.vring)'] * 1e3:.2f} mV")
+    print(f"en low, fast high: nbias {values[NBIAS] * 1e3:.2f} mV, vbp {values[VBP]:.4f} V, "
+          f"vring {values[VRING] * 1e3:.2f} mV")
     print("supply power by block (uW): " + ", ".join(f"{block} {power * 1e6:.2f}" for block, power in shares.items()))
     print("the reference held low; the logic's own power on its running reference clock is not in this figure")
     print(f"standby_power_mw = {total * 1e3:.5f}")

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/wootick.toml"
 SIGNOFF = "signoff"
 
-CROSSING_BENCHES = ("osc", "duty", "model")
+CROSSING_BENCHES = ("osc", "duty", "model", "strobe")
 # slow and cold, fast and hot at low supply, then passives at the far end of their spread from the transistors
 CROSSINGS = (
     ("ss_cold", "ss", {"temp": 0}),

@@ -126,15 +126,15 @@ def source_lines(env, band, code):
     return lines
 
 
-CHAIN = ["xbias vdd 0 en fast nbias bias",
+CHAIN = ["xbias vdd 0 en fast nbias nline bias",
          "xband vdd 0 nbias " + " ".join(BAND_CONTROLS) + " vbp band",
          "xdac vdd 0 vbp " + " ".join(DAC_CONTROLS) + " vring dac",
          "cwnbias nbias 0 {wire_block_ff*1f}", "cwvbp vbp 0 {wire_block_ff*1f}",
          "cwvring vring 0 {wire_block_ff*1f}", "cwfast fast 0 {wire_block_ff*1f}"]
 
 
-OUTPUT_NODES = ("p", "n", "clk_out", "div", "divb", "half", "tree_in")
-OUTPUT_BLOCKS = ("xring.", "xbuffer.", "xdivider.", "xtree.")
+OUTPUT_NODES = ("p", "n", "clk_out", "outb", "div", "divb", "half", "tree_in")
+OUTPUT_BLOCKS = ("xring.", "xbuffer.", "xlineload.", "xdivider.", "xtree.")
 
 
 def start_state(snapshot, out_path):
@@ -153,12 +153,16 @@ def start_state(snapshot, out_path):
 
 
 def ring_and_loads(vdd):
-    """The ring on its own ground return, and the buffer loaded by the divider and the clock-tree root."""
+    """The ring on its own ground return, and the buffer loaded by the divider, the clock-tree root and the
+    strobe line's first cell."""
     return ["vringground ring_vss 0 0",
             "xring vring ring_vss p n ring",
             "cwp p 0 {wire_block_ff*1f}", "cwn n 0 {wire_block_ff*1f}", "",
-            "* buffer loaded by the divider and the clock-tree root",
-            "xbuffer vdd 0 p n clk_out buffer",
+            "* buffer loaded by the divider, the clock-tree root and the line's first cell",
+            "xbuffer vdd 0 p n clk_out outb buffer",
+            f"vlinesupply vdd_line 0 {vdd}",
+            "xlineload vdd_line 0 clk_out outb line_input",
+            "cwoutb outb 0 {wire_block_ff*1f}",
             "xdivider vdd 0 clk_out s0 s1 div divb half divider",
             f"vtreesupply vdd_tree 0 {vdd}",
             "xtree clk_out vdd_tree 0 tree_in BUFx12f_ASAP7_75t_L",

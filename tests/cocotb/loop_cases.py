@@ -11,7 +11,7 @@ import cocotb
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import ReadWrite, RisingEdge
 
-from wootick import logic, model
+from wootick import logic, model, strobe_logic, strobe_model
 from wootick.logic_bench import mean_shift, relaxed
 
 PERIOD_PS = 2500
@@ -44,6 +44,14 @@ STATUS_LAG = 1
 RESET_EDGES = 2
 
 STRAPS = {f"preset_{name}": logic.DEFAULTS[name] for name in ("skip", "band", "code", "weight", "adapt_off", "ki", "kr")}
+STROBE_STRAPS = {"strobe_enable": 1, "strobe_skip": 0, "strobe_code": strobe_logic.MINIMUM_DELAY}
+STROBE = 0x10
+S_OFF, S_WAIT, S_COARSE, S_NEAR, S_TRACK, S_HOLD, S_RESUME = range(7)
+STROBE_NAMES = ("off", "wait", "coarse", "near", "track", "hold", "resume")
+QLOCK_BUDGET = strobe_model.QLOCK_BUDGET
+# minimum line delay of each ratio in its own periods, each within a third of a period to one period
+LINE_MINIMA = {6: 0.45, 8: 0.6, 10: 0.85}
+LINE_NOISE_S = 0.2e-12
 
 
 def thermometer(bits):
@@ -123,6 +131,30 @@ class Pulses:
         return offsets, width
 
 
+class Line:
+    """The delay line and its detector on the model's synthetic tables, one decision a reference cycle.
+
+    The delay follows the range bits and the code, and scale stretches it as a drift of the line would. The
+    period is the ring's over the cycle, so decisions are meaningless until the loop has locked."""
+
+    def __init__(self, seed, minima=None, noise_s=LINE_NOISE_S, offset_s=0.0, duty=0.5):
+        self.tables = {strobe_model.RANGE_OF_RATIO[ratio]: strobe_model.synthetic_table(ratio, minimum,
+                                                                                         span=max(2.45, 1.3 / minimum))
+                       for ratio, minimum in (minima or LINE_MINIMA).items()}
+        self.rng = np.random.default_rng(seed)
+        self.noise_s = noise_s
+        self.offset_s = offset_s
+        self.duty = duty
+        self.scale = 1.0
+
+    def delay(self, code, range_bits):
+        return float(self.tables[min(range_bits, 2)].delays[code]) * self.scale
+
+    def decide(self, code, range_bits, period):
+        draws = self.rng.standard_normal(3) * self.noise_s
+        return strobe_model.decide(self.delay(code, range_bits), period, self.duty, self.offset_s, draws)
+
+
 class Loop:
     """One closed loop: the RTL in Icarus, the plant stepped once a reference cycle, the copy alongside."""
 
@@ -135,6 +167,9 @@ class Loop:
         self.readwrite = ReadWrite()
         self.mismatches = 0
         self.first_mismatch = None
+        self.strobe_mismatches = 0
+        self.first_strobe_mismatch = None
+        self.searches = []
         self.unknown = 0
         self.undelivered = {"divided": [0, 0], "half-rate": [0, 0]}
         self.flags = []
@@ -155,12 +190,18 @@ class Loop:
         return passed
 
     async def start(self, params, ratio, seed, straps=None, delay_ps=0, trace=False, cold=True, start_phase_s=0.0,
-                    label="reset"):
+                    label="reset", strobe=None, line=None):
         dut = self.dut
         self.starts += 1
         self.deliveries()
         self.close_flag()
         self.straps = dict(STRAPS, **(straps or {}))
+        self.strobe_straps = dict(STROBE_STRAPS, **(strobe or {}))
+        for field, value in self.strobe_straps.items():
+            getattr(dut, field).value = value
+        self.line = line or Line(seed)
+        self.line_pipe = (0, 0, 0)
+        dut.line_plan.value = 0
         self.select = SELECT[ratio]
         self.params = params
         self.table = params.frequency_table()
@@ -202,7 +243,10 @@ class Loop:
         self.code = self.straps["preset_code"]
         self.ratio = ratio
         self.history = {key: [] for key in ("state", "lock", "fast", "en", "band", "code", "acc", "weight", "error",
-                                            "phase", "frequency")}
+                                            "phase", "frequency", "line_code", "range", "qlock", "strobe_state",
+                                            "decisions", "line_periods")}
+        self.strobe = strobe_logic.StrobeLogic(div_sel=self.select, enable=int(self.regs[logic.REG_ENABLE]),
+                                               **self.strobe_straps)
         self.status_reads = []
         if trace or os.environ.get("WOOTICK_TRACE_ALL"):
             self.trace = []
@@ -266,6 +310,7 @@ class Loop:
         half_counted = self.halves.capture(falling)
         self.count_history.append(counted)
         early = self.early_pipe.popleft()
+        late, far, over = self.line_pipe
 
         # rtl outputs after this edge
         value = dut.observe.value
@@ -292,7 +337,8 @@ class Loop:
             h0 = (word >> 39) & 1
             status = (word >> 76) & 0xFFFFFFFF
             rtl_state = (word >> 108) & 7
-            rtl_en = word >> 111
+            rtl_en = (word >> 111) & 1
+            rtl_line = ((word >> 112) & 0x3FF, (word >> 122) & 3, (word >> 124) & 1, (word >> 125) & 7)
             rtl_band = thermometer(legs)
             if rtl_band is None or units is None or dac_sum(units, binary, h0, h1) != rtl_code + 16:
                 self.decoder_faults += 1
@@ -301,17 +347,33 @@ class Loop:
             rtl_code, rtl_acc, rtl_weight, rtl_fast, rtl_lock = self.code, -1, -1, -1, -1
             rtl_band, fresh, written, status, select, rtl_state = self.band, 0, 0, None, self.select, -1
             rtl_en = -1
+            rtl_line = None
 
-        # copy of the same edge
+        # copy of the same edge, the strobe's from the loop's flags before it
         if self.cycle <= RESET_EDGES:
             self.copy = logic.reset(self.regs)
+            line = self.strobe.reset(div_sel=int(self.regs[logic.REG_DIV_SEL]),
+                                     enable=int(self.regs[logic.REG_ENABLE]), **self.strobe_straps)
         else:
+            line = self.strobe.rising(late, far, over, int(self.copy[logic.LOCK]),
+                                      int(self.copy[logic.STATE]) == HOLD, div_sel=int(self.regs[logic.REG_DIV_SEL]),
+                                      restart=int(self.copy[logic.RESTART]), enable=int(self.regs[logic.REG_ENABLE]),
+                                      **self.strobe_straps)
             logic.rising(self.copy, self.regs, early, counted % (1 << logic.COUNT_BITS),
                          half_counted % (1 << logic.HALF_COUNT_BITS), hold_sampled)
         if written and self.pending_write is not None:
             self.polls += 1
-            logic.write(self.copy, self.regs, *self.pending_write)
+            address, data = self.pending_write
+            logic.write(self.copy, self.regs, address, data)
+            if address == STROBE:
+                self.strobe_straps = {"strobe_enable": data & 1, "strobe_skip": (data >> 1) & 1,
+                                      "strobe_code": (data >> 2) & 1023}
             self.pending_write = None
+        expected_line = (line["code"], line["range"], line["qlock"], line["state"])
+        if rtl_line is None:
+            rtl_line = expected_line
+        elif rtl_line != expected_line and not (self.cycle <= RESET_EDGES and rtl_line[:3] == expected_line[:3]):
+            self.strobe_mismatch(f"strobe (code range qlock state) rtl {rtl_line} copy {expected_line}")
         if word is not None and select != int(self.regs[logic.REG_DIV_SEL]):
             self.select_faults += 1
         state = self.copy
@@ -365,6 +427,10 @@ class Loop:
         times, decision, phase = self.plant.advance(rtl_band, plant_code, fast=max(rtl_fast, 0))
         self.early_pipe.append(int(decision))
         frequency = self.table[rtl_band, plant_code]
+        ring = float(self.plant.state[model.FREQUENCY])
+        line_code, range_bits = rtl_line[0], rtl_line[1]
+        self.line_pipe = self.line.decide(line_code, range_bits, 1 / ring if ring > 0 else 1.0)
+        dut.line_plan.value = self.line_pipe[0] | self.line_pipe[1] << 1 | self.line_pipe[2] << 2
         divided, width = self.divided.schedule(times, self.now, self.origin, self.delay_ps, self.ratio / frequency)
         halves, half_width = self.halves.schedule(self.plant.half_times, self.now, self.origin, self.delay_ps,
                                                   2 / frequency)
@@ -389,10 +455,21 @@ class Loop:
         history["error"].append(int(state[logic.ERROR]))
         history["phase"].append(float(phase))
         history["frequency"].append(float(self.plant.state[model.FREQUENCY]))
+        history["line_code"].append(rtl_line[0])
+        history["range"].append(rtl_line[1])
+        history["qlock"].append(rtl_line[2])
+        history["strobe_state"].append(rtl_line[3])
+        history["decisions"].append(line["decisions"])
+        history["line_periods"].append(self.line.delay(line_code, range_bits) * ring)
         if self.trace is not None:
             self.trace.append((self.cycle, (self.now - self.origin) * 1e-3, int(state[logic.STATE]), rtl_band, rtl_code,
                                int(state[logic.ACC]) / 256, rtl_weight, int(state[logic.BOOST]), rtl_fast, rtl_lock,
                                phase * 1e12, self.plant.state[model.FREQUENCY] / 1e9))
+
+    def strobe_mismatch(self, detail):
+        self.strobe_mismatches += 1
+        if self.first_strobe_mismatch is None:
+            self.first_strobe_mismatch = f"cycle {self.cycle}: {detail}"
 
     def mismatch(self, detail):
         self.mismatches += 1
@@ -402,6 +479,9 @@ class Loop:
     def finish_checks(self):
         self.check("copy matches rtl every cycle", self.mismatches == 0,
                    f"{self.mismatches} cycles differ, first at {self.first_mismatch}" if self.mismatches else "")
+        self.check("strobe copy matches rtl every cycle", self.strobe_mismatches == 0,
+                   f"{self.strobe_mismatches} cycles differ, first at {self.first_strobe_mismatch}"
+                   if self.strobe_mismatches else "")
         self.check("a bus transfer every third cycle", 3 * self.polls >= self.pollable - 3 * self.starts,
                    f"{self.polls} transfers in {self.pollable} cycles")
         self.check("every register write completed", self.pending_write is None)
@@ -449,7 +529,8 @@ def record(loop, crashed=None):
         loop.check("case ran to completion", False, crashed)
     loop.close_flag()
     flags = [{"at": flag["at"], "cycle": flag["cycle"]} for flag in loop.flags]
-    entry = {"case": loop.name, "cycles": loop.total, "checks": loop.checks, "notes": loop.notes, "flags": flags}
+    entry = {"case": loop.name, "cycles": loop.total, "checks": loop.checks, "notes": loop.notes, "flags": flags,
+             "searches": loop.searches}
     with open(results_path(), "a") as handle:
         handle.write(json.dumps(entry) + "\n")
     if loop.trace is not None:
@@ -1269,3 +1350,245 @@ async def kr_boost(dut, loop):
     first = loop.first("lock", 1)
     loop.check("lock after the boost returns", first is not None and boost_off is not None and first > boost_off,
                f"lock at {first}")
+
+
+# strobe
+
+def search_starts(loop, start=0):
+    """Edges at which the strobe began a search: the first decision count of zero in the coarse or near state."""
+    states, decisions = loop.array("strobe_state"), loop.array("decisions")
+    return [index for index in range(start, len(states))
+            if states[index] in (S_COARSE, S_NEAR) and decisions[index] == 0]
+
+
+def strobe_states(loop, start=0, stop=None):
+    return [STROBE_NAMES[value] for value in order_of_states(loop.array("strobe_state", start, stop))[:10]]
+
+
+def line_periods(loop, start, stop=None):
+    periods = loop.array("line_periods", start, stop)
+    return float(np.mean(periods)) if len(periods) else float("nan")
+
+
+def strobe_search_checks(loop, label, begin, ratio, prefix=""):
+    """The first search from begin on: it starts at the minimum delay with the ratio's range bits, qlock rises
+    within the budget of decisions and holds to the end, and the line ends at one period."""
+    starts = search_starts(loop, begin)
+    loop.check(f"{prefix}strobe search started", len(starts) > 0, f"states {strobe_states(loop, begin)}")
+    if not starts:
+        loop.searches.append({"at": label, "decisions": None})
+        return None
+    start = starts[0]
+    codes, ranges = loop.array("line_code", start), loop.array("range", start)
+    loop.check(f"{prefix}search starts at the minimum delay", codes[0] == strobe_logic.MINIMUM_DELAY,
+               f"code {codes[0]} at the start")
+    loop.check(f"{prefix}range bits follow the divide ratio", np.all(ranges == strobe_model.RANGE_OF_RATIO[ratio]),
+               f"range {sorted(set(ranges.tolist()))} for divide by {ratio}")
+    rise = loop.first("qlock", 1, start)
+    decisions = None if rise is None else rise - start
+    loop.check(f"{prefix}qlock within {QLOCK_BUDGET} decisions of the search's start",
+               decisions is not None and decisions <= QLOCK_BUDGET, f"qlock after {decisions} decisions")
+    if rise is None:
+        loop.searches.append({"at": label, "decisions": None})
+        return None
+    held = loop.array("qlock", rise)
+    loop.check(f"{prefix}qlock held to the end", np.all(held == 1), f"{int(np.count_nonzero(held == 0))} cycles low")
+    periods = line_periods(loop, max(rise, len(loop.history["qlock"]) - 100))
+    loop.check(f"{prefix}line locked at one period", abs(periods - 1) < 0.01, f"{periods:.4f} periods")
+    tap1 = 90 * loop.array("line_periods", rise)
+    loop.searches.append({"at": label, "start": start - begin, "decisions": decisions,
+                          "code": int(codes[-1]), "periods": round(periods, 4),
+                          "tap1_pp_deg": round(float(np.ptp(tap1)), 3)})
+    return rise
+
+
+def strobe_waits_for_lock(loop, begin, prefix=""):
+    """From begin, a restart of the strobe, to the pll's next lock rise the line stays at the minimum delay in off
+    or wait, and its search starts on the edge after the rise."""
+    fall = loop.first("lock", 0, begin)
+    rise = None if fall is None else loop.first("lock", 1, fall)
+    if rise is None:
+        loop.check(f"{prefix}pll locked again before the strobe search", False,
+                   f"lock {'never fell' if fall is None else 'never rose again'}")
+        return None
+    states, codes = loop.array("strobe_state", begin, rise + 1), loop.array("line_code", begin, rise + 1)
+    loop.check(f"{prefix}strobe waits at the minimum delay for the pll's lock",
+               np.all(np.isin(states, (S_OFF, S_WAIT))) and np.all(codes == strobe_logic.MINIMUM_DELAY)
+               and not np.any(loop.array("qlock", begin, rise + 1)), f"states {strobe_states(loop, begin, rise + 1)}")
+    starts = search_starts(loop, begin)
+    loop.check(f"{prefix}search starts on the edge after the pll's lock", bool(starts) and starts[0] == rise + 1,
+               f"search at {starts[0] - rise if starts else None} edges after the lock rise")
+    return rise
+
+
+async def strobe_cold(loop, ratio, seed):
+    await loop.start(spread_params(1.0), ratio, seed)
+    await loop.run(LOCK_BUDGET + 200)
+    strobe_waits_for_lock(loop, 0)
+    strobe_search_checks(loop, "reset", 0, ratio)
+
+
+@case
+async def strobe_cold_div6(dut, loop):
+    await strobe_cold(loop, 6, 201)
+
+
+@case
+async def strobe_cold_div8(dut, loop):
+    await strobe_cold(loop, 8, 202)
+
+
+@case
+async def strobe_cold_div10(dut, loop):
+    await strobe_cold(loop, 10, 203)
+
+
+async def strobe_first(loop, ratio, seed, line=None):
+    """The preset start in lock, then the strobe's search to qlock and some tracking."""
+    await lock_first(loop, ratio, seed, line=line)
+    locked = await loop.run(QLOCK_BUDGET * 4, until=lambda loop: loop.history["qlock"][-1] == 1)
+    if not locked:
+        raise RuntimeError(f"no qlock within {QLOCK_BUDGET * 4} cycles of the pll's lock")
+    await loop.run(100)
+
+
+def strobe_restart_checks(loop, event, prefix="", within=4):
+    """A restart after event: the strobe leaves its lock for off or wait within a few edges, at the minimum delay."""
+    left = None
+    states = loop.array("strobe_state", event)
+    for index, value in enumerate(states):
+        if value in (S_OFF, S_WAIT):
+            left = index
+            break
+    loop.check(f"{prefix}strobe returns to the start", left is not None and left <= within,
+               f"left {left} edges after the event, states {strobe_states(loop, event)}")
+    if left is None:
+        return None
+    loop.check(f"{prefix}qlock low and line at the minimum from the restart",
+               loop.history["qlock"][event + left] == 0
+               and loop.history["line_code"][event + left] == strobe_logic.MINIMUM_DELAY)
+    return event + left
+
+
+@case
+async def strobe_hold(dut, loop):
+    ratio = 8
+    await strobe_first(loop, ratio, 211)
+    entry = loop.cycle
+    loop.set_hold(1)
+    await loop.run(2000)
+    release = loop.cycle
+    loop.set_hold(0)
+    loop.mark("release")
+    loop.hold_exempt = COUNT_WINDOW + 8
+    await loop.run(REACQUIRE_BUDGET + 400)
+
+    held = loop.first("strobe_state", S_HOLD, entry)
+    loop.check("strobe holds with the pll", held is not None and held - entry <= 4,
+               f"hold state {None if held is None else held - entry} edges after the pin")
+    if held is None:
+        return
+    code = loop.history["line_code"][held - 1]
+    dropped = loop.first("lock", 0, release)
+    back = None if dropped is None else loop.first("lock", 1, dropped)
+    loop.check("pll lock back after release", back is not None and back - release < REACQUIRE_BUDGET,
+               f"lock back {None if back is None else back - release} cycles after release")
+    if back is None:
+        return
+    frozen = loop.array("line_code", held, back + 1)
+    loop.check("code frozen through hold and release until the pll's lock", np.all(frozen == code),
+               f"codes {sorted(set(frozen.tolist()))[:6]}, held {code}")
+    states = loop.array("strobe_state", held, back + 1)
+    loop.check("hold, then resume until the pll's lock", np.all(np.isin(states, (S_HOLD, S_RESUME))),
+               f"states {strobe_states(loop, held, back + 1)}")
+    after = loop.array("strobe_state", back + 1)
+    loop.check("tracking resumes without a search", len(after) > 0 and np.all(after == S_TRACK),
+               f"states {strobe_states(loop, back + 1)}")
+    qlock = loop.array("qlock", back + 1)
+    loop.check("qlock back with the pll's lock and held", len(qlock) > 0 and np.all(qlock == 1),
+               f"{int(np.count_nonzero(qlock == 0))} cycles low")
+    codes = loop.array("line_code", back + 1)
+    loop.check("code within two steps of the held one", np.all(np.abs(codes - code) <= 2),
+               f"codes {codes.min()} to {codes.max()}, held {code}")
+    loop.notes.append({"held_code": int(code), "qlock_in_hold": int(np.all(loop.array("qlock", held, release) == 1)),
+                       "lock_back_after_release": back - release, "periods": round(line_periods(loop, back + 1), 4)})
+
+
+@case
+async def strobe_divider_write(dut, loop):
+    await strobe_first(loop, 8, 221)
+    start = loop.cycle
+    loop.write(logic.CONTROL, 1 | SELECT[10] << 1)
+    loop.mark("write")
+    await loop.run(LOCK_BUDGET + 300)
+    restart = strobe_restart_checks(loop, start, within=8)
+    strobe_waits_for_lock(loop, start if restart is None else restart, "after the write: ")
+    strobe_search_checks(loop, "write", start, 10, "after the write: ")
+
+
+@case
+async def strobe_pll_loss(dut, loop):
+    await strobe_first(loop, 8, 231)
+    start = loop.cycle
+    loop.disturbance = -150
+    loop.mark("disturbance")
+    await loop.run(LOCK_BUDGET + 600)
+    fell = loop.first("lock", 0, start)
+    loop.check("pll lock falls after the disturbance", fell is not None and fell - start < 4 * COUNT_WINDOW,
+               f"fell {None if fell is None else fell - start} cycles after")
+    if fell is None:
+        return
+    restart = strobe_restart_checks(loop, fell, within=1)
+    strobe_waits_for_lock(loop, fell if restart is None else restart, "after the loss: ")
+    strobe_search_checks(loop, "loss", fell, 8, "after the loss: ")
+
+
+@case
+async def strobe_disable(dut, loop):
+    await strobe_first(loop, 8, 241)
+    start = loop.cycle
+    disabled = await loop.write_through(STROBE, strobe_logic.MINIMUM_DELAY << 2)
+    await loop.run(100)
+    enabled = await loop.write_through(STROBE, 1 | strobe_logic.MINIMUM_DELAY << 2)
+    loop.mark("enable")
+    await loop.run(QLOCK_BUDGET + 200)
+
+    strobe_restart_checks(loop, start, within=disabled - start + 2)
+    off = loop.array("strobe_state", disabled + 1, enabled)
+    loop.check("strobe off while disabled", len(off) > 0 and np.all(off == S_OFF)
+               and np.all(loop.array("line_code", disabled + 1, enabled) == strobe_logic.MINIMUM_DELAY)
+               and not np.any(loop.array("qlock", disabled + 1, enabled)), f"states {strobe_states(loop, start)}")
+    loop.check("pll lock held", np.all(loop.array("lock", start) == 1))
+    strobe_search_checks(loop, "enable", enabled, 8, "after enable: ")
+
+
+@case
+async def strobe_drift(dut, loop):
+    ratio = 8
+    await strobe_first(loop, ratio, 251)
+    start = loop.cycle
+    ramp, stretch = 120, 0.45
+    # faster than track's one step in three decisions can follow, so the line crosses 4/3 of a period
+    for index in range(ramp):
+        loop.line.scale = 1 + stretch * (index + 1) / ramp
+        await loop.step()
+    loop.mark("drift")
+    await loop.run(QLOCK_BUDGET + 300)
+
+    fell = loop.first("qlock", 0, start)
+    loop.check("qlock falls as the line drifts", fell is not None, f"states {strobe_states(loop, start)}")
+    if fell is None:
+        return
+    loop.check("far decision beyond 4/3 of a period", loop.history["line_periods"][fell - 1] > 4 / 3,
+               f"{loop.history['line_periods'][fell - 1]:.3f} periods at the decision")
+    loop.check("search restarts from the minimum", loop.history["line_code"][fell] == strobe_logic.MINIMUM_DELAY
+               and loop.history["decisions"][fell] == 0, f"code {loop.history['line_code'][fell]}")
+    loop.check("pll lock held", np.all(loop.array("lock", start) == 1))
+    rise = loop.first("qlock", 1, fell)
+    held = loop.array("qlock", rise) if rise is not None else np.zeros(1)
+    loop.check("qlock again and held to the end", rise is not None and np.all(held == 1),
+               f"qlock {None if rise is None else rise - fell} decisions after the restart")
+    periods = line_periods(loop, len(loop.history["qlock"]) - 100)
+    loop.check("line ends at one period, not two", abs(periods - 1) < 0.01, f"{periods:.4f} periods")
+    loop.searches.append({"at": "drift", "start": fell - start, "decisions": None if rise is None else rise - fell,
+                          "code": int(loop.history["line_code"][-1]), "periods": round(periods, 4)})

@@ -24,6 +24,15 @@ module tb_wootick;
   logic [3:0]  preset_ki = 4'd1;
   logic [3:0]  preset_kr = 4'd6;
   logic [1:0]  div_sel = 2'd1;
+  logic        strobe_enable = 1'b1;
+  logic        strobe_skip = 1'b0;
+  logic [9:0]  strobe_code = 10'd1023;
+
+  // line decisions of the present cycle: [0] late, [1] far, [2] over
+  logic [2:0]  line_plan = '0;
+  logic        late = 1'b0;
+  logic        far = 1'b0;
+  logic        over = 1'b0;
 
   // plan: [0] toggle, [1] decision, [5:2] divided edges, [21:6] their pulse width, then Slots offsets of 16 bits (ps),
   // then from HalfBase [4:0] half-rate edges, [20:5] their pulse width and HalfSlots offsets of 16 bits (ps)
@@ -56,6 +65,10 @@ module tb_wootick;
   logic [7:1]  g;
   logic [9:0]  dac_code, acc_code;
   logic [3:0]  weight_exp;
+  logic [1:0]  r;
+  logic [9:0]  c;
+  logic        qlock;
+  logic [2:0]  strobe_state;
 
   wootick_logic dut (.*);
 
@@ -64,6 +77,9 @@ module tb_wootick;
   // detector latch at the rising edge, retiming flop on the falling edge
   always @(posedge ref_clk) detector <= plan[1];
   always @(negedge ref_clk) early <= detector;
+
+  // the line detector samples within the cycle and retimes on the falling edge
+  always @(negedge ref_clk) {over, far, late} <= line_plan;
 
   // divided and half-rate edges of the next cycle, as delayed updates so that a pulse may outlast the cycle
   always @(plan) begin
@@ -120,8 +136,9 @@ module tb_wootick;
 
   // observe: [9:0] dac, [19:10] acc, [23:20] weight, [24] fast, [25] lock, [26] status fresh,
   // [27] write done, [28] bus fault, [29] s0, [30] s1, [37:31] g, [38] h1, [39] h0, [44:40] l,
-  // [75:45] t, [107:76] status, [110:108] sequencer state, [111] en
-  wire [111:0] observe = {en, dut.state, status, t, l, h0, h1, g, s1, s0, bus_fault, write_done, status_fresh, lock,
-                          fast, weight_exp, acc_code, dac_code};
+  // [75:45] t, [107:76] status, [110:108] sequencer state, [111] en, [121:112] c, [123:122] r, [124] qlock,
+  // [127:125] strobe state
+  wire [127:0] observe = {strobe_state, qlock, r, c, en, dut.state, status, t, l, h0, h1, g, s1, s0, bus_fault,
+                          write_done, status_fresh, lock, fast, weight_exp, acc_code, dac_code};
 
 endmodule

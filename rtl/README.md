@@ -1,6 +1,6 @@
 # Loop logic
 
-The loop logic is synthesisable SystemVerilog clocked by the 400 MHz reference. It holds the bang-bang loop filter with its adaptive weight and proportional boost, a first-order sigma-delta modulator on the fraction of the code, the DAC and band decoders, a sequencer that calibrates the oscillator by counting the divider's half-rate edges, the lock detector on the divided edges, hold, and an APB3 register block. The clock port is named `ref_clk` because `ref` is a SystemVerilog keyword. The DAC controls, fast, en and lock come from flops, except that the DAC controls and fast show the presets while reset is held.
+The loop logic is synthesisable SystemVerilog clocked by the 400 MHz reference. It holds the bang-bang loop filter with its adaptive weight and proportional boost, a first-order sigma-delta modulator on the fraction of the code, the DAC and band decoders, a sequencer that calibrates the oscillator by counting the divider's half-rate edges, the lock detector on the divided edges, hold, the strobe logic that sets the quadrature line's code, and an APB3 register block. The clock port is named `ref_clk` because `ref` is a SystemVerilog keyword. The DAC controls, fast, en and lock come from flops, except that the DAC controls and fast show the presets while reset is held.
 
 The adaptive weight follows the algorithm of "A Compact, Low-Power Low-Jitter Digital PLL" (sections "Proposed DPLL Architecture" and "DPLL Adaptive Algorithm"), and the half-MSB decoding follows its section "DPLL Circuit Implementation".
 
@@ -18,7 +18,9 @@ The adaptive weight follows the algorithm of "A Compact, Low-Power Low-Jitter Di
 | wootick_band_decoder.sv | wootick_band_decoder | Band to thermometer legs |
 | wootick_reset_sync.sv | wootick_reset_sync | Two-flop release of rst_n |
 | wootick_synchroniser.sv | wootick_synchroniser | Two-flop synchroniser of the hold pin |
+| wootick_strobe.sv | wootick_strobe | Search, tracking and hold of the strobe line's code |
 | wootick_cosim.sv | wootick_cosim | Single-vector wrapper for d_cosim |
+| wootick_strobe_cosim.sv | wootick_strobe_cosim | Single-vector wrapper of the strobe logic alone for d_cosim |
 | cosim/verilator_shim.cpp | | d_cosim shim for vectors wider than 32 bits |
 
 ## Ports of wootick_logic
@@ -32,6 +34,10 @@ The adaptive weight follows the algorithm of "A Compact, Low-Power Low-Jitter Di
 | half | in | 1 | Half-rate clock from the divider's ÷2 stage, its own clock domain |
 | hold | in | 1 | Hold request, asynchronous |
 | preset_skip .. div_sel | in | 36 | Straps, the reset values of the registers (see Registers) |
+| late | in | 1 | Line detector, tap 4 low at tap 0's edge (the line is longer than a period), retimed on the falling edge |
+| far | in | 1 | Line detector, tap 3 low (the delay lies outside 2/3 to 4/3 of a period), retimed on the falling edge |
+| over | in | 1 | Line detector, tap 2 high (the delay lies between one and two periods), retimed on the falling edge |
+| strobe_enable, strobe_skip, strobe_code | in | 1, 1, 10 | Straps, the reset values of the strobe register |
 | psel, penable, pwrite | in | 1 each | APB3 control |
 | paddr | in | 8 | APB3 byte address |
 | pwdata | in | 32 | APB3 write data |
@@ -49,6 +55,10 @@ The adaptive weight follows the algorithm of "A Compact, Low-Power Low-Jitter Di
 | dac_code | out | 10 | Integer code after the sigma-delta, as decoded onto the DAC |
 | acc_code | out | 10 | Integer part of the accumulator |
 | weight_exp | out | 4 | Weight exponent of the last decision |
+| r | out | 2 | Line DAC range bits (00 for ÷6, 01 for ÷8, 10 for ÷10) |
+| c | out | 10 | Line DAC fine code, 1023 for the minimum delay |
+| qlock | out | 1 | Strobe lock |
+| strobe_state | out | 3 | Strobe state |
 
 ## Sequencer
 
@@ -167,6 +177,40 @@ A write to presets, a write to control that changes div_sel or sets restart, and
 
 With the skip bit set, reset and a restart go straight to acquire at the preset band and code with fast low. The first decision after reset is then taken on the third rising edge after rst_n goes high. Adaptation is off for the first preset_adapt_off decisions, so the weight stays at its preset. The transistor loop bench uses this start from reset. A rising enable with the skip bit waits the bias as well, showing the preset band and code from the first cycle of the wait so that the legs switch while fast is high, and acquires at the presets when the wait ends. Without the wait the bias recovered through the slow filter, and the first window could end in a false lock (design review item 38, flag 738 to 774 cycles after enable). In the logic bench case preset_start_enable (clean-clone CI run of commit 9d3621f) the flag rose 579 cycles after enable, most of them the 256 decisions at w = 1 that the boost of a preset start takes to return.
 
+## Strobe logic
+
+wootick_strobe sets the fine code c and the range bits r of the line DAC so that the four cells of the strobe line span one output period. It runs in the reference domain beside the loop logic and leaves reset through the same synchroniser. The line detector retimes late, far and over on the falling reference edge, so the strobe samples them on the rising edge without a synchroniser and takes one decision a reference cycle. Every output comes from a flop. A larger code gives more current and a shorter delay, and code 1023 is the minimum delay.
+
+The strobe follows the PLL through three signals of the loop logic, all of them flops: the lock flag, the sequencer's hold state and the registers' restart pulse (a presets write, the restart bit, or a control write that changes div_sel). It runs while control.enable and the enable bit of the strobe register are both set.
+
+| State | Code | c | qlock | Action | Leaves for |
+|---|---|---|---|---|---|
+| off | 0 | 1023 | 0 | r follows div_sel | wait when enabled |
+| wait | 1 | 1023, or the preset with the skip bit | 0 | r follows div_sel | coarse when lock is high and the sequencer is not in hold, or near at the preset with the skip bit. The decision count is cleared |
+| coarse | 2 | steps of 64 | 0 | While far is high, c rises by 64 with over high (the line is too long) and falls by 64 with over low | near on the first decision with far low |
+| near | 3 | halving steps | 0 | The step starts at 32 in the direction of late (late high, c up) and halves on every reversal of late, down to one LSB | coarse on far, track after 32 decisions at one LSB with no run of more than four equal decisions |
+| track | 4 | single steps | 1 | After each group of three decisions, one LSB in the direction of their majority | coarse from code 1023 on far, with qlock low and the count cleared |
+| hold | 5 | frozen | kept | Every register frozen while the sequencer is in hold | resume on the release |
+| resume | 6 | frozen | 0 | Waits for the lock flag, which the sequencer clears at the release | the state held, on the lock flag's rise |
+
+Saturation clamps c at 0 and 1023. The decision that leaves coarse already steps by 32, and a far decision in near steps by 64 on the same edge. A run of five equal decisions at one LSB restarts the count of 32. The decision count runs on over steps between coarse and near and stops in hold and resume. The count of 32 starts again on every entry to near and on resume, which also starts the majority group afresh. On release from a hold in track, tracking resumes from the held code without a search, and qlock rises again on the same edge as the state. A hold during the search resumes the search with its step.
+
+The restart pulse returns the strobe to wait from every state but off, with c at 1023 and qlock low. A low lock flag in coarse, near or track does the same, which covers a loss of lock in track by count or by the swing of acc, a calibration failure and every other fall of the flag outside hold. The flag's fall at a hold release happens in hold and is no restart. A low control.enable or strobe enable bit goes to off on the next edge.
+
+| Constant | Value | Reason |
+|---|---|---|
+| MinimumDelay | 1023 | Every search starts at the minimum delay, between a third of a period and one period, because a line started long can lock near two periods |
+| CoarseStep | 64 | At most an eighth of a period, so that the coarse search cannot step over the near band |
+| NearStep | 32 | About a sixteenth of a period |
+| PresetFloor | 384 | A preset below it is raised to it, so that a preset start lies at most a third of a period above the minimum delay. The line reaches a third of a period above its minimum at code 313 at worst (tt, ÷6, schematic tables of the line while designing), so 384 leaves a margin |
+| LockDecisions, RunLast | 32, 4 | qlock after 32 decisions at one LSB with no run longer than four |
+| GroupLast | 2 | Groups of three decisions in track |
+| DecisionsMax | 4095 | The decision count saturates |
+
+The decision on an edge must see the line at a code set two edges earlier or later. A noiseless line at one LSB dithers with runs of 2L - 1 equal decisions when the decision on edge k sees the code set on edge k - L, so at L = 3 its runs of five never let qlock rise. In tests/tb/tb_strobe_copy.sv, on a noiseless line whose delay runs from half a period at code 1023 to 2.4 periods at code 0 (scaled by 0.8, 1.0 and 1.6, every mode), qlock rose 42 to 48 decisions after the search's start at L = 1 and 55 to 60 at L = 2.
+
+With the skip bit set, wait shows the preset code, so the line has settled there when the search starts in near. Otherwise the first decisions of the search would still see code 1023.
+
 ## Registers
 
 The APB3 slave runs in the reference domain with no wait states. Straps give the reset values, so the logic runs from reset with no bus access. A field follows its strap until its register is first written, after which the written value holds until reset.
@@ -192,8 +236,16 @@ The APB3 slave runs in the reference domain with no wait states. Straps give the
 | | | 21 | error | |
 | | | 22 | hold count miss | |
 | | | 31:24 | loss-of-lock count, saturating | |
+| 0x10 | strobe | 0 | enable | strap strobe_enable |
+| | | 1 | skip | strap strobe_skip |
+| | | 11:2 | preset code, raised to 384 when it lies below | strap strobe_code |
+| 0x14 | strobe status, read only | 9:0 | code c | |
+| | | 10 | qlock | |
+| | | 13:11 | state | |
+| | | 15:14 | range r | |
+| | | 27:16 | decisions since the search's start, saturating at 4095 | |
 
-The settled loop uses KI = 1/128 (ki = 1) and KR = 1/4 (kr = 6). Exponents above 12 are taken as 12.
+The settled loop uses KI = 1/128 (ki = 1) and KR = 1/4 (kr = 6). Exponents above 12 are taken as 12. A write to the strobe register restarts the strobe only by clearing its enable bit, so a new preset or skip bit takes effect at the next start. Addresses from 0x18 up are unmapped.
 
 ## Timing
 
@@ -208,6 +260,8 @@ The settled loop uses KI = 1/128 (ki = 1) and KR = 1/4 (kr = 6). Exponents above
 | hold pin | sampled on two edges, acted on at the third |
 | APB write ending on edge e | register written on edge e, en following control.enable on edge e, restart and enable acted on at edge e+1 |
 | rst_n release | two edges of synchroniser, first decision on the third |
+| late, far and over at edge k | sampled at edge k, c and qlock updated on edge k |
+| Lock flag, hold state or restart pulse changed on edge k | strobe acts on edge k+1 |
 
 Because `early` arrives only half a cycle before the edge, the next state for both values of the decision is computed from the registers by two copies of wootick_loop_step, and `early` drives only the final select in front of the flops. The sequencer and the open-loop path (a third sigma-delta and decoder) never depend on `early`.
 
@@ -276,40 +330,77 @@ wootick_cosim has exactly one input vector `vin` and one output vector `vout`, b
 
 | vin pins | vin bits | Field |
 |---|---|---|
-| 0 | 41 | ref_clk |
-| 1 | 40 | rst_n |
-| 2 | 39 | early |
-| 3 | 38 | div |
-| 4 | 37 | half |
-| 5 | 36 | hold |
-| 6 | 35 | preset_skip |
-| 7..9 | 34:32 | preset_band[2:0] |
-| 10..19 | 31:22 | preset_code[9:0] |
-| 20..23 | 21:18 | preset_weight[3:0] |
-| 24..31 | 17:10 | preset_adapt_off[7:0] |
-| 32..35 | 9:6 | preset_ki[3:0] |
-| 36..39 | 5:2 | preset_kr[3:0] |
-| 40..41 | 1:0 | div_sel[1:0] |
+| 0 | 56 | ref_clk |
+| 1 | 55 | rst_n |
+| 2 | 54 | early |
+| 3 | 53 | div |
+| 4 | 52 | half |
+| 5 | 51 | hold |
+| 6 | 50 | preset_skip |
+| 7..9 | 49:47 | preset_band[2:0] |
+| 10..19 | 46:37 | preset_code[9:0] |
+| 20..23 | 36:33 | preset_weight[3:0] |
+| 24..31 | 32:25 | preset_adapt_off[7:0] |
+| 32..35 | 24:21 | preset_ki[3:0] |
+| 36..39 | 20:17 | preset_kr[3:0] |
+| 40..41 | 16:15 | div_sel[1:0] |
+| 42 | 14 | late |
+| 43 | 13 | far |
+| 44 | 12 | over |
+| 45 | 11 | strobe_enable |
+| 46 | 10 | strobe_skip |
+| 47..56 | 9:0 | strobe_code[9:0] |
 
 | vout pins | vout bits | Field |
 |---|---|---|
-| 0..30 | 73:43 | t[30:0] |
-| 31..35 | 42:38 | l[4:0] |
-| 36 | 37 | h0 |
-| 37 | 36 | h1 |
-| 38..44 | 35:29 | g[7:1] |
-| 45 | 28 | s0 |
-| 46 | 27 | s1 |
-| 47 | 26 | fast |
-| 48 | 25 | en |
-| 49 | 24 | lock |
-| 50..59 | 23:14 | dac_code[9:0] |
-| 60..69 | 13:4 | acc_code[9:0] |
-| 70..73 | 3:0 | weight_exp[3:0] |
+| 0..30 | 89:59 | t[30:0] |
+| 31..35 | 58:54 | l[4:0] |
+| 36 | 53 | h0 |
+| 37 | 52 | h1 |
+| 38..44 | 51:45 | g[7:1] |
+| 45 | 44 | s0 |
+| 46 | 43 | s1 |
+| 47 | 42 | fast |
+| 48 | 41 | en |
+| 49 | 40 | lock |
+| 50..59 | 39:30 | dac_code[9:0] |
+| 60..69 | 29:20 | acc_code[9:0] |
+| 70..73 | 19:16 | weight_exp[3:0] |
+| 74..75 | 15:14 | r[1:0] |
+| 76..85 | 13:4 | c[9:0] |
+| 86 | 3 | qlock |
+| 87..89 | 2:0 | strobe_state[2:0] |
+
+The strobe's fields follow the loop's, so the loop's pins keep their numbers (vin pins 0 to 41, vout pins 0 to 73) and only their bit numbers grow by 15 and 16.
+
+wootick_strobe_cosim wraps wootick_strobe alone with its own reset synchroniser for the strobe bench, which drives the PLL's lock flag, hold state and restart pulse itself. enable there stands for control.enable and the strobe enable bit together.
+
+| vin pins | vin bits | Field |
+|---|---|---|
+| 0 | 21 | ref_clk |
+| 1 | 20 | rst_n |
+| 2 | 19 | late |
+| 3 | 18 | far |
+| 4 | 17 | over |
+| 5 | 16 | lock |
+| 6 | 15 | hold |
+| 7 | 14 | restart |
+| 8 | 13 | enable |
+| 9 | 12 | skip |
+| 10..11 | 11:10 | div_sel[1:0] |
+| 12..21 | 9:0 | preset_code[9:0] |
+
+| vout pins | vout bits | Field |
+|---|---|---|
+| 0..1 | 27:26 | r[1:0] |
+| 2..11 | 25:16 | c[9:0] |
+| 12 | 15 | qlock |
+| 13..15 | 14:12 | state[2:0] |
+| 16..27 | 11:0 | decisions[11:0] |
 
 ## Building the cosim library
 
-`make cosim` writes build/cosim/wootick_cosim.so through ngspice's vlnggen script and Verilator, without -march=native. The shim that vlnggen ships handles ports of up to 32 bits only. A 33 to 64 bit port compiles but sets the wrong bits, and a wider port does not compile. The project shim rtl/cosim/verilator_shim.cpp handles any width with the same pin order. It is staged in build/cosim/src, which vlnggen searches before its own directory because the first entry of the ngspice sourcepath is the working directory. vlnggen exits with status 0 when Verilator fails, so the rule checks that the library exists.
+`make cosim` writes build/cosim/wootick_cosim.so and build/cosim_strobe/wootick_strobe_cosim.so through ngspice's vlnggen script and Verilator, without -march=native. The shim that vlnggen ships handles ports of up to 32 bits only. A 33 to 64 bit port compiles but sets the wrong bits, and a wider port does not compile. The project shim rtl/cosim/verilator_shim.cpp handles any width with the same pin order. It is staged in build/cosim/src, which vlnggen searches before its own directory because the first entry of the ngspice sourcepath is the working directory. vlnggen exits with status 0 when Verilator fails, so the rule checks that the library exists.
 
 ## Deck usage
 
@@ -320,18 +411,20 @@ The lines below were run in ngspice 45 with d_cosim at 10 ps of delay. The flops
 .model wootick_a d_cosim simulation="build/cosim/wootick_cosim.so" delay=10p
 .model tie_high d_pullup
 .model tie_low d_pulldown
-aclock [ref rst early div half] [ref_d rst_d early_d div_d half_d] adc
+aclock [ref rst early div half late far over] [ref_d rst_d early_d div_d half_d late_d far_d over_d] adc
 ahold hold_d tie_low
 askip skip_d tie_high
 acosim_a [ref_d rst_d early_d div_d half_d hold_d skip_d b2 b1 b0 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
-+ w3 w2 w1 w0 o7 o6 o5 o4 o3 o2 o1 o0 i3 i2 i1 i0 r3 r2 r1 r0 d1 d0]
++ w3 w2 w1 w0 o7 o6 o5 o4 o3 o2 o1 o0 i3 i2 i1 i0 r3 r2 r1 r0 d1 d0
++ late_d far_d over_d se sk p9 p8 p7 p6 p5 p4 p3 p2 p1 p0]
 + [t30 t29 t28 t27 t26 t25 t24 t23 t22 t21 t20 t19 t18 t17 t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6
 + t5 t4 t3 t2 t1 t0 l4 l3 l2 l1 l0 h0 h1 g7 g6 g5 g4 g3 g2 g1 s0 s1 fast en lock dac9 dac8 dac7
 + dac6 dac5 dac4 dac3 dac2 dac1 dac0 acc9 acc8 acc7 acc6 acc5 acc4 acc3 acc2 acc1 acc0 wexp3 wexp2
-+ wexp1 wexp0] wootick_a
++ wexp1 wexp0 line1 line0 line_c9 line_c8 line_c7 line_c6 line_c5 line_c4 line_c3 line_c2 line_c1
++ line_c0 qlock strobe2 strobe1 strobe0] wootick_a
 ```
 
-Each preset net (b2 to d0 above) is driven by its own tie instance, for example `ab2 b2 tie_low`. Two d_cosim instances in one deck need their own model cards with different `irreversible` values, because ngspice crashes when two instances register the same value.
+Each preset net (b2 to d0 and se to p0 above) is driven by its own tie instance, for example `ab2 b2 tie_low`. With the strobe straps at enable, skip and code 700 and ÷8, the same form of deck showed c at 700, r at 01 and the strobe in wait at 20 ns, with the PLL not yet locked. Two d_cosim instances in one deck need their own model cards with different `irreversible` values, because ngspice crashes when two instances register the same value.
 
 ## Python copy
 
@@ -371,6 +464,22 @@ tests/test_logic_copy.py runs the RTL in Icarus (tests/tb/tb_logic_copy.sv) arou
 | Both gain registers written to 15 in track | lock falls on the swing of acc within 8 edges |
 | A settled loop of 8000 cycles | lock holds, and acc swings by at most a quarter of the limit over a window |
 
+The strobe copy wootick/strobe_logic.py follows wootick_strobe edge by edge in the same style. `reset_state(enable, strobe_enable, skip, code, div_sel)` gives the state once the release has passed the synchroniser, and `rising(state, late, far, over, lock, hold, restart, enable, strobe_enable, skip, code, div_sel)` is one rising edge, with every input as sampled on it: lock is the lock flag and hold the sequencer's hold state as shown before the edge, restart the registers' restart pulse. The outputs sit at the indices CODE, RANGE, QLOCK, STATE and DECISIONS. `StrobeLogic` wraps the same functions for a model that drives the strobe edge by edge, holding the register fields between calls and returning the outputs as a dict.
+
+tests/test_strobe_copy.py runs tests/tb/tb_strobe_copy.sv in Icarus. Its first bench drives wootick_strobe alone from a line whose delay follows the code and the range bits, seen two edges late (one and three in some cases), with late flipped by a seeded generator, jitter, and lock, hold, restart and enable events from the case or at random. The copy replays the recorded inputs and is compared on every edge. The second bench runs wootick_logic from a preset start whose divided edges are exact, so the PLL locks on alternating decisions, with a line that crosses one period at code 600. There the copy takes its lock, hold and restart from the logic's own outputs of the edge before, and the strobe status is read on the bus on every edge without a write.
+
+| Case | What it covers |
+|---|---|
+| Search from the minimum at ÷6, ÷8 and ÷10 | coarse steps of 64, halving steps, qlock, the decision count at qlock, track within two LSB of one period in single steps once every three decisions |
+| Hold in track | code frozen through hold and resume, qlock kept in hold and low in resume, tracking again without a search once lock rises, then a loss of PLL lock that restarts from the minimum |
+| Hold in the near band | the search resumes with its state, code and count |
+| Divider-select writes | a change restarts with the new range bits, the same value written again does not |
+| Preset starts | a preset below 384 starts at 384, one above it as it is, both in near |
+| Line 45 % longer in track | far drops qlock and restarts the coarse search from code 1023 |
+| Strobe enable and control.enable low in track | off with code 1023, then a new start |
+| Random events, 20 000 edges at latencies of 1, 2 and 3 | every state reached, at least five rises of qlock |
+| Whole logic | strobe register straps, status reads, a write to the strobe status refused, unmapped 0x18 to 0x20, hold by control.hold, a strobe register write, a divider-select write |
+
 ## Reset test
 
 `python -m wootick.reset_test` runs tests/tb/tb_reset.sv in Icarus and prints `unknown_outputs`, the number of output bits of wootick_logic that are X or Z at any of five moments: reset asserted before the first reference edge, after it, reset released before the next edge, after it, and four edges later. At each moment every register address is read, so a status field without reset shows on prdata. The command exits with a non-zero status when the simulation fails to build, run or finish. The clean logic gives 0. tests/test_reset_test.py applies tests/faults/reset_unknown.patch, which drops the loss-of-lock count from the asynchronous reset, to a copy of rtl/ and checks that the count becomes non-zero (8).
@@ -380,6 +489,7 @@ tests/test_logic_copy.py runs the RTL in Icarus (tests/tb/tb_logic_copy.sv) arou
 | Check | Covered by |
 |---|---|
 | Copy against RTL, every edge | tests/test_logic_copy.py |
+| Strobe copy against RTL, every edge, and the strobe's hookup and registers | tests/test_strobe_copy.py |
 | Unknown outputs around reset | reset test, tests/test_reset_test.py |
 | DAC decoder, all 1024 codes | tests/test_decoder.py |
 | Half-rate edges of the plant, every second ring cycle | tests/test_model.py |
