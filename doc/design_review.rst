@@ -264,3 +264,28 @@ The built design missed one binding row, the logic bench's 800-cycle lock-flag b
      - serious
      - control.enable drives en through the cosim vector into the loop deck, fast is high in off, every start through enable waits the 64-cycle bias time with fast high, the preset start included, and a release from hold renews the allowance.
      - Logic bench cases disable_in_lock and preset_start_enable (flag within 800 cycles of the rising enable, bias wait with fast high first), enable_restart, and tests/test_logic_copy.py for the copy. Own row standby_power (analog blocks with en low at tt, at most 0.2 mW, under 5 % of the power row's figure; standby bench). The loop bench drives the pll's en from the logic.
+   * - 39
+     - The strobe's split of ±2° did not close. A detector offset of 4 % of a period is 3.6° at the quarter tap, the falling edges add 360° times the duty difference of clk_q and clk_i, and the drivers and roots add their mismatch outside the loop.
+     - serious
+     - The detector's offset is held within 1.1 % of a period. Each output rises on its tap and falls on the rising edge of the tap's complement, through drivers matched to each other, and clk_i and clk_q drive identical roots. Rising edges 90 ± 2°, falling edges 90 ± 3°.
+     - Own rows strobe_quadrature_rise and strobe_quadrature_fall (strobe bench, nominal line near lock at 2.4, 3.2 and 4.0 GHz, every corner), with the detector offset printed beside them. The 16 seeds are not run (strobe-seeds in signoff/pending).
+   * - 40
+     - A line started at its longest delay at the slowest corner locks at two periods or cycles near them, because far's lower boundary near two periods moves with the duty cycle.
+     - serious
+     - Every search starts at the minimum delay, code 1023, which lies between 0.60 and 0.965 of a period at every corner, mode and crossing in the schematic tables of the line made while it was designed. A far decision in track returns the line to the minimum, and a preset below code 384 is raised to it, where the line lies within a third of a period of its minimum.
+     - Own row strobe_lock (model on the bench's table, at most 64 decisions, at one period), the min_delay_periods figures of the strobe bench, logic bench case strobe_drift and tests/test_strobe_model.py. The planted fault that starts the search elsewhere is not built (strobe-fault in signoff/pending).
+   * - 41
+     - An 8-bit fine code can't hold the step to 0.25° at the quarter tap over a 2.45:1 span, and single steps across the near band take far more than the 160 cycles available.
+     - serious
+     - A 10-bit binary code on a base of 500 units, so one LSB moves the line by at most 1/944 of its delay. In the near band the step starts at 32 codes and halves on every reversal of late, and qlock comes after 32 decisions at one LSB.
+     - Own row strobe_lock (model, at each ratio), the strobe bench's delay-against-code table, and logic bench cases strobe_cold_div6, strobe_cold_div8 and strobe_cold_div10.
+   * - 42
+     - Every release of hold would restart the strobe, so clk_q would be wrong right after memory training.
+     - serious
+     - A hold freezes the line code, the code stays frozen after the release until the PLL's flag rises, and tracking resumes without a search. Only a loss of lock in track, a divider-select write or a disable restarts the line.
+     - Logic bench cases strobe_hold, strobe_pll_loss, strobe_divider_write and strobe_disable, and tests/test_strobe_copy.py on every cycle of the copy.
+   * - 43
+     - The strobe bench as planned can't show its rows in its CPU budget, it left out the divider that makes the detector's window, and the PLL's benches would measure the buffer without the line's load.
+     - serious
+     - The lock rows come from the model on the bench's table and offset. The bench runs the buffer, divider, line DAC, line and detector with the strobe logic in d_cosim near lock at each frequency. The osc, duty, divider and loop benches carry the line's input on out and outb.
+     - The PLL's rows with the new load. The bench still takes about 20 CPU-minutes a corner, and the transistor search from the minimum and the seeds are not run (strobe-cpu, strobe-search and strobe-seeds in signoff/pending).

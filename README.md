@@ -11,6 +11,11 @@ Wootick is a bang-bang digital PLL that multiplies a 400 MHz reference to 2.4, 3
   │                                              divider ÷6/8/10 ◄───────────────┘                           │
   │                                                │ div, half ──► logic                                     │
   └──────────────────────────────────────────────────────────────────────────────────────────────────────────┘
+
+ bias ─nline─► line dac ─vline─► delay line (cell 0, cells 1 to 4) ──► clk_i (tap 0), clk_q (tap 1)
+                 ▲ r0 r1 c0..c9    ▲ out, outb from the buffer    │ taps 0, 2, 3, 4
+                 │                                                ▼
+          strobe logic (reference domain) ◄──late, far, over── line detector ◄── div (window), ref
 ```
 
 The loop calibrates itself from reset. A start-up sequencer waits for the bias, picks the band and sets the fine code by counting the edges of the divider's half-rate clock, and then acquires phase and tracks, raising lock only after an exact 64-cycle count of divided edges. An acquisition that rests on a rail or does not lock in time is stepped again in the neighbouring band once, and otherwise ends in a calibration failure, so a calibration always ends locked or failed. The logic also holds loss-of-lock detection, a hold mode that freezes the codes during memory training, and an APB3 register block (rtl/README.md). The loop locks with binary-weighted bang-bang gain after "A Compact, Low-Power Low-Jitter Digital PLL" (sections "Proposed DPLL Architecture" and "DPLL Adaptive Algorithm"). The detector's weight w starts large, halves on every sign change and doubles after nine equal signs, and KR doubles after three consecutive doublings. The DAC has 31 thermometer MSB units, five binary LSB sources and two half-MSB sources that keep a unit from switching near LSB codes 00000 and 11111 (same document, section "DPLL Circuit Implementation"). The decoder shows every code as code + 16 LSB, so every step is one LSB and a unit switches only where the LSB field passes 7 to 8.
@@ -151,6 +156,14 @@ The lock transient of the first loop at tt (schematic, clean-clone CI run of com
 
 The DAC step that scratch runs had read as 1.02 to 2.95 LSB one way and -1.19 to +0.31 LSB the other at the switching point was the trapezoidal rule's undamped ringing in a current read through an ideal source, not the DAC. Gear integration, or the same runs averaged over 5 ns, put both directions within 0.016 LSB of the operating points at tt, ss and ff (doc/failures.rst, "DAC step depends on its direction"), and spice/dac.sp is unchanged.
 
+### Quadrature strobe
+
+clk_q follows clk_i by a quarter period. A line of five current-starved pseudo-differential cells (spice/delay_line.sp) takes the buffer's out and outb, and the strobe logic (rtl/wootick_strobe.sv) locks tap 4's rising edge to tap 0's one period later, so each of cells 1 to 4 delays a quarter period. clk_i is tap 0 and clk_q tap 1, through identical drivers that rise on the tap and fall on the rising edge of the tap's complement. The line's current comes from its own leg of the bias core (nline) through the line DAC (spice/line_dac.sp), whose range bits follow the divide ratio and whose 10-bit binary fine code sits on a base of 500 units. The line detector (spice/line_detector.sp) arbitrates tap 4's rising edge against the one tap 0 edge a reference cycle that the divided clock opens, samples taps 3 and 2 for far and over on the same edge, and retimes the three on the falling reference edge. Every search starts at the minimum delay (code 1023), steps by 64 codes while far, then by 32 codes halving on every reversal of late, and raises qlock after 32 decisions at one LSB with no run of more than four. rtl/README.md has the states and registers.
+
+STROBE_RESULTS
+
+The strobe bench (wootick/strobe.py) measures the line's delay against code at five codes for each range from ideal edges, then runs the buffer from antiphase sines, the divider, line DAC, line and detector with the strobe logic in d_cosim for 16 reference cycles at each frequency, started with the skip bit at the code where the table's line is one period. Quadrature and duty are the means over the last four cycles. The model (wootick/strobe_model.py) runs the line edge by edge on the bench's table with the measured offset around the Python copy of the logic, and gives the decisions to qlock from the minimum. The mismatch seeds, the transistor search from the minimum with its agreement, and the jitter estimate are not run, and the bench takes about 20 CPU-minutes a corner against its 15. signoff/pending lists them with the figures found while designing.
+
 ### Loop logic through OpenROAD
 
 `make flow` takes the loop logic through the kit's stock OpenROAD flow (the OpenROAD flow scripts at $FLOW_HOME) for asap7 with the LVT cells, into build/flow. Synthesis reads the RTL with read_slang and maps at the slow corner. The two loop steps stay whole and abc maps the adders, because the flow's own full-adder chains and flattening put early at the head of an 18-bit ripple carry (doc/failures.rst). The core is at 45 % utilisation, about 40 µm square, and the pins follow flow/pins.tcl on M4 and M5: the detector and divider on the left, the DAC and band switches on the right, the register bus below, and the straps and status above. Timing repair sees the slow and fast corners together, with a 10 ps hold margin.
@@ -186,6 +199,7 @@ The flow bench times the routed netlist with its extracted parasitics in OpenSTA
 | divider | the same | divider_top | 26, 28 and 26 s |
 | model | every block | lock_time (÷6, ÷8, ÷10), lock_flag, bandwidth and peaking at three noise scales, jitter, bias_jitter, bias_settling, bias_drift, bias_walk, false_alarm | 353, 335 and 350 s |
 | loop | every block | lock_typical, lock_corners, spur, agreement, power | 965, 928 and 960 s |
+| strobe | bias buffer divider line_dac delay_line line_detector | strobe_quadrature_rise, strobe_quadrature_fall, strobe_duty (nominal near lock at 2.4, 3.2 and 4.0 GHz), strobe_lock (model), strobe_power (tt) | STROBE_CPU |
 | standby | every block but the logic | standby_power, tt only | 3 s |
 | logic | none (no corners) | logic_failures, logic_cases, logic_reset, 29 cases | 58 s once |
 | flow | none (no corners) | setup_slack, hold_slack, route_violations | a few seconds of timing on build/flow, whose flow took about seven minutes of the build on eight cores |
