@@ -255,3 +255,8 @@ The line's current settles in 2 ns, not 1 ns
 --------------------------------------------
 
 A 64-code step of the line DAC leaves 1.2 LSB at 1 ns and 0.1 LSB at 2 ns at tt (scratch runs of the line DAC and line). The detector samples 0.2 to 0.6 ns after the reference edge that wrote the code, so a decision sees part of the previous code. Near lock the two codes differ by one LSB and the dither stays about the switching point, but the near-band search overshoots, and the bench's near-lock runs take 16 reference cycles to settle within 16 codes.
+
+The strobe bench gave no figure at ss or ff
+-------------------------------------------
+
+In the clean-clone CI run of commit ae496e7 the strobe bench stopped at ss on its table, because at 4.0 GHz the line gives no edges at code 0: the starved stages no longer swing far enough for the next stage to trip. Scratch runs of the line while it was designed found the same at ss 0 °C, at ss with R and C 15 % low at 4.0 GHz and at ff with R and C 15 % high. A search from the minimum never reaches code 0, but the table needs it, and a line drifting long in track would stop there. At ff the near-lock run at 2.4 GHz lost its time step at 17 ns. Neither is mended yet, and the bench's rows stand in signoff/pending.
