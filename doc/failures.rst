@@ -260,3 +260,8 @@ The strobe bench gave no figure at ss or ff
 -------------------------------------------
 
 In the clean-clone CI run of commit ae496e7 the strobe bench stopped at ss on its table, because at 4.0 GHz the line gives no edges at code 0: the starved stages no longer swing far enough for the next stage to trip. Scratch runs of the line while it was designed found the same at ss 0 °C, at ss with R and C 15 % low at 4.0 GHz and at ff with R and C 15 % high. A search from the minimum never reaches code 0, but the table needs it, and a line drifting long in track would stop there. At ff the near-lock run at 2.4 GHz lost its time step at 17 ns. Neither is mended yet, and the bench's rows stand in signoff/pending.
+
+The standby bench lost its netlist check and then its operating point
+---------------------------------------------------------------------
+
+In the clean-clone CI run of commit ae496e7 the standby bench stopped at once: it checked its netlist with the osc bench's list of cells, which now asks for line_input, the load that stands for the line in the loop's benches and that the whole PLL does not use. The check now takes each bench's own list. The whole PLL with en low then found no operating point: with the ring stopped the buffer's self-biased stages sit at their trip points, and with the bias off the line DAC carries no current, so vline floats toward vdd. Removing the line, its DAC or the detector alone let it converge. The deck now leads the buffer's later stages to the rails and vline to vdd with .nodeset, and gives 0.149 mW at tt (signoff sim of the standby bench on the working tree after commit 5e421a6, schematic), against 0.147 mW before the strobe.

@@ -48,3 +48,14 @@ def test_deck_disables_the_bias_and_closes_the_bypass(tmp_path):
     assert "\nven en 0 0\n" in text
     assert "\nvfast fast 0 0.7\n" in text
     assert "\nop\n" in text
+
+
+def test_the_whole_pll_is_asked_of_the_netlist_and_not_the_line_input(tmp_path):
+    from wootick.osc import read_netlist
+    from wootick.standby import CELLS
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {cell} a b\n.ends {cell}\n" for cell in sorted(CELLS)))
+    read_netlist(netlist, CELLS)
+    assert "line_input" not in CELLS
+    with pytest.raises(BenchError, match="lacks line_input"):
+        read_netlist(netlist)

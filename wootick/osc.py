@@ -28,11 +28,11 @@ CURVE_FILE = "tuning_curve.csv"
 CURVE_STRIDE = 8
 
 
-def read_netlist(path):
+def read_netlist(path, needed=CELLS):
     text = Path(path).read_text()
     cells = {cell.lower() for cell in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
-    if not CELLS <= cells:
-        raise BenchError(f"the netlist lacks {', '.join(sorted(CELLS - cells))}")
+    if not needed <= cells:
+        raise BenchError(f"the netlist lacks {', '.join(sorted(needed - cells))}")
     digest = hashlib.sha256(text.encode()).hexdigest()[:16]
     print(f"read netlist {path} (sha256 {digest}, {len(text.splitlines())} lines)")
 

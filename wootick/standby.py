@@ -13,6 +13,8 @@ BAND = 3
 CODE = 512
 DIVIDE_SELECT = 1
 STROBE_BLOCKS = ("line_dac", "line", "detector")
+# the whole pll, with the strobe, and no line_input, which stands for the line only in the loop's benches
+CELLS = {"bias", "band", "dac", "ring", "buffer", "divider", "bbpd", "line_dac", "delay_line", "line_detector"}
 SUPPLIES = (*BLOCKS, *STROBE_BLOCKS)
 STROBE_PORTS = ["r0", "r1", *[f"c{index}" for index in range(10)]]
 # the strobe's range and code as the disabled strobe logic shows them
@@ -47,6 +49,11 @@ def standby_deck(env, folder, name):
               "xpll " + " ".join(f"vdd_{block}" for block in SUPPLIES)
               + " 0 en fast ref early div divb half clk_out " + " ".join(PLL_PORTS + STROBE_PORTS)
               + " late far over clk_i clk_q pll", "",
+              # the buffer's self-biased stages sit at their trip points with the ring stopped, and the line dac
+              # carries no current with the bias off, so vline floats toward vdd. newton found no operating point of
+              # the whole pll until both were led there
+              f".nodeset v(xpll.xloop.xbuffer.x2)={vdd} v(xpll.xloop.xbuffer.y2)=0 v(xpll.xloop.xbuffer.x3)=0 "
+              f"v(xpll.xloop.xbuffer.y3)={vdd} v(xpll.vline)={vdd}",
               # the divider's and detector's dynamic nodes float at the operating point without a shunt
               ".options rshunt=1e9", ".control", "op", "print " + " ".join(READS), ".endc", ".end"]
     path = Path(folder) / f"{name}.sp"
@@ -81,7 +88,7 @@ def main():
     env = environment(("SIGNOFF_TEMP",))
     folder = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
-    read_netlist(env["SIGNOFF_NETLIST"])
+    read_netlist(env["SIGNOFF_NETLIST"], CELLS)
     print(f"corner {env['SIGNOFF_CORNER']}, {env['SIGNOFF_VDD']} V, {env['SIGNOFF_TEMP']} C, schematic")
 
     path = standby_deck(env, folder, "standby")
