@@ -288,4 +288,4 @@ The built design missed one binding row, the logic bench's 800-cycle lock-flag b
      - The strobe bench as planned can't show its rows in its CPU budget, it left out the divider that makes the detector's window, and the PLL's benches would measure the buffer without the line's load.
      - serious
      - The lock rows come from the model on the bench's table and offset. The bench runs the buffer, divider, line DAC, line and detector with the strobe logic in d_cosim near lock at each frequency. The osc, duty, divider and loop benches carry the line's input on out and outb.
-     - The PLL's rows with the new load. The bench still takes about 20 CPU-minutes a corner, and the transistor search from the minimum and the seeds are not run (strobe-cpu, strobe-search and strobe-seeds in signoff/pending).
+     - The PLL's rows with the new load. The bench took 1570 CPU-seconds at tt in the clean-clone CI run of commit ae496e7, and the transistor search from the minimum and the seeds are not run (strobe-cpu, strobe-search and strobe-seeds in signoff/pending).

@@ -12,28 +12,26 @@ NGSPICE_SCRIPTS ?= $(abspath $(dir $(shell command -v ngspice))../share/ngspice/
 cosim: $(COSIM_LIB) $(STROBE_COSIM_LIB)
 
 # vlnggen finds verilator_shim.cpp through the sourcepath, whose first entry is the working
-# directory, so the wide-port shim is staged under $(COSIM_DIR)/src and used instead of the stock one.
+# directory, so the wide-port shim is staged under the library's src and used instead of the stock one.
 # vlnggen names its library after the first .v argument and exits with 0 on failure.
+# $(call vlnggen,folder,top module,rtl)
+define vlnggen
+	rm -rf $(1)
+	mkdir -p $(1)/src/ngspice
+	cp rtl/cosim/verilator_shim.cpp $(NGSPICE_SCRIPTS)/src/verilator_main.cpp $(1)/src/
+	cp $(NGSPICE_SCRIPTS)/src/ngspice/*.h $(1)/src/ngspice/
+	cp rtl/$(2).sv $(1)/$(2).v
+	cd $(1) && env -u CFLAGS -u CXXFLAGS -u CPPFLAGS ngspice vlnggen -- \
+		--top-module $(2) $(2).v $(abspath $(3)) > vlnggen.log 2>&1 || true
+	@test -f $@ || { tail -40 $(1)/vlnggen.log; echo "$(2) build failed"; exit 1; }
+endef
+
 $(COSIM_LIB): $(COSIM_RTL) rtl/cosim/verilator_shim.cpp
-	rm -rf $(COSIM_DIR)
-	mkdir -p $(COSIM_DIR)/src/ngspice
-	cp rtl/cosim/verilator_shim.cpp $(NGSPICE_SCRIPTS)/src/verilator_main.cpp $(COSIM_DIR)/src/
-	cp $(NGSPICE_SCRIPTS)/src/ngspice/*.h $(COSIM_DIR)/src/ngspice/
-	cp rtl/wootick_cosim.sv $(COSIM_DIR)/wootick_cosim.v
-	cd $(COSIM_DIR) && env -u CFLAGS -u CXXFLAGS -u CPPFLAGS ngspice vlnggen -- \
-		--top-module wootick_cosim wootick_cosim.v $(abspath $(LOGIC_RTL)) > vlnggen.log 2>&1 || true
-	@test -f $@ || { tail -40 $(COSIM_DIR)/vlnggen.log; echo "cosim build failed"; exit 1; }
+	$(call vlnggen,$(COSIM_DIR),wootick_cosim,$(LOGIC_RTL))
 
 # the strobe alone, for the strobe bench
 $(STROBE_COSIM_LIB): $(STROBE_RTL) rtl/wootick_strobe_cosim.sv rtl/cosim/verilator_shim.cpp
-	rm -rf $(STROBE_COSIM_DIR)
-	mkdir -p $(STROBE_COSIM_DIR)/src/ngspice
-	cp rtl/cosim/verilator_shim.cpp $(NGSPICE_SCRIPTS)/src/verilator_main.cpp $(STROBE_COSIM_DIR)/src/
-	cp $(NGSPICE_SCRIPTS)/src/ngspice/*.h $(STROBE_COSIM_DIR)/src/ngspice/
-	cp rtl/wootick_strobe_cosim.sv $(STROBE_COSIM_DIR)/wootick_strobe_cosim.v
-	cd $(STROBE_COSIM_DIR) && env -u CFLAGS -u CXXFLAGS -u CPPFLAGS ngspice vlnggen -- \
-		--top-module wootick_strobe_cosim wootick_strobe_cosim.v $(abspath $(STROBE_RTL)) > vlnggen.log 2>&1 || true
-	@test -f $@ || { tail -40 $(STROBE_COSIM_DIR)/vlnggen.log; echo "strobe cosim build failed"; exit 1; }
+	$(call vlnggen,$(STROBE_COSIM_DIR),wootick_strobe_cosim,$(STROBE_RTL))
 
 # the routed logic that the loop bench takes its power from and the flow bench times
 FLOW_OUT ?= build/flow

@@ -160,9 +160,9 @@ The DAC step that scratch runs had read as 1.02 to 2.95 LSB one way and -1.19 to
 
 clk_q follows clk_i by a quarter period. A line of five current-starved pseudo-differential cells (spice/delay_line.sp) takes the buffer's out and outb, and the strobe logic (rtl/wootick_strobe.sv) locks tap 4's rising edge to tap 0's one period later, so each of cells 1 to 4 delays a quarter period. clk_i is tap 0 and clk_q tap 1, through identical drivers that rise on the tap and fall on the rising edge of the tap's complement. The line's current comes from its own leg of the bias core (nline) through the line DAC (spice/line_dac.sp), whose range bits follow the divide ratio and whose 10-bit binary fine code sits on a base of 500 units. The line detector (spice/line_detector.sp) arbitrates tap 4's rising edge against the one tap 0 edge a reference cycle that the divided clock opens, samples taps 3 and 2 for far and over on the same edge, and retimes the three on the falling reference edge. Every search starts at the minimum delay (code 1023), steps by 64 codes while far, then by 32 codes halving on every reversal of late, and raises qlock after 32 decisions at one LSB with no run of more than four. rtl/README.md has the states and registers.
 
-At tt and 2.4 GHz the nominal line settled near code 385, with clk_q's rising edges 90.98° after clk_i's and its falling edges 91.44°, clk_i and clk_q at 50.85 and 50.98 % duty, and a detector offset of +4.24 ps (1.0 % of a period), from `signoff sim signoff/wootick.toml strobe --corner tt` on the tree committed as ae496e7 less the bench's second buffer start (schematic). That run's 3.2 GHz deck found no operating point, which the second start now handles. The clk_q edge that follows a code step came early there, by up to 15° (76.2° after a 4-code step), because the DAC's switches kick vline, so the row's mean carries it. On that run's tables the model takes 56 to 60 decisions from the minimum to qlock with offsets of 0 and ±4.2 ps (model). The line with its DAC draws 0.37 mW at tt, 3.2 GHz and code 512 in scratch runs with ideal edges made while it was designed.
+In the clean-clone CI run of commit ae496e7 (schematic) the nominal line at tt settled near codes 385, 448 and 430 at 2.4, 3.2 and 4.0 GHz, with clk_q's rising edges 90.98°, 90.86° and 90.82° after clk_i's, its falling edges 91.44°, 90.89° and 90.74°, clk_i and clk_q at 50.85 to 51.54 % duty, and a detector offset of +4.24, +2.02 and +1.05 ps (1.0, 0.6 and 0.4 % of a period). The strobe drew 0.494 mW at 3.2 GHz, 0.430 mW of it analog and 0.064 mW the strobe logic's flops and their input cones from OpenSTA. On that run's tables and offsets the model took 58, 58 and 55 decisions from the minimum to qlock, ending within 1.0 % of one period (model). The clk_q edge that follows a code step came early, by up to 15° at 2.4 GHz (76.2° after a 4-code step), because the DAC's switches kick vline, so the rows' means carry it. The run gave no figure at ss, where the line stops at code 0 at 4.0 GHz, or at ff, where the 2.4 GHz run lost its time step (doc/failures.rst). The line with its DAC draws 0.37 mW at tt, 3.2 GHz and code 512 in scratch runs with ideal edges made while it was designed.
 
-The strobe bench (wootick/strobe.py) measures the line's delay against code at five codes for each range from ideal edges, then runs the buffer from antiphase sines, the divider, line DAC, line and detector with the strobe logic in d_cosim for 16 reference cycles at each frequency, started with the skip bit at the code where the table's line is one period. Quadrature and duty are the means over the last four cycles. The model (wootick/strobe_model.py) runs the line edge by edge on the bench's table with the measured offset around the Python copy of the logic, and gives the decisions to qlock from the minimum. The mismatch seeds, the transistor search from the minimum with its agreement, and the jitter estimate are not run, and the bench takes about 20 CPU-minutes a corner against its 15. signoff/pending lists them with the figures found while designing.
+The strobe bench (wootick/strobe.py) measures the line's delay against code at five codes for each range from ideal edges, then runs the buffer from antiphase sines, the divider, line DAC, line and detector with the strobe logic in d_cosim for 16 reference cycles at each frequency, started with the skip bit at the code where the table's line is one period. Quadrature and duty are the means over the last four cycles. The model (wootick/strobe_model.py) runs the line edge by edge on the bench's table with the measured offset around the Python copy of the logic, and gives the decisions to qlock from the minimum. The mismatch seeds, the transistor search from the minimum with its agreement, and the jitter estimate are not run, and the bench took 1570 CPU-seconds at tt in the clean-clone CI run of commit ae496e7 against its 15 minutes. signoff/pending lists them with the figures found while designing.
 
 ### Loop logic through OpenROAD
 
@@ -199,7 +199,7 @@ The flow bench times the routed netlist with its extracted parasitics in OpenSTA
 | divider | the same | divider_top | 26, 28 and 26 s |
 | model | every block | lock_time (÷6, ÷8, ÷10), lock_flag, bandwidth and peaking at three noise scales, jitter, bias_jitter, bias_settling, bias_drift, bias_walk, false_alarm | 353, 335 and 350 s |
 | loop | every block | lock_typical, lock_corners, spur, agreement, power | 965, 928 and 960 s |
-| strobe | bias buffer divider line_dac delay_line line_detector | strobe_quadrature_rise, strobe_quadrature_fall, strobe_duty (nominal near lock at 2.4, 3.2 and 4.0 GHz), strobe_lock (model), strobe_power (tt) | about 20 CPU-minutes at tt outside CI |
+| strobe | bias buffer divider line_dac delay_line line_detector | strobe_quadrature_rise, strobe_quadrature_fall, strobe_duty (nominal near lock at 2.4, 3.2 and 4.0 GHz), strobe_lock (model), strobe_power (tt) | 1570 s at tt (ss and ff stopped early) |
 | standby | every block but the logic | standby_power, tt only | 3 s |
 | logic | none (no corners) | logic_failures, logic_cases, logic_reset, 29 cases | 58 s once |
 | flow | none (no corners) | setup_slack, hold_slack, route_violations | a few seconds of timing on build/flow, whose flow took about seven minutes of the build on eight cores |
