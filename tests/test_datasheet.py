@@ -142,3 +142,9 @@ def test_the_standby_power_is_stated_and_required(tmp_path):
     values.write_text("".join(line for line in values.read_text().splitlines(True) if not line.startswith("standby")))
     with pytest.raises(datasheet.DatasheetError, match="standby_power"):
         datasheet.build(record, tmp_path / "sheet.md")
+
+
+def test_the_committed_datasheet_is_built_from_the_committed_inputs(tmp_path):
+    fresh = built(tmp_path, datasheet.RECORD)
+    committed = (datasheet.ROOT / "doc/datasheet.md").read_text()
+    assert fresh == committed, "doc/datasheet.md differs from its inputs; run make datasheet and commit it with them"

@@ -221,6 +221,11 @@ def build(folder, target):
         cell = f"{max(lock[row]):.2f} µs" if lock.get(row) else "no recorded figure"
         text.append(f"| {mode} | {code} | {output:.1f} GHz | {rate:.1f} Gb/s | {cell} |")
 
+    text += ["", "Calibration chooses the band, and in lock only the fine code moves, so the loop follows supply and "
+             "temperature only within the fine range of that band. A larger temperature change after calibration, such as "
+             "a large part of the 0 to 105 °C range, drives the code to a rail. Lock then falls and the band search runs "
+             "again, with clk_out unlocked until lock rises again. Setting control.restart calibrates again at the present "
+             "temperature."]
     text += ["", "The transistor loop in each mode (schematic, from doc/modes.rst, made by `make modes`):", ""]
     text += modes_lines(ROOT / "doc/modes.rst")
     text += ["", "## Pins", "", "The analog macro's pins are those of spice/pll.sp, and the logic's those of rtl/wootick_logic.sv. "

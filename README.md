@@ -91,7 +91,7 @@ Two commands cover the IP:
 | Command | What it does |
 |---|---|
 | `make test` | What CI runs: builds the kit views, the cosim library and the routed logic from source, runs pytest and `signoff run signoff/wootick.toml` whole, and prints signoff/pending |
-| `make datasheet` | Builds doc/datasheet.md from the committed record of a whole sign-off run (doc/record), the port and register tables of rtl/README.md and the plots |
+| `make datasheet` | Builds doc/datasheet.md from the committed record of a whole sign-off run (doc/record), doc/modes.rst, the pins of spice/pll.sp, the port and register tables of rtl/README.md, the plots and signoff/pending. pytest fails while the committed datasheet differs from a fresh build, so it is rebuilt in the commit that changes any of these |
 
 `make test` needs the sign-off command `signoff`, a required tool that is installed on the machine and is not part of this project. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending, the verdict is SIGNOFF OPEN. The tools used are ngspice 45 with the kit's BSIM-CMG OSDI model, Verilator, Icarus Verilog, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts at $FLOW_HOME, and KLayout, all on the machine. Python packages (numpy, scipy, matplotlib, pytest, numba, cocotb) are installed from PyPI into build/venv by the Makefile.
 
@@ -127,6 +127,8 @@ The band mirror's legs were re-sized so that both crossings of the range hold wi
 The crossings and the doubled wire loads were run again on the release design, from a clean clone of commit 2195924 (doc/crossings.rst and doc/wire2x.rst, with the sweeps' own commands). Every row of the osc and duty benches holds at the four crossings, and the model bench meets every row there but bias_jitter. The bandwidth at half the rms at the detector, which had reached 20.40 MHz at ff with R and C 15 % high on commit ecbf257, is 18.51 MHz there now that w doubles after nine equal signs rather than eight (doc/failures.rst, "Bandwidth above 20 MHz at ff with R and C +15 %"), and the lowest bandwidth at any crossing and noise scale is 8.47 MHz. The lock flag comes within 1.393 µs at every crossing, bias_walk reads at most 2.37 LSB and false_alarm at least 32.4 log10 years. Three earlier attempts at that bandwidth with gains that are powers of two are kept in doc/attempts: halving KI left 20.29 MHz, halving KR raised the peaking to 2.87 dB, and halving both put the flag at up to 2.32 µs. In the wire-load sweep every row that is met at 1× is met at 2×, and the loop locked at ss at both, with spurs of -69.6 and -65.6 dBc. Its two loop runs were made first, beside `make modes`, and the sweep then read them from their logs.
 
 ### Mission mode
+
+Calibration chooses the band, and once the loop has locked only the fine code moves. In track the loop therefore follows supply and temperature only within the fine range of that band. The oscillator's frequency at a fixed band and code moves strongly with temperature, so a large temperature change after calibration, such as a large part of the 0 to 105 °C range, drives the code to a rail. The phase then slips, lock falls and the band search runs again, and clk_out steps through the bands unlocked until lock rises again. A die that is calibrated cold and then heats through much of that range loses lock in this way. Setting control.restart calibrates again at the present temperature, with clk_out unlocked until the new lock, so a PHY should restart once the die is near its working temperature and at a time when it can take an unlocked clock.
 
 Once fast falls, the gate leakage of the band legs on the filtered nbias crosses the filter resistor. With the first filter of 3.3 MΩ and 40 pF that walked the DAC current down by 24, 46 and 15 LSB at tt, ss and ff over 95 to 175 µs after lock, so a hold that began right after lock missed its count. The filter is now 130 kΩ and 160 pF, with the bias output leg and its bypass four times wider so that the capacitor still settles in the 64-cycle bias wait. The walk is then 1.3, 2.1 and 1.0 LSB at tt, ss and ff and at most 2.4 LSB at the crossings, within the 4 LSB (0.1 % of the band current) that own row bias_walk allows, and the chain's noise into vring at 1 MHz rose by 1.4 to 3.4 % (wootick/chain.py while designing, schematic, doc/failures.rst). The bias draws 0.85 mA more. The model carries the walk as an exponential with the total and time constant that the model bench measures, and the logic bench holds the loop for 200 µs right after lock while its plant walks by 4 LSB with the time constant at ss.
 

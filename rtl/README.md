@@ -163,6 +163,8 @@ The sign-history rule never dropped lock in the settled records and fell later t
 
 A loss of lock clears lock, raises the loss-of-lock count (saturating at 255) and runs the band search again with fast high. Otherwise lock is cleared only by a start of calibration, by control.enable going low and on release from hold.
 
+Once lock is set the band stays as it is through track and hold, so acc follows supply and temperature only within that band's fine range. A larger temperature change after calibration, such as a large part of the 0 to 105 °C range, drives acc to a rail. The watchdog acts in acquire only, so in track the code rests on the rail while the phase slips, a count goes wrong, lock falls and the band search runs again. A write of control.restart calibrates again at the present temperature.
+
 ### Hold
 
 Hold is requested by the hold pin (through two flops) or by control.hold, and is taken in acquire or track. A request during calibration takes effect when acquisition begins. The detector is ignored, acc, the weight, the KR boost and the band stay frozen, and the sigma-delta keeps running on the frozen acc, so the DAC shows acc without its proportional part. Lock keeps its value. Counts are judged over 1024-cycle windows, and a count outside 1022 to 1026 only sets the hold count miss bit. The miss bit is cleared on entry to hold and on every start of calibration. On release the state goes to acquire at the acquisition weight, keeping acc and band, and lock is judged again. The watchdog starts again with its timer, its rail count and its allowance of one more calibration, because the phase after a long hold is unrelated to the one before.
