@@ -91,7 +91,7 @@ Two commands cover the IP:
 | Command | What it does |
 |---|---|
 | `make test` | What CI runs: builds the kit views, the cosim library and the routed logic from source, runs pytest and `signoff run signoff/wootick.toml` whole, and prints signoff/pending |
-| `make datasheet` | Builds doc/datasheet.md from the committed record of a whole sign-off run (doc/record), doc/modes.rst, the pins of spice/pll.sp, the port and register tables of rtl/README.md, the plots and signoff/pending. pytest fails while the committed datasheet differs from a fresh build, so it is rebuilt in the commit that changes any of these |
+| `make datasheet` | Builds doc/datasheet.md from the committed record of a whole sign-off run (doc/record), doc/modes.rst, the block diagram above, the pins of spice/pll.sp, the port and register tables of rtl/README.md, the plots and signoff/pending. pytest fails while the committed datasheet differs from a fresh build, so it is rebuilt in the commit that changes any of these |
 
 `make test` needs the sign-off command `signoff`, a required tool that is installed on the machine and is not part of this project. Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending, the verdict is SIGNOFF OPEN. The tools used are ngspice 45 with the kit's BSIM-CMG OSDI model, Verilator, Icarus Verilog, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts at $FLOW_HOME, and KLayout, all on the machine. Python packages (numpy, scipy, matplotlib, pytest, numba, cocotb) are installed from PyPI into build/venv by the Makefile.
 
